@@ -1,0 +1,106 @@
+"""ngspice runs at a named corner, with the same header that sign-off writes."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "vibrad.limits.toml"
+MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+LEAF_CELLS = ["rx_term", "ctle", "clkbuf", "track_hold", "ladder", "preamp",
+              "cml_latch", "cml2cmos", "bias"]
+PARENT_CELLS = ["comparator", "subadc", "slice"]
+
+# ngspice prints these for a run that did not finish, yet may still exit 0
+FATAL = re.compile(r"(?im)^.*(timestep too small|singular matrix|simulation\(s\) aborted|"
+                   r"doanalyses: .*|error[: ].*|no such vector.*|could not find.*|"
+                   r"unknown subckt.*|fatal.*)$")
+BENIGN = re.compile(r"(?i)(unrecognized parameter|compatibility mode|warning)")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {c["name"]: c for c in table["corner"]}
+
+
+def header(corner_name, wire_cmp=None):
+    """The deck header that sign-off writes for one corner."""
+    corner = corners()[corner_name]
+    params = dict(corner["params"])
+    if wire_cmp is not None:
+        params["wire_cmp"] = wire_cmp
+    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILE[corner["process"]]
+    lines = [f"* {corner_name}", f".include {model}", f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def cell_text(cells=LEAF_CELLS):
+    return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in cells)
+
+
+def write_spiceinit(folder):
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    Path(folder, ".spiceinit").write_text(f"set num_threads=1\nosdi {osdi}\n")
+
+
+def check_log(text):
+    """Raise on any sign in the log that the run failed."""
+    for match in FATAL.finditer(text):
+        line = match.group(0)
+        if BENIGN.search(line) and "error" not in line.lower():
+            continue
+        raise SpiceError(line.strip())
+
+
+def run(deck, folder, name="run", timeout=3600):
+    """Run one deck in batch mode in its own folder and return the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
+                            capture_output=True, text=True, timeout=timeout)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode}; see {folder / (name + '.log')}")
+    check_log(log)
+    return log
+
+
+def measures(log):
+    """Values of `name = number` lines in an ngspice log."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)", log):
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            continue
+    return found
+
+
+def read_wrdata(path, columns):
+    """Columns of a `wrdata` file (time and value pairs) as arrays: time, then each vector."""
+    import numpy as np
+
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns:
+        raise SpiceError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]

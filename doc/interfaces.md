@@ -1,0 +1,57 @@
+# Slice interfaces
+
+The slice is built from nine leaf cells, one subcircuit a file in `circuits/`, and three parents (`comparator`, `subadc`, `slice`) that the decks include. This note fixes what the cells agree on: ports, levels, bias and netlist conventions.
+
+## Netlist conventions
+
+- ASAP7 BSIM-CMG devices, `l=20n`, instance names starting with `N`, bulk of NMOS on `vss` and of PMOS on `vdd`.
+- Every device carries junction areas from its fin count, for a diffusion 27 nm long on each side of the gate: `asej=adej=nfin*7.29e-16` and `psej=pdej=nfin*5.4e-8+5.4e-8`. Fingers in parallel use `m`.
+- Resistors and capacitors are ideal elements written as `{value*res_scale}` and `{value*cap_scale}`, because ASAP7 has no passive devices.
+- Every net that a cell drives, outputs included, carries `{0.15f*cap_scale}` of wire to `vss`. In `preamp`, `cml_latch` and `cml2cmos` it is `{0.15f*cap_scale*wire_cmp}`.
+- Global parameters `vdd`, `res_scale`, `cap_scale` and `wire_cmp` come from the corner header.
+- No ideal source, switch, delay or controlled source inside a cell.
+
+## Bias
+
+| Net | Meaning |
+|---|---|
+| `vbn` | gate of an `nmos_rvt` mirror that carries 10 uA per fin at a drain voltage of 0.15 V or more |
+| `vbp` | gate of a `pmos_rvt` mirror, source at `vdd`, that carries 10 uA per fin |
+| `vcm_clk` | gate voltage of a diode-connected `nmos_rvt` at 5 uA per fin, the latch clock common mode |
+| `vcm_in` | pad and CTLE input common mode, about 0.50 V at tt |
+| `vref_cm` | ladder centre, a replica of the CTLE output common mode, `vdd` less 0.25 V at tt |
+
+The current density in the mirrors is held against process and temperature by the bias cell.
+
+## Clocking
+
+UI is 125 ps. Bench phase k lags phase 0 by k x 125 ps at 2 GHz. Symbol n goes to sub-ADC n mod 4.
+
+- Clock buffer k takes phase k and drives: T/H k (`cmos`/`cmosb`, track while high), the latches of sub-ADC k-1 (`lckp`/`lckn`), the retiming latches in the `cml2cmos` of sub-ADC k-1 (`cmos`/`cmosb`), and `cap<k>` (its own `cmos`).
+- `lckp` and `cmos` are in phase with phase k. `lckp`/`lckn` sit at `vcm_clk` with at least 300 mVpp a side, the low level below the RVT threshold.
+- T/H k samples on the falling edge of phase k (t_k). Sub-ADC k latches at t_s = t_k + 125 ps, on the falling edge of phase k+1.
+- Master latch: `ckp = lckp(k+1)`, tracks while phase k+1 is high. Slave latch: `ckp = lckn(k+1)`, tracks while it is low.
+- Retiming latch in `cml2cmos`: `ck = cmos(k+1)`, transparent while high, so each decision stands from t_s + 400 ps at the latest to t_s + 750 ps.
+- `cap<k>` rises at t_s + 625 ps. The lane samples `d<k>_<j>` 50 ps after that edge.
+
+Bench phases are two differential pairs (`ckip ckin` for phases 0 and 2, `ckqp ckqn` for phases 1 and 3), each side a 0.25 V to 0.65 V square wave with 25 ps edges behind 50 ohm.
+
+## Leaf cells
+
+| Cell | Ports | Notes |
+|---|---|---|
+| rx_term | `padp padn tapp tapn vcm_in vdd vss` | pad and ESD 200 fF a side, 2 x 50 ohm to a decoupled centre tap at `vcm_in`; `tapp`/`tapn` are taps on the termination that feed the CTLE with an attenuated copy of the pad signal, flat to well beyond 4 GHz |
+| ctle | `inp inn outp outn vbn vdd vss` | output common mode about 0.45 V (the replica level of `vref_cm`), 1 dB compression at 900 mVppd or more at the pads at ss_cold |
+| clkbuf | `ckp ckn lckp lckn cmos cmosb vcm_clk vbn vdd vss` | |
+| track_hold | `inp inn ck ckb outp outn vdd vss` | transmission gate onto a hold capacitor a side, tracks while `ck` is high |
+| ladder | `code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd vss` | `rp<j> - rn<j> = (j-3) LSB`, LSB = FS/8, FS about (code+1) x 12.5 mVppd, so 400 mVppd at code 31 |
+| preamp | `inp inn refp refn outp outn vbn vdd vss` | outputs `(inp-inn) - (refp-refn)` times about 1.5, output common mode at least 0.45 V at ss_cold; parameters `dvt_in=0 dvt_ref=0` are the threshold offsets (`delvtrand`) of one device of each input pair |
+| cml_latch | `dp dn ckp ckn qp qn vdd vss` | no tail; RVT clock pair, LVT data and regeneration pairs; I R at least 0.3 V a side at the fast corners |
+| cml2cmos | `inp inn ck ckb out vbn vdd vss` | `out` high when `inp > inn`, then a CMOS latch transparent while `ck` is high |
+| bias | `vbn vbp vcm_clk vcm_in vref_cm vdd vss` | with start-up |
+
+## Parents
+
+- `comparator`: `inp inn refp refn lckp lckn ck ckb out vbn vdd vss`, parameters `dvt_in dvt_ref`. Preamp, master latch, slave latch, converter. `out` high when `inp - inn > refp - refn`.
+- `subadc`: one T/H output pair against the seven ladder pairs, outputs `d0..d6` for thresholds -3..3 LSB.
+- `slice`: `rxp rxn ckip ckin ckqp ckqn code0..code5` and the outputs `d<k>_<j>`, `cap0..cap3`, `vdd vss`.
