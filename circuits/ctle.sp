@@ -1,0 +1,25 @@
+.subckt ctle inp inn outp outn vbn vdd vss
+* LOADS
+Rloadp vdd outp {185*res_scale} $ 0.25 V at 1.35 mA, the vref_cm replica drop
+Rloadn vdd outn {185*res_scale}
+
+* INPUT PAIR
+* LVT rather than SLVT puts the sources near 0.18 V at vcm_in 0.5 V. That splits the headroom between
+* the tails and the pair, and at the 900 mVppd level both devices of the pair stay in saturation.
+Ninp outn inp sp vss nmos_lvt l=20n nfin=10 m=40 asej=7.29e-15 adej=7.29e-15 psej=5.94e-7 pdej=5.94e-7 $ 3.4 uA per fin, gm/Id near 17
+Ninn outp inn sn vss nmos_lvt l=20n nfin=10 m=40 asej=7.29e-15 adej=7.29e-15 psej=5.94e-7 pdej=5.94e-7
+
+* DEGENERATION
+Rdeg sp sn {300*res_scale} $ DC gain 0.55 from the pads
+Cdeg sp sn {1.1p*cap_scale} $ zero at 0.65 GHz, with the tails' output conductance across Rdeg
+
+* TAILS
+Ntailp sp vbn vss vss nmos_rvt l=20n nfin=10 m=15 asej=7.29e-15 adej=7.29e-15 psej=5.94e-7 pdej=5.94e-7 $ 150 fins, 1.35 mA at 0.18 V drain
+Ntailn sn vbn vss vss nmos_rvt l=20n nfin=10 m=15 asej=7.29e-15 adej=7.29e-15 psej=5.94e-7 pdej=5.94e-7
+
+* WIRE
+Cwoutp outp vss {0.15f*cap_scale}
+Cwoutn outn vss {0.15f*cap_scale}
+Cwsp sp vss {0.15f*cap_scale}
+Cwsn sn vss {0.15f*cap_scale}
+.ends ctle

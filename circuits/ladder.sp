@@ -1,0 +1,180 @@
+.subckt ladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd vss
+* HALF-DENSITY BIAS
+* The DAC runs at 5 uA/fin, so its sources keep saturation down to 0.1 V across them.
+Nhpn vbnh vbp vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
+Nhnd vbnh vbnh vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 5 uA/fin
+Nhnp vbph vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
+* The reference's drain sits 0.25 V above its gate, at the 0.18 V that the sources see at
+* code 31, because the rvt devices lose about 15 % from 0.43 V down to 0.18 V.
+Nhpd vbpd vbph vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 5 uA/fin
+Rhpd vbpd vbph {25k*res_scale}
+Chn vbnh vss {1p*cap_scale}
+Chp vdd vbph {1p*cap_scale}
+
+* STRING
+* A unit is LSB/2 = 0.78 mV across one resistor, so FS = (code+1) x 12.5 mVppd. The units
+* run about 8 % under 5 uA at the string's drain voltages, so 170 ohm rather than 156.
+Rs0 tp3 tp2 {170*res_scale}
+Rs1 tp2 tp1 {170*res_scale}
+Rs2 tp1 vref_cm {170*res_scale}
+Rs3 vref_cm tm1 {170*res_scale}
+Rs4 tm1 tm2 {170*res_scale}
+Rs5 tm2 tm3 {170*res_scale}
+
+* ALWAYS-ON UNIT
+Nsu tp3 vbph vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nku tm3 vbnh vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+
+* BIT 0
+Nib0 codeb0 code0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nia0 codeb0 code0 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpn0 vbph code0 gp0 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpp0 vbph codeb0 gp0 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nup0 gp0 code0 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnn0 vbnh code0 gn0 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnp0 vbnh codeb0 gn0 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ndn0 gn0 codeb0 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ns0 tp3 gp0 vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 5 uA
+Nk0 tm3 gn0 vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+
+* BIT 1
+Nib1 codeb1 code1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nia1 codeb1 code1 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpn1 vbph code1 gp1 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpp1 vbph codeb1 gp1 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nup1 gp1 code1 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnn1 vbnh code1 gn1 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnp1 vbnh codeb1 gn1 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ndn1 gn1 codeb1 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ns1 tp3 gp1 vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 10 uA
+Nk1 tm3 gn1 vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+
+* BIT 2
+Nib2 codeb2 code2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nia2 codeb2 code2 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpn2 vbph code2 gp2 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpp2 vbph codeb2 gp2 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nup2 gp2 code2 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnn2 vbnh code2 gn2 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnp2 vbnh codeb2 gn2 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ndn2 gn2 codeb2 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ns2 tp3 gp2 vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ 20 uA
+Nk2 tm3 gn2 vss vss nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+
+* BIT 3
+Nib3 codeb3 code3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nia3 codeb3 code3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpn3 vbph code3 gp3 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpp3 vbph codeb3 gp3 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nup3 gp3 code3 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnn3 vbnh code3 gn3 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnp3 vbnh codeb3 gn3 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ndn3 gn3 codeb3 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ns3 tp3 gp3 vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ 40 uA
+Nk3 tm3 gn3 vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+
+* BIT 4
+Nib4 codeb4 code4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nia4 codeb4 code4 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpn4 vbph code4 gp4 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpp4 vbph codeb4 gp4 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nup4 gp4 code4 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnn4 vbnh code4 gn4 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnp4 vbnh codeb4 gn4 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ndn4 gn4 codeb4 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ns4 tp3 gp4 vdd vdd pmos_rvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ 80 uA
+Nk4 tm3 gn4 vss vss nmos_rvt l=20n nfin=8 m=2 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+
+* BIT 5
+Nib5 codeb5 code5 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nia5 codeb5 code5 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpn5 vbph code5 gp5 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntpp5 vbph codeb5 gp5 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nup5 gp5 code5 vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnn5 vbnh code5 gn5 vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ntnp5 vbnh codeb5 gn5 vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ndn5 gn5 codeb5 vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Ns5 tp3 gp5 vdd vdd pmos_rvt l=20n nfin=8 m=4 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ 160 uA
+Nk5 tm3 gn5 vss vss nmos_rvt l=20n nfin=8 m=4 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+
+* TAPS
+* Each port has its own 20 ohm route, and the decoupling holds a kick of 1.3 fC a port
+* under 0.05 LSB at 400 mVppd; see the bench.
+Cttp3 tp3 vss {1p*cap_scale}
+Cttp2 tp2 vss {1p*cap_scale}
+Cttp1 tp1 vss {1p*cap_scale}
+Cttm1 tm1 vss {1p*cap_scale}
+Cttm2 tm2 vss {1p*cap_scale}
+Cttm3 tm3 vss {1p*cap_scale}
+Rrp0 tm3 rp0 {20*res_scale}
+Rrn0 tp3 rn0 {20*res_scale}
+Rrp1 tm2 rp1 {20*res_scale}
+Rrn1 tp2 rn1 {20*res_scale}
+Rrp2 tm1 rp2 {20*res_scale}
+Rrn2 tp1 rn2 {20*res_scale}
+Rrp3 vref_cm rp3 {20*res_scale}
+Rrn3 vref_cm rn3 {20*res_scale}
+Rrp4 tp1 rp4 {20*res_scale}
+Rrn4 tm1 rn4 {20*res_scale}
+Rrp5 tp2 rp5 {20*res_scale}
+Rrn5 tm2 rn5 {20*res_scale}
+Rrp6 tp3 rp6 {20*res_scale}
+Rrn6 tm3 rn6 {20*res_scale}
+Cdrp0 rp0 vss {0.5p*cap_scale}
+Cdrn0 rn0 vss {0.5p*cap_scale}
+Cdrp1 rp1 vss {0.5p*cap_scale}
+Cdrn1 rn1 vss {0.5p*cap_scale}
+Cdrp2 rp2 vss {0.5p*cap_scale}
+Cdrn2 rn2 vss {0.5p*cap_scale}
+Cdrp3 rp3 vss {0.5p*cap_scale}
+Cdrn3 rn3 vss {0.5p*cap_scale}
+Cdrp4 rp4 vss {0.5p*cap_scale}
+Cdrn4 rn4 vss {0.5p*cap_scale}
+Cdrp5 rp5 vss {0.5p*cap_scale}
+Cdrn5 rn5 vss {0.5p*cap_scale}
+Cdrp6 rp6 vss {0.5p*cap_scale}
+Cdrn6 rn6 vss {0.5p*cap_scale}
+
+* WIRE
+Cwvbnh vbnh vss {0.15f*cap_scale}
+Cwvbph vbph vss {0.15f*cap_scale}
+Cwvbpd vbpd vss {0.15f*cap_scale}
+Cwtp3 tp3 vss {0.15f*cap_scale}
+Cwtp2 tp2 vss {0.15f*cap_scale}
+Cwtp1 tp1 vss {0.15f*cap_scale}
+Cwtm1 tm1 vss {0.15f*cap_scale}
+Cwtm2 tm2 vss {0.15f*cap_scale}
+Cwtm3 tm3 vss {0.15f*cap_scale}
+Cwrp0 rp0 vss {0.15f*cap_scale}
+Cwrn0 rn0 vss {0.15f*cap_scale}
+Cwrp1 rp1 vss {0.15f*cap_scale}
+Cwrn1 rn1 vss {0.15f*cap_scale}
+Cwrp2 rp2 vss {0.15f*cap_scale}
+Cwrn2 rn2 vss {0.15f*cap_scale}
+Cwrp3 rp3 vss {0.15f*cap_scale}
+Cwrn3 rn3 vss {0.15f*cap_scale}
+Cwrp4 rp4 vss {0.15f*cap_scale}
+Cwrn4 rn4 vss {0.15f*cap_scale}
+Cwrp5 rp5 vss {0.15f*cap_scale}
+Cwrn5 rn5 vss {0.15f*cap_scale}
+Cwrp6 rp6 vss {0.15f*cap_scale}
+Cwrn6 rn6 vss {0.15f*cap_scale}
+Cwcodeb0 codeb0 vss {0.15f*cap_scale}
+Cwgp0 gp0 vss {0.15f*cap_scale}
+Cwgn0 gn0 vss {0.15f*cap_scale}
+Cwcodeb1 codeb1 vss {0.15f*cap_scale}
+Cwgp1 gp1 vss {0.15f*cap_scale}
+Cwgn1 gn1 vss {0.15f*cap_scale}
+Cwcodeb2 codeb2 vss {0.15f*cap_scale}
+Cwgp2 gp2 vss {0.15f*cap_scale}
+Cwgn2 gn2 vss {0.15f*cap_scale}
+Cwcodeb3 codeb3 vss {0.15f*cap_scale}
+Cwgp3 gp3 vss {0.15f*cap_scale}
+Cwgn3 gn3 vss {0.15f*cap_scale}
+Cwcodeb4 codeb4 vss {0.15f*cap_scale}
+Cwgp4 gp4 vss {0.15f*cap_scale}
+Cwgn4 gn4 vss {0.15f*cap_scale}
+Cwcodeb5 codeb5 vss {0.15f*cap_scale}
+Cwgp5 gp5 vss {0.15f*cap_scale}
+Cwgn5 gn5 vss {0.15f*cap_scale}
+.ends ladder

@@ -1,0 +1,74 @@
+"""Whole-LSB DFE decisions, and the FS code, taps and phase from a sampled pulse response."""
+
+import numpy as np
+
+from vibrad import mismatch
+
+UI = 125e-12
+
+
+def cursors(span, pulse, phase, pre=1, post=None):
+    """Pulse sampled at phase + m UI, from m = -pre."""
+    post = post if post is not None else int((span[-1] - phase) / UI)
+    times = phase + UI * np.arange(-pre, post + 1)
+    return np.interp(times, span, pulse)
+
+
+TAPS = [(t1, t2) for t1 in range(-3, 4) for t2 in range(-3, 4) if abs(t1) + abs(t2) <= 3]
+
+
+def cluster_codes(h0, h1, h2, lsb):
+    """FS codes that put one history's cluster, h0 + s1 h1 + s2 h2, on a whole-LSB threshold.
+
+    These are the codes that the FS loop can settle on: it pins a cluster on a threshold.
+    """
+    codes = set()
+    for s1 in (-1, 1):
+        for s2 in (-1, 1):
+            cluster = h0 + s1 * h1 + s2 * h2
+            for level in (1, 2, 3):
+                codes.add(int(np.argmin(np.abs(level * lsb - cluster))))
+    return sorted(codes)
+
+
+def choose_setting(span, pulse, lsb, offsets):
+    """Phase, FS code and whole-LSB taps with the widest peak-distortion margin."""
+    best = None
+    shift = mismatch.threshold_shift(offsets).max(axis=0)
+    peak = span[np.argmax(pulse)]
+    for phase in np.arange(peak - UI, peak + UI, 1e-12):
+        h = cursors(span, pulse, phase)
+        h0, h1, h2 = h[1], h[2], h[3]
+        if h0 <= 0:
+            continue
+        residual = np.abs(h).sum() - abs(h0) - abs(h1) - abs(h2)
+        for code in cluster_codes(h0, h1, h2, lsb):
+            for t1, t2 in TAPS:
+                used = {3 + t1 * d1 + t2 * d2 for d1 in (-1, 1) for d2 in (-1, 1)}
+                offset = max(shift[j] for j in used)
+                margin = (h0 - abs(h1 - t1 * lsb[code]) - abs(h2 - t2 * lsb[code])
+                          - residual - offset)
+                key = (round(margin, 6), -abs(lsb[code] - h0 / 3))
+                if best is None or key > best[0]:
+                    best = (key, dict(phase=phase, code=code, tap1=t1, tap2=t2,
+                                      h=(h0, h1, h2), margin=margin, lsb=lsb[code]))
+    if best is None:
+        raise ValueError("the pulse has no positive main cursor")
+    return best[1]
+
+
+def memory_ui(span, pulse, phase, h0):
+    """UI after the main cursor until the pulse stays under 1 % of it."""
+    h = cursors(span, pulse, phase, pre=0)
+    above = np.nonzero(np.abs(h) > 0.01 * h0)[0]
+    return int(above[-1]) + 1 if len(above) else 1
+
+
+def decide(thermometers, tap1, tap2):
+    """Loop-unrolled two-tap DFE: pick the thermometer bit at the history's threshold."""
+    decisions = []
+    for n, bits in enumerate(thermometers):
+        s1 = 2 * decisions[n - 1] - 1 if n >= 1 else 0
+        s2 = 2 * decisions[n - 2] - 1 if n >= 2 else 0
+        decisions.append(int(bits[3 + tap1 * s1 + tap2 * s2]))
+    return np.array(decisions, dtype=int)
