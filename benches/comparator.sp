@@ -42,8 +42,10 @@ Rrefn refn_src refn 150
 * 1 fF at out stands in for the capture flop.
 Xcmp inp inn refp refn lckp lckn ck ckb out vbn vdd 0 comparator
 Cout out 0 1f
+.csparam wire_factor = {wire_cmp}
 
 .control
+echo "wire_factor = $&wire_factor"
 * The held input sits at -200 mV in the operating point. The sweep sources add 200 mV plus the threshold, 1 mV either side, and keep the common mode.
 alter vsweepp 0.0995
 alter vsweepn -0.0995

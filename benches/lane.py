@@ -27,12 +27,15 @@ IDLE = 0.75e-9            # transmitter at its common mode while the clocks star
 SETTLE = 0.4e-9           # tail of the idle time over which the pad offset is taken
 COMPARED = 127
 SAMPLE_AFTER_CAP = 50e-12
+CAPTURE_DELAY = 750e-12   # T/H sampling edge to its capture edge
 GUARD = 100e-12
-PULSE_RUN = 30            # UI of one level either side of the probe pulses
+PULSE_RUN = 52            # UI of one level either side of a probe pulse: flight time and memory
 DRAW = "A"
-# Local truncation error sets the step; 5 ps only caps it in quiet stretches.
+# Local truncation error sets the step; 5 ps only caps it in quiet stretches. The operating
+# point of the whole slice fails to converge at the cold corners without a shunt on every
+# node; 1 Gohm leaks about 1 nA, far below any bias current in the slice.
 MAX_STEP = "5p"
-TRAN_OPTIONS = ".options klu"
+TRAN_OPTIONS = ".options klu rshunt=1e9"
 PARENTS = ["comparator", "subadc", "slice"]
 
 
@@ -207,9 +210,9 @@ def pulse_estimate(setup, vcm_in):
     # symbol flips from the two settled levels, both polarities averaged
     first = start + PULSE_RUN * UI
     second = start + (3 * PULSE_RUN + 1) * UI
-    low = measure.sample(t, diff, [first - UI])[0]
-    high = measure.sample(t, diff, [second - UI])[0]
     span = np.arange(-2 * UI, (PULSE_RUN - 2) * UI, 1e-12)
+    low = measure.sample(t, diff, [first + span[0]])[0]
+    high = measure.sample(t, diff, [second + span[0]])[0]
     rising = (measure.sample(t, diff, first + span) - low) / 2
     falling = (high - measure.sample(t, diff, second + span)) / 2
     return span, (rising + falling) / 2, instants, (high - low) / 2
@@ -331,7 +334,7 @@ def main(argv=None):
 
     # symbol n is sampled by T/H n mod 4 at instants[n mod 4] + n // 4 periods
     preamble = max(memory, 8)
-    tail = 8
+    tail = int(np.ceil((setting["phase"] + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 2
     count = preamble + COMPARED + tail
     first = int(np.ceil((IDLE + TX_RAMP - instants[0] + setting["phase"]) / PERIOD)) + 1
     start = instants[0] + first * PERIOD - setting["phase"]
@@ -340,6 +343,9 @@ def main(argv=None):
 
     t, columns, stop = lane_run(setup, setting, symbols, start, vcm_in, offsets)
     result, window, energy, offset, skews, edges = analyse(setup, t, columns, setting, sent, start)
+    first_compared = len(edges) - COMPARED - result["latency"]
+    if first_compared < preamble:
+        raise spice.SpiceError(f"compared bits start at symbol {first_compared}, inside the preamble")
 
     if args.plot:
         plot_eye(args.plot, t, columns, start + preamble * UI, stop, instants)
@@ -361,7 +367,7 @@ def main(argv=None):
     print(f"bits = {result['bits']}")
     print(f"window_errors = {window}")
     print(f"energy_pj_per_bit = {energy:.4f}")
-    print(f"pad_offset_mv = {1e3 * offset:.3f}")
+    print(f"pad_offset_mv = {1e3 * abs(offset):.3f}")
     for k, skew in enumerate(skews):
         print(f"skew_phase{k}_ps = {1e12 * skew:.2f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, and P1 was found while wiring the slice. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
 
 Findings
 --------
@@ -29,17 +29,17 @@ Findings
      - A preamp gain of 3 to 5 needs gm/Id above the weak-inversion limit at 0.665 V and 125 C.
      - serious
      - The preamp output common mode is a designed interface level (at least 0.45 V at ss_cold) and its gain is about 1.5.
-     - The comparator bench prints the preamp gain. Per-draw offsets and the subadc_dnl row are not yet built.
+     - The comparator bench prints the preamp gain (1.48 at tt). Each preamp pair compares one input with the reference of the same sign, so both stay near balance at every threshold. Per-draw offsets and the subadc_dnl row are not yet built.
    * - DR4
      - At I R = 125 mV a side the latch's gm R is about 0.4 and it does not regenerate.
      - serious
      - I R of at least 0.3 V a side at the fast corners, with the clock pair's V_DS checked at ss_cold.
-     - The latch bench prints the loop gain and the clock pair's V_DS. The latch_swing row in sign-off is not yet wired.
+     - The latch bench prints the loop gain and the clock pair's V_DS at both temperature ends beside latch_swing, at every corner.
    * - DR5
      - Capturing on the comparators' next sampling edge races the slave, which opens on that edge (hold margin about -15 ps).
      - serious
      - A CMOS retiming latch in cml2cmos holds each decision from t_s + 400 ps to t_s + 750 ps, and cap<k> captures at t_s + 625 ps.
-     - The capture_window row (lane bench, samples 50 ps after each cap<k> edge, counts bits that change within 100 ps either side). The flow's hold rows are not yet built.
+     - The capture_window row (lane bench, samples 50 ps after each cap<k> edge, counts bits that change within 100 ps either side). The window ends 150 ps after the edge while the latch reopens 125 ps after it, so the latch's clock-to-out is set near 55 ps. The flow's hold rows are not yet built.
    * - DR6
      - A 100 nF coupling capacitor stores the first bit's level for 80,000 UI and shifts the eye for the whole run.
      - serious
@@ -89,4 +89,9 @@ Findings
      - A +-2 mV decision right after a full-scale opposite sample sees the previous sample's residue, which a steady +-2 mV bench never shows.
      - serious
      - The comparator bench precedes each +-2 mV sample with a full-scale opposite one.
-     - The comparator bench (resolve_ps). The comparator_resolve row is not yet wired.
+     - The comparator bench (resolve_ps), the stimulus of the comparator_resolve rows.
+   * - P1
+     - The plan says that clock buffer k drives cap<k-1>, while its timing table puts the capture of sub-ADC k on the rising CMOS edge of phase k, which is buffer k's own clock.
+     - minor
+     - cap<k> is buffer k's CMOS clock, as in the timing table.
+     - The lane bench captures on cap<k> and the capture_window row.

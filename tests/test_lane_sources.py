@@ -1,0 +1,78 @@
+import re
+import sys
+
+import numpy as np
+import pytest
+
+from vibrad import measure, spice
+
+sys.path.insert(0, str(spice.ROOT / "benches"))
+import lane  # noqa: E402
+
+
+def pwl_wave(points):
+    t, v = zip(*points)
+    return np.array(t), np.array(v, dtype=float)
+
+
+def parse_pwl(line):
+    values = [float(x) for x in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_tx_edges_sit_on_symbol_boundaries():
+    start = 1e-9
+    t, v = pwl_wave(lane.tx_pwl([1, -1, -1, 1], start))
+    rising = measure.crossings(t, v, 0.0, rising=True)
+    falling = measure.crossings(t, v, 0.0, rising=False)
+    assert rising == pytest.approx([start + 3 * lane.UI])
+    assert falling == pytest.approx([start + lane.UI])
+    # the first edge leaves the idle level, so its middle is at half the swing
+    assert measure.crossings(t, v, 0.5, rising=True)[0] == pytest.approx(start)
+
+
+def test_tx_edge_is_30ps_from_20_to_80_percent():
+    t, v = pwl_wave(lane.tx_pwl([-1, 1, 1], 0.5e-9))
+    low = measure.crossings(t, v, -0.6, rising=True)[0]
+    high = measure.crossings(t, v, 0.6, rising=True)[0]
+    assert high - low == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_tx_swing_is_800_mvppd_into_a_matched_load():
+    text = lane.tx_sources(lane.tx_pwl([1, -1], 1e-10), 0.5)
+    tp, vp = parse_pwl(next(l for l in text.splitlines() if l.startswith("vtxp")))
+    tn, vn = parse_pwl(next(l for l in text.splitlines() if l.startswith("vtxn")))
+    open_circuit = (vp - vn).max() - (vp - vn).min()
+    assert open_circuit / 2 == pytest.approx(0.8)
+    assert (vp + vn) / 2 == pytest.approx(0.5)
+
+
+def test_clock_phases_lag_by_one_ui():
+    text = lane.clock_sources(3e-9)
+    waves = {}
+    for line in text.splitlines():
+        if line.startswith("vck"):
+            waves[line.split()[0]] = parse_pwl(line)
+    ti, vi = waves["vckip"]
+    tq, vq = waves["vckqp"]
+    fall_i = measure.crossings(ti, vi - waves["vckin"][1], 0.0, rising=False)
+    fall_q = measure.crossings(tq, vq - waves["vckqn"][1], 0.0, rising=False)
+    assert fall_i[0] == pytest.approx(lane.phase_fall(0), abs=1e-13)
+    assert fall_q[0] == pytest.approx(lane.phase_fall(1), abs=1e-13)
+    assert np.diff(fall_i) == pytest.approx(lane.PERIOD)
+    rise_i = measure.crossings(ti, vi - waves["vckin"][1], 0.0, rising=True)
+    assert rise_i[0] == pytest.approx(lane.CLOCK_DELAY + lane.PERIOD + lane.CLOCK_RAMP / 2, abs=1e-13)
+
+
+def test_clocks_start_at_their_crossing_level():
+    for line in lane.clock_sources(1e-9).splitlines():
+        if line.startswith("vck"):
+            t, v = parse_pwl(line)
+            assert v[0] == pytest.approx((lane.CLOCK_LOW + lane.CLOCK_HIGH) / 2)
+            assert v.min() == pytest.approx(lane.CLOCK_LOW) and v.max() == pytest.approx(lane.CLOCK_HIGH)
+
+
+def test_code_sources_put_the_code_in_binary():
+    text = lane.code_sources(37, 0.7)
+    levels = [float(l.split()[3]) for l in text.splitlines() if l.startswith("vcode")]
+    assert levels == [0.7, 0, 0.7, 0, 0, 0.7]

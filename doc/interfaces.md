@@ -15,13 +15,13 @@ The slice is built from nine leaf cells, one subcircuit a file in `circuits/`, a
 
 | Net | Meaning |
 |---|---|
-| `vbn` | gate of an `nmos_rvt` mirror that carries 10 uA per fin at a drain voltage of 0.15 V or more |
-| `vbp` | gate of a `pmos_rvt` mirror, source at `vdd`, that carries 10 uA per fin |
-| `vcm_clk` | gate voltage of a diode-connected `nmos_rvt` at 5 uA per fin, the latch clock common mode |
-| `vcm_in` | pad and CTLE input common mode, about 0.50 V at tt |
+| `vbn` | gate of an `nmos_rvt` mirror that carries 10 uA per fin at a 0.3 V drain (about 8.6 uA at 0.2 V) at tt |
+| `vbp` | gate of a `pmos_rvt` mirror, source at `vdd`, that carries 10 uA per fin at the same drain level |
+| `vcm_clk` | gate voltage of a diode-connected `nmos_rvt` at 5 uA per fin, the latch clock common mode (0.40 V at tt) |
+| `vcm_in` | pad and CTLE input common mode, 0.714 `vdd` (0.495 V at tt) |
 | `vref_cm` | ladder centre, a replica of the CTLE output common mode, `vdd` less 0.25 V at tt |
 
-The current density in the mirrors is held against process and temperature by the bias cell.
+The bias cell sets the mirror current from `vdd` over a resistor, so the current per fin holds over process and temperature and follows `vdd/res_scale` (8 to 12 uA per fin over the corners). Every I R drop in the slice then holds over the corners.
 
 ## Clocking
 

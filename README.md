@@ -1,0 +1,81 @@
+# VIBRAD
+
+VIBRAD is an 8 GBd NRZ ADC-based receiver slice, from pad to a 16-symbol word, for the host-side electrical input of an optical-module retimer. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 % over a junction range of −40 to 125 °C. The analog slice is hand-written SPICE for ngspice 45, and the scripts and model are Python.
+
+The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE stage at half the pad swing. Four quarter-rate track-and-holds, clocked from 2 GHz bench phases through local clock buffers, feed four 3-bit flash sub-ADCs of seven comparators each. Each comparator is a small reference-subtracting preamp ahead of a master-slave MOS-CML latch with no tail source and two stacked devices (LVT data and regeneration pairs, RVT clock pair), after "A 40-Gb/s Decision Circuit in 90-nm CMOS" (section II). A three-high CML latch loses its headroom at 0.665 V and −40 °C, and this one does not. A CML-to-CMOS converter with a CMOS retiming latch hands each decision to the capture flops.
+
+```
+ bench                                            | slice (ASAP7, 0.7 V)
+ PRBS7 - TX 2x50 ohm, 30 ps - pad - channel ------+- rx_term - ctle -+- track_hold - 7 x comparator -+
+                                                  |  (2:1 taps)      +- track_hold - 7 x comparator -+ 28 CMOS bits d<k>_<j>
+ phases 0..3, 2 GHz - 50 ohm -------- clkbuf x 4 -+---- clocks ------+- track_hold - 7 x comparator -+ captured on cap<k>
+                                                  |  ladder + FS DAC +- track_hold - 7 x comparator -+
+                                                  |  bias (start-up) to every block
+```
+
+## Results
+
+Figures are from the transistor netlists (schematic, no layout) unless marked as an estimate. Each names the run that made it: "lane bench" is `python3 benches/lane.py --corner C` (as `make lane` runs it at tt), and "sign-off" is `signoff run signoff/vibrad.toml`, whose runs CI repeats. The lane's FS code, taps and sampling phase come from a pulse-response estimate that the lane bench makes and prints, because the logic and the model are not built yet.
+
+### Lane at tt
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| PRBS7 errors, bits compared | 0 errors in 127 bits | 0 errors, at least 127 bits | lane bench, tt |
+| Captured bits changing within 100 ps of the sample | 0 | 0 | lane bench, tt |
+| Energy per bit, logic excluded | 1.85 pJ/bit | at most 5 pJ/bit (stretch) | lane bench, tt |
+| Pads' differential offset at the start | 0.000 mV | under 5 mV | lane bench, tt |
+| T/H CMOS clock after the latch clock, per phase | 7.6 to 8.1 ps | recorded | lane bench, tt |
+| FS code, taps (estimate) | 21 (LSB 35 mV), 1 and 0 LSB | | lane bench, tt |
+| Sampled h0, h1, h2 at the T/H (estimate) | 146, 31, -9 mV | h0 at least 120 mV | lane bench, tt |
+| Preamble, from the channel's memory | 33 UI | | lane bench, tt |
+| CPU time of the lane bench | 7.2 to 7.9 min | 8 min | lane bench, tt |
+
+The eye at the T/H outputs from this run is in `doc/plots/lane_eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
+
+### Blocks over the corners
+
+| Figure | Worst over the five corners | Limit | Run |
+|---|---|---|---|
+| CTLE peaking at 4 GHz over DC | 6.2 dB (ss_hot), 9.3 dB at best | at least 5.5 dB | sign-off, ctle bench |
+| CTLE 1 dB compression at the pads, from a DC level | 961 mVppd (ff_hot), 1231 mVppd at ss_cold | at least 900 mVppd | sign-off, ctle bench |
+| Slave-latch swing at -40 and 125 C | 382 mVppd (ss, 125 C) | at least 250 mVppd | sign-off, latch bench |
+| Comparator, sampling edge to a valid CMOS level for 2 mV | 347 ps (ss_hot) | at most 400 ps | sign-off, comparator bench |
+| The same with doubled comparator wire loads | 352 ps (ss_hot) | at most 400 ps | sign-off, comparator bench |
+
+### Lane at the other corners
+
+These runs were made while bringing the lane up, and the corners are the next step. They are not signed off.
+
+| Corner | Result | Run |
+|---|---|---|
+| ss_cold | 0 errors in 127 bits, 1.42 pJ/bit | lane bench, ss_cold |
+| ff_cold | 0 errors in 127 bits, 2.59 pJ/bit | lane bench, ff_cold |
+| ss_hot | 30 errors in 127 bits | sign-off, lane bench |
+| ff_hot | the operating point does not converge (`doc/failures/lane-operating-point.md`) | lane bench, ff_hot |
+
+Every row not yet met or built is in `signoff/pending`, with its reason.
+
+## Tools
+
+The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT/asap7` (models and the BSIM-CMG OSDI library), Python 3.11 with the packages in `requirements.txt`, GNU make, and `signoff`, the project's sign-off tool. `signoff run signoff/vibrad.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
+
+## Use
+
+```
+make lane     # the typical lane in transistors, and its eye plot in doc/plots/lane_eye_tt.png
+make check    # the test command: the channel netlist against its generator, and the tests
+```
+
+`make lane CORNER=ss_cold` runs another corner. `make ctle` runs the CTLE bench alone. `signoff sim signoff/vibrad.toml BENCH --corner tt` runs one sign-off bench at one corner.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one subcircuit a file: the nine leaf cells, and the parents `comparator`, `subadc` and `slice` |
+| `benches/` | the lane bench (`lane.py`), block benches, the channel and its generator, behavioural stand-ins used to bring up the lane bench |
+| `vibrad/` | ngspice runs at a corner, measurement code, the DFE decision and its setting, the channel model, mismatch draws |
+| `signoff/` | the locked limits, the sign-off configuration and the pending list |
+| `doc/` | interfaces, design review, design failures, plots |
+| `tests/` | tests of the measurement code, the channel and the netlists |
