@@ -299,7 +299,7 @@ def plot_eye(path, t, columns, start, stop, instants):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=90)
     for k in range(4):
         diff = 1e3 * (columns[f"v(xslice.hp{k})"] - columns[f"v(xslice.hn{k})"])
         phase, traces = measure.eye(t, diff, PERIOD, instants[k] - PERIOD / 2, start, stop, points=250)
