@@ -29,7 +29,7 @@ Figures are from the transistor netlists (schematic, no layout) unless marked as
 | FS code, taps (estimate) | 21 (LSB 35 mV), 1 and 0 LSB | | lane bench, tt |
 | Sampled h0, h1, h2 at the T/H (estimate) | 146, 31, -9 mV | h0 at least 120 mV | lane bench, tt |
 | Preamble, from the channel's memory | 33 UI | | lane bench, tt |
-| CPU time of the lane bench | 7.2 min alone, 7.9 min beside six other runs | 8 min | lane bench, tt |
+| CPU time of the lane bench | 6.2 to 7.9 min over the runs made | 8 min | lane bench, tt; sign-off in CI |
 
 The eye at the T/H outputs from this run is in `doc/plots/lane_eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
 
@@ -54,7 +54,7 @@ These runs were made while bringing the lane up, and the corners are the next st
 | ss_hot | 25 to 30 errors in 127 bits over two runs | lane bench, ss_hot |
 | ff_hot | the operating point does not converge (`doc/failures/lane-operating-point.md`) | lane bench, ff_hot |
 
-Every row not yet met or built is in `signoff/pending`, with its reason.
+In the sign-off run, prbs_typical is met, and the lane at tt prints 0 window errors. The capture_window, prbs_bits and pad_offset rows stay open because the ff_hot run stops at the operating point. Every row not yet met or built is in `signoff/pending`, with its reason. A whole `.ci/run` took 9 minutes on 8 cores.
 
 ## Tools
 
