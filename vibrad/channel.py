@@ -60,18 +60,15 @@ def _fit_band():
     return np.logspace(np.log10(FIT_BAND[0]), np.log10(FIT_BAND[1]), 300)
 
 
-def _frozen(segment):
-    return tuple(sorted(segment.items()))
+def per_segment(fit):
+    """Cache a fit by the segment's values, since a segment is a dict."""
+    cached = functools.cache(lambda frozen: fit(dict(frozen)))
+    return functools.wraps(fit)(lambda segment: cached(tuple(sorted(segment.items()))))
 
 
+@per_segment
 def skin_branches(segment):
     """R || L branches in series with the DC resistance, R and L per metre."""
-    return _skin_fit(_frozen(segment))
-
-
-@functools.cache
-def _skin_fit(frozen):
-    segment = dict(frozen)
     freq = _fit_band()
     target = resistance(segment, freq)
     r_dc = dc_resistance(segment)
@@ -89,14 +86,9 @@ def _skin_fit(frozen):
     return value[order], value[order] / (2 * np.pi * corner[order])
 
 
+@per_segment
 def dielectric_branches(segment):
     """Series R-C branches across the line capacitance, R and C per metre."""
-    return _dielectric_fit(_frozen(segment))
-
-
-@functools.cache
-def _dielectric_fit(frozen):
-    segment = dict(frozen)
     freq = _fit_band()
     _, c_nominal = nominal_lc(segment)
 
