@@ -14,9 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from vibrad import measure, mismatch, spice  # noqa: E402
-from vibrad.equaliser import choose_setting, decide, memory_ui  # noqa: E402
+from vibrad.equaliser import UI, choose_setting, decide, memory_ui  # noqa: E402
 
-UI = 125e-12
 PERIOD = 4 * UI
 TX_SWING = 0.4            # open-circuit volts a side, 800 mVppd into a matched load
 TX_RAMP = 30e-12 / 0.6    # full ramp of a 30 ps 20-80 % edge
@@ -262,10 +261,12 @@ def analyse(setup, t, columns, setting, sent, start):
     edges.sort()
     if len(edges) < COMPARED + 4:
         raise spice.SpiceError(f"only {len(edges)} capture edges in the run")
-    thermometers = []
-    for edge, k in edges:
-        at = edge + SAMPLE_AFTER_CAP
-        thermometers.append([measure.sample(t, columns[f"v(d{k}_{j})"], [at])[0] > level for j in range(7)])
+    thermometers = np.zeros((len(edges), 7), dtype=bool)
+    for k in range(4):
+        rows = [n for n, (_, kk) in enumerate(edges) if kk == k]
+        times = [edges[n][0] + SAMPLE_AFTER_CAP for n in rows]
+        for j in range(7):
+            thermometers[rows, j] = measure.sample(t, columns[f"v(d{k}_{j})"], times) > level
     received = decide(thermometers, setting["tap1"], setting["tap2"])
     result = measure.compare_bits(sent, received, COMPARED)
 

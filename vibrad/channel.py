@@ -293,22 +293,23 @@ def pulse_from_s21(freqs, s21, ui, edge, time):
 
 # NGSPICE
 
-def _channel_include():
-    return spice.ROOT / "benches" / "channel.sp"
+def _ports(source_p, source_n):
+    """The generated channel between 50 ohm ports, driven by the two given sources."""
+    return f""".include {spice.ROOT / "benches" / "channel.sp"}
+xchannel inp inn outp outn channel
+vsp sp 0 {source_p}
+vsn sn 0 {source_n}
+rsp sp inp {PORT:g}
+rsn sn inn {PORT:g}
+rlp outp 0 {PORT:g}
+rln outn 0 {PORT:g}"""
 
 
 def s21_from_ngspice(folder, stop=20e9, step=10e6):
     """Differential S21 = 2 Vout / Vsource of the generated netlist, from an ngspice .ac."""
     points = int(round(stop / step))
     deck = f"""* channel s21
-.include {_channel_include()}
-xchannel inp inn outp outn channel
-vsp sp 0 dc 0 ac 1
-vsn sn 0 dc 0 ac 1 180
-rsp sp inp {PORT:g}
-rsn sn inn {PORT:g}
-rlp outp 0 {PORT:g}
-rln outn 0 {PORT:g}
+{_ports("dc 0 ac 1", "dc 0 ac 1 180")}
 .control
 save outp outn
 ac lin {points} {step:g} {stop:g}
@@ -329,14 +330,7 @@ def pulse_from_ngspice(folder, ui=125e-12, edge=30e-12, stop=8e-9, max_step=1e-1
     ramp = rise_time(edge)
     width = ui - ramp
     deck = f"""* channel pulse
-.include {_channel_include()}
-xchannel inp inn outp outn channel
-vsp sp 0 pulse(0 1 0 {ramp:g} {ramp:g} {width:g} 1)
-vsn sn 0 pulse(0 -1 0 {ramp:g} {ramp:g} {width:g} 1)
-rsp sp inp {PORT:g}
-rsn sn inn {PORT:g}
-rlp outp 0 {PORT:g}
-rln outn 0 {PORT:g}
+{_ports(f"pulse(0 1 0 {ramp:g} {ramp:g} {width:g} 1)", f"pulse(0 -1 0 {ramp:g} {ramp:g} {width:g} 1)")}
 .control
 save outp outn
 tran {max_step:g} {stop:g} 0 {max_step:g}

@@ -23,6 +23,8 @@ The slice is built from nine leaf cells, one subcircuit a file in `circuits/`, a
 
 The bias cell sets the mirror current from `vdd` over a resistor, so the current per fin holds over process and temperature and follows `vdd/res_scale` (8 to 12 uA per fin over the corners). Every I R drop in the slice then holds over the corners.
 
+The levels in this table and the spread of the current per fin are from the bias bench (`benches/bias.sp`, transistors) at tt and at the four other corners, and the 8.6 uA at a 0.2 V drain is from the clock buffer bench at tt.
+
 ## Clocking
 
 UI is 125 ps. Bench phase k lags phase 0 by k x 125 ps at 2 GHz. Symbol n goes to sub-ADC n mod 4.
