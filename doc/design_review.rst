@@ -54,7 +54,7 @@ Findings
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
      - One deck per draw, one threshold set for the ramp, a lane preamble as long as the channel's memory.
-     - The lane bench prints its CPU time (cpu_s), 6.2 to 7.9 minutes at tt over the runs made. A whole `.ci/run` took 9 minutes on 8 cores.
+     - The lane bench prints its CPU time (cpu_s), 6.2 to 7.9 minutes at tt over the runs made. A whole `.ci/run` took 9 to 11 minutes on 8 cores over three runs.
    * - DR9
      - At ss the pads see 856 mVppd at DC against a 700 mVppd compression point.
      - minor

@@ -54,7 +54,7 @@ These runs were made while bringing the lane up, and the corners are the next st
 | ss_hot | 25 to 30 errors in 127 bits over two runs | lane bench, ss_hot |
 | ff_hot | the operating point does not converge (`doc/failures/lane-operating-point.md`) | lane bench, ff_hot |
 
-In the sign-off run, prbs_typical is met, and the lane at tt prints 0 window errors. The capture_window, prbs_bits and pad_offset rows stay open because the ff_hot run stops at the operating point. Every row not yet met or built is in `signoff/pending`, with its reason. A whole `.ci/run` took 9 minutes on 8 cores.
+In the sign-off run, prbs_typical is met, and the lane at tt prints 0 window errors. The capture_window, prbs_bits and pad_offset rows stay open because the ff_hot run stops at the operating point. Every row not yet met or built is in `signoff/pending`, with its reason. A whole `.ci/run` took 9 to 11 minutes on 8 cores over three runs.
 
 ## Tools
 
