@@ -1,21 +1,31 @@
-PYTHON ?= python3
 CORNER ?= tt
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+# signoff's command benches call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: build check lane ctle channel clean
+.PHONY: venv build check lane ctle channel clean
 
-build:
+venv: $(VENV)/stamp
+
+$(VENV)/stamp: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: venv
 	$(PYTHON) benches/channel_gen.py --check
 
 check: build
 	$(PYTHON) -m pytest -q tests
 
-lane:
-	$(PYTHON) benches/lane.py --corner $(CORNER) --plot doc/plots/lane_eye_$(CORNER).png
+lane: venv
+	signoff sim signoff/vibrad.toml lane --corner $(CORNER)
 
-ctle:
-	$(PYTHON) -m vibrad.rundeck benches/ctle.sp --corner $(CORNER)
+ctle: venv
+	signoff sim signoff/vibrad.toml ctle --corner $(CORNER)
 
-channel:
+channel: venv
 	$(PYTHON) benches/channel_gen.py
 
 clean:
