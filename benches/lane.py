@@ -48,22 +48,21 @@ class Setup:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.behavioural = args.behavioural
 
-        header_path = os.environ.get("SIGNOFF_HEADER")
-        if header_path:
-            self.header = Path(header_path).read_text()
-        else:
-            wire_cmp = float(os.environ["SIGNOFF_WIRE_CMP"]) if "SIGNOFF_WIRE_CMP" in os.environ else None
-            self.header = spice.header(self.corner, wire_cmp)
+        # signoff writes the corner's header and the leaf cells; the bench runs only under it
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        except KeyError as missing:
+            raise spice.SpiceError(f"{missing} is not set: run the bench with signoff sim or signoff run")
         self.vdd = self.param("vdd")
 
-        netlist_path = os.environ.get("SIGNOFF_NETLIST")
         if self.behavioural:
             folder = ROOT / "benches" / "behavioural"
             self.cells = "".join((folder / f"{c}.sp").read_text() for c in spice.LEAF_CELLS
                                  if (folder / f"{c}.sp").exists())
             parents = [folder / "comparator.sp"] + [ROOT / "circuits" / f"{c}.sp" for c in PARENTS[1:]]
         else:
-            self.cells = Path(netlist_path).read_text() if netlist_path else spice.cell_text()
+            self.cells = netlist
             parents = [ROOT / "circuits" / f"{c}.sp" for c in PARENTS]
         self.parents = "".join(p.read_text() + "\n" for p in parents)
         self.channel = Path(args.channel or ROOT / "benches" / "channel.sp").read_text()

@@ -1,14 +1,11 @@
-"""ngspice runs at a named corner, with the same header that sign-off writes."""
+"""ngspice runs inside a command bench, on the header and netlist that sign-off writes."""
 
 import os
 import re
 import subprocess
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "vibrad.limits.toml"
-MODEL_FILE = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 LEAF_CELLS = ["rx_term", "ctle", "clkbuf", "track_hold", "ladder", "preamp",
               "cml_latch", "cml2cmos", "bias"]
 PARENT_CELLS = ["comparator", "subadc", "slice"]
@@ -29,29 +26,6 @@ def pdk_root():
     if not root:
         raise SpiceError("PDK_ROOT is not set")
     return Path(root)
-
-
-def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {c["name"]: c for c in table["corner"]}
-
-
-def header(corner_name, wire_cmp=None):
-    """The deck header that sign-off writes for one corner."""
-    corner = corners()[corner_name]
-    params = dict(corner["params"])
-    if wire_cmp is not None:
-        params["wire_cmp"] = wire_cmp
-    model = pdk_root() / "asap7" / "models" / "ngspice" / MODEL_FILE[corner["process"]]
-    lines = [f"* {corner_name}", f".include {model}", f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}"]
-    lines += [f".param {key}={value}" for key, value in params.items()]
-    return "\n".join(lines) + "\n"
-
-
-def cell_text(cells=LEAF_CELLS):
-    return "".join((ROOT / "circuits" / f"{cell}.sp").read_text() + "\n" for cell in cells)
 
 
 def write_spiceinit(folder):

@@ -63,7 +63,7 @@ The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT/asap7` (models and 
 ## Use
 
 ```
-make lane     # the typical lane in transistors, and its eye plot in doc/plots/lane_eye_tt.png
+make lane     # the typical lane in transistors, through signoff sim
 make check    # the test command: the channel netlist against its generator, and the tests
 ```
 
