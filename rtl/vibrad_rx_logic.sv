@@ -39,4 +39,257 @@ module vibrad_rx_logic #(
   output logic        pslverr
 );
 
+  logic [3:0]            cap_rst_n;
+  logic                  word_rst_n;
+  logic [1:0]            word_phase;
+  logic [3:0][6:0]       adc;
+  logic [3:0][3:0][6:0]  samples;                // [k][i] sample i of sub-ADC k
+  logic [3:0][3:0][6:0]  word_samples;
+  logic [15:0][6:0]      raw;
+  logic [15:0][6:0]      therm;
+  logic [15:0][6:0]      decided_therm;
+  logic [1:0]            previous;
+
+  logic                  enable, prbs31, invert, restart, clear_counts;
+  logic [31:0]           settle_words, signal_timeout, acquire_timeout, limit_timeout, lock_timeout;
+  logic [5:0]            start_code;
+
+  logic                  loop_run, loop_restart, loop_load;
+  logic [5:0]            loop_code;
+  logic [1:0]            loop_cluster, loop_level;
+  logic                  loop_at_limit, loop_settled, loop_average_valid;
+  logic [7:0]            loop_average;
+
+  logic                  choose, track, choose_done;
+  logic signed [2:0]     tap1, tap2;
+  logic [1:0]            track_level, track_cluster;
+  logic [5:0]            track_code, code_ref;
+
+  logic                  prbs_sync, count_enable, count_clear, dfe_on;
+  logic [2:0]            state, cause;
+  logic [3:0][7:0]       clusters;
+  logic [31:0]           error_count, bit_count;
+
+  // CLOCKS AND RESETS
+  for (genvar k = 0; k < 4; k++) begin : g_cap_reset
+    vibrad_reset_sync u_reset_sync (
+      .clk        (cap[k]),
+      .rst_n      (rst_n),
+      .rst_sync_n (cap_rst_n[k])
+    );
+  end
+
+  vibrad_word_clock u_word_clock (
+    .clk      (cap[0]),
+    .rst_n    (cap_rst_n[0]),
+    .phase    (word_phase),
+    .word_clk (word_clk)
+  );
+
+  vibrad_reset_sync u_word_reset_sync (
+    .clk        (word_clk),
+    .rst_n      (rst_n),
+    .rst_sync_n (word_rst_n)
+  );
+
+  // CAPTURE, DEMULTIPLEXER AND CROSSING
+  assign adc = {adc3, adc2, adc1, adc0};
+
+  for (genvar k = 0; k < 4; k++) begin : g_phase
+    vibrad_capture u_capture (
+      .clk     (cap[k]),
+      .rst_n   (cap_rst_n[k]),
+      .adc     (adc[k]),
+      .samples (samples[k])
+    );
+
+    // cap[0] reads the divider one edge before the lagging phases do, so it loads a count earlier
+    vibrad_crossing #(
+      .LoadPhase ((k == 0) ? 2'd2 : 2'd3)
+    ) u_crossing (
+      .cap_clk      (cap[k]),
+      .cap_rst_n    (cap_rst_n[k]),
+      .word_phase   (word_phase),
+      .samples      (samples[k]),
+      .word_clk     (word_clk),
+      .word_rst_n   (word_rst_n),
+      .word_samples (word_samples[k])
+    );
+
+    for (genvar i = 0; i < 4; i++) begin : g_symbol
+      assign raw[4*i+k] = word_samples[k][i];
+    end
+  end
+
+  // DECODER AND DFE
+  vibrad_decoder u_decoder (
+    .clk   (word_clk),
+    .rst_n (word_rst_n),
+    .raw   (raw),
+    .therm (therm)
+  );
+
+  vibrad_dfe u_dfe (
+    .clk       (word_clk),
+    .rst_n     (word_rst_n),
+    .enable    (dfe_on),
+    .tap1      (tap1),
+    .tap2      (tap2),
+    .therm     (therm),
+    .decisions (data),
+    .therm_out (decided_therm),
+    .previous  (previous)
+  );
+
+  // FS LOOP AND TAP CHOICE
+  vibrad_fs_loop #(
+    .CodeMin           (CodeMin),
+    .CodeMax           (CodeMax),
+    .ResetCode         (StartCode),
+    .IntegratorLimit   (IntegratorLimit),
+    .LadderSettleWords (LadderSettleWords),
+    .SettleReversals   (SettleReversals),
+    .AverageWordsLog2  (AverageWordsLog2)
+  ) u_fs_loop (
+    .clk           (word_clk),
+    .rst_n         (word_rst_n),
+    .run           (loop_run),
+    .restart       (loop_restart),
+    .load          (loop_load),
+    .load_code     (loop_code),
+    .cluster       (loop_cluster),
+    .level         (loop_level),
+    .decisions     (data),
+    .previous      (previous),
+    .therm         (decided_therm),
+    .code          (fs_code),
+    .at_limit      (loop_at_limit),
+    .settled       (loop_settled),
+    .average_valid (loop_average_valid),
+    .average       (loop_average)
+  );
+
+  vibrad_tap_select #(
+    .CodeMin         (CodeMin),
+    .CodeMax         (CodeMax),
+    .HysteresisCodes (HysteresisCodes)
+  ) u_tap_select (
+    .clk        (word_clk),
+    .rst_n      (word_rst_n),
+    .choose     (choose),
+    .track      (track),
+    .clusters   (clusters),
+    .code       (fs_code),
+    .done       (choose_done),
+    .tap1       (tap1),
+    .tap2       (tap2),
+    .level      (track_level),
+    .cluster    (track_cluster),
+    .track_code (track_code),
+    .code_ref   (code_ref)
+  );
+
+  // SEQUENCER
+  vibrad_sequencer u_sequencer (
+    .clk                (word_clk),
+    .rst_n              (word_rst_n),
+    .enable             (enable),
+    .restart            (restart),
+    .settle_words       (settle_words),
+    .signal_timeout     (signal_timeout),
+    .acquire_timeout    (acquire_timeout),
+    .limit_timeout      (limit_timeout),
+    .lock_timeout       (lock_timeout),
+    .start_code         (start_code),
+    .therm              (decided_therm),
+    .loop_run           (loop_run),
+    .loop_restart       (loop_restart),
+    .loop_load          (loop_load),
+    .loop_code          (loop_code),
+    .loop_cluster       (loop_cluster),
+    .loop_level         (loop_level),
+    .loop_at_limit      (loop_at_limit),
+    .loop_settled       (loop_settled),
+    .loop_average_valid (loop_average_valid),
+    .loop_average       (loop_average),
+    .choose             (choose),
+    .track              (track),
+    .choose_done        (choose_done),
+    .track_code         (track_code),
+    .track_cluster      (track_cluster),
+    .track_level        (track_level),
+    .prbs_sync          (prbs_sync),
+    .count_enable       (count_enable),
+    .count_clear        (count_clear),
+    .dfe_on             (dfe_on),
+    .state              (state),
+    .cause              (cause),
+    .locked             (locked),
+    .fail               (fail),
+    .clusters           (clusters)
+  );
+
+  // PRBS CHECKER
+  vibrad_prbs_checker #(
+    .SyncWords  (SyncWords),
+    .LossErrors (LossErrors)
+  ) u_prbs_checker (
+    .clk          (word_clk),
+    .rst_n        (word_rst_n),
+    .data         (invert ? ~data : data),
+    .prbs31       (prbs31),
+    .count_enable (count_enable),
+    .clear        (clear_counts || count_clear),
+    .sync         (prbs_sync),
+    .error_count  (error_count),
+    .bit_count    (bit_count)
+  );
+
+  // REGISTERS
+  vibrad_apb_regs #(
+    .SettleWords         (SettleWords),
+    .SignalTimeoutWords  (SignalTimeoutWords),
+    .AcquireTimeoutWords (AcquireTimeoutWords),
+    .LimitTimeoutWords   (LimitTimeoutWords),
+    .LockTimeoutWords    (LockTimeoutWords),
+    .StartCode           (StartCode)
+  ) u_apb_regs (
+    .clk             (word_clk),
+    .rst_n           (word_rst_n),
+    .psel            (psel),
+    .penable         (penable),
+    .pwrite          (pwrite),
+    .paddr           (paddr),
+    .pwdata          (pwdata),
+    .prdata          (prdata),
+    .pready          (pready),
+    .pslverr         (pslverr),
+    .enable          (enable),
+    .prbs31          (prbs31),
+    .invert          (invert),
+    .restart         (restart),
+    .clear_counts    (clear_counts),
+    .settle_words    (settle_words),
+    .signal_timeout  (signal_timeout),
+    .acquire_timeout (acquire_timeout),
+    .limit_timeout   (limit_timeout),
+    .lock_timeout    (lock_timeout),
+    .start_code      (start_code),
+    .state           (state),
+    .locked          (locked),
+    .fail            (fail),
+    .dfe_on          (dfe_on),
+    .prbs_sync       (prbs_sync),
+    .cause           (cause),
+    .fs_code         (fs_code),
+    .code_ref        (code_ref),
+    .tap1            (tap1),
+    .tap2            (tap2),
+    .level           (track_level),
+    .cluster         (track_cluster),
+    .clusters        (clusters),
+    .error_count     (error_count),
+    .bit_count       (bit_count)
+  );
+
 endmodule

@@ -1,0 +1,41 @@
+// Hand-over of one sub-ADC's four samples from cap[k] to the word clock.
+module vibrad_crossing #(
+  parameter logic [1:0] LoadPhase = 2'd3
+) (
+  input  logic            cap_clk,        // cap[k]
+  input  logic            cap_rst_n,
+  input  logic [1:0]      word_phase,     // divider count, cap[0] domain
+  input  logic [3:0][6:0] samples,
+  input  logic            word_clk,
+  input  logic            word_rst_n,
+  output logic [3:0][6:0] word_samples
+);
+
+  logic            load_q;
+  logic [3:0][6:0] hold_q;
+
+  // LOAD STROBE
+  // The divider count crosses from cap[0] to cap[k] with k x 125 ps of setup time, which is
+  // the launching edge's own cycle and must be timed as such (cap[1] is the tightest path).
+  always_ff @(posedge cap_clk or negedge cap_rst_n) begin
+    if (!cap_rst_n) load_q <= 1'b0;
+    else            load_q <= (word_phase == LoadPhase);
+  end
+
+  // HOLD REGISTER
+  always_ff @(posedge cap_clk or negedge cap_rst_n) begin
+    if (!cap_rst_n)  hold_q <= '0;
+    else if (load_q) hold_q <= samples;
+  end
+
+  // WORD CLOCK SIDE
+  // The hold registers load 0, 125, 250 and 375 ps after one cap[0] edge and keep their
+  // value for 2 ns. word_clk rises 1 ns after that cap[0] edge and the next loads come 1 ns
+  // after word_clk, so every path here has at least 600 ps of setup and 1 ns of hold slack
+  // and needs no synchroniser.
+  always_ff @(posedge word_clk or negedge word_rst_n) begin
+    if (!word_rst_n) word_samples <= '0;
+    else             word_samples <= hold_q;
+  end
+
+endmodule

@@ -1,0 +1,62 @@
+// Two-tap loop-unrolled DFE with whole-LSB taps.
+module vibrad_dfe (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              enable,
+  input  logic signed [2:0] tap1,
+  input  logic signed [2:0] tap2,
+  input  logic [15:0][6:0]  therm,
+  output logic [15:0]       decisions,     // oldest in bit 0, 1 for +1
+  output logic [15:0][6:0]  therm_out,     // aligned with decisions
+  output logic [1:0]        previous       // {d[-1], d[-2]} ahead of decisions[0]
+);
+
+  logic [3:0][2:0]  index;                 // threshold per history {d[n-1], d[n-2]}
+  logic [15:0][3:0] candidate;
+  logic [15:0]      decisions_d;
+
+  // THRESHOLD PER HISTORY
+  always_comb begin
+    logic signed [3:0] offset;
+    for (int h = 0; h < 4; h++) begin
+      offset = (h[1] ? 4'(tap1) : -4'(tap1)) + (h[0] ? 4'(tap2) : -4'(tap2));
+      index[h] = enable ? 3'(4'sd3 + offset) : 3'd3;
+    end
+  end
+
+  // UNROLLED CANDIDATES
+  always_comb begin
+    logic [6:0] code;
+    logic [3:0] picked;
+    for (int n = 0; n < 16; n++) begin
+      code = therm[n];
+      for (int h = 0; h < 4; h++) picked[h] = code[index[h]];
+      candidate[n] = picked;
+    end
+  end
+
+  // DECISION CHAIN
+  always_comb begin
+    logic [1:0] history;
+    logic [3:0] picked;
+    history = decisions[15:14];
+    for (int n = 0; n < 16; n++) begin
+      picked         = candidate[n];
+      decisions_d[n] = picked[history];
+      history        = {picked[history], history[1]};
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      decisions <= '0;
+      therm_out <= '0;
+      previous  <= '0;
+    end else begin
+      decisions <= decisions_d;
+      therm_out <= therm;
+      previous  <= decisions[15:14];
+    end
+  end
+
+endmodule

@@ -56,11 +56,11 @@ Registers are 32 bits wide. Unused bits read 0 and writes to them are ignored. T
 | 0x14 | CLUSTERS | RO | 0x0 | [8x+7:8x] settled code of cluster x in quarter codes |
 | 0x18 | ERROR_COUNT | RO | 0x0 | [31:0] bit errors counted in LOCKED, saturating |
 | 0x1C | BIT_COUNT | RO | 0x0 | [31:0] bits compared in LOCKED, saturating |
-| 0x20 | SETTLE_WORDS | RW | SettleWords | [23:0] |
-| 0x24 | SIGNAL_TIMEOUT | RW | SignalTimeoutWords | [23:0] |
-| 0x28 | ACQUIRE_TIMEOUT | RW | AcquireTimeoutWords | [23:0] |
-| 0x2C | LIMIT_TIMEOUT | RW | LimitTimeoutWords | [23:0] |
-| 0x30 | LOCK_TIMEOUT | RW | LockTimeoutWords | [23:0] |
+| 0x20 | SETTLE_WORDS | RW | SettleWords | [31:0] |
+| 0x24 | SIGNAL_TIMEOUT | RW | SignalTimeoutWords | [31:0] |
+| 0x28 | ACQUIRE_TIMEOUT | RW | AcquireTimeoutWords | [31:0] |
+| 0x2C | LIMIT_TIMEOUT | RW | LimitTimeoutWords | [31:0] |
+| 0x30 | LOCK_TIMEOUT | RW | LockTimeoutWords | [31:0] |
 | 0x34 | START_CODE | RW | StartCode | [5:0] |
 
 CONTROL fields:
