@@ -5,14 +5,14 @@ module vibrad_crossing #(
   input  logic            cap_clk,        // cap[k]
   input  logic            cap_rst_n,
   input  logic [1:0]      word_phase,     // divider count, cap[0] domain
-  input  logic [3:0][6:0] samples,
+  input  logic [6:0][3:0] samples,
   input  logic            word_clk,
   input  logic            word_rst_n,
-  output logic [3:0][6:0] word_samples
+  output logic [6:0][3:0] word_samples
 );
 
   logic            load_q;
-  logic [3:0][6:0] hold_q;
+  logic [6:0][3:0] hold_q;
 
   // LOAD STROBE
   // The divider count crosses from cap[0] to cap[k] with k x 125 ps of setup time, which is

@@ -2,27 +2,18 @@
 module vibrad_decoder (
   input  logic             clk,
   input  logic             rst_n,
-  input  logic [15:0][6:0] raw,
-  output logic [15:0][6:0] therm
+  input  logic [6:0][15:0] raw,     // [j][n] threshold j of symbol n
+  output logic [6:0][15:0] therm
 );
 
-  logic [15:0][6:0] therm_d;
+  logic [6:0][15:0] below, above, therm_d;
 
   // THREE-INPUT MAJORITY
-  // The code is padded with a set bit below threshold 0 and a clear bit above threshold 6,
-  // so the end comparators are corrected like the others.
-  always_comb begin
-    logic [8:0] padded;
-    logic [6:0] corrected;
-    for (int n = 0; n < 16; n++) begin
-      padded = {1'b0, raw[n], 1'b1};
-      for (int j = 0; j < 7; j++) begin
-        corrected[j] = (padded[j] & padded[j+1]) | (padded[j+1] & padded[j+2])
-                     | (padded[j] & padded[j+2]);
-      end
-      therm_d[n] = corrected;
-    end
-  end
+  // Each threshold is voted with its neighbours, and the codes are padded with a set plane
+  // below threshold 0 and a clear plane above threshold 6.
+  assign below   = {raw[5:0], 16'hFFFF};
+  assign above   = {16'h0000, raw[6:1]};
+  assign therm_d = (below & raw) | (raw & above) | (below & above);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) therm <= '0;

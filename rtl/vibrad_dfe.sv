@@ -5,45 +5,47 @@ module vibrad_dfe (
   input  logic              enable,
   input  logic signed [2:0] tap1,
   input  logic signed [2:0] tap2,
-  input  logic [15:0][6:0]  therm,
+  input  logic [6:0][15:0]  therm,         // [j][n] threshold j of symbol n
   output logic [15:0]       decisions,     // oldest in bit 0, 1 for +1
-  output logic [15:0][6:0]  therm_out,     // aligned with decisions
+  output logic [6:0][15:0]  therm_out,     // aligned with decisions
   output logic [1:0]        previous       // {d[-1], d[-2]} ahead of decisions[0]
 );
 
   logic [3:0][2:0]  index;                 // threshold per history {d[n-1], d[n-2]}
-  logic [15:0][3:0] candidate;
+  logic [3:0][15:0] candidate;             // every symbol's decision per history
   logic [15:0]      decisions_d;
 
   // THRESHOLD PER HISTORY
   always_comb begin
     logic signed [3:0] offset;
     for (int h = 0; h < 4; h++) begin
-      offset = (h[1] ? 4'(tap1) : -4'(tap1)) + (h[0] ? 4'(tap2) : -4'(tap2));
+      offset   = (h[1] ? 4'(tap1) : -4'(tap1)) + (h[0] ? 4'(tap2) : -4'(tap2));
       index[h] = enable ? 3'(4'sd3 + offset) : 3'd3;
     end
   end
 
   // UNROLLED CANDIDATES
-  always_comb begin
-    logic [6:0] code;
-    logic [3:0] picked;
-    for (int n = 0; n < 16; n++) begin
-      code = therm[n];
-      for (int h = 0; h < 4; h++) picked[h] = code[index[h]];
-      candidate[n] = picked;
-    end
+  for (genvar h = 0; h < 4; h++) begin : g_history
+    assign candidate[h] = therm[index[h]];
   end
 
   // DECISION CHAIN
   always_comb begin
-    logic [1:0] history;
-    logic [3:0] picked;
-    history = decisions[15:14];
+    logic [1:0]  history;
+    logic [15:0] minus_minus, minus_plus, plus_minus, plus_plus;
+    minus_minus   = candidate[0];
+    minus_plus  = candidate[1];
+    plus_minus  = candidate[2];
+    plus_plus = candidate[3];
+    history   = decisions[15:14];
     for (int n = 0; n < 16; n++) begin
-      picked         = candidate[n];
-      decisions_d[n] = picked[history];
-      history        = {picked[history], history[1]};
+      unique case (history)
+        2'b00:   decisions_d[n] = minus_minus[n];
+        2'b01:   decisions_d[n] = minus_plus[n];
+        2'b10:   decisions_d[n] = plus_minus[n];
+        default: decisions_d[n] = plus_plus[n];
+      endcase
+      history = {decisions_d[n], history[1]};
     end
   end
 

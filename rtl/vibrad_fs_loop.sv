@@ -18,7 +18,7 @@ module vibrad_fs_loop #(
   input  logic [1:0]       level,          // 1 to 3 LSB
   input  logic [15:0]      decisions,
   input  logic [1:0]       previous,       // {d[-1], d[-2]}
-  input  logic [15:0][6:0] therm,
+  input  logic [6:0][15:0] therm,         // [j][n] threshold j of symbol n
   output logic [5:0]       code,
   output logic             at_limit,
   output logic             settled,
@@ -53,25 +53,23 @@ module vibrad_fs_loop #(
   // A symbol votes only when its own decision and the two before it put it in the tracked
   // cluster. It then reads the comparator at the cluster's level on its own side of zero.
   logic [2:0]        upper_index, lower_index;
+  logic [17:0]       history;
+  logic [15:0]       member, level_bits, up_votes, down_votes;
   logic signed [5:0] net;
 
   assign upper_index = 3'd3 + {1'b0, level};
   assign lower_index = 3'd3 - {1'b0, level};
+  assign history     = {decisions, previous};
+
+  assign member     = ~(history[17:2] ^ history[16:1] ^ {16{cluster[1]}})
+                    & ~(history[17:2] ^ history[15:0] ^ {16{cluster[0]}});
+  assign level_bits = (decisions & therm[upper_index]) | (~decisions & therm[lower_index]);
+  assign up_votes   = member & ~(level_bits ^ decisions);
+  assign down_votes = member & (level_bits ^ decisions);
 
   always_comb begin
-    logic       d0, d1, d2, level_bit;
-    logic [6:0] sample;
     net = '0;
-    d1  = previous[1];
-    d2  = previous[0];
-    for (int n = 0; n < 16; n++) begin
-      d0        = decisions[n];
-      sample    = therm[n];
-      level_bit = d0 ? sample[upper_index] : sample[lower_index];
-      if ({d0 ^ d1, d0 ^ d2} == cluster) net = (level_bit == d0) ? net + 6'sd1 : net - 6'sd1;
-      d2 = d1;
-      d1 = d0;
-    end
+    for (int n = 0; n < 16; n++) net = net + 6'(up_votes[n]) - 6'(down_votes[n]);
   end
 
   // INTEGRATOR AND CODE STEP
@@ -112,7 +110,9 @@ module vibrad_fs_loop #(
           wait_d    = Wait;
           rising_d  = up;
           stepped_d = 1'b1;
-          if (stepped_q && rising_q != up && reversals_q != Enough) reversals_d = reversals_q + 1'b1;
+          if (stepped_q && rising_q != up && reversals_q != Enough) begin
+            reversals_d = reversals_q + 1'b1;
+          end
         end
       end else begin
         integral_d = total;

@@ -33,16 +33,14 @@ module vibrad_prbs_checker #(
     logic [46:0] received, predicted;
     received  = {data, history_q};
     predicted = {16'b0, history_q};
-    for (int n = 0; n < 16; n++) begin
-      if (prbs31) begin
-        self_errors[n]   = received[31+n] ^ received[n+3] ^ received[n];
-        predicted[31+n]  = predicted[n+3] ^ predicted[n];
-      end else begin
-        self_errors[n]   = received[31+n] ^ received[n+25] ^ received[n+24];
-        predicted[31+n]  = predicted[n+25] ^ predicted[n+24];
-      end
-      locked_errors[n] = received[31+n] ^ predicted[31+n];
+    if (prbs31) begin
+      self_errors      = received[46:31] ^ received[18:3] ^ received[15:0];
+      predicted[46:31] = predicted[18:3] ^ predicted[15:0];
+    end else begin
+      self_errors = received[46:31] ^ received[40:25] ^ received[39:24];
+      for (int n = 31; n < 47; n++) predicted[n] = predicted[n-6] ^ predicted[n-7];
     end
+    locked_errors  = received[46:31] ^ predicted[46:31];
     received_next  = received[46:16];
     predicted_next = predicted[46:16];
   end

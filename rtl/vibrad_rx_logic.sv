@@ -43,11 +43,11 @@ module vibrad_rx_logic #(
   logic                  word_rst_n;
   logic [1:0]            word_phase;
   logic [3:0][6:0]       adc;
-  logic [3:0][3:0][6:0]  samples;                // [k][i] sample i of sub-ADC k
-  logic [3:0][3:0][6:0]  word_samples;
-  logic [15:0][6:0]      raw;
-  logic [15:0][6:0]      therm;
-  logic [15:0][6:0]      decided_therm;
+  logic [3:0][6:0][3:0]  samples;                // [k][j][i] sub-ADC k, threshold j, sample i
+  logic [3:0][6:0][3:0]  retimed;
+  logic [6:0][15:0]      raw;                    // [j][n] threshold j of symbol n
+  logic [6:0][15:0]      therm;
+  logic [6:0][15:0]      decided_therm;
   logic [1:0]            previous;
 
   logic                  enable, prbs31, invert, restart, clear_counts;
@@ -113,12 +113,16 @@ module vibrad_rx_logic #(
       .samples      (samples[k]),
       .word_clk     (word_clk),
       .word_rst_n   (word_rst_n),
-      .word_samples (word_samples[k])
+      .word_samples (retimed[k])
     );
+  end
 
-    for (genvar i = 0; i < 4; i++) begin : g_symbol
-      assign raw[4*i+k] = word_samples[k][i];
-    end
+  // symbol 4i + k is sample i of sub-ADC k
+  for (genvar j = 0; j < 7; j++) begin : g_threshold
+    assign raw[j] = {retimed[3][j][3], retimed[2][j][3], retimed[1][j][3], retimed[0][j][3],
+                     retimed[3][j][2], retimed[2][j][2], retimed[1][j][2], retimed[0][j][2],
+                     retimed[3][j][1], retimed[2][j][1], retimed[1][j][1], retimed[0][j][1],
+                     retimed[3][j][0], retimed[2][j][0], retimed[1][j][0], retimed[0][j][0]};
   end
 
   // DECODER AND DFE
@@ -201,7 +205,8 @@ module vibrad_rx_logic #(
     .limit_timeout      (limit_timeout),
     .lock_timeout       (lock_timeout),
     .start_code         (start_code),
-    .therm              (decided_therm),
+    .above_plus         (decided_therm[4]),
+    .above_minus        (decided_therm[2]),
     .loop_run           (loop_run),
     .loop_restart       (loop_restart),
     .loop_load          (loop_load),

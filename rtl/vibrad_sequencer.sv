@@ -10,7 +10,8 @@ module vibrad_sequencer (
   input  logic [31:0]      limit_timeout,
   input  logic [31:0]      lock_timeout,
   input  logic [5:0]       start_code,
-  input  logic [15:0][6:0] therm,
+  input  logic [15:0]      above_plus,     // symbols above +1 LSB
+  input  logic [15:0]      above_minus,    // symbols above -1 LSB
 
   // FS loop
   output logic             loop_run,
@@ -80,16 +81,10 @@ module vibrad_sequencer (
 
   // SIGNAL CHECK
   // A word holds signal on either side when a symbol is above +1 LSB or below -1 LSB.
-  logic [15:0] above, below;
-  logic        word_high, word_low;
+  logic word_high, word_low;
 
-  for (genvar n = 0; n < 16; n++) begin : g_level
-    assign above[n] = therm[n][4];
-    assign below[n] = !therm[n][2];
-  end
-
-  assign word_high = |above;
-  assign word_low  = |below;
+  assign word_high = |above_plus;
+  assign word_low  = |(~above_minus);
 
   // NEXT STATE
   always_comb begin

@@ -116,7 +116,8 @@ module vibrad_tap_select #(
     done_d          = 1'b0;
 
     last_tap = (t1_q == 3'sd3) && (t2_q == 3'sd3);
-    last     = last_tap && ((mode_q == ModeReround) || (level_index_q == 2'd1 && cluster_index_q == 2'd3));
+    last     = last_tap && ((mode_q == ModeReround)
+                         || (level_index_q == 2'd1 && cluster_index_q == 2'd3));
 
     if (mode_q != ModeIdle && allowed && (!best_valid_q || cost < best_cost_q)) begin
       best_valid_d   = 1'b1;
