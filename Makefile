@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check lane ctle channel clean
+.PHONY: venv build check lane ctle channel lint clean
 
 venv: $(VENV)/stamp
 
@@ -27,6 +27,15 @@ ctle: venv
 
 channel: venv
 	$(PYTHON) benches/channel_gen.py
+
+# logic: Verilator lint, then a Yosys synthesis whose cell count is in build/logic_synth.txt
+RTL := $(sort $(wildcard rtl/*.sv))
+
+lint: $(RTL)
+	verilator --lint-only -Wall --top-module vibrad_rx_logic $(RTL)
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/logic_synth.log \
+		-p "read_slang $(RTL); hierarchy -top vibrad_rx_logic; synth -top vibrad_rx_logic; check -assert; tee -o build/logic_synth.txt stat"
 
 clean:
 	rm -rf build

@@ -23,6 +23,102 @@
 
 Symbol n of the line is sampled by sub-ADC n mod 4, so bit 4i + k of `data` comes from sub-ADC k. The APB slave and every output but `word_clk` are synchronous to `word_clk`. Every flop resets asynchronously, so no output is unknown while `rst_n` is low or after it.
 
+## Clocks and capture
+
+Each sub-ADC's code is captured on the rising edge of its own `cap[k]` and shifted into a four-deep register, one per threshold, so that the last four samples of sub-ADC k are always at hand. A 2-bit counter on `cap[0]` divides it by four, and its upper bit is `word_clk`.
+
+Once a word, each phase copies its four samples into a hold register. Phase 0 loads when the divider reads 2 and phases 1 to 3 when it reads 3, because `cap[0]` sees the divider one edge before the lagging phases. The four hold registers then load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with at least 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
+
+Sample i of sub-ADC k becomes symbol 4i + k of the word. A word's last symbol is captured on a `cap[3]` edge, and its decisions appear on `data` 5.125 ns later, at the third rising edge of `word_clk` after that capture.
+
+## Decoding and DFE
+
+On the word clock the codes are held as seven threshold planes of 16 symbols. Each thermometer bit is replaced by the majority of itself and its two neighbours, with a set bit assumed below threshold 0 and a clear bit above threshold 6, so a single bubble is removed.
+
+The DFE takes the thermometer bit at threshold index 3 + tap1 d[n-1] + tap2 d[n-2] (d = +1 or -1) as the decision for symbol n. The four possible indices are worked out once a word from the taps, every symbol's four candidate decisions are read in parallel, and a chain of 16 multiplexers picks one by the two decisions before it. The first two symbols of a word take their history from the end of the previous word. With the DFE off every decision is bit 3 (threshold 0). The taps come from the tap choice below, which keeps |tap1| + |tap2| <= 3, so the index stays within 0 to 6.
+
+## FS loop
+
+The ladder's LSB at the ADC input is (fs_code + 1) u, with u = 1.5625 mV nominal. The loop moves the code so that one cluster of the received signal sits on one threshold.
+
+Cluster x is the set of symbols whose history, relative to the symbol itself, is (d[n] d[n-1], d[n] d[n-2]) = (+1, +1), (+1, -1), (-1, +1) and (-1, -1) for x = 0 to 3. Its level is h0 + h1 d[n] d[n-1] + h2 d[n] d[n-2]. Only symbols in the tracked cluster vote, so every vote sees the same level and the loop has no dead zone:
+
+- a symbol with d[n] = +1 reads the bit at threshold +L LSB, and a set bit votes for a higher code,
+- a symbol with d[n] = -1 reads the mirrored bit at -L LSB, and a clear bit votes for a higher code,
+- every other vote is for a lower code.
+
+Votes are summed into an integrator, and the code steps by one when the sum reaches `IntegratorLimit` in either direction. The integrator then clears, and votes are ignored for `LadderSettleWords` words while the ladder settles and the new code reaches the decisions. The loop counts as settled after `SettleReversals` changes of step direction. A step past `CodeMin` or `CodeMax` is dropped.
+
+### Acquisition
+
+With the DFE off, ACQUIRE first checks for a signal at START_CODE. It then runs the loop on clusters 0 to 3 in turn, each on the top threshold (L = 3), starting from START_CODE and then from the code where the previous cluster ended. Once a cluster has settled, its code is averaged over 2^`AverageWordsLog2` words and kept in quarter codes in CLUSTERS. A cluster pinned on 3 LSB at code c has the level C = 3 (c + 1) u, so
+
+- h0 = (C0 + C1 + C2 + C3) / 4,
+- h1 = (C0 + C1 - C2 - C3) / 4,
+- h2 = (C0 - C1 + C2 - C3) / 4.
+
+The tap choice then tries every cluster x, level L from 3 down to 1 and tap pair with |tap1| + |tap2| <= 3. A candidate's LSB is Cx / L, and its code, rounded, must lie within `CodeMin` and `CodeMax`. The candidate with the least rounding |h1 - tap1 LSB| + |h2 - tap2 LSB| is kept, and a tie keeps the earlier one in the order of the search (level 3 first, then cluster 0 first, then taps from -3 up). The search takes 588 words. Its cluster, level and taps are reported in TAPS, and its code is loaded into the loop.
+
+### Tracking
+
+From TRACK on, the DFE is on and the loop keeps the chosen cluster on its own level L. The loop's target does not depend on the taps, so a change of taps cannot move the code. The taps stay fixed until the code has moved more than `HysteresisCodes` from the code at which they were last rounded (FS_CODE bits 13:8). They are then re-rounded at the new LSB against h1 and h2 from acquisition, kept in DAC steps, which takes 49 words.
+
+Note that holding h1 and h2 in DAC steps is right when the drift is in the ladder's step u. A drift of the signal's own gain moves the code just the same and would call for the same taps in LSB, so in that case the re-rounding can move a tap away from its best value.
+
+## PRBS checker
+
+The checker follows the decisions, inverted when CONTROL.invert is set. Out of lock it predicts every bit from the bits received before it, so it locks after `SyncWords` consecutive words with no mismatch. A word of all zeros never counts towards lock, because it fits either polynomial. In lock the prediction runs on from its own state, so each bit error counts once, and a word with `LossErrors` or more errors drops the lock. ERROR_COUNT and BIT_COUNT count only in LOCKED, and they clear in RESET and on CONTROL.clear_counts.
+
+## Sequencer
+
+Every state returns to RESET when CONTROL.enable is 0 or restart is written. Time-outs are counted in words from the entry into a state or step.
+
+| Code | State | Action | Leaves for |
+|---|---|---|---|
+| 0 | RESET | FS code follows START_CODE, DFE off, loops idle, counts cleared | SETTLE when enable is 1 |
+| 1 | SETTLE | waits SETTLE_WORDS for the module's coupling capacitors | ACQUIRE |
+| 2 | ACQUIRE | signal check, then the four clusters in turn with the DFE off, then the choice of cluster, level and taps | TRACK, or FAIL |
+| 3 | TRACK | DFE on, FS loop on the chosen cluster until it settles | CHECK, or FAIL |
+| 4 | CHECK | waits for the PRBS checker's lock | LOCKED, or FAIL |
+| 5 | LOCKED | tracks and counts errors | FAIL at a code limit |
+| 6 | FAIL | loops frozen, cause held in FAIL_CAUSE | RESET on restart or when enable is 0 |
+
+| Cause | Name | Raised when |
+|---|---|---|
+| 0 | none | |
+| 1 | no signal | ACQUIRE has not seen both a symbol above +1 LSB and one below -1 LSB at START_CODE within SIGNAL_TIMEOUT |
+| 2 | DAC at a limit | the FS code stays at `CodeMin` or `CodeMax` for LIMIT_TIMEOUT words in ACQUIRE, TRACK, CHECK or LOCKED |
+| 3 | acquisition time-out | one cluster in ACQUIRE, or the loop in TRACK, does not settle within ACQUIRE_TIMEOUT |
+| 4 | no PRBS lock | the checker does not lock within LOCK_TIMEOUT in CHECK |
+
+## Registers
+
+Registers are 32 bits wide and sit on `word_clk`. Unused bits read 0, and writes to read-only fields are ignored. Time-outs count words.
+
+| Address | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | 0x1 | [0] enable, [1] prbs31, [2] invert, [3] restart, [4] clear_counts |
+| 0x04 | STATUS | RO | 0x0 | [2:0] state, [4] locked, [5] fail, [6] dfe_on, [7] prbs_sync |
+| 0x08 | FAIL_CAUSE | RO | 0x0 | [2:0] cause |
+| 0x0C | FS_CODE | RO | StartCode | [5:0] fs_code, [13:8] code at which the taps were last rounded |
+| 0x10 | TAPS | RO | 0x300 | [2:0] tap1, [6:4] tap2 (two's complement, LSB), [9:8] level (LSB), [13:12] tracked cluster |
+| 0x14 | CLUSTERS | RO | 0x0 | [8x+7:8x] settled code of cluster x in quarter codes |
+| 0x18 | ERROR_COUNT | RO | 0x0 | [31:0] bit errors counted in LOCKED, saturating |
+| 0x1C | BIT_COUNT | RO | 0x0 | [31:0] bits compared in LOCKED, saturating |
+| 0x20 | SETTLE_WORDS | RW | SettleWords | [31:0] |
+| 0x24 | SIGNAL_TIMEOUT | RW | SignalTimeoutWords | [31:0] |
+| 0x28 | ACQUIRE_TIMEOUT | RW | AcquireTimeoutWords | [31:0] |
+| 0x2C | LIMIT_TIMEOUT | RW | LimitTimeoutWords | [31:0] |
+| 0x30 | LOCK_TIMEOUT | RW | LockTimeoutWords | [31:0] |
+| 0x34 | START_CODE | RW | StartCode | [5:0] |
+
+CONTROL fields:
+
+- enable holds the sequencer in RESET while it is 0.
+- prbs31 selects PRBS31 (x^31 + x^28 + 1) for the checker, and 0 selects PRBS7 (x^7 + x^6 + 1).
+- invert inverts the data into the checker.
+- restart and clear_counts act when 1 is written and read as 0. restart sends the sequencer back to RESET. clear_counts clears ERROR_COUNT and BIT_COUNT.
+
 ## Parameters
 
 | Parameter | Default | Description |
@@ -42,52 +138,21 @@ Symbol n of the line is sampled by sub-ADC n mod 4, so bit 4i + k of `data` come
 | `SyncWords` | 4 | consecutive clean words that lock the PRBS checker |
 | `LossErrors` | 4 | errors in one word that drop the checker's lock |
 
-## Registers
+## Timing
 
-Registers are 32 bits wide. Unused bits read 0 and writes to them are ignored. Time-outs count words.
+The flow must know these relations, which the logic relies on:
 
-| Address | Name | Access | Reset | Fields |
-|---|---|---|---|---|
-| 0x00 | CONTROL | RW | 0x1 | [0] enable, [1] prbs31, [2] invert, [3] restart, [4] clear_counts |
-| 0x04 | STATUS | RO | 0x0 | [2:0] state, [4] locked, [5] fail, [6] dfe_on, [7] prbs_sync |
-| 0x08 | FAIL_CAUSE | RO | 0x0 | [2:0] cause |
-| 0x0C | FS_CODE | RO | StartCode | [5:0] fs_code, [13:8] code at which the taps were last rounded |
-| 0x10 | TAPS | RO | 0x0 | [2:0] tap1, [6:4] tap2 (two's complement, LSB), [9:8] level (LSB), [13:12] tracked cluster |
-| 0x14 | CLUSTERS | RO | 0x0 | [8x+7:8x] settled code of cluster x in quarter codes |
-| 0x18 | ERROR_COUNT | RO | 0x0 | [31:0] bit errors counted in LOCKED, saturating |
-| 0x1C | BIT_COUNT | RO | 0x0 | [31:0] bits compared in LOCKED, saturating |
-| 0x20 | SETTLE_WORDS | RW | SettleWords | [31:0] |
-| 0x24 | SIGNAL_TIMEOUT | RW | SignalTimeoutWords | [31:0] |
-| 0x28 | ACQUIRE_TIMEOUT | RW | AcquireTimeoutWords | [31:0] |
-| 0x2C | LIMIT_TIMEOUT | RW | LimitTimeoutWords | [31:0] |
-| 0x30 | LOCK_TIMEOUT | RW | LockTimeoutWords | [31:0] |
-| 0x34 | START_CODE | RW | StartCode | [5:0] |
+- `cap[k]` are four clocks of 500 ps from one source, `cap[k]` lagging `cap[0]` by k x 125 ps.
+- `word_clk` is a generated clock, `cap[0]` divided by four at the output of the divider flop.
+- The divider count reaches the load flop of phase k with k x 125 ps of setup time (125 ps for `cap[1]`), which default timing of these clocks gives.
+- The sub-ADC inputs have an input delay on their own `cap[k]` of 275 ps (max) and 125 ps (min), and the capture clock tree's latency must stay under 120 ps.
+- The paths from the hold registers into `word_clk` need no exception.
 
-CONTROL fields:
+## Checks
 
-- enable holds the sequencer in RESET while it is 0.
-- prbs31 selects PRBS31 (x^31 + x^28 + 1) for the checker, and 0 selects PRBS7 (x^7 + x^6 + 1).
-- invert inverts the data into the checker.
-- restart and clear_counts act when 1 is written and read as 0. restart sends the sequencer back to RESET. clear_counts clears ERROR_COUNT and BIT_COUNT.
+`make lint` runs Verilator's lint with `-Wall` on every file in `rtl/`, then reads, synthesises and checks the design in Yosys (`read_slang`, `synth`, `check -assert`). It fails when either tool reports an error or a warning that Verilator treats as one. No lint waiver is used.
 
-Cluster x is the set of symbols whose history, relative to the symbol itself, is (d[n] d[n-1], d[n] d[n-2]) = (+1, +1), (+1, -1), (-1, +1) and (-1, -1) for x = 0 to 3. Its level is h0 + h1 d[n] d[n-1] + h2 d[n] d[n-2].
-
-## Sequencer
-
-| Code | State | Action | Leaves for |
-|---|---|---|---|
-| 0 | RESET | FS code at START_CODE, DFE off, loops idle | SETTLE when enable is 1 |
-| 1 | SETTLE | waits SETTLE_WORDS for the module's coupling capacitors | ACQUIRE |
-| 2 | ACQUIRE | signal check, then the four clusters in turn with the DFE off, then the choice of cluster, level and taps | TRACK, or FAIL |
-| 3 | TRACK | DFE on, FS loop on the chosen cluster until it settles | CHECK, or FAIL |
-| 4 | CHECK | waits for the PRBS checker's lock | LOCKED, or FAIL |
-| 5 | LOCKED | tracks and counts errors | FAIL at a code limit |
-| 6 | FAIL | loops frozen, cause held in FAIL_CAUSE | RESET on restart |
-
-| Cause | Name | Raised when |
+| Check | Result | Run |
 |---|---|---|
-| 0 | none | |
-| 1 | no signal | ACQUIRE sees no symbol above +1 LSB and none below -1 LSB at START_CODE within SIGNAL_TIMEOUT |
-| 2 | DAC at a limit | the FS code stays at `CodeMin` or `CodeMax` for LIMIT_TIMEOUT words in ACQUIRE, TRACK, CHECK or LOCKED |
-| 3 | acquisition time-out | one cluster in ACQUIRE, or the loop in TRACK, does not settle within ACQUIRE_TIMEOUT |
-| 4 | no PRBS lock | the checker does not lock within LOCK_TIMEOUT in CHECK |
+| Verilator 5.046 `--lint-only -Wall` | no warning | `make lint` |
+| Yosys `synth -top vibrad_rx_logic` | 6209 generic cells, of which 1098 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
