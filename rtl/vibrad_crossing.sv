@@ -15,8 +15,8 @@ module vibrad_crossing #(
   logic [6:0][3:0] hold_q;
 
   // LOAD STROBE
-  // The divider count crosses from cap[0] to cap[k] with k x 125 ps of setup time, which is
-  // the launching edge's own cycle and must be timed as such (cap[1] is the tightest path).
+  // For k > 0 the divider count crosses from cap[0] with only k x 125 ps of setup time, and
+  // must be timed on the launching edge's own cycle (cap[1] has the tightest path).
   always_ff @(posedge cap_clk or negedge cap_rst_n) begin
     if (!cap_rst_n) load_q <= 1'b0;
     else            load_q <= (word_phase == LoadPhase);
@@ -31,8 +31,8 @@ module vibrad_crossing #(
   // WORD CLOCK SIDE
   // The hold registers load 0, 125, 250 and 375 ps after one cap[0] edge and keep their
   // value for 2 ns. word_clk rises 1 ns after that cap[0] edge and the next loads come 1 ns
-  // after word_clk, so every path here has at least 600 ps of setup and 1 ns of hold slack
-  // and needs no synchroniser.
+  // after word_clk, so every path here has about 600 ps of setup and 1 ns of hold slack and
+  // needs no synchroniser.
   always_ff @(posedge word_clk or negedge word_rst_n) begin
     if (!word_rst_n) word_samples <= '0;
     else             word_samples <= hold_q;

@@ -1,4 +1,4 @@
-// Receiver slice logic: capture, decode, DFE, FS loop, PRBS check and registers.
+// Top level of the receiver slice's logic.
 module vibrad_rx_logic #(
   parameter int unsigned SettleWords         = 25000, // settle time after reset, words
   parameter int unsigned SignalTimeoutWords  = 4096,
@@ -65,7 +65,7 @@ module vibrad_rx_logic #(
   logic [1:0]            track_level, track_cluster;
   logic [5:0]            track_code, code_ref;
 
-  logic                  prbs_sync, count_enable, count_clear, dfe_on;
+  logic                  prbs_sync, count_enable, resetting, dfe_on;
   logic [2:0]            state, cause;
   logic [3:0][7:0]       clusters;
   logic [31:0]           error_count, bit_count;
@@ -180,6 +180,7 @@ module vibrad_rx_logic #(
   ) u_tap_select (
     .clk        (word_clk),
     .rst_n      (word_rst_n),
+    .clear      (resetting),
     .choose     (choose),
     .track      (track),
     .clusters   (clusters),
@@ -225,7 +226,7 @@ module vibrad_rx_logic #(
     .track_level        (track_level),
     .prbs_sync          (prbs_sync),
     .count_enable       (count_enable),
-    .count_clear        (count_clear),
+    .resetting          (resetting),
     .dfe_on             (dfe_on),
     .state              (state),
     .cause              (cause),
@@ -244,7 +245,7 @@ module vibrad_rx_logic #(
     .data         (invert ? ~data : data),
     .prbs31       (prbs31),
     .count_enable (count_enable),
-    .clear        (clear_counts || count_clear),
+    .clear        (clear_counts || resetting),
     .sync         (prbs_sync),
     .error_count  (error_count),
     .bit_count    (bit_count)

@@ -35,7 +35,7 @@ module vibrad_sequencer (
 
   input  logic             prbs_sync,
   output logic             count_enable,
-  output logic             count_clear,
+  output logic             resetting,      // state RESET
   output logic             dfe_on,
   output logic [2:0]       state,
   output logic [2:0]       cause,
@@ -259,6 +259,6 @@ module vibrad_sequencer (
   assign state        = state_q;
   assign cause        = cause_q;
   assign count_enable = (state_q == StateLocked);
-  assign count_clear  = (state_q == StateReset);
+  assign resetting    = (state_q == StateReset);
 
 endmodule

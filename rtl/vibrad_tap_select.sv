@@ -6,6 +6,7 @@ module vibrad_tap_select #(
 ) (
   input  logic              clk,
   input  logic              rst_n,
+  input  logic              clear,           // back to the reset choice
   input  logic              choose,          // search from the four clusters
   input  logic              track,           // re-round when the code drifts
   input  logic [3:0][7:0]   clusters,        // settled codes in quarter codes
@@ -164,6 +165,15 @@ module vibrad_tap_select #(
       end
       default: mode_d = ModeIdle;
     endcase
+
+    if (clear) begin
+      mode_d     = ModeIdle;
+      tap1_d     = '0;
+      tap2_d     = '0;
+      level_d    = 2'd3;
+      cluster_d  = '0;
+      code_ref_d = '0;
+    end
 
     // a new choice restarts the search from its first candidate
     if (choose) mode_d = ModeChoose;
