@@ -35,7 +35,7 @@ lint: $(RTL)
 	verilator --lint-only -Wall --top-module vibrad_rx_logic $(RTL)
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/logic_synth.log \
-		-p "read_slang $(RTL); hierarchy -top vibrad_rx_logic; synth -top vibrad_rx_logic; check -assert; tee -o build/logic_synth.txt stat"
+		-p "read_slang rtl/*.sv; hierarchy -top vibrad_rx_logic; synth -top vibrad_rx_logic; check -assert; tee -o build/logic_synth.txt stat"
 
 clean:
 	rm -rf build
