@@ -21,13 +21,13 @@
 | `pready` | out | 1 | always 1 (no wait states) |
 | `pslverr` | out | 1 | asserted in the access phase of a transfer to an unmapped address or a write to a read-only register |
 
-Symbol n of the line is sampled by sub-ADC n mod 4, so bit 4i + k of `data` comes from sub-ADC k. The APB slave and every output but `word_clk` are synchronous to `word_clk`. Every flop resets asynchronously, so no output is unknown while `rst_n` is low or after it.
+Symbol n of the line is sampled by sub-ADC n mod 4, so bit 4i + k of `data` comes from sub-ADC k. The APB slave and every output but `word_clk` are synchronous to `word_clk`. Every flop resets asynchronously, so no output is unknown while `rst_n` is low or after it. In simulation the reset acts on a falling edge of `rst_n`, and a change from x to 0 counts as one.
 
 ## Clocks and capture
 
 Each sub-ADC's code is captured on the rising edge of its own `cap[k]` and shifted into a four-deep register, one per threshold, so that the last four samples of sub-ADC k are always at hand. A 2-bit counter on `cap[0]` divides it by four, and its upper bit is `word_clk`.
 
-Once a word, each phase copies its four samples into a hold register. Phase 0 loads when the divider reads 2 and phases 1 to 3 when it reads 3, because `cap[0]` sees the divider one edge before the lagging phases. The four hold registers then load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with at least 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
+Once a word, each phase copies its four samples into a hold register. Phase 0 loads when the divider reads 2 and phases 1 to 3 when it reads 3, because `cap[0]` sees the divider one edge before the lagging phases. The four hold registers then load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with about 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
 
 Sample i of sub-ADC k becomes symbol 4i + k of the word. A word's last symbol is captured on a `cap[3]` edge, and its decisions appear on `data` 5.125 ns later, at the third rising edge of `word_clk` after that capture.
 
@@ -88,7 +88,7 @@ Every state returns to RESET when CONTROL.enable is 0 or restart is written. Tim
 | 0 | none | |
 | 1 | no signal | ACQUIRE has not seen both a symbol above +1 LSB and one below -1 LSB at START_CODE within SIGNAL_TIMEOUT |
 | 2 | DAC at a limit | the FS code stays at `CodeMin` or `CodeMax` for LIMIT_TIMEOUT words in ACQUIRE, TRACK, CHECK or LOCKED |
-| 3 | acquisition time-out | one cluster in ACQUIRE, or the loop in TRACK, does not settle within ACQUIRE_TIMEOUT |
+| 3 | acquisition time-out | one cluster in ACQUIRE does not settle and average within ACQUIRE_TIMEOUT, or the loop in TRACK does not settle within it |
 | 4 | no PRBS lock | the checker does not lock within LOCK_TIMEOUT in CHECK |
 
 ## Registers
