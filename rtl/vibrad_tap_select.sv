@@ -47,7 +47,8 @@ module vibrad_tap_select #(
   endfunction
 
   // CLUSTER SUMS
-  // With C = 3 (code + 1) for each cluster, h1 = 3 s1 / 16 and h2 = 3 s2 / 16 in DAC steps.
+  // Clusters come in quarter codes and C = 3 (code + 1), so h1 = 3 s1 / 16 and h2 = 3 s2 / 16
+  // in DAC steps.
   int s1, s2;
 
   always_comb begin
