@@ -51,7 +51,7 @@ Votes are summed into an integrator, and the code steps by one when the sum reac
 
 ### Acquisition
 
-With the DFE off, ACQUIRE first checks for a signal at START_CODE. It then runs the loop on clusters 0 to 3 in turn, each on the top threshold (L = 3), starting from START_CODE and then from the code where the previous cluster ended. Once a cluster has settled, its code is averaged over 2^`AverageWordsLog2` words and kept in quarter codes in CLUSTERS. Every cluster must therefore lie below 3 LSB at `CodeMax` (300 mV nominal), or acquisition ends at the code limit. A cluster pinned on 3 LSB at code c has the level C = 3 (c + 1) u, so
+With the DFE off, ACQUIRE first checks for a signal at START_CODE. It then runs the loop on clusters 0 to 3 in turn, each on the top threshold (L = 3), starting from START_CODE and then from the code where the previous cluster ended. Once a cluster has settled, its code is averaged over 2^`AverageWordsLog2` words and kept in quarter codes in CLUSTERS. Each cluster must lie below 3 LSB at `CodeMax` (300 mV nominal), or acquisition ends at the code limit. A cluster pinned on 3 LSB at code c has the level C = 3 (c + 1) u, so
 
 - h0 = (C0 + C1 + C2 + C3) / 4,
 - h1 = (C0 + C1 - C2 - C3) / 4,
