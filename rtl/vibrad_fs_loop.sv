@@ -27,8 +27,8 @@ module vibrad_fs_loop #(
 );
 
   localparam int IntegratorBits = $clog2(IntegratorLimit + 16) + 2;
-  localparam int WaitBits       = $clog2(LadderSettleWords + 1);
-  localparam int ReversalBits   = $clog2(SettleReversals + 1);
+  localparam int WaitBits       = $clog2(LadderSettleWords + 2);   // at least one bit
+  localparam int ReversalBits   = $clog2(SettleReversals + 2);
   localparam int SumBits        = AverageWordsLog2 + 6;
 
   localparam logic signed [IntegratorBits-1:0] Limit = IntegratorBits'(IntegratorLimit);

@@ -14,7 +14,7 @@ module vibrad_prbs_checker #(
   output logic [31:0] bit_count
 );
 
-  localparam int SyncBits = $clog2(SyncWords + 1);
+  localparam int SyncBits = $clog2(SyncWords + 2);   // at least one bit
   localparam logic [SyncBits-1:0] Enough = SyncBits'(SyncWords);
 
   logic [30:0]         history_q, history_d;   // last 31 bits, newest in bit 30

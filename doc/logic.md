@@ -133,7 +133,7 @@ CONTROL fields:
 | `IntegratorLimit` | 64 | net votes that step the FS code by one |
 | `LadderSettleWords` | 8 | words after a step whose votes are ignored, for the ladder and the pipeline |
 | `SettleReversals` | 4 | direction reversals of the FS code that mark a settled loop |
-| `AverageWordsLog2` | 8 | a settled code is averaged over 2^8 words |
+| `AverageWordsLog2` | 8 | a settled code is averaged over 2^8 words, at least 3 |
 | `HysteresisCodes` | 2 | code drift in tracking that re-rounds the taps |
 | `SyncWords` | 4 | consecutive clean words that lock the PRBS checker |
 | `LossErrors` | 4 | errors in one word that drop the checker's lock |
