@@ -14,7 +14,7 @@ module vibrad_tap_select #(
   output logic              done,            // end of a choice
   output logic signed [2:0] tap1,
   output logic signed [2:0] tap2,
-  output logic [1:0]        level,           // 0 until the first choice
+  output logic [1:0]        level,
   output logic [1:0]        cluster,
   output logic [5:0]        track_code,
   output logic [5:0]        code_ref
@@ -171,7 +171,7 @@ module vibrad_tap_select #(
       mode_d     = ModeIdle;
       tap1_d     = '0;
       tap2_d     = '0;
-      level_d    = 2'd0;
+      level_d    = 2'd3;
       cluster_d  = '0;
       code_ref_d = '0;
     end
@@ -204,7 +204,7 @@ module vibrad_tap_select #(
       best_code_q     <= '0;
       tap1            <= '0;
       tap2            <= '0;
-      level           <= 2'd0;
+      level           <= 2'd3;
       cluster         <= '0;
       track_code      <= '0;
       code_ref        <= '0;

@@ -101,7 +101,7 @@ Registers are 32 bits wide and sit on `word_clk`. Unused bits read 0, and writes
 | 0x04 | STATUS | RO | 0x0 | [2:0] state, [4] locked, [5] fail, [6] dfe_on, [7] prbs_sync |
 | 0x08 | FAIL_CAUSE | RO | 0x0 | [2:0] cause |
 | 0x0C | FS_CODE | RO | StartCode | [5:0] fs_code, [13:8] code at which the taps were last rounded |
-| 0x10 | TAPS | RO | 0x0 | [2:0] tap1, [6:4] tap2 (two's complement, LSB), [9:8] level (LSB, 0 before the first choice), [13:12] tracked cluster |
+| 0x10 | TAPS | RO | 0x300 | [2:0] tap1, [6:4] tap2 (two's complement, LSB), [9:8] level (LSB), [13:12] tracked cluster |
 | 0x14 | CLUSTERS | RO | 0x0 | [8x+7:8x] settled code of cluster x in quarter codes |
 | 0x18 | ERROR_COUNT | RO | 0x0 | [31:0] bit errors counted in LOCKED, saturating |
 | 0x1C | BIT_COUNT | RO | 0x0 | [31:0] bits compared in LOCKED, saturating |
