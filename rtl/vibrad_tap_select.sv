@@ -62,9 +62,9 @@ module vibrad_tap_select #(
   end
 
   // CANDIDATE COST
-  // Every length is scaled by 32 / DAC step, so the LSB is m / 32 and the cost is 32 times
-  // the rounding |h1 - tap1 LSB| + |h2 - tap2 LSB|. A choice puts the cluster on level L,
-  // so its LSB is 3 (code + 1) / L.
+  // Lengths are counted in 1/32 of a DAC step, so a candidate's LSB is m and its cost is the
+  // rounding |h1 - tap1 LSB| + |h2 - tap2 LSB|. A choice puts the cluster on level L, so its
+  // LSB is 3 (code + 1) / L DAC steps.
   int          m, candidate_code;
   logic [19:0] cost;
   logic allowed;
