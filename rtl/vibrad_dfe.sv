@@ -30,23 +30,23 @@ module vibrad_dfe (
   end
 
   // DECISION CHAIN
-  always_comb begin
-    logic [1:0]  history;
-    logic [15:0] minus_minus, minus_plus, plus_minus, plus_plus;
-    minus_minus   = candidate[0];
-    minus_plus  = candidate[1];
-    plus_minus  = candidate[2];
-    plus_plus = candidate[3];
-    history   = decisions[15:14];
-    for (int n = 0; n < 16; n++) begin
-      unique case (history)
-        2'b00:   decisions_d[n] = minus_minus[n];
-        2'b01:   decisions_d[n] = minus_plus[n];
-        2'b10:   decisions_d[n] = plus_minus[n];
-        default: decisions_d[n] = plus_plus[n];
-      endcase
-      history = {decisions_d[n], history[1]};
+  // Each stage is its own net so that the chain is not one vector that feeds itself.
+  for (genvar n = 0; n < 16; n++) begin : g_chain
+    logic [3:0] options;
+    logic [1:0] history;
+    logic       decision;
+
+    if (n == 0) begin : g_first
+      assign history = decisions[15:14];
+    end else if (n == 1) begin : g_second
+      assign history = {g_chain[0].decision, decisions[15]};
+    end else begin : g_later
+      assign history = {g_chain[n-1].decision, g_chain[n-2].decision};
     end
+
+    assign options        = {candidate[3][n], candidate[2][n], candidate[1][n], candidate[0][n]};
+    assign decision       = options[history];
+    assign decisions_d[n] = decision;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -67,10 +67,19 @@ module vibrad_fs_loop #(
   assign up_votes   = member & ~(level_bits ^ decisions);
   assign down_votes = member & (level_bits ^ decisions);
 
-  always_comb begin
-    net = '0;
-    for (int n = 0; n < 16; n++) net = net + 6'(up_votes[n]) - 6'(down_votes[n]);
-  end
+  logic [4:0] up_count, down_count;
+
+  vibrad_popcount u_up_count (
+    .bits  (up_votes),
+    .count (up_count)
+  );
+
+  vibrad_popcount u_down_count (
+    .bits  (down_votes),
+    .count (down_count)
+  );
+
+  assign net = $signed({1'b0, up_count}) - $signed({1'b0, down_count});
 
   // INTEGRATOR AND CODE STEP
   always_comb begin

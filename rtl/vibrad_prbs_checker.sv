@@ -16,6 +16,7 @@ module vibrad_prbs_checker #(
 
   localparam int SyncBits = $clog2(SyncWords + 2);   // at least one bit
   localparam logic [SyncBits-1:0] Enough = SyncBits'(SyncWords);
+  localparam logic [4:0]          Loss   = 5'(LossErrors);
 
   logic [30:0]         history_q, history_d;   // last 31 bits, newest in bit 30
   logic [SyncBits-1:0] clean_q, clean_d;
@@ -26,35 +27,42 @@ module vibrad_prbs_checker #(
   // Out of lock each bit is predicted from the received bits, so a bit error shows up three
   // times and the checker locks after SyncWords clean words. In lock the prediction runs
   // on from its own bits and every bit error counts once.
-  logic [15:0] self_errors, locked_errors;
-  logic [30:0] received_next, predicted_next;
+  logic [15:0] self_errors, locked_errors, predicted;
+  logic [4:0]  errors;
+  logic [5:0]  predicted_early, predicted_middle;
+  logic [3:0]  predicted_late;
+  logic [46:0] received;
+
+  assign received = {data, history_q};
+
+  // PRBS7 in three steps, since its taps reach back into the same word
+  assign predicted_early  = history_q[30:25] ^ history_q[29:24];
+  assign predicted_middle = predicted_early ^ {predicted_early[4:0], history_q[30]};
+  assign predicted_late   = predicted_middle[3:0] ^ {predicted_middle[2:0], predicted_early[5]};
 
   always_comb begin
-    logic [46:0] received, predicted;
-    received  = {data, history_q};
-    predicted = {16'b0, history_q};
     if (prbs31) begin
-      self_errors      = received[46:31] ^ received[18:3] ^ received[15:0];
-      predicted[46:31] = predicted[18:3] ^ predicted[15:0];
+      self_errors = received[46:31] ^ received[18:3] ^ received[15:0];
+      predicted   = history_q[18:3] ^ history_q[15:0];
     end else begin
       self_errors = received[46:31] ^ received[40:25] ^ received[39:24];
-      for (int n = 31; n < 47; n++) predicted[n] = predicted[n-6] ^ predicted[n-7];
+      predicted   = {predicted_late, predicted_middle, predicted_early};
     end
-    locked_errors  = received[46:31] ^ predicted[46:31];
-    received_next  = received[46:16];
-    predicted_next = predicted[46:16];
   end
+
+  assign locked_errors = data ^ predicted;
+
+  vibrad_popcount u_error_count (
+    .bits  (locked_errors),
+    .count (errors)
+  );
 
   // SYNC AND COUNTS
   always_comb begin
-    int   errors;
     logic [32:0] error_sum;
     logic [32:0] bit_sum;
 
-    errors = 0;
-    for (int n = 0; n < 16; n++) errors += int'(locked_errors[n]);
-
-    history_d     = sync ? predicted_next : received_next;
+    history_d     = sync ? {predicted, history_q[30:16]} : received[46:16];
     clean_d       = clean_q;
     sync_d        = sync;
     error_count_d = error_count;
@@ -65,7 +73,7 @@ module vibrad_prbs_checker #(
       if (self_errors != '0 || data == '0) clean_d = '0;
       else if (clean_q != Enough)          clean_d = clean_q + 1'b1;
       if (clean_d == Enough) sync_d = 1'b1;
-    end else if (errors >= int'(LossErrors)) begin
+    end else if (errors >= Loss) begin
       sync_d  = 1'b0;
       clean_d = '0;
     end

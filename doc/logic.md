@@ -155,4 +155,4 @@ The flow must know these relations, which the logic relies on:
 | Check | Result | Run |
 |---|---|---|
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make lint` |
-| Yosys `synth -top vibrad_rx_logic` | 6260 generic cells, of which 1098 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
+| Yosys `synth -top vibrad_rx_logic` | 6250 generic cells, of which 1098 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
