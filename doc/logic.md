@@ -29,7 +29,7 @@ Each sub-ADC's code is captured on the rising edge of its own `cap[k]` and shift
 
 Once a word, each phase copies its four samples into a hold register. Phase 0 loads when the divider reads 2 and phases 1 to 3 when it reads 3, because `cap[0]` sees the divider one edge before the lagging phases. The four hold registers then load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with about 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
 
-Sample i of sub-ADC k becomes symbol 4i + k of the word. A word's last symbol is captured on a `cap[3]` edge, and its decisions appear on `data` 5.125 ns later, at the third rising edge of `word_clk` after that capture.
+Sample i of sub-ADC k becomes symbol 4i + k of the word. A word's last symbol is captured on a `cap[3]` edge, and the word's decisions appear on `data` 5.125 ns later, at the third rising edge of `word_clk` after that capture.
 
 ## Decoding and DFE
 
@@ -41,7 +41,7 @@ The DFE takes the thermometer bit at threshold index 3 + tap1 d[n-1] + tap2 d[n-
 
 The ladder's LSB at the ADC input is (fs_code + 1) u, with u = 1.5625 mV nominal. The loop moves the code so that one cluster of the received signal sits on one threshold.
 
-Cluster x is the set of symbols whose history, relative to the symbol itself, is (d[n] d[n-1], d[n] d[n-2]) = (+1, +1), (+1, -1), (-1, +1) and (-1, -1) for x = 0 to 3. Its level is h0 + h1 d[n] d[n-1] + h2 d[n] d[n-2]. Only symbols in the tracked cluster vote, so every vote sees the same level and the loop has no dead zone:
+Cluster x is the set of symbols whose history, relative to the symbol itself, is (d[n] d[n-1], d[n] d[n-2]) = (+1, +1), (+1, -1), (-1, +1) and (-1, -1) for x = 0 to 3. Its level, the magnitude of y, is h0 + h1 d[n] d[n-1] + h2 d[n] d[n-2]. Only symbols in the tracked cluster vote, so every vote sees the same level and the loop has no dead zone:
 
 - a symbol with d[n] = +1 reads the bit at threshold +L LSB, and a set bit votes for a higher code,
 - a symbol with d[n] = -1 reads the mirrored bit at -L LSB, and a clear bit votes for a higher code,
@@ -144,7 +144,7 @@ The flow must know these relations, which the logic relies on:
 
 - `cap[k]` are four clocks of 500 ps from one source, `cap[k]` lagging `cap[0]` by k x 125 ps.
 - `word_clk` is a generated clock, `cap[0]` divided by four at the output of the divider flop.
-- The divider count reaches the load flop of phase k with k x 125 ps of setup time (125 ps for `cap[1]`), which default timing of these clocks gives.
+- The divider count reaches the load flop of phase k with k x 125 ps of setup time (125 ps for `cap[1]`), and default timing of these clocks checks it.
 - The sub-ADC inputs have an input delay on their own `cap[k]` of 275 ps (max) and 125 ps (min), and the capture clock tree's latency must stay under 120 ps.
 - The paths from the hold registers into `word_clk` need no exception.
 
