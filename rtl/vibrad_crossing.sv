@@ -32,7 +32,8 @@ module vibrad_crossing #(
   // The hold registers load 0, 125, 250 and 375 ps after one cap[0] edge and keep their
   // value for 2 ns. word_clk rises 1 ns after that cap[0] edge and the next loads come 1 ns
   // after word_clk, so every path here has about 600 ps of setup and 1 ns of hold slack and
-  // needs no synchroniser.
+  // needs no synchroniser. Static timing needs a multicycle exception on these paths, since
+  // by default it pairs each word_clk edge with the cap[k] edge just before it.
   always_ff @(posedge word_clk or negedge word_rst_n) begin
     if (!word_rst_n) word_samples <= '0;
     else             word_samples <= hold_q;

@@ -146,7 +146,7 @@ The flow must know these relations, which the logic relies on:
 - `word_clk` is a generated clock, `cap[0]` divided by four at the output of the divider flop.
 - The divider count reaches the load flop of phase k with k x 125 ps of setup time (125 ps for `cap[1]`), and default timing of these clocks checks it.
 - The sub-ADC inputs have an input delay on their own `cap[k]` of 275 ps (max) and 125 ps (min), and the capture clock tree's latency must stay under 120 ps.
-- The paths from the hold registers into `word_clk` need no exception.
+- The hold registers change only on their load edge, which comes 1000 - 125k ps before the `word_clk` edge that captures them, and the next load comes 1000 + 125k ps after that edge. These paths need a multicycle exception, because by default static timing pairs each `word_clk` edge with the `cap[k]` edge just before it (500 - 125k ps of setup, and a hold check against the `cap[0]` edge that also launches `word_clk`).
 
 ## Checks
 
