@@ -1,5 +1,5 @@
 # Logic: word logic too slow in Icarus
 
-The first logic held each word as 16 codes of 7 bits and walked them in `always_comb` loops: the majority vote, the DFE's candidate bits, the FS loop's votes and the PRBS checker's prediction and error count. Icarus 13 rejects a select such as `therm[n][j]` with a loop variable in a packed array of two levels, so each loop copied a code into a local first. The logic then simulated at about 2 ms a word, and a logic bench case that tracks 10^5 words would have spent most of the bench's 2 minutes in the logic alone.
+The first logic held each word as 16 codes of 7 bits and walked them in `always_comb` loops: the majority vote, the DFE's candidate bits, the FS loop's votes and the PRBS checker's prediction and error count. Icarus 13 rejects a select such as `therm[n][j]` with a loop variable in a packed array of two levels, so each loop copied a code into a local first. The logic then simulated at about 2 ms a word, and a logic bench case that tracks 10^5 words would have spent more than the bench's 2 minutes in the logic alone.
 
-We turned the codes into seven threshold planes of 16 symbols, so that bubble correction, the DFE's candidates, the vote masks and the PRBS prediction became a few vector operations. Votes and errors are counted by a bit-field adder tree, and each stage of the DFE chain is its own net. On a smoke bench of 4000 words with a PRBS7 line model, stimulus included, the loops took 11 to 14 s and the planes 7 to 9 s (three runs each on a loaded machine). On a second smoke bench of 4000 words with a random feed, the adder tree and the chain as nets took the run from 3.3 to 2.4 s (best of three). The synthesised logic did not grow (6373 generic cells in Yosys before, 6250 after).
+We turned the codes into seven threshold planes of 16 symbols, so that bubble correction, the DFE's candidates, the vote masks and the PRBS prediction became a few vector operations. Votes and errors are counted by a bit-field adder tree, and each stage of the DFE chain is its own net. On a smoke bench of 4000 words with a PRBS7 line model (our own, not kept), stimulus included, the loops took 11 to 14 s and the planes 7 to 9 s (three runs each on a loaded machine). On a second smoke bench of 4000 words with a random feed, the adder tree and the chain as nets took the run from 3.3 to 2.4 s (best of three). The synthesised logic did not grow (6373 generic cells in Yosys before, 6250 after).
