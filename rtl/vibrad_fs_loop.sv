@@ -55,6 +55,7 @@ module vibrad_fs_loop #(
   logic [2:0]        upper_index, lower_index;
   logic [17:0]       history;
   logic [15:0]       member, level_bits, up_votes, down_votes;
+  logic [4:0]        up_count, down_count;
   logic signed [5:0] net;
 
   assign upper_index = 3'd3 + {1'b0, level};
@@ -66,8 +67,6 @@ module vibrad_fs_loop #(
   assign level_bits = (decisions & therm[upper_index]) | (~decisions & therm[lower_index]);
   assign up_votes   = member & ~(level_bits ^ decisions);
   assign down_votes = member & (level_bits ^ decisions);
-
-  logic [4:0] up_count, down_count;
 
   vibrad_popcount u_up_count (
     .bits  (up_votes),
