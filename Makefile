@@ -16,7 +16,7 @@ $(VENV)/stamp: requirements.txt
 build: venv
 	$(PYTHON) benches/channel_gen.py --check
 
-check: build
+check: build lint
 	$(PYTHON) -m pytest -q tests
 
 lane: venv
