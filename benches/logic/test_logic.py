@@ -1,0 +1,304 @@
+import functools
+import json
+import os
+import time
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import RisingEdge, Timer
+
+from vibrad import training
+from vibrad.training import (ACQUIRE_TIMEOUT, BIT_COUNT, CLEAR_COUNTS, CLUSTERS, CONTROL, ENABLE,
+                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31,
+                             SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS, TAPS, Harness, Line)
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+OUTPUTS = ("word_clk", "data", "fs_code", "locked", "fail", "prdata", "pready", "pslverr")
+EYE_SHARE = 0.8
+TRACK_WORDS = 100000
+CODE_SPAN = 2             # codes; an LMS dither of one step either way is no limit cycle
+ERRORS = 24
+ERROR_SPACING = 97        # symbols, so that no word carries more than one error
+
+
+def record(name, **figures):
+    path = os.environ.get("LOGIC_RECORD")
+    if path:
+        with open(path, "a") as stream:
+            stream.write(json.dumps(dict(case=name, **figures), default=str) + "\n")
+
+
+def case(function):
+    """A bench case that records its CPU time and its outcome."""
+
+    @functools.wraps(function)
+    async def timed(dut):
+        start = time.process_time()
+        figures = {}
+        try:
+            await function(dut, figures)
+        except BaseException as error:
+            record(function.__name__, passed=False, cpu_s=round(time.process_time() - start, 2),
+                   error=str(error).splitlines()[0] if str(error) else type(error).__name__, **figures)
+            raise
+        record(function.__name__, passed=True, cpu_s=round(time.process_time() - start, 2), **figures)
+
+    return cocotb.test()(timed)
+
+
+def load(name):
+    path = CASES / f"{name}.json"
+    if not path.exists():
+        raise AssertionError(f"expected the case file {path.relative_to(ROOT)}, saw none")
+    return training.load_case(path)
+
+
+def check(failures, what, expected, seen):
+    if expected != seen:
+        failures.append(f"{what}: expected {expected}, saw {seen}")
+
+
+async def trained(dut, name, figures, **options):
+    """Train on a case from reset and check that it locked."""
+    case_data = load(name)
+    harness = Harness(dut, Line(case_data, seed=1))
+    result = await harness.train(**options)
+    figures.update({key: result[key] for key in ("fs_code", "tap1", "tap2", "level", "cluster", "words",
+                                                 "state", "fail_cause")})
+    if not result["locked"]:
+        raise AssertionError(f"{name}: expected LOCKED, saw {result['state']} (cause {result['fail_cause']}) "
+                             f"after {result['words']} words at code {result['fs_code']}")
+    return case_data, harness, result
+
+
+def eye_check(case_data, result, figures):
+    best = training.best_eye(case_data)
+    got = training.eye(case_data, result["fs_code"], result["tap1"], result["tap2"])
+    figures.update(eye_mv=round(got, 2), best_eye_mv=round(best["eye_mv"], 2),
+                   best=(best["fs_code"], best["tap1"], best["tap2"]))
+    if best["eye_mv"] <= 0:
+        raise AssertionError(f"expected an open reference eye, saw {best['eye_mv']:.1f} mV at code "
+                             f"{best['fs_code']} with taps {best['tap1']}, {best['tap2']}")
+    if got < EYE_SHARE * best["eye_mv"]:
+        raise AssertionError(
+            f"expected an eye of at least {EYE_SHARE * best['eye_mv']:.1f} mV (80 % of {best['eye_mv']:.1f} mV at "
+            f"code {best['fs_code']}, taps {best['tap1']}, {best['tap2']}), saw {got:.1f} mV at code "
+            f"{result['fs_code']}, taps {result['tap1']}, {result['tap2']}")
+
+
+# RESET
+
+@case
+async def reset(dut, figures):
+    unknown = set()
+
+    def sample():
+        for name in OUTPUTS:
+            text = str(getattr(dut, name).value)
+            for bit, level in enumerate(reversed(text)):
+                if level not in "01":
+                    unknown.add(f"{name}[{bit}]" if len(text) > 1 else name)
+
+    # inputs known from time 0; rst_n falls from unknown
+    dut.rst_n.value = 0
+    for _ in range(32):
+        await Timer(250, "ps")
+        sample()
+    dut.rst_n.value = 1
+    for _ in range(64):
+        await RisingEdge(dut.frame)
+        await Timer(600, "ps")
+        sample()
+
+    figures["reset_unknowns"] = len(unknown)
+    if unknown:
+        raise AssertionError(f"expected no unknown output bit, saw {len(unknown)}: {', '.join(sorted(unknown))}")
+
+
+# REGISTERS
+
+RESET_VALUES = {
+    CONTROL: 0x1, FAIL_CAUSE: 0x0, FS_CODE: 31, TAPS: 0x0, CLUSTERS: 0x0, ERROR_COUNT: 0x0, BIT_COUNT: 0x0,
+    SETTLE_WORDS: 25000, SIGNAL_TIMEOUT: 4096, ACQUIRE_TIMEOUT: 65536, LIMIT_TIMEOUT: 4096,
+    LOCK_TIMEOUT: 4096, START_CODE: 31,
+}
+WRITABLE = {SETTLE_WORDS: 0xFFFFFF, SIGNAL_TIMEOUT: 0xFFFFFF, ACQUIRE_TIMEOUT: 0xFFFFFF,
+            LIMIT_TIMEOUT: 0xFFFFFF, LOCK_TIMEOUT: 0xFFFFFF, START_CODE: 0x3F}
+
+
+@case
+async def registers(dut, figures):
+    harness = Harness(dut, Line(load("synthetic_no_signal")))
+    failures = []
+    await harness.reset()
+    harness.feeder = cocotb.start_soon(harness.feed())
+
+    # reset values
+    for address, value in RESET_VALUES.items():
+        check(failures, f"reset value of {address:#04x}", hex(value), hex(await harness.read(address)))
+    check(failures, "STATUS after reset (SETTLE)", hex(0x1), hex(await harness.read(STATUS)))
+    check(failures, "fs_code port after reset", 31, harness.codes[-1])
+
+    # write and read back
+    await harness.write(CONTROL, 0)
+    for address, mask in WRITABLE.items():
+        for pattern in (0xFFFFFFFF, 0x5A5A5A5A, 0x00A5A5A5 & mask or 1):
+            await harness.write(address, pattern)
+            check(failures, f"{address:#04x} after writing {pattern:#x}", hex(pattern & mask),
+                  hex(await harness.read(address)))
+    await harness.write(CONTROL, 0x1F)
+    check(failures, "CONTROL after writing 0x1f (restart and clear_counts read 0)", hex(0x7),
+          hex(await harness.read(CONTROL)))
+
+    # start code reaches the ladder in RESET
+    await harness.write(CONTROL, 0)
+    await harness.write(START_CODE, 17)
+    await harness.run(words=8)
+    check(failures, "fs_code port in RESET after START_CODE = 17", 17, harness.codes[-1])
+    check(failures, "STATUS with enable low (RESET)", hex(0x0), hex(await harness.read(STATUS)))
+
+    # slave errors
+    _, error = await harness.access(STATUS, 0x1)
+    check(failures, "pslverr on a write to STATUS", 1, error)
+    _, error = await harness.access(0x40)
+    check(failures, "pslverr on a read of 0x40", 1, error)
+    _, error = await harness.access(0x40, 0x1)
+    check(failures, "pslverr on a write to 0x40", 1, error)
+    _, error = await harness.access(CONTROL)
+    check(failures, "pslverr on a read of CONTROL", 0, error)
+    await Timer(1, "ns")
+    check(failures, "prdata between transfers", 0, int(dut.prdata.value))
+
+    figures["mismatches"] = len(failures)
+    if failures:
+        raise AssertionError("; ".join(failures))
+
+
+# TRAINING AT EACH CORNER
+
+def corner_case(corner):
+    async def train_corner(dut, figures):
+        case_data, _, result = await trained(dut, f"pulse_{corner}", figures)
+        eye_check(case_data, result, figures)
+
+    train_corner.__name__ = train_corner.__qualname__ = f"train_{corner}"
+    return case(train_corner)
+
+
+for _corner in CORNERS:
+    globals()[f"train_{_corner}"] = corner_case(_corner)
+
+
+# DESIGN REVIEW CASES
+
+@case
+async def taps_at_quarter_h1(dut, figures):
+    case_data, _, result = await trained(dut, "synthetic_dr1", figures)
+    if (result["tap1"], result["tap2"]) != (1, 0):
+        raise AssertionError(f"h1/h0 = 0.25: expected taps 1, 0, saw {result['tap1']}, {result['tap2']} "
+                             f"at code {result['fs_code']}")
+    eye_check(case_data, result, figures)
+
+
+@case
+async def tracking_without_limit_cycle(dut, figures):
+    case_data, harness, result = await trained(dut, "synthetic_dr2", figures)
+    start = len(harness.codes)
+    mark = len(harness.trace)
+    rounded = result["rounded_at"]
+    dropped = []
+
+    def watch(h):
+        if not h.locked or h.fail:
+            dropped.append(h.words)
+        return bool(dropped)
+
+    await harness.run(words=TRACK_WORDS, until=watch)
+    end = await harness.result(0)
+    codes = harness.codes[start:]
+    changes = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
+    span = max(codes) - min(codes)
+    figures.update(tracked_words=len(codes), code_min=min(codes), code_max=max(codes), code_changes=changes,
+                   taps_after=(end["tap1"], end["tap2"]))
+
+    failures = []
+    if dropped:
+        failures.append(f"expected LOCKED for {TRACK_WORDS} words, saw it drop after {dropped[0] - start} words "
+                        f"({end['state']}, cause {end['fail_cause']})")
+    check(failures, "taps after tracking", (result["tap1"], result["tap2"]), (end["tap1"], end["tap2"]))
+    check(failures, "code at which the taps were rounded", rounded, end["rounded_at"])
+    if span > CODE_SPAN:
+        failures.append(f"expected the FS code within {CODE_SPAN} codes over {len(codes)} words, saw "
+                        f"{min(codes)} to {max(codes)} with {changes} changes")
+    retaps = [row for row in harness.trace[mark:] if row[2:] != (result["tap1"], result["tap2"])]
+    if retaps:
+        failures.append(f"expected no tap change in tracking, saw {retaps[:4]}")
+    if failures:
+        raise AssertionError("; ".join(failures))
+    eye_check(case_data, end, figures)
+
+
+# CALIBRATION THAT CANNOT SUCCEED
+
+async def failing(dut, name, cause, figures):
+    harness = Harness(dut, Line(load(name), seed=1))
+    result = await harness.train()
+    figures.update(state=result["state"], fail_cause=result["fail_cause"], words=result["words"],
+                   fs_code=result["fs_code"])
+    if not result["fail"] or result["fail_cause"] != cause:
+        raise AssertionError(f"{name}: expected FAIL with cause '{cause}', saw {result['state']} with cause "
+                             f"'{result['fail_cause']}' after {result['words']} words at code {result['fs_code']}")
+    check_figures = []
+    check(check_figures, "fail port", 1, int(dut.fail.value))
+    check(check_figures, "locked port", 0, int(dut.locked.value))
+    if check_figures:
+        raise AssertionError("; ".join(check_figures))
+
+
+@case
+async def fail_no_signal(dut, figures):
+    await failing(dut, "synthetic_no_signal", "no signal", figures)
+
+
+@case
+async def fail_dac_limit(dut, figures):
+    await failing(dut, "synthetic_dac_limit", "DAC at a limit", figures)
+
+
+# PRBS31 ERRORS
+
+@case
+async def prbs31_errors(dut, figures):
+    case_data, harness, result = await trained(dut, "synthetic_clean", figures)
+    line = harness.line
+    await harness.write(CONTROL, ENABLE | PRBS31 | CLEAR_COUNTS)
+    await harness.run(words=8)
+    before = await harness.read(ERROR_COUNT)
+
+    # whole-code errors, and single bubbles that the decoder must correct
+    first = (line.word + 16) * training.WORD
+    flips = [first + i * ERROR_SPACING for i in range(ERRORS)]
+    bubbles = [n + ERROR_SPACING // 2 for n in flips]
+    line.flips.update(flips)
+    line.bubbles.update(bubbles)
+    last = bubbles[-1] // training.WORD + 32
+    await harness.run(words=last - line.word)
+    errors = await harness.read(ERROR_COUNT)
+    bits = await harness.read(BIT_COUNT)
+
+    # in lock the checker predicts from its own state, so each wrong bit counts once
+    expected = len(flips)
+    figures.update(injected=ERRORS, bubbles=len(line.bubbled), expected_errors=expected, counted_errors=errors,
+                   errors_before=before, bits=bits)
+    failures = []
+    check(failures, "taps on a pulse with no ISI", (0, 0), (result["tap1"], result["tap2"]))
+    if not line.bubbled:
+        failures.append(f"expected some of the {len(bubbles)} bubbles to be clear of the thresholds, saw none")
+    check(failures, "errors counted before injection", 0, before)
+    check(failures, f"errors counted for {ERRORS} whole-code errors and {len(bubbles)} bubbles", expected, errors)
+    if not harness.locked:
+        failures.append("expected LOCKED through the injected errors, saw it drop")
+    if failures:
+        raise AssertionError("; ".join(failures))

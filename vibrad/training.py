@@ -1,0 +1,454 @@
+import json
+import os
+import sys
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.triggers import Event, FallingEdge, Lock, RisingEdge, Timer
+
+from vibrad import equaliser
+
+ROOT = Path(__file__).resolve().parent.parent
+WORD = 16
+SUBADCS = 4
+THRESHOLDS = 7
+CODES = 64
+CHUNK_WORDS = 4096
+TAIL_SYMBOLS = 16
+POLYNOMIALS = {7: (7, 6), 31: (31, 28)}
+KEYS = ("generator", "corner", "ui_ps", "phase_ps", "cursors_mv", "main", "tail_mv",
+        "lsb_mv", "offsets_mv", "noise_mv")
+
+
+class CaseError(ValueError):
+    pass
+
+
+# CASE FILE
+
+def load_case(path):
+    """Read a pulse case and check its keys and shapes."""
+    path = Path(path)
+    try:
+        case = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CaseError(f"{path}: {error}") from error
+    return check_case(case, str(path))
+
+
+def check_case(case, name="case"):
+    if not isinstance(case, dict):
+        raise CaseError(f"{name}: not a JSON object")
+    missing = [key for key in KEYS if key not in case]
+    if missing:
+        raise CaseError(f"{name}: missing {', '.join(missing)}")
+    cursors = np.asarray(case["cursors_mv"], dtype=float)
+    if cursors.ndim != 1 or not 0 <= case["main"] < len(cursors):
+        raise CaseError(f"{name}: main cursor {case['main']} is not in cursors_mv")
+    if np.shape(case["lsb_mv"]) != (CODES,):
+        raise CaseError(f"{name}: lsb_mv needs {CODES} values")
+    if np.shape(case["offsets_mv"]) != (SUBADCS, THRESHOLDS):
+        raise CaseError(f"{name}: offsets_mv needs {SUBADCS} lists of {THRESHOLDS}")
+    if case["ui_ps"] != 125:
+        raise CaseError(f"{name}: ui_ps is {case['ui_ps']}, not 125")
+    values = np.concatenate([cursors, [case["tail_mv"], case["noise_mv"]],
+                             np.ravel(case["lsb_mv"]), np.ravel(case["offsets_mv"])])
+    if not np.all(np.isfinite(values)):
+        raise CaseError(f"{name}: a value is not a finite number")
+    if np.any(np.asarray(case["lsb_mv"]) <= 0) or case["noise_mv"] < 0:
+        raise CaseError(f"{name}: lsb_mv must be positive and noise_mv not negative")
+    return case
+
+
+def main_cursors(case):
+    """h0, h1, h2 and the residual ISI (other cursors and the tail), in mV."""
+    cursors = np.asarray(case["cursors_mv"], dtype=float)
+    main = case["main"]
+    h = [cursors[main + m] if main + m < len(cursors) else 0.0 for m in range(3)]
+    residual = np.abs(cursors).sum() - sum(abs(value) for value in h) + abs(case["tail_mv"])
+    return h[0], h[1], h[2], residual
+
+
+# EYE
+
+def used_thresholds(tap1, tap2):
+    return sorted({3 + tap1 * d1 + tap2 * d2 for d1 in (-1, 1) for d2 in (-1, 1)})
+
+
+def eye(case, code, tap1, tap2):
+    """Peak-distortion margin in mV at one FS code and whole-LSB tap pair."""
+    h0, h1, h2, residual = main_cursors(case)
+    lsb = case["lsb_mv"][code]
+    offsets = np.abs(np.asarray(case["offsets_mv"], dtype=float))
+    offset = max(offsets[:, j].max() for j in used_thresholds(tap1, tap2))
+    return h0 - abs(h1 - tap1 * lsb) - abs(h2 - tap2 * lsb) - residual - offset
+
+
+def holdable_codes(case):
+    h0, h1, h2, _ = main_cursors(case)
+    return equaliser.cluster_codes(h0, h1, h2, np.asarray(case["lsb_mv"], dtype=float))
+
+
+def best_eye(case):
+    """Widest eye over the codes that the FS loop can hold and every tap pair."""
+    best = None
+    for code in holdable_codes(case):
+        for tap1, tap2 in equaliser.TAPS:
+            margin = eye(case, code, tap1, tap2)
+            if best is None or margin > best[0]:
+                best = (margin, code, tap1, tap2)
+    return dict(eye_mv=best[0], fs_code=best[1], tap1=best[2], tap2=best[3])
+
+
+# LINE
+
+def prbs(order, count, seed=1, start=None):
+    """PRBS7 (x^7 + x^6 + 1) or PRBS31 (x^31 + x^28 + 1) bits, b[n] = b[n - long] ^ b[n - short].
+
+    With start, the sequence goes on from the last bits of start.
+    """
+    long, short = POLYNOMIALS[order]
+    if start is None:
+        start = np.array([(seed >> i) & 1 for i in range(long)], dtype=np.uint8)
+        if not start.any():
+            raise ValueError("a PRBS seed must not be zero")
+    bits = np.concatenate([np.asarray(start[-long:], dtype=np.uint8), np.zeros(count, dtype=np.uint8)])
+    step = short
+    n = long
+    while n < len(bits):
+        end = min(n + step, len(bits))
+        bits[n:end] = bits[n - long:end - long] ^ bits[n - short:end - short]
+        n = end
+    return bits[long:]
+
+
+class Line:
+    """The case's channel, noise and sub-ADC thresholds, one 16-symbol word at a time."""
+
+    def __init__(self, case, seed=1, order=31, bits=None):
+        self.case = case
+        self.order = order
+        self.cursors = np.asarray(case["cursors_mv"], dtype=float)
+        self.main = case["main"]
+        self.last = len(self.cursors) - 1 - self.main
+        self.rng = np.random.default_rng(seed)
+        self.source = bits
+        self.bits = np.zeros(0, dtype=np.uint8)
+        self.levels = np.zeros(0)
+        self.word = 0
+        self.flips = set()
+        self.bubbles = set()
+        self.bubbled = []
+
+        lsb = np.asarray(case["lsb_mv"], dtype=float)
+        offsets = np.asarray(case["offsets_mv"], dtype=float)
+        steps = np.arange(THRESHOLDS) - 3
+        subadc = np.arange(WORD) % SUBADCS
+        self.thresholds = steps[None, None, :] * lsb[:, None, None] + offsets[subadc][None, :, :]
+
+    def extend(self, words):
+        """Levels with noise for the next words, with enough bits on both sides for the ISI."""
+        history = self.last + TAIL_SYMBOLS
+        start = len(self.levels)
+        need = start + words * WORD + self.main + history
+        if self.source is not None:
+            new = np.resize(self.source, need)[len(self.bits):]
+        elif len(self.bits) == 0:
+            new = prbs(self.order, need)
+        else:
+            new = prbs(self.order, need - len(self.bits), start=self.bits)
+        self.bits = np.concatenate([self.bits, new])
+
+        symbols = 2.0 * self.bits.astype(float) - 1.0
+        count = words * WORD
+        index = np.arange(start, start + count) + history
+        y = np.zeros(count)
+        for q, value in enumerate(self.cursors):
+            y += value * symbols[index + self.main - q]
+        if self.case["tail_mv"]:
+            sums = np.concatenate([[0.0], np.cumsum(symbols)])
+            newest = index - self.last - 1
+            y += self.case["tail_mv"] * (sums[newest + 1] - sums[newest + 1 - TAIL_SYMBOLS]) / TAIL_SYMBOLS
+        y += self.rng.normal(0.0, self.case["noise_mv"], count)
+        self.levels = np.concatenate([self.levels, y])
+
+    def sent(self, start, count):
+        """Bits sent as symbols start .. start + count - 1."""
+        history = self.last + TAIL_SYMBOLS
+        return self.bits[history + start:history + start + count]
+
+    def next_word(self, code):
+        """Thermometer bits of the next word, symbol s at bits 7 s .. 7 s + 6."""
+        first = self.word * WORD
+        if first + WORD > len(self.levels):
+            self.extend(CHUNK_WORDS)
+        levels = self.levels[first:first + WORD]
+        bits = levels[:, None] > self.thresholds[code]
+        if self.flips or self.bubbles:
+            sent = self.sent(first, WORD)
+            for n in range(first, first + WORD):
+                if n in self.flips:
+                    bits[n - first, :] = not sent[n - first]
+                # a bubble counts only where both neighbours of the centre bit agree with it
+                code = bits[n - first]
+                if n in self.bubbles and code[2] == code[3] == code[4]:
+                    code[3] = not code[3]
+                    self.bubbled.append(n)
+        self.word += 1
+        return int.from_bytes(np.packbits(bits.ravel(), bitorder="little").tobytes(), "little")
+
+
+# REGISTERS
+
+CONTROL = 0x00
+STATUS = 0x04
+FAIL_CAUSE = 0x08
+FS_CODE = 0x0C
+TAPS = 0x10
+CLUSTERS = 0x14
+ERROR_COUNT = 0x18
+BIT_COUNT = 0x1C
+SETTLE_WORDS = 0x20
+SIGNAL_TIMEOUT = 0x24
+ACQUIRE_TIMEOUT = 0x28
+LIMIT_TIMEOUT = 0x2C
+LOCK_TIMEOUT = 0x30
+START_CODE = 0x34
+
+ENABLE = 1 << 0
+PRBS31 = 1 << 1
+INVERT = 1 << 2
+RESTART = 1 << 3
+CLEAR_COUNTS = 1 << 4
+
+STATES = ("RESET", "SETTLE", "ACQUIRE", "TRACK", "CHECK", "LOCKED", "FAIL")
+CAUSES = ("none", "no signal", "DAC at a limit", "acquisition time-out", "no PRBS lock")
+SETTLE = 64               # words; the model has no coupling capacitors to settle
+POLL_WORDS = 64
+MAX_WORDS = 100000
+
+
+def signed3(value):
+    return value - 8 if value & 4 else value
+
+
+def unpack_taps(value):
+    return dict(tap1=signed3(value & 7), tap2=signed3((value >> 4) & 7),
+                level=(value >> 8) & 3, cluster=(value >> 12) & 3)
+
+
+# HARNESS
+
+class UnknownValue(AssertionError):
+    pass
+
+
+def resolved(signal, name):
+    value = signal.value
+    if not value.is_resolvable:
+        raise UnknownValue(f"{name} is {value} at {cocotb.utils.get_sim_time('ns')} ns")
+    return int(value)
+
+
+class Harness:
+    """Drives vibrad_rx_logic in logic_tb: reset, APB and one line word a frame."""
+
+    def __init__(self, dut, line=None):
+        self.dut = dut
+        self.line = line
+        self.words = 0
+        self.codes = []
+        self.trace = []
+        self.taps = (0, 0)
+        self.locked = 0
+        self.fail = 0
+        self.stop = None
+        self.done = Event()
+        self.apb_busy = Lock()
+        self.feeder = None
+
+    # APB
+    async def access(self, address, value=None):
+        clock = self.dut.word_clk
+        dut = self.dut
+        async with self.apb_busy:
+            await FallingEdge(clock)
+            dut.paddr.value = address
+            dut.pwrite.value = int(value is not None)
+            dut.pwdata.value = value if value is not None else 0
+            dut.psel.value = 1
+            dut.penable.value = 0
+            await FallingEdge(clock)
+            dut.penable.value = 1
+
+            # sample late in the access phase, clear of the rising edge
+            await Timer(800, "ps")
+            ready = resolved(dut.pready, "pready")
+            error = resolved(dut.pslverr, "pslverr")
+            data = resolved(dut.prdata, "prdata")
+            if not ready:
+                raise AssertionError(f"pready low in the access phase at address {address:#04x}")
+            await RisingEdge(clock)
+            await FallingEdge(clock)
+            dut.psel.value = 0
+            dut.penable.value = 0
+            dut.pwrite.value = 0
+            return data, error
+
+    async def read(self, address):
+        data, error = await self.access(address)
+        if error:
+            raise AssertionError(f"pslverr on a read of {address:#04x}")
+        return data
+
+    async def write(self, address, value):
+        _, error = await self.access(address, value)
+        if error:
+            raise AssertionError(f"pslverr on a write of {value:#x} to {address:#04x}")
+
+    # RESET AND START
+    async def reset(self, words=4):
+        self.dut.rst_n.value = 1
+        await RisingEdge(self.dut.frame)
+        self.dut.rst_n.value = 0
+        for _ in range(words):
+            await RisingEdge(self.dut.frame)
+        self.dut.rst_n.value = 1
+        for _ in range(2):
+            await RisingEdge(self.dut.frame)
+
+    async def start(self, order=31, settle=SETTLE, registers=()):
+        """Reset, hold the sequencer, set the registers, then enable it."""
+        await self.reset()
+        if self.feeder is None:
+            self.feeder = cocotb.start_soon(self.feed())
+        await self.write(CONTROL, 0)
+        await self.write(SETTLE_WORDS, settle)
+        for address, value in registers:
+            await self.write(address, value)
+        await self.write(CONTROL, ENABLE | (PRBS31 if order == 31 else 0))
+
+    # LINE
+    async def feed(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.frame)
+            code = resolved(dut.fs_code, "fs_code")
+            dut.word.value = self.line.next_word(code)
+            self.words += 1
+            self.codes.append(code)
+            if len(self.codes) < 2 or code != self.codes[-2]:
+                self.trace.append((self.words, code) + self.taps)
+            self.locked = resolved(dut.locked, "locked")
+            self.fail = resolved(dut.fail, "fail")
+            if self.words % POLL_WORDS == 0 and not self.apb_busy.locked():
+                cocotb.start_soon(self.poll())
+            if self.stop is not None and self.stop(self):
+                self.done.set()
+
+    async def poll(self):
+        taps = unpack_taps(await self.read(TAPS))
+        taps = (taps["tap1"], taps["tap2"])
+        if taps != self.taps:
+            self.taps = taps
+            self.trace.append((self.words, self.codes[-1]) + taps)
+
+    async def run(self, words=None, until=None):
+        """Feed words until the condition holds or the count is reached; True if it held."""
+        limit = self.words + (words if words is not None else MAX_WORDS)
+        held = []
+
+        def stop(harness):
+            if until is not None and until(harness):
+                held.append(True)
+                return True
+            return harness.words >= limit
+
+        self.stop = stop
+        self.done.clear()
+        await self.done.wait()
+        self.stop = None
+        return bool(held)
+
+    async def train(self, order=31, settle=SETTLE, registers=(), max_words=MAX_WORDS):
+        """From reset until locked or failed; the trained setting from the registers."""
+        await self.start(order, settle, registers)
+        first = self.words
+        await self.run(max_words, until=lambda harness: harness.locked or harness.fail)
+        return await self.result(self.words - first)
+
+    async def result(self, words):
+        status = await self.read(STATUS)
+        taps = unpack_taps(await self.read(TAPS))
+        code = await self.read(FS_CODE)
+        cause = await self.read(FAIL_CAUSE) & 7
+        return dict(fs_code=code & 63, rounded_at=(code >> 8) & 63, tap1=taps["tap1"], tap2=taps["tap2"],
+                    level=taps["level"], cluster=taps["cluster"], locked=bool(status >> 4 & 1),
+                    fail=bool(status >> 5 & 1), fail_cause=CAUSES[cause] if cause < len(CAUSES) else str(cause),
+                    state=STATES[status & 7] if status & 7 < len(STATES) else str(status & 7),
+                    words=words, trace=list(self.trace))
+
+
+# SIMULATOR
+
+def sources():
+    rtl = sorted((ROOT / "rtl").glob("*.sv"))
+    if not rtl:
+        raise FileNotFoundError(f"no RTL in {ROOT / 'rtl'}")
+    return rtl + [ROOT / "benches" / "logic" / "logic_tb.sv"]
+
+
+def build(folder):
+    """Compile the RTL and the wrapper with Icarus into folder."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel="logic_tb", build_dir=folder,
+                 timescale=("1ps", "1ps"), always=True)
+    return runner
+
+
+def simulate(runner, folder, module, environment, cases=None):
+    """Run one cocotb module, or some of its cases, in folder and return its results file."""
+    for path in (str(ROOT), str(ROOT / "benches" / "logic")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    return runner.test(test_module=module, hdl_toplevel="logic_tb", build_dir=folder, test_dir=folder,
+                       extra_env=environment, results_xml=str(Path(folder) / "results.xml"),
+                       testcase=cases or None)
+
+
+def train(case, folder, seed=1, order=31, max_words=MAX_WORDS):
+    """Run the RTL from reset on one case until locked or failed.
+
+    case is a case dict or the path of a case file. Returns fs_code, tap1, tap2, locked,
+    fail_cause, words and the trace of (word, fs_code, tap1, tap2).
+    """
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    case = load_case(case) if not isinstance(case, dict) else check_case(case)
+    case_path = folder / "case.json"
+    case_path.write_text(json.dumps(case))
+    result_path = folder / "training.json"
+    result_path.unlink(missing_ok=True)
+
+    runner = build(folder)
+    simulate(runner, folder, "vibrad.training",
+             {"VIBRAD_CASE": str(case_path), "VIBRAD_RESULT": str(result_path),
+              "VIBRAD_SEED": str(seed), "VIBRAD_ORDER": str(order), "VIBRAD_MAX_WORDS": str(max_words)})
+    if not result_path.exists():
+        raise RuntimeError(f"the training run in {folder} wrote no result")
+    result = json.loads(result_path.read_text())
+    result["trace"] = [tuple(row) for row in result["trace"]]
+    return result
+
+
+@cocotb.test(skip=os.environ.get("VIBRAD_CASE") is None)
+async def run_case(dut):
+    case = load_case(os.environ["VIBRAD_CASE"])
+    order = int(os.environ.get("VIBRAD_ORDER", 31))
+    line = Line(case, seed=int(os.environ.get("VIBRAD_SEED", 1)), order=order)
+    harness = Harness(dut, line)
+    result = await harness.train(order=order, max_words=int(os.environ.get("VIBRAD_MAX_WORDS", MAX_WORDS)))
+    Path(os.environ["VIBRAD_RESULT"]).write_text(json.dumps(result))
