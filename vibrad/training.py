@@ -191,9 +191,9 @@ class Line:
                 if n in self.flips:
                     bits[n - first, :] = not sent[n - first]
                 # a bubble counts only where both neighbours of the centre bit agree with it
-                code = bits[n - first]
-                if n in self.bubbles and code[2] == code[3] == code[4]:
-                    code[3] = not code[3]
+                thermometer = bits[n - first]
+                if n in self.bubbles and thermometer[2] == thermometer[3] == thermometer[4]:
+                    thermometer[3] = not thermometer[3]
                     self.bubbled.append(n)
         self.word += 1
         return int.from_bytes(np.packbits(bits.ravel(), bitorder="little").tobytes(), "little")

@@ -17,6 +17,7 @@ CASES = ROOT / "tests" / "cases"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 OUTPUTS = ("word_clk", "data", "fs_code", "locked", "fail", "prdata", "pready", "pslverr")
 EYE_SHARE = 0.8
+CLEAN_WORDS = 256
 TRACK_WORDS = 100000
 CODE_SPAN = 2             # codes; an LMS dither of one step either way is no limit cycle
 ERRORS = 24
@@ -70,6 +71,15 @@ async def trained(dut, name, figures, **options):
     if not result["locked"]:
         raise AssertionError(f"{name}: expected LOCKED, saw {result['state']} (cause {result['fail_cause']}) "
                              f"after {result['words']} words at code {result['fs_code']}")
+
+    # error-free data at the trained setting
+    await harness.run(words=CLEAN_WORDS)
+    errors = await harness.read(ERROR_COUNT)
+    bits = await harness.read(BIT_COUNT)
+    figures.update(errors_in_lock=errors, bits_in_lock=bits)
+    if errors or bits < 16 * (CLEAN_WORDS - 16):
+        raise AssertionError(f"{name}: expected no PRBS error in at least {16 * (CLEAN_WORDS - 16)} bits after lock, "
+                             f"saw {errors} errors in {bits} bits")
     return case_data, harness, result
 
 

@@ -14,10 +14,9 @@ GENERATOR = "tests/cases/make_synthetic.py"
 DAC_STEP_MV = 12.5 / 8
 BOW = 0.01  # LSB per code falls 1 % over the range, inside the ladder's 2 % linearity
 
-# Precursor first, then h0, h1, h2 and later post-cursors; tail in mV.
+# Cursors in mV from the precursors on, the main cursor's index, and the tail in mV. The fast case
+# has the ff_hot cursors of the design review (finding L5), where the tap rounds to 0.
 PULSES = {
-    "tt": ([-6.0, 146.0, 31.0, -9.0, 4.0, -2.0], 1, -3.0),
-    "slow": ([-7.0, 124.0, 36.0, -8.0, 5.0, -3.0], 1, 4.0),
     "fast": ([-4.0, 118.0, 9.6, -3.5, 2.0], 1, 2.0),
     "dr1": ([120.0, 30.0], 0, 0.0),
     "dr2": ([130.0, 0.18 * 130.0], 0, 0.0),
