@@ -130,12 +130,12 @@ async def reset(dut, figures):
 # REGISTERS
 
 RESET_VALUES = {
-    CONTROL: 0x1, FAIL_CAUSE: 0x0, FS_CODE: 31, TAPS: 0x0, CLUSTERS: 0x0, ERROR_COUNT: 0x0, BIT_COUNT: 0x0,
+    CONTROL: 0x1, FAIL_CAUSE: 0x0, FS_CODE: 31, TAPS: 0x300, CLUSTERS: 0x0, ERROR_COUNT: 0x0, BIT_COUNT: 0x0,
     SETTLE_WORDS: 25000, SIGNAL_TIMEOUT: 4096, ACQUIRE_TIMEOUT: 65536, LIMIT_TIMEOUT: 4096,
     LOCK_TIMEOUT: 4096, START_CODE: 31,
 }
-WRITABLE = {SETTLE_WORDS: 0xFFFFFF, SIGNAL_TIMEOUT: 0xFFFFFF, ACQUIRE_TIMEOUT: 0xFFFFFF,
-            LIMIT_TIMEOUT: 0xFFFFFF, LOCK_TIMEOUT: 0xFFFFFF, START_CODE: 0x3F}
+WRITABLE = {SETTLE_WORDS: 0xFFFFFFFF, SIGNAL_TIMEOUT: 0xFFFFFFFF, ACQUIRE_TIMEOUT: 0xFFFFFFFF,
+            LIMIT_TIMEOUT: 0xFFFFFFFF, LOCK_TIMEOUT: 0xFFFFFFFF, START_CODE: 0x3F}
 
 
 @case
@@ -252,7 +252,7 @@ async def tracking_without_limit_cycle(dut, figures):
 
 # CALIBRATION THAT CANNOT SUCCEED
 
-async def failing(dut, name, cause, figures):
+async def failing(dut, name, cause, figures, code=None):
     harness = Harness(dut, Line(load(name), seed=1))
     result = await harness.train()
     figures.update(state=result["state"], fail_cause=result["fail_cause"], words=result["words"],
@@ -260,11 +260,13 @@ async def failing(dut, name, cause, figures):
     if not result["fail"] or result["fail_cause"] != cause:
         raise AssertionError(f"{name}: expected FAIL with cause '{cause}', saw {result['state']} with cause "
                              f"'{result['fail_cause']}' after {result['words']} words at code {result['fs_code']}")
-    check_figures = []
-    check(check_figures, "fail port", 1, int(dut.fail.value))
-    check(check_figures, "locked port", 0, int(dut.locked.value))
-    if check_figures:
-        raise AssertionError("; ".join(check_figures))
+    failures = []
+    check(failures, "fail port", 1, int(dut.fail.value))
+    check(failures, "locked port", 0, int(dut.locked.value))
+    if code is not None:
+        check(failures, "FS code at the failure", code, result["fs_code"])
+    if failures:
+        raise AssertionError("; ".join(failures))
 
 
 @case
@@ -274,7 +276,8 @@ async def fail_no_signal(dut, figures):
 
 @case
 async def fail_dac_limit(dut, figures):
-    await failing(dut, "synthetic_dac_limit", "DAC at a limit", figures)
+    # every cluster sits above 3 LSB at the top code, so the loop must stop there
+    await failing(dut, "synthetic_dac_limit", "DAC at a limit", figures, code=63)
 
 
 # PRBS31 ERRORS
