@@ -65,7 +65,7 @@ def main():
         print(f"the simulator stopped with code {error.code}", file=sys.stderr)
         return 1
     except Exception as error:
-        print(f"the logic bench could not build or run: {error}", file=sys.stderr)
+        print(f"the logic bench could not build or run: {error} (logs in {folder})", file=sys.stderr)
         return 1
 
     if not results_path.exists():

@@ -405,25 +405,30 @@ def build(folder):
 
     runner = get_runner("icarus")
     runner.build(sources=sources(), hdl_toplevel="logic_tb", build_dir=folder,
-                 timescale=("1ps", "1ps"), always=True)
+                 timescale=("1ps", "1ps"), always=True, log_file=Path(folder) / "build.log")
     return runner
 
 
 def simulate(runner, folder, module, environment, cases=None):
-    """Run one cocotb module, or some of its cases, in folder and return its results file."""
+    """Run one cocotb module, or some of its cases, in folder and return its results file.
+
+    The simulator's log goes to sim.log, because a traceback line such as "x = f(y)" on
+    standard output would read as a figure.
+    """
     for path in (str(ROOT), str(ROOT / "benches" / "logic")):
         if path not in sys.path:
             sys.path.insert(0, path)
     return runner.test(test_module=module, hdl_toplevel="logic_tb", build_dir=folder, test_dir=folder,
                        extra_env=environment, results_xml=str(Path(folder) / "results.xml"),
-                       testcase=cases or None)
+                       testcase=cases or None, log_file=Path(folder) / "sim.log")
 
 
 def train(case, folder, seed=1, order=31, max_words=MAX_WORDS):
     """Run the RTL from reset on one case until locked or failed.
 
     case is a case dict or the path of a case file. Returns fs_code, tap1, tap2, locked,
-    fail_cause, words and the trace of (word, fs_code, tap1, tap2).
+    fail_cause, words (from enable to the end) and the trace of (word, fs_code, tap1, tap2),
+    whose words count from the first word fed after reset.
     """
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -434,9 +439,12 @@ def train(case, folder, seed=1, order=31, max_words=MAX_WORDS):
     result_path.unlink(missing_ok=True)
 
     runner = build(folder)
-    simulate(runner, folder, "vibrad.training",
-             {"VIBRAD_CASE": str(case_path), "VIBRAD_RESULT": str(result_path),
-              "VIBRAD_SEED": str(seed), "VIBRAD_ORDER": str(order), "VIBRAD_MAX_WORDS": str(max_words)})
+    try:
+        simulate(runner, folder, "vibrad.training",
+                 {"VIBRAD_CASE": str(case_path), "VIBRAD_RESULT": str(result_path),
+                  "VIBRAD_SEED": str(seed), "VIBRAD_ORDER": str(order), "VIBRAD_MAX_WORDS": str(max_words)})
+    except SystemExit as error:
+        raise RuntimeError(f"the training run in {folder} stopped with code {error.code}") from error
     if not result_path.exists():
         raise RuntimeError(f"the training run in {folder} wrote no result")
     result = json.loads(result_path.read_text())

@@ -19,7 +19,7 @@ OUTPUTS = ("word_clk", "data", "fs_code", "locked", "fail", "prdata", "pready", 
 EYE_SHARE = 0.8
 CLEAN_WORDS = 256
 TRACK_WORDS = 100000
-CODE_SPAN = 2             # codes; an LMS dither of one step either way is no limit cycle
+CODE_SPAN = 2             # codes, since an LMS dither of one step either way is no limit cycle
 ERRORS = 24
 ERROR_SPACING = 97        # symbols, so that no word carries more than one error
 
@@ -111,7 +111,7 @@ async def reset(dut, figures):
                 if level not in "01":
                     unknown.add(f"{name}[{bit}]" if len(text) > 1 else name)
 
-    # inputs known from time 0; rst_n falls from unknown
+    # rst_n falls from unknown at time 0, with every input known
     dut.rst_n.value = 0
     for _ in range(32):
         await Timer(250, "ps")
