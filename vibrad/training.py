@@ -224,9 +224,14 @@ CLEAR_COUNTS = 1 << 4
 
 STATES = ("RESET", "SETTLE", "ACQUIRE", "TRACK", "CHECK", "LOCKED", "FAIL")
 CAUSES = ("none", "no signal", "DAC at a limit", "acquisition time-out", "no PRBS lock")
-SETTLE = 64               # words; the model has no coupling capacitors to settle
+SETTLE = 64               # words, as the model has no coupling capacitors to settle
 POLL_WORDS = 64
 MAX_WORDS = 100000
+
+
+def state_name(status):
+    state = status & 7
+    return STATES[state] if state < len(STATES) else f"state {state}"
 
 
 def signed3(value):
@@ -386,7 +391,7 @@ class Harness:
         return dict(fs_code=code & 63, rounded_at=(code >> 8) & 63, tap1=taps["tap1"], tap2=taps["tap2"],
                     level=taps["level"], cluster=taps["cluster"], locked=bool(status >> 4 & 1),
                     fail=bool(status >> 5 & 1), fail_cause=CAUSES[cause] if cause < len(CAUSES) else str(cause),
-                    state=STATES[status & 7] if status & 7 < len(STATES) else str(status & 7),
+                    state=state_name(status),
                     words=words, trace=list(self.trace))
 
 

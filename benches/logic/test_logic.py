@@ -9,7 +9,7 @@ from cocotb.triggers import RisingEdge, Timer
 
 from vibrad import training
 from vibrad.training import (ACQUIRE_TIMEOUT, BIT_COUNT, CLEAR_COUNTS, CLUSTERS, CONTROL, ENABLE,
-                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31,
+                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31, RESTART,
                              SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS, TAPS, Harness, Line)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -265,6 +265,14 @@ async def failing(dut, name, cause, figures, code=None):
     check(failures, "locked port", 0, int(dut.locked.value))
     if code is not None:
         check(failures, "FS code at the failure", code, result["fs_code"])
+
+    # restart leaves FAIL
+    await harness.write(CONTROL, ENABLE | PRBS31 | RESTART)
+    await harness.run(words=4)
+    state = training.state_name(await harness.read(STATUS))
+    if state not in ("SETTLE", "ACQUIRE"):
+        failures.append(f"expected SETTLE or ACQUIRE after restart, saw {state}")
+    check(failures, "fail port after restart", 0, harness.fail)
     if failures:
         raise AssertionError("; ".join(failures))
 
