@@ -323,15 +323,13 @@ class Harness:
         for _ in range(2):
             await RisingEdge(self.dut.frame)
 
-    async def start(self, order=31, settle=SETTLE, registers=()):
-        """Reset, hold the sequencer, set the registers, then enable it."""
+    async def start(self, order=31, settle=SETTLE):
+        """Reset, hold the sequencer, shorten its settle time, then enable it."""
         await self.reset()
         if self.feeder is None:
             self.feeder = cocotb.start_soon(self.feed())
         await self.write(CONTROL, 0)
         await self.write(SETTLE_WORDS, settle)
-        for address, value in registers:
-            await self.write(address, value)
         await self.write(CONTROL, ENABLE | (PRBS31 if order == 31 else 0))
 
     # LINE
@@ -360,7 +358,7 @@ class Harness:
             self.trace.append((self.words, self.codes[-1]) + taps)
 
     async def run(self, words=None, until=None):
-        """Feed words until the condition holds or the count is reached; True if it held."""
+        """Feed words until the condition holds or the count is reached, and say whether it held."""
         limit = self.words + (words if words is not None else MAX_WORDS)
         held = []
 
@@ -376,9 +374,9 @@ class Harness:
         self.stop = None
         return bool(held)
 
-    async def train(self, order=31, settle=SETTLE, registers=(), max_words=MAX_WORDS):
-        """From reset until locked or failed; the trained setting from the registers."""
-        await self.start(order, settle, registers)
+    async def train(self, order=31, settle=SETTLE, max_words=MAX_WORDS):
+        """From reset until locked or failed, then the trained setting from the registers."""
+        await self.start(order, settle)
         first = self.words
         await self.run(max_words, until=lambda harness: harness.locked or harness.fail)
         return await self.result(self.words - first)
@@ -391,8 +389,7 @@ class Harness:
         return dict(fs_code=code & 63, rounded_at=(code >> 8) & 63, tap1=taps["tap1"], tap2=taps["tap2"],
                     level=taps["level"], cluster=taps["cluster"], locked=bool(status >> 4 & 1),
                     fail=bool(status >> 5 & 1), fail_cause=CAUSES[cause] if cause < len(CAUSES) else str(cause),
-                    state=state_name(status),
-                    words=words, trace=list(self.trace))
+                    state=state_name(status), words=words, trace=list(self.trace))
 
 
 # SIMULATOR
