@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check lane ctle channel clean
+.PHONY: venv build check model lane cases ctle channel clean
 
 venv: $(VENV)/stamp
 
@@ -19,8 +19,15 @@ build: venv
 check: build
 	$(PYTHON) -m pytest -q tests
 
+model: venv
+	signoff sim signoff/vibrad.toml model --corner $(CORNER)
+
 lane: venv
 	signoff sim signoff/vibrad.toml lane --corner $(CORNER)
+
+# the model's case at every corner, for the logic bench
+cases: venv
+	$(PYTHON) tests/cases/pulse_cases.py
 
 ctle: venv
 	signoff sim signoff/vibrad.toml ctle --corner $(CORNER)

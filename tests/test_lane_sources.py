@@ -7,7 +7,7 @@ import pytest
 from vibrad import measure, spice
 
 sys.path.insert(0, str(spice.ROOT / "benches"))
-import lane  # noqa: E402
+import receiver as lane  # noqa: E402
 
 
 def pwl_wave(points):

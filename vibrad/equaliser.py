@@ -31,6 +31,18 @@ def cluster_codes(h0, h1, h2, lsb):
     return sorted(codes)
 
 
+def least_rounding(h0, h1, h2, lsb):
+    """Holdable FS code and whole-LSB taps that leave the least rounding |h1 - t1 LSB| + |h2 - t2 LSB|."""
+    best = None
+    for code in cluster_codes(h0, h1, h2, lsb):
+        for t1, t2 in TAPS:
+            rounding = abs(h1 - t1 * lsb[code]) + abs(h2 - t2 * lsb[code])
+            key = (round(float(rounding), 9), code)
+            if best is None or key < best[0]:
+                best = (key, dict(code=code, tap1=t1, tap2=t2, rounding=rounding))
+    return best[1]
+
+
 def choose_setting(span, pulse, lsb, offsets):
     """Phase, FS code and whole-LSB taps with the widest peak-distortion margin."""
     best = None

@@ -136,6 +136,30 @@ def eye_height(traces, column):
     return upper.min() - lower.max()
 
 
+# DECISIONS AGAINST HELD VOLTAGES
+
+def decision_errors(held, thermometers, thresholds, overdrive=2e-3):
+    """Captured comparator bits that disagree with the held voltage by more than the overdrive.
+
+    thermometers and thresholds are [symbol][threshold]; a bit is expected high when the held
+    voltage is above its threshold.
+    """
+    held = np.asarray(held, dtype=float)
+    bits = np.asarray(thermometers)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if held.ndim != 1 or len(held) == 0:
+        raise ValueError("held voltages are empty or not one-dimensional")
+    if bits.shape != thresholds.shape or bits.shape[0] != len(held) or bits.ndim != 2:
+        raise ValueError("thermometers, thresholds and held voltages do not match")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("thermometers hold values other than 0 and 1")
+    if not (np.all(np.isfinite(held)) and np.all(np.isfinite(thresholds))):
+        raise ValueError("held voltages or thresholds hold NaN values")
+    difference = held[:, None] - thresholds
+    wrong = (difference > 0) != bits.astype(bool)
+    return int(np.count_nonzero(wrong & (np.abs(difference) > overdrive)))
+
+
 # BIT COMPARISON
 
 def compare_bits(sent, received, window):

@@ -1,0 +1,708 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import os
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from vibrad import measure, mismatch, model, spice  # noqa: E402
+from vibrad.equaliser import UI, decide  # noqa: E402
+
+PERIOD = 4 * UI
+TX_SWING = 0.4            # open-circuit volts a side, 800 mVppd into a matched load
+TX_RAMP = 30e-12 / 0.6    # full ramp of a 30 ps 20-80 % edge
+CLOCK_LOW, CLOCK_HIGH = 0.25, 0.65
+CLOCK_RAMP = 25e-12 / 0.6
+CLOCK_DELAY = 100e-12     # first rising edge of phase 0
+IDLE = 0.75e-9            # transmitter at its common mode while the clocks start
+SETTLE = 0.4e-9           # tail of the idle time over which the pad offset is taken
+COMPARED = 127
+SAMPLE_AFTER_CAP = 50e-12
+CAPTURE_DELAY = 750e-12   # T/H sampling edge to its capture edge
+HOLD_TO_CAPTURE = 625e-12 # comparator sampling edge to its capture edge
+GUARD = 100e-12
+DRAW = "A"
+DRAWS = ("A", "B", "C")
+REFERENCE_CODE = 31       # 400 mVppd, where the thresholds are measured
+PRECURSORS = 2
+HISTORY = 32              # UI of data level ahead of the probe
+AFTER_PROBE = 56          # UI after the probe: flight time and memory
+RAMP_LEVEL = 1.5          # threshold ramp, in transmitter levels, beyond every threshold
+RAMP_TIME = 20e-9
+SINE_FREQUENCY = 1.37e9   # not a divisor of 2 GHz, so the samples walk over the sine
+SINE_LEVEL = 0.5
+SINE_START = 0.1e-9
+SINE_STOP = 3.6e-9
+FIRST_SAMPLE = 0.5e-9     # T/Hs track settled by then, and only held against tracked values matters
+APERTURES = np.arange(-40e-12, 40e-12, 0.1e-12)
+# Local truncation error sets the step; 5 ps only caps it in quiet stretches. The operating
+# point of the whole slice fails to converge at the cold corners without a shunt on every
+# node; 1 Gohm leaks about 1 nA, far below any bias current in the slice.
+MAX_STEP = "5p"
+TRAN_OPTIONS = ".options klu rshunt=1e9"
+PARENTS = ["comparator", "subadc", "slice"]
+RUNS_AT_ONCE = 2
+
+
+# SETUP
+
+class Setup:
+    def __init__(self, args):
+        self.bench = args.bench
+        self.corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+        self.folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
+                           or ROOT / "build" / "run" / self.bench / self.corner)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.behavioural = args.behavioural
+
+        # signoff writes the corner's header and the leaf cells; the bench runs only under it
+        try:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        except KeyError as missing:
+            raise spice.SpiceError(f"{missing} is not set: run the bench with signoff sim or signoff run")
+        self.vdd = self.param("vdd")
+
+        if self.behavioural:
+            folder = ROOT / "benches" / "behavioural"
+            self.cells = "".join((folder / f"{c}.sp").read_text() for c in spice.LEAF_CELLS
+                                 if (folder / f"{c}.sp").exists())
+            parents = [folder / "comparator.sp"] + [ROOT / "circuits" / f"{c}.sp" for c in PARENTS[1:]]
+        else:
+            self.cells = netlist
+            parents = [ROOT / "circuits" / f"{c}.sp" for c in PARENTS]
+        self.parents = "".join(p.read_text() + "\n" for p in parents)
+        self.channel = Path(args.channel or ROOT / "benches" / "channel.sp").read_text()
+
+    def param(self, name):
+        for line in self.header.splitlines():
+            words = line.replace("=", " ").split()
+            if len(words) == 3 and words[0].lower() == ".param" and words[1] == name:
+                return float(words[2])
+        raise spice.SpiceError(f"header has no .param {name}")
+
+    def deck(self, title, body, parents=False):
+        text = f"* {title}\n{self.header}\n{self.cells}\n{self.channel}\n"
+        if parents:
+            text += self.parents
+        return text + body + "\n.end\n"
+
+    def run(self, name, title, body, parents=False):
+        return spice.run(self.deck(title, body, parents), self.folder / name, name)
+
+    def table(self, name, columns):
+        """Time and the named columns of a run's wrdata table."""
+        path = self.folder / name / f"{name}.txt"
+        if not path.exists():
+            raise spice.SpiceError(f"{name} run wrote no table")
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        if data.shape[1] != len(columns) + 1 or not np.all(np.isfinite(data)):
+            raise spice.SpiceError(f"{name} table is garbled")
+        return data[:, 0], dict(zip(columns, data[:, 1:].T))
+
+
+# BENCH SOURCES
+
+def clock_sources(stop):
+    """Bench phases 0/2 (I pair) and 1/3 (Q pair) at 2 GHz behind 50 ohm a side.
+
+    Both sides start at the crossing level, so the clock buffers' coupling capacitors
+    start charged to the clock's mean and need no settling time.
+    """
+    middle = (CLOCK_LOW + CLOCK_HIGH) / 2
+    lines = []
+    for pair, delay in (("i", CLOCK_DELAY), ("q", CLOCK_DELAY + UI)):
+        points = [(0.0, 0.0), (delay, 0.0), (delay + CLOCK_RAMP / 2, 1.0)]
+        edge = delay + PERIOD / 2
+        level = 1.0
+        while edge < stop + PERIOD:
+            level = -level
+            points += [(edge, -level), (edge + CLOCK_RAMP, level)]
+            edge += PERIOD / 2
+        for side, sign in (("p", 1), ("n", -1)):
+            pwl = " ".join(f"{t:.5e} {middle + sign * (CLOCK_HIGH - middle) * v:.4f}" for t, v in points)
+            lines += [f"vck{pair}{side} ck{pair}{side}_s 0 pwl({pwl})",
+                      f"rck{pair}{side} ck{pair}{side}_s ck{pair}{side} 50"]
+    return "\n".join(lines)
+
+
+def phase_fall(k):
+    """50 % falling crossing of bench phase k in its first period."""
+    return CLOCK_DELAY + k * UI + PERIOD / 2 + CLOCK_RAMP / 2
+
+
+def tx_pwl(symbols, start):
+    """Piecewise-linear levels, -1..1, with symbol n centred on start + (n + 0.5) UI."""
+    points = [(0.0, 0.0)]
+    level = 0.0
+    for n, value in enumerate(symbols):
+        edge = start + n * UI
+        if value != level:
+            points += [(edge - TX_RAMP / 2, level), (edge + TX_RAMP / 2, value)]
+            level = value
+    return points
+
+
+def tx_sources(points, common_mode, channel=True):
+    """Transmitter: two PWL sources behind 50 ohm, 200 fF pads, into the channel or the pads."""
+    def pwl(sign):
+        return " ".join(f"{t:.5e} {common_mode + sign * TX_SWING * v:.5f}" for t, v in points)
+    lines = [f"vtxp txp_s 0 pwl({pwl(+1)})", f"vtxn txn_s 0 pwl({pwl(-1)})",
+             "rtxp txp_s txp 50", "rtxn txn_s txn 50", "ctxp txp 0 200f", "ctxn txn 0 200f"]
+    if channel:
+        lines.append("xchannel txp txn rxp rxn channel")
+    else:
+        lines += ["rwirep txp rxp 1m", "rwiren txn rxn 1m"]
+    return "\n".join(lines)
+
+
+def code_sources(code, vdd):
+    return "\n".join(f"vcode{i} code{i}_s 0 {vdd if (code >> i) & 1 else 0}\nrcode{i} code{i}_s code{i} 100"
+                     for i in range(6))
+
+
+def preamp_params(offsets, k, j):
+    return " ".join(f"dvt_{pair}={offsets[k, j, p]:.6g}" for p, pair in enumerate(mismatch.PAIRS))
+
+
+def front_end(setup, offsets=None, holding=()):
+    """Bias, termination, CTLE, four T/Hs and the 28 preamps on the ladder, without clocks.
+
+    A T/H in `holding` has its switch off and the others track, so the CTLE sees the
+    slice's load with two T/Hs tracking.
+    """
+    offsets = np.zeros((4, 7, len(mismatch.PAIRS))) if offsets is None else offsets
+    lines = [f"vsup vdd 0 {setup.vdd}",
+             "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
+             "xterm rxp rxn tapp tapn vcm_in vdd 0 rx_term",
+             "xctle tapp tapn ctp ctn vbn vdd 0 ctle",
+             "xladder code0 code1 code2 code3 code4 code5 "
+             + " ".join(f"rp{j} rn{j}" for j in range(7)) + " vref_cm vbn vbp vdd 0 ladder",
+             code_sources(REFERENCE_CODE, setup.vdd)]
+    for k in range(4):
+        gates = "0 vdd" if k in holding else "vdd 0"
+        lines.append(f"xth{k} ctp ctn {gates} hp{k} hn{k} vdd 0 track_hold")
+        for j in range(7):
+            lines.append(f"xpre{k}_{j} hp{k} hn{k} rp{j} rn{j} pp{k}_{j} pn{k}_{j} vbn vdd 0 preamp "
+                         + preamp_params(offsets, k, j))
+    return lines
+
+
+# LADDER AND DC LEVEL
+
+def ladder_lsb(setup):
+    """LSB between the ladder's taps, in volts, for each of the 64 codes, and vcm_in."""
+    body = [f"vsup vdd 0 {setup.vdd}",
+            "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
+            "xladder code0 code1 code2 code3 code4 code5 "
+            + " ".join(f"rp{j} rn{j}" for j in range(7)) + " vref_cm vbn vbp vdd 0 ladder",
+            code_sources(0, setup.vdd), ".control"]
+    for code in range(64):
+        for i in range(6):
+            body.append(f"alter vcode{i} dc = {setup.vdd if (code >> i) & 1 else 0}")
+        body += ["op", "let lsb = (v(rp6) - v(rn6) - v(rp0) + v(rn0))/6",
+                 f'echo "lsb_{code} = $&lsb"']
+    body += ["let vin = v(vcm_in)", 'echo "vcm_in = $&vin"', ".endc"]
+    found = spice.measures(setup.run("ladder", "ladder full scale", "\n".join(body)))
+    try:
+        lsb = np.array([found[f"lsb_{code}"] for code in range(64)])
+        vcm_in = found["vcm_in"]
+    except KeyError as missing:
+        raise spice.SpiceError(f"ladder run printed no {missing}")
+    return lsb, vcm_in
+
+
+def dc_level(setup, vcm_in):
+    """Settled differential level at a tracking T/H for a long run of +1 and of -1."""
+    body = front_end(setup, holding=(2, 3))
+    body += [f"vtxp txp_s 0 {vcm_in + TX_SWING}", f"vtxn txn_s 0 {vcm_in - TX_SWING}",
+             "rtxp txp_s txp 50", "rtxn txn_s txn 50", "xchannel txp txn rxp rxn channel",
+             TRAN_OPTIONS, ".control", "op", "let high = v(hp0) - v(hn0)", 'echo "high = $&high"',
+             f"alter vtxp dc = {vcm_in - TX_SWING}", f"alter vtxn dc = {vcm_in + TX_SWING}",
+             "op", "let low = v(hp0) - v(hn0)", 'echo "low = $&low"', ".endc"]
+    found = spice.measures(setup.run("level", "settled data level", "\n".join(body)))
+    if "high" not in found or "low" not in found:
+        raise spice.SpiceError("level run printed no level")
+    return (found["high"] - found["low"]) / 2
+
+
+# THRESHOLDS
+
+def thresholds(setup, vcm_in, offsets, name):
+    """Input-referred threshold of every comparator, [sub-ADC][threshold], from one slow ramp."""
+    start = 0.5e-9
+    points = [(0.0, 0.0), (0.2e-9, 0.0), (start, -RAMP_LEVEL), (start + RAMP_TIME, RAMP_LEVEL)]
+    inputs = [f"v(hp{k}) v(hn{k})" for k in range(4)]
+    outputs = [f"v(pp{k}_{j}) v(pn{k}_{j})" for k in range(4) for j in range(7)]
+    body = front_end(setup, offsets) + [
+        tx_sources(points, vcm_in, channel=False), TRAN_OPTIONS,
+        f".tran 20p {start + RAMP_TIME:.5e}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+        f"wrdata {name}.txt " + " ".join(inputs + outputs), ".endc"]
+    setup.run(name, f"comparator thresholds, {name}", "\n".join(body))
+    columns = " ".join(inputs + outputs).split()
+    t, data = setup.table(name, columns)
+    ramp = t > start
+    found = np.empty((4, 7))
+    for k in range(4):
+        adc = (data[f"v(hp{k})"] - data[f"v(hn{k})"])[ramp]
+        outs = {f"{k}_{j}": (data[f"v(pp{k}_{j})"] - data[f"v(pn{k}_{j})"])[ramp] for j in range(7)}
+        found[k] = model.ramp_thresholds(t[ramp], adc, outs)
+    return found
+
+
+# PULSE RESPONSE
+
+def pulse_run(setup, vcm_in, probe, name):
+    """Large-signal run from the -1 level with the probe symbol at +1 or at -1."""
+    start = 0.2e-9
+    symbols = [-1] * HISTORY + [probe] + [-1] * AFTER_PROBE
+    stop = start + len(symbols) * UI
+    body = front_end(setup, holding=(2, 3)) + [
+        tx_sources(tx_pwl(symbols, start), vcm_in), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+        f"wrdata {name}.txt v(hp0) v(hn0)", ".endc"]
+    setup.run(name, f"pulse response, probe {probe:+d}", "\n".join(body))
+    t, data = setup.table(name, ["v(hp0)", "v(hn0)"])
+    return t, data["v(hp0)"] - data["v(hn0)"], start + HISTORY * UI
+
+
+# CLOCK PATHS AND SAMPLER
+
+def sampler_run(setup, vcm_in):
+    """The slice without mismatch on a sine at the pads: clock delays, skews and the T/H's sampling."""
+    stop = SINE_STOP
+    amplitude = SINE_LEVEL * TX_SWING
+    douts = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
+    # sine sources rather than a PWL, whose breakpoints every few ps would set the time step
+    body = [f"vsup vdd 0 {setup.vdd}", clock_sources(stop),
+            f"vtxp txp_s 0 sin({vcm_in:.5f} {amplitude} {SINE_FREQUENCY} {SINE_START})",
+            f"vtxn txn_s 0 sin({vcm_in:.5f} {-amplitude} {SINE_FREQUENCY} {SINE_START})",
+            "rtxp txp_s txp 50", "rtxn txn_s txn 50", "ctxp txp 0 200f", "ctxn txn 0 200f",
+            "rwirep txp rxp 1m", "rwiren txn rxn 1m",
+            code_sources(REFERENCE_CODE, setup.vdd),
+            f"xslice rxp rxn ckip ckin ckqp ckqn code0 code1 code2 code3 code4 code5 {douts} "
+            "cap0 cap1 cap2 cap3 vdd 0 slice"]
+    body += [f"cload{k}_{j} d{k}_{j} 0 1f" for k in range(4) for j in range(7)]
+    body += [f"ccap{k} cap{k} 0 2f" for k in range(4)]
+    saved = ([f"v(cap{k})" for k in range(4)]
+             + [f"v(xslice.lckp{k}) v(xslice.lckn{k})" for k in range(4)]
+             + [f"v(xslice.hp{k}) v(xslice.hn{k})" for k in range(4)])
+    body += [TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+             "wrdata sampler.txt " + " ".join(saved), ".endc"]
+    setup.run("sampler", "clock paths and T/H sampling", "\n".join(body), parents=True)
+    t, data = setup.table("sampler", " ".join(saved).split())
+
+    level = setup.vdd / 2
+    held, instants, references = [], [], []
+    delays, skews = [], []
+    for k in range(4):
+        nxt = (k + 1) % 4
+        held_wave = data[f"v(xslice.hp{k})"] - data[f"v(xslice.hn{k})"]
+        reference = data[f"v(xslice.hp{nxt})"] - data[f"v(xslice.hn{nxt})"]
+        latch = measure.crossings(t, data[f"v(xslice.lckp{nxt})"] - data[f"v(xslice.lckn{nxt})"], 0.0,
+                                  rising=False)
+        falls = measure.crossings(t, data[f"v(cap{k})"], level, rising=False)
+        falls = falls[(falls > FIRST_SAMPLE) & (falls + 2 * UI < t[-1])]
+        if len(falls) < 3:
+            raise spice.SpiceError(f"clock buffer {k} gave too few sampling edges")
+        delays.append(float(np.mean((falls - phase_fall(k)) % PERIOD)))
+        for fall in falls:
+            after = latch[latch > fall]
+            if not len(after) or after[0] - fall > 2 * UI:
+                raise spice.SpiceError(f"no latch clock edge after T/H {k} samples at {fall:g} s")
+            skews.append((k, after[0] - fall - UI))
+            held.append(measure.sample(t, held_wave, [after[0]])[0])
+            instants.append(fall)
+            references.append(reference)
+    fit = model.fit_sampler(held, instants, t, np.array(references), APERTURES)
+    skew = [float(np.mean([s for kk, s in skews if kk == k])) for k in range(4)]
+    return delays, skew, fit
+
+
+# MODEL
+
+class Model:
+    """Sampled pulse, ladder and thresholds at one corner, and the margins that follow."""
+
+    def __init__(self, span, pulse, level, fit, delays, skews, lsb, offsets, pedestal):
+        self.span, self.pulse, self.level = span, pulse, level
+        self.gain = fit["gain"]
+        self.fit = fit
+        self.delays, self.skews = delays, skews
+        # effective sampling instants of each T/H in the first period, and their deviation
+        self.instants = [phase_fall(k) + delays[k] + fit["aperture"] for k in range(4)]
+        self.deviation = [self.instants[k] - self.instants[0] - k * UI for k in range(4)]
+        self.lsb = lsb
+        self.offsets = offsets
+        self.pedestal = pedestal
+        peak = span[np.argmax(pulse)]
+        self.post = model.memory(model.sampled(span, pulse, peak, 0, int((span[-1] - peak) / UI) - 2), 0)
+        self.post = min(self.post, int((span[-1] - peak) / UI) - 3)
+        self.peak = peak
+
+    def cursors(self, phase, k=None):
+        """Cursors and tail at the ADC input for T/H k, or their mean over the four."""
+        if k is None:
+            values = [self.cursors(phase, k) for k in range(4)]
+            return np.mean([v[0] for v in values], axis=0), float(np.mean([v[1] for v in values]))
+        h = model.sampled(self.span, self.pulse, phase + self.deviation[k], -PRECURSORS, self.post, self.gain)
+        return h, self.gain * self.level - h.sum()
+
+    def case(self, phase, corner):
+        cursors, tail = self.cursors(phase)
+        return dict(generator="benches/receiver.py", corner=corner, ui_ps=125,
+                    phase_ps=round(phase * 1e12, 2),
+                    cursors_mv=[round(1e3 * h, 4) for h in cursors], main=PRECURSORS,
+                    tail_mv=round(1e3 * tail, 4),
+                    lsb_mv=[round(1e3 * x, 5) for x in self.lsb],
+                    offsets_mv=[[round(1e3 * (x - self.pedestal), 4) for x in row] for row in self.offsets[DRAW]],
+                    noise_mv=model.NOISE * 1e3)
+
+    def budget(self, phase, setting, draw):
+        """Statistical margin at 1e-12 and its terms, for the T/H with the least margin."""
+        code, tap1, tap2 = setting["fs_code"], setting["tap1"], setting["tap2"]
+        worst = None
+        for k in range(4):
+            h, tail = self.cursors(phase, k)
+            terms = model.eye(h, PRECURSORS, tail, self.lsb[code], tap1, tap2)
+            slope = model.slope(self.span, self.pulse, phase + self.deviation[k], self.gain)
+            terms["offset"] = model.worst_offset(self.offsets[draw][k] - self.pedestal, tap1, tap2)
+            terms["noise"] = model.noise_term(slope)
+            terms["slope"] = slope
+            terms["margin"] = terms["eye"] - terms["offset"] - terms["noise"]
+            terms["subadc"] = k
+            if worst is None or terms["margin"] < worst["margin"]:
+                worst = terms
+        return worst
+
+    def choose_phase(self):
+        """Sampling phase of the widest statistical margin, with the stand-in's code and taps at each."""
+        best = None
+        for phase in np.arange(self.peak - UI, self.peak + UI / 2, 1e-12):
+            setting = model.loop_stand_in(self.case(phase, "search"))
+            margin = self.budget(phase, setting, DRAW)["margin"]
+            if best is None or margin > best[0]:
+                best = (margin, phase)
+        return best[1]
+
+    def timing_margin(self, phase, setting):
+        phases = np.arange(phase - UI, phase + UI, 0.5e-12)
+        margins = [min(self.budget(p, setting, draw)["margin"] for draw in DRAWS) for p in phases]
+        left, right = model.bathtub_edges(phases, margins, phase)
+        return min(phase - left, right - phase) / UI
+
+    def levels(self, symbols, subadcs):
+        """Held level that the model expects for each symbol, pedestal included."""
+        per_subadc = []
+        for k in range(4):
+            h, tail = self.cursors(self.phase, k)
+            per_subadc.append(model.received_levels(symbols, h, PRECURSORS, tail))
+        return np.array([per_subadc[k][n] for n, k in enumerate(subadcs)]) + self.pedestal
+
+
+def build_model(setup):
+    started = time.time()
+    lsb_taps, vcm_in = ladder_lsb(setup)
+    draws = {name: mismatch.draw(name) for name in DRAWS}
+    zero = np.zeros_like(draws[DRAW])
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        sampler = pool.submit(sampler_run, setup, vcm_in)
+        rising = pool.submit(pulse_run, setup, vcm_in, +1, "probe_high")
+        steady = pool.submit(pulse_run, setup, vcm_in, -1, "probe_low")
+        found = {name: pool.submit(thresholds, setup, vcm_in, offsets, f"thresholds_{name}")
+                 for name, offsets in [("nominal", zero)] + list(draws.items())}
+        level = pool.submit(dc_level, setup, vcm_in)
+        delays, skews, fit = sampler.result()
+        (t_high, v_high, probe), (t_low, v_low, _) = rising.result(), steady.result()
+        found = {name: future.result() for name, future in found.items()}
+        level = level.result()
+
+    # thresholds against the taps at the reference code; the slope maps taps to the ADC input
+    ideal = np.outer(np.ones(4), (np.arange(7) - 3) * lsb_taps[REFERENCE_CODE])
+    ratio = float(np.sum(found["nominal"] * ideal) / np.sum(ideal ** 2))
+    offsets = {name: found[name] - ratio * ideal for name in DRAWS}
+    systematic = float(np.abs(found["nominal"] - ratio * ideal).max())
+
+    span = np.arange(0.0, AFTER_PROBE * UI, 1e-12)
+    pulse = model.flipped_probe_pulse((t_high, v_high), (t_low, v_low), probe, span)
+    result = Model(span, pulse, level, fit, delays, skews, ratio * lsb_taps, offsets, fit["pedestal"])
+    result.ratio, result.systematic, result.vcm_in = ratio, systematic, vcm_in
+    result.lsb_taps = lsb_taps
+    result.seconds = time.time() - started
+    return result
+
+
+def trained_setting(case, folder):
+    """FS code and taps for the corner's case.
+
+    The RTL's training, train(case, folder), takes the same case and returns the same keys;
+    the Python stand-in of the loop's choice serves in its place here.
+    """
+    return model.loop_stand_in(case)
+
+
+def run_model(setup):
+    built = build_model(setup)
+    phase = built.choose_phase()
+    built.phase = phase
+    case = built.case(phase, setup.corner)
+    model.write_case(setup.folder / "case.json", case)
+    setting = trained_setting(case, setup.folder)
+    if not setting["locked"]:
+        raise spice.SpiceError(f"training did not lock: {setting['fail']}")
+    budgets = {draw: built.budget(phase, setting, draw) for draw in DRAWS}
+    worst = min(budgets.values(), key=lambda b: b["margin"])
+    built.setting = setting
+    built.report = dict(budgets=budgets, worst=worst, timing=built.timing_margin(phase, setting))
+    return built
+
+
+def print_model(built):
+    setting, report = built.setting, built.report
+    worst = report["worst"]
+    print("model: margins are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter")
+    print(f"margin_mv = {1e3 * worst['margin']:.2f}")
+    for draw, terms in report["budgets"].items():
+        print(f"margin_{draw.lower()}_mv = {1e3 * terms['margin']:.2f}")
+    print(f"timing_margin_ui = {report['timing']:.3f}")
+    print(f"ladder_linearity_pct = {model.ladder_linearity_pct(built.lsb_taps):.2f}")
+    print(f"h0_mv = {1e3 * worst['h0']:.2f}")
+    print(f"h1_mv = {1e3 * worst['h1']:.2f}")
+    print(f"h2_mv = {1e3 * worst['h2']:.2f}")
+    print(f"rounding_mv = {1e3 * worst['rounding']:.2f}")
+    print(f"residual_mv = {1e3 * worst['residual']:.2f}")
+    print(f"offset_mv = {1e3 * worst['offset']:.2f}")
+    print(f"noise_term_mv = {1e3 * worst['noise']:.2f}")
+    print(f"slope_mv_per_ps = {1e-9 * worst['slope']:.3f}")
+    print(f"fs_code = {setting['fs_code']}")
+    print(f"tap1 = {setting['tap1']}")
+    print(f"tap2 = {setting['tap2']}")
+    print(f"lsb_mv = {1e3 * built.lsb[setting['fs_code']]:.2f}")
+    print(f"phase_ps = {1e12 * built.phase:.1f}")
+    print(f"post_cursors = {built.post}")
+    print(f"dc_level_mv = {1e3 * built.gain * built.level:.2f}")
+    print(f"th_gain = {built.gain:.4f}")
+    print(f"th_aperture_ps = {1e12 * built.fit['aperture']:.1f}")
+    print(f"th_pedestal_mv = {1e3 * built.pedestal:.3f}")
+    print(f"th_fit_rms_mv = {1e3 * built.fit['rms']:.3f}")
+    print(f"threshold_gain = {built.ratio:.4f}")
+    print(f"threshold_systematic_mv = {1e3 * built.systematic:.2f}")
+    for k in range(4):
+        print(f"skew_phase{k}_ps = {1e12 * built.skews[k]:.2f}")
+
+
+# LANE RUN
+
+def lane_run(setup, code, symbols, start, vcm_in, offsets):
+    stop = start + len(symbols) * UI
+    params = " ".join(mismatch.slice_params(offsets))
+    douts = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
+    body = [f"vsup vdd 0 {setup.vdd}", clock_sources(stop),
+            tx_sources(tx_pwl(symbols, start), vcm_in),
+            code_sources(code, setup.vdd),
+            "xslice rxp rxn ckip ckin ckqp ckqn code0 code1 code2 code3 code4 code5",
+            f"+ {douts} cap0 cap1 cap2 cap3 vdd 0 slice",
+            f"+ {params}"]
+    # capture flop inputs and clock pins
+    body += [f"cload{k}_{j} d{k}_{j} 0 1f" for k in range(4) for j in range(7)]
+    body += [f"ccap{k} cap{k} 0 2f" for k in range(4)]
+    saved = ([f"v(d{k}_{j})" for k in range(4) for j in range(7)]
+             + [f"v(cap{k})" for k in range(4)]
+             + [f"v(xslice.lckp{k})" for k in range(4)] + [f"v(xslice.lckn{k})" for k in range(4)]
+             + [f"v(xslice.hp{k})" for k in range(4)] + [f"v(xslice.hn{k})" for k in range(4)]
+             + ["v(rxp)", "v(rxn)", "i(vsup)"])
+    body += [TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+             "wrdata lane.txt " + " ".join(saved), ".endc"]
+    setup.run("lane", "lane", "\n".join(body), parents=True)
+    t, columns = setup.table("lane", saved)
+    return t, columns, stop
+
+
+def analyse(setup, t, columns, setting, sent, start):
+    level = setup.vdd / 2
+    edges = []
+    for k in range(4):
+        for edge in measure.crossings(t, columns[f"v(cap{k})"], level, rising=True):
+            if start <= edge and edge + SAMPLE_AFTER_CAP + GUARD < t[-1]:
+                edges.append((edge, k))
+    edges.sort()
+    if len(edges) < COMPARED + 4:
+        raise spice.SpiceError(f"only {len(edges)} capture edges in the run")
+    thermometers = np.zeros((len(edges), 7), dtype=bool)
+    for k in range(4):
+        rows = [n for n, (_, kk) in enumerate(edges) if kk == k]
+        times = [edges[n][0] + SAMPLE_AFTER_CAP for n in rows]
+        for j in range(7):
+            thermometers[rows, j] = measure.sample(t, columns[f"v(d{k}_{j})"], times) > level
+    received = decide(thermometers, setting["tap1"], setting["tap2"])
+    result = measure.compare_bits(sent, received, COMPARED)
+
+    compared = edges[-COMPARED:]
+    window = 0
+    for k in range(4):
+        times = [edge + SAMPLE_AFTER_CAP for edge, kk in compared if kk == k]
+        for j in range(7):
+            window += measure.window_errors(t, columns[f"v(d{k}_{j})"], times, level, GUARD)
+
+    # held T/H value at each compared comparator's own sampling edge
+    held = np.empty(COMPARED)
+    for i, (edge, k) in enumerate(compared):
+        nxt = (k + 1) % 4
+        latch = measure.crossings(t, columns[f"v(xslice.lckp{nxt})"] - columns[f"v(xslice.lckn{nxt})"], 0.0,
+                                  rising=False)
+        before = latch[latch < edge - HOLD_TO_CAPTURE + 2 * UI]
+        if not len(before):
+            raise spice.SpiceError(f"no latch clock edge before the capture at {edge:g} s")
+        wave = columns[f"v(xslice.hp{k})"] - columns[f"v(xslice.hn{k})"]
+        held[i] = measure.sample(t, wave, [before[-1]])[0]
+
+    last = compared[-1][0]
+    energy = measure.energy_pj_per_bit(t, -columns["i(vsup)"], setup.vdd, last - COMPARED * UI, last, COMPARED)
+    offset = measure.differential_offset(t, columns["v(rxp)"], columns["v(rxn)"], IDLE - SETTLE, IDLE - TX_RAMP)
+
+    skews = []
+    for k in range(4):
+        nxt = (k + 1) % 4
+        falls = measure.crossings(t, columns[f"v(cap{k})"], level, rising=False)
+        lck = columns[f"v(xslice.lckp{nxt})"] - columns[f"v(xslice.lckn{nxt})"]
+        latch = measure.crossings(t, lck, 0.0, rising=False)
+        falls = falls[falls > start]
+        pairs = [latch[latch > f][0] - f - UI for f in falls if np.any(latch > f)]
+        if not pairs:
+            raise spice.SpiceError(f"no clock edges to measure the skew of phase {k}")
+        skews.append(float(np.mean(pairs)))
+    return dict(result=result, window=window, energy=energy, offset=offset, skews=skews, edges=edges,
+                thermometers=thermometers[-COMPARED:], held=held, subadcs=[k for _, k in compared])
+
+
+def compare_with_model(built, sent, found):
+    """Decision errors and the equalised margins of the lane's held voltages and of the model."""
+    setting = built.setting
+    code, tap1, tap2 = setting["fs_code"], setting["tap1"], setting["tap2"]
+    symbols = 2 * np.asarray(sent) - 1
+    latency = found["result"]["latency"]
+    total = len(found["edges"])
+    index = np.arange(total - COMPARED, total) - latency
+    if index[0] < 0 or np.any(index % 4 != np.asarray(found["subadcs"])):
+        raise spice.SpiceError("compared symbols do not line up with their sub-ADCs")
+
+    shift = built.offsets[DRAW]
+    lsb = built.lsb[code]
+    ladder = np.outer(np.ones(COMPARED), (np.arange(7) - 3) * lsb) + shift[found["subadcs"]]
+    decision_errors = measure.decision_errors(found["held"], found["thermometers"], ladder)
+
+    subadcs = np.arange(len(symbols)) % 4
+    chosen = model.dfe_thresholds(symbols, subadcs, lsb, tap1, tap2, shift)[index]
+    lane_margin = model.equalised_margin(found["held"], symbols[index], chosen)
+    expected = built.levels(symbols, subadcs)[index]
+    model_margin = model.equalised_margin(expected, symbols[index], chosen)
+    if model_margin <= 0:
+        raise spice.SpiceError(f"the model's equalised margin on the lane's bits is closed ({model_margin:g} V)")
+    rms = float(np.sqrt(np.mean((found["held"] - expected) ** 2)))
+    return dict(decision_errors=decision_errors, lane_margin=lane_margin, model_margin=model_margin,
+                error_pct=100 * abs(lane_margin - model_margin) / model_margin, rms=rms)
+
+
+def plot_eye(path, t, columns, start, stop, instants):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5.0, 3.2), dpi=90)
+    for k in range(4):
+        diff = 1e3 * (columns[f"v(xslice.hp{k})"] - columns[f"v(xslice.hn{k})"])
+        phase, traces = measure.eye(t, diff, PERIOD, instants[k] - PERIOD / 2, start, stop, points=250)
+        for trace in traces:
+            axis.plot(1e12 * (phase - PERIOD / 2), trace, color=f"C{k}", linewidth=0.4, alpha=0.5)
+    axis.axvline(0, color="k", linewidth=0.6)
+    axis.set_xlabel("time from the T/H sampling instant (ps)")
+    axis.set_ylabel("T/H output (mV, differential)")
+    axis.set_title("T/H outputs, four phases", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def run_lane(setup, built, plot):
+    setting = built.setting
+    phase = built.phase
+    instants = built.instants
+
+    # symbol n is sampled by T/H n mod 4 at instants[n mod 4] + n // 4 periods
+    preamble = max(built.post, 8)
+    tail = int(np.ceil((phase + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 2
+    count = preamble + COMPARED + tail
+    first = int(np.ceil((IDLE + TX_RAMP - instants[0] + phase) / PERIOD)) + 1
+    start = instants[0] + first * PERIOD - phase
+    sent = measure.prbs7(count)
+    symbols = [1 if bit else -1 for bit in sent]
+
+    offsets = mismatch.draw(DRAW)
+    t, columns, stop = lane_run(setup, setting["fs_code"], symbols, start, built.vcm_in, offsets)
+    found = analyse(setup, t, columns, setting, sent, start)
+    first_compared = len(found["edges"]) - COMPARED - found["result"]["latency"]
+    if first_compared < preamble:
+        raise spice.SpiceError(f"compared bits start at symbol {first_compared}, inside the preamble")
+    agreement = compare_with_model(built, sent, found)
+    if plot:
+        plot_eye(plot, t, columns, start + preamble * UI, stop, [start + phase + k * UI for k in range(4)])
+
+    result = found["result"]
+    print(f"preamble_ui = {preamble}")
+    print(f"latency_ui = {result['latency']}")
+    print(f"errors = {result['errors']}")
+    print(f"bits = {result['bits']}")
+    print(f"window_errors = {found['window']}")
+    print(f"decision_errors = {agreement['decision_errors']}")
+    print(f"lane_margin_mv = {1e3 * agreement['lane_margin']:.2f}")
+    print(f"model_margin_mv = {1e3 * agreement['model_margin']:.2f}")
+    print(f"margin_error_pct = {agreement['error_pct']:.2f}")
+    print(f"held_rms_error_mv = {1e3 * agreement['rms']:.2f}")
+    print(f"energy_pj_per_bit = {found['energy']:.4f}")
+    print(f"pad_offset_mv = {1e3 * abs(found['offset']):.3f}")
+    for k, skew in enumerate(found["skews"]):
+        print(f"lane_skew_phase{k}_ps = {1e12 * skew:.2f}")
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    parser.add_argument("--channel")
+    parser.add_argument("--behavioural", action="store_true")
+    parser.add_argument("--plot")
+    args = parser.parse_args(argv)
+    setup = Setup(args)
+    started = time.time()
+
+    built = run_model(setup)
+    print_model(built)
+    if args.bench == "lane":
+        model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"model_cpu_s = {model_cpu.ru_utime + model_cpu.ru_stime:.1f}")
+        run_lane(setup, built, args.plot)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, ValueError, KeyError, OSError) as error:
+        print(f"receiver: {error}", file=sys.stderr)
+        sys.exit(1)
