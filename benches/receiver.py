@@ -345,9 +345,11 @@ class Model:
         self.lsb = lsb
         self.offsets = offsets
         self.pedestal = pedestal
+        # The cursors reach as far as the pulse run, because the tail decays too slowly for a
+        # cut at 1 % of h0 to leave only a small lump. The lane's preamble is that cut.
         peak = span[np.argmax(pulse)]
-        self.post = model.memory(model.sampled(span, pulse, peak, 0, int((span[-1] - peak) / UI) - 2), 0)
-        self.post = min(self.post, int((span[-1] - peak) / UI) - 3)
+        self.post = int((span[-1] - peak) / UI) - 3
+        self.memory = model.memory(model.sampled(span, pulse, peak, 0, self.post), 0)
         self.peak = peak
 
     def cursors(self, phase, k=None):
@@ -490,6 +492,7 @@ def print_model(built):
     print(f"lsb_mv = {1e3 * built.lsb[setting['fs_code']]:.2f}")
     print(f"phase_ps = {1e12 * built.phase:.1f}")
     print(f"post_cursors = {built.post}")
+    print(f"memory_ui = {built.memory}")
     print(f"dc_level_mv = {1e3 * built.gain * built.level:.2f}")
     print(f"th_gain = {built.gain:.4f}")
     print(f"th_aperture_ps = {1e12 * built.fit['aperture']:.1f}")
@@ -639,7 +642,7 @@ def run_lane(setup, built, plot):
     instants = built.instants
 
     # symbol n is sampled by T/H n mod 4 at instants[n mod 4] + n // 4 periods
-    preamble = max(built.post, 8)
+    preamble = max(built.memory, 8)
     tail = int(np.ceil((phase + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 2
     count = preamble + COMPARED + tail
     first = int(np.ceil((IDLE + TX_RAMP - instants[0] + phase) / PERIOD)) + 1
