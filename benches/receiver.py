@@ -43,6 +43,7 @@ SINE_START = 0.1e-9
 SINE_STOP = 3.6e-9
 FIRST_SAMPLE = 0.5e-9     # T/Hs track settled by then, and only held against tracked values matters
 APERTURES = np.arange(-40e-12, 40e-12, 0.1e-12)
+LATCH_SWING = 0.3         # I R of a latch side, for its decided state at the operating point
 # Local truncation error sets the step; 5 ps only caps it in quiet stretches. The operating
 # point of the whole slice fails to converge at the cold corners without a shunt on every
 # node; 1 Gohm leaks about 1 nA, far below any bias current in the slice.
@@ -155,12 +156,15 @@ def tx_sources(points, common_mode, channel=True):
     """Transmitter: two PWL sources behind 50 ohm, 200 fF pads, into the channel or the pads."""
     def pwl(sign):
         return " ".join(f"{t:.5e} {common_mode + sign * TX_SWING * v:.5f}" for t, v in points)
-    lines = [f"vtxp txp_s 0 pwl({pwl(+1)})", f"vtxn txn_s 0 pwl({pwl(-1)})",
-             "rtxp txp_s txp 50", "rtxn txn_s txn 50", "ctxp txp 0 200f", "ctxn txn 0 200f"]
+    return "\n".join([f"vtxp txp_s 0 pwl({pwl(+1)})", f"vtxn txn_s 0 pwl({pwl(-1)})",
+                      transmitter_load(channel)])
+
+
+def transmitter_load(channel=True):
+    padp, padn = ("txp", "txn") if channel else ("rxp", "rxn")
+    lines = [f"rtxp txp_s {padp} 50", f"rtxn txn_s {padn} 50", f"ctxp {padp} 0 200f", f"ctxn {padn} 0 200f"]
     if channel:
         lines.append("xchannel txp txn rxp rxn channel")
-    else:
-        lines += ["rwirep txp rxp 1m", "rwiren txn rxn 1m"]
     return "\n".join(lines)
 
 
@@ -224,7 +228,7 @@ def dc_level(setup, vcm_in):
     """Settled differential level at a tracking T/H for a long run of +1 and of -1."""
     body = front_end(setup, holding=(2, 3))
     body += [f"vtxp txp_s 0 {vcm_in + TX_SWING}", f"vtxn txn_s 0 {vcm_in - TX_SWING}",
-             "rtxp txp_s txp 50", "rtxn txn_s txn 50", "xchannel txp txn rxp rxn channel",
+             transmitter_load(),
              TRAN_OPTIONS, ".control", "op", "let high = v(hp0) - v(hn0)", 'echo "high = $&high"',
              f"alter vtxp dc = {vcm_in - TX_SWING}", f"alter vtxn dc = {vcm_in + TX_SWING}",
              "op", "let low = v(hp0) - v(hn0)", 'echo "low = $&low"', ".endc"]
@@ -277,8 +281,24 @@ def pulse_run(setup, vcm_in, probe, name):
 
 # CLOCK PATHS AND SAMPLER
 
+def latch_states(vdd):
+    """Decided states for every master and slave latch in the slice's operating point.
+
+    With the clocks at their crossing level all 56 latches sit at balance, and the operating
+    point fails at some corners, codes and draws. The .ic lines hold each latch decided while
+    the operating point is found and release it when the transient starts.
+    """
+    lines = []
+    for k in range(4):
+        for j in range(7):
+            for latch in ("master", "slave"):
+                node = f"xslice.xadc{k}.xc{j}.{latch}"
+                lines.append(f".ic v({node}_p)={vdd:.4f} v({node}_n)={vdd - LATCH_SWING:.4f}")
+    return "\n".join(lines)
+
+
 def sampler_run(setup, vcm_in):
-    """The slice without mismatch on a sine at the pads: clock delays, skews and the T/H's sampling."""
+    """The slice with draw A on a sine at the pads: clock delays, skews and the T/H's sampling."""
     stop = SINE_STOP
     amplitude = SINE_LEVEL * TX_SWING
     douts = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
@@ -286,17 +306,16 @@ def sampler_run(setup, vcm_in):
     body = [f"vsup vdd 0 {setup.vdd}", clock_sources(stop),
             f"vtxp txp_s 0 sin({vcm_in:.5f} {amplitude} {SINE_FREQUENCY} {SINE_START})",
             f"vtxn txn_s 0 sin({vcm_in:.5f} {-amplitude} {SINE_FREQUENCY} {SINE_START})",
-            "rtxp txp_s txp 50", "rtxn txn_s txn 50", "ctxp txp 0 200f", "ctxn txn 0 200f",
-            "rwirep txp rxp 1m", "rwiren txn rxn 1m",
+            transmitter_load(channel=False),
             code_sources(REFERENCE_CODE, setup.vdd),
             f"xslice rxp rxn ckip ckin ckqp ckqn code0 code1 code2 code3 code4 code5 {douts} "
-            "cap0 cap1 cap2 cap3 vdd 0 slice"]
+            "cap0 cap1 cap2 cap3 vdd 0 slice", "+ " + " ".join(mismatch.slice_params(mismatch.draw(DRAW)))]
     body += [f"cload{k}_{j} d{k}_{j} 0 1f" for k in range(4) for j in range(7)]
     body += [f"ccap{k} cap{k} 0 2f" for k in range(4)]
     saved = ([f"v(cap{k})" for k in range(4)]
              + [f"v(xslice.lckp{k}) v(xslice.lckn{k})" for k in range(4)]
              + [f"v(xslice.hp{k}) v(xslice.hn{k})" for k in range(4)])
-    body += [TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+    body += [latch_states(setup.vdd), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
              "wrdata sampler.txt " + " ".join(saved), ".endc"]
     setup.run("sampler", "clock paths and T/H sampling", "\n".join(body), parents=True)
@@ -458,13 +477,13 @@ def run_model(setup):
     phase = built.choose_phase()
     built.phase = phase
     case = built.case(phase, setup.corner)
-    model.write_case(setup.folder / "case.json", case)
     setting = trained_setting(case, setup.folder)
     if not setting["locked"]:
         raise spice.SpiceError(f"training did not lock: {setting['fail']}")
     budgets = {draw: built.budget(phase, setting, draw) for draw in DRAWS}
     worst = min(budgets.values(), key=lambda b: b["margin"])
     built.setting = setting
+    built.case_file = case
     built.report = dict(budgets=budgets, worst=worst, timing=built.timing_margin(phase, setting))
     return built
 
@@ -512,7 +531,7 @@ def lane_run(setup, code, symbols, start, vcm_in, offsets):
     douts = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
     body = [f"vsup vdd 0 {setup.vdd}", clock_sources(stop),
             tx_sources(tx_pwl(symbols, start), vcm_in),
-            code_sources(code, setup.vdd),
+            code_sources(REFERENCE_CODE, setup.vdd),
             "xslice rxp rxn ckip ckin ckqp ckqn code0 code1 code2 code3 code4 code5",
             f"+ {douts} cap0 cap1 cap2 cap3 vdd 0 slice",
             f"+ {params}"]
@@ -524,7 +543,7 @@ def lane_run(setup, code, symbols, start, vcm_in, offsets):
              + [f"v(xslice.lckp{k})" for k in range(4)] + [f"v(xslice.lckn{k})" for k in range(4)]
              + [f"v(xslice.hp{k})" for k in range(4)] + [f"v(xslice.hn{k})" for k in range(4)]
              + ["v(rxp)", "v(rxn)", "i(vsup)"])
-    body += [TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+    body += [latch_states(setup.vdd), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
              "wrdata lane.txt " + " ".join(saved), ".endc"]
     setup.run("lane", "lane", "\n".join(body), parents=True)
@@ -700,6 +719,9 @@ def main(argv=None):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
+
+    # written last, so that a case on disk comes from a bench that ran to its end
+    model.write_case(setup.folder / "case.json", built.case_file)
     return 0
 
 

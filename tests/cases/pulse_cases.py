@@ -27,15 +27,18 @@ def main(argv=None):
     env["PATH"] = f"{ROOT / 'build' / 'venv' / 'bin'}{os.pathsep}{env['PATH']}"
     for corner in args.corners:
         command = ["signoff", "sim", "signoff/vibrad.toml", "model", "--corner", corner]
+        # signoff sim exits 1 when a row is missed, which says nothing of the case. The bench
+        # writes the case last, so a case there after the old one is removed comes from a
+        # bench that ran to its end.
+        path = RUNS / corner / "case.json"
+        path.unlink(missing_ok=True)
         run = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
         sys.stdout.write(run.stdout)
-        if run.returncode != 0:
-            sys.stderr.write(run.stderr)
-            print(f"pulse_cases: the model bench failed at {corner}", file=sys.stderr)
+        sys.stderr.write(run.stderr)
+        if not path.exists():
+            print(f"pulse_cases: the model bench wrote no case at {corner}", file=sys.stderr)
             return 1
-
-        # sign-off empties the bench's folder on every run, so the case is copied straight away
-        case = model.read_case(RUNS / corner / "case.json")
+        case = model.read_case(path)
         if case["corner"] != corner:
             print(f"pulse_cases: the bench wrote a case for {case['corner']} at {corner}", file=sys.stderr)
             return 1
