@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import json
 import os
 import resource
 import sys
@@ -41,7 +40,7 @@ SINE_FREQUENCY = 1.37e9   # not a divisor of 2 GHz, so the samples walk over the
 SINE_LEVEL = 0.5
 SINE_START = 0.1e-9
 SINE_STOP = 3.6e-9
-FIRST_SAMPLE = 0.5e-9     # T/Hs track settled by then, and only held against tracked values matters
+FIRST_SAMPLE = 0.5e-9     # the CTLE may still settle, but the fit compares T/H outputs only
 APERTURES = np.arange(-40e-12, 40e-12, 0.1e-12)
 LATCH_SWING = 0.3         # I R of a latch side, for its decided state at the operating point
 # Local truncation error sets the step; 5 ps only caps it in quiet stretches. The operating
@@ -520,18 +519,21 @@ def print_model(built):
     print(f"threshold_gain = {built.ratio:.4f}")
     print(f"threshold_systematic_mv = {1e3 * built.systematic:.2f}")
     for k in range(4):
+        print(f"clock_delay_phase{k}_ps = {1e12 * built.delays[k]:.2f}")
+    for k in range(4):
         print(f"skew_phase{k}_ps = {1e12 * built.skews[k]:.2f}")
 
 
 # LANE RUN
 
-def lane_run(setup, code, symbols, start, vcm_in, offsets):
+def lane_deck(vdd, code, symbols, start, vcm_in, offsets):
+    """Body of the lane deck, the vectors that it saves, and its stop time."""
     stop = start + len(symbols) * UI
     params = " ".join(mismatch.slice_params(offsets))
     douts = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
-    body = [f"vsup vdd 0 {setup.vdd}", clock_sources(stop),
+    body = [f"vsup vdd 0 {vdd}", clock_sources(stop),
             tx_sources(tx_pwl(symbols, start), vcm_in),
-            code_sources(REFERENCE_CODE, setup.vdd),
+            code_sources(code, vdd),
             "xslice rxp rxn ckip ckin ckqp ckqn code0 code1 code2 code3 code4 code5",
             f"+ {douts} cap0 cap1 cap2 cap3 vdd 0 slice",
             f"+ {params}"]
@@ -543,10 +545,15 @@ def lane_run(setup, code, symbols, start, vcm_in, offsets):
              + [f"v(xslice.lckp{k})" for k in range(4)] + [f"v(xslice.lckn{k})" for k in range(4)]
              + [f"v(xslice.hp{k})" for k in range(4)] + [f"v(xslice.hn{k})" for k in range(4)]
              + ["v(rxp)", "v(rxn)", "i(vsup)"])
-    body += [latch_states(setup.vdd), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+    body += [latch_states(vdd), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
              "wrdata lane.txt " + " ".join(saved), ".endc"]
-    setup.run("lane", "lane", "\n".join(body), parents=True)
+    return "\n".join(body), saved, stop
+
+
+def lane_run(setup, code, symbols, start, vcm_in, offsets):
+    body, saved, stop = lane_deck(setup.vdd, code, symbols, start, vcm_in, offsets)
+    setup.run("lane", "lane", body, parents=True)
     t, columns = setup.table("lane", saved)
     return t, columns, stop
 

@@ -76,3 +76,18 @@ def test_code_sources_put_the_code_in_binary():
     text = lane.code_sources(37, 0.7)
     levels = [float(l.split()[3]) for l in text.splitlines() if l.startswith("vcode")]
     assert levels == [0.7, 0, 0.7, 0, 0, 0.7]
+
+
+def test_lane_deck_runs_at_the_trained_code():
+    offsets = np.zeros((4, 7, 2))
+    body, saved, stop = lane.lane_deck(0.7, 21, [1, -1, 1], 1e-9, 0.5, offsets)
+    levels = [float(l.split()[3]) for l in body.splitlines() if l.startswith("vcode")]
+    assert levels == [0.7, 0, 0.7, 0, 0.7, 0]
+    assert stop == pytest.approx(1e-9 + 3 * lane.UI)
+    assert "v(xslice.hp3)" in saved
+
+
+def test_latches_start_decided():
+    lines = lane.latch_states(0.7).splitlines()
+    assert len(lines) == 56
+    assert lines[0] == ".ic v(xslice.xadc0.xc0.master_p)=0.7000 v(xslice.xadc0.xc0.master_n)=0.4000"

@@ -15,7 +15,7 @@ The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE 
 
 ## Results
 
-Figures are from the transistor netlists (schematic, no layout) unless marked as an estimate. Each names the run that made it: "lane bench" is `python3 benches/lane.py --corner C` (as `make lane` runs it at tt), and "sign-off" is `signoff run signoff/vibrad.toml`, whose runs CI repeats. The lane's FS code, taps and sampling phase come from a pulse-response estimate that the lane bench makes and prints, because the logic and the model are not built yet.
+Figures are from the transistor netlists (schematic, no layout) unless marked as an estimate. Each names the run that made it: "lane bench" and "model bench" are `signoff sim signoff/vibrad.toml lane --corner C` and `... model --corner C` (as `make lane` and `make model` run them), and "sign-off" is `signoff run signoff/vibrad.toml`, whose runs CI repeats. The lane's FS code, taps and sampling phase come from the peak-distortion model at its corner (`doc/model.md`), with a Python stand-in of the loop's choice in place of the RTL's training.
 
 ### Lane at tt
 
@@ -63,7 +63,9 @@ The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT/asap7` (models and 
 ## Use
 
 ```
-make lane     # the typical lane in transistors, through signoff sim
+make model    # the peak-distortion model at tt, through signoff sim
+make lane     # the model, then the typical lane in transistors
+make cases    # the model's case at every corner, into tests/cases
 make check    # the test command: the channel netlist against its generator, and the tests
 ```
 
@@ -74,8 +76,8 @@ make check    # the test command: the channel netlist against its generator, and
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: the nine leaf cells, and the parents `comparator`, `subadc` and `slice` |
-| `benches/` | the lane bench (`lane.py`), block benches, the channel and its generator, behavioural stand-ins used to bring up the lane bench |
-| `vibrad/` | ngspice runs at a corner, measurement code, the DFE decision and its setting, the channel model, mismatch draws |
+| `benches/` | the model and lane benches (`receiver.py`), block benches, the channel and its generator, behavioural stand-ins used to bring up the lane bench |
+| `vibrad/` | ngspice runs at a corner, measurement code, the peak-distortion model, the DFE decision and its setting, the channel model, mismatch draws |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | interfaces, design review, design failures, plots |
-| `tests/` | tests of the measurement code, the channel and the netlists |
+| `tests/` | tests of the measurement code, the model, the channel and the netlists; the model's cases and their generator in `tests/cases/` |

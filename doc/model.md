@@ -1,0 +1,76 @@
+# Peak-distortion model
+
+The model estimates the slice's equalised margin at 1e-12 from block simulations at one corner. `benches/receiver.py` runs it as the command bench `model`, and as the bench `lane` it goes on to the transistor lane with the model's sampling phase and the trained codes, then compares the two. Every block is the corner's transistor netlist as sign-off writes it, so the model reruns unchanged on new cells.
+
+## Block simulations
+
+All runs take the corner's header and cells from sign-off, one ngspice thread each, two at a time. The front end is the bias cell, termination, CTLE, four T/Hs and the 28 preamps on the ladder at code 31, as the slice wires them.
+
+| Run | Stimulus | The model takes |
+|---|---|---|
+| `ladder` | operating points at codes 0 to 63 | LSB between the ladder's taps for each code, `vcm_in` |
+| `level` | transmitter at a steady +1 and -1, through the channel | settled level at a tracking T/H |
+| `probe_high`, `probe_low` | front end through the channel, 32 UI of -1, then the probe at +1 or at -1, then 56 UI of -1 | pulse at a tracking T/H, two T/Hs tracking and two holding as the CTLE sees them in the slice |
+| `thresholds_nominal`, `_A`, `_B`, `_C` | front end at the pads, one 20 ns ramp through every threshold | each comparator's threshold at the ADC input, no mismatch and draws A to C |
+| `sampler` | the slice with draw A, a 1.37 GHz sine at the pads for 3.6 ns | each phase's CMOS clock delay and skew to the latch clock, the T/H's gain, aperture and pedestal |
+
+The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
+
+## Equations
+
+With the sampling phase φ taken from the probe's leading edge at the transmitter to T/H 0's effective sampling instant, and δ_k the offset of T/H k's instant from its ideal k UI:
+
+- pulse: p(τ) = (v_high(τ) - v_low(τ)) / 2, so the slowly settling level cancels
+- cursors: h_m = g p(φ + δ_k + m UI), from m = -2 to the end of the pulse run (35 post-cursors)
+- tail: L = g V_dc - Σ h_m, one lump on the mean of the 16 symbols older than the last cursor
+- eye: E = h0 - |h1 - t1 LSB| - |h2 - t2 LSB| - Σ|other h_m| - |L|
+- offset: O = the largest |shift_kj - p| at the thresholds in use, j = 3 + t1 d1 + t2 d2
+- noise: σ² = σn² + (σj s)², with σn = 1.5 mV, σj = 0.8 ps and s the slope of the main cursor at φ
+- margin: M = E - O - Q σ, with Q = 7.03 at 1e-12, the least over the four T/Hs
+
+The LSB at the ADC input is the taps' LSB times the slope r of the nominal thresholds against the taps at code 31. A draw's shift is its threshold less r (j - 3) LSB(31), taken as the same at every code. The ladder's linearity is the worst deviation of LSB/(code + 1) from its mean over codes 8 to 63.
+
+The phase is the one of the largest margin for draw A between one UI before the pulse's peak and half a UI after it, with the code and taps that the loop's stand-in picks at each phase. The margin row takes the worst of draws A to C at that phase with the trained codes. The timing margin is the distance from φ to the nearer phase where the worst draw's margin falls to zero, in UI.
+
+## Training
+
+The FS code and taps come from one function of the corner's case. The RTL's training, `train(case, folder)`, takes the same case and returns the same keys. Until it is called there, a Python stand-in of the loop's choice serves: among the codes that put one history's cluster on a whole-LSB threshold, it takes the code and taps of least rounding.
+
+## Case file
+
+The bench writes the case to its run folder, and `tests/cases/pulse_cases.py` (`make cases`) copies it to `tests/cases/pulse_<corner>.json` for the logic bench.
+
+| Key | Meaning |
+|---|---|
+| `generator`, `corner` | the script that wrote the file, and the corner |
+| `ui_ps`, `phase_ps` | 125, and the model's sampling phase |
+| `cursors_mv`, `main` | sampled pulse at the ADC input, the mean over the four T/Hs, one value a UI, the main cursor at index `main` |
+| `tail_mv` | the lump L |
+| `lsb_mv` | 64 LSB values at the ADC input, threshold j at (j - 3) LSB |
+| `offsets_mv` | draw A's threshold shifts less the T/H pedestal, [sub-ADC][threshold] |
+| `noise_mv` | 1.5 |
+
+The received level is y[n] = Σ h_m d[n - m] + L mean(d[n - N - 16 .. n - N - 1]), with N the last post-cursor and d = 0 before the first symbol.
+
+## Agreement with the lane
+
+The lane runs the slice with draw A, the trained code and taps, and its symbols timed to the model's phase. At each compared symbol it takes the held T/H voltage at the comparators' sampling edge.
+
+- `decision_errors` counts captured thermometer bits that disagree with the held voltage against (j - 3) LSB plus draw A's shift, where the two differ by more than 2 mV.
+- `margin_error_pct` compares min over n of d[n] (y[n] - threshold[n]) of the held voltages with the same figure from the model's levels, on the same bits, code, taps, draw and phase, as a percentage of the model's.
+
+## Results
+
+Model bench, `signoff sim signoff/vibrad.toml model --corner C` as `make cases` runs it (schematic netlists, estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter):
+
+| Corner | Margin (mV) | Timing (UI) | h0, h1, h2 (mV) | Rounding (mV) | Residual (mV) | Offset (mV) | Q σ (mV) | Code, taps | Ladder (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 79.8 | 0.231 | 146.8, 36.0, -6.6 | 7.6 | 37.5 | 10.1 | 11.9 | 21, 1, 0 | 6.93 |
+| ss_cold | 101.1 | 0.281 | 179.2, 44.1, -8.7 | 9.6 | 46.9 | 9.9 | 11.6 | 30, 1, 0 | 5.83 |
+| ss_hot | 74.2 | 0.314 | 144.2, 36.3, -2.7 | 2.9 | 45.3 | 11.0 | 10.8 | 25, 1, 0 | 7.03 |
+| ff_cold | 73.4 | 0.300 | 152.8, 4.5, -4.5 | 9.0 | 39.2 | 20.7 | 10.6 | 27, 0, 0 | 6.64 |
+| ff_hot | 49.6 | 0.181 | 107.4, 26.9, -1.7 | 2.1 | 33.7 | 10.3 | 11.6 | 13, 1, 0 | 8.90 |
+
+The eq_margin row holds at every corner with at least 34 mV to spare. Against the plan's budget, the residual ISI is over 0.15 h0 at every corner, mostly the slow tail (the lump is 24 mV at tt), h0 is under 120 mV at ff_hot, and the offset at ff_cold is over 20 mV because the taps there use only the centre threshold, where draw C's worst shift sits. The ladder's linearity misses its 2 % row at every corner on the present ladder.
+
+The model bench takes about 2 CPU-minutes at tt (122 s in the run above).
