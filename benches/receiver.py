@@ -431,7 +431,6 @@ class Model:
 
 
 def build_model(setup):
-    started = time.time()
     lsb_taps, vcm_in = ladder_lsb(setup)
     draws = {name: mismatch.draw(name) for name in DRAWS}
     zero = np.zeros_like(draws[DRAW])
@@ -458,7 +457,6 @@ def build_model(setup):
     result = Model(span, pulse, level, fit, delays, skews, ratio * lsb_taps, offsets, fit["pedestal"])
     result.ratio, result.systematic, result.vcm_in = ratio, systematic, vcm_in
     result.lsb_taps = lsb_taps
-    result.seconds = time.time() - started
     return result
 
 

@@ -23,15 +23,17 @@ Figures are from the transistor netlists (schematic, no layout) unless marked as
 |---|---|---|---|
 | PRBS7 errors, bits compared | 0 errors in 127 bits | 0 errors, at least 127 bits | lane bench, tt |
 | Captured bits changing within 100 ps of the sample | 0 | 0 | lane bench, tt |
+| Captured comparator bits against the held T/H voltage, beyond 2 mV | 0 of 889 | 0 | lane bench, tt |
+| Equalised margin of the held voltages, lane and model | 122.4 and 121.9 mV (0.37 %) | within 20 % | lane bench, tt |
 | Energy per bit, logic excluded | 1.85 pJ/bit | at most 5 pJ/bit (stretch) | lane bench, tt |
 | Pads' differential offset at the start | 0.000 mV | under 5 mV | lane bench, tt |
-| T/H CMOS clock after the latch clock, per phase | 7.6 to 8.1 ps | recorded | lane bench, tt |
-| FS code, taps (estimate) | 21 (LSB 35 mV), 1 and 0 LSB | | lane bench, tt |
-| Sampled h0, h1, h2 at the T/H (estimate) | 146, 31, -9 mV | h0 at least 120 mV | lane bench, tt |
-| Preamble, from the channel's memory | 33 UI | | lane bench, tt |
-| CPU time of the lane bench | 6.2 to 7.9 min over the runs made | 8 min | lane bench, tt; sign-off in CI |
+| T/H CMOS clock after the latch clock, per phase | 7.6 to 8.2 ps | recorded | lane bench, tt |
+| FS code, taps (model, loop stand-in) | 21 (LSB 35 mV), 1 and 0 LSB | | lane bench, tt |
+| Sampled h0, h1, h2 at the ADC input (model) | 147, 36, -7 mV | h0 at least 120 mV | lane bench, tt |
+| Preamble, from the channel's memory | 9 UI | | lane bench, tt |
+| CPU time of the lane bench, model included | 5.8 min (the model 2.0 min) | 8 min | lane bench, tt |
 
-The eye at the T/H outputs from this run is in `doc/plots/lane_eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
+The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
 
 ### Blocks over the corners
 
