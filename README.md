@@ -47,16 +47,16 @@ The eye at the T/H outputs from the first lane run at tt, before the model, is i
 
 ### Lane at the other corners
 
-These runs were made while bringing the lane up, and the corners are the next step. They are not signed off.
+Each run takes the model's phase and codes at its corner. These runs use the latch before its rework.
 
-| Corner | Result | Run |
-|---|---|---|
-| ss_cold | 0 errors in 127 bits, 1.42 pJ/bit | lane bench, ss_cold |
-| ff_cold | 0 errors in 127 bits, 2.59 pJ/bit | lane bench, ff_cold |
-| ss_hot | 25 to 30 errors in 127 bits over two runs | lane bench, ss_hot |
-| ff_hot | the operating point does not converge (`doc/failures/lane-operating-point.md`) | lane bench, ff_hot |
+| Corner | Bit errors in 127 | Decision errors | Margin error against the model | Energy | Run |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 0 | 0.65 % | 1.42 pJ/bit | lane bench, ss_cold |
+| ss_hot | 30 | 215 | 4.42 % | 1.32 pJ/bit | lane bench, ss_hot |
+| ff_cold | 0 | 0 | 1.23 % | 2.59 pJ/bit | lane bench, ff_cold |
+| ff_hot | 0 | 0 | 1.80 % | 2.45 pJ/bit | lane bench, ff_hot |
 
-In the sign-off run, prbs_typical is met, and the lane at tt prints 0 window errors. The capture_window, prbs_bits and pad_offset rows stay open because the ff_hot run stops at the operating point. Every row not yet met or built is in `signoff/pending`, with its reason. A whole `.ci/run` took 9 to 11 minutes on 8 cores over three runs.
+The sign-off run recorded before the model met prbs_typical, and its lane at ff_hot stopped at the operating point, which left the capture_window, prbs_bits and pad_offset rows open. The lane now starts with its latches decided and runs at ff_hot (table above), and a whole sign-off run has not been repeated since. Every row not yet met or built is in `signoff/pending`, with its reason. A whole `.ci/run` took 9 to 11 minutes on 8 cores over three runs, before the model.
 
 ## Tools
 

@@ -73,4 +73,20 @@ Model bench, `signoff sim signoff/vibrad.toml model --corner C` as `make cases` 
 
 The eq_margin row holds at every corner with at least 34 mV to spare. Against the plan's budget, the residual ISI is over 0.15 h0 at every corner, mostly the slow tail (the lump is 24 mV at tt), h0 is under 120 mV at ff_hot, and the offset at ff_cold is over 20 mV because the taps there use only the centre threshold, where draw C's worst shift sits. The ladder's linearity misses its 2 % row at every corner on the present ladder.
 
-The model bench takes about 2 CPU-minutes at tt (122 s in the run above).
+The model bench takes about 2 CPU-minutes at tt (122 s inside the lane bench at tt below).
+
+Lane bench, `signoff sim signoff/vibrad.toml lane --corner C --at wire_cmp=1` (transistors, schematic, draw A, 127 bits compared):
+
+| Corner | Bit errors | Decision errors | Lane margin (mV) | Model margin (mV) | Margin error | Held rms error (mV) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 122.4 | 121.9 | 0.37 % | 4.76 | 5.8 |
+| ss_cold | 0 | 0 | 146.6 | 145.7 | 0.65 % | 5.91 | 6.2 |
+| ss_hot | 30 | 215 | 118.5 | 113.5 | 4.42 % | 5.29 | 5.5 |
+| ff_cold | 0 | 0 | 131.2 | 129.6 | 1.23 % | 3.16 | 5.8 |
+| ff_hot | 0 | 0 | 93.0 | 91.4 | 1.80 % | 6.12 | 6.6 |
+
+Decision errors are counted over the 889 thermometer bits of the compared symbols. At ss_hot the held voltages agree with the model within 5 % while 30 bits are wrong, and the decision-error count is what shows the comparators failing there (the master-slave hand-over of the latch before its fix).
+
+At tt a fit of the lane's held-voltage error on the symbols at each lag, made on the stored waveforms of an earlier lane run with the same code, taps and phase (the same 122.37 mV lane margin), puts most of the 4.8 mV rms in two terms: the lane's main cursor is 3.4 mV larger than the model's, and its second post-cursor 2.2 mV lower. The pulse runs have no clocks, so the T/Hs' switching on the CTLE output is not in the pulse, and this is the likely source. It has not been traced further.
+
+A first version of the case listed post-cursors only up to the last one above 1 % of h0 (9 at tt) and left 24 mV in the lump. On the same lane run the fit then showed the model's tail 0.5 to 1.2 mV a lag above the lane's over lags 14 to 27, and the held rms error was 5.5 mV. The cursors now reach the end of the pulse run.
