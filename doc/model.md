@@ -21,7 +21,7 @@ The thresholds are where each preamp's output crosses zero, so the latches' own 
 With the sampling phase φ taken from the probe's leading edge at the transmitter to T/H 0's effective sampling instant, and δ_k the offset of T/H k's instant from its ideal k UI:
 
 - pulse: p(τ) = (v_high(τ) - v_low(τ)) / 2, so the slowly settling level cancels
-- cursors: h_m = g p(φ + δ_k + m UI), from m = -2 to the end of the pulse run (35 post-cursors)
+- cursors: h_m = g p(φ + δ_k + m UI), from m = -2 to the end of the pulse run (35 post-cursors at tt)
 - tail: L = g V_dc - Σ h_m, one lump on the mean of the 16 symbols older than the last cursor
 - eye: E = h0 - |h1 - t1 LSB| - |h2 - t2 LSB| - Σ|other h_m| - |L|
 - offset: O = the largest |shift_kj - p| at the thresholds in use, j = 3 + t1 d1 + t2 d2
@@ -34,7 +34,7 @@ The phase is the one of the largest margin for draw A between one UI before the 
 
 ## Training
 
-The FS code and taps come from one function of the corner's case. The RTL's training, `train(case, folder)`, takes the same case and returns the same keys. Until it is called there, a Python stand-in of the loop's choice serves: among the codes that put one history's cluster on a whole-LSB threshold, it takes the code and taps of least rounding.
+The FS code and taps come from one function of the corner's case. The RTL's training, `train(case, folder)`, takes the same case and returns the same keys. In the runs below a Python stand-in of the loop's choice takes its place: among the codes that put one history's cluster on a whole-LSB threshold, it takes the code and taps of least rounding. The phase search uses the stand-in at every phase it tries.
 
 ## Case file
 
@@ -71,7 +71,7 @@ Model bench, `signoff sim signoff/vibrad.toml model --corner C` as `make cases` 
 | ff_cold | 73.4 | 0.300 | 152.8, 4.5, -4.5 | 9.0 | 39.2 | 20.7 | 10.6 | 27, 0, 0 | 6.64 |
 | ff_hot | 49.6 | 0.181 | 107.4, 26.9, -1.7 | 2.1 | 33.7 | 10.3 | 11.6 | 13, 1, 0 | 8.90 |
 
-The eq_margin row holds at every corner with at least 34 mV to spare. Against the plan's budget, the residual ISI is over 0.15 h0 at every corner, mostly the slow tail (the lump is 24 mV at tt), h0 is under 120 mV at ff_hot, and the offset at ff_cold is over 20 mV because the taps there use only the centre threshold, where draw C's worst shift sits. The ladder's linearity misses its 2 % row at every corner on the present ladder.
+The eq_margin row holds at every corner with at least 34 mV to spare. Against the plan's budget, the residual ISI is over 0.15 h0 at every corner, mostly the slow tail (the lump is 24 mV at tt), h0 is under 120 mV at ff_hot, and the offset at ff_cold is over 20 mV because the taps there use only the centre threshold, where draw C's shift reaches 20.7 mV. The timing margin misses its 0.25 UI stretch row at tt and ff_hot. The ladder's linearity misses its 2 % row at every corner on the present ladder.
 
 The model bench takes about 2 CPU-minutes at tt (122 s inside the lane bench at tt below).
 
@@ -85,7 +85,7 @@ Lane bench, `signoff sim signoff/vibrad.toml lane --corner C --at wire_cmp=1` (t
 | ff_cold | 0 | 0 | 131.2 | 129.6 | 1.23 % | 3.16 | 5.8 |
 | ff_hot | 0 | 0 | 93.0 | 91.4 | 1.80 % | 6.12 | 6.6 |
 
-Decision errors are counted over the 889 thermometer bits of the compared symbols. At ss_hot the held voltages agree with the model within 5 % while 30 bits are wrong, and the decision-error count is what shows the comparators failing there (the master-slave hand-over of the latch before its fix).
+Decision errors are counted over the 889 thermometer bits of the compared symbols. At ss_hot the held voltages agree with the model within 5 % while 30 bits are wrong, and the decision-error count is what shows the comparators failing there (the master-slave hand-over of the present latch).
 
 At tt a fit of the lane's held-voltage error on the symbols at each lag, made on the stored waveforms of an earlier lane run with the same code, taps and phase (the same 122.37 mV lane margin), puts most of the 4.8 mV rms in two terms: the lane's main cursor is 3.4 mV larger than the model's, and its second post-cursor 2.2 mV lower. The pulse runs have no clocks, so the T/Hs' switching on the CTLE output is not in the pulse, and this is the likely source. It has not been traced further.
 
