@@ -91,3 +91,32 @@ def test_latches_start_decided():
     lines = lane.latch_states(0.7).splitlines()
     assert len(lines) == 56
     assert lines[0] == ".ic v(xslice.xadc0.xc0.master_p)=0.7000 v(xslice.xadc0.xc0.master_n)=0.4000"
+
+
+def synthetic_model(offsets_a):
+    span = np.arange(0.0, 56 * lane.UI, 1e-12)
+    knots = 18 * lane.UI + lane.UI * np.arange(-2, 5)
+    pulse = np.interp(span, knots, [0.0, 0.0, 0.150, 0.040, -0.010, 0.0, 0.0])
+    fit = dict(gain=1.0, aperture=0.0, pedestal=0.0, rms=0.0)
+    lsb = 1.5625e-3 * np.arange(1, 65)
+    offsets = {"A": offsets_a, "B": np.zeros((4, 7)), "C": np.zeros((4, 7))}
+    built = lane.Model(span, pulse, 0.180, fit, [0.0] * 4, [0.0] * 4, lsb, offsets, 0.0)
+    return built, 18 * lane.UI
+
+
+def test_budget_takes_the_worst_subadc_in_either_order():
+    setting = dict(fs_code=24, tap1=1, tap2=0)          # LSB 39.06 mV
+    offsets = np.zeros((4, 7))
+    offsets[1, 4] = 0.012
+    offsets[3, 2] = -0.004
+    built, peak = synthetic_model(offsets)
+    first = built.budget(peak, setting, "A")
+    built, _ = synthetic_model(offsets[::-1].copy())
+    second = built.budget(peak, setting, "A")
+    assert first["offset"] == pytest.approx(0.012) and second["offset"] == pytest.approx(0.012)
+    assert first["subadc"] == 1 and second["subadc"] == 2
+    # h0 150 mV, rounding |40 - 39.06| + |-10| mV, tail 180 - 180 = 0; the slope across the
+    # peak's corner is (1.2 - 0.88) / 2 mV/ps
+    assert first["slope"] == pytest.approx(0.16e9, rel=1e-3)
+    noise = 7.034 * np.hypot(1.5e-3, 0.8e-12 * 0.16e9)
+    assert first["margin"] == pytest.approx(0.150 - 0.0009375 - 0.010 - 0.012 - noise, abs=2e-6)
