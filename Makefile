@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check lane ctle channel lint clean
+.PHONY: venv build check model lane cases logic ctle channel lint clean
 
 venv: $(VENV)/stamp
 
@@ -19,8 +19,18 @@ build: venv
 check: build lint
 	$(PYTHON) -m pytest -q tests
 
+model: venv
+	signoff sim signoff/vibrad.toml model --corner $(CORNER)
+
 lane: venv
 	signoff sim signoff/vibrad.toml lane --corner $(CORNER)
+
+# the model's case at every corner, for the logic bench
+cases: venv
+	$(PYTHON) tests/cases/pulse_cases.py
+
+logic: venv
+	signoff sim signoff/vibrad.toml logic --corner tt
 
 ctle: venv
 	signoff sim signoff/vibrad.toml ctle --corner $(CORNER)

@@ -15,7 +15,7 @@ The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE 
 
 ## Results
 
-Figures are from the transistor netlists (schematic, no layout) unless marked as an estimate. Each names the run that made it: "lane bench" is `python3 benches/lane.py --corner C` (as `make lane` runs it at tt), and "sign-off" is `signoff run signoff/vibrad.toml`, whose runs CI repeats. The lane's FS code, taps and sampling phase come from a pulse-response estimate that the lane bench makes and prints, because the logic and the model are not built yet.
+Figures are from the transistor netlists (schematic, no layout) unless marked as an estimate. Each names the run that made it: "lane bench" and "model bench" are `signoff sim signoff/vibrad.toml lane --corner C` and `... model --corner C` (as `make lane` and `make model` run them), and "sign-off" is `signoff run signoff/vibrad.toml`, whose runs CI repeats. The lane's FS code, taps and sampling phase come from the peak-distortion model at its corner (`doc/model.md`), with a Python stand-in of the loop's choice in place of the RTL's training.
 
 ### Lane at tt
 
@@ -23,15 +23,17 @@ Figures are from the transistor netlists (schematic, no layout) unless marked as
 |---|---|---|---|
 | PRBS7 errors, bits compared | 0 errors in 127 bits | 0 errors, at least 127 bits | lane bench, tt |
 | Captured bits changing within 100 ps of the sample | 0 | 0 | lane bench, tt |
+| Captured comparator bits against the held T/H voltage, beyond 2 mV | 0 of 889 | 0 | lane bench, tt |
+| Equalised margin of the held voltages, lane and model | 122.4 and 121.9 mV (0.37 %) | within 20 % | lane bench, tt |
 | Energy per bit, logic excluded | 1.85 pJ/bit | at most 5 pJ/bit (stretch) | lane bench, tt |
 | Pads' differential offset at the start | 0.000 mV | under 5 mV | lane bench, tt |
-| T/H CMOS clock after the latch clock, per phase | 7.6 to 8.1 ps | recorded | lane bench, tt |
-| FS code, taps (estimate) | 21 (LSB 35 mV), 1 and 0 LSB | | lane bench, tt |
-| Sampled h0, h1, h2 at the T/H (estimate) | 146, 31, -9 mV | h0 at least 120 mV | lane bench, tt |
-| Preamble, from the channel's memory | 33 UI | | lane bench, tt |
-| CPU time of the lane bench | 6.2 to 7.9 min over the runs made | 8 min | lane bench, tt; sign-off in CI |
+| T/H CMOS clock after the latch clock, per phase | 7.6 to 8.2 ps | recorded | lane bench, tt |
+| FS code, taps (model, loop stand-in) | 21 (LSB 35 mV), 1 and 0 LSB | | lane bench, tt |
+| Sampled h0, h1, h2 at the ADC input (model) | 147, 36, -7 mV | h0 at least 120 mV | lane bench, tt |
+| Preamble, from the channel's memory | 9 UI | | lane bench, tt |
+| CPU time of the lane bench, model included | 5.8 min (the model 2.0 min) | 8 min | lane bench, tt |
 
-The eye at the T/H outputs from this run is in `doc/plots/lane_eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
+The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
 
 ### Blocks over the corners
 
@@ -45,16 +47,16 @@ The eye at the T/H outputs from this run is in `doc/plots/lane_eye_tt.png`, and 
 
 ### Lane at the other corners
 
-These runs were made while bringing the lane up, and the corners are the next step. They are not signed off.
+Each run takes the model's phase and codes at its corner. These runs use the latch before its rework.
 
-| Corner | Result | Run |
-|---|---|---|
-| ss_cold | 0 errors in 127 bits, 1.42 pJ/bit | lane bench, ss_cold |
-| ff_cold | 0 errors in 127 bits, 2.59 pJ/bit | lane bench, ff_cold |
-| ss_hot | 25 to 30 errors in 127 bits over two runs | lane bench, ss_hot |
-| ff_hot | the operating point does not converge (`doc/failures/lane-operating-point.md`) | lane bench, ff_hot |
+| Corner | Bit errors in 127 | Decision errors | Margin error against the model | Energy | Run |
+|---|---|---|---|---|---|
+| ss_cold | 0 | 0 | 0.65 % | 1.42 pJ/bit | lane bench, ss_cold |
+| ss_hot | 30 | 215 | 4.42 % | 1.32 pJ/bit | lane bench, ss_hot |
+| ff_cold | 0 | 0 | 1.23 % | 2.59 pJ/bit | lane bench, ff_cold |
+| ff_hot | 0 | 0 | 1.80 % | 2.45 pJ/bit | lane bench, ff_hot |
 
-In the sign-off run, prbs_typical is met, and the lane at tt prints 0 window errors. The capture_window, prbs_bits and pad_offset rows stay open because the ff_hot run stops at the operating point. Every row not yet met or built is in `signoff/pending`, with its reason. A whole `.ci/run` took 9 to 11 minutes on 8 cores over three runs.
+The sign-off run recorded before the model met prbs_typical, and its lane at ff_hot stopped at the operating point, which left the capture_window, prbs_bits and pad_offset rows open. The lane now starts with its latches decided and runs at ff_hot (table above), and a whole sign-off run has not been repeated since. Every row not yet met or built is in `signoff/pending`, with its reason. A whole `.ci/run` took 9 to 11 minutes on 8 cores over three runs, before the model.
 
 ## Tools
 
@@ -63,7 +65,9 @@ The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT/asap7` (models and 
 ## Use
 
 ```
-make lane     # the typical lane in transistors, through signoff sim
+make model    # the peak-distortion model at tt, through signoff sim
+make lane     # the model, then the typical lane in transistors
+make cases    # the model's case at every corner, into tests/cases
 make check    # the test command: the channel netlist against its generator, and the tests
 ```
 
@@ -74,8 +78,8 @@ make check    # the test command: the channel netlist against its generator, and
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: the nine leaf cells, and the parents `comparator`, `subadc` and `slice` |
-| `benches/` | the lane bench (`lane.py`), block benches, the channel and its generator, behavioural stand-ins used to bring up the lane bench |
-| `vibrad/` | ngspice runs at a corner, measurement code, the DFE decision and its setting, the channel model, mismatch draws |
+| `benches/` | the model and lane benches (`receiver.py`), block benches, the channel and its generator, behavioural stand-ins used to bring up the lane bench |
+| `vibrad/` | ngspice runs at a corner, measurement code, the peak-distortion model, the DFE decision and its setting, the channel model, mismatch draws |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | interfaces, design review, design failures, plots |
-| `tests/` | tests of the measurement code, the channel and the netlists |
+| `tests/` | tests of the measurement code, the model, the channel and the netlists; the model's cases and their generator in `tests/cases/` |
