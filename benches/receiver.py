@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vibrad import measure, mismatch, model, spice  # noqa: E402
+from vibrad import measure, mismatch, model, spice, training  # noqa: E402
 from vibrad.equaliser import UI, decide  # noqa: E402
 
 PERIOD = 4 * UI
@@ -461,12 +461,10 @@ def build_model(setup):
 
 
 def trained_setting(case, folder):
-    """FS code and taps for the corner's case.
-
-    The RTL's training, train(case, folder), takes the same case and returns the same keys;
-    the Python stand-in of the loop's choice serves in its place here.
-    """
-    return model.loop_stand_in(case)
+    """FS code and taps that the RTL finds from reset on the corner's case, in Icarus."""
+    setting = training.train(case, Path(folder) / "training")
+    setting["fail"] = setting["fail_cause"] if setting["fail"] else None
+    return setting
 
 
 def run_model(setup):
@@ -502,6 +500,7 @@ def print_model(built):
     print(f"offset_mv = {1e3 * worst['offset']:.2f}")
     print(f"noise_term_mv = {1e3 * worst['noise']:.2f}")
     print(f"slope_mv_per_ps = {1e-9 * worst['slope']:.3f}")
+    print(f"training_words = {setting['words']}")
     print(f"fs_code = {setting['fs_code']}")
     print(f"tap1 = {setting['tap1']}")
     print(f"tap2 = {setting['tap2']}")
@@ -733,6 +732,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SpiceError, ValueError, KeyError, OSError) as error:
+    except (spice.SpiceError, RuntimeError, ValueError, KeyError, OSError) as error:
         print(f"receiver: {error}", file=sys.stderr)
         sys.exit(1)
