@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check model lane cases logic ctle channel lint clean
+.PHONY: venv build check model lane cases logic training-plot ctle channel lint clean
 
 venv: $(VENV)/stamp
 
@@ -31,6 +31,10 @@ cases: venv
 
 logic: venv
 	signoff sim signoff/vibrad.toml logic --corner tt
+
+# the RTL's training trace on the tt case, doc/plots/training_tt.png
+training-plot: venv
+	$(PYTHON) benches/plot_training.py --corner tt
 
 ctle: venv
 	signoff sim signoff/vibrad.toml ctle --corner $(CORNER)
