@@ -1,112 +1,200 @@
-comparator resolve after a full-scale opposite sample
+comparator resolve at the slice's hand-over, full scale then 2 mV beyond the threshold then full scale
 .include $ROOT/circuits/comparator.sp
+.include $ROOT/circuits/subadc.sp
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd vbn 40u
-Nbias vbn vbn 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-7 pdej=2.7e-7
-Iclk vdd vcm_clk 20u
-Nclk vcm_clk vcm_clk 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-7 pdej=2.7e-7
+Xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias
 
-* CLOCKS
-* Latch clock falls at 0.5, 1.0 and 1.5 ns, the last being the sampling edge under test.
-.param ts=1.5n
-Ecm clk_cm 0 vcm_clk 0 1
-Vlckp lckp_src clk_cm PULSE(-0.15 0.15 0.2375n 25p 25p 225p 500p)
-Vlckn lckn_src clk_cm PULSE(0.15 -0.15 0.2375n 25p 25p 225p 500p)
-Rlckp lckp_src lckp 100
-Rlckn lckn_src lckn 100
-Vck ck_src 0 PULSE(0 {vdd} 0.2375n 25p 25p 225p 500p)
-Vckb ckb_src 0 PULSE({vdd} 0 0.2375n 25p 25p 225p 500p)
-Rck ck_src ck 100
-Rckb ckb_src ckb 100
+* BENCH PHASES
+* As the lane makes them: 0.25 to 0.65 V behind 50 ohm, 41.7 ps full ramps (25 ps 20-80 %), both sides
+* starting at the crossing level. Phase 0 falls at 370.8 ps + n x 500 ps, phase 1 one UI later.
+Vckip ckip_src 0 pwl(0 0.45 100p 0.45 120.83p 0.65 350p 0.65 391.67p 0.25 600p 0.25 641.67p 0.65 850p 0.65 r=350p)
+Vckin ckin_src 0 pwl(0 0.45 100p 0.45 120.83p 0.25 350p 0.25 391.67p 0.65 600p 0.65 641.67p 0.25 850p 0.25 r=350p)
+Vckqp ckqp_src 0 pwl(0 0.45 225p 0.45 245.83p 0.65 475p 0.65 516.67p 0.25 725p 0.25 766.67p 0.65 975p 0.65 r=475p)
+Vckqn ckqn_src 0 pwl(0 0.45 225p 0.45 245.83p 0.25 475p 0.25 516.67p 0.65 725p 0.65 766.67p 0.25 975p 0.25 r=475p)
+Rckip ckip_src ckip 50
+Rckin ckin_src ckin 50
+Rckqp ckqp_src ckqp 50
+Rckqn ckqn_src ckqn 50
 
-* HELD INPUT AND THRESHOLD
-* The held value steps to threshold + 2 mV (sign sense) 125 ps before ts and back to full scale 375 ps after it.
-.param thr=0 sense=1
-.param vpre={-sense*0.2} vfin={thr+sense*2m}
-Vcm in_cm 0 0.45
-Vsweepp inp_src inp_held 0
-Vinp inp_held in_cm PWL(0 {vpre/2} {ts-137.5p} {vpre/2} {ts-112.5p} {vfin/2} {ts+362.5p} {vfin/2} {ts+387.5p} {vpre/2})
-Vsweepn inn_src inn_held 0
-Vinn inn_held in_cm PWL(0 {-vpre/2} {ts-137.5p} {-vpre/2} {ts-112.5p} {-vfin/2} {ts+362.5p} {-vfin/2} {ts+387.5p} {-vpre/2})
-* 300 ohm stands in for the track-and-hold switch.
-Rinp inp_src inp 300
-Rinn inn_src inn 300
-Vrefp refp_src 0 {0.45+thr/2}
-Vrefn refn_src 0 {0.45-thr/2}
-Rrefp refp_src refp 150
-Rrefn refn_src refn 150
+* CLOCK BUFFERS
+* Buffer 0 times T/H k, buffer 1 the comparators of sub-ADC k. Buffers 2 and 3 sit on the
+* swapped pairs as in the slice and load the bench phases only.
+Xck0 ckip ckin lckp0 lckn0 cap0 cmosb0 vcm_clk vbn vdd 0 clkbuf
+Xck1 ckqp ckqn lckp1 lckn1 cap1 cmosb1 vcm_clk vbn vdd 0 clkbuf
+Xck2 ckin ckip lckp2 lckn2 cap2 cmosb2 vcm_clk vbn vdd 0 clkbuf
+Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 
-* COMPARATOR
-* 1 fF at out stands in for the capture flop.
-Xcmp inp inn refp refn lckp lckn ck ckb out vbn vdd 0 comparator
-Cout out 0 1f
+* DATA
+* The CTLE sits at its own operating point and sets the common mode and source impedance. The
+* stimulus is added in series with its outputs. The value under test arrives as T/H k opens, so it
+* is held without settling error. The opposite full scale arrives just after the sampling edge, so its
+* feedthrough into the held value does not move the overdrive, and is tracked from t_s + 125 ps.
+.param tk=1370.83p fs=0.2 thr=0 sense=1 adjust=0
+.param vfin={thr+sense*2m+adjust}
+Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
+Vstimp thp ctp pwl(0 {-sense*fs/2} {tk-275p} {-sense*fs/2} {tk-225p} {vfin/2} {tk+137.5p} {vfin/2} {tk+187.5p} {-sense*fs/2})
+Vstimn thn ctn pwl(0 {sense*fs/2} {tk-275p} {sense*fs/2} {tk-225p} {-vfin/2} {tk+137.5p} {-vfin/2} {tk+187.5p} {sense*fs/2})
+
+* TRACK AND HOLDS
+* T/H k+1 is buffer 1's own T/H load.
+Xth0 thp thn cap0 cmosb0 hp0 hn0 vdd 0 track_hold
+Xth1 thp thn cap1 cmosb1 hp1 hn1 vdd 0 track_hold
+
+* LADDER AT CODE 31
+Vcode0 code0 0 {vdd}
+Vcode1 code1 0 {vdd}
+Vcode2 code2 0 {vdd}
+Vcode3 code3 0 {vdd}
+Vcode4 code4 0 {vdd}
+Vcode5 code5 0 0
+Xladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd 0 ladder
+
+* SUB-ADCS
+* Sub-ADC k holds the comparators under test (3 at threshold 0, 6 at +3 LSB). Sub-ADC k-1 is
+* buffer 0's latch and retiming load. It takes T/H k+1 in place of T/H k-1, which is not built here.
+Xadc hp0 hn0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp1 lckn1 cap1 cmosb1
++ dut0 dut1 dut2 dut3 dut4 dut5 dut6 vbn vdd 0 subadc
+Xload hp1 hn1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0
++ load0 load1 load2 load3 load4 load5 load6 vbn vdd 0 subadc
+
+* CAPTURE FLOPS
+Cdut0 dut0 0 1f
+Cdut1 dut1 0 1f
+Cdut2 dut2 0 1f
+Cdut3 dut3 0 1f
+Cdut4 dut4 0 1f
+Cdut5 dut5 0 1f
+Cdut6 dut6 0 1f
+Cload0 load0 0 1f
+Cload1 load1 0 1f
+Cload2 load2 0 1f
+Cload3 load3 0 1f
+Cload4 load4 0 1f
+Cload5 load5 0 1f
+Cload6 load6 0 1f
+
 .csparam wire_factor = {wire_cmp}
+.csparam t_sample = {tk}
+* A shunt on every node, as in the lane but 100 Mohm, so that the operating point of fourteen
+* half-on latches converges at the cold corners. It leaks under 10 nA a node.
+.options rshunt=1e8
+* The bias cell starts near its own operating point (its ff_hot levels), because from zero the
+* operating point of the whole bench fails at ff_hot.
+.nodeset v(vbn)=0.456 v(vbp)=0.261 v(vcm_clk)=0.376 v(vcm_in)=0.516 v(vref_cm)=0.470
++ v(xbias.ncm)=0.525 v(xbias.nset)=0.472 v(xbias.nx)=0.472 v(xbias.nd)=0.314 v(xbias.na)=0.461
++ v(xbias.nrt)=0.267 v(xbias.nz)=0.305 v(xbias.nbt)=0.539 v(xbias.nba)=0.332 v(xbias.ny)=0.472
++ v(xbias.nyd)=0.314 v(xbias.nca)=0.466 v(xbias.nct)=0.269 v(xbias.ncg)=0.451 v(xbias.nia)=0.465
++ v(xbias.nit)=0.311 v(xbias.nig)=0.419
 
 .control
 echo "wire_factor = $&wire_factor"
-* The held input sits at -200 mV in the operating point. The sweep sources add 200 mV plus the threshold, 1 mV either side, and keep the common mode.
-alter vsweepp 0.0995
-alter vsweepn -0.0995
+
+* THRESHOLDS AT THE OPERATING POINT
 op
-let low_side = v(xcmp.pre_p)-v(xcmp.pre_n)
-set low = $&low_side
-alter vsweepp 0.1005
-alter vsweepn -0.1005
-op
-let gain_zero = (v(xcmp.pre_p)-v(xcmp.pre_n)-$low)/2e-3
-echo "preamp_gain = $&gain_zero"
-alterparam thr=0.15
-reset
-alter vsweepp 0.1745
-alter vsweepn -0.1745
-op
-let low_side = v(xcmp.pre_p)-v(xcmp.pre_n)
-set low = $&low_side
-alter vsweepp 0.1755
-alter vsweepn -0.1755
-op
-let gain_top = (v(xcmp.pre_p)-v(xcmp.pre_n)-$low)/2e-3
-echo "preamp_gain_top = $&gain_top"
+let thr_top_mv = (v(rp6)-v(rn6))*1000
+echo "threshold_top_mv = $&thr_top_mv"
+let level = v(rp3)-v(rn3)
+set thr0 = $&level
+let level = v(rp6)-v(rn6)
+set thr6 = $&level
+
+* RESOLVE CASES
+* The T/H keeps about 1 % of the full-scale step before it, so each case runs first to its sampling
+* edge and the value is then trimmed to hold 2 mV beyond the threshold at that edge. The preamp's
+* gain is read from the change that the trim makes at the edge.
+* A case resolves when its output reaches 0.2 or 0.8 vdd on the right side and stays there until
+* the retiming latch reopens, 750 ps after the sampling edge. One that never does prints 750 ps.
 set worst = 0
 set worst_slave = 0
 foreach k 1 2 3 4
   if $k eq 1
     set name = zero_rise
-    alterparam thr=0
-    alterparam sense=1
+    set thr = $thr0
+    set sense = 1
   end
   if $k eq 2
     set name = zero_fall
-    alterparam thr=0
-    alterparam sense=-1
+    set thr = $thr0
+    set sense = -1
   end
   if $k eq 3
     set name = top_rise
-    alterparam thr=0.15
-    alterparam sense=1
+    set thr = $thr6
+    set sense = 1
   end
   if $k eq 4
     set name = top_fall
-    alterparam thr=0.15
-    alterparam sense=-1
+    set thr = $thr6
+    set sense = -1
   end
-  reset
-  tran 0.5p 2.3n 0 0.5p
-  let direction = 1
-  if $k eq 2 or $k eq 4
-    let direction = -1
+  alterparam thr = $thr
+  alterparam sense = $sense
+  alterparam adjust = 0
+  foreach pass 1 2
+    reset
+    if $pass eq 1
+      tran 0.5p 1.53n 0 1p
+    else
+      tran 0.5p 2.33n 0 1p
+    end
+    if $k le 2
+      let out = v(dut3)
+      let slave = $sense*(v(xadc.xc3.slave_p)-v(xadc.xc3.slave_n))
+      let preamp_out = $sense*(v(xadc.xc3.pre_p)-v(xadc.xc3.pre_n))
+      let reference = v(rp3)-v(rn3)
+    else
+      let out = v(dut6)
+      let slave = $sense*(v(xadc.xc6.slave_p)-v(xadc.xc6.slave_n))
+      let preamp_out = $sense*(v(xadc.xc6.pre_p)-v(xadc.xc6.pre_n))
+      let reference = v(rp6)-v(rn6)
+    end
+
+    * sampling edge at the latch clock crossing of buffer 1
+    let clock = v(lckp1)-v(lckn1)
+    let after_tk = time gt t_sample
+    let t_edge = vecmin(time+(1-after_tk*(clock lt 0))*1e-6)
+
+    * held overdrive and preamp output at the sampling edge
+    let overdrive = $sense*(v(hp0)-v(hn0)-reference)
+    meas tran held find overdrive at=$&t_edge
+    meas tran preamp find preamp_out at=$&t_edge
+    if $pass eq 1
+      let correction = $sense*(2m-held)
+      set adjust = $&correction
+      alterparam adjust = $adjust
+      set held_first = $&held
+      set preamp_first = $&preamp
+    end
   end
-  let level = direction*(v(out)/v(vdd)-0.5)
-  let slave = direction*(v(xcmp.slave_p)-v(xcmp.slave_n))
-  let after = time gt 1.5e-9
-  let t_out = vecmin(time+(1-after*(level gt 0.3))*1e-6)
-  let t_slave = vecmin(time+(1-after*(slave gt 0.125))*1e-6)
-  let resolve = (t_out-1.5e-9)*1e12
-  let slave_time = (t_slave-1.5e-9)*1e12
+  let gain = (preamp-$preamp_first)/(held-$held_first)
+  if $k eq 1
+    echo "preamp_gain = $&gain"
+  end
+  if $k eq 3
+    echo "preamp_gain_top = $&gain"
+  end
+  let held_mv = held*1000
+  echo "overdrive_mv_$name = $&held_mv"
+  let edge_delay = (t_edge-t_sample-125p)*1e12
+  echo "edge_delay_ps_$name = $&edge_delay"
+
+  * output valid and held
+  let window = (time ge t_edge)*(time le t_edge+750p)
+  let level = $sense*(out/v(vdd)-0.5)
+  let t_last = vecmax(time*window*(level le 0.3))
+  let resolve = (t_last-t_edge)*1e12
   echo "resolve_ps_$name = $&resolve"
+
+  * slave time and its least level while it holds
+  let t_slave = vecmin(time+(1-(time gt t_edge)*(slave gt 0.125))*1e-6)
+  let slave_time = (t_slave-t_edge)*1e12
   echo "slave_ps_$name = $&slave_time"
+  let holding = (time ge t_edge+250p)*(time le t_edge+500p)
+  let slave_hold = vecmin(slave*holding+(1-holding))*1000
+  echo "slave_hold_mv_$name = $&slave_hold"
+
   if resolve gt $worst
     set worst = $&resolve
   end

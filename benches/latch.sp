@@ -1,53 +1,134 @@
-master and slave latch swing, loop gain and clock headroom
+master and slave latch swing, loop gain and clock headroom in the slice's clocking
+.include $ROOT/circuits/comparator.sp
+.include $ROOT/circuits/subadc.sp
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd vbn 40u
-Nbias vbn vbn 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-7 pdej=2.7e-7
-Iclk vdd vcm_clk 20u
-Nclk vcm_clk vcm_clk 0 0 nmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-7 pdej=2.7e-7
+Xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias
 
-* CLOCKS
-* The master holds at t = 0 so that the operating point is its balanced hold point. It samples at 0.5, 1.0 ... 3.0 ns.
-Ecm clk_cm 0 vcm_clk 0 1
-Vlckp lckp_src clk_cm PULSE(-0.15 0.15 0.2375n 25p 25p 225p 500p)
-Vlckn lckn_src clk_cm PULSE(0.15 -0.15 0.2375n 25p 25p 225p 500p)
-Rlckp lckp_src lckp 100
-Rlckn lckn_src lckn 100
-Vck ck_src 0 PULSE(0 {vdd} 0.2375n 25p 25p 225p 500p)
-Vckb ckb_src 0 PULSE({vdd} 0 0.2375n 25p 25p 225p 500p)
-Rck ck_src ck 100
-Rckb ckb_src ckb 100
+* BENCH PHASES
+* As the lane makes them: 0.25 to 0.65 V behind 50 ohm, 41.7 ps full ramps (25 ps 20-80 %), both sides
+* starting at the crossing level. Phase 0 falls at 370.8 ps + n x 500 ps, phase 1 one UI later.
+Vckip ckip_src 0 pwl(0 0.45 100p 0.45 120.83p 0.65 350p 0.65 391.67p 0.25 600p 0.25 641.67p 0.65 850p 0.65 r=350p)
+Vckin ckin_src 0 pwl(0 0.45 100p 0.45 120.83p 0.25 350p 0.25 391.67p 0.65 600p 0.65 641.67p 0.25 850p 0.25 r=350p)
+Vckqp ckqp_src 0 pwl(0 0.45 225p 0.45 245.83p 0.65 475p 0.65 516.67p 0.25 725p 0.25 766.67p 0.65 975p 0.65 r=475p)
+Vckqn ckqn_src 0 pwl(0 0.45 225p 0.45 245.83p 0.25 475p 0.25 516.67p 0.65 725p 0.65 766.67p 0.25 975p 0.25 r=475p)
+Rckip ckip_src ckip 50
+Rckin ckin_src ckin 50
+Rckqp ckqp_src ckqp 50
+Rckqn ckqn_src ckqn 50
+
+* CLOCK BUFFERS
+* Buffer 0 times T/H k, buffer 1 the comparators of sub-ADC k. Buffers 2 and 3 sit on the
+* swapped pairs as in the slice and load the bench phases only.
+Xck0 ckip ckin lckp0 lckn0 cap0 cmosb0 vcm_clk vbn vdd 0 clkbuf
+Xck1 ckqp ckqn lckp1 lckn1 cap1 cmosb1 vcm_clk vbn vdd 0 clkbuf
+Xck2 ckin ckip lckp2 lckn2 cap2 cmosb2 vcm_clk vbn vdd 0 clkbuf
+Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 
 * DATA
-* Stands in for the preamp output: its common mode and load resistance, 10 mV of alternating sign from the sample at 1.0 ns on.
-Vcm in_cm 0 {vdd-0.15*res_scale}
-Vdp dp_src in_cm PWL(0 0 0.5875n 0 0.6125n 5m 1.0875n 5m 1.1125n -5m 1.5875n -5m 1.6125n 5m 2.0875n 5m 2.1125n -5m 2.5875n -5m 2.6125n 5m 3.0875n 5m)
-Vdn dn_src in_cm PWL(0 0 0.5875n 0 0.6125n -5m 1.0875n -5m 1.1125n 5m 1.5875n 5m 1.6125n -5m 2.0875n -5m 2.1125n 5m 2.5875n 5m 2.6125n -5m 3.0875n -5m)
-Rdp dp_src dp {2.4k*res_scale}
-Rdn dn_src dn {2.4k*res_scale}
+* The CTLE sets the common mode and source impedance, and the stimulus is added in series with its
+* outputs. The held value alternates between +10 and -10 mV from one sample of T/H k to the next.
+.param tk=1370.83p
+Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
+Vstimp thp ctp pwl(0 -5m {tk-275p} -5m {tk-225p} 5m {tk+225p} 5m {tk+275p} -5m {tk+725p} -5m r={tk-275p})
+Vstimn thn ctn pwl(0 5m {tk-275p} 5m {tk-225p} -5m {tk+225p} -5m {tk+275p} 5m {tk+725p} 5m r={tk-275p})
 
-* LATCHES
-Xmaster dp dn lckp lckn master_p master_n vdd 0 cml_latch
-Xslave master_p master_n lckn lckp slave_p slave_n vdd 0 cml_latch
-Xconvert slave_p slave_n ck ckb out vbn vdd 0 cml2cmos
-Cout out 0 1f
+* TRACK AND HOLDS
+* T/H k+1 is buffer 1's own T/H load.
+Xth0 thp thn cap0 cmosb0 hp0 hn0 vdd 0 track_hold
+Xth1 thp thn cap1 cmosb1 hp1 hn1 vdd 0 track_hold
+
+* LADDER AT CODE 31
+Vcode0 code0 0 {vdd}
+Vcode1 code1 0 {vdd}
+Vcode2 code2 0 {vdd}
+Vcode3 code3 0 {vdd}
+Vcode4 code4 0 {vdd}
+Vcode5 code5 0 0
+Xladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd 0 ladder
+
+* SUB-ADCS
+* Comparator 3 of sub-ADC k (threshold 0) is the latch pair under test. Sub-ADC k-1 is buffer 0's
+* latch and retiming load. Both its inputs sit on one T/H output, so its comparator 3 has no input
+* at all and its master stays balanced through the hold, where the loop gain is read.
+Xadc hp0 hn0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp1 lckn1 cap1 cmosb1
++ dut0 dut1 dut2 dut3 dut4 dut5 dut6 vbn vdd 0 subadc
+Xload hp1 hp1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0
++ load0 load1 load2 load3 load4 load5 load6 vbn vdd 0 subadc
+
+* CAPTURE FLOPS
+Cdut0 dut0 0 1f
+Cdut1 dut1 0 1f
+Cdut2 dut2 0 1f
+Cdut3 dut3 0 1f
+Cdut4 dut4 0 1f
+Cdut5 dut5 0 1f
+Cdut6 dut6 0 1f
+Cload0 load0 0 1f
+Cload1 load1 0 1f
+Cload2 load2 0 1f
+Cload3 load3 0 1f
+Cload4 load4 0 1f
+Cload5 load5 0 1f
+Cload6 load6 0 1f
+
+.csparam t_sample = {tk}
+* A shunt on every node, as in the lane but 100 Mohm, so that the operating point of fourteen
+* half-on latches converges at the cold corners. It leaks under 10 nA a node.
+.options rshunt=1e8
+* The bias cell starts near its own operating point (its ff_hot levels), because from zero the
+* operating point of the whole bench fails at ff_hot.
+.nodeset v(vbn)=0.456 v(vbp)=0.261 v(vcm_clk)=0.376 v(vcm_in)=0.516 v(vref_cm)=0.470
++ v(xbias.ncm)=0.525 v(xbias.nset)=0.472 v(xbias.nx)=0.472 v(xbias.nd)=0.314 v(xbias.na)=0.461
++ v(xbias.nrt)=0.267 v(xbias.nz)=0.305 v(xbias.nbt)=0.539 v(xbias.nba)=0.332 v(xbias.ny)=0.472
++ v(xbias.nyd)=0.314 v(xbias.nca)=0.466 v(xbias.nct)=0.269 v(xbias.ncg)=0.451 v(xbias.nia)=0.465
++ v(xbias.nit)=0.311 v(xbias.nig)=0.419
 
 .control
-op
-let loop_gain = @n.xmaster.nrp[gm]*(v(vdd)-v(master_p))/@n.xmaster.nrp[ids]
-echo "loop_gain = $&loop_gain"
-let balanced_vds = v(xmaster.hold)*1000
-echo "balanced_vds_mv = $&balanced_vds"
-set balanced = $&balanced_vds
-tran 0.5p 3.1n 0 0.5p
-let slave = v(slave_p)-v(slave_n)
-meas tran hold_even find slave at=2.95n
-meas tran hold_odd find slave at=2.45n
-let swing = abs(hold_even-hold_odd)*1000
+save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrp[ids]
+tran 0.5p 2.5n 0 1p
+
+* SAMPLING EDGES
+let clock = v(lckp1)-v(lckn1)
+let after_tk = time gt t_sample
+let t_first = vecmin(time+(1-after_tk*(clock lt 0))*1e-6)
+let after_first = time gt t_first+250p
+let t_second = vecmin(time+(1-after_first*(clock lt 0))*1e-6)
+
+* SWING
+* Each decision is read 450 ps after its edge, late in the slave's hold.
+let slave = v(xadc.xc3.slave_p)-v(xadc.xc3.slave_n)
+let t_read = t_first+450p
+meas tran first_level find slave at=$&t_read
+let t_read = t_second+450p
+meas tran second_level find slave at=$&t_read
+let swing = abs(first_level-second_level)*1000
 echo "swing_mvppd = $&swing"
-meas tran vds_slave find v(xslave.hold) at=2.95n
-meas tran vds_master find v(xmaster.hold) at=2.7n
-let clock_vds = $balanced
+
+* LOOP GAIN
+* Read 25 ps into the balanced master's hold, once its clock edge is over and before rounding
+* error, regenerated, moves it off balance.
+let t_balanced = t_sample+25p
+let master = v(xload.xc3.master_p)-v(xload.xc3.master_n)
+meas tran imbalance find master at=$&t_balanced
+let imbalance_mv = imbalance*1000
+echo "balance_mv = $&imbalance_mv"
+let gain = @n.xload.xc3.xmaster.nrp[gm]*(v(vdd)-v(xload.xc3.master_n))/@n.xload.xc3.xmaster.nrp[ids]
+meas tran loop_gain find gain at=$&t_balanced
+echo "loop_gain = $&loop_gain"
+
+* CLOCK PAIR HEADROOM
+* The balanced master's hold node, and the hold nodes of the master and slave under test halfway
+* through their holds.
+meas tran balanced_vds find v(xload.xc3.xmaster.hold) at=$&t_balanced
+let t_read = t_first+125p
+meas tran vds_master find v(xadc.xc3.xmaster.hold) at=$&t_read
+let t_read = t_first+375p
+meas tran vds_slave find v(xadc.xc3.xslave.hold) at=$&t_read
+let balanced_vds_mv = balanced_vds*1000
+echo "balanced_vds_mv = $&balanced_vds_mv"
+let clock_vds = balanced_vds*1000
 if vds_master*1000 lt clock_vds
   let clock_vds = vds_master*1000
 end

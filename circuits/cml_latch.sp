@@ -1,7 +1,7 @@
 .subckt cml_latch dp dn ckp ckn qp qn vdd vss
 
 * LOADS
-Rp vdd qp {2k*res_scale} $ I R 0.33 V a side at 160 uA, gm R 1.5
+Rp vdd qp {2k*res_scale} $ I R 0.3 V or more a side in hold at every corner
 Rn vdd qn {2k*res_scale}
 
 * TRACK
@@ -15,9 +15,13 @@ Cneutp dp qp {0.09f*cap_scale}
 Cneutn dn qn {0.09f*cap_scale}
 
 * HOLD
-Nrp qn qp hold vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-7 pdej=4.86e-7
-Nrn qp qn hold vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-7 pdej=4.86e-7
-Nckn hold ckn vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7
+* The slave closes on the same clock crossing at which the master reopens on the next symbol, so
+* during the crossing both of the slave's tails are half on while its data pair follows a master
+* that is already flipping. The regeneration pair is half as large again as the data pair so that the
+* slave keeps its decision through that crossing. With 8 fins it lost it at ss_hot and ff_hot.
+Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ also lifts the hold node, so the hold current is about 40 % above the track current
+Nrn qp qn hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7
+Nckn hold ckn vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ equal to the track tail, so both clock phases see the same load
 
 * WIRE
 Cqp qp vss {0.15f*cap_scale*wire_cmp}
