@@ -1,0 +1,34 @@
+# Comparator: the slave loses its decision at the master-slave hand-over
+
+## What failed
+
+The lane at ss_hot (draw A, FS code 24, taps 1 and 0) gave 25 to 30 errors in 127 bits, and 20 of the 40 thermometer codes of sub-ADC 0 were wrong. In the stored waveforms, comparator 3 of sub-ADC 0 held +119 mV against its threshold. Its master reached +220 mV by t_s + 100 ps and its slave +205 mV by t_s + 200 ps. The slave then fell to -32 mV at t_s + 300 ps and to the previous decision, -219 mV, at t_s + 450 ps, so the retiming latch passed on the old decision. Where the next symbol had the same sign, the slave held.
+
+The comparator bench had passed at every corner because it held its input until t_s + 362 ps and fed the latches from an ideal bias current and ideal clocks.
+
+## Cause
+
+T/H k returns to track at t_s + 125 ps, so the preamp follows the next symbol while the latches still work on the held one. At t_s + 250 ps the master reopens and the slave closes on the same clock crossing. With an opposite full-scale symbol next, the preamp is already at about -198 mV and the master flips within the crossing (+130 mV at t_s + 250 ps, -114 mV 10 ps later). The slave's track tail is still half on at that moment (its clock at 0.395 V against 0.251 V), and its data pair steers that current towards the new master state faster than its 8-fin regeneration pair can hold the decision. The slave is at +23 mV by t_s + 270 ps and regenerates the wrong way. The earlier bench, rerun with its held value ending at t_s + 125 ps and with the slice's bias cell, decided three of its four cases wrongly at ss_hot and ff_hot and all four rightly at tt and at both cold corners.
+
+## Fix
+
+The regeneration pair of `cml_latch` grew from 8 to 12 fins, half as large again as the data pair. It has more gm at the crossing, and it also lifts the hold node, so the hold current rises above the track current. Both make the slave's hold win the crossing. The clock pair is unchanged, so the load on the clock buffers is the same.
+
+The latch and comparator benches now drive the blocks as the slice does:
+
+- bias from the `bias` cell, and clocks from 2 GHz bench phases (0.25 to 0.65 V, 25 ps edges, 50 ohm a side) through `clkbuf`
+- each buffer loaded by a whole sub-ADC (seven comparators' latch clocks and retiming latches) and its T/H
+- the input common mode and source impedance from the CTLE, the references from the ladder at FS code 31
+- the held value from T/H k on buffer k, tracked again from t_s + 125 ps while an opposite full-scale input follows
+
+The T/H keeps about 1 % of the full-scale step before each sample (2.6 mV at ss_hot), so the comparator bench runs each case once to its sampling edge and trims the stimulus so that the held value is 2 mV beyond the threshold there.
+
+## Results
+
+With the 8-fin regeneration pair, the new comparator bench at ss_hot never reaches a valid output in three of its four cases (zero_rise, zero_fall, top_rise), and the slave holds -218 mV, the previous decision, late in its hold. The fourth case (top_fall) resolves in 352 ps.
+
+With the 12-fin pair:
+
+FIGURES
+
+The lane at ss_hot, `signoff sim signoff/vibrad.toml lane --corner ss_hot`, picks FS code 24 and taps 1 and 0 from its own pulse estimate and gives 0 errors in 127 bits and 0 window errors, at 1.35 pJ/bit. With doubled comparator wire (wire_cmp = 2) it also gives 0 errors in 127 bits. The lane at tt gives 0 errors in 127 bits, 0 window errors and 1.90 pJ/bit (1.85 pJ/bit before).
