@@ -86,7 +86,7 @@ Cload6 load6 0 1f
 + v(xbias.nit)=0.311 v(xbias.nig)=0.419
 
 .control
-save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrp[ids]
+save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrp[ids] @n.xload.xc3.xmaster.nrn[gm] @n.xload.xc3.xmaster.nrn[ids]
 tran 0.5p 2.5n 0 1p
 
 * SAMPLING EDGES
@@ -107,14 +107,19 @@ let swing = abs(first_level-second_level)*1000
 echo "swing_mvppd = $&swing"
 
 * LOOP GAIN
-* Read 25 ps into the balanced master's hold, once its clock edge is over and before rounding
-* error, regenerated, moves it off balance.
-let t_balanced = t_sample+25p
+* Read on the balanced master as soon as its hold current reaches 90 % of its settled value, before
+* the slave's kickback, regenerated, moves it far off balance. The mean of the two devices' gm is
+* close to the balanced gm for a moderate imbalance, which is printed beside it.
+let itot = @n.xload.xc3.xmaster.nrp[ids]+@n.xload.xc3.xmaster.nrn[ids]
+let t_settled = t_sample+60p
+meas tran settled find itot at=$&t_settled
+let t_balanced = vecmin(time+(1-after_tk*(itot gt 0.9*settled))*1e-6)
 let master = v(xload.xc3.master_p)-v(xload.xc3.master_n)
 meas tran imbalance find master at=$&t_balanced
 let imbalance_mv = imbalance*1000
 echo "balance_mv = $&imbalance_mv"
-let gain = @n.xload.xc3.xmaster.nrp[gm]*(v(vdd)-v(xload.xc3.master_n))/@n.xload.xc3.xmaster.nrp[ids]
+let gm_mean = (@n.xload.xc3.xmaster.nrp[gm]+@n.xload.xc3.xmaster.nrn[gm])/2
+let gain = gm_mean*(2*v(vdd)-v(xload.xc3.master_p)-v(xload.xc3.master_n))/itot
 meas tran loop_gain find gain at=$&t_balanced
 echo "loop_gain = $&loop_gain"
 
