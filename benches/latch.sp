@@ -124,13 +124,15 @@ meas tran loop_gain find gain at=$&t_balanced
 echo "loop_gain = $&loop_gain"
 
 * CLOCK PAIR HEADROOM
-* The balanced master's hold node, and the hold nodes of the master and slave under test halfway
-* through their holds.
+* The balanced master's hold node, and the track and hold nodes of the master and slave under test
+* late in each phase.
 meas tran balanced_vds find v(xload.xc3.xmaster.hold) at=$&t_balanced
-let t_read = t_first+125p
+let t_read = t_first+200p
 meas tran vds_master find v(xadc.xc3.xmaster.hold) at=$&t_read
-let t_read = t_first+375p
+meas tran vds_slave_track find v(xadc.xc3.xslave.track) at=$&t_read
+let t_read = t_first+450p
 meas tran vds_slave find v(xadc.xc3.xslave.hold) at=$&t_read
+meas tran vds_master_track find v(xadc.xc3.xmaster.track) at=$&t_read
 let balanced_vds_mv = balanced_vds*1000
 echo "balanced_vds_mv = $&balanced_vds_mv"
 let clock_vds = balanced_vds*1000
@@ -139,6 +141,12 @@ if vds_master*1000 lt clock_vds
 end
 if vds_slave*1000 lt clock_vds
   let clock_vds = vds_slave*1000
+end
+if vds_master_track*1000 lt clock_vds
+  let clock_vds = vds_master_track*1000
+end
+if vds_slave_track*1000 lt clock_vds
+  let clock_vds = vds_slave_track*1000
 end
 echo "clock_vds_mv = $&clock_vds"
 .endc

@@ -1,7 +1,7 @@
 .subckt cml_latch dp dn ckp ckn qp qn vdd vss
 
 * LOADS
-Rp vdd qp {2k*res_scale} $ I R 0.3 V or more a side in hold at every corner
+Rp vdd qp {2k*res_scale} $ I R 0.29 to 0.45 V a side in hold over the corners and temperatures, 0.41 V at tt
 Rn vdd qn {2k*res_scale}
 
 * TRACK
@@ -19,7 +19,7 @@ Cneutn dn qn {0.09f*cap_scale}
 * during the crossing both of the slave's tails are half on while its data pair follows a master
 * that is already flipping. The regeneration pair is half as large again as the data pair so that the
 * slave keeps its decision through that crossing. With 8 fins it lost it at ss_hot and ff_hot.
-Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ also lifts the hold node, so the hold current is about 40 % above the track current
+Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ also lifts the hold node, so the hold current is above the track current (207 against 183 uA at tt)
 Nrn qp qn hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7
 Nckn hold ckn vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ equal to the track tail, so both clock phases see the same load
 
