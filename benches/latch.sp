@@ -107,13 +107,14 @@ let swing = abs(first_level-second_level)*1000
 echo "swing_mvppd = $&swing"
 
 * LOOP GAIN
-* Read on the balanced master as soon as its hold current reaches 90 % of its settled value, before
-* the slave's kickback, regenerated, moves it far off balance. The mean of the two devices' gm is
-* close to the balanced gm for a moderate imbalance, which is printed beside it.
+* Read on the balanced master 15 ps after its clock crossing, once the hold current has settled and
+* before the slave's kickback, regenerated, moves it far off balance. The mean of the two devices'
+* gm is close to the balanced gm for a moderate imbalance, which is printed beside it.
 let itot = @n.xload.xc3.xmaster.nrp[ids]+@n.xload.xc3.xmaster.nrn[ids]
-let t_settled = t_sample+60p
-meas tran settled find itot at=$&t_settled
-let t_balanced = vecmin(time+(1-after_tk*(itot gt 0.9*settled))*1e-6)
+let load_clock = v(lckp0)-v(lckn0)
+let after_early = time gt t_sample-50p
+let t_load_edge = vecmin(time+(1-after_early*(load_clock lt 0))*1e-6)
+let t_balanced = t_load_edge+15p
 let master = v(xload.xc3.master_p)-v(xload.xc3.master_n)
 meas tran imbalance find master at=$&t_balanced
 let imbalance_mv = imbalance*1000
