@@ -27,9 +27,9 @@ Xck2 ckin ckip lckp2 lckn2 cap2 cmosb2 vcm_clk vbn vdd 0 clkbuf
 Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 
 * DATA
-* The CTLE sits at its own operating point and sets the common mode and source impedance. The
-* stimulus is added in series with its outputs. The value under test arrives as T/H k opens, so it
-* is held without settling error. The opposite full scale arrives just after the sampling edge, so its
+* The CTLE sits at its own operating point and sets the common mode and source impedance, and the
+* stimulus is added in series with its outputs. The value under test arrives as T/H k opens, a whole
+* track phase before the sample. The opposite full scale arrives just after the sampling edge, so its
 * feedthrough into the held value does not move the overdrive, and is tracked from t_s + 125 ps.
 .param tk=1370.83p fs=0.2 thr=0 sense=1 adjust=0
 .param vfin={thr+sense*2m+adjust}
