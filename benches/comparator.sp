@@ -82,11 +82,14 @@ Cload6 load6 0 1f
 .options rshunt=1e8
 * The bias cell starts near its own operating point (its ff_hot levels, scaled with vdd), because
 * from zero the operating point of the whole bench fails at ff_hot and at tt, -40 C.
-.nodeset v(vbn)={0.456*vdd/0.735} v(vbp)={0.261*vdd/0.735} v(vcm_clk)={0.376*vdd/0.735} v(vcm_in)={0.516*vdd/0.735} v(vref_cm)={0.470*vdd/0.735}
-+ v(xbias.ncm)={0.525*vdd/0.735} v(xbias.nset)={0.472*vdd/0.735} v(xbias.nx)={0.472*vdd/0.735} v(xbias.nd)={0.314*vdd/0.735} v(xbias.na)={0.461*vdd/0.735}
-+ v(xbias.nrt)={0.267*vdd/0.735} v(xbias.nz)={0.305*vdd/0.735} v(xbias.nbt)={0.539*vdd/0.735} v(xbias.nba)={0.332*vdd/0.735} v(xbias.ny)={0.472*vdd/0.735}
-+ v(xbias.nyd)={0.314*vdd/0.735} v(xbias.nca)={0.466*vdd/0.735} v(xbias.nct)={0.269*vdd/0.735} v(xbias.ncg)={0.451*vdd/0.735} v(xbias.nia)={0.465*vdd/0.735}
-+ v(xbias.nit)={0.311*vdd/0.735} v(xbias.nig)={0.419*vdd/0.735}
+.nodeset v(vbn)={0.456*vdd/0.735} v(vbp)={0.261*vdd/0.735} v(vcm_clk)={0.376*vdd/0.735}
++ v(vcm_in)={0.516*vdd/0.735} v(vref_cm)={0.470*vdd/0.735} v(xbias.ncm)={0.525*vdd/0.735}
++ v(xbias.nset)={0.472*vdd/0.735} v(xbias.nx)={0.472*vdd/0.735} v(xbias.nd)={0.314*vdd/0.735}
++ v(xbias.na)={0.461*vdd/0.735} v(xbias.nrt)={0.267*vdd/0.735} v(xbias.nz)={0.305*vdd/0.735}
++ v(xbias.nbt)={0.539*vdd/0.735} v(xbias.nba)={0.332*vdd/0.735} v(xbias.ny)={0.472*vdd/0.735}
++ v(xbias.nyd)={0.314*vdd/0.735} v(xbias.nca)={0.466*vdd/0.735} v(xbias.nct)={0.269*vdd/0.735}
++ v(xbias.ncg)={0.451*vdd/0.735} v(xbias.nia)={0.465*vdd/0.735} v(xbias.nit)={0.311*vdd/0.735}
++ v(xbias.nig)={0.419*vdd/0.735}
 
 .control
 echo "wire_factor = $&wire_factor"
