@@ -28,11 +28,12 @@ Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 
 * DATA
 * The CTLE sets the common mode and source impedance, and the stimulus is added in series with its
-* outputs. The held value alternates between +10 and -10 mV from one sample of T/H k to the next.
-.param tk=1370.83p
+* outputs. T/H k holds -2, +2 and -2 mV at t_k - 500 ps, t_k and t_k + 500 ps. A full-scale level
+* before them decides every latch firmly at the operating point, which otherwise fails to converge.
+.param tk=1370.83p guess=1
 Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
-Vstimp thp ctp pwl(0 -5m {tk-275p} -5m {tk-225p} 5m {tk+225p} 5m {tk+275p} -5m {tk+725p} -5m r={tk-275p})
-Vstimn thn ctn pwl(0 5m {tk-275p} 5m {tk-225p} -5m {tk+225p} -5m {tk+275p} 5m {tk+725p} 5m r={tk-275p})
+Vstimp thp ctp pwl(0 -100m {tk-775p} -100m {tk-725p} -1m {tk-275p} -1m {tk-225p} 1m {tk+225p} 1m {tk+275p} -1m)
+Vstimn thn ctn pwl(0 100m {tk-775p} 100m {tk-725p} 1m {tk-275p} 1m {tk-225p} -1m {tk+225p} -1m {tk+275p} 1m)
 
 * TRACK AND HOLDS
 * T/H k+1 is buffer 1's own T/H load.
@@ -50,8 +51,8 @@ Xladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 
 
 * SUB-ADCS
 * Comparator 3 of sub-ADC k (threshold 0) is the latch pair under test. Sub-ADC k-1 is buffer 0's
-* latch and retiming load. Both its inputs sit on one T/H output, so its comparator 3 has no input
-* at all and its master stays balanced through the hold, where the loop gain is read.
+* latch and retiming load. Both its inputs sit on one output of T/H k+1, so its comparator 3 has no
+* input at all and its master starts each hold at balance, where the loop gain is read.
 Xadc hp0 hn0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp1 lckn1 cap1 cmosb1
 + dut0 dut1 dut2 dut3 dut4 dut5 dut6 vbn vdd 0 subadc
 Xload hp1 hp1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0
@@ -74,23 +75,34 @@ Cload5 load5 0 1f
 Cload6 load6 0 1f
 
 .csparam t_sample = {tk}
+.csparam load_resistance = {2k*res_scale}
 * A shunt on every node, as in the lane but 100 Mohm, so that the operating point of fourteen
 * half-on latches converges at the cold corners. It leaks under 10 nA a node.
 .options rshunt=1e8
 * The bias cell starts near its own operating point (its ff_hot levels, scaled with vdd), because
 * from zero the operating point of the whole bench fails at ff_hot and at tt, -40 C.
-.nodeset v(vbn)={0.456*vdd/0.735} v(vbp)={0.261*vdd/0.735} v(vcm_clk)={0.376*vdd/0.735}
-+ v(vcm_in)={0.516*vdd/0.735} v(vref_cm)={0.470*vdd/0.735} v(xbias.ncm)={0.525*vdd/0.735}
-+ v(xbias.nset)={0.472*vdd/0.735} v(xbias.nx)={0.472*vdd/0.735} v(xbias.nd)={0.314*vdd/0.735}
-+ v(xbias.na)={0.461*vdd/0.735} v(xbias.nrt)={0.267*vdd/0.735} v(xbias.nz)={0.305*vdd/0.735}
-+ v(xbias.nbt)={0.539*vdd/0.735} v(xbias.nba)={0.332*vdd/0.735} v(xbias.ny)={0.472*vdd/0.735}
-+ v(xbias.nyd)={0.314*vdd/0.735} v(xbias.nca)={0.466*vdd/0.735} v(xbias.nct)={0.269*vdd/0.735}
-+ v(xbias.ncg)={0.451*vdd/0.735} v(xbias.nia)={0.465*vdd/0.735} v(xbias.nit)={0.311*vdd/0.735}
-+ v(xbias.nig)={0.419*vdd/0.735}
+.nodeset v(vbn)={0.456*vdd/0.735*guess} v(vbp)={0.261*vdd/0.735*guess} v(vcm_clk)={0.376*vdd/0.735*guess}
++ v(vcm_in)={0.516*vdd/0.735*guess} v(vref_cm)={0.470*vdd/0.735*guess} v(xbias.ncm)={0.525*vdd/0.735*guess}
++ v(xbias.nset)={0.472*vdd/0.735*guess} v(xbias.nx)={0.472*vdd/0.735*guess} v(xbias.nd)={0.314*vdd/0.735*guess}
++ v(xbias.na)={0.461*vdd/0.735*guess} v(xbias.nrt)={0.267*vdd/0.735*guess} v(xbias.nz)={0.305*vdd/0.735*guess}
++ v(xbias.nbt)={0.539*vdd/0.735*guess} v(xbias.nba)={0.332*vdd/0.735*guess} v(xbias.ny)={0.472*vdd/0.735*guess}
++ v(xbias.nyd)={0.314*vdd/0.735*guess} v(xbias.nca)={0.466*vdd/0.735*guess} v(xbias.nct)={0.269*vdd/0.735*guess}
++ v(xbias.ncg)={0.451*vdd/0.735*guess} v(xbias.nia)={0.465*vdd/0.735*guess} v(xbias.nit)={0.311*vdd/0.735*guess}
++ v(xbias.nig)={0.419*vdd/0.735*guess}
 
 .control
-save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrp[ids] @n.xload.xc3.xmaster.nrn[gm] @n.xload.xc3.xmaster.nrn[ids]
-tran 0.5p 2.5n 0 1p
+* The operating point converges or fails with small changes in its starting guess, so a failed
+* run is repeated with the bias cell's guess scaled.
+let points = 0
+foreach guess 1 1.05 0.95 1.1 0.9
+  if const.points lt 100
+    alterparam guess = $guess
+    reset
+    save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrn[gm]
+    tran 0.5p 2.5n 0 1p
+    let const.points = length(time)
+  end
+end
 
 * SAMPLING EDGES
 let clock = v(lckp1)-v(lckn1)
@@ -113,7 +125,6 @@ echo "swing_mvppd = $&swing"
 * Read on the balanced master 15 ps after its clock crossing, once the hold current has settled and
 * before the slave's kickback, regenerated, moves it far off balance. The mean of the two devices'
 * gm is close to the balanced gm for a moderate imbalance, which is printed beside it.
-let itot = @n.xload.xc3.xmaster.nrp[ids]+@n.xload.xc3.xmaster.nrn[ids]
 let load_clock = v(lckp0)-v(lckn0)
 let after_early = time gt t_sample-50p
 let t_load_edge = vecmin(time+(1-after_early*(load_clock lt 0))*1e-6)
@@ -122,8 +133,8 @@ let master = v(xload.xc3.master_p)-v(xload.xc3.master_n)
 meas tran imbalance find master at=$&t_balanced
 let imbalance_mv = imbalance*1000
 echo "balance_mv = $&imbalance_mv"
-let gm_mean = (@n.xload.xc3.xmaster.nrp[gm]+@n.xload.xc3.xmaster.nrn[gm])/2
-let gain = gm_mean*(2*v(vdd)-v(xload.xc3.master_p)-v(xload.xc3.master_n))/itot
+set resistance = $&load_resistance
+let gain = (@n.xload.xc3.xmaster.nrp[gm]+@n.xload.xc3.xmaster.nrn[gm])/2*$resistance
 meas tran loop_gain find gain at=$&t_balanced
 echo "loop_gain = $&loop_gain"
 
