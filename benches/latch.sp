@@ -28,8 +28,8 @@ Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 
 * DATA
 * The CTLE sets the common mode and source impedance, and the stimulus is added in series with its
-* outputs. T/H k holds -2, +2 and -2 mV at t_k - 500 ps, t_k and t_k + 500 ps. A full-scale level
-* before them decides every latch firmly at the operating point, which otherwise fails to converge.
+* outputs. T/H k holds -2, +2 and -2 mV at t_k - 500 ps, t_k and t_k + 500 ps, after a full-scale
+* level that decides every comparator but one firmly at the operating point.
 .param tk=1370.83p guess=1
 Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
 Vstimp thp ctp pwl(0 -100m {tk-775p} -100m {tk-725p} -1m {tk-275p} -1m {tk-225p} 1m {tk+225p} 1m {tk+275p} -1m)
