@@ -9,4 +9,4 @@ These changes brought every corner through:
 - nodesets on the bias cell's nodes, from its ff_hot levels scaled with vdd
 - a retry of a failed analysis with that guess scaled by 1.05, 0.95, 1.1 and 0.9 in turn
 
-The retry is needed because the outcome turns on small changes in the guess. The unscaled ff_hot levels converged at ss, -40 C and failed at tt, -40 C, and the levels scaled with vdd did the opposite. An ngspice transient operating point with a 20 ns supply ramp (`optran`) also failed. Each failed attempt costs one to three minutes, and at ff_hot the operating point needs source stepping even when it converges. The cause inside the slice is the same as in the lane at ff_hot, which is still open.
+The retry is needed because the outcome turns on small changes in the guess. The unscaled ff_hot levels converged at ss, -40 C and failed at tt, -40 C, and the levels scaled with vdd did the opposite. An ngspice transient operating point with a 20 ns supply ramp (`optran`) also failed. Each failed attempt costs one to three minutes, and at ff_hot the operating point needs source stepping even when it converges. The lane's operating point at ff_hot fails in a similar way (see "Lane: operating point of the whole slice"), and its cause is still open.
