@@ -31,7 +31,7 @@ Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 * stimulus is added in series with its outputs. The value under test arrives as T/H k opens, a whole
 * track phase before the sample. The opposite full scale arrives just after the sampling edge, so its
 * feedthrough into the held value does not move the overdrive, and is tracked from t_s + 125 ps.
-.param tk=1370.83p fs=0.2 thr=0 sense=1 adjust=0 guess=1
+.param tk=1370.83p fs=0.2 thr=0 sense=1 adjust=0
 .param vfin={thr+sense*2m+adjust}
 Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
 Vstimp thp ctp pwl(0 {-sense*fs/2} {tk-275p} {-sense*fs/2} {tk-225p} {vfin/2} {tk+137.5p} {vfin/2} {tk+187.5p} {-sense*fs/2})
@@ -80,32 +80,25 @@ Cload6 load6 0 1f
 * A shunt on every node, as in the lane but 100 Mohm, so that the operating point of fourteen
 * half-on latches converges at the cold corners. It leaks under 10 nA a node.
 .options rshunt=1e8
-* The bias cell starts near its own operating point (its ff_hot levels, scaled with vdd), because
-* from zero the operating point of the whole bench fails at ff_hot and at tt, -40 C.
-.nodeset v(vbn)={0.456*vdd/0.735*guess} v(vbp)={0.261*vdd/0.735*guess} v(vcm_clk)={0.376*vdd/0.735*guess}
-+ v(vcm_in)={0.516*vdd/0.735*guess} v(vref_cm)={0.470*vdd/0.735*guess} v(xbias.ncm)={0.525*vdd/0.735*guess}
-+ v(xbias.nset)={0.472*vdd/0.735*guess} v(xbias.nx)={0.472*vdd/0.735*guess} v(xbias.nd)={0.314*vdd/0.735*guess}
-+ v(xbias.na)={0.461*vdd/0.735*guess} v(xbias.nrt)={0.267*vdd/0.735*guess} v(xbias.nz)={0.305*vdd/0.735*guess}
-+ v(xbias.nbt)={0.539*vdd/0.735*guess} v(xbias.nba)={0.332*vdd/0.735*guess} v(xbias.ny)={0.472*vdd/0.735*guess}
-+ v(xbias.nyd)={0.314*vdd/0.735*guess} v(xbias.nca)={0.466*vdd/0.735*guess} v(xbias.nct)={0.269*vdd/0.735*guess}
-+ v(xbias.ncg)={0.451*vdd/0.735*guess} v(xbias.nia)={0.465*vdd/0.735*guess} v(xbias.nit)={0.311*vdd/0.735*guess}
-+ v(xbias.nig)={0.419*vdd/0.735*guess}
+* The bias cell starts near its own operating point, because from zero the operating point of the
+* whole bench fails at ff_hot. The guess is its ff_hot levels, or 5 % lower at tt, where those fail
+* at -40 C. It converges or fails with small changes in this guess (see the note on the benches'
+* operating point), so check every corner after a change to the bench or the cells.
+.param guess={res_scale == 1 ? 0.952 : 1}
+.nodeset v(vbn)={0.456*guess} v(vbp)={0.261*guess} v(vcm_clk)={0.376*guess}
++ v(vcm_in)={0.516*guess} v(vref_cm)={0.470*guess} v(xbias.ncm)={0.525*guess}
++ v(xbias.nset)={0.472*guess} v(xbias.nx)={0.472*guess} v(xbias.nd)={0.314*guess}
++ v(xbias.na)={0.461*guess} v(xbias.nrt)={0.267*guess} v(xbias.nz)={0.305*guess}
++ v(xbias.nbt)={0.539*guess} v(xbias.nba)={0.332*guess} v(xbias.ny)={0.472*guess}
++ v(xbias.nyd)={0.314*guess} v(xbias.nca)={0.466*guess} v(xbias.nct)={0.269*guess}
++ v(xbias.ncg)={0.451*guess} v(xbias.nia)={0.465*guess} v(xbias.nit)={0.311*guess}
++ v(xbias.nig)={0.419*guess}
 
 .control
 echo "wire_factor = $&wire_factor"
 
 * THRESHOLDS AT THE OPERATING POINT
-* The operating point converges or fails with small changes in its starting guess, so a failed
-* analysis is repeated with the bias cell's guess scaled, here and in every case below.
-let points = 0
-foreach guess 1 1.05 0.95 1.1 0.9
-  if const.points lt 1
-    alterparam guess = $guess
-    reset
-    op
-    let const.points = length(v(rp6))
-  end
-end
+op
 let thr_top_mv = (v(rp6)-v(rn6))*1000
 echo "threshold_top_mv = $&thr_top_mv"
 let level = v(rp3)-v(rn3)
@@ -151,15 +144,8 @@ foreach k 1 2 3 4
     else
       set stop = 2.33n
     end
-    let const.points = 0
-    foreach guess 1 1.05 0.95 1.1 0.9
-      if const.points lt 100
-        alterparam guess = $guess
-        reset
-        tran 0.5p $stop 0 1p
-        let const.points = length(time)
-      end
-    end
+    reset
+    tran 0.5p $stop 0 1p
     if $k le 2
       let out = v(dut3)
       let slave = $sense*(v(xadc.xc3.slave_p)-v(xadc.xc3.slave_n))

@@ -30,7 +30,7 @@ Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 * The CTLE sets the common mode and source impedance, and the stimulus is added in series with its
 * outputs. T/H k holds -2, +2 and -2 mV at t_k - 500 ps, t_k and t_k + 500 ps, after a full-scale
 * level that decides every comparator but one firmly at the operating point.
-.param tk=1370.83p guess=1
+.param tk=1370.83p
 Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
 Vstimp thp ctp pwl(0 -100m {tk-775p} -100m {tk-725p} -1m {tk-275p} -1m {tk-225p} 1m {tk+225p} 1m {tk+275p} -1m)
 Vstimn thn ctn pwl(0 100m {tk-775p} 100m {tk-725p} 1m {tk-275p} 1m {tk-225p} -1m {tk+225p} -1m {tk+275p} 1m)
@@ -79,30 +79,23 @@ Cload6 load6 0 1f
 * A shunt on every node, as in the lane but 100 Mohm, so that the operating point of fourteen
 * half-on latches converges at the cold corners. It leaks under 10 nA a node.
 .options rshunt=1e8
-* The bias cell starts near its own operating point (its ff_hot levels, scaled with vdd), because
-* from zero the operating point of the whole bench fails at ff_hot and at tt, -40 C.
-.nodeset v(vbn)={0.456*vdd/0.735*guess} v(vbp)={0.261*vdd/0.735*guess} v(vcm_clk)={0.376*vdd/0.735*guess}
-+ v(vcm_in)={0.516*vdd/0.735*guess} v(vref_cm)={0.470*vdd/0.735*guess} v(xbias.ncm)={0.525*vdd/0.735*guess}
-+ v(xbias.nset)={0.472*vdd/0.735*guess} v(xbias.nx)={0.472*vdd/0.735*guess} v(xbias.nd)={0.314*vdd/0.735*guess}
-+ v(xbias.na)={0.461*vdd/0.735*guess} v(xbias.nrt)={0.267*vdd/0.735*guess} v(xbias.nz)={0.305*vdd/0.735*guess}
-+ v(xbias.nbt)={0.539*vdd/0.735*guess} v(xbias.nba)={0.332*vdd/0.735*guess} v(xbias.ny)={0.472*vdd/0.735*guess}
-+ v(xbias.nyd)={0.314*vdd/0.735*guess} v(xbias.nca)={0.466*vdd/0.735*guess} v(xbias.nct)={0.269*vdd/0.735*guess}
-+ v(xbias.ncg)={0.451*vdd/0.735*guess} v(xbias.nia)={0.465*vdd/0.735*guess} v(xbias.nit)={0.311*vdd/0.735*guess}
-+ v(xbias.nig)={0.419*vdd/0.735*guess}
+* The bias cell starts near its own operating point, because from zero the operating point of the
+* whole bench fails at ff_hot. The guess is its ff_hot levels, or 5 % lower at tt, where those fail
+* at -40 C. It converges or fails with small changes in this guess (see the note on the benches'
+* operating point), so check every corner after a change to the bench or the cells.
+.param guess={res_scale == 1 ? 0.952 : 1}
+.nodeset v(vbn)={0.456*guess} v(vbp)={0.261*guess} v(vcm_clk)={0.376*guess}
++ v(vcm_in)={0.516*guess} v(vref_cm)={0.470*guess} v(xbias.ncm)={0.525*guess}
++ v(xbias.nset)={0.472*guess} v(xbias.nx)={0.472*guess} v(xbias.nd)={0.314*guess}
++ v(xbias.na)={0.461*guess} v(xbias.nrt)={0.267*guess} v(xbias.nz)={0.305*guess}
++ v(xbias.nbt)={0.539*guess} v(xbias.nba)={0.332*guess} v(xbias.ny)={0.472*guess}
++ v(xbias.nyd)={0.314*guess} v(xbias.nca)={0.466*guess} v(xbias.nct)={0.269*guess}
++ v(xbias.ncg)={0.451*guess} v(xbias.nia)={0.465*guess} v(xbias.nit)={0.311*guess}
++ v(xbias.nig)={0.419*guess}
 
 .control
-* The operating point converges or fails with small changes in its starting guess, so a failed
-* run is repeated with the bias cell's guess scaled.
-let points = 0
-foreach guess 1 1.05 0.95 1.1 0.9
-  if const.points lt 100
-    alterparam guess = $guess
-    reset
-    save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrn[gm]
-    tran 0.5p 2.5n 0 1p
-    let const.points = length(time)
-  end
-end
+save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrn[gm]
+tran 0.5p 2.5n 0 1p
 
 * SAMPLING EDGES
 let clock = v(lckp1)-v(lckn1)

@@ -6,7 +6,6 @@ These changes brought every corner through:
 
 - the sparse solver instead of KLU
 - a 100 Mohm shunt on every node in place of 1 Gohm, which leaks under 10 nA a node and moves a held value by well under 0.1 mV over a hold
-- nodesets on the bias cell's nodes, from its ff_hot levels scaled with vdd
-- a retry of a failed analysis with that guess scaled by 1.05, 0.95, 1.1 and 0.9 in turn
+- nodesets on the bias cell's nodes at its ff_hot levels, 5 % lower at tt
 
-The retry is needed because the outcome turns on small changes in the guess. The unscaled ff_hot levels converged at ss, -40 C and failed at tt, -40 C, and the levels scaled with vdd did the opposite. An ngspice transient operating point with a 20 ns supply ramp (`optran`) also failed. Each failed attempt costs one to three minutes, and at ff_hot the operating point needs source stepping even when it converges. The lane's operating point at ff_hot fails in a similar way (see "Lane: operating point of the whole slice"), and its cause is still open.
+The outcome turns on small changes in that guess. The ff_hot levels converge at ss and ff at both temperature ends and fail at tt, -40 C, while the same levels scaled with vdd converge at tt and fail at ss, -40 C. A transient operating point with a 20 ns supply ramp (`optran`) also failed. At ff_hot the operating point needs source stepping even when it converges, and takes about a minute each time. The lane's operating point at ff_hot fails in a similar way (see "Lane: operating point of the whole slice"), and its cause is still open, so the benches must be checked at every corner after a change to them or to the cells.
