@@ -28,12 +28,11 @@ Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 
 * DATA
 * The CTLE sets the common mode and source impedance, and the stimulus is added in series with its
-* outputs. T/H k holds -2, +2 and -2 mV at t_k - 500 ps, t_k and t_k + 500 ps, after a full-scale
-* level that decides every comparator but one firmly at the operating point.
+* outputs. The held value alternates between +10 and -10 mV from one sample of T/H k to the next.
 .param tk=1370.83p
 Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
-Vstimp thp ctp pwl(0 -100m {tk-775p} -100m {tk-725p} -1m {tk-275p} -1m {tk-225p} 1m {tk+225p} 1m {tk+275p} -1m)
-Vstimn thn ctn pwl(0 100m {tk-775p} 100m {tk-725p} 1m {tk-275p} 1m {tk-225p} -1m {tk+225p} -1m {tk+275p} 1m)
+Vstimp thp ctp pwl(0 -5m {tk-275p} -5m {tk-225p} 5m {tk+225p} 5m {tk+275p} -5m {tk+725p} -5m r={tk-275p})
+Vstimn thn ctn pwl(0 5m {tk-275p} 5m {tk-225p} -5m {tk+225p} -5m {tk+275p} 5m {tk+725p} 5m r={tk-275p})
 
 * TRACK AND HOLDS
 * T/H k+1 is buffer 1's own T/H load.

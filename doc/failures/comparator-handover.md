@@ -29,6 +29,29 @@ With the 8-fin regeneration pair, the new comparator bench at ss_hot never reach
 
 With the 12-fin pair:
 
-FIGURES
+Comparator bench (`signoff sim signoff/vibrad.toml comparator --corner C`, each with wire_cmp = 1 and 2):
+
+| Corner | Resolve, wire_cmp 1 | Resolve, wire_cmp 2 | Preamp gain at 0 and +3 LSB | Slave time | Slave's least level in hold | Threshold at +3 LSB |
+|---|---|---|---|---|---|---|
+| tt | 319 ps | 322 ps | 1.53, 1.50 | 21 ps | 251 mV | 148.9 mV |
+| ss_cold | 342 ps | 346 ps | 1.65, 1.62 | 22 ps | 241 mV | 133.5 mV |
+| ss_hot | 353 ps | 358 ps | 1.18, 1.16 | 47 ps | 152 mV | 133.1 mV |
+| ff_cold | 298 ps | 300 ps | 1.86, 1.83 | 13 ps | 329 mV | 162.2 mV |
+| ff_hot | 305 ps | 308 ps | 1.33, 1.29 | 31 ps | 218 mV | 170.6 mV |
+
+Every case decides rightly and holds to the end of the window. The trim leaves the held overdrive between 1.94 and 2.00 mV. The threshold at +3 LSB is the ladder's own at FS code 31 at each corner, not 150 mV. The preamp gain is read at the sampling edge, from the change that the trim makes there.
+
+Latch bench (`signoff sim signoff/vibrad.toml latch --corner C`), slave swing and the diagnostics beside it:
+
+| Process | Temperature | Slave swing | Loop gain (imbalance when read) | Least clock pair V_DS |
+|---|---|---|---|---|
+| ss | -40 C | 726 mVppd | 2.05 (14 mV) | 98.8 mV, master in track |
+| ss | 125 C | 577 mVppd | 1.46 (2 mV) | 127 mV |
+| tt | -40 C | 858 mVppd | 2.28 (2 mV) | 115 mV |
+| tt | 125 C | 668 mVppd | 1.63 (1 mV) | 141 mV |
+| ff | -40 C | 893 mVppd | 2.34 (87 mV) | 120 mV |
+| ff | 125 C | 737 mVppd | 1.82 (10 mV) | 150 mV |
+
+The ss and tt rows are from the bench driven at 2 mV after a full-scale level, the ff rows from the bench driven at 10 mV, which replaced it because its operating point converged at ff. The ff, 125 C row is from an earlier version of the loop-gain read (on the balanced master 25 ps after the phase edge), and the current bench's operating point fails there under sign-off. The master's clock pair has 98.8 mV across it in track at ss, -40 C, which is 1.2 mV short of the 0.1 V that the two-device stack was planned for. The track current and the data pair did not change here, so the shortfall sits with the preamp's output level.
 
 The lane at ss_hot, `signoff sim signoff/vibrad.toml lane --corner ss_hot`, picks FS code 24 and taps 1 and 0 from its own pulse estimate and gives 0 errors in 127 bits and 0 window errors, at 1.35 pJ/bit. With doubled comparator wire (wire_cmp = 2) it also gives 0 errors in 127 bits. The lane at tt gives 0 errors in 127 bits, 0 window errors and 1.90 pJ/bit (1.85 pJ/bit before).
