@@ -47,11 +47,11 @@ Latch bench (`signoff sim signoff/vibrad.toml latch --corner C`), slave swing an
 |---|---|---|---|---|
 | ss | -40 C | 726 mVppd | 2.05 (14 mV) | 98.8 mV, master in track |
 | ss | 125 C | 577 mVppd | 1.46 (2 mV) | 127 mV |
-| tt | -40 C | 858 mVppd | 2.28 (2 mV) | 115 mV |
+| tt | -40 C | 860 mVppd | 2.28 (2 mV) | 115 mV |
 | tt | 125 C | 668 mVppd | 1.63 (1 mV) | 141 mV |
 | ff | -40 C | 893 mVppd | 2.34 (87 mV) | 120 mV |
-| ff | 125 C | 737 mVppd | 1.82 (10 mV) | 150 mV |
+| ff | 125 C | 737 mVppd | 1.80 (10 mV) | 150 mV |
 
-The ss and tt rows are from the bench driven at 2 mV after a full-scale level, the ff rows from the bench driven at 10 mV, which replaced it because its operating point converged at ff. The ff, 125 C row is from an earlier version of the loop-gain read (on the balanced master 25 ps after the phase edge), and the current bench's operating point fails there under sign-off. The master's clock pair has 98.8 mV across it in track at ss, -40 C, which is 1.2 mV short of the 0.1 V that the two-device stack was planned for. The track current and the data pair did not change here, so the shortfall sits with the preamp's output level.
+The operating point of the latch bench fails under sign-off at ss, -40 C and ff, 125 C (see "Latch and comparator benches: operating point"). The ss, -40 C row is from the same bench without its bias nodesets, and the ff, 125 C row from an earlier version that read the loop gain as gm times the output drop over the regeneration current. The master's clock pair has 98.8 mV across it in track at ss, -40 C, 1.2 mV short of the 0.1 V that the two-device stack was planned for. The track current and the data pair did not change here, so the shortfall sits with the preamp's output level.
 
 The lane at ss_hot, `signoff sim signoff/vibrad.toml lane --corner ss_hot`, picks FS code 24 and taps 1 and 0 from its own pulse estimate and gives 0 errors in 127 bits and 0 window errors, at 1.35 pJ/bit. With doubled comparator wire (wire_cmp = 2) it also gives 0 errors in 127 bits. The lane at tt gives 0 errors in 127 bits, 0 window errors and 1.90 pJ/bit (1.85 pJ/bit before).
