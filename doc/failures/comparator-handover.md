@@ -25,7 +25,7 @@ The T/H keeps about 1 % of the full-scale step before each sample (2.6 mV at ss_
 
 ## Results
 
-With the 8-fin regeneration pair, the new comparator bench at ss_hot never reaches a valid output in three of its four cases (zero_rise, zero_fall, top_rise), and the slave holds -218 mV, the previous decision, late in its hold. The fourth case (top_fall) resolves in 352 ps.
+With the 8-fin regeneration pair, the new comparator bench, run standalone at ss_hot, never reaches a valid output in three of its four cases (zero_rise, zero_fall, top_rise), and the slave holds -218 mV, the previous decision, late in its hold. The fourth case (top_fall) resolves in 352 ps.
 
 With the 12-fin pair:
 
@@ -52,6 +52,6 @@ Latch bench (`signoff sim signoff/vibrad.toml latch --corner C`), slave swing an
 | ff | -40 C | 893 mVppd | 2.34 (87 mV) | 120 mV |
 | ff | 125 C | 737 mVppd | 1.80 (10 mV) | 150 mV |
 
-The operating point of the latch bench fails under sign-off at ss, -40 C and ff, 125 C (see "Latch and comparator benches: operating point"). The ss, -40 C row is from the same bench without its bias nodesets, and the ff, 125 C row from an earlier version that read the loop gain as gm times the output drop over the regeneration current. The master's clock pair has 98.8 mV across it in track at ss, -40 C, 1.2 mV short of the 0.1 V that the two-device stack was planned for. The track current and the data pair did not change here, so the shortfall sits with the preamp's output level.
+The operating point of the latch bench fails under sign-off at ss, -40 C and ff, 125 C (see "Latch and comparator benches: operating point"). The ss, -40 C row is from the same bench without its bias nodesets, and the ff, 125 C row from an earlier version that read the loop gain as gm times the output drop over the regeneration current. The master's clock pair has 98.8 mV across it in track at ss, -40 C, 1.2 mV short of the 0.1 V that the two-device stack was planned for. That voltage is set by the preamp's output level and the data pair, neither of which changed here, and no earlier bench measured it in track.
 
 The lane at ss_hot, `signoff sim signoff/vibrad.toml lane --corner ss_hot`, picks FS code 24 and taps 1 and 0 from its own pulse estimate and gives 0 errors in 127 bits and 0 window errors, at 1.35 pJ/bit. With doubled comparator wire (wire_cmp = 2) it also gives 0 errors in 127 bits. The lane at tt gives 0 errors in 127 bits, 0 window errors and 1.90 pJ/bit (1.85 pJ/bit before).
