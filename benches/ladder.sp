@@ -1,4 +1,4 @@
-ladder bench: full scale over the code, DAC linearity, kickback settling and current
+ladder bench: full scale over the code, FS linearity in code + 1, kickback settling and current
 * SUPPLY
 Vdd vdd 0 {vdd}
 Vladder vdd vddl 0
@@ -118,25 +118,39 @@ Vc5 cs5 0 pwl(0 {0*vdd} 2n {0*vdd} 3n {0*vdd} 22n {0*vdd} 23n {0*vdd} 42n {0*vdd
 Rc5 cs5 c5 1k
 
 * PREAMP LOADS
-* Each port drives the reference gates of four preamps, 10 slvt fins each, 0.62 fF apiece.
-Clrp0 rp0 0 2.5f
-Clrn0 rn0 0 2.5f
-Clrp1 rp1 0 2.5f
-Clrn1 rn1 0 2.5f
-Clrp2 rp2 0 2.5f
-Clrn2 rn2 0 2.5f
-Clrp3 rp3 0 2.5f
-Clrn3 rn3 0 2.5f
-Clrp4 rp4 0 2.5f
-Clrn4 rn4 0 2.5f
-Clrp5 rp5 0 2.5f
-Clrn5 rn5 0 2.5f
-Clrp6 rp6 0 2.5f
-Clrn6 rn6 0 2.5f
+* The reference inputs of the slice's 28 preamps, their held inputs at the common mode.
+Xp0_0 vref_cm vref_cm rp0 rn0 op0_0 on0_0 vbn vdd 0 preamp
+Xp0_1 vref_cm vref_cm rp1 rn1 op0_1 on0_1 vbn vdd 0 preamp
+Xp0_2 vref_cm vref_cm rp2 rn2 op0_2 on0_2 vbn vdd 0 preamp
+Xp0_3 vref_cm vref_cm rp3 rn3 op0_3 on0_3 vbn vdd 0 preamp
+Xp0_4 vref_cm vref_cm rp4 rn4 op0_4 on0_4 vbn vdd 0 preamp
+Xp0_5 vref_cm vref_cm rp5 rn5 op0_5 on0_5 vbn vdd 0 preamp
+Xp0_6 vref_cm vref_cm rp6 rn6 op0_6 on0_6 vbn vdd 0 preamp
+Xp1_0 vref_cm vref_cm rp0 rn0 op1_0 on1_0 vbn vdd 0 preamp
+Xp1_1 vref_cm vref_cm rp1 rn1 op1_1 on1_1 vbn vdd 0 preamp
+Xp1_2 vref_cm vref_cm rp2 rn2 op1_2 on1_2 vbn vdd 0 preamp
+Xp1_3 vref_cm vref_cm rp3 rn3 op1_3 on1_3 vbn vdd 0 preamp
+Xp1_4 vref_cm vref_cm rp4 rn4 op1_4 on1_4 vbn vdd 0 preamp
+Xp1_5 vref_cm vref_cm rp5 rn5 op1_5 on1_5 vbn vdd 0 preamp
+Xp1_6 vref_cm vref_cm rp6 rn6 op1_6 on1_6 vbn vdd 0 preamp
+Xp2_0 vref_cm vref_cm rp0 rn0 op2_0 on2_0 vbn vdd 0 preamp
+Xp2_1 vref_cm vref_cm rp1 rn1 op2_1 on2_1 vbn vdd 0 preamp
+Xp2_2 vref_cm vref_cm rp2 rn2 op2_2 on2_2 vbn vdd 0 preamp
+Xp2_3 vref_cm vref_cm rp3 rn3 op2_3 on2_3 vbn vdd 0 preamp
+Xp2_4 vref_cm vref_cm rp4 rn4 op2_4 on2_4 vbn vdd 0 preamp
+Xp2_5 vref_cm vref_cm rp5 rn5 op2_5 on2_5 vbn vdd 0 preamp
+Xp2_6 vref_cm vref_cm rp6 rn6 op2_6 on2_6 vbn vdd 0 preamp
+Xp3_0 vref_cm vref_cm rp0 rn0 op3_0 on3_0 vbn vdd 0 preamp
+Xp3_1 vref_cm vref_cm rp1 rn1 op3_1 on3_1 vbn vdd 0 preamp
+Xp3_2 vref_cm vref_cm rp2 rn2 op3_2 on3_2 vbn vdd 0 preamp
+Xp3_3 vref_cm vref_cm rp3 rn3 op3_3 on3_3 vbn vdd 0 preamp
+Xp3_4 vref_cm vref_cm rp4 rn4 op3_4 on3_4 vbn vdd 0 preamp
+Xp3_5 vref_cm vref_cm rp5 rn5 op3_5 on3_5 vbn vdd 0 preamp
+Xp3_6 vref_cm vref_cm rp6 rn6 op3_6 on3_6 vbn vdd 0 preamp
 
 * KICKBACK
 * One comparator bank switching moves seven reference gates of 0.62 fF by up to 0.3 V,
-* about 1.3 fC. Every port takes that whole charge at once, with the same sign, as a
+* about 1.3 fC, on top of the preamps above. Every port takes that whole charge at once, with the same sign, as a
 * 10 ps triangle, which overstates a port's share by seven.
 Ikrp0 0 rp0 pwl(0 0 500p 0 505p 0.26m 510p 0)
 Ikrn0 0 rn0 pwl(0 0 500p 0 505p 0.26m 510p 0)
@@ -228,5 +242,17 @@ let dnl_max_lsb = vecmax(abs(dnl))
 let inl_max_lsb = vecmax(abs(inl))
 let fs_code47_mvppd = fs[47]
 print fs_code0_mvppd fs_code47_mvppd fs_code63_mvppd step_mv dnl_max_lsb inl_max_lsb
+
+* FS OVER CODE + 1
+let ratio = vector(56)
+let code = 8
+while code < 64
+  let ratio[code - 8] = fs[code]/(code + 1)
+  let code = code + 1
+end
+let ratio_mean = mean(ratio)
+let fs_ratio_dev_pct = vecmax(abs(ratio/ratio_mean - 1))*100
+let fs_code8_mvppd = fs[8]
+print fs_code8_mvppd ratio_mean fs_ratio_dev_pct
 .endc
 .end

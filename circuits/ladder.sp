@@ -1,25 +1,50 @@
 .subckt ladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd vss
-* HALF-DENSITY BIAS
-* The DAC runs at 5 uA/fin, so its sources keep saturation down to 0.1 V across them.
-Nhpn vbnh vbp vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
-Nhnd vbnh vbnh vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 5 uA/fin
-Nhnp vbph vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
-* The reference's drain sits 0.25 V above its gate, at the 0.18 V that the sources see at
-* code 31, because the rvt devices lose about 15 % from 0.43 V down to 0.18 V.
-Nhpd vbpd vbph vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07 $ 5 uA/fin
-Rhpd vbpd vbph {25k*res_scale}
-Chn vbnh vss {1p*cap_scale}
-Chp vdd vbph {1p*cap_scale}
+* PMOS REFERENCE
+* The DAC's sources see as little as 0.1 V at the top codes, where they lose about 20 % of
+* their current. A two-stage amplifier drives the reference's gate so that its drain sits
+* at tp3, and every source then carries 5 uA/fin at any code. Stacked loads give the gain.
+Nhnp nhnp vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
+Nhnc vbpd vref_cm nhnp vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nhpd vbpd vbph vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Noa noa tp3 not vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nob nob vbpd not vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Nlas nlas noa vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nla noa noa nlas vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nlbs nlbs noa vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nlb nob noa nlbs vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Not not vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
+Ncs vbph nob vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nco vbph vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
+Chp vdd vbph {4p*cap_scale} $ dominant pole of the loop
+
+* NMOS REFERENCE
+* The same loop holds the NMOS reference's drain at tm3. Cascodes keep both reference
+* currents off the end taps' voltages.
+Nhpn nhpn vbp vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
+Nhpc vbnd vbp nhpn vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nhnd vbnd vbnh vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Npa npa tm3 npt vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Npb npb vbnd npt vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nmas nmas npa vss vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nma npa npa nmas vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nmbs nmbs npa vss vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nmb npb npa nmbs vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Npt npt vbp vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
+Nnss nnss npb vss vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nns vbnh npb nnss vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nno vbnh vbp nno vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nnos nno vbp vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Chn vbnh vss {4p*cap_scale} $ dominant pole of the loop
 
 * STRING
-* A unit is LSB/2 = 0.78 mV across one resistor, so FS = (code+1) x 12.5 mVppd. The units
-* run about 8 % under 5 uA at the string's drain voltages, so 170 ohm rather than 156.
-Rs0 tp3 tp2 {170*res_scale}
-Rs1 tp2 tp1 {170*res_scale}
-Rs2 tp1 vref_cm {170*res_scale}
-Rs3 vref_cm tm1 {170*res_scale}
-Rs4 tm1 tm2 {170*res_scale}
-Rs5 tm2 tm3 {170*res_scale}
+* A unit is LSB/2 = 0.78 mV across one resistor, so FS = (code+1) x 12.5 mVppd. The
+* cascoded references leave the units about 20 % under 5 uA, so 196 ohm rather than 156.
+Rs0 tp3 tp2 {196*res_scale}
+Rs1 tp2 tp1 {196*res_scale}
+Rs2 tp1 vref_cm {196*res_scale}
+Rs3 vref_cm tm1 {196*res_scale}
+Rs4 tm1 tm2 {196*res_scale}
+Rs5 tm2 tm3 {196*res_scale}
 
 * ALWAYS-ON UNIT
 Nsu tp3 vbph vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
@@ -139,6 +164,21 @@ Cdrn6 rn6 vss {0.5p*cap_scale}
 Cwvbnh vbnh vss {0.15f*cap_scale}
 Cwvbph vbph vss {0.15f*cap_scale}
 Cwvbpd vbpd vss {0.15f*cap_scale}
+Cwnoa noa vss {0.15f*cap_scale}
+Cwnob nob vss {0.15f*cap_scale}
+Cwnot not vss {0.15f*cap_scale}
+Cwnlas nlas vss {0.15f*cap_scale}
+Cwnlbs nlbs vss {0.15f*cap_scale}
+Cwvbnd vbnd vss {0.15f*cap_scale}
+Cwnhnp nhnp vss {0.15f*cap_scale}
+Cwnhpn nhpn vss {0.15f*cap_scale}
+Cwnpa npa vss {0.15f*cap_scale}
+Cwnpb npb vss {0.15f*cap_scale}
+Cwnpt npt vss {0.15f*cap_scale}
+Cwnmas nmas vss {0.15f*cap_scale}
+Cwnmbs nmbs vss {0.15f*cap_scale}
+Cwnnss nnss vss {0.15f*cap_scale}
+Cwnno nno vss {0.15f*cap_scale}
 Cwtp3 tp3 vss {0.15f*cap_scale}
 Cwtp2 tp2 vss {0.15f*cap_scale}
 Cwtp1 tp1 vss {0.15f*cap_scale}

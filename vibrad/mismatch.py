@@ -8,6 +8,12 @@ SUBADCS = 4
 THRESHOLDS = 7
 PAIRS = ("in", "ref")
 
+# Threshold shift per volt of delvtrand on each pair. dvt_in sits on the inp device of the
+# inp/refp pair and dvt_ref on the refn device of the inn/refn pair. A positive value of
+# either lowers the comparator's threshold, as the DC thresholds bench measures through
+# the preamp.
+WEIGHTS = {"in": -1.0, "ref": -1.0}
+
 
 def draw(name, pairs=PAIRS, sigma=SIGMA):
     """Offsets in volts, indexed [sub-ADC][threshold][pair], filled in that order."""
@@ -29,3 +35,37 @@ def slice_params(offsets, pairs=PAIRS):
 def threshold_shift(offsets):
     """Bound on each comparator's input-referred threshold shift, [sub-ADC][threshold]."""
     return np.abs(offsets).sum(axis=2)
+
+
+def signed_shift(offsets, pairs=PAIRS):
+    """Input-referred threshold shift in volts, [sub-ADC][threshold], positive when the
+    comparator trips above its nominal threshold."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (SUBADCS, THRESHOLDS, len(pairs)):
+        raise ValueError(f"offsets of shape {offsets.shape}, expected "
+                         f"{(SUBADCS, THRESHOLDS, len(pairs))}")
+    weights = np.array([WEIGHTS[pair] for pair in pairs])
+    return offsets @ weights
+
+
+def comparator_shift(name):
+    """Signed threshold shift of every comparator for a named draw, [sub-ADC][threshold]."""
+    return signed_shift(draw(name))
+
+
+def dnl(shift, lsb):
+    """DNL in LSB, [sub-ADC][step], from each comparator's threshold shift (its threshold
+    less (j - 3) LSB), [sub-ADC][threshold]."""
+    shift = np.asarray(shift, dtype=float)
+    if shift.ndim != 2 or shift.shape[1] < 2:
+        raise ValueError(f"shift of shape {shift.shape}, expected [sub-ADC][threshold]")
+    if not lsb > 0:
+        raise ValueError(f"LSB of {lsb}")
+    return np.diff(shift, axis=1) / lsb
+
+
+def worst_dnl(shift, lsb):
+    """Largest |DNL| in LSB and where it is: (value, sub-ADC, lower threshold index)."""
+    values = dnl(shift, lsb)
+    k, j = np.unravel_index(np.argmax(np.abs(values)), values.shape)
+    return float(values[k, j]), int(k), int(j)
