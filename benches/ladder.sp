@@ -167,7 +167,10 @@ Ikrn5 0 rn5 pwl(0 0 500p 0 505p 0.26m 510p 0)
 Ikrp6 0 rp6 pwl(0 0 500p 0 505p 0.26m 510p 0)
 Ikrn6 0 rn6 pwl(0 0 500p 0 505p 0.26m 510p 0)
 
+* The reference loops' operating point does not converge at ff_cold without a shunt on
+* every node, as in the lane. 1 Gohm leaks about 1 nA.
 .option method=gear
+.options rshunt=1e9
 .control
 tran 1p 2n
 

@@ -42,7 +42,8 @@ def deck(header, cells, offsets, code, vdd):
             params = " ".join(f"dvt_{pair}={offsets[k, j, p]:.6g}"
                               for p, pair in enumerate(mismatch.PAIRS))
             lines.append(f"Xp{k}_{j} inp inn rp{j} rn{j} op{k}_{j} on{k}_{j} vbn vdd 0 preamp {params}")
-    lines += ["", ".control", "op"]
+    lines += ["", "* The reference loops need a shunt on every node to converge at ff_cold.",
+              ".options rshunt=1e9", "", ".control", "op"]
     for j in range(mismatch.THRESHOLDS):
         lines.append(f"let ref{j} = v(rp{j}) - v(rn{j})")
         lines.append(f'echo "ref {j} $&ref{j}"')

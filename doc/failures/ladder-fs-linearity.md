@@ -18,4 +18,20 @@ Each reference device is now driven by a two-stage amplifier that holds its drai
 
 The cascodes leave the units about 20 % under 5 uA, so the string resistor went from 170 to 196 ohm to bring FS back to 400 mVppd at code 31 at tt. The dominant pole of each loop is 4 pF on the DAC's gate line.
 
-The figures after the fix are in the ladder rows of the interfaces note. At ss_hot the NMOS reference's cascode has about 0.1 V across it at the low codes, where it starts to leave saturation, and that corner keeps the largest deviation.
+The loops' operating point did not converge at ff_cold at some codes (ngspice names `xbias.ncm`). With `.options rshunt=1e9`, as the lane already uses, it converges, so the ladder and thresholds benches carry that option.
+
+## Result
+
+Ladder bench (`benches/ladder.sp`, code sweep 0 to 63 with the 28 preamps' reference inputs on the taps), run at each corner:
+
+| Corner | FS at code 31 | FS at codes 8 and 63 | Largest deviation of FS/(code + 1), codes 8 to 63 | Kick peak (0.05 LSB) | Settling | Ladder current at code 31 |
+|---|---|---|---|---|---|---|
+| tt | 401.8 mVppd | 111.8, 802.7 mVppd | 0.96 % | 1.88 mV (2.51 mV) | 0 ps | 0.177 mA |
+| ss_cold | 369.5 mVppd | 103.1, 741.5 mVppd | 0.79 % | 1.78 mV (2.31 mV) | 0 ps | 0.137 mA |
+| ss_hot | 363.3 mVppd | 99.7, 729.2 mVppd | 2.30 % | 1.79 mV (2.27 mV) | 0 ps | 0.136 mA |
+| ff_cold | 432.0 mVppd | 120.9, 863.3 mVppd | 0.49 % | 1.97 mV (2.70 mV) | 0 ps | 0.230 mA |
+| ff_hot | 434.9 mVppd | 120.6, 861.2 mVppd | 1.16 % | 1.97 mV (2.72 mV) | 0 ps | 0.231 mA |
+
+The tt and slow-corner runs were made before the shunt option went into the bench, and converged without it.
+
+At ss_hot the deviation stays above 2 %, and the DC sweeps put the drift on the NMOS half, whose step per code rises with the code although both loops hold their drains within 2 mV. The NMOS reference's cascode has only about 0.1 V across it at the low codes there, which may be the cause, but a one-fin cascode (more voltage across it) did not help and starved the reference source. This is still open.

@@ -4,6 +4,16 @@
 
 With draw C, sub-ADC 0 has a DNL of 0.617 LSB between thresholds 3 and 4 at tt, against the specification's ±0.6 LSB. The thresholds bench (`benches/thresholds.py`, DC, 28 preamps on the ladder at code 31, LSB 50.2 mV) measures shifts of +20.48 mV at threshold 3 and −10.50 mV at threshold 4. The same bench gives 0.292 LSB for draw A and 0.550 LSB for draw B. The offsets alone (`vibrad.mismatch`) give 0.620, 0.292 and 0.539 LSB, and the measured shifts agree with them within 0.67 mV.
 
+The same bench with draw C at every corner, at the code nearest 400 mVppd:
+
+| Corner | Code | LSB | Worst DNL (sub-ADC 0, thresholds 3 to 4) | Largest offset | Measured against `vibrad.mismatch` |
+|---|---|---|---|---|---|
+| tt | 31 | 50.22 mV | 0.617 LSB | 20.48 mV | within 0.67 mV |
+| ss_cold | 34 | 50.55 mV | 0.613 LSB | 20.48 mV | within 0.75 mV |
+| ss_hot | 34 | 49.77 mV | 0.622 LSB | 20.48 mV | within 0.60 mV |
+| ff_cold | 29 | 50.61 mV | 0.612 LSB | 20.47 mV | within 0.59 mV |
+| ff_hot | 29 | 50.92 mV | 0.608 LSB | 20.47 mV | within 0.47 mV |
+
 ## Cause
 
 Each preamp has two pairs, inp against refp and inn against refn, and each carries one draw. Every threshold therefore moves by the sum of two draws (σ 7.1 mV). Both pairs sit at balance at every threshold, so the thresholds stay exact over the whole code range, and that property is what makes the structure hard to replace.
