@@ -2,7 +2,7 @@
 * PMOS REFERENCE
 * The DAC's sources see as little as 0.1 V at the top codes, where they lose about 20 % of
 * their current. A two-stage amplifier drives the reference's gate so that its drain sits
-* at tp3, and every source then carries 5 uA/fin at any code. Stacked loads give the gain.
+* at tp3, and every source then matches the reference at any code. Stacked loads give the gain.
 Nhnp nhnp vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
 Nhnc vbpd vref_cm nhnp vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nhpd vbpd vbph vdd vdd pmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07

@@ -34,4 +34,4 @@ Ladder bench (`benches/ladder.sp`, code sweep 0 to 63 with the 28 preamps' refer
 
 The tt and slow-corner runs were made before the shunt option went into the bench, and converged without it.
 
-At ss_hot the deviation stays above 2 %, and the DC sweeps put the drift on the NMOS half, whose step per code rises with the code although both loops hold their drains within 2 mV. The NMOS reference's cascode has only about 0.1 V across it at the low codes there, which may be the cause, but a one-fin cascode (more voltage across it) did not help and starved the reference source. This is still open.
+At ss_hot the deviation stays above 2 %, and the DC sweeps put the drift on the NMOS half, whose step per code rises with the code although both loops hold their drains within 2 mV. The NMOS reference's cascode has only about 0.1 V across it at the low codes there, which may be the cause, but neither a one-fin cascode nor a cascode gate set 0.125 V below `vdd` helped (DC sweeps at ss_hot gave 2.50 % and 2.82 %), because the reference source then had too little voltage of its own. This is still open.
