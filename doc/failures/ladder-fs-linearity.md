@@ -18,7 +18,7 @@ Each reference device is now driven by a two-stage amplifier that holds its drai
 
 The cascodes leave the units about 20 % under 5 uA, so the string resistor went from 170 to 196 ohm to bring FS back to 400 mVppd at code 31 at tt. The dominant pole of each loop is 4 pF on the DAC's gate line.
 
-The loops' operating point did not converge at ff_cold at some codes (ngspice names `xbias.ncm`). With `.options rshunt=1e9` and the default solver, a DC sweep of all 64 codes converges at ff_cold, so the ladder and thresholds benches carry that option. Under KLU with the same shunt, three codes still fail. The lane's own ladder sweep has neither option, and it stops at ff_cold with this ladder. With the shunt added to that sweep (a trial copy of the lane bench, not kept), the sweep passes but the whole slice's operating point then fails at ff_cold (trouble on `ckip`), where the lane ran before this change. The lane at tt runs with this ladder: 0 errors in 127 bits, no window errors, 1.86 pJ/bit, with both wire loads. Until the lane starts from a defined state, this ladder costs the lane its ff_cold run.
+The loops' operating point did not converge at ff_cold at some codes (ngspice names `xbias.ncm`). With `.options rshunt=1e9` and the default solver, a DC sweep of all 64 codes converges at ff_cold, so the ladder and thresholds benches carry that option. Under KLU with the same shunt, three codes still fail. The lane's own ladder sweep has neither option, and it stops at ff_cold with this ladder. With the shunt added to that sweep (a trial edit of the lane bench, not kept), the sweep passes but the whole slice's operating point then fails at ff_cold (trouble on `ckip`), where the lane ran before this change. The lane at tt runs with this ladder: 0 errors in 127 bits, no window errors, 1.86 pJ/bit, with both wire loads. Until the lane starts from a defined state, this ladder costs the lane its ff_cold run.
 
 ## Result
 
