@@ -207,7 +207,9 @@ def ladder_lsb(setup):
             "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
             "xladder code0 code1 code2 code3 code4 code5 "
             + " ".join(f"rp{j} rn{j}" for j in range(7)) + " vref_cm vbn vbp vdd 0 ladder",
-            code_sources(0, setup.vdd), ".control"]
+            code_sources(0, setup.vdd),
+            # the ladder's reference amplifiers need a shunt on every node to converge at ff_cold
+            ".options rshunt=1e9", ".control"]
     for code in range(64):
         for i in range(6):
             body.append(f"alter vcode{i} dc = {setup.vdd if (code >> i) & 1 else 0}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, and P1 was found while wiring the slice. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, P1 was found while wiring the slice, and the review of the first lane added L1 to L9. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
 
 Findings
 --------
@@ -19,12 +19,12 @@ Findings
      - Acquisition with the DFE off and an error of sign(y - 3 LSB d[n]) drives the first tap to its clamp at h1/h0 = 0.25, so the lane fails at every corner.
      - serious
      - Data-filtered sign-sign LMS. The FS loop pins each history's cluster on 3 LSB in turn and the taps follow from the four codes.
-     - Not yet built: the logic bench cases at h1/h0 = 0.25 and at each corner's model.
+     - The logic bench: case dr1 (h1/h0 = 0.25 trains to taps 1 and 0) and the training cases on each corner's model.
    * - DR2
      - Tracking rescales the LSB under rounded taps, and at h1/h0 = 0.171 the FS code limit-cycles by 25 %.
      - serious
      - Tracking keeps the cluster chosen in acquisition on its threshold and re-rounds the taps only past a hysteresis band.
-     - Not yet built: a logic bench case at h1/h0 between 1/6 and 1/5 over 10^5 words, and the ramp rows.
+     - The logic bench's case dr2 (h1/h0 = 0.18, 10^5 words tracked, the code held at 21 to 22 and the taps never changed). The ramp rows are not yet built.
    * - DR3
      - A preamp gain of 3 to 5 needs gm/Id above the weak-inversion limit at 0.665 V and 125 C.
      - serious
@@ -49,7 +49,7 @@ Findings
      - With LSB = h0/3 and 100 mV of h0 the ISI line leaves 9 mV against the 15 mV row.
      - serious
      - h0 of at least 120 mV at the ADC input, rounding at most 0.2 h0, residual ISI at most 0.15 h0, CTLE zero near 0.6 to 0.7 GHz.
-     - The lane bench prints h0 and the taps from its pulse estimate. The model bench and the eq_margin row are not yet built.
+     - The model bench prints h0, rounding, residual ISI, offset and the noise term at every corner, and the eq_margin row holds the margin.
    * - DR8
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
@@ -74,7 +74,7 @@ Findings
      - The T/H's CMOS clock lags the latches' CML clock and shortens the 125 ps settling window.
      - minor
      - Both clock paths' delays come from block simulations.
-     - The lane bench prints each phase's skew (skew_phase0_ps to skew_phase3_ps). The model's use of it is not yet built.
+     - The model bench takes each phase's CMOS clock delay and its skew to the latch clock from the sampler run and prints them (skew_phase0_ps to skew_phase3_ps), and the cursors are sampled at each T/H's own instant.
    * - R2-1
      - At ss_cold a 900 mVppd DC input with vcm_in = 0.50 V puts the CTLE gates at 0.725 and 0.275 V, and no vcm_in keeps both sides in saturation.
      - serious
@@ -95,3 +95,48 @@ Findings
      - minor
      - cap<k> is buffer k's CMOS clock, as in the timing table.
      - The lane bench captures on cap<k> and the capture_window row.
+   * - L1
+     - At ss_hot the master reopens on an opposite full-scale input at t_s + 250 ps while the slave's track tail is still half on, and the slave follows it and loses its decision (20 of 40 codes of sub-ADC 0 wrong). The comparator bench held its input until t_s + 362 ps and never showed it.
+     - serious
+     - The latch's regeneration pair grew from 8 to 12 fins, half as large again as the data pair, so the slave holds through the crossing. The comparator bench's held value now ends at t_s + 125 ps and an opposite full-scale input follows.
+     - comparator_resolve and comparator_resolve_wire2x with the new stimulus (298 to 353 ps over the corners, 300 to 358 ps with doubled wire), and the lane at ss_hot (0 errors, 0 decision errors in 127 bits).
+   * - L2
+     - The latch and comparator benches took an ideal 40 uA bias and ideal +-150 mV clocks, so their rows were met on conditions that the slice does not have.
+     - serious
+     - Both benches take their bias from the bias cell and their clocks from bench phases through clkbuf with a whole sub-ADC and its T/H on each buffer, the input from the T/H at the CTLE's common mode, and the references from the ladder.
+     - The latch and comparator benches (latch_swing, comparator_resolve).
+   * - L3
+     - The held T/H voltages agreed with the model within 3 % at ss_hot while 30 of 127 bits were wrong, so the agreement row cannot see the comparators.
+     - serious
+     - The lane counts captured thermometer bits that disagree with the held voltage against the threshold and draw A's shift beyond 2 mV of overdrive.
+     - The project row decision_errors (lane bench, every corner).
+   * - L4
+     - The old pulse estimate had not settled (the level before the probe moved 21 mV over 30 UI), so superposition missed the held voltages by 17.6 mV rms at tt.
+     - serious
+     - The pulse is half the difference of two runs with the same history and the probe flipped, and the tail past the listed cursors is one lump.
+     - model_agreement (lane bench, every corner).
+   * - L5
+     - The logic bench's 80 % reference included codes that no loop can hold, so a correct loop read 72 % at ff_hot.
+     - serious
+     - The reference is the best eye over the codes that put one history's cluster on a whole-LSB threshold, with every tap pair.
+     - The logic bench's training cases on the five corners' models.
+   * - L6
+     - At ff_hot the 56 latches start at the clocks' crossing level, half on and bistable, and the lane's operating point does not converge.
+     - serious
+     - Every master and slave latch is held decided by .ic while the operating point is found, and released when the transient starts.
+     - prbs_corners at ff_hot (lane bench).
+   * - L7
+     - The ladder's LSB per code fell 13 % from code 8 to 63, so the acquisition codes misread h1/h0.
+     - minor
+     - Each DAC reference is held at its own end tap's voltage by an amplifier, and the reference currents are cascoded.
+     - The project row ladder_linearity (model bench, every corner). It is not met at ss_hot (2.3 % in the ladder bench) and stays listed.
+   * - L8
+     - The phase search left out jitter, and the best deterministic phase sits where the eye slope is 2 mV/ps.
+     - minor
+     - The model chooses the phase on the statistical margin, with the jitter term.
+     - The model bench (phase_ps, slope_mv_per_ps, noise_term_mv).
+   * - L9
+     - With two preamp pairs at equal transconductance each threshold moves by dvt_in + dvt_ref, and draw C gives a DNL of 0.62 LSB against +-0.6 LSB.
+     - serious
+     - Not yet fixed. A reference pair at 0.71 of the input pair's transconductance passes at tt in a DC trial but leaves the ladder no headroom above code 43 to 47, and a gate-side reference needs sampling capacitors and a clock port on the preamp.
+     - The thresholds bench (draw C, 0.608 to 0.622 LSB over the corners) and the subadc_dnl row, which stays listed.

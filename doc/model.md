@@ -34,7 +34,7 @@ The phase is the one of the largest margin for draw A between one UI before the 
 
 ## Training
 
-The FS code and taps come from one function of the corner's case. The RTL's training, `train(case, folder)`, takes the same case and returns the same keys. In the runs below a Python stand-in of the loop's choice takes its place: among the codes that put one history's cluster on a whole-LSB threshold, it takes the code and taps of least rounding. The phase search uses the stand-in at every phase it tries.
+The FS code and taps come from the RTL. `train(case, folder)` (vibrad/training.py) runs `vibrad_rx_logic` in Icarus from reset on the corner's case until it locks or fails, and the model and the lane take its fs_code and taps. The phase search cannot call the RTL at every phase it tries, so there a Python stand-in of the loop's choice (among the codes that put one history's cluster on a whole-LSB threshold, the code and taps of least rounding) picks the code and taps. The RTL then trains once at the chosen phase.
 
 ## Case file
 
