@@ -10,4 +10,4 @@ These changes brought every corner through:
 
 The outcome turns on small changes in that guess, and on the order in which sign-off numbers the devices, so a deck that converges standalone can fail under sign-off. The ff_hot levels converge at ss and ff at both temperature ends and fail at tt, -40 C, while the same levels scaled with vdd converge at tt and fail at ss, -40 C. A transient operating point with a 20 ns supply ramp (`optran`) also failed. At ff_hot the operating point needs source stepping even when it converges, and takes about a minute each time. The lane's operating point at ff_hot fails in a similar way (see "Lane: operating point of the whole slice"), and its cause is still open, so the benches must be checked at every corner after a change to them or to the cells.
 
-With the benches as they stand, the latch bench's operating point still fails under sign-off at ss, -40 C (it converges there without the nodesets) and at ff, 125 C. Gmin stepping fails on singular matrices at the internal nodes of the T/H's dummy switches, whose source and drain are both on the hold node, and source stepping ends in NaN at the bias cell. A larger gmin (1e-10) did not help.
+With the benches as they stand, the operating point still fails under sign-off for the latch bench at ss, -40 C (it converges there without the nodesets) and at ff, 125 C, and for the comparator bench at ff_cold, where the same bias guess converged before the guess became a parameter. Gmin stepping fails on singular matrices at the internal nodes of the T/H's dummy switches, whose source and drain are both on the hold node, and source stepping ends in NaN at the bias cell. A larger gmin (1e-10) did not help.

@@ -39,7 +39,7 @@ Comparator bench (`signoff sim signoff/vibrad.toml comparator --corner C`, each 
 | ff_cold | 298 ps | 300 ps | 1.86, 1.83 | 13 ps | 329 mV | 162.2 mV |
 | ff_hot | 305 ps | 308 ps | 1.33, 1.29 | 31 ps | 218 mV | 170.6 mV |
 
-Every case decides rightly and holds to the end of the window. The trim leaves the held overdrive between 1.94 and 2.00 mV. The threshold at +3 LSB is the ladder's own at FS code 31 at each corner, not 150 mV. The preamp gain is read at the sampling edge, from the change that the trim makes there. The bench as committed was rerun at tt, ss_cold, ss_hot and ff_hot and gave the same figures as the table, which came from it before its last change of starting guess.
+Every case decides rightly and holds to the end of the window. The trim leaves the held overdrive between 1.94 and 2.00 mV. The threshold at +3 LSB is the ladder's own at FS code 31 at each corner, not 150 mV. The preamp gain is read at the sampling edge, from the change that the trim makes there. The table came from the bench before its last change of starting guess. Rerun as committed, it gave the same figures at tt, ss_cold, ss_hot and ff_hot, and its operating point failed at ff_cold.
 
 Latch bench (`signoff sim signoff/vibrad.toml latch --corner C`), slave swing and the diagnostics beside it:
 
