@@ -75,22 +75,43 @@ Cload6 load6 0 1f
 
 .csparam t_sample = {tk}
 .csparam load_resistance = {2k*res_scale}
-* A shunt on every node, as in the lane but 100 Mohm, so that the operating point of fourteen
-* half-on latches converges at the cold corners. It leaks under 10 nA a node.
+* A shunt on every node, as in the lane but 100 Mohm, which the operating point needs at the cold
+* corners. It leaks under 10 nA a node.
 .options rshunt=1e8
-* The bias cell starts near its own operating point, because from zero the operating point of the
-* whole bench fails at ff_hot. The guess is its ff_hot levels, or 5 % lower at tt, where those fail
-* at -40 C. It converges or fails with small changes in this guess (see the note on the benches'
-* operating point), so check every corner after a change to the bench or the cells.
-.param guess={res_scale == 1 ? 0.952 : 1}
-.nodeset v(vbn)={0.456*guess} v(vbp)={0.261*guess} v(vcm_clk)={0.376*guess}
-+ v(vcm_in)={0.516*guess} v(vref_cm)={0.470*guess} v(xbias.ncm)={0.525*guess}
-+ v(xbias.nset)={0.472*guess} v(xbias.nx)={0.472*guess} v(xbias.nd)={0.314*guess}
-+ v(xbias.na)={0.461*guess} v(xbias.nrt)={0.267*guess} v(xbias.nz)={0.305*guess}
-+ v(xbias.nbt)={0.539*guess} v(xbias.nba)={0.332*guess} v(xbias.ny)={0.472*guess}
-+ v(xbias.nyd)={0.314*guess} v(xbias.nca)={0.466*guess} v(xbias.nct)={0.269*guess}
-+ v(xbias.ncg)={0.451*guess} v(xbias.nia)={0.465*guess} v(xbias.nit)={0.311*guess}
-+ v(xbias.nig)={0.419*guess}
+
+
+* DECIDED LATCHES
+* With AC-coupled clocks every latch sits at the clock crossing in the operating point, half on and
+* bistable, and the operating point fails at some corners. Each master and slave is held decided while
+* the transient's initial solution is found (no uic), and released when the transient starts.
+.ic v(xadc.xc0.master_p)={vdd} v(xadc.xc0.master_n)={vdd-0.3}
+.ic v(xadc.xc0.slave_p)={vdd} v(xadc.xc0.slave_n)={vdd-0.3}
+.ic v(xadc.xc1.master_p)={vdd} v(xadc.xc1.master_n)={vdd-0.3}
+.ic v(xadc.xc1.slave_p)={vdd} v(xadc.xc1.slave_n)={vdd-0.3}
+.ic v(xadc.xc2.master_p)={vdd} v(xadc.xc2.master_n)={vdd-0.3}
+.ic v(xadc.xc2.slave_p)={vdd} v(xadc.xc2.slave_n)={vdd-0.3}
+.ic v(xadc.xc3.master_p)={vdd} v(xadc.xc3.master_n)={vdd-0.3}
+.ic v(xadc.xc3.slave_p)={vdd} v(xadc.xc3.slave_n)={vdd-0.3}
+.ic v(xadc.xc4.master_p)={vdd} v(xadc.xc4.master_n)={vdd-0.3}
+.ic v(xadc.xc4.slave_p)={vdd} v(xadc.xc4.slave_n)={vdd-0.3}
+.ic v(xadc.xc5.master_p)={vdd} v(xadc.xc5.master_n)={vdd-0.3}
+.ic v(xadc.xc5.slave_p)={vdd} v(xadc.xc5.slave_n)={vdd-0.3}
+.ic v(xadc.xc6.master_p)={vdd} v(xadc.xc6.master_n)={vdd-0.3}
+.ic v(xadc.xc6.slave_p)={vdd} v(xadc.xc6.slave_n)={vdd-0.3}
+.ic v(xload.xc0.master_p)={vdd} v(xload.xc0.master_n)={vdd-0.3}
+.ic v(xload.xc0.slave_p)={vdd} v(xload.xc0.slave_n)={vdd-0.3}
+.ic v(xload.xc1.master_p)={vdd} v(xload.xc1.master_n)={vdd-0.3}
+.ic v(xload.xc1.slave_p)={vdd} v(xload.xc1.slave_n)={vdd-0.3}
+.ic v(xload.xc2.master_p)={vdd} v(xload.xc2.master_n)={vdd-0.3}
+.ic v(xload.xc2.slave_p)={vdd} v(xload.xc2.slave_n)={vdd-0.3}
+.ic v(xload.xc3.master_p)={vdd} v(xload.xc3.master_n)={vdd-0.3}
+.ic v(xload.xc3.slave_p)={vdd} v(xload.xc3.slave_n)={vdd-0.3}
+.ic v(xload.xc4.master_p)={vdd} v(xload.xc4.master_n)={vdd-0.3}
+.ic v(xload.xc4.slave_p)={vdd} v(xload.xc4.slave_n)={vdd-0.3}
+.ic v(xload.xc5.master_p)={vdd} v(xload.xc5.master_n)={vdd-0.3}
+.ic v(xload.xc5.slave_p)={vdd} v(xload.xc5.slave_n)={vdd-0.3}
+.ic v(xload.xc6.master_p)={vdd} v(xload.xc6.master_n)={vdd-0.3}
+.ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
 
 .control
 save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrn[gm]

@@ -11,3 +11,7 @@ These changes brought every corner through:
 The outcome turns on small changes in that guess, and on the order in which sign-off numbers the devices, so a deck that converges standalone can fail under sign-off. The ff_hot levels converge at ss and ff at both temperature ends and fail at tt, -40 C, while the same levels scaled with vdd converge at tt and fail at ss, -40 C. A transient operating point with a 20 ns supply ramp (`optran`) also failed. At ff_hot the operating point needs source stepping even when it converges, and takes about a minute each time. The lane's operating point at ff_hot fails in a similar way (see "Lane: operating point of the whole slice"), and its cause is still open, so the benches must be checked at every corner after a change to them or to the cells.
 
 With the benches as they stand, the operating point still fails under sign-off for the latch bench at ss, -40 C (it converges there without the nodesets) and at ff, 125 C, and for the comparator bench at ff_cold, where the same bias guess converged before the guess became a parameter. Gmin stepping fails on singular matrices at the internal nodes of the T/H's dummy switches, whose source and drain are both on the hold node, and source stepping ends in NaN at the bias cell. A larger gmin (1e-10) did not help.
+
+## Fix
+
+The same cure as the lane's: every master and slave latch of both sub-ADCs is held decided by `.ic` (without `uic`) while the transient's initial solution is found, and released when the transient starts. The comparator bench takes its ladder levels from a one-step transient instead of `op`, because `op` does not apply `.ic`. The bias nodesets then became the cause of failures rather than the cure (the latch bench at tt and 125 C failed with them and converged without), so they are gone. With this, the latch bench converges at ss, tt and ff at both temperature ends (`signoff sim signoff/vibrad.toml latch --corner C` for ss_cold, tt and ff_hot, each of which runs -40 and 125 C), with slave swings of 577 to 893 mVppd as before.
