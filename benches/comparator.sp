@@ -78,8 +78,9 @@ Cload6 load6 0 1f
 .csparam wire_factor = {wire_cmp}
 .csparam t_sample = {tk}
 * A shunt on every node, as in the lane but 100 Mohm, which the operating point needs at the cold
-* corners. It leaks under 10 nA a node.
-.options rshunt=1e8
+* corners. It leaks under 10 nA a node. With the latches decided, the default solver still lost the
+* operating point of one trimmed case at ff_hot, and KLU converged at every corner.
+.options rshunt=1e8 klu
 
 
 * DECIDED LATCHES

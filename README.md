@@ -60,15 +60,18 @@ The sign-off run recorded before the model met prbs_typical, and its lane at ff_
 
 ## Tools
 
-The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT/asap7` (models and the BSIM-CMG OSDI library), Python 3.11 with the packages in `requirements.txt`, GNU make, and `signoff`, the project's sign-off tool. `signoff run signoff/vibrad.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
+The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT/asap7` (models and the BSIM-CMG OSDI library), Icarus Verilog (`iverilog -g2012`, for the logic bench and the training), Verilator and Yosys with `read_slang` (for `make lint`), Python 3.11 (`make` builds its own environment in `build/venv` from `requirements.txt`, cocotb and cocotbext-apb among them), GNU make, and `signoff`, the project's sign-off tool. `signoff run signoff/vibrad.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 
 ## Use
 
 ```
-make model    # the peak-distortion model at tt, through signoff sim
-make lane     # the model, then the typical lane in transistors
-make cases    # the model's case at every corner, into tests/cases
-make check    # the test command: the channel netlist against its generator, and the tests
+make check          # the test command: environment, channel netlist against its generator, lint, tests
+make model          # the peak-distortion model at tt, through signoff sim
+make lane           # the model, the RTL's training on it, then the typical lane in transistors
+make logic          # the logic bench (cocotb on Icarus)
+make lint           # Verilator -Wall and a Yosys synthesis of the logic
+make cases          # the model's case at every corner, into tests/cases
+make training-plot  # the RTL's training trace on the tt case, doc/plots/training_tt.png
 ```
 
 `make lane CORNER=ss_cold` runs another corner. `make ctle` runs the CTLE bench alone. `signoff sim signoff/vibrad.toml BENCH --corner tt` runs one sign-off bench at one corner.
@@ -78,8 +81,9 @@ make check    # the test command: the channel netlist against its generator, and
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: the nine leaf cells, and the parents `comparator`, `subadc` and `slice` |
-| `benches/` | the model and lane benches (`receiver.py`), block benches, the channel and its generator, behavioural stand-ins used to bring up the lane bench |
-| `vibrad/` | ngspice runs at a corner, measurement code, the peak-distortion model, the DFE decision and its setting, the channel model, mismatch draws |
+| `rtl/` | the logic, `vibrad_rx_logic`, one SystemVerilog module a file (`doc/logic.md`) |
+| `benches/` | the model and lane benches (`receiver.py`), the logic bench (`logic.py`, `logic/`), block benches, the channel and its generator, behavioural stand-ins used to bring up the lane bench |
+| `vibrad/` | ngspice runs, measurement code, the peak-distortion model (`doc/model.md`), the RTL's training in Icarus, the DFE decision, the channel model, mismatch draws |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `doc/` | interfaces, design review, design failures, plots |
-| `tests/` | tests of the measurement code, the model, the channel and the netlists; the model's cases and their generator in `tests/cases/` |
+| `doc/` | interfaces, logic, model, design review, design failures, plots |
+| `tests/` | tests of the measurement code, the model, the training, the channel and the netlists; the model's and the logic bench's cases and their generators in `tests/cases/`; planted faults in `tests/faults/` |

@@ -14,4 +14,5 @@ With the benches as they stand, the operating point still fails under sign-off f
 
 ## Fix
 
-The same cure as the lane's: every master and slave latch of both sub-ADCs is held decided by `.ic` (without `uic`) while the transient's initial solution is found, and released when the transient starts. The comparator bench takes its ladder levels from a one-step transient instead of `op`, because `op` does not apply `.ic`. The bias nodesets then became the cause of failures rather than the cure (the latch bench at tt and 125 C failed with them and converged without), so they are gone. With this, the latch bench converges at ss, tt and ff at both temperature ends (`signoff sim signoff/vibrad.toml latch --corner C` for ss_cold, tt and ff_hot, each of which runs -40 and 125 C), with slave swings of 577 to 893 mVppd as before.
+The same cure as the lane's: every master and slave latch of both sub-ADCs is held decided by `.ic` (without `uic`) while the transient's initial solution is found, and released when the transient starts. The comparator bench takes its ladder levels from a one-step transient instead of `op`, because `op` does not apply `.ic`. The bias nodesets then became the cause of failures rather than the cure (the latch bench at tt and 125 C failed with them and converged without), so they are gone. With this, the latch bench converges at ss, tt and ff at both temperature ends (`signoff sim signoff/vibrad.toml latch --corner C` for ss_cold, tt and ff_hot, each of which runs -40 and 125 C), with slave swings of 577 to 893 mVppd as before. The comparator bench also moved to KLU: with the latches decided and the default solver, the operating point of the zero_fall case's first pass still failed at ff_hot (trouble at `xbias.ncm`), while KLU converged in all eight transients there, and a deck of each other corner and wire load with KLU converged too (standalone runs of the same deck as sign-off writes it).
+
