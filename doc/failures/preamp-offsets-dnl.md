@@ -35,3 +35,48 @@ We worked the two structures of the review by arithmetic and short DC runs at tt
 ## Status
 
 The preamp is unchanged and the row is not met with draw C. Holding it needs either a clock port on the preamp for a sampled reference, or the reference pair together with a lower ceiling on the FS code (or a lower ladder centre, which `vref_cm` does not allow today).
+
+## Attempt 2: differential-difference preamp on the present ladder
+
+We tried a differential-difference preamp (`circuits/preamp_dd.sp`, cell `preamp_dd`) with the ports and parameters of `preamp`. An NMOS input pair (inp, inn) and an NMOS reference pair (refp, refn) drive the same 2.2 kΩ loads in opposite senses. Each pair has two 4-fin tails on `vbn` and a resistor between its sources (5 kΩ on the input pair, 8 kΩ on the reference pair), so the reference pair's transconductance is α ≈ 0.76 of the input pair's and the threshold moves by −(dvt_in + α dvt_ref). As in `preamp`, dvt_in sits on the inp device and dvt_ref on the refn device, which drains to the same output as the inp device. The ladder is unchanged. Its span reaches the input scaled by α, so ladder code c gives an LSB of about α (c + 1) × 1.5625 mV at the ADC input, and 400 mVppd falls near code 41 at tt.
+
+### Where the ladder's centre can go
+
+We measured the present ladder's window at code 63 with a DC bench (`benches/preamp_headroom.py` under `signoff sim`, bias and ladder as in the slice, one `preamp` with all four inputs on each end tap).
+
+| Corner | Centre | Top tap | Bottom tap | Left to the PMOS sources | Tail of a pair on the bottom tap | PMOS source-gate voltage at 31 µA (12 fins, SLVT) |
+|---|---|---|---|---|---|---|
+| tt | 452.6 mV | 606.2 mV | 304.9 mV | 93.8 mV | 87.8 mV | 273.9 mV |
+| ss_cold | 431.6 mV | 569.2 mV | 291.1 mV | 95.8 mV | 56.9 mV | 308.3 mV |
+| ss_hot | 427.2 mV | 560.2 mV | 286.0 mV | 104.8 mV | 93.6 mV | 274.1 mV |
+| ff_cold | 474.7 mV | 646.3 mV | 322.6 mV | 88.7 mV | 91.1 mV | 278.0 mV |
+| ff_hot | 469.7 mV | 636.0 mV | 312.4 mV | 99.0 mV | 124.7 mV | 219.7 mV |
+
+- The present preamp already puts an NMOS pair on both end taps at code 63, so the window is full at both ends. At ss_cold the bottom pair's tail has 57 mV left. A lower centre gains room at the top but loses it at the bottom, so an NMOS reference pair reaches a highest code of about 64α − 1 whatever the centre: 44 at α = 0.71, 48 at 0.78 and 54 at 0.87.
+- The NMOS pair's current also falls with its gate level (5 % below its value at 0.45 V once the gates are at 0.40 to 0.41 V, and 10 % at 0.36 to 0.38 V over the five corners), so a reference pair on a lower centre would carry a corner-dependent α.
+- A PMOS reference pair folded into the resistor loads has its drains at the output common mode (at least 0.45 V at ss_cold) and needs about 50 mV for its tail under 0.665 V. Its sources then have about 65 mV of room for degeneration after 0.1 V of drain-source voltage, where a linear range of ±3 LSB needs 0.2 V or more. With 308 mV of source-gate voltage its gates must also stay under about 0.31 V. We did not build it.
+
+### Gain bound
+
+In a differential-difference preamp the input pair is off balance by 3 LSB at the outer thresholds, where the present preamp's pairs are at balance. Both pairs must carry the current imbalance ΔI that sets the outer thresholds, so each tail is at least ΔI and each load carries at least ΔI at the common-mode drop. The preamp's gain up to the outer threshold is about R_L ΔI / (3 LSB), and R_L ΔI cannot exceed the drop from `vdd` to the output common mode. The gain is therefore at most (vdd − 0.45 V) / (3 LSB) at ss_cold, which is 0.93 at the 77 mV LSB that the loop needs there. In the ss_cold run at code 63 below, the bound with that run's own drop of 148 mV is 0.69, and the gain is 0.43 to 0.59. Active loads with a common-mode loop would lift the bound, but their own mismatch is not covered by the mismatch model, and we did not try them.
+
+### Runs
+
+DC thresholds of the 28 preamps of each draw on the ladder and bias, at the code nearest 400 mVppd (`benches/thresholds_dd.py --code N` under `signoff sim`, one corner a run). The LSB is the nominal preamps' own step, from their end thresholds. Gain and output common mode are those of the nominal preamps at their trip points.
+
+| Corner | Code | LSB | α | Systematic DNL | DNL draw A | DNL draw B | DNL draw C | Gain, least | Output common mode, least |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 41 | 50.36 mV | 0.762 | 0.008 LSB | 0.238 LSB | 0.422 LSB | 0.552 LSB | 0.517 | 537.5 mV |
+| ss_cold | 44 | 50.23 mV | 0.772 | 0.012 LSB | 0.238 LSB | 0.421 LSB | 0.560 LSB | 0.528 | 516.7 mV |
+| ss_hot | 44 | 50.58 mV | 0.786 | 0.006 LSB | 0.239 LSB | 0.427 LSB | 0.555 LSB | 0.457 | 515.9 mV |
+| ff_cold | 39 | 50.17 mV | 0.742 | 0.008 LSB | 0.238 LSB | 0.419 LSB | 0.547 LSB | 0.561 | 561.0 mV |
+| ff_hot | 39 | 52.01 mV | 0.763 | 0.004 LSB | 0.231 LSB | 0.407 LSB | 0.531 LSB | 0.489 | 556.3 mV |
+
+- The worst DNL of draw C is on sub-ADC 0 between thresholds 3 and 4 at tt, ss_hot and ff_hot, as with the present preamp. The measured DNL agrees with −(dvt_in + α dvt_ref) plus the systematic errors within 0.03 LSB at every corner.
+- The systematic threshold errors stay under 0.9 mV, because the degeneration keeps both pairs linear well past the outer thresholds.
+- At code 63 and no mismatch, the LSB is 77.04 mV at tt and 71.55 mV at ss_cold, with a gain of 0.43 at the outer thresholds and 0.56 to 0.59 at the centre. The 77 mV that the loop needs at ss_cold is not reached.
+- With less degeneration (2 kΩ and 4 kΩ) at tt and code 63, the gain at the centre rises to 0.86 but falls to 0.26 at the outer thresholds, and the systematic errors grow to 3.4 mV.
+
+### Outcome
+
+No cell passes. The differential-difference preamp holds the output common mode and keeps its thresholds linear, but its gain of 0.46 to 0.59 is far under the 1.2 to 1.9 of the present preamp that the master latch needs, and the arithmetic above bounds it under 1 at the codes the loop uses at ss_cold. Its draw C DNL of 0.53 to 0.56 LSB leaves little margin, and at ss_cold the ladder's top code falls short of the loop's code. The gates run were the DNL over draws A to C at all five corners, the gain and output common mode of the nominal preamps, and the range at code 63 at tt and ss_cold. The ladder is unchanged, and its linearity row, the comparator and latch benches and every transient run were not repeated with the prototype. `preamp` is unchanged, and no netlist instantiates `preamp_dd`. Holding the DNL row with these draws still needs a sampled reference with a clock port on the preamp.
