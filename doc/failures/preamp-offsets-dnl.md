@@ -72,7 +72,7 @@ DC thresholds of the 28 preamps of each draw on the ladder and bias, at the code
 | ff_cold | 39 | 50.17 mV | 0.742 | 0.008 LSB | 0.238 LSB | 0.419 LSB | 0.547 LSB | 0.561 | 561.0 mV |
 | ff_hot | 39 | 52.01 mV | 0.763 | 0.004 LSB | 0.231 LSB | 0.407 LSB | 0.531 LSB | 0.489 | 556.3 mV |
 
-- The worst DNL of draw C is on sub-ADC 0 between thresholds 3 and 4 at tt, ss_hot and ff_hot, as with the present preamp. The measured DNL agrees with −(dvt_in + α dvt_ref) plus the systematic errors within 0.03 LSB at every corner.
+- The worst DNL of draw C is on sub-ADC 0 between thresholds 3 and 4 at tt, ss_cold, ss_hot and ff_hot, as with the present preamp. The measured DNL agrees with −(dvt_in + α dvt_ref) plus the systematic errors within 0.03 LSB at every corner.
 - The systematic threshold errors stay under 0.9 mV, because the degeneration keeps both pairs linear well past the outer thresholds.
 - At code 63 and no mismatch, the LSB is 77.04 mV at tt and 71.55 mV at ss_cold, with a gain of 0.43 at the outer thresholds and 0.56 to 0.59 at the centre. The 77 mV that the loop needs at ss_cold is not reached.
 - With less degeneration (2 kΩ and 4 kΩ) at tt and code 63, the gain at the centre rises to 0.86 but falls to 0.26 at the outer thresholds, and the systematic errors grow to 3.4 mV.
