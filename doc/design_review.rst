@@ -54,7 +54,7 @@ Findings
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
      - One deck per draw, one threshold set for the ramp, a lane preamble as long as the channel's memory.
-     - The lane bench prints its CPU time (cpu_s), 6.2 to 7.9 minutes at tt over the runs made. A whole `.ci/run` took 9 to 11 minutes on 8 cores over three runs.
+     - The lane bench prints its CPU time (cpu_s), model and training included: 8.2 to 10.0 minutes a corner in the last CI run, against the plan's 8, and the model bench 3.4 to 4.9 minutes against 3. `.ci/run` prints the lane's CPU time per corner, and the whole run took 27.4 minutes on 8 cores.
    * - DR9
      - At ss the pads see 856 mVppd at DC against a 700 mVppd compression point.
      - minor

@@ -13,50 +13,61 @@ The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE 
                                                   |  bias (start-up) to every block
 ```
 
+The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four capture clocks, retimes them into a 500 MHz word clock, decodes them with bubble correction and decides each symbol with a two-tap loop-unrolled DFE. Its data-filtered sign-sign loop sets the ladder's FS code and the taps, a sequencer runs calibration with time-outs, and a PRBS7/PRBS31 checker counts errors (`doc/logic.md`). A peak-distortion model built from block simulations at each corner (`doc/model.md`) carries training, and the lane runs on the codes that the RTL found on it.
+
 ## Results
 
-Figures are from the transistor netlists (schematic, no layout) unless marked as an estimate. Each names the run that made it: "lane bench" and "model bench" are `signoff sim signoff/vibrad.toml lane --corner C` and `... model --corner C` (as `make lane` and `make model` run them), and "sign-off" is `signoff run signoff/vibrad.toml`, whose runs CI repeats. The lane's FS code, taps and sampling phase come from the peak-distortion model at its corner (`doc/model.md`), with a Python stand-in of the loop's choice in place of the RTL's training.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone with the circuits, benches and logic of this commit (`signoff run signoff/vibrad.toml`, which ended SIGNOFF OPEN), and each is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
-### Lane at tt
+### Lane at every corner (transistors)
+
+| Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | FS code, taps (RTL) | Energy | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 123.6, 123.3 mV | 0.19 % | 21, 1 and 0 | 1.91 pJ/bit | 9.6 min |
+| ss_cold | 0 | 0 | 0 | 146.5, 144.1 mV | 1.65 % | 28, 1 and 0 | 1.46 pJ/bit | 10.0 min |
+| ss_hot | 0 | 0 | 0 | 119.6, 114.4 mV | 4.55 % | 26, 1 and 0 | 1.35 pJ/bit | 8.5 min |
+| ff_cold | 0 | 0 | 0 | 131.2, 129.6 mV | 1.24 % | 28, 0 and 0 | 2.66 pJ/bit | 9.8 min |
+| ff_hot | 0 | 0 | 0 | 96.7, 91.1 mV | 6.12 % | 15, 1 and 0 | 2.50 pJ/bit | 8.5 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 146.4, 144.1 mV | 1.64 % | 28, 1 and 0 | 1.46 pJ/bit | 9.6 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 119.5, 114.4 mV | 4.49 % | 26, 1 and 0 | 1.35 pJ/bit | 8.2 min |
+
+The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The CPU time includes the lane's own model and training, which take about half of it. The energy excludes the logic. The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, and the RTL's training on the tt model (`make training-plot`) in `doc/plots/training_tt.png`.
+
+### Model at every corner
+
+| Corner | Margin at 1e-12, worst of draws A to C | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter | Ladder linearity |
+|---|---|---|---|---|---|---|---|---|
+| tt | 81.4 mV | 0.237 UI | 147.8, 34.9, -6.6 mV | 7.1 mV | 37.4 mV | 10.1 mV | 11.8 mV | 0.97 % |
+| ss_cold | 99.5 mV | 0.277 UI | 179.2, 44.1, -8.7 mV | 11.3 mV | 46.9 mV | 9.9 mV | 11.6 mV | 0.79 % |
+| ss_hot | 73.3 mV | 0.312 UI | 144.1, 36.4, -2.7 mV | 4.1 mV | 45.2 mV | 10.7 mV | 10.8 mV | 2.36 % |
+| ff_cold | 73.4 mV | 0.300 UI | 152.9, 4.5, -4.5 mV | 9.0 mV | 39.2 mV | 20.7 mV | 10.6 mV | 0.49 % |
+| ff_hot | 50.2 mV | 0.199 UI | 110.4, 24.1, -1.7 mV | 4.6 mV | 33.4 mV | 10.9 mV | 11.4 mV | 1.20 % |
+
+The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at tt and ff_hot) and at most 2 % of ladder linearity (a project row, missed at ss_hot and listed). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner, h0 is under 120 mV at ff_hot, and the offset is 20.7 mV at ff_cold, yet the margin holds at every corner. The model bench takes 3.4 to 4.9 CPU-minutes a corner.
+
+### Blocks over the corners (transistors)
+
+| Figure | Worst over the five corners | Limit | Bench |
+|---|---|---|---|
+| CTLE peaking at 4 GHz over DC | 6.22 dB (ss_hot) | at least 5.5 dB | ctle |
+| CTLE 1 dB compression at the pads, from a DC level | 961 mVppd (ff_hot) | at least 900 mVppd | ctle |
+| Slave-latch swing at -40 and 125 C | 577 mVppd (ss, 125 C) | at least 250 mVppd | latch |
+| Comparator, sampling edge to a valid CMOS level for 2 mV after a full-scale opposite sample, held through the next T/H track | 353 ps (ss_hot) | at most 400 ps | comparator |
+| The same with doubled comparator wire loads | 358 ps (ss_hot) | at most 400 ps | comparator |
+
+The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers with a whole sub-ADC and its T/H on each, the comparator's input from the T/H and its references from the ladder.
+
+### Logic
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors, bits compared | 0 errors in 127 bits | 0 errors, at least 127 bits | lane bench, tt |
-| Captured bits changing within 100 ps of the sample | 0 | 0 | lane bench, tt |
-| Captured comparator bits against the held T/H voltage, beyond 2 mV | 0 of 889 | 0 | lane bench, tt |
-| Equalised margin of the held voltages, lane and model | 122.4 and 121.9 mV (0.37 %) | within 20 % | lane bench, tt |
-| Energy per bit, logic excluded | 1.85 pJ/bit | at most 5 pJ/bit (stretch) | lane bench, tt |
-| Pads' differential offset at the start | 0.000 mV | under 5 mV | lane bench, tt |
-| T/H CMOS clock after the latch clock, per phase | 7.6 to 8.2 ps | recorded | lane bench, tt |
-| FS code, taps (model, loop stand-in) | 21 (LSB 35 mV), 1 and 0 LSB | | lane bench, tt |
-| Sampled h0, h1, h2 at the ADC input (model) | 147, 36, -7 mV | h0 at least 120 mV | lane bench, tt |
-| Preamble, from the channel's memory | 9 UI | | lane bench, tt |
-| CPU time of the lane bench, model included | 5.8 min (the model 2.0 min) | 8 min | lane bench, tt |
+| Failed cases of the logic bench | 0 | 0 | logic bench (cocotb on Icarus) |
+| Cases run | 12 | at least 4 | logic bench |
+| Output bits unknown after reset | 0 | 0 | logic bench |
+| Planted FS-loop sign fault | caught | caught | sign-off's fault check |
+| Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
-The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, and the channel's loss in `doc/plots/channel_loss.png`.
-
-### Blocks over the corners
-
-| Figure | Worst over the five corners | Limit | Run |
-|---|---|---|---|
-| CTLE peaking at 4 GHz over DC | 6.2 dB (ss_hot), 9.3 dB at best | at least 5.5 dB | sign-off, ctle bench |
-| CTLE 1 dB compression at the pads, from a DC level | 961 mVppd (ff_hot), 1231 mVppd at ss_cold | at least 900 mVppd | sign-off, ctle bench |
-| Slave-latch swing at -40 and 125 C | 382 mVppd (ss, 125 C) | at least 250 mVppd | sign-off, latch bench |
-| Comparator, sampling edge to a valid CMOS level for 2 mV | 347 ps (ss_hot) | at most 400 ps | sign-off, comparator bench |
-| The same with doubled comparator wire loads | 352 ps (ss_hot) | at most 400 ps | sign-off, comparator bench |
-
-### Lane at the other corners
-
-Each run takes the model's phase and codes at its corner. These runs use the latch before its rework.
-
-| Corner | Bit errors in 127 | Decision errors | Margin error against the model | Energy | Run |
-|---|---|---|---|---|---|
-| ss_cold | 0 | 0 | 0.65 % | 1.42 pJ/bit | lane bench, ss_cold |
-| ss_hot | 30 | 215 | 4.42 % | 1.32 pJ/bit | lane bench, ss_hot |
-| ff_cold | 0 | 0 | 1.23 % | 2.59 pJ/bit | lane bench, ff_cold |
-| ff_hot | 0 | 0 | 1.80 % | 2.45 pJ/bit | lane bench, ff_hot |
-
-The sign-off run recorded before the model met prbs_typical, and its lane at ff_hot stopped at the operating point, which left the capture_window, prbs_bits and pad_offset rows open. The lane now starts with its latches decided and runs at ff_hot (table above), and a whole sign-off run has not been repeated since. Every row not yet met or built is in `signoff/pending`, with its reason. A whole `.ci/run` took 9 to 11 minutes on 8 cores over three runs, before the model.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row (the comparator's input structure, two attempts recorded in `doc/failures/preamp-offsets-dnl.md`), the ladder's linearity at ss_hot, the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 27.4 minutes on 8 cores.
 
 ## Tools
 
