@@ -7,7 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import thresholds  # noqa: E402
 from vibrad import spice  # noqa: E402
 
 CODES = (31, 49, 63)
@@ -16,7 +18,7 @@ PMOS_VSD = 0.1             # folded into loads near 0.5 V, under a tail near vdd
 
 
 def ladder_deck(header, cells, code, vdd):
-    sources = "\n".join(f"Vcode{b} code{b} 0 {vdd if code >> b & 1 else 0}" for b in range(6))
+    sources = thresholds.code_sources(code, vdd)
     return f"""* reference headroom at code {code}
 {header}
 {cells}

@@ -583,12 +583,14 @@ def analyse(setup, t, columns, setting, sent, start):
         for j in range(7):
             window += measure.window_errors(t, columns[f"v(d{k}_{j})"], times, level, GUARD)
 
+    # sampling edges of the comparators on each latch clock
+    latch_falls = [measure.crossings(t, columns[f"v(xslice.lckp{k})"] - columns[f"v(xslice.lckn{k})"], 0.0,
+                                     rising=False) for k in range(4)]
+
     # held T/H value at each compared comparator's own sampling edge
     held = np.empty(COMPARED)
     for i, (edge, k) in enumerate(compared):
-        nxt = (k + 1) % 4
-        latch = measure.crossings(t, columns[f"v(xslice.lckp{nxt})"] - columns[f"v(xslice.lckn{nxt})"], 0.0,
-                                  rising=False)
+        latch = latch_falls[(k + 1) % 4]
         before = latch[latch < edge - HOLD_TO_CAPTURE + 2 * UI]
         if not len(before):
             raise spice.SpiceError(f"no latch clock edge before the capture at {edge:g} s")
@@ -601,10 +603,8 @@ def analyse(setup, t, columns, setting, sent, start):
 
     skews = []
     for k in range(4):
-        nxt = (k + 1) % 4
         falls = measure.crossings(t, columns[f"v(cap{k})"], level, rising=False)
-        lck = columns[f"v(xslice.lckp{nxt})"] - columns[f"v(xslice.lckn{nxt})"]
-        latch = measure.crossings(t, lck, 0.0, rising=False)
+        latch = latch_falls[(k + 1) % 4]
         falls = falls[falls > start]
         pairs = [latch[latch > f][0] - f - UI for f in falls if np.any(latch > f)]
         if not pairs:

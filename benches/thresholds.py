@@ -23,7 +23,7 @@ def code_sources(code, vdd):
     return "\n".join(f"Vcode{b} code{b} 0 {vdd if code >> b & 1 else 0}" for b in range(6))
 
 
-def deck(header, cells, offsets, code, vdd):
+def deck(header, cells, offsets, code, vdd, sweep=SWEEP, step=STEP, instance="preamp"):
     lines = [f"* preamp thresholds at code {code}", header, cells,
              "Vdd vdd 0 {vdd}",
              "Xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
@@ -41,13 +41,13 @@ def deck(header, cells, offsets, code, vdd):
         for j in range(mismatch.THRESHOLDS):
             params = " ".join(f"dvt_{pair}={offsets[k, j, p]:.6g}"
                               for p, pair in enumerate(mismatch.PAIRS))
-            lines.append(f"Xp{k}_{j} inp inn rp{j} rn{j} op{k}_{j} on{k}_{j} vbn vdd 0 preamp {params}")
+            lines.append(f"Xp{k}_{j} inp inn rp{j} rn{j} op{k}_{j} on{k}_{j} vbn vdd 0 {instance} {params}")
     lines += ["", "* The reference loops need a shunt on every node to converge at ff_cold.",
               ".options rshunt=1e9", "", ".control", "op"]
     for j in range(mismatch.THRESHOLDS):
         lines.append(f"let ref{j} = v(rp{j}) - v(rn{j})")
         lines.append(f'echo "ref {j} $&ref{j}"')
-    lines.append(f"dc Vinp {-SWEEP / 2} {SWEEP / 2} {STEP / 2}")
+    lines.append(f"dc Vinp {-sweep / 2} {sweep / 2} {step / 2}")
     for k in range(mismatch.SUBADCS):
         for j in range(mismatch.THRESHOLDS):
             lines.append(f"meas dc trip{k}_{j} when v(op{k}_{j})=v(on{k}_{j}) cross=1")

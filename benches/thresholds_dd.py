@@ -114,12 +114,10 @@ def main():
     print(f"output_cm_min_mv = {common.min() * 1e3:.1f}")
 
     # DRAWS
-    thresholds.SWEEP = 2 * SWEEP
-    thresholds.STEP = 2 * STEP
     for name in args.draws:
         offsets = mismatch.draw(name)
-        deck = thresholds.deck(header, cells, offsets, args.code, vdd)
-        deck = deck.replace(" 0 preamp dvt_", f" 0 {instance} dvt_")
+        deck = thresholds.deck(header, cells, offsets, args.code, vdd, sweep=2 * SWEEP, step=2 * STEP,
+                               instance=instance)
         _, drawn = thresholds.parse(spice.run(deck, folder, f"thresholds_{name}"))
         worst, k, j = mismatch.worst_dnl(drawn - (np.arange(mismatch.THRESHOLDS) - 3) * lsb, lsb)
         predicted = -(offsets[:, :, 0] + alpha * offsets[:, :, 1]) + error

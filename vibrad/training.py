@@ -7,7 +7,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import Event, FallingEdge, Lock, RisingEdge, Timer
 
-from vibrad import equaliser
+from vibrad import equaliser, model
 
 ROOT = Path(__file__).resolve().parent.parent
 WORD = 16
@@ -72,16 +72,12 @@ def main_cursors(case):
 
 # EYE
 
-def used_thresholds(tap1, tap2):
-    return sorted({3 + tap1 * d1 + tap2 * d2 for d1 in (-1, 1) for d2 in (-1, 1)})
-
-
 def eye(case, code, tap1, tap2):
     """Peak-distortion margin in mV at one FS code and whole-LSB tap pair."""
     h0, h1, h2, residual = main_cursors(case)
     lsb = case["lsb_mv"][code]
     offsets = np.abs(np.asarray(case["offsets_mv"], dtype=float))
-    offset = max(offsets[:, j].max() for j in used_thresholds(tap1, tap2))
+    offset = max(offsets[:, j].max() for j in model.used_thresholds(tap1, tap2))
     return h0 - abs(h1 - tap1 * lsb) - abs(h2 - tap2 * lsb) - residual - offset
 
 

@@ -17,7 +17,7 @@ The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four captu
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone with the circuits, benches and logic of this commit (`signoff run signoff/vibrad.toml`, which ended SIGNOFF OPEN), and each is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, which ended SIGNOFF OPEN). A later tidy-up of the bench scripts left their decks unchanged, and the tt lane rerun after it gave the same figures. Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
