@@ -267,3 +267,10 @@ def test_case_missing_key_or_not_json_fails(tmp_path):
     path.write_text(json.dumps(synthetic_case())[:-20])
     with pytest.raises(ValueError):
         model.read_case(path)
+
+
+def test_case_post_cursor_rule():
+    short = synthetic_case(cursors_mv=[0.0, 150.0], main=1)
+    with pytest.raises(model.CaseError, match="post-cursors"):
+        model.check_case(short)
+    assert model.check_case(short, post_cursors=0) is short

@@ -228,38 +228,48 @@ def equalised_margin(levels, symbols, thresholds):
 
 CASE_KEYS = ("generator", "corner", "ui_ps", "phase_ps", "cursors_mv", "main", "tail_mv",
              "lsb_mv", "offsets_mv", "noise_mv")
+CODES = 64
 
 
-def check_case(case):
+class CaseError(ValueError):
+    pass
+
+
+def check_case(case, name="case", post_cursors=2):
+    """Check a pulse case's keys, shapes and values. The model needs the two post-cursors
+    that the DFE cancels; the logic bench's synthetic cases may stop at the main cursor."""
+    if not isinstance(case, dict):
+        raise CaseError(f"{name}: not a JSON object")
     missing = [key for key in CASE_KEYS if key not in case]
     if missing:
-        raise ValueError(f"case lacks {', '.join(missing)}")
+        raise CaseError(f"{name}: missing {', '.join(missing)}")
     cursors = np.asarray(case["cursors_mv"], dtype=float)
-    lsb = np.asarray(case["lsb_mv"], dtype=float)
-    offsets = np.asarray(case["offsets_mv"], dtype=float)
     main = case["main"]
+    if cursors.ndim != 1 or not isinstance(main, int) or not 0 <= main < len(cursors) - post_cursors:
+        raise CaseError(f"{name}: main cursor {main} is not in cursors_mv "
+                        f"with {post_cursors} post-cursors after it")
+    if np.shape(case["lsb_mv"]) != (CODES,):
+        raise CaseError(f"{name}: lsb_mv needs {CODES} values")
+    if np.shape(case["offsets_mv"]) != (SUBADCS, THRESHOLDS):
+        raise CaseError(f"{name}: offsets_mv needs {SUBADCS} lists of {THRESHOLDS}")
     if case["ui_ps"] != 125:
-        raise ValueError("case UI is not 125 ps")
-    if cursors.ndim != 1 or not isinstance(main, int) or not 0 <= main < len(cursors) - 2:
-        raise ValueError("case cursors need a main cursor and two post-cursors")
-    if lsb.shape != (64,) or np.any(lsb <= 0):
-        raise ValueError("case needs 64 positive LSB values")
-    if offsets.shape != (SUBADCS, THRESHOLDS):
-        raise ValueError("case offsets must be 4 lists of 7")
-    numbers = [cursors, lsb, offsets, case["tail_mv"], case["noise_mv"], case["phase_ps"]]
-    if not all(np.all(np.isfinite(np.asarray(x, dtype=float))) for x in numbers):
-        raise ValueError("case holds NaN or infinite values")
+        raise CaseError(f"{name}: ui_ps is {case['ui_ps']}, not 125")
+    values = np.concatenate([cursors, [case["tail_mv"], case["noise_mv"], case["phase_ps"]],
+                             np.ravel(case["lsb_mv"]), np.ravel(case["offsets_mv"])])
+    if not np.all(np.isfinite(values)):
+        raise CaseError(f"{name}: a value is not a finite number")
+    if np.any(np.asarray(case["lsb_mv"]) <= 0) or case["noise_mv"] < 0:
+        raise CaseError(f"{name}: lsb_mv must be positive and noise_mv not negative")
     return case
 
 
-def read_case(path):
+def read_case(path, post_cursors=2):
+    path = Path(path)
     try:
-        case = json.loads(Path(path).read_text())
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path} is not JSON: {error}")
-    if not isinstance(case, dict):
-        raise ValueError(f"{path} does not hold one case")
-    return check_case(case)
+        case = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise CaseError(f"{path}: {error}") from error
+    return check_case(case, str(path), post_cursors)
 
 
 def write_case(path, case):

@@ -13,76 +13,42 @@ ROOT = Path(__file__).resolve().parent.parent
 WORD = 16
 SUBADCS = 4
 THRESHOLDS = 7
-CODES = 64
 CHUNK_WORDS = 4096
 TAIL_SYMBOLS = 16
 POLYNOMIALS = {7: (7, 6), 31: (31, 28)}
-KEYS = ("generator", "corner", "ui_ps", "phase_ps", "cursors_mv", "main", "tail_mv",
-        "lsb_mv", "offsets_mv", "noise_mv")
-
-
-class CaseError(ValueError):
-    pass
+CaseError = model.CaseError
 
 
 # CASE FILE
+# The logic bench also trains on synthetic pulses that stop at the main cursor.
 
 def load_case(path):
-    """Read a pulse case and check its keys and shapes."""
-    path = Path(path)
-    try:
-        case = json.loads(path.read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise CaseError(f"{path}: {error}") from error
-    return check_case(case, str(path))
+    return model.read_case(path, post_cursors=0)
 
 
 def check_case(case, name="case"):
-    if not isinstance(case, dict):
-        raise CaseError(f"{name}: not a JSON object")
-    missing = [key for key in KEYS if key not in case]
-    if missing:
-        raise CaseError(f"{name}: missing {', '.join(missing)}")
-    cursors = np.asarray(case["cursors_mv"], dtype=float)
-    if cursors.ndim != 1 or not 0 <= case["main"] < len(cursors):
-        raise CaseError(f"{name}: main cursor {case['main']} is not in cursors_mv")
-    if np.shape(case["lsb_mv"]) != (CODES,):
-        raise CaseError(f"{name}: lsb_mv needs {CODES} values")
-    if np.shape(case["offsets_mv"]) != (SUBADCS, THRESHOLDS):
-        raise CaseError(f"{name}: offsets_mv needs {SUBADCS} lists of {THRESHOLDS}")
-    if case["ui_ps"] != 125:
-        raise CaseError(f"{name}: ui_ps is {case['ui_ps']}, not 125")
-    values = np.concatenate([cursors, [case["tail_mv"], case["noise_mv"]],
-                             np.ravel(case["lsb_mv"]), np.ravel(case["offsets_mv"])])
-    if not np.all(np.isfinite(values)):
-        raise CaseError(f"{name}: a value is not a finite number")
-    if np.any(np.asarray(case["lsb_mv"]) <= 0) or case["noise_mv"] < 0:
-        raise CaseError(f"{name}: lsb_mv must be positive and noise_mv not negative")
-    return case
+    return model.check_case(case, name, post_cursors=0)
 
 
-def main_cursors(case):
-    """h0, h1, h2 and the residual ISI (other cursors and the tail), in mV."""
+def padded_cursors(case):
+    """The cursors from the main one on, padded with zeros to h0, h1 and h2."""
     cursors = np.asarray(case["cursors_mv"], dtype=float)
-    main = case["main"]
-    h = [cursors[main + m] if main + m < len(cursors) else 0.0 for m in range(3)]
-    residual = np.abs(cursors).sum() - sum(abs(value) for value in h) + abs(case["tail_mv"])
-    return h[0], h[1], h[2], residual
+    return np.concatenate([cursors, np.zeros(max(0, case["main"] + 3 - len(cursors)))])
 
 
 # EYE
 
 def eye(case, code, tap1, tap2):
-    """Peak-distortion margin in mV at one FS code and whole-LSB tap pair."""
-    h0, h1, h2, residual = main_cursors(case)
-    lsb = case["lsb_mv"][code]
-    offsets = np.abs(np.asarray(case["offsets_mv"], dtype=float))
-    offset = max(offsets[:, j].max() for j in model.used_thresholds(tap1, tap2))
-    return h0 - abs(h1 - tap1 * lsb) - abs(h2 - tap2 * lsb) - residual - offset
+    """Peak-distortion margin in mV at one FS code and whole-LSB tap pair, less the worst
+    offset at the thresholds that the taps use."""
+    budget = model.eye(padded_cursors(case), case["main"], case["tail_mv"], case["lsb_mv"][code],
+                       tap1, tap2)
+    return budget["eye"] - model.worst_offset(case["offsets_mv"], tap1, tap2)
 
 
 def holdable_codes(case):
-    h0, h1, h2, _ = main_cursors(case)
+    main = case["main"]
+    h0, h1, h2 = padded_cursors(case)[main:main + 3]
     return equaliser.cluster_codes(h0, h1, h2, np.asarray(case["lsb_mv"], dtype=float))
 
 
