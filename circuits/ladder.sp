@@ -20,9 +20,20 @@ Chp vdd vbph {4p*cap_scale} $ dominant pole of the loop
 * NMOS REFERENCE
 * The same loop holds the NMOS reference's drain at tm3. Cascodes keep both reference
 * currents off the end taps' voltages.
-Nhpn nhpn vbp vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
-Nhpc vbnd vbp nhpn vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+* The reference's source has only vdd - tm3 across it, 0.23 V at code 0 at ss. A source
+* on vbp runs in triode there at ss_hot and its current follows tm3, so the source is a
+* mirror of a vbn current at 1 uA a fin instead, with low-vt cascodes that stay saturated.
+Nhni nhni vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA, as the PMOS reference
+Nhnk vbpm vref_cm nhni vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+Nhps nhps vbpm vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ 1 uA/fin
+Nhpk vbpm vbpm nhps vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
+Nhpn nhpn vbpm vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ 1 uA/fin
+Nhpc vbnd vbpm nhpn vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
 Nhnd vbnd vbnh vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+* With the source saturated, vbnd is a second high-impedance node inside the loop. The
+* series RC damps it above 16 MHz and leaves the DC current alone.
+Rdn vbnd vbnz {50k*res_scale}
+Cdn vbnz vss {200f*cap_scale}
 Npa npa tm3 npt vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Npb npb vbnd npt vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nmas nmas npa vss vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
@@ -38,13 +49,13 @@ Chn vbnh vss {4p*cap_scale} $ dominant pole of the loop
 
 * STRING
 * A unit is LSB/2 = 0.78 mV across one resistor, so FS = (code+1) x 12.5 mVppd. The
-* cascoded references leave the units about 20 % under 5 uA, so 196 ohm rather than 156.
-Rs0 tp3 tp2 {196*res_scale}
-Rs1 tp2 tp1 {196*res_scale}
-Rs2 tp1 vref_cm {196*res_scale}
-Rs3 vref_cm tm1 {196*res_scale}
-Rs4 tm1 tm2 {196*res_scale}
-Rs5 tm2 tm3 {196*res_scale}
+* cascoded references leave the units about 18 % under 5 uA, so 192 ohm rather than 156.
+Rs0 tp3 tp2 {192*res_scale}
+Rs1 tp2 tp1 {192*res_scale}
+Rs2 tp1 vref_cm {192*res_scale}
+Rs3 vref_cm tm1 {192*res_scale}
+Rs4 tm1 tm2 {192*res_scale}
+Rs5 tm2 tm3 {192*res_scale}
 
 * ALWAYS-ON UNIT
 Nsu tp3 vbph vdd vdd pmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
@@ -172,6 +183,10 @@ Cwnlbs nlbs vss {0.15f*cap_scale}
 Cwvbnd vbnd vss {0.15f*cap_scale}
 Cwnhnp nhnp vss {0.15f*cap_scale}
 Cwnhpn nhpn vss {0.15f*cap_scale}
+Cwnhni nhni vss {0.15f*cap_scale}
+Cwvbpm vbpm vss {0.15f*cap_scale}
+Cwnhps nhps vss {0.15f*cap_scale}
+Cwvbnz vbnz vss {0.15f*cap_scale}
 Cwnpa npa vss {0.15f*cap_scale}
 Cwnpb npb vss {0.15f*cap_scale}
 Cwnpt npt vss {0.15f*cap_scale}
