@@ -17,9 +17,9 @@ Ncs vbph nob vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.0
 Nco vbph vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
 Chp vdd vbph {4p*cap_scale} $ dominant pole of the loop
 * The reference's drain is a second high-impedance node at the low codes, where the loop
-* had 21 degrees of phase margin at the cold corners. The series RC damps it as on vbnd.
-Rdp vbpd vbpz {50k*res_scale}
-Cdp vbpz vss {50f*cap_scale}
+* had 21 degrees of phase margin at the cold corners. A series RC to tp3 damps it as on vbnd.
+Rdp vbpd vbpz {70k*res_scale}
+Cdp vbpz tp3 {100f*cap_scale}
 
 * NMOS REFERENCE
 * The same loop holds the NMOS reference's drain at tm3. Cascodes keep both reference
@@ -34,11 +34,11 @@ Nhpk vbpm vbpm nhps vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 pse
 Nhpn nhpn vbpm vdd vdd pmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ 1 uA/fin
 Nhpc vbnd vbpm nhpn vdd pmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
 Nhnd vbnd vbnh vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-* With the source saturated, vbnd is a second high-impedance node inside the loop. The
-* series RC damps it above 64 MHz and leaves the DC current alone. A larger capacitor
-* gives more phase margin but a slow tail after a code step.
-Rdn vbnd vbnz {50k*res_scale}
-Cdn vbnz vss {50f*cap_scale}
+* With the source saturated, vbnd is a second high-impedance node inside the loop, and
+* the series RC damps it above 23 MHz. The RC returns to tm3 rather than vss, so that it
+* carries no current while vbnd follows tm3 after a code step, which would leave a slow tail.
+Rdn vbnd vbnz {70k*res_scale}
+Cdn vbnz tm3 {100f*cap_scale}
 Npa npa tm3 npt vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Npb npb vbnd npt vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Nmas nmas npa vss vss nmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
