@@ -16,8 +16,9 @@ Not not vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e
 Ncs vbph nob vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nco vbph vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
 Chp vdd vbph {4p*cap_scale} $ dominant pole of the loop
-* The reference's drain is a second high-impedance node at the low codes, where the loop
-* had 21 degrees of phase margin at the cold corners. A series RC to tp3 damps it as on vbnd.
+* At the low codes the reference's drain is a second high-impedance node inside the loop,
+* so a series RC to tp3 damps it as on vbnd. Without it the loop has about 21 degrees of
+* phase margin at the cold corners.
 Rdp vbpd vbpz {70k*res_scale}
 Cdp vbpz tp3 {100f*cap_scale}
 
