@@ -46,7 +46,7 @@ Bench phases are two differential pairs (`ckip ckin` for phases 0 and 2, `ckqp c
 | ctle | `inp inn outp outn vbn vdd vss` | output common mode about 0.45 V (the replica level of `vref_cm`), 1 dB compression at 900 mVppd or more at the pads at ss_cold |
 | clkbuf | `ckp ckn lckp lckn cmos cmosb vcm_clk vbn vdd vss` | |
 | track_hold | `inp inn ck ckb outp outn vdd vss` | transmission gate onto a hold capacitor a side, tracks while `ck` is high |
-| ladder | `code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd vss` | `rp<j> - rn<j> = (j-3) LSB`, LSB = FS/8, FS about (code+1) x 12.5 mVppd, so 400 mVppd at code 31; FS/(code+1) must stay within 2 % of its mean over codes 8 to 63 at each corner (met except at ss_hot, 2.36 % in the model bench of the last CI run) |
+| ladder | `code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd vss` | `rp<j> - rn<j> = (j-3) LSB`, LSB = FS/8, FS about (code+1) x 12.5 mVppd, so 400 mVppd at code 31; FS/(code+1) must stay within 2 % of its mean over codes 8 to 63 at each corner (at most 0.75 % over the corners in the ladder bench, 0.50 % at ss_hot in the model bench) |
 | preamp | `inp inn refp refn outp outn vbn vdd vss` | outputs `(inp-inn) - (refp-refn)` times about 1.5, output common mode at least 0.45 V at ss_cold; parameters `dvt_in=0 dvt_ref=0` are the threshold offsets (`delvtrand`) of the inp device and of the refn device, and the threshold moves by `-(dvt_in + dvt_ref)` |
 | cml_latch | `dp dn ckp ckn qp qn vdd vss` | no tail; RVT clock pair (12 fins a side), LVT data pair (8 fins) and regeneration pair (12 fins); tracks while `ckp` is high; I R at least 0.3 V a side in hold at the fast corners; as a slave it holds its decision while the master reopens on an opposite full-scale input |
 | cml2cmos | `inp inn ck ckb out vbn vdd vss` | `out` high when `inp > inn`, then a CMOS latch transparent while `ck` is high |
