@@ -128,8 +128,8 @@ Findings
    * - L7
      - The ladder's LSB per code fell 13 % from code 8 to 63, so the acquisition codes misread h1/h0.
      - minor
-     - Each DAC reference is held at its own end tap's voltage by an amplifier, and the reference currents are cascoded.
-     - The project row ladder_linearity (model bench, every corner). It is not met at ss_hot (2.3 % in the ladder bench) and stays listed.
+     - Each DAC reference is held at its own end tap's voltage by an amplifier, and the reference currents are cascoded. The NMOS reference's source ran in triode at ss_hot and now mirrors a vbn current through saturated self-cascodes, and each reference drain has a damping RC to its end tap.
+     - The project row ladder_linearity (model bench, every corner) and the ladder bench (linearity, reference drift, each loop's phase margin, settling after a code step). The model bench gave 0.26 to 0.75 % over the five corners before the last CI run.
    * - L8
      - The phase search left out jitter, and the best deterministic phase sits where the eye slope is 2 mV/ps.
      - minor
