@@ -39,9 +39,9 @@ Xth1 thp thn cap1 cmosb1 hp1 hn1 vdd 0 track_hold
 Xth2 thp thn cap2 cmosb2 hp2 hn2 vdd 0 track_hold
 Xth3 thp thn cap3 cmosb3 hp3 hn3 vdd 0 track_hold
 
-* LADDER AT CODE 26
-* The code nearest 400 mVppd with the sampled reference at tt.
-Vcode0 code0 0 0
+* LADDER AT CODE 27
+* The code nearest 400 mVppd at the T/H input with the sampled reference at tt.
+Vcode0 code0 0 {vdd}
 Vcode1 code1 0 {vdd}
 Vcode2 code2 0 0
 Vcode3 code3 0 {vdd}
@@ -204,7 +204,7 @@ echo "reference_top_mv = $&top_mv"
 
 * RESOLVE CASES
 * The preamp divides the reference by its coupling ratio, so the threshold is found first. Two runs to
-* the sampling edge at 4 mV either side of the reference over 0.86 give the held values and preamp
+* the sampling edge at 4 mV either side of the reference over 0.89 give the held values and preamp
 * outputs, whose zero crossing is the threshold, and the third run holds 2 mV beyond it.
 * A case resolves when its output reaches 0.2 or 0.8 vdd on the right side and stays there until
 * the retiming latch reopens, 750 ps after the sampling edge. One that never does prints 750 ps.
@@ -234,11 +234,11 @@ foreach k 1 2 3 4
   alterparam sense = $sense
   foreach pass 1 2 3
     if $pass eq 1
-      let applied = $ref/0.86-4m
+      let applied = $ref / 0.89 - 4m
       set stop = 1.53n
     end
     if $pass eq 2
-      let applied = $ref/0.86+4m
+      let applied = $ref / 0.89 + 4m
       set stop = 1.53n
     end
     if $pass eq 3
@@ -273,7 +273,7 @@ foreach k 1 2 3 4
     if $pass eq 2
       let gain = (preamp-$preamp_one)/(held-$held_one)
       let threshold = held-preamp/gain
-      let applied = $applied_value+($&threshold+$sense*2m-held)*($applied_value-$applied_one)/(held-$held_one)
+      let applied = $applied_value + ($&threshold+$sense*2m-held)*($applied_value - $applied_one)/(held-$held_one)
       set threshold_value = $&threshold
       set gain_value = $&gain
     end

@@ -78,7 +78,11 @@ class Setup:
 # STAIRCASE
 
 def level_values():
-    return (np.arange(LEVELS) - (LEVELS - 1) / 2) * STEP
+    """The levels taken from both ends in turn, so that sub-ADC 0, whose T/H sees the step in its own
+    track, starts each track far from the level that it samples and shows any memory of it."""
+    levels = (np.arange(LEVELS) - (LEVELS - 1) / 2) * STEP
+    order = np.ravel(np.column_stack((np.arange(LEVELS), np.arange(LEVELS)[::-1])))[:LEVELS]
+    return levels[order]
 
 
 def stimulus_points(levels):
@@ -518,6 +522,9 @@ def main():
     print("coupling by threshold: " + " ".join(f"{r:.4f}" for r in ratios))
     for k in range(mismatch.SUBADCS):
         print(f"systematic_mv sub-ADC {k}: " + " ".join(f"{e * 1e3:+.2f}" for e in systematic[k]))
+    # sub-ADCs 0 and 1 see the jump between levels inside their track, 2 and 3 do not
+    still = systematic[2:].mean(axis=0)
+    print(f"track_jump_effect_mv = {np.abs(systematic[:2] - still).max() * 1e3:.3f}")
     systematic_dnl, where_k, where_j = worst_dnl(thresholds, lsb)
     print(f"systematic_dnl_lsb = {abs(systematic_dnl):.4f}")
     print(f"gain_min = {gains.min():.3f}")

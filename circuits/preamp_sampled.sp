@@ -30,14 +30,14 @@ Ctopn gate_n vss {0.4f*cap_scale}
 * device, so the reset ends one gate after the track clock's edge, before the T/H switch conducts.
 
 * HOLD SHORT
-Nshort inp short_on inn vss nmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ 7 in parallel short the hold nodes in 5 ps
-Nshort_b inp short_off inn vdd pmos_slvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
+Nshort inp short_on inn vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07 $ 7 in parallel short the hold nodes in 5 ps
+Nshort_b inp short_off inn vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
 
 * GATES TO THE CROSSED TAPS
-Ngatep gate_p gate_on refn vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07 $ 25 ps on the gate node
-Ngatep_b gate_p gate_off refn vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
-Ngaten gate_n gate_on refp vss nmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
-Ngaten_b gate_n gate_off refp vdd pmos_slvt l=20n nfin=6 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
+Ngatep gate_p gate_on refn vss nmos_slvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07 $ 25 ps on the gate node
+Ngatep_b gate_p gate_off refn vdd pmos_slvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07
+Ngaten gate_n gate_on refp vss nmos_slvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07
+Ngaten_b gate_n gate_off refp vdd pmos_slvt l=20n nfin=10 asej=7.29e-15 adej=7.29e-15 psej=5.94e-07 pdej=5.94e-07
 
 * SWITCH DRIVES
 Nshort_nor_t short_on ck_track vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
@@ -48,13 +48,13 @@ Nshort_nand_t short_off ckb_track vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 a
 Nshort_nand_l short_off latch_early_b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nshort_nand_tn short_off ckb_track short_nand_mid vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Nshort_nand_ln short_nand_mid latch_early_b vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Ngate_nor_t gate_on ck_track vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ngate_nor_t gate_on ck_track vss vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Ngate_nor_l gate_on latch_late vss vss nmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ngate_nor_tp gate_on ck_track gate_nor_mid vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ngate_nor_tp gate_on ck_track gate_nor_mid vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Ngate_nor_lp gate_nor_mid latch_late vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Ngate_nand_t gate_off ckb_track vdd vdd pmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ngate_nand_t gate_off ckb_track vdd vdd pmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Ngate_nand_l gate_off latch_late_b vdd vdd pmos_lvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
-Ngate_nand_tn gate_off ckb_track gate_nand_mid vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ngate_nand_tn gate_off ckb_track gate_nand_mid vss nmos_lvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07
 Ngate_nand_ln gate_nand_mid latch_late_b vss vss nmos_lvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 
 * LATCH CLOCK DELAY
