@@ -24,6 +24,7 @@ TARGET_FS = 0.4            # at the T/H's input
 STEP = 15e-3               # between levels at the T/H input
 LEVELS = 31                # -225 to +225 mV, which the T/H holds at about 0.85
 QUIET_PERIODS = 3          # at zero input ahead of the staircase
+PULSE = 0.2                # at T/H 0's return to track in the first quiet period
 LEAD_IN = 1                # periods at the first level, not read, so that the T/H settles from zero
 SETTLE_BEFORE = 25e-12     # preamp output change read over this time, ending SETTLE_BEFORE before the
                            # latch edge, because the master's regeneration moves it in the last 20 ps
@@ -78,17 +79,19 @@ class Setup:
 # STAIRCASE
 
 def level_values():
-    """The levels taken from both ends in turn, so that sub-ADC 0, whose T/H sees the step in its own
-    track, starts each track far from the level that it samples and shows any memory of it."""
-    levels = (np.arange(LEVELS) - (LEVELS - 1) / 2) * STEP
-    order = np.ravel(np.column_stack((np.arange(LEVELS), np.arange(LEVELS)[::-1])))[:LEVELS]
-    return levels[order]
+    return (np.arange(LEVELS) - (LEVELS - 1) / 2) * STEP
 
 
 def stimulus_points(levels):
-    """Held level of each period, stepping after T/H 3 samples so that all four T/Hs see it."""
+    """Held level of each period, stepping after T/H 3 samples so that all four T/Hs see it.
+
+    One quiet period carries a pulse where T/H 0 returns to track, and the next does not, so that
+    the gates of sub-ADC 0 show whether they keep any of the input from the reset's end.
+    """
     step_time = receiver.phase_fall(0) + PERIOD - UI / 2
-    points = [(0.0, 0.0)]
+    pulse = receiver.phase_fall(0) + (QUIET_PERIODS - 2) * PERIOD - PERIOD / 2
+    points = [(0.0, 0.0), (pulse - 20e-12, 0.0), (pulse - 10e-12, PULSE), (pulse + 50e-12, PULSE),
+              (pulse + 60e-12, 0.0)]
     previous = 0.0
     for n, value in enumerate(levels):
         edge = step_time + (QUIET_PERIODS + LEAD_IN * (n > 0) + n - 1) * PERIOD
@@ -335,25 +338,35 @@ def restart(t, data, k, found):
     return min(gains), max(gains), peak, left
 
 
-def switch_charge(t, data, k, vdd, coupling):
-    """Gate error after a reset at zero input, from the switches' charge, referred to the input."""
-    first = receiver.phase_fall(0) + (QUIET_PERIODS - 1) * PERIOD - UI / 2
+def gate_error(t, data, k, vdd, coupling, period):
+    """Gate error in one quiet period, against the taps where the reset ends and the held level,
+    referred to the input, [threshold]."""
+    first = receiver.phase_fall(0) + period * PERIOD - UI / 2
     found = instants(t, data, k, vdd, first)
     found = found[found[:, 2] < first + PERIOD]
-    if not len(found):
-        raise spice.SpiceError(f"sub-ADC {k} has no sample at zero input")
-    held_wave = data[f"v(hp{k})"] - data[f"v(hn{k})"]
-    worst = 0.0
+    if len(found) != 1:
+        raise spice.SpiceError(f"sub-ADC {k} has {len(found)} samples in quiet period {period}")
+    start, end, sample, edge = found[0]
+    held = measure.sample(t, data[f"v(hp{k})"] - data[f"v(hn{k})"], [edge - SETTLE_BEFORE])[0]
+    errors = []
     for j in range(mismatch.THRESHOLDS):
         comparator = f"xadc{k}.xc{j}"
         gates = data[f"v({comparator}.xpreamp.gate_p)"] - data[f"v({comparator}.xpreamp.gate_n)"]
-        taps = data[f"v(rn{j})"] - data[f"v(rp{j})"]
-        for start, end, sample, edge in found:
-            closing = measure.sample(t, taps, [end - RESET_READ])[0]
-            at_edge = measure.sample(t, gates, [edge - SETTLE_BEFORE])[0]
-            held = measure.sample(t, held_wave, [edge - SETTLE_BEFORE])[0]
-            worst = max(worst, abs(at_edge - closing - coupling * held) / coupling)
-    return worst
+        closing = measure.sample(t, data[f"v(rn{j})"] - data[f"v(rp{j})"], [end - RESET_READ])[0]
+        errors.append((measure.sample(t, gates, [edge - SETTLE_BEFORE])[0] - closing - coupling * held) / coupling)
+    return np.array(errors)
+
+
+def switch_charge(t, data, k, vdd, coupling):
+    """Gate error after a reset at zero input, from the switches' charge, referred to the input."""
+    return float(np.abs(gate_error(t, data, k, vdd, coupling, QUIET_PERIODS - 1)).max())
+
+
+def restart_memory(t, data, vdd, coupling):
+    """Share of the input at T/H 0's return to track that sub-ADC 0's gates keep, from the pulse."""
+    pulsed = gate_error(t, data, 0, vdd, coupling, QUIET_PERIODS - 2)
+    quiet = gate_error(t, data, 0, vdd, coupling, QUIET_PERIODS - 1)
+    return float(np.abs(pulsed - quiet).max() / PULSE)
 
 
 # STATIC RUNS
@@ -522,9 +535,6 @@ def main():
     print("coupling by threshold: " + " ".join(f"{r:.4f}" for r in ratios))
     for k in range(mismatch.SUBADCS):
         print(f"systematic_mv sub-ADC {k}: " + " ".join(f"{e * 1e3:+.2f}" for e in systematic[k]))
-    # sub-ADCs 0 and 1 see the jump between levels inside their track, 2 and 3 do not
-    still = systematic[2:].mean(axis=0)
-    print(f"track_jump_effect_mv = {np.abs(systematic[:2] - still).max() * 1e3:.3f}")
     systematic_dnl, where_k, where_j = worst_dnl(thresholds, lsb)
     print(f"systematic_dnl_lsb = {abs(systematic_dnl):.4f}")
     print(f"gain_min = {gains.min():.3f}")
@@ -545,6 +555,7 @@ def main():
     print(f"ctle_kick_left_per_volt = {max(r[3] for r in restarts):.4f}")
     charge = max(switch_charge(t, data, k, setup.vdd, coupling) for k in range(mismatch.SUBADCS))
     print(f"switch_charge_mv = {charge * 1e3:.3f}")
+    print(f"restart_memory = {restart_memory(t, data, setup.vdd, coupling):.5f}")
 
     # DRAWS, NOISE, LEAKAGE AND LOAD
     def one_draw(name):
