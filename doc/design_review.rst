@@ -138,5 +138,5 @@ Findings
    * - L9
      - With two preamp pairs at equal transconductance each threshold moves by dvt_in + dvt_ref, and draw C gives a DNL of 0.62 LSB against +-0.6 LSB.
      - serious
-     - Not yet fixed, after two recorded attempts. A reference pair at 0.71 of the input pair's transconductance passes at tt in a DC trial but leaves the ladder no headroom above code 43 to 47. A degenerated differential-difference preamp holds the draws (0.53 to 0.56 LSB for draw C) but its gain of 0.46 to 0.59 is far under what the master latch needs. A gate-side reference needs sampling capacitors and a clock port on the preamp.
-     - The thresholds bench (draw C, 0.608 to 0.622 LSB over the corners) and the subadc_dnl row, which stays listed.
+     - Not yet fixed in the slice, after three recorded attempts. A reference pair at 0.71 of the input pair's transconductance leaves the ladder no headroom above code 43 to 47. A degenerated differential-difference preamp holds the draws (0.53 to 0.56 LSB for draw C) but its gain of 0.46 to 0.59 is far under what the master latch needs. One input pair with the reference sampled on coupling capacitors (circuits/preamp_sampled.sp, a reset while the T/H holds after the master has latched) gives 0.35 to 0.39 LSB for draws A to C and a gain of 2.6 at tt. It is not yet run at the other corners with its second sizing, nor built into the slice.
+     - The thresholds bench (draw C, 0.608 to 0.622 LSB over the corners), the thresholds_sampled bench (attempt 3) and the subadc_dnl row, which stays listed.

@@ -17,19 +17,19 @@ The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four captu
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, which ended SIGNOFF OPEN). A later tidy-up of the bench scripts left their decks unchanged, and the tt lane rerun after it gave the same figures. Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, which ended SIGNOFF OPEN). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 123.6, 123.3 mV | 0.19 % | 21, 1 and 0 | 1.91 pJ/bit | 9.6 min |
-| ss_cold | 0 | 0 | 0 | 146.5, 144.1 mV | 1.65 % | 28, 1 and 0 | 1.46 pJ/bit | 10.0 min |
-| ss_hot | 0 | 0 | 0 | 119.6, 114.4 mV | 4.55 % | 26, 1 and 0 | 1.35 pJ/bit | 8.5 min |
-| ff_cold | 0 | 0 | 0 | 131.2, 129.6 mV | 1.24 % | 28, 0 and 0 | 2.66 pJ/bit | 9.8 min |
-| ff_hot | 0 | 0 | 0 | 96.7, 91.1 mV | 6.12 % | 15, 1 and 0 | 2.50 pJ/bit | 8.5 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 146.4, 144.1 mV | 1.64 % | 28, 1 and 0 | 1.46 pJ/bit | 9.6 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 119.5, 114.4 mV | 4.49 % | 26, 1 and 0 | 1.35 pJ/bit | 8.2 min |
+| tt | 0 | 0 | 0 | 123.6, 123.4 mV | 0.19 % | 21, 1 and 0 | 1.91 pJ/bit | 6.3 min |
+| ss_cold | 0 | 0 | 0 | 146.2, 143.8 mV | 1.70 % | 29, 1 and 0 | 1.46 pJ/bit | 7.5 min |
+| ss_hot | 0 | 0 | 0 | 116.9, 111.2 mV | 5.06 % | 25, 1 and 0 | 1.35 pJ/bit | 5.4 min |
+| ff_cold | 0 | 0 | 0 | 131.2, 129.7 mV | 1.21 % | 27, 0 and 0 | 2.66 pJ/bit | 7.2 min |
+| ff_hot | 0 | 0 | 0 | 92.8, 91.5 mV | 1.39 % | 14, 1 and 0 | 2.50 pJ/bit | 5.5 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 146.2, 143.8 mV | 1.68 % | 29, 1 and 0 | 1.46 pJ/bit | 8.1 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 116.8, 111.2 mV | 5.04 % | 25, 1 and 0 | 1.35 pJ/bit | 6.5 min |
 
 The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The CPU time includes the lane's own model and training, which take about half of it. The energy excludes the logic. The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, and the RTL's training on the tt model (`make training-plot`) in `doc/plots/training_tt.png`.
 
@@ -37,13 +37,13 @@ The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV)
 
 | Corner | Margin at 1e-12, worst of draws A to C | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter | Ladder linearity |
 |---|---|---|---|---|---|---|---|---|
-| tt | 81.4 mV | 0.237 UI | 147.8, 34.9, -6.6 mV | 7.1 mV | 37.4 mV | 10.1 mV | 11.8 mV | 0.97 % |
-| ss_cold | 99.5 mV | 0.277 UI | 179.2, 44.1, -8.7 mV | 11.3 mV | 46.9 mV | 9.9 mV | 11.6 mV | 0.79 % |
-| ss_hot | 73.3 mV | 0.312 UI | 144.1, 36.4, -2.7 mV | 4.1 mV | 45.2 mV | 10.7 mV | 10.8 mV | 2.36 % |
-| ff_cold | 73.4 mV | 0.300 UI | 152.9, 4.5, -4.5 mV | 9.0 mV | 39.2 mV | 20.7 mV | 10.6 mV | 0.49 % |
-| ff_hot | 50.2 mV | 0.199 UI | 110.4, 24.1, -1.7 mV | 4.6 mV | 33.4 mV | 10.9 mV | 11.4 mV | 1.20 % |
+| tt | 81.4 mV | 0.237 UI | 147.8, 34.9, -6.6 mV | 7.1 mV | 37.4 mV | 10.1 mV | 11.8 mV | 0.34 % |
+| ss_cold | 99.3 mV | 0.277 UI | 179.2, 44.1, -8.7 mV | 11.5 mV | 46.9 mV | 9.9 mV | 11.6 mV | 0.35 % |
+| ss_hot | 72.7 mV | 0.304 UI | 143.3, 38.1, -2.5 mV | 5.2 mV | 44.4 mV | 10.2 mV | 10.8 mV | 0.50 % |
+| ff_cold | 73.5 mV | 0.300 UI | 152.9, 4.5, -4.5 mV | 9.0 mV | 39.2 mV | 20.7 mV | 10.6 mV | 0.26 % |
+| ff_hot | 49.4 mV | 0.180 UI | 107.4, 26.9, -1.7 mV | 2.5 mV | 33.7 mV | 10.3 mV | 11.6 mV | 0.75 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at tt and ff_hot) and at most 2 % of ladder linearity (a project row, missed at ss_hot and listed). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner, h0 is under 120 mV at ff_hot, and the offset is 20.7 mV at ff_cold, yet the margin holds at every corner. The model bench takes 3.4 to 4.9 CPU-minutes a corner.
+The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at tt and ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner, h0 is under 120 mV at ff_hot, and the offset is 20.7 mV at ff_cold, yet the margin holds at every corner. The model bench takes 2.6 to 4.1 CPU-minutes a corner.
 
 ### Blocks over the corners (transistors)
 
@@ -67,7 +67,7 @@ The latch and comparator benches take their bias from the bias cell, their clock
 | Planted FS-loop sign fault | caught | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row (the comparator's input structure, two attempts recorded in `doc/failures/preamp-offsets-dnl.md`), the ladder's linearity at ss_hot, the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 27.4 minutes on 8 cores.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row (the comparator's input structure, three attempts recorded in `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 24.7 minutes on 8 cores.
 
 ## Tools
 

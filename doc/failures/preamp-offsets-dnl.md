@@ -80,3 +80,33 @@ DC thresholds of the 28 preamps of each draw on the ladder and bias, at the code
 ### Outcome
 
 No cell passes. The differential-difference preamp holds the output common mode and keeps its thresholds linear, but its gain of 0.46 to 0.59 is far under the 1.2 to 1.9 of the present preamp that the master latch needs, and the arithmetic above bounds it under 1 at the codes the loop uses at ss_cold. Its draw C DNL of 0.53 to 0.56 LSB leaves little margin, and at ss_cold the ladder's top code falls short of the loop's code. The gates run were the DNL over draws A to C at all five corners, the gain and output common mode of the nominal preamps, and the range at code 63 at tt and ss_cold. The ladder is unchanged, and its linearity row, the comparator and latch benches and every transient run were not repeated with the prototype. `preamp` is unchanged, and no netlist instantiates `preamp_dd`. Holding the DNL row with these draws still needs a sampled reference with a clock port on the preamp.
+
+## Attempt 3: one input pair with a sampled reference
+
+`circuits/preamp_sampled.sp` (cell `preamp_sampled`, with `comparator_sampled` and `subadc_sampled` as its parents) has one NMOS input pair, so each comparator carries one draw, filled one value a comparator in the usual order (`mismatch.draw(name, pairs=("in",))`). The held input reaches the pair's gates through 20 fF coupling capacitors, which a capacitor element stands in for, with 10 % of bottom plate on the hold node and 2 % of top plate on the gate. The preamp has clock ports for the T/H's track clock (phase k) and the latch phase's CMOS clock (phase k+1). In the window where both are low, from just after the master latches until T/H k returns to track, the hold nodes are shorted and each gate is tied to its crossed tap (the gate on the inp side to rn_j, the other to rp_j). When the window ends, each gate carries k (inp − inn) less its reference, with k about 0.89. The reference is applied whole and the T/H's 250 ps of track time is unchanged, while the hold node now returns to zero differential before every sample. The loads are 5.2 kΩ at half the current of the two-pair preamp.
+
+### Runs
+
+The thresholds bench (`benches/thresholds_sampled.py`, [[bench]] `thresholds_sampled`) places the 28 comparators of one draw behind four real T/Hs and clock buffers on the ladder and the bias. It drives a staircase of held levels, reads each preamp output just before the master latches, and finds each threshold by interpolation. The resolve deck (`benches/comparator_sampled.sp`, [[bench]] `comparator_sampled`) runs the ±2 mV decisions after a full-scale opposite sample.
+
+First sizing, thresholds bench at tt (code 27, 405.9 mVppd at the T/H input):
+
+| Figure | Value |
+|---|---|
+| Worst DNL, draws A, B, C | 0.390, 0.353, 0.350 LSB |
+| Systematic DNL of the nominal comparators | 0.006 LSB |
+| Gain from hold node to preamp output at the trip point | 2.63 to 2.64 |
+| Coupling ratio k | 0.865 |
+| Input-referred reset noise | 0.69 mV rms |
+| Ladder tap kick, peak and left at the next reset | 0.0012, 0.0007 LSB |
+| Input left on the gates at the reset's end | 0.020 LSB |
+| T/H gain with the new load | 0.976 to 0.978 |
+| Load on the hold node, one comparator | 3.86 fF, against 0.40 fF for the two-pair preamp |
+| Wrong decisions on the staircase | 0 |
+
+- The measured DNL agrees with the offsets alone within 0.16 mV at each draw.
+- At ss_hot the first sizing's reset left 0.055 LSB of the previous input on the gates. The second sizing widens the gate switches to 10 fins a side, the hold short to 6 fins and their drives. At tt it gives k = 0.895, a least gain of 2.78, 0.69 mV rms of reset noise and a tap kick left of 0.0004 LSB. Its DNL at tt and its runs at the other corners had not finished when this was written.
+
+### Status
+
+The structure passes every criterion that has been run at tt, and the DNL of draws A to C is 0.35 to 0.39 LSB there, against 0.62 LSB for the two-pair preamp. The row's decision still needs the second sizing at all five corners, the resolve deck over the corners, and then the slice itself. That means the comparator, sub-ADC and slice wiring, the clock buffers' added fan-out, the model's thresholds taken through the clocked preamp, the latch and comparator benches and the lane at every corner. None of these has been run. The slice still uses `preamp`, and no row reads the two new benches.
