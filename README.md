@@ -67,7 +67,7 @@ The latch and comparator benches take their bias from the bias cell, their clock
 | Planted FS-loop sign fault | caught | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row (the comparator's input structure, three attempts recorded in `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 24.7 minutes on 8 cores.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row (the comparator's input structure, three attempts recorded in `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 18.8 minutes on 8 cores on the final tree, which gave the same figures as the run above except the CPU times (that run, 24.7 minutes, shared the cores with other simulations).
 
 ## Tools
 
