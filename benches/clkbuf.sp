@@ -33,7 +33,8 @@ Crlp lckp 0 10f
 Crln lckn 0 10f
 
 * CMOS CLOCK LOAD
-* one T/H, seven retiming latches at 2 fins of gate a clock, the capture clock and routing
+* one T/H, seven retiming latches at 2 fins of gate a clock, seven preamp resets, the capture clock
+* and routing
 Vin thin 0 0.45
 Rthp thin thp 150
 Rthn thin thn 150
@@ -42,6 +43,12 @@ Nrtn rtn cmos 0 0 nmos_lvt l=20n nfin=1 m=7 asej=7.29e-16 adej=7.29e-16 psej=1.0
 Nrtn_p rtn cmos vdd vdd pmos_lvt l=20n nfin=1 m=7 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nrtp rtp cmosb 0 0 nmos_lvt l=20n nfin=1 m=7 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nrtp_p rtp cmosb vdd vdd pmos_lvt l=20n nfin=1 m=7 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+* seven preamps' reset drives: the track clock reaches a NOR and the inverted one a NAND, 6 fins of
+* nmos_lvt and 6 of pmos_lvt each
+Nrsn rsn cmos 0 0 nmos_lvt l=20n nfin=6 m=7 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
+Nrsn_p rsn cmos vdd vdd pmos_lvt l=20n nfin=6 m=7 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
+Nrsp rsp cmosb 0 0 nmos_lvt l=20n nfin=6 m=7 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
+Nrsp_p rsp cmosb vdd vdd pmos_lvt l=20n nfin=6 m=7 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
 Ccap cmos 0 1f
 Crcp cmos 0 10f
 Crcn cmosb 0 10f

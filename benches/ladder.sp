@@ -118,35 +118,35 @@ Vc5 cs5 0 pwl(0 {0*vdd} 2n {0*vdd} 3n {0*vdd} 22n {0*vdd} 23n {0*vdd} 42n {0*vdd
 Rc5 cs5 c5 1k
 
 * PREAMP LOADS
-* The reference inputs of the slice's 28 preamps, their held inputs at the common mode.
-Xp0_0 vref_cm vref_cm rp0 rn0 op0_0 on0_0 vbn vdd 0 preamp
-Xp0_1 vref_cm vref_cm rp1 rn1 op0_1 on0_1 vbn vdd 0 preamp
-Xp0_2 vref_cm vref_cm rp2 rn2 op0_2 on0_2 vbn vdd 0 preamp
-Xp0_3 vref_cm vref_cm rp3 rn3 op0_3 on0_3 vbn vdd 0 preamp
-Xp0_4 vref_cm vref_cm rp4 rn4 op0_4 on0_4 vbn vdd 0 preamp
-Xp0_5 vref_cm vref_cm rp5 rn5 op0_5 on0_5 vbn vdd 0 preamp
-Xp0_6 vref_cm vref_cm rp6 rn6 op0_6 on0_6 vbn vdd 0 preamp
-Xp1_0 vref_cm vref_cm rp0 rn0 op1_0 on1_0 vbn vdd 0 preamp
-Xp1_1 vref_cm vref_cm rp1 rn1 op1_1 on1_1 vbn vdd 0 preamp
-Xp1_2 vref_cm vref_cm rp2 rn2 op1_2 on1_2 vbn vdd 0 preamp
-Xp1_3 vref_cm vref_cm rp3 rn3 op1_3 on1_3 vbn vdd 0 preamp
-Xp1_4 vref_cm vref_cm rp4 rn4 op1_4 on1_4 vbn vdd 0 preamp
-Xp1_5 vref_cm vref_cm rp5 rn5 op1_5 on1_5 vbn vdd 0 preamp
-Xp1_6 vref_cm vref_cm rp6 rn6 op1_6 on1_6 vbn vdd 0 preamp
-Xp2_0 vref_cm vref_cm rp0 rn0 op2_0 on2_0 vbn vdd 0 preamp
-Xp2_1 vref_cm vref_cm rp1 rn1 op2_1 on2_1 vbn vdd 0 preamp
-Xp2_2 vref_cm vref_cm rp2 rn2 op2_2 on2_2 vbn vdd 0 preamp
-Xp2_3 vref_cm vref_cm rp3 rn3 op2_3 on2_3 vbn vdd 0 preamp
-Xp2_4 vref_cm vref_cm rp4 rn4 op2_4 on2_4 vbn vdd 0 preamp
-Xp2_5 vref_cm vref_cm rp5 rn5 op2_5 on2_5 vbn vdd 0 preamp
-Xp2_6 vref_cm vref_cm rp6 rn6 op2_6 on2_6 vbn vdd 0 preamp
-Xp3_0 vref_cm vref_cm rp0 rn0 op3_0 on3_0 vbn vdd 0 preamp
-Xp3_1 vref_cm vref_cm rp1 rn1 op3_1 on3_1 vbn vdd 0 preamp
-Xp3_2 vref_cm vref_cm rp2 rn2 op3_2 on3_2 vbn vdd 0 preamp
-Xp3_3 vref_cm vref_cm rp3 rn3 op3_3 on3_3 vbn vdd 0 preamp
-Xp3_4 vref_cm vref_cm rp4 rn4 op3_4 on3_4 vbn vdd 0 preamp
-Xp3_5 vref_cm vref_cm rp5 rn5 op3_5 on3_5 vbn vdd 0 preamp
-Xp3_6 vref_cm vref_cm rp6 rn6 op3_6 on3_6 vbn vdd 0 preamp
+* The slice's 28 preamps in their reset state, gates on the taps, held inputs at the common mode.
+Xp0_0 vref_cm vref_cm rp0 rn0 op0_0 on0_0 0 vdd 0 vdd vbn vdd 0 preamp
+Xp0_1 vref_cm vref_cm rp1 rn1 op0_1 on0_1 0 vdd 0 vdd vbn vdd 0 preamp
+Xp0_2 vref_cm vref_cm rp2 rn2 op0_2 on0_2 0 vdd 0 vdd vbn vdd 0 preamp
+Xp0_3 vref_cm vref_cm rp3 rn3 op0_3 on0_3 0 vdd 0 vdd vbn vdd 0 preamp
+Xp0_4 vref_cm vref_cm rp4 rn4 op0_4 on0_4 0 vdd 0 vdd vbn vdd 0 preamp
+Xp0_5 vref_cm vref_cm rp5 rn5 op0_5 on0_5 0 vdd 0 vdd vbn vdd 0 preamp
+Xp0_6 vref_cm vref_cm rp6 rn6 op0_6 on0_6 0 vdd 0 vdd vbn vdd 0 preamp
+Xp1_0 vref_cm vref_cm rp0 rn0 op1_0 on1_0 0 vdd 0 vdd vbn vdd 0 preamp
+Xp1_1 vref_cm vref_cm rp1 rn1 op1_1 on1_1 0 vdd 0 vdd vbn vdd 0 preamp
+Xp1_2 vref_cm vref_cm rp2 rn2 op1_2 on1_2 0 vdd 0 vdd vbn vdd 0 preamp
+Xp1_3 vref_cm vref_cm rp3 rn3 op1_3 on1_3 0 vdd 0 vdd vbn vdd 0 preamp
+Xp1_4 vref_cm vref_cm rp4 rn4 op1_4 on1_4 0 vdd 0 vdd vbn vdd 0 preamp
+Xp1_5 vref_cm vref_cm rp5 rn5 op1_5 on1_5 0 vdd 0 vdd vbn vdd 0 preamp
+Xp1_6 vref_cm vref_cm rp6 rn6 op1_6 on1_6 0 vdd 0 vdd vbn vdd 0 preamp
+Xp2_0 vref_cm vref_cm rp0 rn0 op2_0 on2_0 0 vdd 0 vdd vbn vdd 0 preamp
+Xp2_1 vref_cm vref_cm rp1 rn1 op2_1 on2_1 0 vdd 0 vdd vbn vdd 0 preamp
+Xp2_2 vref_cm vref_cm rp2 rn2 op2_2 on2_2 0 vdd 0 vdd vbn vdd 0 preamp
+Xp2_3 vref_cm vref_cm rp3 rn3 op2_3 on2_3 0 vdd 0 vdd vbn vdd 0 preamp
+Xp2_4 vref_cm vref_cm rp4 rn4 op2_4 on2_4 0 vdd 0 vdd vbn vdd 0 preamp
+Xp2_5 vref_cm vref_cm rp5 rn5 op2_5 on2_5 0 vdd 0 vdd vbn vdd 0 preamp
+Xp2_6 vref_cm vref_cm rp6 rn6 op2_6 on2_6 0 vdd 0 vdd vbn vdd 0 preamp
+Xp3_0 vref_cm vref_cm rp0 rn0 op3_0 on3_0 0 vdd 0 vdd vbn vdd 0 preamp
+Xp3_1 vref_cm vref_cm rp1 rn1 op3_1 on3_1 0 vdd 0 vdd vbn vdd 0 preamp
+Xp3_2 vref_cm vref_cm rp2 rn2 op3_2 on3_2 0 vdd 0 vdd vbn vdd 0 preamp
+Xp3_3 vref_cm vref_cm rp3 rn3 op3_3 on3_3 0 vdd 0 vdd vbn vdd 0 preamp
+Xp3_4 vref_cm vref_cm rp4 rn4 op3_4 on3_4 0 vdd 0 vdd vbn vdd 0 preamp
+Xp3_5 vref_cm vref_cm rp5 rn5 op3_5 on3_5 0 vdd 0 vdd vbn vdd 0 preamp
+Xp3_6 vref_cm vref_cm rp6 rn6 op3_6 on3_6 0 vdd 0 vdd vbn vdd 0 preamp
 
 * KICKBACK
 * One comparator bank switching moves seven reference gates of 0.62 fF by up to 0.3 V,

@@ -147,7 +147,7 @@ def main(argv=None):
     parser.add_argument("--folder")
     args = parser.parse_args(argv)
     setup = receiver.Setup(argparse.Namespace(bench="ladder", corner=args.corner, folder=args.folder,
-                                              channel=None, behavioural=False))
+                                              channel=None))
 
     # same DC code sweep as the model bench
     lsb, vcm_in = receiver.ladder_lsb(setup)

@@ -51,10 +51,13 @@ Xladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 
 * SUB-ADCS
 * Comparator 3 of sub-ADC k (threshold 0) is the latch pair under test. Sub-ADC k-1 is buffer 0's
 * latch and retiming load. Both its inputs sit on one output of T/H k+1, so its comparator 3 has no
-* input at all and its master starts each hold at balance, where the loop gain is read.
-Xadc hp0 hn0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp1 lckn1 cap1 cmosb1
+* input at all and its master starts each hold at balance, where the loop gain is read. Its preamps
+* reset on buffer 1's CMOS clock, which stands in for sub-ADC k+1's preamps, so each buffer carries
+* the slice's load: buffer 0 T/H k, sub-ADC k's resets and sub-ADC k-1's latches, buffer 1 T/H k+1,
+* sub-ADC k's latches and seven resets.
+Xadc hp0 hn0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp1 lckn1 cap1 cmosb1 cap0 cmosb0
 + dut0 dut1 dut2 dut3 dut4 dut5 dut6 vbn vdd 0 subadc
-Xload hp1 hp1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0
+Xload hp1 hp1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0 cap1 cmosb1
 + load0 load1 load2 load3 load4 load5 load6 vbn vdd 0 subadc
 
 * CAPTURE FLOPS
@@ -83,7 +86,9 @@ Cload6 load6 0 1f
 * DECIDED LATCHES
 * With AC-coupled clocks every latch sits at the clock crossing in the operating point, half on and
 * bistable, and the operating point fails at some corners. Each master and slave is held decided while
-* the transient's initial solution is found (no uic), and released when the transient starts.
+* the transient's initial solution is found (no uic), and released when the transient starts. The
+* preamps' gates would otherwise float down to the shunt's level, so they are held at the ladder's
+* centre.
 .ic v(xadc.xc0.master_p)={vdd} v(xadc.xc0.master_n)={vdd-0.3}
 .ic v(xadc.xc0.slave_p)={vdd} v(xadc.xc0.slave_n)={vdd-0.3}
 .ic v(xadc.xc1.master_p)={vdd} v(xadc.xc1.master_n)={vdd-0.3}
@@ -112,6 +117,20 @@ Cload6 load6 0 1f
 .ic v(xload.xc5.slave_p)={vdd} v(xload.xc5.slave_n)={vdd-0.3}
 .ic v(xload.xc6.master_p)={vdd} v(xload.xc6.master_n)={vdd-0.3}
 .ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
+.ic v(xadc.xc0.xpreamp.gate_p)=0.45 v(xadc.xc0.xpreamp.gate_n)=0.45
+.ic v(xadc.xc1.xpreamp.gate_p)=0.45 v(xadc.xc1.xpreamp.gate_n)=0.45
+.ic v(xadc.xc2.xpreamp.gate_p)=0.45 v(xadc.xc2.xpreamp.gate_n)=0.45
+.ic v(xadc.xc3.xpreamp.gate_p)=0.45 v(xadc.xc3.xpreamp.gate_n)=0.45
+.ic v(xadc.xc4.xpreamp.gate_p)=0.45 v(xadc.xc4.xpreamp.gate_n)=0.45
+.ic v(xadc.xc5.xpreamp.gate_p)=0.45 v(xadc.xc5.xpreamp.gate_n)=0.45
+.ic v(xadc.xc6.xpreamp.gate_p)=0.45 v(xadc.xc6.xpreamp.gate_n)=0.45
+.ic v(xload.xc0.xpreamp.gate_p)=0.45 v(xload.xc0.xpreamp.gate_n)=0.45
+.ic v(xload.xc1.xpreamp.gate_p)=0.45 v(xload.xc1.xpreamp.gate_n)=0.45
+.ic v(xload.xc2.xpreamp.gate_p)=0.45 v(xload.xc2.xpreamp.gate_n)=0.45
+.ic v(xload.xc3.xpreamp.gate_p)=0.45 v(xload.xc3.xpreamp.gate_n)=0.45
+.ic v(xload.xc4.xpreamp.gate_p)=0.45 v(xload.xc4.xpreamp.gate_n)=0.45
+.ic v(xload.xc5.xpreamp.gate_p)=0.45 v(xload.xc5.xpreamp.gate_n)=0.45
+.ic v(xload.xc6.xpreamp.gate_p)=0.45 v(xload.xc6.xpreamp.gate_n)=0.45
 
 .control
 save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrn[gm]

@@ -28,8 +28,8 @@ Xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias
 Xladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd 0 ladder
 
 * PAIRS ON THE END TAPS
-Xlow rp0 rp0 rp0 rp0 outpl outnl vbn vdd 0 preamp
-Xhigh rn0 rn0 rn0 rn0 outph outnh vbn vdd 0 preamp
+Xlow rp0 rp0 rp0 rp0 outpl outnl vbn vdd 0 preamp_pairs
+Xhigh rn0 rn0 rn0 rn0 outph outnh vbn vdd 0 preamp_pairs
 
 .options rshunt=1e9
 .control
@@ -48,7 +48,7 @@ Vdd vdd 0 {vdd}
 Vsupply vdd vddp 0
 Xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias
 Vgate gate 0 0.45
-Xpair gate gate gate gate outp outn vbn vddp 0 preamp
+Xpair gate gate gate gate outp outn vbn vddp 0 preamp_pairs
 
 * PMOS PAIR DEVICE
 Vsource psource 0 {vdd}

@@ -11,6 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import staircase  # noqa: E402
 
 from vibrad import measure, mismatch, model, spice, training  # noqa: E402
 from vibrad.equaliser import UI, decide  # noqa: E402
@@ -30,19 +33,19 @@ HOLD_TO_CAPTURE = 625e-12 # comparator sampling edge to its capture edge
 GUARD = 100e-12
 DRAW = "A"
 DRAWS = ("A", "B", "C")
-REFERENCE_CODE = 31       # 400 mVppd, where the thresholds are measured
+REFERENCE_CODE = 31       # 400 mVppd at the taps, where the thresholds are measured
 PRECURSORS = 2
 HISTORY = 32              # UI of data level ahead of the probe
 AFTER_PROBE = 56          # UI after the probe: flight time and memory
-RAMP_LEVEL = 1.5          # threshold ramp, in transmitter levels, beyond every threshold
-RAMP_TIME = 20e-9
+COUPLING_GUESS = 0.88     # taps to held input, which places the staircase's levels; 0.87 to 0.90
+LEVEL_SPREAD = 12e-3      # the staircase holds each predicted threshold less and plus this
+QUIET = 2                 # periods at zero input while the clock buffers start
 SINE_FREQUENCY = 1.37e9   # not a divisor of 2 GHz, so the samples walk over the sine
 SINE_LEVEL = 0.5
 SINE_START = 0.1e-9
 SINE_STOP = 3.6e-9
 FIRST_SAMPLE = 0.5e-9     # the CTLE may still settle, but the fit compares T/H outputs only
 APERTURES = np.arange(-40e-12, 40e-12, 0.1e-12)
-LATCH_SWING = 0.3         # I R of a latch side, for its decided state at the operating point
 # Local truncation error sets the step; 5 ps only caps it in quiet stretches. The operating
 # point of the whole slice fails to converge at the cold corners without a shunt on every
 # node; 1 Gohm leaks about 1 nA, far below any bias current in the slice.
@@ -61,7 +64,6 @@ class Setup:
         self.folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
                            or ROOT / "build" / "run" / self.bench / self.corner)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.behavioural = args.behavioural
 
         # signoff writes the corner's header and the leaf cells; the bench runs only under it
         try:
@@ -71,14 +73,8 @@ class Setup:
             raise spice.SpiceError(f"{missing} is not set: run the bench with signoff sim or signoff run")
         self.vdd = self.param("vdd")
 
-        if self.behavioural:
-            folder = ROOT / "benches" / "behavioural"
-            self.cells = "".join((folder / f"{c}.sp").read_text() for c in spice.LEAF_CELLS
-                                 if (folder / f"{c}.sp").exists())
-            parents = [folder / "comparator.sp"] + [ROOT / "circuits" / f"{c}.sp" for c in PARENTS[1:]]
-        else:
-            self.cells = netlist
-            parents = [ROOT / "circuits" / f"{c}.sp" for c in PARENTS]
+        self.cells = netlist
+        parents = [ROOT / "circuits" / f"{c}.sp" for c in PARENTS]
         self.parents = "".join(p.read_text() + "\n" for p in parents)
         self.channel = Path(args.channel or ROOT / "benches" / "channel.sp").read_text()
 
@@ -172,17 +168,13 @@ def code_sources(code, vdd):
                      for i in range(6))
 
 
-def preamp_params(offsets, k, j):
-    return " ".join(f"dvt_{pair}={offsets[k, j, p]:.6g}" for p, pair in enumerate(mismatch.PAIRS))
-
-
-def front_end(setup, offsets=None, holding=()):
+def front_end(setup, holding=()):
     """Bias, termination, CTLE, four T/Hs and the 28 preamps on the ladder, without clocks.
 
     A T/H in `holding` has its switch off and the others track, so the CTLE sees the
-    slice's load with two T/Hs tracking.
+    slice's load with two T/Hs tracking. Each preamp is in its track state, its reset off and
+    its gates floating behind the coupling capacitors, as while its T/H tracks.
     """
-    offsets = np.zeros((4, 7, len(mismatch.PAIRS))) if offsets is None else offsets
     lines = [f"vsup vdd 0 {setup.vdd}",
              "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
              "xterm rxp rxn tapp tapn vcm_in vdd 0 rx_term",
@@ -194,8 +186,7 @@ def front_end(setup, offsets=None, holding=()):
         gates = "0 vdd" if k in holding else "vdd 0"
         lines.append(f"xth{k} ctp ctn {gates} hp{k} hn{k} vdd 0 track_hold")
         for j in range(7):
-            lines.append(f"xpre{k}_{j} hp{k} hn{k} rp{j} rn{j} pp{k}_{j} pn{k}_{j} vbn vdd 0 preamp "
-                         + preamp_params(offsets, k, j))
+            lines.append(f"xpre{k}_{j} hp{k} hn{k} rp{j} rn{j} pp{k}_{j} pn{k}_{j} vdd 0 vdd 0 vbn vdd 0 preamp")
     return lines
 
 
@@ -203,6 +194,13 @@ def front_end(setup, offsets=None, holding=()):
 
 def ladder_lsb(setup):
     """LSB between the ladder's taps, in volts, for each of the 64 codes, and vcm_in."""
+    lsb, vcm_in, _ = ladder_taps(setup)
+    return lsb, vcm_in
+
+
+def ladder_taps(setup):
+    """LSB between the ladder's taps for each of the 64 codes, vcm_in, and each code's taps."""
+    names = [f"{side}{j}" for side in ("rp", "rn") for j in range(7)]
     body = [f"vsup vdd 0 {setup.vdd}",
             "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
             "xladder code0 code1 code2 code3 code4 code5 "
@@ -215,14 +213,16 @@ def ladder_lsb(setup):
             body.append(f"alter vcode{i} dc = {setup.vdd if (code >> i) & 1 else 0}")
         body += ["op", "let lsb = (v(rp6) - v(rn6) - v(rp0) + v(rn0))/6",
                  f'echo "lsb_{code} = $&lsb"']
+        body += [f'echo "{name}_{code} = $&v({name})"' for name in names]
     body += ["let vin = v(vcm_in)", 'echo "vcm_in = $&vin"', ".endc"]
     found = spice.measures(setup.run("ladder", "ladder full scale", "\n".join(body)))
     try:
         lsb = np.array([found[f"lsb_{code}"] for code in range(64)])
         vcm_in = found["vcm_in"]
+        taps = [{name: found[f"{name}_{code}"] for name in names} for code in range(64)]
     except KeyError as missing:
         raise spice.SpiceError(f"ladder run printed no {missing}")
-    return lsb, vcm_in
+    return lsb, vcm_in, taps
 
 
 def dc_level(setup, vcm_in):
@@ -241,27 +241,30 @@ def dc_level(setup, vcm_in):
 
 # THRESHOLDS
 
-def thresholds(setup, vcm_in, offsets, name):
-    """Input-referred threshold of every comparator, [sub-ADC][threshold], from one slow ramp."""
-    start = 0.5e-9
-    points = [(0.0, 0.0), (0.2e-9, 0.0), (start, -RAMP_LEVEL), (start + RAMP_TIME, RAMP_LEVEL)]
-    inputs = [f"v(hp{k}) v(hn{k})" for k in range(4)]
-    outputs = [f"v(pp{k}_{j}) v(pn{k}_{j})" for k in range(4) for j in range(7)]
-    body = front_end(setup, offsets) + [
-        tx_sources(points, vcm_in, channel=False), TRAN_OPTIONS,
-        f".tran 20p {start + RAMP_TIME:.5e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-        f"wrdata {name}.txt " + " ".join(inputs + outputs), ".endc"]
-    setup.run(name, f"comparator thresholds, {name}", "\n".join(body))
-    columns = " ".join(inputs + outputs).split()
-    t, data = setup.table(name, columns)
-    ramp = t > start
-    found = np.empty((4, 7))
-    for k in range(4):
-        adc = (data[f"v(hp{k})"] - data[f"v(hn{k})"])[ramp]
-        outs = {f"{k}_{j}": (data[f"v(pp{k}_{j})"] - data[f"v(pn{k}_{j})"])[ramp] for j in range(7)}
-        found[k] = model.ramp_thresholds(t[ramp], adc, outs)
-    return found
+def staircase_levels(taps):
+    """Held levels of the thresholds' staircase: each predicted threshold less and plus the spread."""
+    predicted = [(taps[f"rp{j}"] - taps[f"rn{j}"]) / COUPLING_GUESS for j in range(7)]
+    return np.sort([p + sign * LEVEL_SPREAD for p in predicted for sign in (-1, 1)])
+
+
+def thresholds(setup, taps):
+    """Held-input threshold and gain of every comparator without mismatch, [sub-ADC][threshold],
+    from the clocked staircase at the reference code.
+
+    The preamp's gates take the reference while T/H k still holds, so a threshold exists only
+    while the clocks run: the T/Hs, clock buffers and sub-ADCs run as in the slice.
+    """
+    levels = staircase_levels(taps)
+    zero = np.zeros((4, 7, len(mismatch.PAIRS)))
+    stop = staircase.stop_time(phase_fall(0), QUIET, len(levels))
+    body = staircase.deck_body(setup.vdd, clock_sources(stop), code_sources(REFERENCE_CODE, setup.vdd),
+                               zero, levels, taps, phase_fall(0), QUIET, "thresholds.txt")
+    setup.run("thresholds", "comparator thresholds, clocked staircase", body, parents=True)
+    t, data = staircase.read_table(setup.folder / "thresholds" / "thresholds.txt", staircase.saved_nodes())
+    first = staircase.first_read(phase_fall(0), QUIET)
+    found = [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, len(levels)) for k in range(4)]
+    return (np.array([f["thresholds"] for f in found]), np.array([f["gains"] for f in found]),
+            sum(f["wrong"] for f in found))
 
 
 # PULSE RESPONSE
@@ -282,32 +285,48 @@ def pulse_run(setup, vcm_in, probe, name):
 
 # CLOCK PATHS AND SAMPLER
 
-def latch_states(vdd):
-    """Decided states for every master and slave latch in the slice's operating point.
+def initial_states(vdd, taps):
+    """Decided latches and preamp gates at their crossed taps for the slice's operating point.
 
     With the clocks at their crossing level all 56 latches sit at balance, and the operating
-    point fails at some corners, codes and draws. The .ic lines hold each latch decided while
-    the operating point is found and release it when the transient starts.
+    point fails at some corners, codes and draws. The .ic lines hold each latch decided, and
+    each gate at its tap, while the operating point is found and release them when the
+    transient starts.
     """
-    lines = []
-    for k in range(4):
-        for j in range(7):
-            for latch in ("master", "slave"):
-                node = f"xslice.xadc{k}.xc{j}.{latch}"
-                lines.append(f".ic v({node}_p)={vdd:.4f} v({node}_n)={vdd - LATCH_SWING:.4f}")
-    return "\n".join(lines)
+    return "\n".join(staircase.latch_states("xslice.", vdd) + staircase.gate_states("xslice.", taps))
 
 
-def sampler_run(setup, vcm_in):
-    """The slice with draw A on a sine at the pads: clock delays, skews and the T/H's sampling."""
-    stop = SINE_STOP
+def sine_sources(vcm_in):
+    """The sampler's sine at the pads, behind the transmitter's load, without the channel."""
     amplitude = SINE_LEVEL * TX_SWING
-    douts = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
     # sine sources rather than a PWL, whose breakpoints every few ps would set the time step
-    body = [f"vsup vdd 0 {setup.vdd}", clock_sources(stop),
-            f"vtxp txp_s 0 sin({vcm_in:.5f} {amplitude} {SINE_FREQUENCY} {SINE_START})",
-            f"vtxn txn_s 0 sin({vcm_in:.5f} {-amplitude} {SINE_FREQUENCY} {SINE_START})",
-            transmitter_load(channel=False),
+    return "\n".join([f"vtxp txp_s 0 sin({vcm_in:.5f} {amplitude} {SINE_FREQUENCY} {SINE_START})",
+                      f"vtxn txn_s 0 sin({vcm_in:.5f} {-amplitude} {SINE_FREQUENCY} {SINE_START})",
+                      transmitter_load(channel=False)])
+
+
+def reference_run(setup, vcm_in):
+    """The sampler's sine through the front end of the pulse runs: a tracking T/H's output.
+
+    The pulse is read at a tracking T/H, so the sampler's held values are fitted to the same
+    waveform on the same sine. The slice's own T/Hs restart from zero differential, because the
+    preamps short the hold nodes before each track, so none of them is a tracking reference.
+    """
+    body = front_end(setup, holding=(2, 3)) + [
+        sine_sources(vcm_in), TRAN_OPTIONS, f".tran {MAX_STEP} {SINE_STOP:.5e}",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+        "wrdata reference.txt v(hp0) v(hn0)", ".endc"]
+    setup.run("reference", "tracking T/H on the sampler's sine", "\n".join(body))
+    t, data = setup.table("reference", ["v(hp0)", "v(hn0)"])
+    return t, data["v(hp0)"] - data["v(hn0)"]
+
+
+def sampler_run(setup, vcm_in, taps):
+    """The slice with draw A on a sine at the pads: clock delays, skews, and each T/H's held
+    values with their sampling edges, for the fit against a tracking T/H."""
+    stop = SINE_STOP
+    douts = " ".join(f"d{k}_{j}" for k in range(4) for j in range(7))
+    body = [f"vsup vdd 0 {setup.vdd}", clock_sources(stop), sine_sources(vcm_in),
             code_sources(REFERENCE_CODE, setup.vdd),
             f"xslice rxp rxn ckip ckin ckqp ckqn code0 code1 code2 code3 code4 code5 {douts} "
             "cap0 cap1 cap2 cap3 vdd 0 slice", "+ " + " ".join(mismatch.slice_params(mismatch.draw(DRAW)))]
@@ -316,19 +335,18 @@ def sampler_run(setup, vcm_in):
     saved = ([f"v(cap{k})" for k in range(4)]
              + [f"v(xslice.lckp{k}) v(xslice.lckn{k})" for k in range(4)]
              + [f"v(xslice.hp{k}) v(xslice.hn{k})" for k in range(4)])
-    body += [latch_states(setup.vdd), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+    body += [initial_states(setup.vdd, taps), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
              "wrdata sampler.txt " + " ".join(saved), ".endc"]
     setup.run("sampler", "clock paths and T/H sampling", "\n".join(body), parents=True)
     t, data = setup.table("sampler", " ".join(saved).split())
 
     level = setup.vdd / 2
-    held, instants, references = [], [], []
+    held, instants = [], []
     delays, skews = [], []
     for k in range(4):
         nxt = (k + 1) % 4
         held_wave = data[f"v(xslice.hp{k})"] - data[f"v(xslice.hn{k})"]
-        reference = data[f"v(xslice.hp{nxt})"] - data[f"v(xslice.hn{nxt})"]
         latch = measure.crossings(t, data[f"v(xslice.lckp{nxt})"] - data[f"v(xslice.lckn{nxt})"], 0.0,
                                   rising=False)
         falls = measure.crossings(t, data[f"v(cap{k})"], level, rising=False)
@@ -343,10 +361,8 @@ def sampler_run(setup, vcm_in):
             skews.append((k, after[0] - fall - UI))
             held.append(measure.sample(t, held_wave, [after[0]])[0])
             instants.append(fall)
-            references.append(reference)
-    fit = model.fit_sampler(held, instants, t, np.array(references), APERTURES)
     skew = [float(np.mean([s for kk, s in skews if kk == k])) for k in range(4)]
-    return delays, skew, fit
+    return delays, skew, held, instants
 
 
 # MODEL
@@ -433,32 +449,42 @@ class Model:
 
 
 def build_model(setup):
-    lsb_taps, vcm_in = ladder_lsb(setup)
-    draws = {name: mismatch.draw(name) for name in DRAWS}
-    zero = np.zeros_like(draws[DRAW])
+    lsb_taps, vcm_in, taps = ladder_taps(setup)
+    reference = taps[REFERENCE_CODE]
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        sampler = pool.submit(sampler_run, setup, vcm_in)
+        staircase_run = pool.submit(thresholds, setup, reference)
+        sampler = pool.submit(sampler_run, setup, vcm_in, reference)
+        tracking = pool.submit(reference_run, setup, vcm_in)
         rising = pool.submit(pulse_run, setup, vcm_in, +1, "probe_high")
         steady = pool.submit(pulse_run, setup, vcm_in, -1, "probe_low")
-        found = {name: pool.submit(thresholds, setup, vcm_in, offsets, f"thresholds_{name}")
-                 for name, offsets in [("nominal", zero)] + list(draws.items())}
         level = pool.submit(dc_level, setup, vcm_in)
-        delays, skews, fit = sampler.result()
+        nominal, gains, wrong = staircase_run.result()
+        delays, skews, held, instants = sampler.result()
+        fit = model.fit_sampler(held, instants, *tracking.result(), APERTURES)
         (t_high, v_high, probe), (t_low, v_low, _) = rising.result(), steady.result()
-        found = {name: future.result() for name, future in found.items()}
         level = level.result()
 
     # thresholds against the taps at the reference code; the slope maps taps to the ADC input
+    tap_levels = np.array([reference[f"rp{j}"] - reference[f"rn{j}"] for j in range(7)])
     ideal = np.outer(np.ones(4), (np.arange(7) - 3) * lsb_taps[REFERENCE_CODE])
-    ratio = float(np.sum(found["nominal"] * ideal) / np.sum(ideal ** 2))
-    offsets = {name: found[name] - ratio * ideal for name in DRAWS}
-    systematic = float(np.abs(found["nominal"] - ratio * ideal).max())
+    ratio = float(np.sum(nominal * ideal) / np.sum(ideal ** 2))
+    systematic = float(np.abs(nominal - ratio * ideal).max())
+
+    # A draw's offset moves a pair's trip point at its gates, and the gates carry the held input
+    # times the coupling ratio, so the held threshold moves by the offset over that ratio. The
+    # ratio of each threshold is its tap over its threshold, and the middle one, whose tap is
+    # near zero, takes the mean of the others.
+    coupling = tap_levels / nominal.mean(axis=0)
+    coupling[3] = np.mean(np.delete(coupling, 3))
+    offsets = {name: nominal - ratio * ideal + mismatch.signed_shift(mismatch.draw(name)) / coupling
+               for name in DRAWS}
 
     span = np.arange(0.0, AFTER_PROBE * UI, 1e-12)
     pulse = model.flipped_probe_pulse((t_high, v_high), (t_low, v_low), probe, span)
     result = Model(span, pulse, level, fit, delays, skews, ratio * lsb_taps, offsets, fit["pedestal"])
     result.ratio, result.systematic, result.vcm_in = ratio, systematic, vcm_in
-    result.lsb_taps = lsb_taps
+    result.lsb_taps, result.taps = lsb_taps, taps
+    result.coupling, result.preamp_gains, result.threshold_wrong = coupling, gains, wrong
     return result
 
 
@@ -517,6 +543,10 @@ def print_model(built):
     print(f"th_fit_rms_mv = {1e3 * built.fit['rms']:.3f}")
     print(f"threshold_gain = {built.ratio:.4f}")
     print(f"threshold_systematic_mv = {1e3 * built.systematic:.2f}")
+    print(f"coupling_min = {built.coupling.min():.4f}")
+    print(f"coupling_max = {built.coupling.max():.4f}")
+    print(f"preamp_gain_min = {built.preamp_gains.min():.3f}")
+    print(f"threshold_wrong_decisions = {built.threshold_wrong}")
     for k in range(4):
         print(f"clock_delay_phase{k}_ps = {1e12 * built.delays[k]:.2f}")
     for k in range(4):
@@ -525,7 +555,7 @@ def print_model(built):
 
 # LANE RUN
 
-def lane_deck(vdd, code, symbols, start, vcm_in, offsets):
+def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
     """Body of the lane deck, the vectors that it saves, and its stop time."""
     stop = start + len(symbols) * UI
     params = " ".join(mismatch.slice_params(offsets))
@@ -544,14 +574,14 @@ def lane_deck(vdd, code, symbols, start, vcm_in, offsets):
              + [f"v(xslice.lckp{k})" for k in range(4)] + [f"v(xslice.lckn{k})" for k in range(4)]
              + [f"v(xslice.hp{k})" for k in range(4)] + [f"v(xslice.hn{k})" for k in range(4)]
              + ["v(rxp)", "v(rxn)", "i(vsup)"])
-    body += [latch_states(vdd), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+    body += [initial_states(vdd, taps), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
              "wrdata lane.txt " + " ".join(saved), ".endc"]
     return "\n".join(body), saved, stop
 
 
-def lane_run(setup, code, symbols, start, vcm_in, offsets):
-    body, saved, stop = lane_deck(setup.vdd, code, symbols, start, vcm_in, offsets)
+def lane_run(setup, code, symbols, start, vcm_in, offsets, taps):
+    body, saved, stop = lane_deck(setup.vdd, code, symbols, start, vcm_in, offsets, taps)
     setup.run("lane", "lane", body, parents=True)
     t, columns = setup.table("lane", saved)
     return t, columns, stop
@@ -676,7 +706,8 @@ def run_lane(setup, built, plot):
     symbols = [1 if bit else -1 for bit in sent]
 
     offsets = mismatch.draw(DRAW)
-    t, columns, stop = lane_run(setup, setting["fs_code"], symbols, start, built.vcm_in, offsets)
+    code = setting["fs_code"]
+    t, columns, stop = lane_run(setup, code, symbols, start, built.vcm_in, offsets, built.taps[code])
     found = analyse(setup, t, columns, setting, sent, start)
     first_compared = len(found["edges"]) - COMPARED - found["result"]["latency"]
     if first_compared < preamble:
@@ -710,7 +741,6 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--channel")
-    parser.add_argument("--behavioural", action="store_true")
     parser.add_argument("--plot")
     args = parser.parse_args(argv)
     setup = Setup(args)

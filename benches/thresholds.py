@@ -23,7 +23,7 @@ def code_sources(code, vdd):
     return "\n".join(f"Vcode{b} code{b} 0 {vdd if code >> b & 1 else 0}" for b in range(6))
 
 
-def deck(header, cells, offsets, code, vdd, sweep=SWEEP, step=STEP, instance="preamp"):
+def deck(header, cells, offsets, code, vdd, sweep=SWEEP, step=STEP, instance="preamp_pairs"):
     lines = [f"* preamp thresholds at code {code}", header, cells,
              "Vdd vdd 0 {vdd}",
              "Xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
@@ -40,7 +40,7 @@ def deck(header, cells, offsets, code, vdd, sweep=SWEEP, step=STEP, instance="pr
     for k in range(mismatch.SUBADCS):
         for j in range(mismatch.THRESHOLDS):
             params = " ".join(f"dvt_{pair}={offsets[k, j, p]:.6g}"
-                              for p, pair in enumerate(mismatch.PAIRS))
+                              for p, pair in enumerate(mismatch.TWO_PAIRS))
             lines.append(f"Xp{k}_{j} inp inn rp{j} rn{j} op{k}_{j} on{k}_{j} vbn vdd 0 {instance} {params}")
     lines += ["", "* The reference loops need a shunt on every node to converge at ff_cold.",
               ".options rshunt=1e9", "", ".control", "op"]
@@ -77,7 +77,7 @@ def figures(refs, trips, offsets):
     if not lsb > 0:
         raise spice.SpiceError(f"ladder references {refs} do not rise")
     shift = trips - refs
-    predicted = mismatch.signed_shift(offsets)
+    predicted = mismatch.signed_shift(offsets, pairs=mismatch.TWO_PAIRS)
     nominal = (np.arange(mismatch.THRESHOLDS) - 3) * lsb
     worst, k, j = mismatch.worst_dnl(trips - nominal, lsb)
     return {
@@ -106,7 +106,7 @@ def main():
     vdd = next(float(line.replace("=", " ").split()[2]) for line in header.splitlines()
                if line.replace("=", " ").split()[:2] == [".param", "vdd"])
     folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder or ROOT / "build" / "run" / "thresholds")
-    offsets = mismatch.draw(args.draw)
+    offsets = mismatch.draw(args.draw, pairs=mismatch.TWO_PAIRS)
     log = spice.run(deck(header, cells, offsets, args.code, vdd), folder, f"thresholds_{args.draw}")
     refs, trips = parse(log)
     for j in range(mismatch.THRESHOLDS):

@@ -115,7 +115,7 @@ def main():
 
     # DRAWS
     for name in args.draws:
-        offsets = mismatch.draw(name)
+        offsets = mismatch.draw(name, pairs=mismatch.TWO_PAIRS)
         deck = thresholds.deck(header, cells, offsets, args.code, vdd, sweep=2 * SWEEP, step=2 * STEP,
                                instance=instance)
         _, drawn = thresholds.parse(spice.run(deck, folder, f"thresholds_{name}"))

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Thresholds, gain, reset and kick figures of the sampled-reference preamp in four sub-ADCs."""
+"""Thresholds, gain, reset and kick figures of the sampled-reference preamp in four sub-ADCs, draws A to C."""
 
 import argparse
 import os
@@ -14,10 +14,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import receiver  # noqa: E402
+import staircase  # noqa: E402
+from staircase import PERIOD, SETTLE_BEFORE, UI, trip  # noqa: E402,F401
 from vibrad import measure, mismatch, spice  # noqa: E402
 
-UI = 125e-12
-PERIOD = 4 * UI
 PAIRS = ("in",)
 COUPLING_GUESS = 0.88      # T/H input to gate at tt, from which the first code is chosen
 TARGET_FS = 0.4            # at the T/H's input
@@ -25,11 +25,7 @@ STEP = 15e-3               # between levels at the T/H input
 LEVELS = 31                # -225 to +225 mV, which the T/H holds at about 0.85
 QUIET_PERIODS = 3          # at zero input ahead of the staircase
 PULSE = 0.2                # at T/H 0's return to track in the first quiet period
-LEAD_IN = 1                # periods at the first level, not read, so that the T/H settles from zero
-SETTLE_BEFORE = 25e-12     # preamp output change read over this time, ending SETTLE_BEFORE before the
-                           # latch edge, because the master's regeneration moves it in the last 20 ps
 RESET_READ = 10e-12        # gate and tap residuals read this long before the window closes
-OVERDRIVE = 2e-3
 LARGE = 0.1                # levels above this give the T/H gain and the kick per volt
 FULL_SCALE = 0.2           # differential input at which the gates' leakage is found
 FLOATING = 3 * UI          # from the window's end to the next window's start
@@ -39,8 +35,8 @@ NOISE_BAND = (1e6, 1e12)
 LSB_NEAR = 50e-3           # samples this close to a threshold show the preamp's settling
 MAX_STEP = "2p"
 RUNS_AT_ONCE = 4
-CELL = ROOT / "circuits" / "preamp_sampled.sp"
-PARENTS = [ROOT / "circuits" / "comparator_sampled.sp", ROOT / "circuits" / "subadc_sampled.sp"]
+PARENTS = [ROOT / "circuits" / "comparator.sp", ROOT / "circuits" / "subadc.sp"]
+PHASE0 = receiver.phase_fall(0)
 
 
 # SETUP
@@ -54,8 +50,7 @@ class Setup:
             raise spice.SpiceError(f"{missing} is not set: run the bench with signoff sim")
         self.folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder
                            or ROOT / "build" / "run" / "thresholds_sampled").resolve()
-        # the cell is listed under sign-off, and read from its file in a bare run
-        self.cells = netlist if ".subckt preamp_sampled" in netlist.lower() else netlist + "\n" + CELL.read_text()
+        self.cells = netlist
         self.parents = "".join(path.read_text() + "\n" for path in PARENTS)
         self.vdd = self.param("vdd")
         self.temp = self.param("temp", keyword=".temp")
@@ -82,194 +77,33 @@ def level_values():
     return (np.arange(LEVELS) - (LEVELS - 1) / 2) * STEP
 
 
-def stimulus_points(levels):
-    """Held level of each period, stepping after T/H 3 samples so that all four T/Hs see it.
-
-    One quiet period carries a pulse where T/H 0 returns to track, and the next does not, so that
-    the gates of sub-ADC 0 show whether they keep any of the input from the reset's end.
-    """
-    step_time = receiver.phase_fall(0) + PERIOD - UI / 2
-    pulse = receiver.phase_fall(0) + (QUIET_PERIODS - 2) * PERIOD - PERIOD / 2
-    points = [(0.0, 0.0), (pulse - 20e-12, 0.0), (pulse - 10e-12, PULSE), (pulse + 50e-12, PULSE),
-              (pulse + 60e-12, 0.0)]
-    previous = 0.0
-    for n, value in enumerate(levels):
-        edge = step_time + (QUIET_PERIODS + LEAD_IN * (n > 0) + n - 1) * PERIOD
-        points += [(edge - 10e-12, previous), (edge + 10e-12, value)]
-        previous = value
-    return points
+def run_staircase(setup, name, code, offsets, taps, levels=None):
+    levels = level_values() if levels is None else levels
+    table = f"{name}.txt"
+    body = staircase.deck_body(setup.vdd, receiver.clock_sources(stop_time(len(levels))),
+                               receiver.code_sources(code, setup.vdd), offsets, levels, taps,
+                               PHASE0, QUIET_PERIODS, table, pulse=PULSE, max_step=MAX_STEP)
+    setup.run(name, f"sampled-reference thresholds at code {code}, {name}", body, parents=True)
+    return staircase.read_table(setup.folder / name / table, staircase.saved_nodes())
 
 
 def stop_time(count):
-    return receiver.phase_fall(0) + (QUIET_PERIODS + LEAD_IN + count) * PERIOD + 3 * UI + 2 * UI
-
-
-def watched(k):
-    """Node names saved for sub-ADC k and its comparators."""
-    names = [f"v(hp{k})", f"v(hn{k})", f"v(cap{k})", f"v(lckp{k})", f"v(lckn{k})"]
-    for j in range(mismatch.THRESHOLDS):
-        comparator = f"xadc{k}.xc{j}"
-        names += [f"v({comparator}.pre_p)", f"v({comparator}.pre_n)",
-                  f"v({comparator}.xpreamp.gate_p)", f"v({comparator}.xpreamp.gate_n)"]
-    return names
-
-
-def saved_nodes():
-    names = []
-    for k in range(mismatch.SUBADCS):
-        names += watched(k)
-    names += [f"v(rp{j})" for j in range(mismatch.THRESHOLDS)]
-    names += [f"v(rn{j})" for j in range(mismatch.THRESHOLDS)]
-    names += ["v(ctp)", "v(ctn)", "v(thp)", "v(thn)"]
-    return names
-
-
-def initial_states(vdd, levels):
-    """Decided latches and gates at their taps while the operating point is found.
-
-    With the clocks at their start levels the gate switches are off, and the gates would float
-    down to the shunt's level and take several periods to come back.
-    """
-    lines = []
-    for k in range(mismatch.SUBADCS):
-        for j in range(mismatch.THRESHOLDS):
-            comparator = f"xadc{k}.xc{j}"
-            for latch in ("master", "slave"):
-                lines.append(f".ic v({comparator}.{latch}_p)={vdd:.4f} v({comparator}.{latch}_n)={vdd - 0.3:.4f}")
-            preamp = f"{comparator}.xpreamp"
-            lines.append(f".ic v({preamp}.gate_p)={levels[f'rn{j}']:.5f} v({preamp}.gate_n)={levels[f'rp{j}']:.5f}")
-    return "\n".join(lines)
-
-
-def staircase_deck(setup, code, offsets, levels, table, start):
-    stop = stop_time(len(levels))
-    points = stimulus_points(levels)
-    positive = " ".join(f"{t:.5e} {v / 2:.6f}" for t, v in points)
-    negative = " ".join(f"{t:.5e} {-v / 2:.6f}" for t, v in points)
-    taps = " ".join(f"rp{j} rn{j}" for j in range(mismatch.THRESHOLDS))
-    lines = [f"vsup vdd 0 {setup.vdd}",
-             "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
-             receiver.clock_sources(stop),
-             "xck0 ckip ckin lckp0 lckn0 cap0 cmosb0 vcm_clk vbn vdd 0 clkbuf",
-             "xck1 ckqp ckqn lckp1 lckn1 cap1 cmosb1 vcm_clk vbn vdd 0 clkbuf",
-             "xck2 ckin ckip lckp2 lckn2 cap2 cmosb2 vcm_clk vbn vdd 0 clkbuf",
-             "xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf",
-             "",
-             "* HELD LEVELS",
-             "* The CTLE sits at its operating point and sets the source impedance, and the levels are",
-             "* added in series with its outputs.",
-             "xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle",
-             f"vstimp thp ctp pwl({positive})",
-             f"vstimn thn ctn pwl({negative})"]
-    lines += [f"xth{k} thp thn cap{k} cmosb{k} hp{k} hn{k} vdd 0 track_hold" for k in range(mismatch.SUBADCS)]
-    lines += ["", receiver.code_sources(code, setup.vdd),
-              f"xladder code0 code1 code2 code3 code4 code5 {taps} vref_cm vbn vbp vdd 0 ladder", ""]
-    for k in range(mismatch.SUBADCS):
-        latch = (k + 1) % mismatch.SUBADCS
-        outputs = " ".join(f"d{k}_{j}" for j in range(mismatch.THRESHOLDS))
-        params = " ".join(f"dvt_in{j}={offsets[k, j, 0]:.6g}" for j in range(mismatch.THRESHOLDS))
-        lines.append(f"xadc{k} hp{k} hn{k} {taps} lckp{latch} lckn{latch} cap{latch} cmosb{latch} "
-                     f"cap{k} cmosb{k} {outputs} vbn vdd 0 subadc_sampled {params}")
-        lines += [f"cd{k}_{j} d{k}_{j} 0 1f" for j in range(mismatch.THRESHOLDS)]
-        lines.append(f"ccap{k} cap{k} 0 2f")
-    lines += ["", initial_states(setup.vdd, start), ".options klu rshunt=1e9",
-              f".tran {MAX_STEP} {stop:.5e}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save " + " ".join(saved_nodes()), "run",
-              f"wrdata {table} " + " ".join(saved_nodes()), ".endc"]
-    return "\n".join(lines)
-
-
-def run_staircase(setup, name, code, offsets, start, levels=None):
-    levels = level_values() if levels is None else levels
-    table = f"{name}.txt"
-    setup.run(name, f"sampled-reference thresholds at code {code}, {name}",
-              staircase_deck(setup, code, offsets, levels, table, start), parents=True)
-    return read_table(setup.folder / name / table, saved_nodes())
-
-
-def read_table(path, columns):
-    if not path.exists():
-        raise spice.SpiceError(f"{path} was not written")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(columns) + 1 or not np.all(np.isfinite(data)):
-        raise spice.SpiceError(f"{path} is garbled")
-    return data[:, 0], dict(zip(columns, data[:, 1:].T))
-
-
-# INSTANTS
-
-def instants(t, data, k, vdd, first):
-    """Per sample of sub-ADC k: start and end of the reset ahead of it, sampling edge, latch edge.
-
-    The reset of sub-ADC k runs from the fall of the latch phase's CMOS clock to the next rise of
-    the T/H's own clock, which starts the track for the sample.
-    """
-    latch = (k + 1) % mismatch.SUBADCS
-    half = vdd / 2
-    track = data[f"v(cap{k})"]
-    clock = data[f"v(lckp{latch})"] - data[f"v(lckn{latch})"]
-    samples = measure.crossings(t, track, half, rising=False)
-    ends = measure.crossings(t, track, half, rising=True)
-    starts = measure.crossings(t, data[f"v(cap{latch})"], half, rising=False)
-    edges = measure.crossings(t, clock, 0.0, rising=False)
-    found = []
-    for sample in samples[samples > first]:
-        end = ends[(ends < sample) & (ends > sample - PERIOD)]
-        if not len(end):
-            continue
-        start = starts[(starts < end[-1]) & (starts > end[-1] - 2 * UI)]
-        edge = edges[(edges > sample) & (edges < sample + 2 * UI)]
-        if not (len(start) and len(edge)) or edge[0] + SETTLE_BEFORE > t[-1]:
-            continue
-        found.append((start[-1], end[-1], sample, edge[0]))
-    return np.array(found)
-
-
-# THRESHOLDS
-
-def trip(held, output):
-    """Held level where the output crosses zero upwards, and the slope there, by interpolation
-    between the two levels around it."""
-    held = np.asarray(held, dtype=float)
-    output = np.asarray(output, dtype=float)
-    if held.shape != output.shape or len(held) < 2:
-        raise ValueError("held levels and outputs do not match")
-    order = np.argsort(held)
-    x, y = held[order], output[order]
-    rises = np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0))
-    falls = np.flatnonzero((y[:-1] >= 0) & (y[1:] < 0))
-    if len(rises) != 1 or len(falls):
-        raise ValueError(f"output crosses zero {len(rises)} times upwards and {len(falls)} downwards")
-    i = rises[0]
-    slope = (y[i + 1] - y[i]) / (x[i + 1] - x[i])
-    return x[i] - y[i] / slope, slope
+    return staircase.stop_time(PHASE0, QUIET_PERIODS, count)
 
 
 def sub_adc_figures(t, data, k, vdd, first):
     """Thresholds, gains and reset figures of sub-ADC k from one staircase run."""
-    found = instants(t, data, k, vdd, first)
-    found = found[found[:, 2] < first + LEVELS * PERIOD]
-    if len(found) != LEVELS:
-        raise spice.SpiceError(f"sub-ADC {k} has {len(found)} samples on the staircase, expected {LEVELS}")
-    starts, ends, samples, edges = found.T
-    held_wave = data[f"v(hp{k})"] - data[f"v(hn{k})"]
-    held = measure.sample(t, held_wave, edges)
-    result = {"held": held, "thresholds": [], "gains": [], "settle": [], "wrong": 0,
-              "reset_spread": [], "reset_memory": []}
-    for j in range(mismatch.THRESHOLDS):
+    result = staircase.sub_adc_thresholds(t, data, k, vdd, first, LEVELS)
+    starts, ends, samples, edges = result["instants"].T
+    held, held_wave = result["held"], data[f"v(hp{k})"] - data[f"v(hn{k})"]
+    result.update(settle=[], reset_spread=[], reset_memory=[])
+    for j, threshold in enumerate(result["thresholds"]):
         comparator = f"xadc{k}.xc{j}"
         output_wave = data[f"v({comparator}.pre_p)"] - data[f"v({comparator}.pre_n)"]
-        output = measure.sample(t, output_wave, edges)
-        threshold, gain = trip(held, output)
         late = measure.sample(t, output_wave, edges - SETTLE_BEFORE)
         earlier = measure.sample(t, output_wave, edges - 2 * SETTLE_BEFORE)
-        result["thresholds"].append(threshold)
-        result["gains"].append(gain)
         near = np.abs(held - threshold) < LSB_NEAR
-        result["settle"].append(np.max(np.abs(late - earlier)[near], initial=0.0) / gain)
-        decided = np.abs(held - threshold) > OVERDRIVE
-        result["wrong"] += int(np.count_nonzero(decided & ((output > 0) != (held > threshold))))
+        result["settle"].append(np.max(np.abs(late - earlier)[near], initial=0.0) / result["gains"][j])
 
         # gates against their crossed taps where the reset ahead of each sample ends, against the
         # held level of the sample before it, which the reset must forget
@@ -279,7 +113,6 @@ def sub_adc_figures(t, data, k, vdd, first):
         before = measure.sample(t, held_wave, starts - 2e-12)
         result["reset_spread"].append(float(np.ptp(residual)))
         result["reset_memory"].append(float(np.polyfit(before, residual, 1)[0]))
-    result["instants"] = found
     return result
 
 
@@ -342,7 +175,7 @@ def gate_error(t, data, k, vdd, coupling, period):
     """Gate error in one quiet period, against the taps where the reset ends and the held level,
     referred to the input, [threshold]."""
     first = receiver.phase_fall(0) + period * PERIOD - UI / 2
-    found = instants(t, data, k, vdd, first)
+    found = staircase.instants(t, data, k, vdd, first)
     found = found[found[:, 2] < first + PERIOD]
     if len(found) != 1:
         raise spice.SpiceError(f"sub-ADC {k} has {len(found)} samples in quiet period {period}")
@@ -410,25 +243,25 @@ def static_deck(setup, code, taps, coupling):
         "* RESET STATE",
         "* One preamp on the ladder's taps, and one on quiet sources at the same levels.",
         "vhold hold vref_cm 0",
-        "xreset hold hold rp6 rn6 rop ron low high low high vbn vdd 0 preamp_sampled",
+        "xreset hold hold rp6 rn6 rop ron low high low high vbn vdd 0 preamp",
         f"vquietp quietp 0 {taps['rp6']:.5f}",
         f"vquietn quietn 0 {taps['rn6']:.5f}",
-        "xquiet hold hold quietp quietn qop qon low high low high vbn vdd 0 preamp_sampled",
+        "xquiet hold hold quietp quietn qop qon low high low high vbn vdd 0 preamp",
         "vnoise noise_in 0 dc 0 ac 1",
         "",
         "* HOLD STATE",
         f"vheldp heldp vref_cm {FULL_SCALE / 2}",
         f"vheldn heldn vref_cm {-FULL_SCALE / 2}",
-        "xleak heldp heldn rp6 rn6 lop lon low high high low vbn vdd 0 preamp_sampled",
+        "xleak heldp heldn rp6 rn6 lop lon low high high low vbn vdd 0 preamp",
         f"vgatep xleak.gate_p 0 dc {taps['rn6'] + swing:.5f} ac 0",
         f"vgaten xleak.gate_n 0 dc {taps['rp6'] - swing:.5f}",
         "",
         "* TRACK STATE",
         "vtrack tracking vref_cm dc 0 ac 0",
         "vrest rest vref_cm 0",
-        "xtrack tracking rest rp3 rn3 top ton high low high low vbn vdd 0 preamp_sampled",
+        "xtrack tracking rest rp3 rn3 top ton high low high low vbn vdd 0 preamp",
         "vpair pair vref_cm dc 0 ac 0",
-        "xpair pair rest rp3 rn3 pop pon vbn vdd 0 preamp",
+        "xpair pair rest rp3 rn3 pop pon vbn vdd 0 preamp_pairs",
         ".options rshunt=1e9",
         ".control",
         "op",
@@ -502,7 +335,7 @@ def main():
     # CODE NEAREST 400 MVPPD
     steps, ladder = ladder_levels(setup)
     zero = np.zeros((mismatch.SUBADCS, mismatch.THRESHOLDS, len(PAIRS)))
-    first = receiver.phase_fall(0) + (QUIET_PERIODS + LEAD_IN) * PERIOD - UI / 2
+    first = staircase.first_read(PHASE0, QUIET_PERIODS)
     code = args.code or int(np.argmin(np.abs(8 * steps / COUPLING_GUESS - TARGET_FS)))
     while True:
         t, data = run_staircase(setup, f"nominal_{code}", code, zero, ladder[code])

@@ -41,11 +41,18 @@ Rinn inn_src inn 150
 Xth inp inn ck ckb outp outn vdd 0 track_hold
 
 * PREAMP LOAD
-* seven preamp input pairs, 6 fins of nmos_lvt a side
-Vpd pd 0 0.55
-Vps ps 0 0.1
-Npp pd outp ps 0 nmos_lvt l=20n nfin=6 m=7 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
-Npn pd outn ps 0 nmos_lvt l=20n nfin=6 m=7 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
+* Seven preamps in their track state (reset off, gates behind the coupling capacitors), on a 0.45 V
+* reference, as a T/H sees them while it tracks and holds.
+Vpref pref 0 0.45
+* The preamps' gates float behind their capacitors, so every node gets a 1 Gohm shunt.
+.options rshunt=1e9
+Xpre0 outp outn pref pref pop0 pon0 vdd 0 vdd 0 vbn vdd 0 preamp
+Xpre1 outp outn pref pref pop1 pon1 vdd 0 vdd 0 vbn vdd 0 preamp
+Xpre2 outp outn pref pref pop2 pon2 vdd 0 vdd 0 vbn vdd 0 preamp
+Xpre3 outp outn pref pref pop3 pon3 vdd 0 vdd 0 vbn vdd 0 preamp
+Xpre4 outp outn pref pref pop4 pon4 vdd 0 vdd 0 vbn vdd 0 preamp
+Xpre5 outp outn pref pref pop5 pon5 vdd 0 vdd 0 vbn vdd 0 preamp
+Xpre6 outp outn pref pref pop6 pon6 vdd 0 vdd 0 vbn vdd 0 preamp
 
 * TRACK COPY
 Vack ack 0 {vdd}
@@ -55,8 +62,13 @@ Vainn ainn_src 0 dc 0.45 ac 0.5 180
 Rainp ainp_src ainp 150
 Rainn ainn_src ainn 150
 Xtrack ainp ainn ack ackb aoutp aoutn vdd 0 track_hold
-Napp pd aoutp ps 0 nmos_lvt l=20n nfin=6 m=7 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
-Napn pd aoutn ps 0 nmos_lvt l=20n nfin=6 m=7 asej=4.374e-15 adej=4.374e-15 psej=3.78e-07 pdej=3.78e-07
+Xapre0 aoutp aoutn pref pref apop0 apon0 vdd 0 vdd 0 vbn vdd 0 preamp
+Xapre1 aoutp aoutn pref pref apop1 apon1 vdd 0 vdd 0 vbn vdd 0 preamp
+Xapre2 aoutp aoutn pref pref apop2 apon2 vdd 0 vdd 0 vbn vdd 0 preamp
+Xapre3 aoutp aoutn pref pref apop3 apon3 vdd 0 vdd 0 vbn vdd 0 preamp
+Xapre4 aoutp aoutn pref pref apop4 apon4 vdd 0 vdd 0 vbn vdd 0 preamp
+Xapre5 aoutp aoutn pref pref apop5 apon5 vdd 0 vdd 0 vbn vdd 0 preamp
+Xapre6 aoutp aoutn pref pref apop6 apon6 vdd 0 vdd 0 vbn vdd 0 preamp
 
 .control
 * NOISE

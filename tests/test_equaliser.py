@@ -93,9 +93,10 @@ def test_memory_counts_post_cursors():
 
 def test_draw_order_and_seed():
     first = mismatch.draw("A")
-    assert first.shape == (4, 7, 2)
+    assert first.shape == (4, 7, 1)
     assert np.array_equal(first, mismatch.draw("A"))
     assert not np.array_equal(first, mismatch.draw("B"))
     words = mismatch.slice_params(first)
-    assert words[0].startswith("dvt_in_0_0=") and words[1].startswith("dvt_ref_0_0=")
-    assert words[-1].startswith("dvt_ref_3_6=")
+    assert len(words) == 28
+    assert words[0].startswith("dvt_in_0_0=") and words[1].startswith("dvt_in_0_1=")
+    assert words[-1].startswith("dvt_in_3_6=")

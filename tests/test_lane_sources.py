@@ -79,18 +79,34 @@ def test_code_sources_put_the_code_in_binary():
 
 
 def test_lane_deck_runs_at_the_trained_code():
-    offsets = np.zeros((4, 7, 2))
-    body, saved, stop = lane.lane_deck(0.7, 21, [1, -1, 1], 1e-9, 0.5, offsets)
+    offsets = np.zeros((4, 7, 1))
+    taps = {f"{side}{j}": 0.45 + (0.01 * (j - 3) if side == "rp" else -0.01 * (j - 3))
+            for side in ("rp", "rn") for j in range(7)}
+    body, saved, stop = lane.lane_deck(0.7, 21, [1, -1, 1], 1e-9, 0.5, offsets, taps)
     levels = [float(l.split()[3]) for l in body.splitlines() if l.startswith("vcode")]
     assert levels == [0.7, 0, 0.7, 0, 0.7, 0]
     assert stop == pytest.approx(1e-9 + 3 * lane.UI)
     assert "v(xslice.hp3)" in saved
 
 
-def test_latches_start_decided():
-    lines = lane.latch_states(0.7).splitlines()
-    assert len(lines) == 56
+def test_latches_start_decided_and_gates_at_their_crossed_taps():
+    taps = {f"{side}{j}": 0.45 + (0.01 * (j - 3) if side == "rp" else -0.01 * (j - 3))
+            for side in ("rp", "rn") for j in range(7)}
+    lines = lane.initial_states(0.7, taps).splitlines()
+    assert len(lines) == 56 + 28
     assert lines[0] == ".ic v(xslice.xadc0.xc0.master_p)=0.7000 v(xslice.xadc0.xc0.master_n)=0.4000"
+    assert ".ic v(xslice.xadc3.xc6.xpreamp.gate_p)=0.42000 v(xslice.xadc3.xc6.xpreamp.gate_n)=0.48000" in lines
+
+
+def test_staircase_levels_straddle_each_predicted_threshold():
+    taps = {f"{side}{j}": 0.45 + (0.025 * (j - 3) if side == "rp" else -0.025 * (j - 3))
+            for side in ("rp", "rn") for j in range(7)}
+    levels = lane.staircase_levels(taps)
+    assert len(levels) == 14
+    assert np.all(np.diff(levels) > 0)
+    predicted = 0.05 * (np.arange(7) - 3) / lane.COUPLING_GUESS
+    assert levels[0::2] == pytest.approx(predicted - lane.LEVEL_SPREAD)
+    assert levels[1::2] == pytest.approx(predicted + lane.LEVEL_SPREAD)
 
 
 def synthetic_model(offsets_a):

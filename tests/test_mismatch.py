@@ -13,10 +13,10 @@ def offsets_with(k, j, dvt_in, dvt_ref):
 
 
 def test_signed_shift_adds_both_pairs_with_sign():
-    shift = mismatch.signed_shift(offsets_with(1, 2, 3e-3, 2e-3))
+    shift = mismatch.signed_shift(offsets_with(1, 2, 3e-3, 2e-3), pairs=mismatch.TWO_PAIRS)
     assert shift.shape == (4, 7)
     assert shift[1, 2] == pytest.approx(-5e-3)
-    shift = mismatch.signed_shift(offsets_with(1, 2, 3e-3, -5e-3))
+    shift = mismatch.signed_shift(offsets_with(1, 2, 3e-3, -5e-3), pairs=mismatch.TWO_PAIRS)
     assert shift[1, 2] == pytest.approx(2e-3)
     assert np.count_nonzero(shift) == 1
 
@@ -25,7 +25,9 @@ def test_signed_shift_rejects_wrong_shape():
     with pytest.raises(ValueError):
         mismatch.signed_shift(np.zeros((4, 7)))
     with pytest.raises(ValueError):
-        mismatch.signed_shift(np.zeros((7, 4, 2)))
+        mismatch.signed_shift(np.zeros((7, 4, 2)), pairs=mismatch.TWO_PAIRS)
+    with pytest.raises(ValueError):
+        mismatch.signed_shift(np.zeros((4, 7, 2)))
 
 
 def test_unknown_draw_fails():
@@ -61,8 +63,14 @@ def test_dnl_rejects_garbled_input():
         mismatch.dnl(np.zeros((4, 7)), 0.0)
 
 
-def test_draw_c_reproduces_the_recorded_worst_step():
-    shift = mismatch.comparator_shift("C")
+def test_the_slice_draws_one_value_a_comparator():
+    offsets = mismatch.draw("A")
+    assert offsets.shape == (4, 7, 1)
+    assert np.array_equal(offsets[:, :, 0].ravel(), mismatch.draw("A", pairs=mismatch.TWO_PAIRS).ravel()[:28])
+
+
+def test_two_pair_draw_c_reproduces_the_recorded_worst_step():
+    shift = mismatch.signed_shift(mismatch.draw("C", pairs=mismatch.TWO_PAIRS), pairs=mismatch.TWO_PAIRS)
     assert shift[0, 3] == pytest.approx(20.5e-3, abs=0.05e-3)
     assert shift[0, 4] == pytest.approx(-10.5e-3, abs=0.05e-3)
     value, k, j = mismatch.worst_dnl(shift, LSB)

@@ -152,17 +152,6 @@ def test_ladder_linearity():
 
 # BLOCK MEASUREMENTS
 
-def test_ramp_thresholds():
-    t = np.linspace(0, 20e-9, 4001)
-    adc = np.linspace(-0.25, 0.25, 4001)
-    found = model.ramp_thresholds(t, adc, {"a": 1.5 * (adc - 0.05), "b": 1.5 * (adc + 0.104)})
-    assert found == pytest.approx([0.05, -0.104], abs=1e-6)
-    with pytest.raises(ValueError):
-        model.ramp_thresholds(t, adc, {"never": 1.5 * (adc - 0.3)})
-    with pytest.raises(ValueError):
-        model.ramp_thresholds(t, adc, {"falls": -1.5 * adc})
-
-
 def test_fit_sampler_finds_gain_aperture_and_pedestal():
     t = np.arange(0, 6e-9, 1e-12)
     reference = 0.15 * np.sin(2 * np.pi * 1.37e9 * t)

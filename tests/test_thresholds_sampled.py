@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
+import staircase  # noqa: E402
 import thresholds_sampled as bench  # noqa: E402
 from vibrad import spice  # noqa: E402
 
@@ -88,7 +89,7 @@ def clocks(vdd=0.7):
 
 def test_instants_pair_each_sample_with_its_window_and_latch_edge():
     t, data = clocks()
-    found = bench.instants(t, data, 0, 0.7, 0.5e-9)
+    found = staircase.instants(t, data, 0, 0.7, 0.5e-9)
     assert len(found) >= 4
     start, end, sample, edge = found[1]
     assert sample - end == pytest.approx(bench.PERIOD / 2, abs=2e-12)
@@ -99,7 +100,7 @@ def test_instants_pair_each_sample_with_its_window_and_latch_edge():
 def test_instants_find_no_latch_edge_on_a_swapped_latch_clock():
     t, data = clocks()
     data["v(lckp1)"], data["v(lckn1)"] = data["v(lckn1)"], data["v(lckp1)"]
-    assert len(bench.instants(t, data, 0, 0.7, 0.5e-9)) == 0
+    assert len(staircase.instants(t, data, 0, 0.7, 0.5e-9)) == 0
 
 
 # TAP KICK
@@ -125,19 +126,19 @@ def test_read_table_rejects_a_garbled_table(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text("time a b\n0 1 2\n1 nan 3\n")
     with pytest.raises(spice.SpiceError):
-        bench.read_table(path, ["a", "b"])
+        staircase.read_table(path, ["a", "b"])
 
 
 def test_read_table_rejects_missing_columns(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text("time a\n0 1\n1 2\n")
     with pytest.raises(spice.SpiceError):
-        bench.read_table(path, ["a", "b"])
+        staircase.read_table(path, ["a", "b"])
 
 
 def test_read_table_rejects_a_missing_file(tmp_path):
     with pytest.raises(spice.SpiceError):
-        bench.read_table(tmp_path / "none.txt", ["a"])
+        staircase.read_table(tmp_path / "none.txt", ["a"])
 
 
 # T/H RESTART

@@ -6,12 +6,13 @@ SIGMA = 5e-3
 SEEDS = {"A": 11, "B": 23, "C": 37}
 SUBADCS = 4
 THRESHOLDS = 7
-PAIRS = ("in", "ref")
+PAIRS = ("in",)             # the slice's preamp: one input pair, its reference sampled on its gates
+TWO_PAIRS = ("in", "ref")   # the first preamp, kept for the record benches of its input structure
 
-# Threshold shift per volt of delvtrand on each pair. dvt_in sits on the inp device of the
-# inp/refp pair and dvt_ref on the refn device of the inn/refn pair. A positive value of
-# either lowers the comparator's threshold, as the DC thresholds bench measures through
-# the preamp.
+# Threshold shift per volt of delvtrand on each pair, referred to the pair's gates. dvt_in sits
+# on the device whose gate follows inp; in the two-pair preamp dvt_ref sits on the refn device
+# of the inn/refn pair. A positive value of either lowers the comparator's threshold, as the
+# DC and clocked thresholds benches measure through the preamp.
 WEIGHTS = {"in": -1.0, "ref": -1.0}
 
 

@@ -130,22 +130,6 @@ def ladder_linearity_pct(lsb, codes=LINEAR_CODES):
 
 # BLOCK MEASUREMENTS
 
-def ramp_thresholds(t, adc_input, outputs):
-    """ADC input at the single zero crossing of each preamp output on a rising input ramp."""
-    thresholds = []
-    for name, v in outputs.items():
-        v = np.asarray(v, dtype=float)
-        if v.shape != np.shape(t) or not np.all(np.isfinite(v)):
-            raise ValueError(f"preamp output {name} is garbled")
-        index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
-        if len(index) != 1 or np.any((v[:-1] > 0) & (v[1:] <= 0)):
-            raise ValueError(f"preamp output {name} does not cross zero exactly once upwards")
-        i = index[0]
-        fraction = -v[i] / (v[i + 1] - v[i])
-        thresholds.append(adc_input[i] + fraction * (adc_input[i + 1] - adc_input[i]))
-    return np.array(thresholds)
-
-
 def fit_sampler(held, instants, t_ref, v_ref, apertures):
     """Gain, aperture and pedestal with held = gain x v_ref(instant + aperture) + pedestal.
 

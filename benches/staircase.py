@@ -1,0 +1,230 @@
+"""Clocked thresholds of the 28 comparators: a staircase of held levels through the slice's front half.
+
+The preamp samples its reference onto its gates, so a threshold exists only while the clocks run.
+A staircase of differential levels is added in series with the CTLE's outputs (the CTLE sits at its
+operating point and sets the common mode and source impedance). Four T/Hs behind their clock buffers
+and four sub-ADCs on the shared ladder and the bias cell run as in the slice. Each preamp's output is
+read just before its master latches, and each threshold lies between the two held levels around the
+output's zero. The model and the thresholds bench of the input structure share this run.
+"""
+
+import numpy as np
+
+from vibrad import measure, mismatch, spice
+
+UI = 125e-12
+PERIOD = 4 * UI
+LEAD_IN = 1                # periods at the first level, not read, so that the T/H settles from zero
+SETTLE_BEFORE = 25e-12     # preamp output read this long before the latch edge, because the master's
+                           # regeneration moves it in the last 20 ps
+TAIL = 5 * UI              # after the last level's sample, for its latch edge
+OVERDRIVE = 2e-3           # a decision nearer its threshold than this is not counted wrong
+
+
+# STIMULUS
+
+def stimulus_points(levels, phase0, quiet, pulse=None):
+    """Held level of each period, stepping after T/H 3 samples so that all four T/Hs see it.
+
+    `phase0` is the first falling crossing of bench phase 0, where T/H 0 samples. The staircase
+    starts after `quiet` periods at zero input; a `pulse` of that height sits where T/H 0 returns
+    to track in the first of them, and the next quiet period has none.
+    """
+    step_time = phase0 + PERIOD - UI / 2
+    points = [(0.0, 0.0)]
+    if pulse is not None:
+        if quiet < 2:
+            raise ValueError("a pulse needs two quiet periods, one with it and one without")
+        middle = phase0 + (quiet - 2) * PERIOD - PERIOD / 2
+        points += [(middle - 20e-12, 0.0), (middle - 10e-12, pulse), (middle + 50e-12, pulse),
+                   (middle + 60e-12, 0.0)]
+    previous = 0.0
+    for n, value in enumerate(levels):
+        edge = step_time + (quiet + LEAD_IN * (n > 0) + n - 1) * PERIOD
+        points += [(edge - 10e-12, previous), (edge + 10e-12, value)]
+        previous = value
+    return points
+
+
+def first_read(phase0, quiet):
+    """Time after which T/H samples are on the staircase's levels."""
+    return phase0 + (quiet + LEAD_IN) * PERIOD - UI / 2
+
+
+def stop_time(phase0, quiet, count):
+    return phase0 + (quiet + LEAD_IN + count) * PERIOD + TAIL
+
+
+# DECK
+
+def watched(k):
+    """Node names saved for sub-ADC k and its comparators."""
+    names = [f"v(hp{k})", f"v(hn{k})", f"v(cap{k})", f"v(lckp{k})", f"v(lckn{k})"]
+    for j in range(mismatch.THRESHOLDS):
+        comparator = f"xadc{k}.xc{j}"
+        names += [f"v({comparator}.pre_p)", f"v({comparator}.pre_n)",
+                  f"v({comparator}.xpreamp.gate_p)", f"v({comparator}.xpreamp.gate_n)"]
+    return names
+
+
+def saved_nodes():
+    names = []
+    for k in range(mismatch.SUBADCS):
+        names += watched(k)
+    names += [f"v(rp{j})" for j in range(mismatch.THRESHOLDS)]
+    names += [f"v(rn{j})" for j in range(mismatch.THRESHOLDS)]
+    names += ["v(ctp)", "v(ctn)", "v(thp)", "v(thn)"]
+    return names
+
+
+def gate_states(prefix, taps):
+    """.ic lines that hold every preamp's gates at their crossed taps, and each master and slave
+    decided, while the operating point is found.
+
+    With the clocks at their start levels the gate switches are off, and the gates would float
+    down to the shunt's level. With AC-coupled clocks every latch sits at the crossing, half on
+    and bistable. `prefix` names the instance that holds the sub-ADCs ("" or "xslice."), and
+    `taps` maps rp<j> and rn<j> to their levels at the run's code.
+    """
+    lines = []
+    for k in range(mismatch.SUBADCS):
+        for j in range(mismatch.THRESHOLDS):
+            preamp = f"{prefix}xadc{k}.xc{j}.xpreamp"
+            lines.append(f".ic v({preamp}.gate_p)={taps[f'rn{j}']:.5f} v({preamp}.gate_n)={taps[f'rp{j}']:.5f}")
+    return lines
+
+
+def latch_states(prefix, vdd, swing=0.3):
+    lines = []
+    for k in range(mismatch.SUBADCS):
+        for j in range(mismatch.THRESHOLDS):
+            for latch in ("master", "slave"):
+                node = f"{prefix}xadc{k}.xc{j}.{latch}"
+                lines.append(f".ic v({node}_p)={vdd:.4f} v({node}_n)={vdd - swing:.4f}")
+    return lines
+
+
+def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, pulse=None, max_step="2p"):
+    """Everything of the staircase deck below the corner's header, cells and parents.
+
+    `clocks` and `codes` are the bench phases and the ladder's code sources as the lane makes
+    them, and `offsets` the draw, [sub-ADC][threshold][pair].
+    """
+    stop = stop_time(phase0, quiet, len(levels))
+    points = stimulus_points(levels, phase0, quiet, pulse)
+    positive = " ".join(f"{t:.5e} {v / 2:.6f}" for t, v in points)
+    negative = " ".join(f"{t:.5e} {-v / 2:.6f}" for t, v in points)
+    ports = " ".join(f"rp{j} rn{j}" for j in range(mismatch.THRESHOLDS))
+    lines = [f"vsup vdd 0 {vdd}",
+             "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
+             clocks,
+             "xck0 ckip ckin lckp0 lckn0 cap0 cmosb0 vcm_clk vbn vdd 0 clkbuf",
+             "xck1 ckqp ckqn lckp1 lckn1 cap1 cmosb1 vcm_clk vbn vdd 0 clkbuf",
+             "xck2 ckin ckip lckp2 lckn2 cap2 cmosb2 vcm_clk vbn vdd 0 clkbuf",
+             "xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf",
+             "",
+             "* HELD LEVELS",
+             "* The CTLE sits at its operating point and sets the source impedance, and the levels are",
+             "* added in series with its outputs.",
+             "xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle",
+             f"vstimp thp ctp pwl({positive})",
+             f"vstimn thn ctn pwl({negative})"]
+    lines += [f"xth{k} thp thn cap{k} cmosb{k} hp{k} hn{k} vdd 0 track_hold" for k in range(mismatch.SUBADCS)]
+    lines += ["", codes, f"xladder code0 code1 code2 code3 code4 code5 {ports} vref_cm vbn vbp vdd 0 ladder", ""]
+    for k in range(mismatch.SUBADCS):
+        latch = (k + 1) % mismatch.SUBADCS
+        outputs = " ".join(f"d{k}_{j}" for j in range(mismatch.THRESHOLDS))
+        params = " ".join(f"dvt_in{j}={offsets[k, j, 0]:.6g}" for j in range(mismatch.THRESHOLDS))
+        lines.append(f"xadc{k} hp{k} hn{k} {ports} lckp{latch} lckn{latch} cap{latch} cmosb{latch} "
+                     f"cap{k} cmosb{k} {outputs} vbn vdd 0 subadc {params}")
+        lines += [f"cd{k}_{j} d{k}_{j} 0 1f" for j in range(mismatch.THRESHOLDS)]
+        lines.append(f"ccap{k} cap{k} 0 2f")
+    lines += [""] + gate_states("", taps) + latch_states("", vdd)
+    lines += [".options klu rshunt=1e9", f".tran {max_step} {stop:.5e}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              "save " + " ".join(saved_nodes()), "run",
+              f"wrdata {table} " + " ".join(saved_nodes()), ".endc"]
+    return "\n".join(lines)
+
+
+def read_table(path, columns):
+    if not path.exists():
+        raise spice.SpiceError(f"{path} was not written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(columns) + 1 or not np.all(np.isfinite(data)):
+        raise spice.SpiceError(f"{path} is garbled")
+    return data[:, 0], dict(zip(columns, data[:, 1:].T))
+
+
+# INSTANTS
+
+def instants(t, data, k, vdd, first):
+    """Per sample of sub-ADC k: start and end of the reset ahead of it, sampling edge, latch edge.
+
+    The reset of sub-ADC k runs from the fall of the latch phase's CMOS clock to the next rise of
+    the T/H's own clock, which starts the track for the sample.
+    """
+    latch = (k + 1) % mismatch.SUBADCS
+    half = vdd / 2
+    track = data[f"v(cap{k})"]
+    clock = data[f"v(lckp{latch})"] - data[f"v(lckn{latch})"]
+    samples = measure.crossings(t, track, half, rising=False)
+    ends = measure.crossings(t, track, half, rising=True)
+    starts = measure.crossings(t, data[f"v(cap{latch})"], half, rising=False)
+    edges = measure.crossings(t, clock, 0.0, rising=False)
+    found = []
+    for sample in samples[samples > first]:
+        end = ends[(ends < sample) & (ends > sample - PERIOD)]
+        if not len(end):
+            continue
+        start = starts[(starts < end[-1]) & (starts > end[-1] - 2 * UI)]
+        edge = edges[(edges > sample) & (edges < sample + 2 * UI)]
+        if not (len(start) and len(edge)) or edge[0] + SETTLE_BEFORE > t[-1]:
+            continue
+        found.append((start[-1], end[-1], sample, edge[0]))
+    return np.array(found)
+
+
+# THRESHOLDS
+
+def trip(held, output):
+    """Held level where the output crosses zero upwards, and the slope there, by interpolation
+    between the two levels around it."""
+    held = np.asarray(held, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if held.shape != output.shape or len(held) < 2:
+        raise ValueError("held levels and outputs do not match")
+    order = np.argsort(held)
+    x, y = held[order], output[order]
+    rises = np.flatnonzero((y[:-1] < 0) & (y[1:] >= 0))
+    falls = np.flatnonzero((y[:-1] >= 0) & (y[1:] < 0))
+    if len(rises) != 1 or len(falls):
+        raise ValueError(f"output crosses zero {len(rises)} times upwards and {len(falls)} downwards")
+    i = rises[0]
+    slope = (y[i + 1] - y[i]) / (x[i + 1] - x[i])
+    return x[i] - y[i] / slope, slope
+
+
+def sub_adc_thresholds(t, data, k, vdd, first, count):
+    """Held levels at the latch edges, and each comparator's threshold, gain and wrong decisions,
+    of sub-ADC k on a staircase of `count` levels."""
+    found = instants(t, data, k, vdd, first)
+    found = found[found[:, 2] < first + count * PERIOD]
+    if len(found) != count:
+        raise spice.SpiceError(f"sub-ADC {k} has {len(found)} samples on the staircase, expected {count}")
+    edges = found[:, 3]
+    held = measure.sample(t, data[f"v(hp{k})"] - data[f"v(hn{k})"], edges)
+    result = {"instants": found, "held": held, "thresholds": [], "gains": [], "outputs": [], "wrong": 0}
+    for j in range(mismatch.THRESHOLDS):
+        comparator = f"xadc{k}.xc{j}"
+        output = measure.sample(t, data[f"v({comparator}.pre_p)"] - data[f"v({comparator}.pre_n)"], edges)
+        try:
+            threshold, gain = trip(held, output)
+        except ValueError as error:
+            raise spice.SpiceError(f"comparator {k}.{j}: {error}")
+        result["thresholds"].append(threshold)
+        result["gains"].append(gain)
+        result["outputs"].append(output)
+        decided = np.abs(held - threshold) > OVERDRIVE
+        result["wrong"] += int(np.count_nonzero(decided & ((output > 0) != (held > threshold))))
+    return result

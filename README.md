@@ -93,7 +93,7 @@ make training-plot  # the RTL's training trace on the tt case, doc/plots/trainin
 |---|---|
 | `circuits/` | one subcircuit a file: the nine leaf cells, and the parents `comparator`, `subadc` and `slice` |
 | `rtl/` | the logic, `vibrad_rx_logic`, one SystemVerilog module a file (`doc/logic.md`) |
-| `benches/` | the model and lane benches (`receiver.py`), the logic bench (`logic.py`, `logic/`), block benches, the channel and its generator, behavioural stand-ins used to bring up the lane bench |
+| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they and the input-structure bench share (`staircase.py`), the logic bench (`logic.py`, `logic/`), block benches, the channel and its generator. The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp) |
 | `vibrad/` | ngspice runs, measurement code, the peak-distortion model (`doc/model.md`), the RTL's training in Icarus, the DFE decision, the channel model, mismatch draws |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | interfaces, logic, model, design review, design failures, plots |

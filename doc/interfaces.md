@@ -47,13 +47,14 @@ Bench phases are two differential pairs (`ckip ckin` for phases 0 and 2, `ckqp c
 | clkbuf | `ckp ckn lckp lckn cmos cmosb vcm_clk vbn vdd vss` | |
 | track_hold | `inp inn ck ckb outp outn vdd vss` | transmission gate onto a hold capacitor a side, tracks while `ck` is high |
 | ladder | `code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd vss` | `rp<j> - rn<j> = (j-3) LSB`, LSB = FS/8, FS about (code+1) x 12.5 mVppd, so 400 mVppd at code 31; FS/(code+1) must stay within 2 % of its mean over codes 8 to 63 at each corner (at most 0.75 % over the corners in the ladder bench, 0.50 % at ss_hot in the model bench) |
-| preamp | `inp inn refp refn outp outn vbn vdd vss` | outputs `(inp-inn) - (refp-refn)` times about 1.5, output common mode at least 0.45 V at ss_cold; parameters `dvt_in=0 dvt_ref=0` are the threshold offsets (`delvtrand`) of the inp device and of the refn device, and the threshold moves by `-(dvt_in + dvt_ref)` |
+| preamp | `inp inn refp refn outp outn ck_track ckb_track ck_latch ckb_latch vbn vdd vss` | one NMOS input pair whose gates sit behind 20 fF coupling capacitors on the hold nodes. While `ck_track` (phase k, its T/H's CMOS clock) and `ck_latch` (phase k+1) are both low, the hold nodes are shorted and each gate is tied to its crossed tap; after that each gate carries k (inp - inn) less its reference, k = 0.88 to 0.91 over the corners. Outputs `k (inp-inn) - (refp-refn)` times 2.2 to 3.0, output common mode at least 0.45 V at ss_cold. Parameter `dvt_in=0` is the threshold offset (`delvtrand`) of the pair's inp-side device, and the held threshold moves by `-dvt_in / k`. About 4 fF on each hold node while it tracks |
+| preamp_pairs | `inp inn refp refn outp outn vbn vdd vss` | the first preamp, two pairs at equal transconductance, kept for the record benches of the first input structure only; parameters `dvt_in dvt_ref`, threshold moves by `-(dvt_in + dvt_ref)` |
 | cml_latch | `dp dn ckp ckn qp qn vdd vss` | no tail; RVT clock pair (12 fins a side), LVT data pair (8 fins) and regeneration pair (12 fins); tracks while `ckp` is high; I R at least 0.3 V a side in hold at the fast corners; as a slave it holds its decision while the master reopens on an opposite full-scale input |
 | cml2cmos | `inp inn ck ckb out vbn vdd vss` | `out` high when `inp > inn`, then a CMOS latch transparent while `ck` is high |
 | bias | `vbn vbp vcm_clk vcm_in vref_cm vdd vss` | with start-up |
 
 ## Parents
 
-- `comparator`: `inp inn refp refn lckp lckn ck ckb out vbn vdd vss`, parameters `dvt_in dvt_ref`. Preamp, master latch, slave latch, converter. `out` high when `inp - inn > refp - refn`. Its input is held from t_s - 125 ps to t_s + 125 ps only, after which the T/H tracks the next symbol while the slave holds. `out` is valid at a CMOS level from t_s + 400 ps at the latest to t_s + 750 ps for 2 mV beyond the threshold.
-- `subadc`: one T/H output pair against the seven ladder pairs, outputs `d0..d6` for thresholds -3..3 LSB.
+- `comparator`: `inp inn refp refn lckp lckn ck ckb ck_track ckb_track out vbn vdd vss`, parameter `dvt_in`. Preamp, master latch, slave latch, converter. `ck`/`ckb` are phase k+1's CMOS clock and `ck_track`/`ckb_track` phase k's, on which its T/H tracks. `out` high when `k (inp - inn) > refp - refn`. Its input is held from t_s - 125 ps to t_s + 125 ps only, after which the T/H tracks the next symbol while the slave holds. `out` is valid at a CMOS level from t_s + 400 ps at the latest to t_s + 750 ps for 2 mV beyond the threshold.
+- `subadc`: one T/H output pair against the seven ladder pairs, outputs `d0..d6` for thresholds -3..3 LSB; the latch phase's clocks, then the T/H's CMOS clock pair for the preamps' reset.
 - `slice`: `rxp rxn ckip ckin ckqp ckqn code0..code5` and the outputs `d<k>_<j>`, `cap0..cap3`, `vdd vss`.

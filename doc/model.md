@@ -4,17 +4,17 @@ The model estimates the slice's equalised margin at 1e-12 from block simulations
 
 ## Block simulations
 
-All runs take the corner's header and cells from sign-off, one ngspice thread each, two at a time. The front end is the bias cell, termination, CTLE, four T/Hs and the 28 preamps on the ladder at code 31, as the slice wires them.
+All runs take the corner's header and cells from sign-off, one ngspice thread each, two at a time. The front end is the bias cell, termination, CTLE, four T/Hs and the 28 preamps on the ladder at code 31, as the slice wires them, each preamp in its track state (reset off, gates floating behind the coupling capacitors) as while its T/H tracks.
 
 | Run | Stimulus | The model takes |
 |---|---|---|
-| `ladder` | operating points at codes 0 to 63 | LSB between the ladder's taps for each code, `vcm_in` |
+| `ladder` | operating points at codes 0 to 63 | LSB between the ladder's taps for each code, each code's taps, `vcm_in` |
 | `level` | transmitter at a steady +1 and -1, through the channel | settled level at a tracking T/H |
 | `probe_high`, `probe_low` | front end through the channel, 32 UI of -1, then the probe at +1 or at -1, then 56 UI of -1 | pulse at a tracking T/H, two T/Hs tracking and two holding as the CTLE sees them in the slice |
-| `thresholds_nominal`, `_A`, `_B`, `_C` | front end at the pads, one 20 ns ramp through every threshold | each comparator's threshold at the ADC input, no mismatch and draws A to C |
+| `thresholds` | four clock buffers, T/Hs and sub-ADCs on the ladder at code 31 and the bias, no mismatch; a staircase of 14 held levels added at the CTLE's outputs, each predicted threshold (tap over 0.88) less and plus 12 mV, one level a period after two quiet periods and one of lead-in (`benches/staircase.py`) | each comparator's threshold at the ADC input and its preamp's gain, from the two levels around the zero of its preamp output read 25 ps before its master latches |
 | `sampler` | the slice with draw A, a 1.37 GHz sine at the pads for 3.6 ns | each phase's CMOS clock delay and skew to the latch clock, the T/H's gain, aperture and pedestal |
 
-The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
+The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The preamp samples its reference onto its gates, so a threshold exists only while the clocks run, and the thresholds run is clocked as the slice is. A draw's thresholds are not simulated: the offset moves the pair's trip point at its gates, which carry the held input times the coupling ratio k_j = tap_j / threshold_j, so a draw moves threshold j by -dvt / k_j (k_3, whose tap is near zero, is the mean of the others). The thresholds bench of the input structure (`thresholds_sampled`) simulates draws A to C and finds this equation within 0.15 to 0.37 mV of them at tt and ff_hot (runs of 2026-12-20). The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
 
 ## Equations
 
@@ -28,7 +28,7 @@ With the sampling phase φ taken from the probe's leading edge at the transmitte
 - noise: σ² = σn² + (σj s)², with σn = 1.5 mV, σj = 0.8 ps and s the slope of the main cursor at φ
 - margin: M = E - O - Q σ, with Q = 7.03 at 1e-12, the least over the four T/Hs
 
-The LSB at the ADC input is the taps' LSB times the slope r of the nominal thresholds against the taps at code 31. A draw's shift is its threshold less r (j - 3) LSB(31), taken as the same at every code. The ladder's linearity is the worst deviation of LSB/(code + 1) from its mean over codes 8 to 63.
+The LSB at the ADC input is the taps' LSB times the slope r of the nominal thresholds against the taps at code 31 (r = 1/k, about 1.12). A draw's shift is its threshold less r (j - 3) LSB(31), taken as the same at every code. The ladder's linearity is the worst deviation of LSB/(code + 1) from its mean over codes 8 to 63.
 
 The phase is the one of the largest margin for draw A between one UI before the pulse's peak and half a UI after it, with the code and taps that the loop's stand-in picks at each phase. The margin row takes the worst of draws A to C at that phase with the trained codes. The timing margin is the distance from φ to the nearer phase where the worst draw's margin falls to zero, in UI.
 
