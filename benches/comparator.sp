@@ -100,95 +100,68 @@ Ccap3 cap3 0 2f
 * A shunt on every node, 100 Mohm, which the operating point needs at the cold corners, and KLU.
 .options rshunt=1e8 klu
 
-* DECIDED LATCHES AND GATES AT THEIR TAPS
+* DECIDED LATCHES
 * With AC-coupled clocks every latch sits at the clock crossing in the operating point, half on and
 * bistable. Each master and slave is held decided while the transient's initial solution is found (no
-* uic), and released when the transient starts. The preamps' gates would otherwise float down to the
-* shunt's level, so they are held at the ladder's centre.
+* uic), and released when the transient starts. The preamps' gates are left free: held at one level
+* while the switches conduct, they pulled the taps with them (the top reference read 36.9 mV at the
+* operating point and 80 mV at 1.3 ns, against 131.6 mV when free, at tt).
 .ic v(xadc.xc0.master_p)={vdd} v(xadc.xc0.master_n)={vdd-0.3}
 .ic v(xadc.xc0.slave_p)={vdd} v(xadc.xc0.slave_n)={vdd-0.3}
-.ic v(xadc.xc0.xpreamp.gate_p)=0.45 v(xadc.xc0.xpreamp.gate_n)=0.45
 .ic v(xadc.xc1.master_p)={vdd} v(xadc.xc1.master_n)={vdd-0.3}
 .ic v(xadc.xc1.slave_p)={vdd} v(xadc.xc1.slave_n)={vdd-0.3}
-.ic v(xadc.xc1.xpreamp.gate_p)=0.45 v(xadc.xc1.xpreamp.gate_n)=0.45
 .ic v(xadc.xc2.master_p)={vdd} v(xadc.xc2.master_n)={vdd-0.3}
 .ic v(xadc.xc2.slave_p)={vdd} v(xadc.xc2.slave_n)={vdd-0.3}
-.ic v(xadc.xc2.xpreamp.gate_p)=0.45 v(xadc.xc2.xpreamp.gate_n)=0.45
 .ic v(xadc.xc3.master_p)={vdd} v(xadc.xc3.master_n)={vdd-0.3}
 .ic v(xadc.xc3.slave_p)={vdd} v(xadc.xc3.slave_n)={vdd-0.3}
-.ic v(xadc.xc3.xpreamp.gate_p)=0.45 v(xadc.xc3.xpreamp.gate_n)=0.45
 .ic v(xadc.xc4.master_p)={vdd} v(xadc.xc4.master_n)={vdd-0.3}
 .ic v(xadc.xc4.slave_p)={vdd} v(xadc.xc4.slave_n)={vdd-0.3}
-.ic v(xadc.xc4.xpreamp.gate_p)=0.45 v(xadc.xc4.xpreamp.gate_n)=0.45
 .ic v(xadc.xc5.master_p)={vdd} v(xadc.xc5.master_n)={vdd-0.3}
 .ic v(xadc.xc5.slave_p)={vdd} v(xadc.xc5.slave_n)={vdd-0.3}
-.ic v(xadc.xc5.xpreamp.gate_p)=0.45 v(xadc.xc5.xpreamp.gate_n)=0.45
 .ic v(xadc.xc6.master_p)={vdd} v(xadc.xc6.master_n)={vdd-0.3}
 .ic v(xadc.xc6.slave_p)={vdd} v(xadc.xc6.slave_n)={vdd-0.3}
-.ic v(xadc.xc6.xpreamp.gate_p)=0.45 v(xadc.xc6.xpreamp.gate_n)=0.45
 .ic v(xload1.xc0.master_p)={vdd} v(xload1.xc0.master_n)={vdd-0.3}
 .ic v(xload1.xc0.slave_p)={vdd} v(xload1.xc0.slave_n)={vdd-0.3}
-.ic v(xload1.xc0.xpreamp.gate_p)=0.45 v(xload1.xc0.xpreamp.gate_n)=0.45
 .ic v(xload1.xc1.master_p)={vdd} v(xload1.xc1.master_n)={vdd-0.3}
 .ic v(xload1.xc1.slave_p)={vdd} v(xload1.xc1.slave_n)={vdd-0.3}
-.ic v(xload1.xc1.xpreamp.gate_p)=0.45 v(xload1.xc1.xpreamp.gate_n)=0.45
 .ic v(xload1.xc2.master_p)={vdd} v(xload1.xc2.master_n)={vdd-0.3}
 .ic v(xload1.xc2.slave_p)={vdd} v(xload1.xc2.slave_n)={vdd-0.3}
-.ic v(xload1.xc2.xpreamp.gate_p)=0.45 v(xload1.xc2.xpreamp.gate_n)=0.45
 .ic v(xload1.xc3.master_p)={vdd} v(xload1.xc3.master_n)={vdd-0.3}
 .ic v(xload1.xc3.slave_p)={vdd} v(xload1.xc3.slave_n)={vdd-0.3}
-.ic v(xload1.xc3.xpreamp.gate_p)=0.45 v(xload1.xc3.xpreamp.gate_n)=0.45
 .ic v(xload1.xc4.master_p)={vdd} v(xload1.xc4.master_n)={vdd-0.3}
 .ic v(xload1.xc4.slave_p)={vdd} v(xload1.xc4.slave_n)={vdd-0.3}
-.ic v(xload1.xc4.xpreamp.gate_p)=0.45 v(xload1.xc4.xpreamp.gate_n)=0.45
 .ic v(xload1.xc5.master_p)={vdd} v(xload1.xc5.master_n)={vdd-0.3}
 .ic v(xload1.xc5.slave_p)={vdd} v(xload1.xc5.slave_n)={vdd-0.3}
-.ic v(xload1.xc5.xpreamp.gate_p)=0.45 v(xload1.xc5.xpreamp.gate_n)=0.45
 .ic v(xload1.xc6.master_p)={vdd} v(xload1.xc6.master_n)={vdd-0.3}
 .ic v(xload1.xc6.slave_p)={vdd} v(xload1.xc6.slave_n)={vdd-0.3}
-.ic v(xload1.xc6.xpreamp.gate_p)=0.45 v(xload1.xc6.xpreamp.gate_n)=0.45
 .ic v(xload2.xc0.master_p)={vdd} v(xload2.xc0.master_n)={vdd-0.3}
 .ic v(xload2.xc0.slave_p)={vdd} v(xload2.xc0.slave_n)={vdd-0.3}
-.ic v(xload2.xc0.xpreamp.gate_p)=0.45 v(xload2.xc0.xpreamp.gate_n)=0.45
 .ic v(xload2.xc1.master_p)={vdd} v(xload2.xc1.master_n)={vdd-0.3}
 .ic v(xload2.xc1.slave_p)={vdd} v(xload2.xc1.slave_n)={vdd-0.3}
-.ic v(xload2.xc1.xpreamp.gate_p)=0.45 v(xload2.xc1.xpreamp.gate_n)=0.45
 .ic v(xload2.xc2.master_p)={vdd} v(xload2.xc2.master_n)={vdd-0.3}
 .ic v(xload2.xc2.slave_p)={vdd} v(xload2.xc2.slave_n)={vdd-0.3}
-.ic v(xload2.xc2.xpreamp.gate_p)=0.45 v(xload2.xc2.xpreamp.gate_n)=0.45
 .ic v(xload2.xc3.master_p)={vdd} v(xload2.xc3.master_n)={vdd-0.3}
 .ic v(xload2.xc3.slave_p)={vdd} v(xload2.xc3.slave_n)={vdd-0.3}
-.ic v(xload2.xc3.xpreamp.gate_p)=0.45 v(xload2.xc3.xpreamp.gate_n)=0.45
 .ic v(xload2.xc4.master_p)={vdd} v(xload2.xc4.master_n)={vdd-0.3}
 .ic v(xload2.xc4.slave_p)={vdd} v(xload2.xc4.slave_n)={vdd-0.3}
-.ic v(xload2.xc4.xpreamp.gate_p)=0.45 v(xload2.xc4.xpreamp.gate_n)=0.45
 .ic v(xload2.xc5.master_p)={vdd} v(xload2.xc5.master_n)={vdd-0.3}
 .ic v(xload2.xc5.slave_p)={vdd} v(xload2.xc5.slave_n)={vdd-0.3}
-.ic v(xload2.xc5.xpreamp.gate_p)=0.45 v(xload2.xc5.xpreamp.gate_n)=0.45
 .ic v(xload2.xc6.master_p)={vdd} v(xload2.xc6.master_n)={vdd-0.3}
 .ic v(xload2.xc6.slave_p)={vdd} v(xload2.xc6.slave_n)={vdd-0.3}
-.ic v(xload2.xc6.xpreamp.gate_p)=0.45 v(xload2.xc6.xpreamp.gate_n)=0.45
 .ic v(xload3.xc0.master_p)={vdd} v(xload3.xc0.master_n)={vdd-0.3}
 .ic v(xload3.xc0.slave_p)={vdd} v(xload3.xc0.slave_n)={vdd-0.3}
-.ic v(xload3.xc0.xpreamp.gate_p)=0.45 v(xload3.xc0.xpreamp.gate_n)=0.45
 .ic v(xload3.xc1.master_p)={vdd} v(xload3.xc1.master_n)={vdd-0.3}
 .ic v(xload3.xc1.slave_p)={vdd} v(xload3.xc1.slave_n)={vdd-0.3}
-.ic v(xload3.xc1.xpreamp.gate_p)=0.45 v(xload3.xc1.xpreamp.gate_n)=0.45
 .ic v(xload3.xc2.master_p)={vdd} v(xload3.xc2.master_n)={vdd-0.3}
 .ic v(xload3.xc2.slave_p)={vdd} v(xload3.xc2.slave_n)={vdd-0.3}
-.ic v(xload3.xc2.xpreamp.gate_p)=0.45 v(xload3.xc2.xpreamp.gate_n)=0.45
 .ic v(xload3.xc3.master_p)={vdd} v(xload3.xc3.master_n)={vdd-0.3}
 .ic v(xload3.xc3.slave_p)={vdd} v(xload3.xc3.slave_n)={vdd-0.3}
-.ic v(xload3.xc3.xpreamp.gate_p)=0.45 v(xload3.xc3.xpreamp.gate_n)=0.45
 .ic v(xload3.xc4.master_p)={vdd} v(xload3.xc4.master_n)={vdd-0.3}
 .ic v(xload3.xc4.slave_p)={vdd} v(xload3.xc4.slave_n)={vdd-0.3}
-.ic v(xload3.xc4.xpreamp.gate_p)=0.45 v(xload3.xc4.xpreamp.gate_n)=0.45
 .ic v(xload3.xc5.master_p)={vdd} v(xload3.xc5.master_n)={vdd-0.3}
 .ic v(xload3.xc5.slave_p)={vdd} v(xload3.xc5.slave_n)={vdd-0.3}
-.ic v(xload3.xc5.xpreamp.gate_p)=0.45 v(xload3.xc5.xpreamp.gate_n)=0.45
 .ic v(xload3.xc6.master_p)={vdd} v(xload3.xc6.master_n)={vdd-0.3}
 .ic v(xload3.xc6.slave_p)={vdd} v(xload3.xc6.slave_n)={vdd-0.3}
-.ic v(xload3.xc6.xpreamp.gate_p)=0.45 v(xload3.xc6.xpreamp.gate_n)=0.45
 
 .control
 echo "wire_factor = $&wire_factor"

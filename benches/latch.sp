@@ -86,9 +86,7 @@ Cload6 load6 0 1f
 * DECIDED LATCHES
 * With AC-coupled clocks every latch sits at the clock crossing in the operating point, half on and
 * bistable, and the operating point fails at some corners. Each master and slave is held decided while
-* the transient's initial solution is found (no uic), and released when the transient starts. The
-* preamps' gates would otherwise float down to the shunt's level, so they are held at the ladder's
-* centre.
+* the transient's initial solution is found (no uic), and released when the transient starts.
 .ic v(xadc.xc0.master_p)={vdd} v(xadc.xc0.master_n)={vdd-0.3}
 .ic v(xadc.xc0.slave_p)={vdd} v(xadc.xc0.slave_n)={vdd-0.3}
 .ic v(xadc.xc1.master_p)={vdd} v(xadc.xc1.master_n)={vdd-0.3}
@@ -117,20 +115,6 @@ Cload6 load6 0 1f
 .ic v(xload.xc5.slave_p)={vdd} v(xload.xc5.slave_n)={vdd-0.3}
 .ic v(xload.xc6.master_p)={vdd} v(xload.xc6.master_n)={vdd-0.3}
 .ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
-.ic v(xadc.xc0.xpreamp.gate_p)=0.45 v(xadc.xc0.xpreamp.gate_n)=0.45
-.ic v(xadc.xc1.xpreamp.gate_p)=0.45 v(xadc.xc1.xpreamp.gate_n)=0.45
-.ic v(xadc.xc2.xpreamp.gate_p)=0.45 v(xadc.xc2.xpreamp.gate_n)=0.45
-.ic v(xadc.xc3.xpreamp.gate_p)=0.45 v(xadc.xc3.xpreamp.gate_n)=0.45
-.ic v(xadc.xc4.xpreamp.gate_p)=0.45 v(xadc.xc4.xpreamp.gate_n)=0.45
-.ic v(xadc.xc5.xpreamp.gate_p)=0.45 v(xadc.xc5.xpreamp.gate_n)=0.45
-.ic v(xadc.xc6.xpreamp.gate_p)=0.45 v(xadc.xc6.xpreamp.gate_n)=0.45
-.ic v(xload.xc0.xpreamp.gate_p)=0.45 v(xload.xc0.xpreamp.gate_n)=0.45
-.ic v(xload.xc1.xpreamp.gate_p)=0.45 v(xload.xc1.xpreamp.gate_n)=0.45
-.ic v(xload.xc2.xpreamp.gate_p)=0.45 v(xload.xc2.xpreamp.gate_n)=0.45
-.ic v(xload.xc3.xpreamp.gate_p)=0.45 v(xload.xc3.xpreamp.gate_n)=0.45
-.ic v(xload.xc4.xpreamp.gate_p)=0.45 v(xload.xc4.xpreamp.gate_n)=0.45
-.ic v(xload.xc5.xpreamp.gate_p)=0.45 v(xload.xc5.xpreamp.gate_n)=0.45
-.ic v(xload.xc6.xpreamp.gate_p)=0.45 v(xload.xc6.xpreamp.gate_n)=0.45
 
 .control
 save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrn[gm]

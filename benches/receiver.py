@@ -37,8 +37,11 @@ REFERENCE_CODE = 31       # 400 mVppd at the taps, where the thresholds are meas
 PRECURSORS = 2
 HISTORY = 32              # UI of data level ahead of the probe
 AFTER_PROBE = 56          # UI after the probe: flight time and memory
-COUPLING_GUESS = 0.88     # taps to held input, which places the staircase's levels; 0.87 to 0.90
-LEVEL_SPREAD = 12e-3      # the staircase holds each predicted threshold less and plus this
+# A threshold's level at the T/H input is its tap over the coupling ratio (0.87 to 0.91) and over
+# the T/H's gain from its input to the held value (0.86 to 0.99 on the staircase), so 1.11 to 1.33
+# times the tap. Three levels bracket that range for each outer threshold, two the middle one.
+LEVEL_RATIOS = (1.08, 1.21, 1.36)
+CENTRE_LEVEL = 10e-3
 QUIET = 2                 # periods at zero input while the clock buffers start
 SINE_FREQUENCY = 1.37e9   # not a divisor of 2 GHz, so the samples walk over the sine
 SINE_LEVEL = 0.5
@@ -242,9 +245,12 @@ def dc_level(setup, vcm_in):
 # THRESHOLDS
 
 def staircase_levels(taps):
-    """Held levels of the thresholds' staircase: each predicted threshold less and plus the spread."""
-    predicted = [(taps[f"rp{j}"] - taps[f"rn{j}"]) / COUPLING_GUESS for j in range(7)]
-    return np.sort([p + sign * LEVEL_SPREAD for p in predicted for sign in (-1, 1)])
+    """Levels of the thresholds' staircase at the T/H input, rising: three about each outer tap,
+    and two either side of zero for the middle one."""
+    levels = [-CENTRE_LEVEL, CENTRE_LEVEL]
+    for j in (0, 1, 2, 4, 5, 6):
+        levels += [(taps[f"rp{j}"] - taps[f"rn{j}"]) * ratio for ratio in LEVEL_RATIOS]
+    return np.sort(levels)
 
 
 def thresholds(setup, taps):
@@ -258,7 +264,7 @@ def thresholds(setup, taps):
     zero = np.zeros((4, 7, len(mismatch.PAIRS)))
     stop = staircase.stop_time(phase_fall(0), QUIET, len(levels))
     body = staircase.deck_body(setup.vdd, clock_sources(stop), code_sources(REFERENCE_CODE, setup.vdd),
-                               zero, levels, taps, phase_fall(0), QUIET, "thresholds.txt")
+                               zero, levels, taps, phase_fall(0), QUIET, "thresholds.txt", max_step=MAX_STEP)
     setup.run("thresholds", "comparator thresholds, clocked staircase", body, parents=True)
     t, data = staircase.read_table(setup.folder / "thresholds" / "thresholds.txt", staircase.saved_nodes())
     first = staircase.first_read(phase_fall(0), QUIET)

@@ -105,8 +105,29 @@ First sizing, thresholds bench at tt (code 27, 405.9 mVppd at the T/H input):
 | Wrong decisions on the staircase | 0 |
 
 - The measured DNL agrees with the offsets alone within 0.16 mV at each draw.
-- At ss_hot the first sizing's reset left 0.055 LSB of the previous input on the gates. The second sizing widens the gate switches to 10 fins a side, the hold short to 6 fins and their drives. At tt it gives k = 0.895, a least gain of 2.78, 0.69 mV rms of reset noise and a tap kick left of 0.0004 LSB. Its DNL at tt and its runs at the other corners had not finished when this was written.
+- At ss_hot the first sizing's reset left 0.055 LSB of the previous input on the gates. The second sizing widens the gate switches to 10 fins a side, the hold short to 6 fins and their drives.
+
+Second sizing, thresholds bench at every corner (`signoff sim signoff/vibrad.toml thresholds_sampled --corner C`, runs of 2026-12-20 on the cell as the slice now takes it). Each corner runs at the code nearest 400 mVppd at the T/H input; DNL is untrimmed, over the four sub-ADCs:
+
+| Corner | Code | FS at T/H input | k | Least gain | DNL A, B, C | Equation against measured | Reset noise | Input left on the gates | Wrong decisions |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 27 | 401.4 mVppd | 0.895 | 2.78 | 0.382, 0.345, 0.342 LSB | within 0.33 mV | 0.69 mV rms | 0.0021 | 0 |
+| ss_cold | 30 | 394.6 mVppd | 0.906 | 3.01 | 0.391, 0.354, 0.352 LSB | within 0.29 mV | 0.57 mV rms | 0.0011 | 0 |
+| ss_hot | 30 | 394.6 mVppd | 0.904 | 2.16 | 0.396, 0.355, 0.355 LSB | within 0.20 mV | 0.75 mV rms | 0.0021 | 0 |
+| ff_cold | 24 | 403.1 mVppd | 0.878 | 3.35 | 0.379, 0.348, 0.345 LSB | within 0.52 mV | 0.65 mV rms | 0.0035 | 0 |
+| ff_hot | 24 | 400.0 mVppd | 0.879 | 2.41 | 0.384, 0.345, 0.344 LSB | within 0.36 mV | 0.85 mV rms | 0.0038 | 0 |
+
+"Equation against measured" compares each drawn threshold with the nominal one moved by the draw's offset over its threshold's coupling ratio, which is how the model now places a draw. "Input left on the gates" is the share of a 0.2 V pulse at T/H 0's return to track that sub-ADC 0's gates keep at the next sample. The hold-node load is 3.7 to 4.3 fF a comparator, the T/H gain from its input to the latch edge 0.953 to 0.992, and the ladder tap kick left at the next reset 0.0004 to 0.0008 LSB.
+
+### Into the slice
+
+The structure held at every corner, so it replaced the two-pair preamp. `circuits/preamp.sp` is now the one-pair preamp (the two-pair one is `circuits/preamp_pairs.sp`, kept for the record benches above), and `comparator`, `subadc` and `slice` carry phase k's CMOS clock pair to the preamps of sub-ADC k, so each clock buffer drives seven more reset gates. Each comparator carries one draw, filled one value a comparator in the usual order (`vibrad.mismatch.PAIRS`).
+
+Two parts of the model changed with it:
+
+- A threshold exists only while the clocks run, so the model's thresholds come from a clocked staircase (`benches/staircase.py`, shared with the thresholds bench): four clock buffers, T/Hs and sub-ADCs on the ladder at code 31, 20 levels, three about each outer threshold and two about the middle one. The first placing, two levels 12 mV either side of each tap over 0.88, missed the top threshold at ss_hot and with doubled wire at tt: the T/H, which now starts every track from zero, holds only 0.87 to 0.91 of a level at ss_hot, so the highest level fell 5 mV short of the top threshold. A draw's thresholds are the nominal ones moved by the offset over the coupling ratio, as in the table.
+- The T/H fit took T/H k+1's tracking output as its reference. The preamps now short each hold node before its track, so that T/H starts from zero and is no longer a tracking reference: the first lane run at tt gave an agreement of 17.7 % and 11.4 mV rms between the held voltages and the model. The fit now takes a tracking T/H in the front end of the pulse runs, on the same sine.
 
 ### Status
 
-The structure passes every criterion that has been run at tt, and the DNL of draws A to C is 0.35 to 0.39 LSB there, against 0.62 LSB for the two-pair preamp. The row's decision still needs the second sizing at all five corners, the resolve deck over the corners, and then the slice itself. That means the comparator, sub-ADC and slice wiring, the clock buffers' added fan-out, the model's thresholds taken through the clocked preamp, the latch and comparator benches and the lane at every corner. None of these has been run. The slice still uses `preamp`, and no row reads the two new benches.
+Fixed. The DNL row itself stays listed until the sub-ADC bench is built (issue 8); the lane, latch and comparator runs on the new preamp are in the README's results.
