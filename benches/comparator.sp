@@ -103,9 +103,9 @@ Ccap3 cap3 0 2f
 * DECIDED LATCHES
 * With AC-coupled clocks every latch sits at the clock crossing in the operating point, half on and
 * bistable. Each master and slave is held decided while the transient's initial solution is found (no
-* uic), and released when the transient starts. The preamps' gates are left free: held at one level
-* while the switches conduct, they pulled the taps with them (the top reference read 36.9 mV at the
-* operating point and 80 mV at 1.3 ns, against 131.6 mV when free, at tt).
+* uic), and released when the transient starts. The preamps' gates only get a starting guess: held
+* at one level while the switches conduct, they pulled the taps with them (the top reference read
+* 36.9 mV at the operating point and 80 mV at 1.3 ns, against 131.6 mV when free, at tt).
 .ic v(xadc.xc0.master_p)={vdd} v(xadc.xc0.master_n)={vdd-0.3}
 .ic v(xadc.xc0.slave_p)={vdd} v(xadc.xc0.slave_n)={vdd-0.3}
 .ic v(xadc.xc1.master_p)={vdd} v(xadc.xc1.master_n)={vdd-0.3}
@@ -162,6 +162,38 @@ Ccap3 cap3 0 2f
 .ic v(xload3.xc5.slave_p)={vdd} v(xload3.xc5.slave_n)={vdd-0.3}
 .ic v(xload3.xc6.master_p)={vdd} v(xload3.xc6.master_n)={vdd-0.3}
 .ic v(xload3.xc6.slave_p)={vdd} v(xload3.xc6.slave_n)={vdd-0.3}
+
+* GATES
+* A starting guess for the preamps' gates, at the ladder's centre. It is released within the
+* operating point's iterations, so it pulls no tap, where .ic did (doc/failures/comparator-bench-gate-ic.md).
+.nodeset v(xadc.xc0.xpreamp.gate_p)=0.45 v(xadc.xc0.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc1.xpreamp.gate_p)=0.45 v(xadc.xc1.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc2.xpreamp.gate_p)=0.45 v(xadc.xc2.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc3.xpreamp.gate_p)=0.45 v(xadc.xc3.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc4.xpreamp.gate_p)=0.45 v(xadc.xc4.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc5.xpreamp.gate_p)=0.45 v(xadc.xc5.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc6.xpreamp.gate_p)=0.45 v(xadc.xc6.xpreamp.gate_n)=0.45
+.nodeset v(xload1.xc0.xpreamp.gate_p)=0.45 v(xload1.xc0.xpreamp.gate_n)=0.45
+.nodeset v(xload1.xc1.xpreamp.gate_p)=0.45 v(xload1.xc1.xpreamp.gate_n)=0.45
+.nodeset v(xload1.xc2.xpreamp.gate_p)=0.45 v(xload1.xc2.xpreamp.gate_n)=0.45
+.nodeset v(xload1.xc3.xpreamp.gate_p)=0.45 v(xload1.xc3.xpreamp.gate_n)=0.45
+.nodeset v(xload1.xc4.xpreamp.gate_p)=0.45 v(xload1.xc4.xpreamp.gate_n)=0.45
+.nodeset v(xload1.xc5.xpreamp.gate_p)=0.45 v(xload1.xc5.xpreamp.gate_n)=0.45
+.nodeset v(xload1.xc6.xpreamp.gate_p)=0.45 v(xload1.xc6.xpreamp.gate_n)=0.45
+.nodeset v(xload2.xc0.xpreamp.gate_p)=0.45 v(xload2.xc0.xpreamp.gate_n)=0.45
+.nodeset v(xload2.xc1.xpreamp.gate_p)=0.45 v(xload2.xc1.xpreamp.gate_n)=0.45
+.nodeset v(xload2.xc2.xpreamp.gate_p)=0.45 v(xload2.xc2.xpreamp.gate_n)=0.45
+.nodeset v(xload2.xc3.xpreamp.gate_p)=0.45 v(xload2.xc3.xpreamp.gate_n)=0.45
+.nodeset v(xload2.xc4.xpreamp.gate_p)=0.45 v(xload2.xc4.xpreamp.gate_n)=0.45
+.nodeset v(xload2.xc5.xpreamp.gate_p)=0.45 v(xload2.xc5.xpreamp.gate_n)=0.45
+.nodeset v(xload2.xc6.xpreamp.gate_p)=0.45 v(xload2.xc6.xpreamp.gate_n)=0.45
+.nodeset v(xload3.xc0.xpreamp.gate_p)=0.45 v(xload3.xc0.xpreamp.gate_n)=0.45
+.nodeset v(xload3.xc1.xpreamp.gate_p)=0.45 v(xload3.xc1.xpreamp.gate_n)=0.45
+.nodeset v(xload3.xc2.xpreamp.gate_p)=0.45 v(xload3.xc2.xpreamp.gate_n)=0.45
+.nodeset v(xload3.xc3.xpreamp.gate_p)=0.45 v(xload3.xc3.xpreamp.gate_n)=0.45
+.nodeset v(xload3.xc4.xpreamp.gate_p)=0.45 v(xload3.xc4.xpreamp.gate_n)=0.45
+.nodeset v(xload3.xc5.xpreamp.gate_p)=0.45 v(xload3.xc5.xpreamp.gate_n)=0.45
+.nodeset v(xload3.xc6.xpreamp.gate_p)=0.45 v(xload3.xc6.xpreamp.gate_n)=0.45
 
 .control
 echo "wire_factor = $&wire_factor"

@@ -116,6 +116,24 @@ Cload6 load6 0 1f
 .ic v(xload.xc6.master_p)={vdd} v(xload.xc6.master_n)={vdd-0.3}
 .ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
 
+* GATES
+* A starting guess for the preamps' gates, at the ladder's centre. It is released within the
+* operating point's iterations, so it pulls no tap, where .ic did (doc/failures/comparator-bench-gate-ic.md).
+.nodeset v(xadc.xc0.xpreamp.gate_p)=0.45 v(xadc.xc0.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc1.xpreamp.gate_p)=0.45 v(xadc.xc1.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc2.xpreamp.gate_p)=0.45 v(xadc.xc2.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc3.xpreamp.gate_p)=0.45 v(xadc.xc3.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc4.xpreamp.gate_p)=0.45 v(xadc.xc4.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc5.xpreamp.gate_p)=0.45 v(xadc.xc5.xpreamp.gate_n)=0.45
+.nodeset v(xadc.xc6.xpreamp.gate_p)=0.45 v(xadc.xc6.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc0.xpreamp.gate_p)=0.45 v(xload.xc0.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc1.xpreamp.gate_p)=0.45 v(xload.xc1.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc2.xpreamp.gate_p)=0.45 v(xload.xc2.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc3.xpreamp.gate_p)=0.45 v(xload.xc3.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc4.xpreamp.gate_p)=0.45 v(xload.xc4.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc5.xpreamp.gate_p)=0.45 v(xload.xc5.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc6.xpreamp.gate_p)=0.45 v(xload.xc6.xpreamp.gate_n)=0.45
+
 .control
 save all @n.xload.xc3.xmaster.nrp[gm] @n.xload.xc3.xmaster.nrn[gm]
 tran 0.5p 2.5n 0 1p

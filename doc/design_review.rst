@@ -103,7 +103,7 @@ Findings
    * - L2
      - The latch and comparator benches took an ideal 40 uA bias and ideal +-150 mV clocks, so their rows were met on conditions that the slice does not have.
      - serious
-     - Both benches take their bias from the bias cell and their clocks from bench phases through clkbuf with a whole sub-ADC and its T/H on each buffer, the input from the T/H at the CTLE's common mode, and the references from the ladder.
+     - Both benches take their bias from the bias cell, their clocks from bench phases through clkbuf, the input from the T/H at the CTLE's common mode, and the references from the ladder. The comparator bench has all four T/Hs and sub-ADCs on the four buffers, as the slice; the latch bench has two sub-ADCs and two T/Hs, wired so that each of its two buffers carries a T/H, seven latch pairs and seven preamp resets, as in the slice.
      - The latch and comparator benches (latch_swing, comparator_resolve).
    * - L3
      - The held T/H voltages agreed with the model within 3 % at ss_hot while 30 of 127 bits were wrong, so the agreement row cannot see the comparators.
@@ -138,5 +138,5 @@ Findings
    * - L9
      - With two preamp pairs at equal transconductance each threshold moves by dvt_in + dvt_ref, and draw C gives a DNL of 0.62 LSB against +-0.6 LSB.
      - serious
-     - Not yet fixed in the slice, after three recorded attempts. A reference pair at 0.71 of the input pair's transconductance leaves the ladder no headroom above code 43 to 47. A degenerated differential-difference preamp holds the draws (0.53 to 0.56 LSB for draw C) but its gain of 0.46 to 0.59 is far under what the master latch needs. One input pair with the reference sampled on coupling capacitors (circuits/preamp_sampled.sp, a reset while the T/H holds after the master has latched) gives 0.35 to 0.39 LSB for draws A to C and a gain of 2.6 at tt. It is not yet run at the other corners with its second sizing, nor built into the slice.
-     - The thresholds bench (draw C, 0.608 to 0.622 LSB over the corners), the thresholds_sampled bench (attempt 3) and the subadc_dnl row, which stays listed.
+     - After two recorded attempts that failed (a reference pair at 0.71 of the input pair's transconductance left the ladder no headroom above code 43 to 47; a degenerated differential-difference preamp had a gain of 0.46 to 0.59), the third is in the slice: one input pair whose gates take the held input through 20 fF coupling capacitors, with a reset while the T/H still holds and the master has latched (hold nodes shorted, gates tied to the crossed taps). Each comparator carries one draw. The comparator, sub-ADC and slice carry phase k's CMOS clock to the preamps, and the model takes its thresholds from a clocked staircase.
+     - The thresholds bench of the input structure (thresholds_sampled, draws A to C through four T/Hs and clock buffers on the ladder): 0.34 to 0.40 LSB at all five corners, runs of 2026-12-20. The subadc_dnl row stays listed until the sub-ADC bench is built. The lane, comparator and latch rows on the new preamp (CI).

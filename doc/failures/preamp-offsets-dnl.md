@@ -130,4 +130,4 @@ Two parts of the model changed with it:
 
 ### Status
 
-Fixed. The DNL row itself stays listed until the sub-ADC bench is built (issue 8); the lane, latch and comparator runs on the new preamp are in the README's results.
+The structure is in the slice. The DNL row itself stays listed until the sub-ADC bench (four sub-ADCs behind their T/Hs on the shared ladder at 400 mVppd, draws A to C) is built; the lane, latch and comparator runs on the new preamp are in the README's results.
