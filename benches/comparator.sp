@@ -36,8 +36,6 @@ Vstimn thn ctn pwl(0 {sense*fs/2} {tk-275p} {sense*fs/2} {tk-225p} {-level/2} {t
 * TRACK AND HOLDS
 Xth0 thp thn cap0 cmosb0 hp0 hn0 vdd 0 track_hold
 Xth1 thp thn cap1 cmosb1 hp1 hn1 vdd 0 track_hold
-Xth2 thp thn cap2 cmosb2 hp2 hn2 vdd 0 track_hold
-Xth3 thp thn cap3 cmosb3 hp3 hn3 vdd 0 track_hold
 
 * LADDER AT CODE 27
 * The code nearest 400 mVppd at the T/H input with the sampled reference at tt.
@@ -50,16 +48,14 @@ Vcode5 code5 0 0
 Xladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd 0 ladder
 
 * SUB-ADCS
-* Sub-ADC 0 holds the comparators under test (3 at threshold 0, 6 at +3 LSB). The other three load the
-* clock buffers, the T/Hs, the CTLE and the ladder as in the slice.
+* Sub-ADC 0 holds the comparators under test (3 at threshold 0, 6 at +3 LSB). The second sub-ADC
+* latches on buffer 0, as sub-ADC 3 does, and its preamps reset on buffer 1, as sub-ADC 1's do, so each
+* buffer carries the slice's load: a T/H, seven latch pairs with their converters and seven preamp
+* resets. Buffers 2 and 3 sit on the swapped pairs as in the slice and load the bench phases only.
 Xadc hp0 hn0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp1 lckn1 cap1 cmosb1 cap0 cmosb0
 + dut0 dut1 dut2 dut3 dut4 dut5 dut6 vbn vdd 0 subadc
-Xload1 hp1 hn1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp2 lckn2 cap2 cmosb2 cap1 cmosb1
-+ load1_0 load1_1 load1_2 load1_3 load1_4 load1_5 load1_6 vbn vdd 0 subadc
-Xload2 hp2 hn2 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp3 lckn3 cap3 cmosb3 cap2 cmosb2
-+ load2_0 load2_1 load2_2 load2_3 load2_4 load2_5 load2_6 vbn vdd 0 subadc
-Xload3 hp3 hn3 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0 cap3 cmosb3
-+ load3_0 load3_1 load3_2 load3_3 load3_4 load3_5 load3_6 vbn vdd 0 subadc
+Xload hp1 hn1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0 cap1 cmosb1
++ load0 load1 load2 load3 load4 load5 load6 vbn vdd 0 subadc
 
 * CAPTURE FLOPS
 Cdut0 dut0 0 1f
@@ -69,31 +65,15 @@ Cdut3 dut3 0 1f
 Cdut4 dut4 0 1f
 Cdut5 dut5 0 1f
 Cdut6 dut6 0 1f
-Cload1_0 load1_0 0 1f
-Cload1_1 load1_1 0 1f
-Cload1_2 load1_2 0 1f
-Cload1_3 load1_3 0 1f
-Cload1_4 load1_4 0 1f
-Cload1_5 load1_5 0 1f
-Cload1_6 load1_6 0 1f
-Cload2_0 load2_0 0 1f
-Cload2_1 load2_1 0 1f
-Cload2_2 load2_2 0 1f
-Cload2_3 load2_3 0 1f
-Cload2_4 load2_4 0 1f
-Cload2_5 load2_5 0 1f
-Cload2_6 load2_6 0 1f
-Cload3_0 load3_0 0 1f
-Cload3_1 load3_1 0 1f
-Cload3_2 load3_2 0 1f
-Cload3_3 load3_3 0 1f
-Cload3_4 load3_4 0 1f
-Cload3_5 load3_5 0 1f
-Cload3_6 load3_6 0 1f
+Cload0 load0 0 1f
+Cload1 load1 0 1f
+Cload2 load2 0 1f
+Cload3 load3 0 1f
+Cload4 load4 0 1f
+Cload5 load5 0 1f
+Cload6 load6 0 1f
 Ccap0 cap0 0 2f
 Ccap1 cap1 0 2f
-Ccap2 cap2 0 2f
-Ccap3 cap3 0 2f
 
 .csparam wire_factor = {wire_cmp}
 .csparam t_sample = {tk}
@@ -120,48 +100,20 @@ Ccap3 cap3 0 2f
 .ic v(xadc.xc5.slave_p)={vdd} v(xadc.xc5.slave_n)={vdd-0.3}
 .ic v(xadc.xc6.master_p)={vdd} v(xadc.xc6.master_n)={vdd-0.3}
 .ic v(xadc.xc6.slave_p)={vdd} v(xadc.xc6.slave_n)={vdd-0.3}
-.ic v(xload1.xc0.master_p)={vdd} v(xload1.xc0.master_n)={vdd-0.3}
-.ic v(xload1.xc0.slave_p)={vdd} v(xload1.xc0.slave_n)={vdd-0.3}
-.ic v(xload1.xc1.master_p)={vdd} v(xload1.xc1.master_n)={vdd-0.3}
-.ic v(xload1.xc1.slave_p)={vdd} v(xload1.xc1.slave_n)={vdd-0.3}
-.ic v(xload1.xc2.master_p)={vdd} v(xload1.xc2.master_n)={vdd-0.3}
-.ic v(xload1.xc2.slave_p)={vdd} v(xload1.xc2.slave_n)={vdd-0.3}
-.ic v(xload1.xc3.master_p)={vdd} v(xload1.xc3.master_n)={vdd-0.3}
-.ic v(xload1.xc3.slave_p)={vdd} v(xload1.xc3.slave_n)={vdd-0.3}
-.ic v(xload1.xc4.master_p)={vdd} v(xload1.xc4.master_n)={vdd-0.3}
-.ic v(xload1.xc4.slave_p)={vdd} v(xload1.xc4.slave_n)={vdd-0.3}
-.ic v(xload1.xc5.master_p)={vdd} v(xload1.xc5.master_n)={vdd-0.3}
-.ic v(xload1.xc5.slave_p)={vdd} v(xload1.xc5.slave_n)={vdd-0.3}
-.ic v(xload1.xc6.master_p)={vdd} v(xload1.xc6.master_n)={vdd-0.3}
-.ic v(xload1.xc6.slave_p)={vdd} v(xload1.xc6.slave_n)={vdd-0.3}
-.ic v(xload2.xc0.master_p)={vdd} v(xload2.xc0.master_n)={vdd-0.3}
-.ic v(xload2.xc0.slave_p)={vdd} v(xload2.xc0.slave_n)={vdd-0.3}
-.ic v(xload2.xc1.master_p)={vdd} v(xload2.xc1.master_n)={vdd-0.3}
-.ic v(xload2.xc1.slave_p)={vdd} v(xload2.xc1.slave_n)={vdd-0.3}
-.ic v(xload2.xc2.master_p)={vdd} v(xload2.xc2.master_n)={vdd-0.3}
-.ic v(xload2.xc2.slave_p)={vdd} v(xload2.xc2.slave_n)={vdd-0.3}
-.ic v(xload2.xc3.master_p)={vdd} v(xload2.xc3.master_n)={vdd-0.3}
-.ic v(xload2.xc3.slave_p)={vdd} v(xload2.xc3.slave_n)={vdd-0.3}
-.ic v(xload2.xc4.master_p)={vdd} v(xload2.xc4.master_n)={vdd-0.3}
-.ic v(xload2.xc4.slave_p)={vdd} v(xload2.xc4.slave_n)={vdd-0.3}
-.ic v(xload2.xc5.master_p)={vdd} v(xload2.xc5.master_n)={vdd-0.3}
-.ic v(xload2.xc5.slave_p)={vdd} v(xload2.xc5.slave_n)={vdd-0.3}
-.ic v(xload2.xc6.master_p)={vdd} v(xload2.xc6.master_n)={vdd-0.3}
-.ic v(xload2.xc6.slave_p)={vdd} v(xload2.xc6.slave_n)={vdd-0.3}
-.ic v(xload3.xc0.master_p)={vdd} v(xload3.xc0.master_n)={vdd-0.3}
-.ic v(xload3.xc0.slave_p)={vdd} v(xload3.xc0.slave_n)={vdd-0.3}
-.ic v(xload3.xc1.master_p)={vdd} v(xload3.xc1.master_n)={vdd-0.3}
-.ic v(xload3.xc1.slave_p)={vdd} v(xload3.xc1.slave_n)={vdd-0.3}
-.ic v(xload3.xc2.master_p)={vdd} v(xload3.xc2.master_n)={vdd-0.3}
-.ic v(xload3.xc2.slave_p)={vdd} v(xload3.xc2.slave_n)={vdd-0.3}
-.ic v(xload3.xc3.master_p)={vdd} v(xload3.xc3.master_n)={vdd-0.3}
-.ic v(xload3.xc3.slave_p)={vdd} v(xload3.xc3.slave_n)={vdd-0.3}
-.ic v(xload3.xc4.master_p)={vdd} v(xload3.xc4.master_n)={vdd-0.3}
-.ic v(xload3.xc4.slave_p)={vdd} v(xload3.xc4.slave_n)={vdd-0.3}
-.ic v(xload3.xc5.master_p)={vdd} v(xload3.xc5.master_n)={vdd-0.3}
-.ic v(xload3.xc5.slave_p)={vdd} v(xload3.xc5.slave_n)={vdd-0.3}
-.ic v(xload3.xc6.master_p)={vdd} v(xload3.xc6.master_n)={vdd-0.3}
-.ic v(xload3.xc6.slave_p)={vdd} v(xload3.xc6.slave_n)={vdd-0.3}
+.ic v(xload.xc0.master_p)={vdd} v(xload.xc0.master_n)={vdd-0.3}
+.ic v(xload.xc0.slave_p)={vdd} v(xload.xc0.slave_n)={vdd-0.3}
+.ic v(xload.xc1.master_p)={vdd} v(xload.xc1.master_n)={vdd-0.3}
+.ic v(xload.xc1.slave_p)={vdd} v(xload.xc1.slave_n)={vdd-0.3}
+.ic v(xload.xc2.master_p)={vdd} v(xload.xc2.master_n)={vdd-0.3}
+.ic v(xload.xc2.slave_p)={vdd} v(xload.xc2.slave_n)={vdd-0.3}
+.ic v(xload.xc3.master_p)={vdd} v(xload.xc3.master_n)={vdd-0.3}
+.ic v(xload.xc3.slave_p)={vdd} v(xload.xc3.slave_n)={vdd-0.3}
+.ic v(xload.xc4.master_p)={vdd} v(xload.xc4.master_n)={vdd-0.3}
+.ic v(xload.xc4.slave_p)={vdd} v(xload.xc4.slave_n)={vdd-0.3}
+.ic v(xload.xc5.master_p)={vdd} v(xload.xc5.master_n)={vdd-0.3}
+.ic v(xload.xc5.slave_p)={vdd} v(xload.xc5.slave_n)={vdd-0.3}
+.ic v(xload.xc6.master_p)={vdd} v(xload.xc6.master_n)={vdd-0.3}
+.ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
 
 * GATES
 * A starting guess for the preamps' gates, at the ladder's centre. It is released within the
@@ -173,27 +125,13 @@ Ccap3 cap3 0 2f
 .nodeset v(xadc.xc4.xpreamp.gate_p)=0.45 v(xadc.xc4.xpreamp.gate_n)=0.45
 .nodeset v(xadc.xc5.xpreamp.gate_p)=0.45 v(xadc.xc5.xpreamp.gate_n)=0.45
 .nodeset v(xadc.xc6.xpreamp.gate_p)=0.45 v(xadc.xc6.xpreamp.gate_n)=0.45
-.nodeset v(xload1.xc0.xpreamp.gate_p)=0.45 v(xload1.xc0.xpreamp.gate_n)=0.45
-.nodeset v(xload1.xc1.xpreamp.gate_p)=0.45 v(xload1.xc1.xpreamp.gate_n)=0.45
-.nodeset v(xload1.xc2.xpreamp.gate_p)=0.45 v(xload1.xc2.xpreamp.gate_n)=0.45
-.nodeset v(xload1.xc3.xpreamp.gate_p)=0.45 v(xload1.xc3.xpreamp.gate_n)=0.45
-.nodeset v(xload1.xc4.xpreamp.gate_p)=0.45 v(xload1.xc4.xpreamp.gate_n)=0.45
-.nodeset v(xload1.xc5.xpreamp.gate_p)=0.45 v(xload1.xc5.xpreamp.gate_n)=0.45
-.nodeset v(xload1.xc6.xpreamp.gate_p)=0.45 v(xload1.xc6.xpreamp.gate_n)=0.45
-.nodeset v(xload2.xc0.xpreamp.gate_p)=0.45 v(xload2.xc0.xpreamp.gate_n)=0.45
-.nodeset v(xload2.xc1.xpreamp.gate_p)=0.45 v(xload2.xc1.xpreamp.gate_n)=0.45
-.nodeset v(xload2.xc2.xpreamp.gate_p)=0.45 v(xload2.xc2.xpreamp.gate_n)=0.45
-.nodeset v(xload2.xc3.xpreamp.gate_p)=0.45 v(xload2.xc3.xpreamp.gate_n)=0.45
-.nodeset v(xload2.xc4.xpreamp.gate_p)=0.45 v(xload2.xc4.xpreamp.gate_n)=0.45
-.nodeset v(xload2.xc5.xpreamp.gate_p)=0.45 v(xload2.xc5.xpreamp.gate_n)=0.45
-.nodeset v(xload2.xc6.xpreamp.gate_p)=0.45 v(xload2.xc6.xpreamp.gate_n)=0.45
-.nodeset v(xload3.xc0.xpreamp.gate_p)=0.45 v(xload3.xc0.xpreamp.gate_n)=0.45
-.nodeset v(xload3.xc1.xpreamp.gate_p)=0.45 v(xload3.xc1.xpreamp.gate_n)=0.45
-.nodeset v(xload3.xc2.xpreamp.gate_p)=0.45 v(xload3.xc2.xpreamp.gate_n)=0.45
-.nodeset v(xload3.xc3.xpreamp.gate_p)=0.45 v(xload3.xc3.xpreamp.gate_n)=0.45
-.nodeset v(xload3.xc4.xpreamp.gate_p)=0.45 v(xload3.xc4.xpreamp.gate_n)=0.45
-.nodeset v(xload3.xc5.xpreamp.gate_p)=0.45 v(xload3.xc5.xpreamp.gate_n)=0.45
-.nodeset v(xload3.xc6.xpreamp.gate_p)=0.45 v(xload3.xc6.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc0.xpreamp.gate_p)=0.45 v(xload.xc0.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc1.xpreamp.gate_p)=0.45 v(xload.xc1.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc2.xpreamp.gate_p)=0.45 v(xload.xc2.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc3.xpreamp.gate_p)=0.45 v(xload.xc3.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc4.xpreamp.gate_p)=0.45 v(xload.xc4.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc5.xpreamp.gate_p)=0.45 v(xload.xc5.xpreamp.gate_n)=0.45
+.nodeset v(xload.xc6.xpreamp.gate_p)=0.45 v(xload.xc6.xpreamp.gate_n)=0.45
 
 .control
 echo "wire_factor = $&wire_factor"
@@ -211,6 +149,8 @@ echo "reference_top_mv = $&top_mv"
 * The preamp divides the reference by its coupling ratio, so the threshold is found first. Two runs to
 * the sampling edge at 4 mV either side of the reference over 0.89 give the held values and preamp
 * outputs, whose zero crossing is the threshold, and the third run holds 2 mV beyond it.
+* The time step is capped at 2 ps, and the resolve time is read on the time points, so it is
+* quantized to 2 ps at most.
 * A case resolves when its output reaches 0.2 or 0.8 vdd on the right side and stays there until
 * the retiming latch reopens, 750 ps after the sampling edge. One that never does prints 750 ps.
 set worst = 0
@@ -252,7 +192,7 @@ foreach k 1 2 3 4
     set applied_value = $&applied
     alterparam level = $applied_value
     reset
-    tran 0.5p $stop 0 1p
+    tran 0.5p $stop 0 2p
     if $k le 2
       let out = v(dut3)
       let slave = $sense*(v(xadc.xc3.slave_p)-v(xadc.xc3.slave_n))

@@ -103,7 +103,7 @@ Findings
    * - L2
      - The latch and comparator benches took an ideal 40 uA bias and ideal +-150 mV clocks, so their rows were met on conditions that the slice does not have.
      - serious
-     - Both benches take their bias from the bias cell, their clocks from bench phases through clkbuf, the input from the T/H at the CTLE's common mode, and the references from the ladder. The comparator bench has all four T/Hs and sub-ADCs on the four buffers, as the slice; the latch bench has two sub-ADCs and two T/Hs, wired so that each of its two buffers carries a T/H, seven latch pairs and seven preamp resets, as in the slice.
+     - Both benches take their bias from the bias cell, their clocks from bench phases through clkbuf, the input from the T/H at the CTLE's common mode, and the references from the ladder. Each bench has two sub-ADCs and two T/Hs, wired so that each of its two buffers carries a T/H, seven latch pairs with their converters and seven preamp resets, as in the slice.
      - The latch and comparator benches (latch_swing, comparator_resolve).
    * - L3
      - The held T/H voltages agreed with the model within 3 % at ss_hot while 30 of 127 bits were wrong, so the agreement row cannot see the comparators.
