@@ -99,13 +99,7 @@ class Setup:
 
     def table(self, name, columns):
         """Time and the named columns of a run's wrdata table."""
-        path = self.folder / name / f"{name}.txt"
-        if not path.exists():
-            raise spice.SpiceError(f"{name} run wrote no table")
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-        if data.shape[1] != len(columns) + 1 or not np.all(np.isfinite(data)):
-            raise spice.SpiceError(f"{name} table is garbled")
-        return data[:, 0], dict(zip(columns, data[:, 1:].T))
+        return spice.read_table(self.folder / name / f"{name}.txt", columns)
 
 
 # BENCH SOURCES
@@ -266,7 +260,7 @@ def thresholds(setup, taps):
     body = staircase.deck_body(setup.vdd, clock_sources(stop), code_sources(REFERENCE_CODE, setup.vdd),
                                zero, levels, taps, phase_fall(0), QUIET, "thresholds.txt", max_step=MAX_STEP)
     setup.run("thresholds", "comparator thresholds, clocked staircase", body, parents=True)
-    t, data = staircase.read_table(setup.folder / "thresholds" / "thresholds.txt", staircase.saved_nodes())
+    t, data = setup.table("thresholds", staircase.saved_nodes())
     first = staircase.first_read(phase_fall(0), QUIET)
     found = [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, len(levels)) for k in range(4)]
     return (np.array([f["thresholds"] for f in found]), np.array([f["gains"] for f in found]),

@@ -147,15 +147,6 @@ def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, p
     return "\n".join(lines)
 
 
-def read_table(path, columns):
-    if not path.exists():
-        raise spice.SpiceError(f"{path} was not written")
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(columns) + 1 or not np.all(np.isfinite(data)):
-        raise spice.SpiceError(f"{path} is garbled")
-    return data[:, 0], dict(zip(columns, data[:, 1:].T))
-
-
 # INSTANTS
 
 def instants(t, data, k, vdd, first):

@@ -84,7 +84,7 @@ def run_staircase(setup, name, code, offsets, taps, levels=None):
                                receiver.code_sources(code, setup.vdd), offsets, levels, taps,
                                PHASE0, QUIET_PERIODS, table, pulse=PULSE, max_step=MAX_STEP)
     setup.run(name, f"sampled-reference thresholds at code {code}, {name}", body, parents=True)
-    return staircase.read_table(setup.folder / name / table, staircase.saved_nodes())
+    return spice.read_table(setup.folder / name / table, staircase.saved_nodes())
 
 
 def stop_time(count):

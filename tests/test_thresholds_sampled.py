@@ -126,19 +126,19 @@ def test_read_table_rejects_a_garbled_table(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text("time a b\n0 1 2\n1 nan 3\n")
     with pytest.raises(spice.SpiceError):
-        staircase.read_table(path, ["a", "b"])
+        spice.read_table(path, ["a", "b"])
 
 
 def test_read_table_rejects_missing_columns(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text("time a\n0 1\n1 2\n")
     with pytest.raises(spice.SpiceError):
-        staircase.read_table(path, ["a", "b"])
+        spice.read_table(path, ["a", "b"])
 
 
 def test_read_table_rejects_a_missing_file(tmp_path):
     with pytest.raises(spice.SpiceError):
-        staircase.read_table(tmp_path / "none.txt", ["a"])
+        spice.read_table(tmp_path / "none.txt", ["a"])
 
 
 # T/H RESTART

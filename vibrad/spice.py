@@ -70,6 +70,19 @@ def measures(log):
     return found
 
 
+def read_table(path, columns):
+    """Time and the named columns of a `wrdata` file written with wr_singlescale and wr_vecnames."""
+    import numpy as np
+
+    path = Path(path)
+    if not path.exists():
+        raise SpiceError(f"{path} was not written")
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(columns) + 1 or not np.all(np.isfinite(data)):
+        raise SpiceError(f"{path} is garbled")
+    return data[:, 0], dict(zip(columns, data[:, 1:].T))
+
+
 def read_wrdata(path, columns):
     """Columns of a `wrdata` file (time and value pairs) as arrays: time, then each vector."""
     import numpy as np
