@@ -116,22 +116,24 @@ Ccap1 cap1 0 2f
 .ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
 
 * GATES
-* A starting guess for the preamps' gates, at the ladder's centre. It is released within the
-* operating point's iterations, so it pulls no tap, where .ic did (doc/failures/comparator-bench-gate-ic.md).
-.nodeset v(xadc.xc0.xpreamp.gate_p)=0.45 v(xadc.xc0.xpreamp.gate_n)=0.45
-.nodeset v(xadc.xc1.xpreamp.gate_p)=0.45 v(xadc.xc1.xpreamp.gate_n)=0.45
-.nodeset v(xadc.xc2.xpreamp.gate_p)=0.45 v(xadc.xc2.xpreamp.gate_n)=0.45
-.nodeset v(xadc.xc3.xpreamp.gate_p)=0.45 v(xadc.xc3.xpreamp.gate_n)=0.45
-.nodeset v(xadc.xc4.xpreamp.gate_p)=0.45 v(xadc.xc4.xpreamp.gate_n)=0.45
-.nodeset v(xadc.xc5.xpreamp.gate_p)=0.45 v(xadc.xc5.xpreamp.gate_n)=0.45
-.nodeset v(xadc.xc6.xpreamp.gate_p)=0.45 v(xadc.xc6.xpreamp.gate_n)=0.45
-.nodeset v(xload.xc0.xpreamp.gate_p)=0.45 v(xload.xc0.xpreamp.gate_n)=0.45
-.nodeset v(xload.xc1.xpreamp.gate_p)=0.45 v(xload.xc1.xpreamp.gate_n)=0.45
-.nodeset v(xload.xc2.xpreamp.gate_p)=0.45 v(xload.xc2.xpreamp.gate_n)=0.45
-.nodeset v(xload.xc3.xpreamp.gate_p)=0.45 v(xload.xc3.xpreamp.gate_n)=0.45
-.nodeset v(xload.xc4.xpreamp.gate_p)=0.45 v(xload.xc4.xpreamp.gate_n)=0.45
-.nodeset v(xload.xc5.xpreamp.gate_p)=0.45 v(xload.xc5.xpreamp.gate_n)=0.45
-.nodeset v(xload.xc6.xpreamp.gate_p)=0.45 v(xload.xc6.xpreamp.gate_n)=0.45
+* A starting guess for the preamps' gates near their crossed taps (0.45 V less and plus 22 mV a
+* step). It is released within the operating point's iterations, so it pulls no tap, where .ic did
+* (doc/failures/comparator-bench-gate-ic.md). A guess of 0.45 V for every gate lost the operating
+* point at ff_cold.
+.nodeset v(xadc.xc0.xpreamp.gate_p)=0.516 v(xadc.xc0.xpreamp.gate_n)=0.384
+.nodeset v(xadc.xc1.xpreamp.gate_p)=0.494 v(xadc.xc1.xpreamp.gate_n)=0.406
+.nodeset v(xadc.xc2.xpreamp.gate_p)=0.472 v(xadc.xc2.xpreamp.gate_n)=0.428
+.nodeset v(xadc.xc3.xpreamp.gate_p)=0.450 v(xadc.xc3.xpreamp.gate_n)=0.450
+.nodeset v(xadc.xc4.xpreamp.gate_p)=0.428 v(xadc.xc4.xpreamp.gate_n)=0.472
+.nodeset v(xadc.xc5.xpreamp.gate_p)=0.406 v(xadc.xc5.xpreamp.gate_n)=0.494
+.nodeset v(xadc.xc6.xpreamp.gate_p)=0.384 v(xadc.xc6.xpreamp.gate_n)=0.516
+.nodeset v(xload.xc0.xpreamp.gate_p)=0.516 v(xload.xc0.xpreamp.gate_n)=0.384
+.nodeset v(xload.xc1.xpreamp.gate_p)=0.494 v(xload.xc1.xpreamp.gate_n)=0.406
+.nodeset v(xload.xc2.xpreamp.gate_p)=0.472 v(xload.xc2.xpreamp.gate_n)=0.428
+.nodeset v(xload.xc3.xpreamp.gate_p)=0.450 v(xload.xc3.xpreamp.gate_n)=0.450
+.nodeset v(xload.xc4.xpreamp.gate_p)=0.428 v(xload.xc4.xpreamp.gate_n)=0.472
+.nodeset v(xload.xc5.xpreamp.gate_p)=0.406 v(xload.xc5.xpreamp.gate_n)=0.494
+.nodeset v(xload.xc6.xpreamp.gate_p)=0.384 v(xload.xc6.xpreamp.gate_n)=0.516
 
 .control
 echo "wire_factor = $&wire_factor"

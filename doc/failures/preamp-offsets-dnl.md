@@ -107,7 +107,7 @@ First sizing, thresholds bench at tt (code 27, 405.9 mVppd at the T/H input):
 - The measured DNL agrees with the offsets alone within 0.16 mV at each draw.
 - At ss_hot the first sizing's reset left 0.055 LSB of the previous input on the gates. The second sizing widens the gate switches to 10 fins a side, the hold short to 6 fins and their drives.
 
-Second sizing, thresholds bench at every corner (`signoff sim signoff/vibrad.toml thresholds_sampled --corner C`, runs of 2026-12-20 on the preamp as the slice now takes it, behind the T/H's earlier sizing, an 8-fin switch and 15 fF, which `track_hold-bandwidth-preamp-load.md` explains; the DNL follows the offsets and the coupling ratio, which the T/H does not set, and these runs were not repeated on the new T/H). Each corner runs at the code nearest 400 mVppd at the T/H input; DNL is untrimmed, over the four sub-ADCs:
+Second sizing, thresholds bench at every corner (`signoff sim signoff/vibrad.toml thresholds_sampled --corner C`, runs of 2026-12-20 on the preamp as the slice now takes it, behind the T/H's earlier sizing, an 8-fin switch and 15 fF, which `track_hold-bandwidth-preamp-load.md` explains; the DNL follows the offsets and the coupling ratio, which the T/H does not set; on the new T/H the bench was run once more at tt with draw A only, which gave 0.382 LSB, k = 0.893 and the equation within 0.16 mV, and a T/H gain of 0.996 to 1.007). Each corner runs at the code nearest 400 mVppd at the T/H input; DNL is untrimmed, over the four sub-ADCs:
 
 | Corner | Code | FS at T/H input | k | Least gain | DNL A, B, C | Equation against measured | Reset noise | Input left on the gates | Wrong decisions |
 |---|---|---|---|---|---|---|---|---|---|
