@@ -16,19 +16,24 @@ Xterm padp padn tapp tapn vcm_in vdd 0 rx_term
 Xctle tapp tapn outp outn vbn vddctle 0 ctle
 
 * TRACK AND HOLD LOAD
-* The four track-and-holds are held in track. Each output carries seven comparator inputs of 10 fins, about 4 fF.
+* Each T/H tracks for half of each period, so two of the four track at any instant, as in the model's
+* pulse runs: T/Hs 0 and 1 are held in track and 2 and 3 in hold. Each output carries seven preamps
+* in their track state, 3.7 to 4.3 fF a side each (the thresholds bench of the input structure), so
+* 28 fF. With all four in track the peaking at ss_hot is 4.74 dB (doc/failures/ctle-peaking-preamp-load.md).
 Xth0 outp outn vdd 0 hp0 hn0 vdd 0 track_hold
 Xth1 outp outn vdd 0 hp1 hn1 vdd 0 track_hold
-Xth2 outp outn vdd 0 hp2 hn2 vdd 0 track_hold
-Xth3 outp outn vdd 0 hp3 hn3 vdd 0 track_hold
-Ccmpp0 hp0 0 {4f*cap_scale}
-Ccmpn0 hn0 0 {4f*cap_scale}
-Ccmpp1 hp1 0 {4f*cap_scale}
-Ccmpn1 hn1 0 {4f*cap_scale}
-Ccmpp2 hp2 0 {4f*cap_scale}
-Ccmpn2 hn2 0 {4f*cap_scale}
-Ccmpp3 hp3 0 {4f*cap_scale}
-Ccmpn3 hn3 0 {4f*cap_scale}
+Xth2 outp outn 0 vdd hp2 hn2 vdd 0 track_hold
+Xth3 outp outn 0 vdd hp3 hn3 vdd 0 track_hold
+* The two held outputs have no DC path, so every node gets a 1 Gohm shunt.
+.options rshunt=1e9
+Ccmpp0 hp0 0 {28f*cap_scale}
+Ccmpn0 hn0 0 {28f*cap_scale}
+Ccmpp1 hp1 0 {28f*cap_scale}
+Ccmpn1 hn1 0 {28f*cap_scale}
+Ccmpp2 hp2 0 {28f*cap_scale}
+Ccmpn2 hn2 0 {28f*cap_scale}
+Ccmpp3 hp3 0 {28f*cap_scale}
+Ccmpn3 hn3 0 {28f*cap_scale}
 Croutep outp 0 {10f*cap_scale}
 Crouten outn 0 {10f*cap_scale}
 

@@ -23,27 +23,27 @@ Every figure below is from the sign-off run of `.ci/run` on a clean clone (`sign
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 123.6, 123.4 mV | 0.19 % | 21, 1 and 0 | 1.91 pJ/bit | 6.3 min |
-| ss_cold | 0 | 0 | 0 | 146.2, 143.8 mV | 1.70 % | 29, 1 and 0 | 1.46 pJ/bit | 7.5 min |
-| ss_hot | 0 | 0 | 0 | 116.9, 111.2 mV | 5.06 % | 25, 1 and 0 | 1.35 pJ/bit | 5.4 min |
-| ff_cold | 0 | 0 | 0 | 131.2, 129.7 mV | 1.21 % | 27, 0 and 0 | 2.66 pJ/bit | 7.2 min |
-| ff_hot | 0 | 0 | 0 | 92.8, 91.5 mV | 1.39 % | 14, 1 and 0 | 2.50 pJ/bit | 5.5 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 146.2, 143.8 mV | 1.68 % | 29, 1 and 0 | 1.46 pJ/bit | 8.1 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 116.8, 111.2 mV | 5.04 % | 25, 1 and 0 | 1.35 pJ/bit | 6.5 min |
+| tt | 0 | 0 | 0 | 112.6, 112.0 mV | 0.60 % | 20, 1 and 0 | 1.78 pJ/bit | 15.7 min |
+| ss_cold | 0 | 0 | 0 | 127.3, 129.5 mV | 1.75 % | 27, 1 and 0 | 1.37 pJ/bit | 16.3 min |
+| ss_hot | 0 | 0 | 0 | 105.4, 101.9 mV | 3.48 % | 27, 1 and 0 | 1.26 pJ/bit | 14.5 min |
+| ff_cold | 0 | 0 | 0 | 119.5, 118.7 mV | 0.71 % | 24, 0 and 0 | 2.48 pJ/bit | 15.5 min |
+| ff_hot | 0 | 0 | 0 | 94.8, 88.2 mV | 7.48 % | 12, 1 and 0 | 2.32 pJ/bit | 14.2 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 127.6, 129.8 mV | 1.74 % | 26, 1 and 0 | 1.38 pJ/bit | 16.3 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 103.4, 100.1 mV | 3.26 % | 27, 1 and 0 | 1.27 pJ/bit | 13.8 min |
 
-The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The CPU time includes the lane's own model and training, which take about half of it. The energy excludes the logic. The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, and the RTL's training on the tt model (`make training-plot`) in `doc/plots/training_tt.png`.
+The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The CPU time includes the lane's own model and training, 7.4 to 9.5 minutes of it; the clocked thresholds staircase and the lane run itself cost more since the preamps reset on every period, and the lane took 5.4 to 8.1 minutes a corner with the two-pair preamp. The energy excludes the logic. The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, and the RTL's training on the tt model (`make training-plot`) in `doc/plots/training_tt.png`.
 
 ### Model at every corner
 
 | Corner | Margin at 1e-12, worst of draws A to C | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter | Ladder linearity |
 |---|---|---|---|---|---|---|---|---|
-| tt | 81.4 mV | 0.237 UI | 147.8, 34.9, -6.6 mV | 7.1 mV | 37.4 mV | 10.1 mV | 11.8 mV | 0.34 % |
-| ss_cold | 99.3 mV | 0.277 UI | 179.2, 44.1, -8.7 mV | 11.5 mV | 46.9 mV | 9.9 mV | 11.6 mV | 0.35 % |
-| ss_hot | 72.7 mV | 0.304 UI | 143.3, 38.1, -2.5 mV | 5.2 mV | 44.4 mV | 10.2 mV | 10.8 mV | 0.50 % |
-| ff_cold | 73.5 mV | 0.300 UI | 152.9, 4.5, -4.5 mV | 9.0 mV | 39.2 mV | 20.7 mV | 10.6 mV | 0.26 % |
-| ff_hot | 49.4 mV | 0.180 UI | 107.4, 26.9, -1.7 mV | 2.5 mV | 33.7 mV | 10.3 mV | 11.6 mV | 0.75 % |
+| tt | 77.8 mV | 0.257 UI | 144.9, 34.9, -5.9 mV | 7.8 mV | 37.5 mV | 10.3 mV | 11.6 mV | 0.34 % |
+| ss_cold | 96.1 mV | 0.315 UI | 174.0, 41.7, -7.6 mV | 8.9 mV | 47.7 mV | 10.2 mV | 11.0 mV | 0.35 % |
+| ss_hot | 65.2 mV | 0.260 UI | 130.5, 44.3, -0.8 mV | 2.4 mV | 41.5 mV | 10.2 mV | 11.1 mV | 0.50 % |
+| ff_cold | 75.1 mV | 0.306 UI | 149.4, 6.4, -4.3 mV | 10.7 mV | 39.9 mV | 13.2 mV | 10.6 mV | 0.26 % |
+| ff_hot | 49.2 mV | 0.195 UI | 106.6, 26.4, -1.3 mV | 1.9 mV | 33.7 mV | 10.4 mV | 11.4 mV | 0.75 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at tt and ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner, h0 is under 120 mV at ff_hot, and the offset is 20.7 mV at ff_cold, yet the margin holds at every corner. The model bench takes 2.6 to 4.1 CPU-minutes a corner.
+The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. With one input pair a comparator carries one draw, so the worst offset fell from 20.7 mV to 13.2 mV at ff_cold (the taps there use only the centre threshold). The model bench takes 6.2 to 8.0 CPU-minutes a corner, against 2.6 to 4.1 with the two-pair preamp, mostly for the clocked thresholds staircase.
 
 ### Blocks over the corners (transistors)
 

@@ -61,32 +61,28 @@ The lane runs the slice with draw A, the trained code and taps, and its symbols 
 
 ## Results
 
-Model bench, `signoff sim signoff/vibrad.toml model --corner C` as `make cases` runs it (schematic netlists, estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter):
+Model bench in the clean-clone CI run (`signoff run signoff/vibrad.toml`, schematic netlists, estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter); `make cases` gave the same figures:
 
 | Corner | Margin (mV) | Timing (UI) | h0, h1, h2 (mV) | Rounding (mV) | Residual (mV) | Offset (mV) | Q σ (mV) | Code, taps | Ladder (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 79.8 | 0.231 | 146.8, 36.0, -6.6 | 7.6 | 37.5 | 10.1 | 11.9 | 21, 1, 0 | 6.93 |
-| ss_cold | 101.1 | 0.281 | 179.2, 44.1, -8.7 | 9.6 | 46.9 | 9.9 | 11.6 | 30, 1, 0 | 5.83 |
-| ss_hot | 74.2 | 0.314 | 144.2, 36.3, -2.7 | 2.9 | 45.3 | 11.0 | 10.8 | 25, 1, 0 | 7.03 |
-| ff_cold | 73.4 | 0.300 | 152.8, 4.5, -4.5 | 9.0 | 39.2 | 20.7 | 10.6 | 27, 0, 0 | 6.64 |
-| ff_hot | 49.6 | 0.181 | 107.4, 26.9, -1.7 | 2.1 | 33.7 | 10.3 | 11.6 | 13, 1, 0 | 8.90 |
+| tt | 77.8 | 0.257 | 144.9, 34.9, -5.9 | 7.8 | 37.5 | 10.3 | 11.6 | 20, 1, 0 | 0.34 |
+| ss_cold | 96.1 | 0.315 | 174.0, 41.7, -7.6 | 8.9 | 47.7 | 10.2 | 11.0 | 27, 1, 0 | 0.35 |
+| ss_hot | 65.2 | 0.260 | 130.5, 44.3, -0.8 | 2.4 | 41.5 | 10.2 | 11.1 | 27, 1, 0 | 0.50 |
+| ff_cold | 75.1 | 0.306 | 149.4, 6.4, -4.3 | 10.7 | 39.9 | 13.2 | 10.6 | 24, 0, 0 | 0.26 |
+| ff_hot | 49.2 | 0.195 | 106.6, 26.4, -1.3 | 1.9 | 33.7 | 10.4 | 11.4 | 12, 1, 0 | 0.75 |
 
-The eq_margin row holds at every corner with at least 34 mV to spare. Against the plan's budget, the residual ISI is over 0.15 h0 at every corner, mostly the slow tail (the lump is 24 mV at tt), h0 is under 120 mV at ff_hot, and the offset at ff_cold is over 20 mV because the taps there use only the centre threshold, where draw C's shift reaches 20.7 mV. The timing margin misses its 0.25 UI stretch row at tt and ff_hot. The ladder's linearity misses its 2 % row at every corner on the present ladder.
+The eq_margin row holds at every corner with at least 34 mV to spare. Against the plan's budget, the residual ISI is over 0.15 h0 at every corner, mostly the slow tail, and h0 is under 120 mV at ff_hot. With one input pair each comparator carries one draw, so the worst offset is 13.2 mV (ff_cold, where the taps use only the centre threshold) against 20.7 mV with the two-pair preamp. The timing margin misses its 0.25 UI stretch row at ff_hot only.
 
-The model bench takes about 2 CPU-minutes at tt (122 s inside the lane bench at tt below).
+Lane bench in the same CI run (transistors, schematic, draw A, 127 bits compared):
 
-Lane bench, `signoff sim signoff/vibrad.toml lane --corner C --at wire_cmp=1` (transistors, schematic, draw A, 127 bits compared):
+| Corner | Bit errors | Decision errors | Lane margin (mV) | Model margin (mV) | Margin error | Held rms error (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 112.6 | 112.0 | 0.60 % | 4.51 |
+| ss_cold | 0 | 0 | 127.3 | 129.5 | 1.75 % | 6.02 |
+| ss_hot | 0 | 0 | 105.4 | 101.9 | 3.48 % | 6.53 |
+| ff_cold | 0 | 0 | 119.5 | 118.7 | 0.71 % | 2.85 |
+| ff_hot | 0 | 0 | 94.8 | 88.2 | 7.48 % | 5.73 |
 
-| Corner | Bit errors | Decision errors | Lane margin (mV) | Model margin (mV) | Margin error | Held rms error (mV) | CPU (min) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 122.4 | 121.9 | 0.37 % | 4.76 | 5.8 |
-| ss_cold | 0 | 0 | 146.6 | 145.7 | 0.65 % | 5.91 | 6.2 |
-| ss_hot | 30 | 215 | 118.5 | 113.5 | 4.42 % | 5.29 | 5.5 |
-| ff_cold | 0 | 0 | 131.2 | 129.6 | 1.23 % | 3.16 | 5.8 |
-| ff_hot | 0 | 0 | 93.0 | 91.4 | 1.80 % | 6.12 | 6.6 |
+Decision errors are counted over the 889 thermometer bits of the compared symbols.
 
-Decision errors are counted over the 889 thermometer bits of the compared symbols. At ss_hot the held voltages agree with the model within 5 % while 30 bits are wrong, and the decision-error count is what shows the comparators failing there (the master-slave hand-over of the present latch).
-
-At tt a fit of the lane's held-voltage error on the symbols at each lag, made on the stored waveforms of an earlier lane run with the same code, taps and phase (the same 122.37 mV lane margin), puts most of the 4.8 mV rms in two terms: the lane's main cursor is 3.4 mV larger than the model's, and its second post-cursor 2.2 mV lower. The pulse runs have no clocks, so the T/Hs' switching on the CTLE output is not in the pulse, and this is the likely source. It has not been traced further.
-
-A first version of the case listed post-cursors only up to the last one above 1 % of h0 (9 at tt) and left 24 mV in the lump. On the same lane run the fit then showed the model's tail 0.5 to 1.2 mV a lag above the lane's over lags 14 to 27, and the held rms error was 5.5 mV. The cursors now reach the end of the pulse run.
+The preamps short each hold node before its T/H tracks, so each T/H starts from zero and each restart draws charge from the CTLE's output while the next-but-one T/H samples. The fit's gain takes that in: it maps a tracking T/H in the front end of the pulse runs onto the slice's held values, on the same sine. When the fit took T/H k+1's own tracking output, which now starts from zero, the first lane at tt gave a margin error of 17.7 % and a held rms error of 11.4 mV (doc/failures/preamp-offsets-dnl.md).
