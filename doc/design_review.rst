@@ -99,7 +99,7 @@ Findings
      - At ss_hot the master reopens on an opposite full-scale input at t_s + 250 ps while the slave's track tail is still half on, and the slave follows it and loses its decision (20 of 40 codes of sub-ADC 0 wrong). The comparator bench held its input until t_s + 362 ps and never showed it.
      - serious
      - The latch's regeneration pair grew from 8 to 12 fins, half as large again as the data pair, so the slave holds through the crossing. The comparator bench's held value now ends at t_s + 125 ps and an opposite full-scale input follows.
-     - comparator_resolve and comparator_resolve_wire2x with the new stimulus (298 to 353 ps over the corners, 300 to 358 ps with doubled wire), and the lane at ss_hot (0 errors, 0 decision errors in 127 bits).
+     - comparator_resolve and comparator_resolve_wire2x with the new stimulus (302 to 361 ps over the corners, 304 to 365 ps with doubled wire, on the one-pair preamp in the clean-clone CI run), and the lane at ss_hot (0 errors, 0 decision errors in 127 bits).
    * - L2
      - The latch and comparator benches took an ideal 40 uA bias and ideal +-150 mV clocks, so their rows were met on conditions that the slice does not have.
      - serious
@@ -123,7 +123,7 @@ Findings
    * - L6
      - At ff_hot the 56 latches start at the clocks' crossing level, half on and bistable, and the lane's operating point does not converge.
      - serious
-     - Every master and slave latch is held decided by .ic while the operating point is found, and released when the transient starts.
+     - Every master and slave latch is held decided by .ic while the operating point is found, and released when the transient starts. With the one-pair preamp each gate is held at its own crossed tap the same way, from the ladder's operating point at the run's code.
      - prbs_corners at ff_hot (lane bench).
    * - L7
      - The ladder's LSB per code fell 13 % from code 8 to 63, so the acquisition codes misread h1/h0.

@@ -23,15 +23,15 @@ Every figure below is from the sign-off run of `.ci/run` on a clean clone (`sign
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 112.6, 112.0 mV | 0.60 % | 20, 1 and 0 | 1.78 pJ/bit | 15.7 min |
-| ss_cold | 0 | 0 | 0 | 127.3, 129.5 mV | 1.75 % | 27, 1 and 0 | 1.37 pJ/bit | 16.3 min |
-| ss_hot | 0 | 0 | 0 | 105.4, 101.9 mV | 3.48 % | 27, 1 and 0 | 1.26 pJ/bit | 14.5 min |
-| ff_cold | 0 | 0 | 0 | 119.5, 118.7 mV | 0.71 % | 24, 0 and 0 | 2.48 pJ/bit | 15.5 min |
-| ff_hot | 0 | 0 | 0 | 94.8, 88.2 mV | 7.48 % | 12, 1 and 0 | 2.32 pJ/bit | 14.2 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 127.6, 129.8 mV | 1.74 % | 26, 1 and 0 | 1.38 pJ/bit | 16.3 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 103.4, 100.1 mV | 3.26 % | 27, 1 and 0 | 1.27 pJ/bit | 13.8 min |
+| tt | 0 | 0 | 0 | 112.6, 112.0 mV | 0.60 % | 20, 1 and 0 | 1.78 pJ/bit | 15.0 min |
+| ss_cold | 0 | 0 | 0 | 127.3, 129.5 mV | 1.75 % | 27, 1 and 0 | 1.37 pJ/bit | 15.5 min |
+| ss_hot | 0 | 0 | 0 | 105.4, 101.9 mV | 3.48 % | 27, 1 and 0 | 1.26 pJ/bit | 14.0 min |
+| ff_cold | 0 | 0 | 0 | 119.5, 118.7 mV | 0.71 % | 24, 0 and 0 | 2.48 pJ/bit | 15.0 min |
+| ff_hot | 0 | 0 | 0 | 94.8, 88.2 mV | 7.48 % | 12, 1 and 0 | 2.32 pJ/bit | 13.8 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 127.6, 129.8 mV | 1.74 % | 26, 1 and 0 | 1.38 pJ/bit | 18.8 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 103.4, 100.1 mV | 3.26 % | 27, 1 and 0 | 1.27 pJ/bit | 16.5 min |
 
-The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The CPU time includes the lane's own model and training, 7.4 to 9.5 minutes of it; the clocked thresholds staircase and the lane run itself cost more since the preamps reset on every period, and the lane took 5.4 to 8.1 minutes a corner with the two-pair preamp. The energy excludes the logic. The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, and the RTL's training on the tt model (`make training-plot`) in `doc/plots/training_tt.png`.
+The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The CPU time includes the lane's own model and training, 7.4 to 10.5 minutes of it; the clocked thresholds staircase and the lane run itself cost more since the preamps reset on every period, and the lane took 5.4 to 8.1 minutes a corner with the two-pair preamp. The energy excludes the logic. The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, and the RTL's training on the tt model (`make training-plot`) in `doc/plots/training_tt.png`.
 
 ### Model at every corner
 
@@ -43,19 +43,19 @@ The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV)
 | ff_cold | 75.1 mV | 0.306 UI | 149.4, 6.4, -4.3 mV | 10.7 mV | 39.9 mV | 13.2 mV | 10.6 mV | 0.26 % |
 | ff_hot | 49.2 mV | 0.195 UI | 106.6, 26.4, -1.3 mV | 1.9 mV | 33.7 mV | 10.4 mV | 11.4 mV | 0.75 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. With one input pair a comparator carries one draw, so the worst offset fell from 20.7 mV to 13.2 mV at ff_cold (the taps there use only the centre threshold). The model bench takes 6.2 to 8.0 CPU-minutes a corner, against 2.6 to 4.1 with the two-pair preamp, mostly for the clocked thresholds staircase.
+The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. With one input pair a comparator carries one draw, so the worst offset fell from 20.7 mV to 13.2 mV at ff_cold (the taps there use only the centre threshold). The model bench takes 7.7 to 9.5 CPU-minutes a corner, against 2.6 to 4.1 with the two-pair preamp, mostly for the clocked thresholds staircase.
 
 ### Blocks over the corners (transistors)
 
 | Figure | Worst over the five corners | Limit | Bench |
 |---|---|---|---|
-| CTLE peaking at 4 GHz over DC | 6.22 dB (ss_hot) | at least 5.5 dB | ctle |
+| CTLE peaking at 4 GHz over DC | 6.47 dB (ss_hot) | at least 5.5 dB | ctle |
 | CTLE 1 dB compression at the pads, from a DC level | 961 mVppd (ff_hot) | at least 900 mVppd | ctle |
-| Slave-latch swing at -40 and 125 C | 577 mVppd (ss, 125 C) | at least 250 mVppd | latch |
-| Comparator, sampling edge to a valid CMOS level for 2 mV after a full-scale opposite sample, held through the next T/H track | 353 ps (ss_hot) | at most 400 ps | comparator |
-| The same with doubled comparator wire loads | 358 ps (ss_hot) | at most 400 ps | comparator |
+| Slave-latch swing at -40 and 125 C | 611 mVppd (ss, 125 C) | at least 250 mVppd | latch |
+| Comparator, sampling edge to a valid CMOS level for 2 mV after a full-scale opposite sample, held through the next T/H track | 361 ps (ss_hot) | at most 400 ps | comparator |
+| The same with doubled comparator wire loads | 365 ps (ss_hot) | at most 400 ps | comparator |
 
-The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers with a whole sub-ADC and its T/H on each, the comparator's input from the T/H and its references from the ladder.
+The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. Each has two sub-ADCs and two T/Hs, wired so that each of its two buffers carries a T/H, seven latch pairs with their converters and seven preamp resets, as in the slice. The comparator bench finds each threshold from the preamp's output at the sampling edge, since the preamp divides the reference by its coupling ratio; the least preamp gain there is 2.16 (ss_hot). The CTLE bench loads the CTLE with two T/Hs tracking and two holding, each output with the seven preamps' 28 fF.
 
 ### Logic
 
@@ -67,7 +67,7 @@ The latch and comparator benches take their bias from the bias cell, their clock
 | Planted FS-loop sign fault | caught | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row (the comparator's input structure, three attempts recorded in `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 18.8 minutes on 8 cores on the final tree, which gave the same figures as the run above except the CPU times (that run, 24.7 minutes, shared the cores with other simulations).
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row, whose bench is not built (the one-pair preamp gives 0.34 to 0.40 LSB over draws A to C at the five corners in the thresholds bench of its input structure, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 38.6 minutes on 8 cores (248 CPU-minutes) on the tree of this table less the documents that report it, and 32.0 minutes (215 CPU-minutes) on the tree before the CTLE bench's load was corrected, with the same figures elsewhere. That is over the 30 minutes that the next issue sets: the lane, model, comparator and thresholds runs cost two to three times their two-pair figures, because the preamps switch every period and the model's thresholds need a clocked run.
 
 ## Tools
 
