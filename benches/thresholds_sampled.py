@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import receiver  # noqa: E402
 import staircase  # noqa: E402
-from staircase import PERIOD, SETTLE_BEFORE, UI, trip  # noqa: E402,F401
+from staircase import PERIOD, SETTLE_BEFORE, UI  # noqa: E402
 from vibrad import measure, mismatch, spice  # noqa: E402
 
 PAIRS = ("in",)
@@ -204,30 +204,6 @@ def restart_memory(t, data, vdd, coupling):
 
 # STATIC RUNS
 
-def ladder_levels(setup):
-    """Ladder LSB for every code, and each code's taps with the CTLE's output common mode."""
-    taps = " ".join(f"rp{j} rn{j}" for j in range(mismatch.THRESHOLDS))
-    names = [f"rp{j}" for j in range(mismatch.THRESHOLDS)] + [f"rn{j}" for j in range(mismatch.THRESHOLDS)]
-    body = [f"vsup vdd 0 {setup.vdd}", "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
-            f"xladder code0 code1 code2 code3 code4 code5 {taps} vref_cm vbn vbp vdd 0 ladder",
-            "xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle",
-            receiver.code_sources(0, setup.vdd), ".options rshunt=1e9", ".control"]
-    for code in range(64):
-        for i in range(6):
-            body.append(f"alter vcode{i} dc = {setup.vdd if (code >> i) & 1 else 0}")
-        body += ["op", "let lsb = (v(rp6) - v(rn6) - v(rp0) + v(rn0))/6", f'echo "lsb_{code} = $&lsb"']
-        body += [f'echo "{name}_{code} = $&v({name})"' for name in names]
-    body += ["let held = (v(ctp) + v(ctn))/2", 'echo "held = $&held"', ".endc"]
-    found = spice.measures(setup.run("ladder", "ladder step against code", "\n".join(body)))
-    try:
-        steps = np.array([found[f"lsb_{code}"] for code in range(64)])
-        levels = [{name: found[f"{name}_{code}"] for name in names} | {"held": found["held"]}
-                  for code in range(64)]
-    except KeyError as missing:
-        raise spice.SpiceError(f"ladder run printed no {missing}")
-    return steps, levels
-
-
 def static_deck(setup, code, taps, coupling):
     """One preamp in its reset state for the noise, one in its hold state with its gates forced
     where a full-scale input puts them for their leakage and capacitance, and one in its track
@@ -333,7 +309,7 @@ def main():
     print(f"temp_c = {setup.temp:g}")
 
     # CODE NEAREST 400 MVPPD
-    steps, ladder = ladder_levels(setup)
+    steps, _, ladder = receiver.ladder_taps(setup)
     zero = np.zeros((mismatch.SUBADCS, mismatch.THRESHOLDS, len(PAIRS)))
     first = staircase.first_read(PHASE0, QUIET_PERIODS)
     code = args.code or int(np.argmin(np.abs(8 * steps / COUPLING_GUESS - TARGET_FS)))

@@ -16,36 +16,36 @@ LEVELS = (np.arange(31) - 15) * 0.0125
 
 # TRIP POINT
 def test_trip_finds_threshold_and_gain():
-    threshold, gain = bench.trip(LEVELS, 2.5 * (LEVELS - 0.031))
+    threshold, gain = staircase.trip(LEVELS, 2.5 * (LEVELS - 0.031))
     assert threshold == pytest.approx(0.031, abs=1e-9)
     assert gain == pytest.approx(2.5)
 
 
 def test_trip_does_not_depend_on_the_order_of_the_samples():
     order = np.random.default_rng(5).permutation(len(LEVELS))
-    threshold, gain = bench.trip(LEVELS[order], (1.8 * (LEVELS + 0.07))[order])
+    threshold, gain = staircase.trip(LEVELS[order], (1.8 * (LEVELS + 0.07))[order])
     assert threshold == pytest.approx(-0.07, abs=1e-9)
     assert gain == pytest.approx(1.8)
 
 
 def test_trip_rejects_an_inverted_output():
     with pytest.raises(ValueError):
-        bench.trip(LEVELS, -2.0 * LEVELS)
+        staircase.trip(LEVELS, -2.0 * LEVELS)
 
 
 def test_trip_rejects_an_output_that_never_crosses():
     with pytest.raises(ValueError):
-        bench.trip(LEVELS, LEVELS + 1.0)
+        staircase.trip(LEVELS, LEVELS + 1.0)
 
 
 def test_trip_rejects_two_crossings():
     with pytest.raises(ValueError):
-        bench.trip(LEVELS, (LEVELS - 0.05) * (LEVELS + 0.05) * (LEVELS - 0.15))
+        staircase.trip(LEVELS, (LEVELS - 0.05) * (LEVELS + 0.05) * (LEVELS - 0.15))
 
 
 def test_trip_rejects_unmatched_inputs():
     with pytest.raises(ValueError):
-        bench.trip(LEVELS, LEVELS[:-1])
+        staircase.trip(LEVELS, LEVELS[:-1])
 
 
 # LSB AND DNL
