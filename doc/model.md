@@ -14,7 +14,7 @@ All runs take the corner's header and cells from sign-off, one ngspice thread ea
 | `thresholds` | four clock buffers, T/Hs and sub-ADCs on the ladder at code 31 and the bias, no mismatch; a staircase of 20 levels added at the CTLE's outputs, one a period after two quiet periods and one of lead-in: 1.08, 1.21 and 1.36 times each outer tap, which brackets a threshold at its tap over the coupling ratio (0.87 to 0.91) and the T/H's gain on the staircase (0.86 to 0.99), and ±10 mV for the middle one, at a 5 ps step (within 0.14 mV of a 2 ps step at tt) (`benches/staircase.py`) | each comparator's threshold at the ADC input and its preamp's gain, from the two levels around the zero of its preamp output read 25 ps before its master latches |
 | `sampler` | the slice with draw A, a 1.37 GHz sine at the pads for 3.6 ns | each phase's CMOS clock delay and skew to the latch clock, the T/H's gain, aperture and pedestal |
 
-The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The preamp samples its reference onto its gates, so a threshold exists only while the clocks run, and the thresholds run is clocked as the slice is. A draw's thresholds are not simulated: the offset moves the pair's trip point at its gates, which carry the held input times the coupling ratio k_j = tap_j / threshold_j, so a draw moves threshold j by -dvt / k_j (k_3, whose tap is near zero, is the mean of the others). The thresholds bench of the input structure (`thresholds_sampled`) simulates draws A to C and finds this equation within 0.15 to 0.37 mV of them at tt and ff_hot (runs of 2026-12-20). The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
+The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The preamp samples its reference onto its gates, so a threshold exists only while the clocks run, and the thresholds run is clocked as the slice is. A draw's thresholds are not simulated: the offset moves the pair's trip point at its gates, which carry the held input times the coupling ratio k_j = tap_j / threshold_j, so a draw moves threshold j by -dvt / k_j (k_3, whose tap is near zero, is the mean of the others). The thresholds bench of the input structure (`thresholds_sampled`) simulates draws A to C and finds this equation within 0.11 to 0.52 mV of them over the five corners (transistors, runs of 2026-12-20 on the T/H's earlier sizing). The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
 
 ## Equations
 
