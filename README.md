@@ -67,7 +67,7 @@ The latch and comparator benches take their bias from the bias cell, their clock
 | Planted FS-loop sign fault | caught | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row, whose bench is not built (the one-pair preamp gives 0.34 to 0.40 LSB over draws A to C at the five corners in the thresholds bench of its input structure, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 38.6 minutes on 8 cores (248 CPU-minutes) on the tree of this table less the documents that report it, and 32.0 minutes (215 CPU-minutes) on the tree before the CTLE bench's load was corrected, with the same figures elsewhere. That is over the 30 minutes that the next issue sets: the lane, model, comparator and thresholds runs cost two to three times their two-pair figures, because the preamps switch every period and the model's thresholds need a clocked run.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row, whose bench is not built (the one-pair preamp gives 0.34 to 0.40 LSB over draws A to C at the five corners in the thresholds bench of its input structure, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 42.3 minutes on 8 cores (274 CPU-minutes) on the final tree less two document commits, with the same figures as above (the lane CPU times 10 to 20 % higher); earlier runs took 38.6 minutes (248 CPU-minutes), which gave the CPU column above, and 32.0 minutes (215 CPU-minutes) before the CTLE bench's load was corrected. That is over the 30 minutes that the next issue sets: the lane, model, comparator and thresholds runs cost two to three times their two-pair figures, because the preamps switch every period and the model's thresholds need a clocked run.
 
 ## Tools
 
