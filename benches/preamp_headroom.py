@@ -78,14 +78,23 @@ echo "pmos $&pgate31"
 def parse(log):
     """Taps per code (centre, top, bottom, pair sources at both ends) and the device figures."""
     taps, pair, pmos = {}, None, None
+    widths = {"tap": 7, "pair": 4, "pmos": 2}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 7 and words[0] == "tap":
-            taps[int(words[1])] = tuple(float(word) for word in words[2:])
-        elif len(words) == 4 and words[0] == "pair":
-            pair = tuple(float(word) for word in words[1:])
-        elif len(words) == 2 and words[0] == "pmos":
-            pmos = float(words[1])
+        if not words or words[0] not in widths:
+            continue
+        try:
+            if len(words) != widths[words[0]]:
+                raise ValueError(f"{len(words)} fields")
+            values = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise spice.SpiceError(f"garbled {words[0]} row '{line}': {error}")
+        if words[0] == "tap":
+            taps[int(values[0])] = tuple(values[1:])
+        elif words[0] == "pair":
+            pair = tuple(values)
+        else:
+            pmos = values[0]
     return taps, pair, pmos
 
 

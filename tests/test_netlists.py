@@ -28,10 +28,14 @@ def elements(path):
     return [s for s in statements(path) if not s.startswith(".")]
 
 
+def foreign_elements(path):
+    """Elements other than kit devices, resistors, capacitors and instances."""
+    return [line for line in elements(path) if line[0].lower() not in ALLOWED]
+
+
 @pytest.mark.parametrize("cell", spice.LEAF_CELLS + spice.PARENT_CELLS)
 def test_only_devices_passives_and_instances(cell):
-    for line in elements(CIRCUITS / f"{cell}.sp"):
-        assert line[0].lower() in ALLOWED, f"{cell}: {line}"
+    assert foreign_elements(CIRCUITS / f"{cell}.sp") == [], cell
 
 
 @pytest.mark.parametrize("cell", spice.LEAF_CELLS)
@@ -69,7 +73,14 @@ def test_comparator_wire_follows_wire_cmp(cell):
     assert wires and all("wire_cmp" in s for s in wires)
 
 
-def test_checker_refuses_a_behavioural_source(tmp_path):
+def test_checker_refuses_a_behavioural_source_and_an_ideal_switch(tmp_path):
     planted = tmp_path / "bad.sp"
-    planted.write_text(".subckt bad a b vdd vss\nb1 a vss v = v(b)\n.ends\n")
-    assert any(line[0].lower() not in ALLOWED for line in elements(planted))
+    planted.write_text(".subckt bad a b vdd vss\n* comment\nb1 a vss v = v(b)\nR1 a b {1k*res_scale}\n"
+                       "s1 a b vdd vss sw $ ideal\n+ off\nX1 a b inv\n.ends\n")
+    assert [line.split()[0] for line in foreign_elements(planted)] == ["b1", "s1"]
+
+
+def test_checker_passes_a_clean_cell(tmp_path):
+    planted = tmp_path / "good.sp"
+    planted.write_text(".subckt good a b vdd vss\nR1 a b {1k*res_scale}\nC1 a vss {1f*cap_scale}\n.ends\n")
+    assert foreign_elements(planted) == []

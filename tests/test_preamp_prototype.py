@@ -92,6 +92,13 @@ def test_headroom_parse_reads_every_row():
     assert pmos == pytest.approx(0.357)
 
 
-def test_headroom_parse_leaves_missing_rows_empty():
-    taps, pair, pmos = preamp_headroom.parse("tap 31 0.43 0.50 0.36 0.11\npmos")
-    assert taps == {} and pair is None and pmos is None
+@pytest.mark.parametrize("log", ["tap 31 0.43 0.50 0.36 0.11", "pmos", "pair 0.0001 0.409 x",
+                                 "tap 31 0.43 0.50 0.36 0.11 0.24 0.1"])
+def test_headroom_parse_rejects_a_garbled_row(log):
+    with pytest.raises(spice.SpiceError):
+        preamp_headroom.parse("Doing analysis\n" + log)
+
+
+def test_headroom_parse_leaves_absent_rows_empty():
+    taps, pair, pmos = preamp_headroom.parse("Doing analysis\ntap 31 0.43 0.50 0.36 0.11 0.24")
+    assert list(taps) == [31] and pair is None and pmos is None

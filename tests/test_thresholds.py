@@ -42,10 +42,20 @@ def test_figures_of_one_offset_comparator():
     result = thresholds.figures(REFS, trips, offsets)
     assert result["lsb_mv"] == pytest.approx(50)
     assert result["dnl_lsb"] == pytest.approx(0.2)
-    assert (result["dnl_subadc"], result["dnl_step"]) in {(2, 3), (2, 4)}
+    assert result["dnl_subadc"] == 2
     assert result["offset_dnl_lsb"] == pytest.approx(0.2)
     assert result["largest_offset_mv"] == pytest.approx(10)
     assert result["model_error_mv"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("neighbour, step, value", [(5, 3, 0.2), (3, 4, -0.2)])
+def test_figures_name_the_worse_of_two_unequal_steps(neighbour, step, value):
+    trips = np.tile(REFS, (4, 1))
+    trips[2, 4] += 10e-3
+    trips[2, neighbour] += 4e-3
+    result = thresholds.figures(REFS, trips, np.zeros((4, 7, 2)))
+    assert result["dnl_lsb"] == pytest.approx(abs(value))
+    assert (result["dnl_subadc"], result["dnl_step"]) == (2, step)
 
 
 def test_figures_catch_a_sign_slip():
