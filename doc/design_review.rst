@@ -139,4 +139,4 @@ Findings
      - With two preamp pairs at equal transconductance each threshold moves by dvt_in + dvt_ref, and draw C gives a DNL of 0.62 LSB against +-0.6 LSB.
      - serious
      - After two recorded attempts that failed (a reference pair at 0.71 of the input pair's transconductance left the ladder no headroom above code 43 to 47; a degenerated differential-difference preamp had a gain of 0.46 to 0.59), the third is in the slice: one input pair whose gates take the held input through 20 fF coupling capacitors, with a reset while the T/H still holds and the master has latched (hold nodes shorted, gates tied to the crossed taps). Each comparator carries one draw. The comparator, sub-ADC and slice carry phase k's CMOS clock to the preamps, and the model takes its thresholds from a clocked staircase.
-     - The thresholds bench of the input structure (thresholds_sampled, draws A to C through four T/Hs and clock buffers on the ladder): 0.34 to 0.40 LSB at all five corners, runs of 2026-12-20. The subadc_dnl row stays listed until the sub-ADC bench is built. The lane, comparator and latch rows on the new preamp (CI).
+     - The thresholds bench of the input structure (thresholds_sampled, draws A to C through four T/Hs and clock buffers on the ladder): 0.34 to 0.40 LSB at all five corners, runs of 2026-12-20 behind the T/H's earlier sizing (8-fin switch, 15 fF); on the T/H as built only tt with draw A was rerun (0.382 LSB). The subadc_dnl row stays listed until the sub-ADC bench is built. The lane, comparator and latch rows on the new preamp (CI).

@@ -83,11 +83,11 @@ No cell passes. The differential-difference preamp holds the output common mode 
 
 ## Attempt 3: one input pair with a sampled reference
 
-`circuits/preamp_sampled.sp` (cell `preamp_sampled`, with `comparator_sampled` and `subadc_sampled` as its parents) has one NMOS input pair, so each comparator carries one draw, filled one value a comparator in the usual order (`mismatch.draw(name, pairs=("in",))`). The held input reaches the pair's gates through 20 fF coupling capacitors, which a capacitor element stands in for, with 10 % of bottom plate on the hold node and 2 % of top plate on the gate. The preamp has clock ports for the T/H's track clock (phase k) and the latch phase's CMOS clock (phase k+1). In the window where both are low, from just after the master latches until T/H k returns to track, the hold nodes are shorted and each gate is tied to its crossed tap (the gate on the inp side to rn_j, the other to rp_j). When the window ends, each gate carries k (inp − inn) less its reference, with k about 0.89. The reference is applied whole and the T/H's 250 ps of track time is unchanged, while the hold node now returns to zero differential before every sample. The loads are 5.2 kΩ at half the current of the two-pair preamp.
+The prototype cell `preamp_sampled`, with `comparator_sampled` and `subadc_sampled` as its parents, is now `circuits/preamp.sp` (cell `preamp`) with `comparator` and `subadc`; the prototype files last stood at commit b29bfdc. It has one NMOS input pair, so each comparator carries one draw, filled one value a comparator in the usual order (`mismatch.draw(name)`, whose default pairs are `mismatch.PAIRS`). The held input reaches the pair's gates through 20 fF coupling capacitors, which a capacitor element stands in for, with 10 % of bottom plate on the hold node and 2 % of top plate on the gate. The preamp has clock ports for the T/H's track clock (phase k) and the latch phase's CMOS clock (phase k+1). In the window where both are low, from just after the master latches until T/H k returns to track, the hold nodes are shorted and each gate is tied to its crossed tap (the gate on the inp side to rn_j, the other to rp_j). When the window ends, each gate carries k (inp − inn) less its reference, with k about 0.89. The reference is applied whole and the T/H's 250 ps of track time is unchanged, while the hold node now returns to zero differential before every sample. The loads are 5.2 kΩ at half the current of the two-pair preamp.
 
 ### Runs
 
-The thresholds bench (`benches/thresholds_sampled.py`, [[bench]] `thresholds_sampled`) places the 28 comparators of one draw behind four real T/Hs and clock buffers on the ladder and the bias. It drives a staircase of held levels, reads each preamp output just before the master latches, and finds each threshold by interpolation. The resolve deck (`benches/comparator_sampled.sp`, [[bench]] `comparator_sampled`) runs the ±2 mV decisions after a full-scale opposite sample.
+The thresholds bench (`benches/thresholds_sampled.py`, [[bench]] `thresholds_sampled`) places the 28 comparators of one draw behind four real T/Hs and clock buffers on the ladder and the bias. It drives a staircase of held levels, reads each preamp output just before the master latches, and finds each threshold by interpolation. The resolve deck (then `benches/comparator_sampled.sp`, [[bench]] `comparator_sampled`, now the comparator bench `benches/comparator.sp`) ran the ±2 mV decisions after a full-scale opposite sample.
 
 First sizing, thresholds bench at tt (code 27, 405.9 mVppd at the T/H input):
 
