@@ -1,25 +1,32 @@
-// Hand-over of one sub-ADC's four samples from cap[k] to the word clock.
+// Hand-over of one sub-ADC's four samples from its capture clock to the word clock.
 module vibrad_crossing #(
-  parameter logic [1:0] LoadPhase = 2'd3
+  parameter logic [1:0] ResetCount = 2'd3
 ) (
   input  logic            cap_clk,        // cap[k]
   input  logic            cap_rst_n,
-  input  logic [1:0]      word_phase,     // divider count, cap[0] domain
   input  logic [6:0][3:0] samples,
   input  logic            word_clk,
   input  logic            word_rst_n,
   output logic [6:0][3:0] word_samples
 );
 
+  logic [1:0]      count_q;
   logic            load_q;
   logic [6:0][3:0] hold_q;
 
-  // LOAD STROBE
-  // For k > 0 the divider count crosses from cap[0] with only k x 125 ps of setup time, and
-  // must be timed on the launching edge's own cycle (cap[1] has the tightest path).
+  // DIVIDER AND LOAD STROBE
+  // Each capture domain divides its own clock. The four domains leave reset on the same
+  // edge number (vibrad_capture_reset) with the same count, so domain k loads 125k ps after
+  // domain 0, and no path crosses between the capture domains here. With ResetCount = 3 the
+  // first load holds only reset samples and every later one four samples taken out of reset.
   always_ff @(posedge cap_clk or negedge cap_rst_n) begin
-    if (!cap_rst_n) load_q <= 1'b0;
-    else            load_q <= (word_phase == LoadPhase);
+    if (!cap_rst_n) begin
+      count_q <= ResetCount;
+      load_q  <= 1'b0;
+    end else begin
+      count_q <= count_q + 2'd1;
+      load_q  <= (count_q == 2'd2);
+    end
   end
 
   // HOLD REGISTER

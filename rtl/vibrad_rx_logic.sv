@@ -39,9 +39,10 @@ module vibrad_rx_logic #(
   output logic        pslverr
 );
 
+  localparam logic [1:0] CountAtRelease = 2'd3;   // word dividers, so that no word is split
+
   logic [3:0]            cap_rst_n;
   logic                  word_rst_n;
-  logic [1:0]            word_phase;
   logic [3:0][6:0]       adc;
   logic [3:0][6:0][3:0]  samples;                // [k][j][i] sub-ADC k, threshold j, sample i
   logic [3:0][6:0][3:0]  retimed;
@@ -71,18 +72,17 @@ module vibrad_rx_logic #(
   logic [31:0]           error_count, bit_count;
 
   // CLOCKS AND RESETS
-  for (genvar k = 0; k < 4; k++) begin : g_cap_reset
-    vibrad_reset_sync u_reset_sync (
-      .clk        (cap[k]),
-      .rst_n      (rst_n),
-      .rst_sync_n (cap_rst_n[k])
-    );
-  end
+  vibrad_capture_reset u_capture_reset (
+    .cap       (cap),
+    .rst_n     (rst_n),
+    .cap_rst_n (cap_rst_n)
+  );
 
-  vibrad_word_clock u_word_clock (
+  vibrad_word_clock #(
+    .ResetCount (CountAtRelease)
+  ) u_word_clock (
     .clk      (cap[0]),
     .rst_n    (cap_rst_n[0]),
-    .phase    (word_phase),
     .word_clk (word_clk)
   );
 
@@ -103,13 +103,11 @@ module vibrad_rx_logic #(
       .samples (samples[k])
     );
 
-    // cap[0] reads the divider one edge before the lagging phases do, so it loads a count earlier
     vibrad_crossing #(
-      .LoadPhase ((k == 0) ? 2'd2 : 2'd3)
+      .ResetCount (CountAtRelease)
     ) u_crossing (
       .cap_clk      (cap[k]),
       .cap_rst_n    (cap_rst_n[k]),
-      .word_phase   (word_phase),
       .samples      (samples[k]),
       .word_clk     (word_clk),
       .word_rst_n   (word_rst_n),

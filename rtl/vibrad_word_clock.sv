@@ -1,19 +1,26 @@
-// Word clock, cap[0] divided by four.
-module vibrad_word_clock (
-  input  logic       clk,        // cap[0]
-  input  logic       rst_n,
-  output logic [1:0] phase,
-  output logic       word_clk
+// Word clock, cap[0] divided by four from a flop of its own.
+module vibrad_word_clock #(
+  parameter logic [1:0] ResetCount = 2'd3
+) (
+  input  logic clk,        // cap[0]
+  input  logic rst_n,
+  output logic word_clk
 );
 
-  logic [1:0] count_q;
+  logic [1:0] count_q, count_d;
 
+  assign count_d = count_q + 2'd1;
+
+  // word_clk drives the clock tree alone, and rises with the count's step to 2. It stays low
+  // in reset, as the count's first step from 3 is to 0.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) count_q <= 2'd0;
-    else        count_q <= count_q + 2'd1;
+    if (!rst_n) begin
+      count_q  <= ResetCount;
+      word_clk <= 1'b0;
+    end else begin
+      count_q  <= count_d;
+      word_clk <= count_d[1];
+    end
   end
-
-  assign phase    = count_q;
-  assign word_clk = count_q[1];
 
 endmodule
