@@ -45,6 +45,11 @@ module vibrad_apb_regs #(
   input  logic [1:0]        level,
   input  logic [1:0]        cluster,
   input  logic [3:0][7:0]   clusters,
+  input  logic              measuring,
+  input  logic [15:0]       rounds,
+  input  logic [15:0]       rechoices,
+  input  logic signed [13:0] isi_h1,
+  input  logic signed [13:0] isi_h2,
   input  logic [31:0]       error_count,
   input  logic [31:0]       bit_count
 );
@@ -64,6 +69,8 @@ module vibrad_apb_regs #(
   localparam logic [7:0] AddrLimitTimeout   = 8'h2C;
   localparam logic [7:0] AddrLockTimeout    = 8'h30;
   localparam logic [7:0] AddrStartCode      = 8'h34;
+  localparam logic [7:0] AddrIsi            = 8'h38;
+  localparam logic [7:0] AddrRounds         = 8'h3C;
 
   logic        access, write;
   logic        mapped, writable;
@@ -82,11 +89,13 @@ module vibrad_apb_regs #(
         writable  = 1'b1;
         read_data = {29'd0, invert, prbs31, enable};
       end
-      AddrStatus:         read_data = {24'd0, prbs_sync, dfe_on, fail, locked, 1'b0, state};
+      AddrStatus:         read_data = {23'd0, measuring, prbs_sync, dfe_on, fail, locked, 1'b0, state};
       AddrFailCause:      read_data = {29'd0, cause};
       AddrFsCode:         read_data = {18'd0, code_ref, 2'd0, fs_code};
       AddrTaps:           read_data = {18'd0, cluster, 2'd0, level, 1'b0, tap2, 1'b0, tap1};
       AddrClusters:       read_data = clusters;
+      AddrIsi:            read_data = {{2{isi_h2[13]}}, isi_h2, {2{isi_h1[13]}}, isi_h1};
+      AddrRounds:         read_data = {rechoices, rounds};
       AddrErrorCount:     read_data = error_count;
       AddrBitCount:       read_data = bit_count;
       AddrSettleWords: begin

@@ -12,7 +12,8 @@ module vibrad_rx_logic #(
   parameter int unsigned LadderSettleWords   = 8,     // votes ignored after a step
   parameter int unsigned SettleReversals     = 4,
   parameter int unsigned AverageWordsLog2    = 8,
-  parameter int unsigned HysteresisCodes     = 2,
+  parameter int unsigned GuardLog2           = 1,     // measurement rounding at most h0 / 2^GuardLog2
+  parameter int unsigned RechooseMarginSteps = 1,     // rounding gain that changes the taps, DAC steps
   parameter int unsigned SyncWords           = 4,     // clean words before PRBS lock
   parameter int unsigned LossErrors          = 4      // errors in one word that drop lock
 ) (
@@ -55,16 +56,19 @@ module vibrad_rx_logic #(
   logic [31:0]           settle_words, signal_timeout, acquire_timeout, limit_timeout, lock_timeout;
   logic [5:0]            start_code;
 
-  logic                  loop_run, loop_restart, loop_load;
+  logic                  loop_run, loop_load;
   logic [5:0]            loop_code;
   logic [1:0]            loop_cluster, loop_level;
   logic                  loop_at_limit, loop_settled, loop_average_valid;
   logic [7:0]            loop_average;
 
-  logic                  choose, track, choose_done;
+  logic                  choose, choose_done, loop_restart_seq, loop_restart_track;
   logic signed [2:0]     tap1, tap2;
-  logic [1:0]            track_level, track_cluster;
+  logic [1:0]            track_level, track_cluster, target_level, target_cluster;
   logic [5:0]            track_code, code_ref;
+  logic                  measuring;
+  logic [15:0]           rounds, rechoices;
+  logic signed [13:0]    isi_h1, isi_h2;
 
   logic                  prbs_sync, count_enable, resetting, dfe_on;
   logic [2:0]            state, cause;
@@ -156,7 +160,7 @@ module vibrad_rx_logic #(
     .clk           (word_clk),
     .rst_n         (word_rst_n),
     .run           (loop_run),
-    .restart       (loop_restart),
+    .restart       (loop_restart_seq || loop_restart_track),
     .load          (loop_load),
     .load_code     (loop_code),
     .cluster       (loop_cluster),
@@ -171,25 +175,38 @@ module vibrad_rx_logic #(
     .average       (loop_average)
   );
 
-  vibrad_tap_select #(
-    .CodeMin         (CodeMin),
-    .CodeMax         (CodeMax),
-    .HysteresisCodes (HysteresisCodes)
-  ) u_tap_select (
-    .clk        (word_clk),
-    .rst_n      (word_rst_n),
-    .clear      (resetting),
-    .choose     (choose),
-    .track      (track),
-    .clusters   (clusters),
-    .code       (fs_code),
-    .done       (choose_done),
-    .tap1       (tap1),
-    .tap2       (tap2),
-    .level      (track_level),
-    .cluster    (track_cluster),
-    .track_code (track_code),
-    .code_ref   (code_ref)
+  vibrad_tracker #(
+    .CodeMin             (CodeMin),
+    .CodeMax             (CodeMax),
+    .GuardLog2           (GuardLog2),
+    .RechooseMarginSteps (RechooseMarginSteps)
+  ) u_tracker (
+    .clk                (word_clk),
+    .rst_n              (word_rst_n),
+    .clear              (resetting),
+    .choose             (choose),
+    .measure            (count_enable),
+    .acquired           (clusters),
+    .timeout            (acquire_timeout),
+    .code               (fs_code),
+    .loop_settled       (loop_settled),
+    .loop_average_valid (loop_average_valid),
+    .loop_average       (loop_average),
+    .done               (choose_done),
+    .tap1               (tap1),
+    .tap2               (tap2),
+    .level              (track_level),
+    .cluster            (track_cluster),
+    .track_code         (track_code),
+    .code_ref           (code_ref),
+    .loop_cluster       (target_cluster),
+    .loop_level         (target_level),
+    .loop_restart       (loop_restart_track),
+    .measuring          (measuring),
+    .rounds             (rounds),
+    .rechoices          (rechoices),
+    .h1                 (isi_h1),
+    .h2                 (isi_h2)
   );
 
   // SEQUENCER
@@ -207,7 +224,7 @@ module vibrad_rx_logic #(
     .above_plus         (decided_therm[4]),
     .above_minus        (decided_therm[2]),
     .loop_run           (loop_run),
-    .loop_restart       (loop_restart),
+    .loop_restart       (loop_restart_seq),
     .loop_load          (loop_load),
     .loop_code          (loop_code),
     .loop_cluster       (loop_cluster),
@@ -217,11 +234,10 @@ module vibrad_rx_logic #(
     .loop_average_valid (loop_average_valid),
     .loop_average       (loop_average),
     .choose             (choose),
-    .track              (track),
     .choose_done        (choose_done),
     .track_code         (track_code),
-    .track_cluster      (track_cluster),
-    .track_level        (track_level),
+    .track_cluster      (target_cluster),
+    .track_level        (target_level),
     .prbs_sync          (prbs_sync),
     .count_enable       (count_enable),
     .resetting          (resetting),
@@ -292,6 +308,11 @@ module vibrad_rx_logic #(
     .level           (track_level),
     .cluster         (track_cluster),
     .clusters        (clusters),
+    .measuring       (measuring),
+    .rounds          (rounds),
+    .rechoices       (rechoices),
+    .isi_h1          (isi_h1),
+    .isi_h2          (isi_h2),
     .error_count     (error_count),
     .bit_count       (bit_count)
   );

@@ -27,10 +27,9 @@ module vibrad_sequencer (
 
   // tap choice
   output logic             choose,
-  output logic             track,
   input  logic             choose_done,
   input  logic [5:0]       track_code,
-  input  logic [1:0]       track_cluster,
+  input  logic [1:0]       track_cluster,  // loop target in TRACK, CHECK and LOCKED
   input  logic [1:0]       track_level,
 
   input  logic             prbs_sync,
@@ -106,7 +105,6 @@ module vibrad_sequencer (
     loop_cluster = track_cluster;
     loop_level   = track_level;
     choose       = 1'b0;
-    track        = 1'b0;
 
     unique case (state_q)
       StateReset: begin
@@ -183,7 +181,6 @@ module vibrad_sequencer (
 
       StateTrack: begin
         loop_run = 1'b1;
-        track    = 1'b1;
         if (loop_settled) begin
           state_d     = StateCheck;
           timer_reset = 1'b1;
@@ -195,7 +192,6 @@ module vibrad_sequencer (
 
       StateCheck: begin
         loop_run = 1'b1;
-        track    = 1'b1;
         if (prbs_sync) begin
           state_d = StateLocked;
         end else if (timer_q >= lock_timeout) begin
@@ -206,7 +202,6 @@ module vibrad_sequencer (
 
       StateLocked: begin
         loop_run = 1'b1;
-        track    = 1'b1;
       end
 
       StateFail: ;

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
-from cocotb.triggers import Event, FallingEdge, Lock, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, First, Lock, RisingEdge, Timer, ValueChange
 
 from vibrad import equaliser, model
 
@@ -14,6 +14,10 @@ WORD = 16
 SUBADCS = 4
 THRESHOLDS = 7
 CHUNK_WORDS = 4096
+FEED_WORDS = 1024          # one bank of logic_tb
+FLIP_MV = 1e6
+BUBBLE_BIT = 49
+CODES = 64
 TAIL_SYMBOLS = 16
 POLYNOMIALS = {7: (7, 6), 31: (31, 28)}
 CaseError = model.CaseError
@@ -86,14 +90,19 @@ def prbs(order, count, seed=1, start=None):
 
 
 class Line:
-    """The case's channel, noise and sub-ADC thresholds, one 16-symbol word at a time."""
+    """The case's channel, noise and sub-ADC thresholds, one 16-symbol word at a time.
 
-    def __init__(self, case, seed=1, order=31, bits=None):
+    With ramp = (end_case, first_word, words) the cursors, tail, LSBs and offsets move linearly
+    from the case to end_case over words words from first_word.
+    """
+
+    def __init__(self, case, seed=1, order=31, bits=None, ramp=None):
         self.case = case
         self.order = order
-        self.cursors = np.asarray(case["cursors_mv"], dtype=float)
+        self.ramp = None
         self.main = case["main"]
-        self.last = len(self.cursors) - 1 - self.main
+        self.ends(ramp[0] if ramp else case)
+        self.ramp = ramp
         self.rng = np.random.default_rng(seed)
         self.source = bits
         self.bits = np.zeros(0, dtype=np.uint8)
@@ -103,11 +112,41 @@ class Line:
         self.bubbles = set()
         self.bubbled = []
 
-        lsb = np.asarray(case["lsb_mv"], dtype=float)
-        offsets = np.asarray(case["offsets_mv"], dtype=float)
+    def ends(self, end):
+        if end["main"] != self.main:
+            raise CaseError("a ramp needs the same main cursor index at both ends")
+        self.end = end
+        length = max(len(self.case["cursors_mv"]), len(end["cursors_mv"]))
+        self.cursors = np.zeros((2, length))
+        self.cursors[0, :len(self.case["cursors_mv"])] = self.case["cursors_mv"]
+        self.cursors[1, :len(end["cursors_mv"])] = end["cursors_mv"]
+        self.last = length - 1 - self.main
+
+    def start_ramp(self, end, words):
+        """Start a ramp to end at the first word whose levels are not made yet, and return that word."""
+        if len(self.cursors[1]) < len(end["cursors_mv"]) and len(self.levels):
+            raise CaseError("a ramp's end case may not reach further back than the case")
+        first = len(self.levels) // WORD
+        self.ends(end)
+        self.ramp = (end, first, words)
+        return first
+
+    def share(self, symbols):
+        """How far the ramp has gone at these symbol indices, 0 to 1."""
+        if self.ramp is None:
+            return np.zeros(np.shape(symbols))
+        _, first, words = self.ramp
+        return np.clip((np.asarray(symbols) / WORD - first) / words, 0.0, 1.0)
+
+    def threshold_table(self, word):
+        """Thresholds [code][symbol][j] in mV at a word."""
+        f = float(self.share(word * WORD))
+        lsb = (1 - f) * np.asarray(self.case["lsb_mv"], dtype=float) + f * np.asarray(self.end["lsb_mv"], dtype=float)
+        offsets = ((1 - f) * np.asarray(self.case["offsets_mv"], dtype=float)
+                   + f * np.asarray(self.end["offsets_mv"], dtype=float))
         steps = np.arange(THRESHOLDS) - 3
         subadc = np.arange(WORD) % SUBADCS
-        self.thresholds = steps[None, None, :] * lsb[:, None, None] + offsets[subadc][None, :, :]
+        return steps[None, None, :] * lsb[:, None, None] + offsets[subadc][None, :, :]
 
     def extend(self, words):
         """Levels with noise for the next words, with enough bits on both sides for the ISI."""
@@ -125,13 +164,20 @@ class Line:
         symbols = 2.0 * self.bits.astype(float) - 1.0
         count = words * WORD
         index = np.arange(start, start + count) + history
-        y = np.zeros(count)
-        for q, value in enumerate(self.cursors):
-            y += value * symbols[index + self.main - q]
-        if self.case["tail_mv"]:
+        ends = np.zeros((2, count))
+        for end in range(2):
+            for q, value in enumerate(self.cursors[end]):
+                if value:
+                    ends[end] += value * symbols[index + self.main - q]
+        tails = (self.case["tail_mv"], self.end["tail_mv"])
+        if any(tails):
             sums = np.concatenate([[0.0], np.cumsum(symbols)])
             newest = index - self.last - 1
-            y += self.case["tail_mv"] * (sums[newest + 1] - sums[newest + 1 - TAIL_SYMBOLS]) / TAIL_SYMBOLS
+            mean = (sums[newest + 1] - sums[newest + 1 - TAIL_SYMBOLS]) / TAIL_SYMBOLS
+            for end in range(2):
+                ends[end] += tails[end] * mean
+        f = self.share(np.arange(start, start + count))
+        y = (1 - f) * ends[0] + f * ends[1]
         y += self.rng.normal(0.0, self.case["noise_mv"], count)
         self.levels = np.concatenate([self.levels, y])
 
@@ -141,12 +187,12 @@ class Line:
         return self.bits[history + start:history + start + count]
 
     def next_word(self, code):
-        """Thermometer bits of the next word, symbol s at bits 7 s .. 7 s + 6."""
+        """Thermometer bits of the next word, symbol s at bits 7 s .. 7 s + 6, as logic_tb makes them."""
         first = self.word * WORD
         if first + WORD > len(self.levels):
             self.extend(CHUNK_WORDS)
         levels = self.levels[first:first + WORD]
-        bits = levels[:, None] > self.thresholds[code]
+        bits = levels[:, None] > self.threshold_table(self.word)[code]
         if self.flips or self.bubbles:
             sent = self.sent(first, WORD)
             for n in range(first, first + WORD):
@@ -159,6 +205,37 @@ class Line:
                     self.bubbled.append(n)
         self.word += 1
         return int.from_bytes(np.packbits(bits.ravel(), bitorder="little").tobytes(), "little")
+
+    def chunk(self, words):
+        """The next words for logic_tb, one integer a symbol.
+
+        Bits 7 j .. 7 j + 6 hold the FS code at which threshold j's bit changes. Above the middle
+        threshold the bit is set for codes below it, under the middle from it on, and the middle bit is
+        set for every code (64) or none (0). Bit 49 marks a bubble. A flipped symbol gets a level beyond
+        every threshold on the wrong side.
+        """
+        first = self.word * WORD
+        count = words * WORD
+        while first + count > len(self.levels):
+            self.extend(CHUNK_WORDS)
+        levels = self.levels[first:first + count].copy()
+        for n in self.flips:
+            if first <= n < first + count:
+                levels[n - first] = -FLIP_MV if self.sent(n, 1)[0] else FLIP_MV
+        table = self.threshold_table(self.word + words // 2)
+        if np.any(np.diff(table[:, 0, 0]) >= 0) or np.any(np.diff(table[:, 0, 6]) <= 0):
+            raise CaseError("the LSB must grow with the FS code")
+        packed = np.zeros(count, dtype=np.int64)
+        for k in range(SUBADCS):
+            above = levels[k::SUBADCS][None, :, None] > table[:, k, :][:, None, :]
+            limit = above.sum(axis=0)
+            limit[:, :3] = CODES - limit[:, :3]
+            packed[k::SUBADCS] = (limit << (7 * np.arange(THRESHOLDS))).sum(axis=1)
+        for n in self.bubbles:
+            if first <= n < first + count:
+                packed[n - first] |= 1 << BUBBLE_BIT
+        self.word += words
+        return packed
 
 
 # REGISTERS
@@ -177,6 +254,9 @@ ACQUIRE_TIMEOUT = 0x28
 LIMIT_TIMEOUT = 0x2C
 LOCK_TIMEOUT = 0x30
 START_CODE = 0x34
+
+ISI = 0x38
+ROUNDS = 0x3C
 
 ENABLE = 1 << 0
 PRBS31 = 1 << 1
@@ -219,21 +299,36 @@ def resolved(signal, name):
 
 
 class Harness:
-    """Drives vibrad_rx_logic in logic_tb: reset, APB and one line word a frame."""
+    """Drives vibrad_rx_logic in logic_tb: reset, APB and the line a bank of words at a time."""
 
     def __init__(self, dut, line=None):
         self.dut = dut
         self.line = line
-        self.words = 0
-        self.codes = []
+        self.changes = []         # (word, fs_code) from that word on
         self.trace = []
+        self.polls = []           # (word, fs_code, STATUS, TAPS) every POLL_WORDS words
         self.taps = (0, 0)
         self.locked = 0
         self.fail = 0
-        self.stop = None
-        self.done = Event()
         self.apb_busy = Lock()
         self.feeder = None
+
+    @property
+    def words(self):
+        return resolved(self.dut.words, "words")
+
+    @property
+    def code(self):
+        return resolved(self.dut.fs_code, "fs_code")
+
+    def bubbled(self):
+        return resolved(self.dut.bubbled, "bubbled")
+
+    def codes_since(self, word):
+        """FS codes fed from a word on, as (word, code) at each change and the code at that word first."""
+        before = [row for row in self.changes if row[0] <= word]
+        rows = [(word, before[-1][1])] if before else []
+        return rows + [row for row in self.changes if row[0] > word]
 
     # APB
     async def access(self, address, value=None):
@@ -295,46 +390,71 @@ class Harness:
         await self.write(CONTROL, ENABLE | (PRBS31 if order == 31 else 0))
 
     # LINE
+    def load(self, bank):
+        Path("line_limits.hex").write_text("\n".join(f"{value:x}" for value in self.line.chunk(FEED_WORDS).tolist()))
+        self.dut.load_bank.value = bank
+        self.dut.load.value = 1
+
     async def feed(self):
+        """Keep both banks of logic_tb filled, and follow the FS code and the taps."""
         dut = self.dut
+        dut.feeding.value = 0
+        dut.words.value = 0
+        dut.bubbled.value = 0
+        await Timer(1, "ps")
+        for bank in (0, 1):
+            self.load(bank)
+            await Timer(1, "ps")
+            dut.load.value = 0
+            await Timer(1, "ps")
+        self.changes.append((self.words, self.code))
+        self.trace.append((self.words, self.code) + self.taps)
+        dut.feeding.value = 1
+        cocotb.start_soon(self.follow())
+        cocotb.start_soon(self.poll())
         while True:
-            await RisingEdge(dut.frame)
-            code = resolved(dut.fs_code, "fs_code")
-            dut.word.value = self.line.next_word(code)
-            self.words += 1
-            self.codes.append(code)
-            if len(self.codes) < 2 or code != self.codes[-2]:
-                self.trace.append((self.words, code) + self.taps)
-            self.locked = resolved(dut.locked, "locked")
-            self.fail = resolved(dut.fail, "fail")
-            if self.words % POLL_WORDS == 0 and not self.apb_busy.locked():
-                cocotb.start_soon(self.poll())
-            if self.stop is not None and self.stop(self):
-                self.done.set()
+            await ValueChange(dut.bank)
+            self.load(1 - resolved(dut.bank, "bank"))
+            await Timer(1, "ps")
+            dut.load.value = 0
+
+    async def follow(self):
+        while True:
+            await ValueChange(self.dut.fs_code)
+            code = self.code
+            self.changes.append((self.words, code))
+            self.trace.append((self.words, code) + self.taps)
 
     async def poll(self):
-        taps = unpack_taps(await self.read(TAPS))
-        taps = (taps["tap1"], taps["tap2"])
-        if taps != self.taps:
-            self.taps = taps
-            self.trace.append((self.words, self.codes[-1]) + taps)
+        while True:
+            await ValueChange(self.dut.poll)
+            if self.apb_busy.locked():
+                continue
+            status = await self.read(STATUS)
+            value = await self.read(TAPS)
+            taps = unpack_taps(value)
+            taps = (taps["tap1"], taps["tap2"])
+            self.polls.append((self.words, self.code, status, value))
+            if taps != self.taps:
+                self.taps = taps
+                self.trace.append((self.words, self.code) + taps)
 
     async def run(self, words=None, until=None):
-        """Feed words until the condition holds or the count is reached, and say whether it held."""
+        """Feed words until the condition holds or the count is reached, and say whether it held.
+
+        The condition is tried whenever locked or fail changes.
+        """
+        dut = self.dut
         limit = self.words + (words if words is not None else MAX_WORDS)
-        held = []
-
-        def stop(harness):
-            if until is not None and until(harness):
-                held.append(True)
+        dut.alarm_words.value = limit
+        while True:
+            self.locked = resolved(dut.locked, "locked")
+            self.fail = resolved(dut.fail, "fail")
+            if until is not None and until(self):
                 return True
-            return harness.words >= limit
-
-        self.stop = stop
-        self.done.clear()
-        await self.done.wait()
-        self.stop = None
-        return bool(held)
+            if self.words >= limit:
+                return False
+            await First(RisingEdge(dut.alarm), ValueChange(dut.locked), ValueChange(dut.fail))
 
     async def train(self, order=31, settle=SETTLE, max_words=MAX_WORDS):
         """From reset until locked or failed, then the trained setting from the registers."""

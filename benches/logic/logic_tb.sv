@@ -1,10 +1,13 @@
-// Testbench wrapper that clocks vibrad_rx_logic and feeds its four sub-ADC inputs one word at a time.
+// Testbench wrapper that clocks vibrad_rx_logic and feeds its four sub-ADC inputs from a line model's levels.
 `timescale 1ps / 1ps
 
 module logic_tb;
 
   localparam int HalfPeriodPs = 250;
-  localparam int PhasePs = 125;
+  localparam int PhasePs      = 125;
+  localparam int ChunkWords   = 1024;
+  localparam int ChunkSymbols = 16 * ChunkWords;
+  localparam int PollWords    = 64;
 
   logic [3:0]   cap = '0;
   logic         rst_n;
@@ -59,6 +62,68 @@ module logic_tb;
   always @(negedge cap[3]) begin
     if (g_feed[3].slot == 2'd0) frame <= 1'b1;
     else if (g_feed[3].slot == 2'd2) frame <= 1'b0;
+  end
+
+  // LINE
+  // The line model writes, for every symbol, the FS code at which each threshold's bit changes, a chunk of
+  // words at a time into one bank while the other is fed. The LSB grows with the code, so a bit above the
+  // middle threshold is set below its code, a bit under it is set from its code on, and the middle bit does
+  // not depend on the code. Each word's bits then follow the FS code of its frame with no simulator call and
+  // no loop over thresholds. Bit 49 of a symbol flips the middle bit where both neighbours agree with it (a
+  // bubble).
+  logic [49:0]        limits [2 * ChunkSymbols];
+  logic [15:0][49:0]  current;
+  logic [111:0]       thermometer;
+  logic [15:0]        marked;
+
+  for (genvar symbol = 0; symbol < 16; symbol++) begin : g_symbol
+    for (genvar j = 0; j < 7; j++) begin : g_threshold
+      if (j < 3) begin : g_below
+        assign thermometer[7 * symbol + j] = ({1'b0, fs_code} >= current[symbol][7 * j +: 7]);
+      end else begin : g_above
+        assign thermometer[7 * symbol + j] = ({1'b0, fs_code} < current[symbol][7 * j +: 7]);
+      end
+    end
+    assign marked[symbol] = current[symbol][49];
+  end
+
+  logic        feeding = 1'b0;        // set by the bench
+  logic        load = 1'b0;           // a rising edge loads load_bank from line_limits.hex
+  logic        load_bank = 1'b0;
+  logic        bank = 1'b0;           // bank being fed
+  logic [31:0] words = '0;            // words fed
+  logic [31:0] alarm_words = '1;      // alarm pulses when words reaches it
+  logic        alarm = 1'b0;
+  logic        poll = 1'b0;           // toggles every PollWords words
+  logic [31:0] bubbled = '0;
+  logic [111:0] next;
+  int           base;
+
+  always @(posedge load) begin
+    $readmemh("line_limits.hex", limits, load_bank * ChunkSymbols, load_bank * ChunkSymbols + ChunkSymbols - 1);
+  end
+
+  always @(posedge frame) begin
+    if (feeding) begin
+      base = (words % (2 * ChunkWords)) * 16;
+      for (int symbol = 0; symbol < 16; symbol++) current[symbol] = limits[base + symbol];
+      #1;
+      next = thermometer;
+      if (|marked) begin
+        for (int symbol = 0; symbol < 16; symbol++) begin
+          if (marked[symbol] && next[7 * symbol + 2] == next[7 * symbol + 3]
+              && next[7 * symbol + 3] == next[7 * symbol + 4]) begin
+            next[7 * symbol + 3] = ~next[7 * symbol + 3];
+            bubbled = bubbled + 1;
+          end
+        end
+      end
+      word  = next;
+      words = words + 1;
+      bank  = (words / ChunkWords) % 2;
+      alarm = (words == alarm_words);
+      if (words % PollWords == 0) poll = ~poll;
+    end
   end
 
   vibrad_rx_logic dut (

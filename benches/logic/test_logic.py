@@ -5,12 +5,13 @@ import time
 from pathlib import Path
 
 import cocotb
-from cocotb.triggers import RisingEdge, Timer
+import numpy as np
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from vibrad import training
 from vibrad.training import (ACQUIRE_TIMEOUT, BIT_COUNT, CLEAR_COUNTS, CLUSTERS, CONTROL, ENABLE,
-                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31, RESTART,
-                             SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS, TAPS, Harness, Line)
+                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, ISI, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31, RESTART,
+                             ROUNDS, SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS, TAPS, Harness, Line)
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -22,6 +23,11 @@ TRACK_WORDS = 100000
 CODE_SPAN = 2             # codes, since an LMS dither of one step either way is no limit cycle
 ERRORS = 24
 ERROR_SPACING = 97        # symbols, so that no word carries more than one error
+DRIFT_WORDS = 100000
+AFTER_DRIFT_WORDS = 12000   # words after the ramp for the last rounds
+MEASURING = 1 << 8        # STATUS bit: the loop is away from the tracked cluster
+RELEASE_OFFSETS_PS = (0, 1, 124, 250, 499, 700, 1125, 1750)
+RELEASE_WORDS = 24
 
 
 def record(name, **figures):
@@ -132,7 +138,7 @@ async def reset(dut, figures):
 RESET_VALUES = {
     CONTROL: 0x1, FAIL_CAUSE: 0x0, FS_CODE: 31, TAPS: 0x300, CLUSTERS: 0x0, ERROR_COUNT: 0x0, BIT_COUNT: 0x0,
     SETTLE_WORDS: 25000, SIGNAL_TIMEOUT: 4096, ACQUIRE_TIMEOUT: 65536, LIMIT_TIMEOUT: 4096,
-    LOCK_TIMEOUT: 4096, START_CODE: 31,
+    LOCK_TIMEOUT: 4096, START_CODE: 31, ISI: 0x0, ROUNDS: 0x0,
 }
 WRITABLE = {SETTLE_WORDS: 0xFFFFFFFF, SIGNAL_TIMEOUT: 0xFFFFFFFF, ACQUIRE_TIMEOUT: 0xFFFFFFFF,
             LIMIT_TIMEOUT: 0xFFFFFFFF, LOCK_TIMEOUT: 0xFFFFFFFF, START_CODE: 0x3F}
@@ -149,7 +155,7 @@ async def registers(dut, figures):
     for address, value in RESET_VALUES.items():
         check(failures, f"reset value of {address:#04x}", hex(value), hex(await harness.read(address)))
     check(failures, "STATUS after reset (SETTLE)", hex(0x1), hex(await harness.read(STATUS)))
-    check(failures, "fs_code port after reset", 31, harness.codes[-1])
+    check(failures, "fs_code port after reset", 31, harness.code)
 
     # write and read back
     await harness.write(CONTROL, 0)
@@ -166,7 +172,7 @@ async def registers(dut, figures):
     await harness.write(CONTROL, 0)
     await harness.write(START_CODE, 17)
     await harness.run(words=8)
-    check(failures, "fs_code port in RESET after START_CODE = 17", 17, harness.codes[-1])
+    check(failures, "fs_code port in RESET after START_CODE = 17", 17, harness.code)
     check(failures, "STATUS with enable low (RESET)", hex(0x0), hex(await harness.read(STATUS)))
 
     # slave errors
@@ -215,8 +221,9 @@ async def taps_at_quarter_h1(dut, figures):
 @case
 async def tracking_without_limit_cycle(dut, figures):
     case_data, harness, result = await trained(dut, "synthetic_dr2", figures)
-    start = len(harness.codes)
+    start = harness.words
     mark = len(harness.trace)
+    first_poll = len(harness.polls)
     rounded = result["rounded_at"]
     dropped = []
 
@@ -227,10 +234,14 @@ async def tracking_without_limit_cycle(dut, figures):
 
     await harness.run(words=TRACK_WORDS, until=watch)
     end = await harness.result(0)
-    codes = harness.codes[start:]
-    changes = sum(1 for a, b in zip(codes, codes[1:]) if a != b)
-    span = max(codes) - min(codes)
-    figures.update(tracked_words=len(codes), code_min=min(codes), code_max=max(codes), code_changes=changes,
+    rounds = await harness.read(ROUNDS)
+
+    # the loop visits the other clusters by design, so the code is judged while it is home
+    home = [code for _, code, status, _ in harness.polls[first_poll:] if not status & MEASURING]
+    changes = len(harness.codes_since(start)) - 1
+    figures.update(tracked_words=harness.words - start, rounds=rounds & 0xFFFF, rechoices=rounds >> 16,
+                   home_polls=len(home), home_code_min=min(home, default=None),
+                   home_code_max=max(home, default=None), code_changes=changes,
                    taps_after=(end["tap1"], end["tap2"]))
 
     failures = []
@@ -238,16 +249,158 @@ async def tracking_without_limit_cycle(dut, figures):
         failures.append(f"expected LOCKED for {TRACK_WORDS} words, saw it drop after {dropped[0] - start} words "
                         f"({end['state']}, cause {end['fail_cause']})")
     check(failures, "taps after tracking", (result["tap1"], result["tap2"]), (end["tap1"], end["tap2"]))
-    check(failures, "code at which the taps were rounded", rounded, end["rounded_at"])
-    if span > CODE_SPAN:
-        failures.append(f"expected the FS code within {CODE_SPAN} codes over {len(codes)} words, saw "
-                        f"{min(codes)} to {max(codes)} with {changes} changes")
+    check(failures, "cluster and level after tracking", (result["cluster"], result["level"]),
+          (end["cluster"], end["level"]))
+    check(failures, "code at which the taps were chosen", rounded, end["rounded_at"])
+    check(failures, "re-choices", 0, rounds >> 16)
+    if rounds & 0xFFFF < 2:
+        failures.append(f"expected at least 2 measurement rounds in {TRACK_WORDS} words, saw {rounds & 0xFFFF}")
+    if not home:
+        failures.append("expected polls with the loop home, saw none")
+    elif max(home) - min(home) > CODE_SPAN:
+        failures.append(f"expected the home FS code within {CODE_SPAN} codes over {len(home)} polls, saw "
+                        f"{min(home)} to {max(home)}")
     retaps = [row for row in harness.trace[mark:] if row[2:] != (result["tap1"], result["tap2"])]
     if retaps:
         failures.append(f"expected no tap change in tracking, saw {retaps[:4]}")
     if failures:
         raise AssertionError("; ".join(failures))
     eye_check(case_data, end, figures)
+
+
+# DRIFT OF THE ISI
+
+def rounding(case_data, code, tap1, tap2):
+    h = training.padded_cursors(case_data)[case_data["main"]:case_data["main"] + 3]
+    lsb = case_data["lsb_mv"][code]
+    return abs(h[1] - tap1 * lsb) + abs(h[2] - tap2 * lsb)
+
+
+async def drift(dut, figures, cold, hot):
+    """Lock on the cold case, move the cursors to the hot case over DRIFT_WORDS, then train afresh on it."""
+    hot_case = load(f"pulse_{hot}")
+    case_data, harness, result = await trained(dut, f"pulse_{cold}", figures)
+    figures.clear()
+    figures.update(cold_setting=(result["fs_code"], result["tap1"], result["tap2"], result["cluster"],
+                                 result["level"]))
+    line = harness.line
+    first = line.start_ramp(hot_case, DRIFT_WORDS)
+    await harness.write(CONTROL, ENABLE | PRBS31 | CLEAR_COUNTS)
+    before = await harness.read(ERROR_COUNT)
+    dropped = []
+
+    def watch(h):
+        if not h.locked or h.fail:
+            dropped.append(h.words)
+        return bool(dropped)
+
+    await harness.run(words=first + DRIFT_WORDS + AFTER_DRIFT_WORDS - harness.words, until=watch)
+    end = await harness.result(0)
+    errors = await harness.read(ERROR_COUNT)
+    bits = await harness.read(BIT_COUNT)
+    rounds = await harness.read(ROUNDS)
+    figures.update(drift_words=DRIFT_WORDS, ramp_first_word=first, errors=errors, bits=bits,
+                   rounds=rounds & 0xFFFF, rechoices=rounds >> 16,
+                   end_setting=(end["fs_code"], end["tap1"], end["tap2"], end["cluster"], end["level"]))
+
+    failures = []
+    if dropped:
+        failures.append(f"expected LOCKED through the drift, saw it drop after {dropped[0] - first} words of it "
+                        f"({end['state']}, cause {end['fail_cause']})")
+    check(failures, "PRBS errors over the drift", 0, errors - before)
+    if bits < 16 * (DRIFT_WORDS + AFTER_DRIFT_WORDS):
+        failures.append(f"expected at least {16 * (DRIFT_WORDS + AFTER_DRIFT_WORDS)} bits compared, saw {bits}")
+
+    # a fresh training on the hot case, on the same line
+    await harness.write(CONTROL, ENABLE | PRBS31 | RESTART)
+    start = harness.words
+    await harness.run(training.MAX_WORDS, until=lambda h: h.locked or h.fail)
+    fresh = await harness.result(harness.words - start)
+    figures.update(fresh_setting=(fresh["fs_code"], fresh["tap1"], fresh["tap2"], fresh["cluster"], fresh["level"]))
+    if not fresh["locked"]:
+        failures.append(f"expected the fresh training on {hot} to lock, saw {fresh['state']}")
+    end_rounding = rounding(hot_case, end["fs_code"], end["tap1"], end["tap2"])
+    fresh_rounding = rounding(hot_case, fresh["fs_code"], fresh["tap1"], fresh["tap2"])
+    step = hot_case["lsb_mv"][fresh["fs_code"]] / (fresh["fs_code"] + 1)
+    figures.update(end_rounding_mv=round(end_rounding, 2), fresh_rounding_mv=round(fresh_rounding, 2),
+                   tolerance_mv=round(step, 2),
+                   end_eye_mv=round(training.eye(hot_case, end["fs_code"], end["tap1"], end["tap2"]), 2),
+                   fresh_eye_mv=round(training.eye(hot_case, fresh["fs_code"], fresh["tap1"], fresh["tap2"]), 2))
+    same = (end["fs_code"], end["tap1"], end["tap2"]) == (fresh["fs_code"], fresh["tap1"], fresh["tap2"])
+    if not same and end_rounding > fresh_rounding + step:
+        failures.append(f"expected code and taps {fresh['fs_code']}, {fresh['tap1']}, {fresh['tap2']} as a fresh "
+                        f"training finds, or a rounding within one DAC step ({step:.2f} mV) of its "
+                        f"{fresh_rounding:.2f} mV, saw {end['fs_code']}, {end['tap1']}, {end['tap2']} with "
+                        f"{end_rounding:.2f} mV")
+    if failures:
+        raise AssertionError("; ".join(failures))
+
+
+@case
+async def drift_ff(dut, figures):
+    await drift(dut, figures, "ff_cold", "ff_hot")
+
+
+@case
+async def drift_ss(dut, figures):
+    await drift(dut, figures, "ss_cold", "ss_hot")
+
+
+# RESET RELEASE
+
+@case
+async def reset_release(dut, figures):
+    """Words out after reset release at several instants against the capture clocks."""
+    rng = np.random.default_rng(7)
+    line = Line(load("synthetic_clean"), bits=rng.integers(0, 2, 1 << 20).astype(np.uint8))
+    harness = Harness(dut, line)
+    await harness.reset()
+    harness.feeder = cocotb.start_soon(harness.feed())
+    await harness.write(CONTROL, 0)
+    failures = []
+    latencies, alignments = set(), set()
+
+    for offset in RELEASE_OFFSETS_PS:
+        dut.rst_n.value = 0
+        for _ in range(4):
+            await RisingEdge(dut.frame)
+        await Timer(offset + 1, "ps")
+        dut.rst_n.value = 1
+        released = cocotb.utils.get_sim_time("ps")
+
+        # second rising edge of cap[0] after the release, where its synchroniser lets go
+        period = 500
+        first_edge = 250 + period * ((int(released) - 250) // period + 1)
+        edge_index = (first_edge + period - 250) // period
+
+        words = []
+        for _ in range(RELEASE_WORDS):
+            await FallingEdge(dut.word_clk)
+            words.append(training.resolved(dut.data, "data"))
+        leading = next((i for i, w in enumerate(words) if w), len(words))
+        if leading == len(words):
+            failures.append(f"release at +{offset} ps: expected data, saw only zero words")
+            continue
+
+        # the output symbols must be the sent ones, in order, from the first word on
+        stream = np.array([(w >> b) & 1 for w in words[leading:] for b in range(16)], dtype=np.uint8)
+        sent = line.sent(0, 16 * line.word)
+        hits = [p for p in range(0, len(sent) - len(stream) + 1, 4) if np.array_equal(sent[p:p + len(stream)], stream)]
+        if len(hits) != 1:
+            failures.append(f"release at +{offset} ps: expected the {len(stream)} symbols after {leading} zero words "
+                            f"once in what was sent, on a sub-ADC 0 symbol, saw {len(hits)} places")
+            continue
+        latencies.add(leading)
+        alignments.add(hits[0] // 4 - edge_index)
+
+    figures.update(releases=len(RELEASE_OFFSETS_PS), zero_words=sorted(latencies), alignments=sorted(alignments))
+    if len(latencies) > 1:
+        failures.append(f"expected the same number of zero words after every release, saw {sorted(latencies)}")
+    if len(alignments) > 1:
+        failures.append(f"expected the first word to start at the same cap[0] edge after every release, saw "
+                        f"offsets {sorted(alignments)}")
+    if failures:
+        raise AssertionError("; ".join(failures))
 
 
 # CALIBRATION THAT CANNOT SUCCEED
@@ -304,18 +457,20 @@ async def prbs31_errors(dut, figures):
     bubbles = [n + ERROR_SPACING // 2 for n in flips]
     line.flips.update(flips)
     line.bubbles.update(bubbles)
+    bubbled_before = harness.bubbled()
     last = bubbles[-1] // training.WORD + 32
-    await harness.run(words=last - line.word)
+    await harness.run(words=last - harness.words)
+    bubbled = harness.bubbled() - bubbled_before
     errors = await harness.read(ERROR_COUNT)
     bits = await harness.read(BIT_COUNT)
 
     # in lock the checker predicts from its own state, so each wrong bit counts once
     expected = len(flips)
-    figures.update(injected=ERRORS, bubbles=len(line.bubbled), expected_errors=expected, counted_errors=errors,
+    figures.update(injected=ERRORS, bubbles=bubbled, expected_errors=expected, counted_errors=errors,
                    errors_before=before, bits=bits)
     failures = []
     check(failures, "taps on a pulse with no ISI", (0, 0), (result["tap1"], result["tap2"]))
-    if not line.bubbled:
+    if not bubbled:
         failures.append(f"expected some of the {len(bubbles)} bubbles to be clear of the thresholds, saw none")
     check(failures, "errors counted before injection", 0, before)
     check(failures, f"errors counted for {ERRORS} whole-code errors and {len(bubbles)} bubbles", expected, errors)
