@@ -56,7 +56,9 @@ module vibrad_tracker #(
   logic [3:0]        fresh_q, fresh_d;           // measured in this round
   logic [1:0]        visit_q, visit_d;
   logic [1:0]        visit_level_q, visit_level_d;
-  logic [31:0]       timer_q, timer_d;
+  logic [31:0]       timer_q;
+  logic              first_word_q;               // the state was entered on the last edge
+  logic              timed_out_q;
   logic              start_q, start_d;
   logic              restart_q;
   logic signed [2:0] next_tap1_q, next_tap1_d, next_tap2_q, next_tap2_d;
@@ -157,7 +159,6 @@ module vibrad_tracker #(
     fresh_d        = fresh_q;
     visit_d        = visit_q;
     visit_level_d  = visit_level_q;
-    timer_d        = (timer_q == '1) ? timer_q : timer_q + 32'd1;
     start_d        = 1'b0;
     next_tap1_d    = next_tap1_q;
     next_tap2_d    = next_tap2_q;
@@ -184,7 +185,7 @@ module vibrad_tracker #(
 
       // the acquired clusters are complete one word after choose
       StateChoose: begin
-        if (timer_q == '0) begin
+        if (first_word_q) begin
           start_d       = 1'b1;
           clusters_d[0] = weighted(2'd3, acquired[0]);
           clusters_d[1] = weighted(2'd3, acquired[1]);
@@ -205,7 +206,7 @@ module vibrad_tracker #(
 
       // an average is taken from the second word in a state, after the loop's restart
       StateHome: begin
-        if (loop_average_valid && timer_q != '0) begin
+        if (loop_average_valid && !first_word_q) begin
           clusters_d[cluster] = weighted(level, loop_average);
           fresh_d             = 4'b0001 << cluster;
         end
@@ -221,7 +222,7 @@ module vibrad_tracker #(
       end
 
       StateMeasure: begin
-        if (loop_average_valid && timer_q != '0) begin
+        if (loop_average_valid && !first_word_q) begin
           clusters_d[visit_q] = weighted(visit_level_q, loop_average);
           fresh_d[visit_q]    = 1'b1;
         end
@@ -287,7 +288,7 @@ module vibrad_tracker #(
       end
 
       StateMove: begin
-        if (loop_settled || timer_q >= timeout) begin
+        if (loop_settled || timed_out_q) begin
           state_d     = StateHome;
           tap1_d      = next_tap1_q;
           tap2_d      = next_tap2_q;
@@ -303,9 +304,9 @@ module vibrad_tracker #(
     endcase
 
     // next cluster to measure, or the search once every other cluster is done
-    if ((state_q == StateHome && loop_average_valid && timer_q != '0)
+    if ((state_q == StateHome && loop_average_valid && !first_word_q)
         || (state_q == StatePlan && search_done && !found)
-        || (state_q == StateMeasure && ((loop_average_valid && timer_q != '0) || timer_q >= timeout))) begin
+        || (state_q == StateMeasure && ((loop_average_valid && !first_word_q) || timed_out_q))) begin
       visit_d = following;
       if (no_more) begin
         state_d = StateDerive;
@@ -328,7 +329,6 @@ module vibrad_tracker #(
       rechoices_d = '0;
     end
     if (choose) state_d = StateChoose;
-    if (state_d != state_q || choose) timer_d = '0;
 
     // loop target
     unique case (state_d)
@@ -358,7 +358,6 @@ module vibrad_tracker #(
       fresh_q        <= '0;
       visit_q        <= '0;
       visit_level_q  <= 2'd3;
-      timer_q        <= '0;
       start_q        <= 1'b0;
       restart_q      <= 1'b0;
       next_tap1_q    <= '0;
@@ -382,7 +381,6 @@ module vibrad_tracker #(
       fresh_q        <= fresh_d;
       visit_q        <= visit_d;
       visit_level_q  <= visit_level_d;
-      timer_q        <= timer_d;
       start_q        <= start_d;
       restart_q      <= (loop_cluster_d != loop_cluster) || (loop_level_d != loop_level);
       next_tap1_q    <= next_tap1_d;
@@ -400,6 +398,26 @@ module vibrad_tracker #(
       rounds         <= rounds_d;
       rechoices      <= rechoices_d;
       done           <= done_d;
+    end
+  end
+
+  // WORDS IN A STATE
+  // Kept apart from the state logic, which then changes only on events.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      timer_q      <= '0;
+      first_word_q <= 1'b1;
+      timed_out_q  <= 1'b0;
+    end else if (state_d != state_q || choose) begin
+      timer_q      <= '0;
+      first_word_q <= 1'b1;
+      timed_out_q  <= 1'b0;
+    end else begin
+      first_word_q <= 1'b0;
+      if (!timed_out_q) begin
+        timer_q     <= timer_q + 32'd1;
+        timed_out_q <= (timer_q + 32'd1 >= timeout);
+      end
     end
   end
 

@@ -132,6 +132,69 @@ def test_flips_and_bubbles():
     assert line.bubbled == [9]
 
 
+def bits_at(packed, code):
+    """Thermometer bits [symbol][threshold] that logic_tb makes from packed limits at a code."""
+    limits = np.array([[(value >> (7 * j)) & 127 for j in range(7)] for value in packed.tolist()])
+    return np.where(np.arange(7) < 3, code >= limits, code < limits).astype(int)
+
+
+def test_chunk_limits_known_answer():
+    case = make_case([100.0])
+    bits = np.array([1, 0] * 32, dtype=np.uint8)
+    packed = Line(case, bits=bits).chunk(2)
+    high = [(packed[0] >> (7 * j)) & 127 for j in range(7)]
+    low = [(packed[1] >> (7 * j)) & 127 for j in range(7)]
+    # +100 mV is above j LSB for (c + 1) 1.5625 j < 100
+    assert high == [0, 0, 0, 64, 63, 31, 21]
+    # -100 mV is above -j LSB from (c + 1) 1.5625 j > 100 on
+    assert low == [21, 32, 64, 0, 0, 0, 0]
+
+
+def test_chunk_matches_the_word_reference_at_every_code():
+    offsets = [[0.5 * (j - 3) + k for j in range(7)] for k in range(4)]
+    case = make_case([-8.0, 100.0, 40.0, -20.0], main=1, tail=16.0, offsets=offsets, noise=30.0)
+    packed = Line(case, seed=3).chunk(8)
+    for code in (0, 17, 31, 63):
+        reference = Line(case, seed=3)
+        words = [decode(reference.next_word(code)) for _ in range(8)]
+        assert np.array_equal(bits_at(packed, code), np.concatenate(words)), code
+
+
+def test_chunk_flips_and_bubbles():
+    case = make_case([100.0])
+    line = Line(case, bits=np.ones(64, dtype=np.uint8))
+    line.flips.add(5)
+    line.bubbles.add(9)
+    packed = line.chunk(1)
+    assert list(bits_at(packed, 20)[5]) == [0] * 7
+    assert list(bits_at(packed, 20)[4]) == [1] * 7
+    assert packed[9] >> 49 == 1 and packed[8] >> 49 == 0
+
+
+def test_chunk_needs_a_growing_lsb():
+    case = make_case([100.0], lsb=[40.0 - 0.5 * code for code in range(64)])
+    with pytest.raises(CaseError, match="LSB"):
+        Line(case).chunk(1)
+
+
+def test_ramp_moves_the_cursors_linearly():
+    bits = np.random.default_rng(5).integers(0, 2, 40000).astype(np.uint8)
+    start, end = make_case([100.0, 10.0]), make_case([60.0, 30.0])
+    line = Line(start, bits=bits)
+    line.extend(64)
+    first = line.start_ramp(end, 100)
+    assert first == 64
+    line.extend(4096)
+    d = 2.0 * line.sent(-line.last - 16, len(line.levels) + line.last + 16).astype(float) - 1.0
+    history = line.last + 16
+    for word, share in ((first - 1, 0.0), (first + 50, 0.5), (first + 100, 1.0), (first + 300, 1.0)):
+        n = 16 * word + 3
+        h0, h1 = 100 + share * (60 - 100), 10 + share * (30 - 10)
+        assert line.levels[n] == pytest.approx(h0 * d[n + history] + h1 * d[n + history - 1], abs=0.6), word
+    with pytest.raises(CaseError, match="main"):
+        Line(start).start_ramp(make_case([0.0, 100.0], main=1), 100)
+
+
 # PRBS AND REGISTERS
 
 def test_prbs7_repeats_every_127_bits():

@@ -26,6 +26,7 @@ ERROR_SPACING = 97        # symbols, so that no word carries more than one error
 DRIFT_WORDS = 100000
 AFTER_DRIFT_WORDS = 12000   # words after the ramp for the last rounds
 MEASURING = 1 << 8        # STATUS bit: the loop is away from the tracked cluster
+RECHOOSE_MARGIN_STEPS = 1   # vibrad_rx_logic's RechooseMarginSteps
 RELEASE_OFFSETS_PS = (0, 1, 124, 250, 499, 700, 1125, 1750)
 RELEASE_WORDS = 24
 
@@ -313,6 +314,7 @@ async def drift(dut, figures, cold, hot):
 
     # a fresh training on the hot case, on the same line
     await harness.write(CONTROL, ENABLE | PRBS31 | RESTART)
+    await harness.run(words=4)
     start = harness.words
     await harness.run(training.MAX_WORDS, until=lambda h: h.locked or h.fail)
     fresh = await harness.result(harness.words - start)
@@ -322,14 +324,18 @@ async def drift(dut, figures, cold, hot):
     end_rounding = rounding(hot_case, end["fs_code"], end["tap1"], end["tap2"])
     fresh_rounding = rounding(hot_case, fresh["fs_code"], fresh["tap1"], fresh["tap2"])
     step = hot_case["lsb_mv"][fresh["fs_code"]] / (fresh["fs_code"] + 1)
+    tolerance = (abs(fresh["tap1"]) + abs(fresh["tap2"]) + RECHOOSE_MARGIN_STEPS) * step
     figures.update(end_rounding_mv=round(end_rounding, 2), fresh_rounding_mv=round(fresh_rounding, 2),
-                   tolerance_mv=round(step, 2),
+                   tolerance_mv=round(tolerance, 2),
                    end_eye_mv=round(training.eye(hot_case, end["fs_code"], end["tap1"], end["tap2"]), 2),
                    fresh_eye_mv=round(training.eye(hot_case, fresh["fs_code"], fresh["tap1"], fresh["tap2"]), 2))
-    same = (end["fs_code"], end["tap1"], end["tap2"]) == (fresh["fs_code"], fresh["tap1"], fresh["tap2"])
-    if not same and end_rounding > fresh_rounding + step:
-        failures.append(f"expected code and taps {fresh['fs_code']}, {fresh['tap1']}, {fresh['tap2']} as a fresh "
-                        f"training finds, or a rounding within one DAC step ({step:.2f} mV) of its "
+
+    # both loops dither by a code, and a re-choice needs a gain of RechooseMarginSteps
+    same = ((end["tap1"], end["tap2"]) == (fresh["tap1"], fresh["tap2"])
+            and abs(end["fs_code"] - fresh["fs_code"]) <= 1)
+    if not same and end_rounding > fresh_rounding + tolerance:
+        failures.append(f"expected taps {fresh['tap1']}, {fresh['tap2']} within a code of {fresh['fs_code']} as a "
+                        f"fresh training finds, or a rounding within {tolerance:.2f} mV of its "
                         f"{fresh_rounding:.2f} mV, saw {end['fs_code']}, {end['tap1']}, {end['tap2']} with "
                         f"{end_rounding:.2f} mV")
     if failures:

@@ -1,6 +1,6 @@
 # Receiver logic
 
-`vibrad_rx_logic` takes the four sub-ADCs' thermometer codes and turns them into 16 decided symbols a word. Each sub-ADC is captured on its own clock `cap[k]` and demultiplexed 1:4 at 2 GHz. The four phase domains are retimed into a 500 MHz word clock, which the logic makes by dividing `cap[0]` by four. On the word clock the codes are decoded with bubble correction and decided by a two-tap loop-unrolled DFE with whole-LSB taps. A data-filtered sign-sign LMS loop sets the ladder's FS code, a sequencer runs calibration, a PRBS checker counts errors, and an APB slave gives access to the registers.
+`vibrad_rx_logic` takes the four sub-ADCs' thermometer codes and turns them into 16 decided symbols a word. Each sub-ADC is captured on its own clock `cap[k]` and demultiplexed 1:4 at 2 GHz. The four phase domains are retimed into a 500 MHz word clock, which the logic makes by dividing `cap[0]` by four in a flop of its own. On the word clock the codes are decoded with bubble correction and decided by a two-tap loop-unrolled DFE with whole-LSB taps. A data-filtered sign-sign LMS loop sets the ladder's FS code and, in tracking, measures the ISI afresh with the DFE on, a sequencer runs calibration, a PRBS checker counts errors, and an APB slave gives access to the registers.
 
 ## Ports
 
@@ -9,7 +9,7 @@
 | `cap` | in | 4 | capture clocks, 2 GHz, `cap[k]` lags `cap[0]` by k x 125 ps |
 | `rst_n` | in | 1 | asynchronous reset, active low |
 | `adc0` .. `adc3` | in | 7 each | thermometer code of sub-ADC k, bit j set when the input is above threshold (j - 3) LSB, valid on the rising edge of `cap[k]` |
-| `word_clk` | out | 1 | `cap[0]` divided by four, 500 MHz, low during reset |
+| `word_clk` | out | 1 | `cap[0]` divided by four, 500 MHz, from its own flop, low during reset |
 | `data` | out | 16 | decided symbols of one word, oldest in bit 0, 1 for a positive symbol |
 | `fs_code` | out | 6 | ladder FS code |
 | `locked` | out | 1 | sequencer in LOCKED |
@@ -25,11 +25,19 @@ Symbol n of the line is sampled by sub-ADC n mod 4, so bit 4i + k of `data` come
 
 ## Clocks and capture
 
-Each sub-ADC's code is captured on the rising edge of its own `cap[k]` and shifted into a four-deep register, one per threshold, so that the last four samples of sub-ADC k are always at hand. A 2-bit counter on `cap[0]` divides it by four, and its upper bit is `word_clk`.
+Each sub-ADC's code is captured on the rising edge of its own `cap[k]` and shifted into a four-deep register, one per threshold, so that the last four samples of sub-ADC k are always at hand. Every capture domain also has a 2-bit divider of its own clock and a load strobe flop, and once a word the strobe copies the four samples into a hold register. No signal crosses between two capture domains while the logic runs.
 
-Once a word, each phase copies its four samples into a hold register. Phase 0 loads when the divider reads 2 and phases 1 to 3 when it reads 3, because `cap[0]` sees the divider one edge before the lagging phases. The four hold registers then load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with about 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
+The four dividers are aligned once, at reset, in `vibrad_capture_reset`:
 
-Sample i of sub-ADC k becomes symbol 4i + k of the word. A word's last symbol is captured on a `cap[3]` edge, and the word's decisions appear on `data` 5.125 ns later, at the third rising edge of `word_clk` after that capture.
+- a two-flop synchroniser on `cap[0]` takes `rst_n`, and only these two flops see its release asynchronously,
+- `cap[2]` and `cap[3]` take the synchroniser's output, 250 and 375 ps after `cap[0]`,
+- `cap[1]`, only 125 ps behind `cap[0]`, takes the synchroniser's first stage through a flop on `cap[3]` (375 ps, then 250 ps).
+
+Edge r of `cap[k]` comes 125k ps after edge r of `cap[0]`, so every domain leaves reset on the same edge number. Each divider starts from 3, which puts domain k's load 125k ps after domain 0's, and the first load after reset holds four samples taken out of reset. The relay flops are also cleared by `rst_n` directly, but their data input is still 0 when it releases, so that release needs no synchroniser.
+
+`word_clk` is a flop of its own on `cap[0]`, next to a 2-bit counter that starts with the dividers and feeds nothing else. It rises with the counter's step to 2. The four hold registers load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with about 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
+
+Sample i of sub-ADC k becomes symbol 4i + k of the word. A word's last symbol is captured on a `cap[3]` edge, and the word's decisions appear on `data` 5.125 ns later, at the third rising edge of `word_clk` after that capture. After reset is released, `data` reads zero for the first four falling edges of `word_clk` and then carries the received symbols in order (logic bench, `reset_release`).
 
 ## Decoding and DFE
 
@@ -61,9 +69,20 @@ The tap choice then tries every cluster x, level L from 3 down to 1 and tap pair
 
 ### Tracking
 
-From TRACK on, the DFE is on and the loop keeps the chosen cluster on its own level L. The loop's target does not depend on the taps, so a change of taps cannot move the code. The taps stay fixed until the code has moved more than `HysteresisCodes` from the code at which they were last rounded (FS_CODE bits 13:8). They are then re-rounded at the new LSB against h1 and h2 from acquisition, kept in DAC steps, which takes 49 words.
+From TRACK on, the DFE is on and the loop keeps the chosen cluster on its own level L. The loop's target does not depend on the taps, so a change of taps cannot move the code. Once the sequencer reaches LOCKED, tracking measures the ISI afresh in rounds, with the DFE on and every word decided (data-filtered cluster tracking):
 
-Note that holding h1 and h2 in DAC steps is right when the drift is in the ladder's step u. A drift of the signal's own gain moves the code just the same and would call for the same taps in LSB, so in that case the re-rounding can move a tap away from its best value.
+1. The loop holds the tracked cluster on L. When it has settled and averaged its code, the cluster's level L (c + 1) u is stored.
+2. Each other cluster in turn is pinned by the same loop. The tap search is run for that cluster alone, at levels 3 down to 1 with the taps in use, and picks the level whose LSB leaves those taps the least rounding. A level is allowed only while that rounding stays within h0 / 2^`GuardLog2` and its code lies strictly within `CodeMin` and `CodeMax`. The loop pins the cluster there, averages its code and stores its level.
+3. The loop returns to the tracked cluster while the search of acquisition runs on the new clusters (588 words). Its best cluster, level and taps are taken only when their rounding is at least `RechooseMarginSteps` DAC steps below that of the setting in use, both judged on the new h1 and h2.
+4. A change is made in two guarded steps. The loop moves to the new cluster and level with the old taps, and the new taps are loaded once it has settled. If the old taps at the new LSB fail the guard, the new taps are loaded first and the loop then moves. If both orders fail, the setting stays.
+
+A cluster with no allowed level is skipped. The four clusters satisfy C0 + C3 = C1 + C2, so one skipped cluster is worked out from the other three, and a round with two skipped clusters ends without a search.
+
+While the loop pins a cluster at an LSB l, the DFE compares the symbols of history (d[n-1], d[n-2]) with (tap1 d[n-1] + tap2 d[n-2]) l. Every cluster then lies at least h0 - |h1 - tap1 l| - |h2 - tap2 l| from its threshold, and the guard keeps that at h0 / 2 or more with the default `GuardLog2`. The rounding is convex in l, so while the code walks between two allowed codes it stays within the larger of their two roundings.
+
+We did not measure with the DFE off at threshold 0. That would give up the DFE's margin for the whole of each measurement, and it works only where the channel leaves the eye at threshold 0 open, whereas the data-filtered rounds keep the DFE's decisions and lose only the excursion's rounding, which the guard bounds. The acquisition search and the tracking search are one module (`vibrad_tap_select`) driven by `vibrad_tracker`, so a re-choice finds exactly what a fresh training would find on the same clusters.
+
+A round takes about 2800 words on the tt-like `synthetic_dr2` pulse (36 rounds in 10^5 words of the logic bench's `tracking_without_limit_cycle`). STATUS.measuring is set while the loop is away from the tracked cluster or not yet settled on it.
 
 ## PRBS checker
 
@@ -80,7 +99,7 @@ Every state returns to RESET when CONTROL.enable is 0 or restart is written. Tim
 | 2 | ACQUIRE | signal check, then the four clusters in turn with the DFE off, then the choice of cluster, level and taps | TRACK, or FAIL |
 | 3 | TRACK | DFE on, FS loop on the chosen cluster until it settles | CHECK, or FAIL |
 | 4 | CHECK | waits for the PRBS checker's lock | LOCKED, or FAIL |
-| 5 | LOCKED | tracks and counts errors | FAIL at a code limit |
+| 5 | LOCKED | tracks, measures the clusters in rounds, re-chooses the setting and counts errors | FAIL at a code limit |
 | 6 | FAIL | loops frozen, cause held in FAIL_CAUSE | RESET on restart or when enable is 0 |
 
 | Cause | Name | Raised when |
@@ -98,11 +117,11 @@ Registers are 32 bits wide and sit on `word_clk`. Unused bits read 0, and writes
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | 0x1 | [0] enable, [1] prbs31, [2] invert, [3] restart, [4] clear_counts |
-| 0x04 | STATUS | RO | 0x0 | [2:0] state, [4] locked, [5] fail, [6] dfe_on, [7] prbs_sync |
+| 0x04 | STATUS | RO | 0x0 | [2:0] state, [4] locked, [5] fail, [6] dfe_on, [7] prbs_sync, [8] measuring |
 | 0x08 | FAIL_CAUSE | RO | 0x0 | [2:0] cause |
-| 0x0C | FS_CODE | RO | StartCode | [5:0] fs_code, [13:8] code at which the taps were last rounded |
+| 0x0C | FS_CODE | RO | StartCode | [5:0] fs_code, [13:8] code at which the cluster, level and taps were last chosen |
 | 0x10 | TAPS | RO | 0x300 | [2:0] tap1, [6:4] tap2 (two's complement, LSB), [9:8] level (LSB), [13:12] tracked cluster |
-| 0x14 | CLUSTERS | RO | 0x0 | [8x+7:8x] settled code of cluster x in quarter codes |
+| 0x14 | CLUSTERS | RO | 0x0 | [8x+7:8x] settled code of cluster x in quarter codes, from acquisition |
 | 0x18 | ERROR_COUNT | RO | 0x0 | [31:0] bit errors counted in LOCKED, saturating |
 | 0x1C | BIT_COUNT | RO | 0x0 | [31:0] bits compared in LOCKED, saturating |
 | 0x20 | SETTLE_WORDS | RW | SettleWords | [31:0] |
@@ -111,6 +130,8 @@ Registers are 32 bits wide and sit on `word_clk`. Unused bits read 0, and writes
 | 0x2C | LIMIT_TIMEOUT | RW | LimitTimeoutWords | [31:0] |
 | 0x30 | LOCK_TIMEOUT | RW | LockTimeoutWords | [31:0] |
 | 0x34 | START_CODE | RW | StartCode | [5:0] |
+| 0x38 | ISI | RO | 0x0 | [13:0] h1, [29:16] h2, in 1/16 DAC step, two's complement, from the last clusters stored |
+| 0x3C | ROUNDS | RO | 0x0 | [15:0] measurement rounds completed, [31:16] re-choices made, both saturating, cleared in RESET |
 
 CONTROL fields:
 
@@ -134,19 +155,24 @@ CONTROL fields:
 | `LadderSettleWords` | 8 | words after a step whose votes are ignored, for the ladder and the pipeline |
 | `SettleReversals` | 4 | direction reversals of the FS code that mark a settled loop |
 | `AverageWordsLog2` | 8 | a settled code is averaged over 2^8 words, at least 3 |
-| `HysteresisCodes` | 2 | code drift in tracking that re-rounds the taps |
+| `GuardLog2` | 1 | a measurement or a change in tracking keeps its rounding within h0 / 2^GuardLog2 |
+| `RechooseMarginSteps` | 1 | rounding gain, in DAC steps, that a re-choice in tracking must bring |
 | `SyncWords` | 4 | consecutive clean words that lock the PRBS checker |
 | `LossErrors` | 4 | errors in one word that drop the checker's lock |
 
 ## Timing
 
-The flow must know these relations, which the logic relies on:
+The OpenROAD flow and its SDC are still to be written. The SDC must relate these clocks, and none of them is asynchronous to another:
 
-- `cap[k]` are four clocks of 500 ps from one source, `cap[k]` lagging `cap[0]` by k x 125 ps.
-- `word_clk` is a generated clock, `cap[0]` divided by four at the output of the divider flop.
-- The divider count reaches the load flop of phase k with k x 125 ps of setup time (125 ps for `cap[1]`), and default timing of these clocks checks it.
+- `cap[0]` to `cap[3]`, four clocks of 500 ps from one source, `cap[k]` lagging `cap[0]` by k x 125 ps, in one clock group.
+- `word_clk`, a clock generated from `cap[0]` divided by four at the output of the `word_clk` flop in `vibrad_word_clock`.
+
+The logic relies on these relations:
+
+- The only paths between capture domains are the reset relay flops in `vibrad_capture_reset`, from `cap[0]` to `cap[2]` (250 ps), `cap[0]` to `cap[3]` (375 ps) and `cap[3]` to `cap[1]` (250 ps). Default timing of the related clocks checks them, with no exception.
 - The sub-ADC inputs have an input delay on their own `cap[k]` of 275 ps (max) and 125 ps (min), and the capture clock tree's latency must stay under 120 ps.
 - The hold registers change only on their load edge, which comes 1000 - 125k ps before the `word_clk` edge that captures them, and the next load comes 1000 + 125k ps after that edge. These paths need a multicycle exception, because by default static timing pairs each `word_clk` edge with the `cap[k]` edge just before it (500 - 125k ps of setup, and a hold check against the `cap[0]` edge that also launches `word_clk`).
+- `rst_n` is asynchronous. Its release is timed only at the `cap[0]` synchroniser and at the `word_clk` synchroniser, and the relay flops' clear can be a false path.
 
 ## Checks
 
