@@ -26,7 +26,7 @@ module vibrad_tracker #(
   output logic [1:0]        loop_cluster,
   output logic [1:0]        loop_level,
   output logic              loop_restart,
-  output logic              measuring,       // the loop is away from the tracked cluster
+  output logic              measuring,       // the loop is away from the tracked cluster or not settled on it
   output logic [15:0]       rounds,
   output logic [15:0]       rechoices,
   output logic signed [13:0] h1,             // 1/16 DAC step
@@ -424,7 +424,7 @@ module vibrad_tracker #(
   // the sequencer restarts the loop itself outside LOCKED
   assign loop_restart = restart_q && measure;
   assign measuring    = (state_q != StateIdle) && (state_q != StateChoose)
-                     && !(state_q == StateHome && loop_settled);
+                     && (loop_cluster != cluster || loop_level != level || !loop_settled);
 
   // ISI
   always_comb begin

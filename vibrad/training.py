@@ -304,8 +304,8 @@ class Harness:
     def __init__(self, dut, line=None):
         self.dut = dut
         self.line = line
-        self.changes = []         # (word, fs_code) from that word on
-        self.trace = []
+        self.changes = []         # (word, fs_code) from that word on, counted from 0
+        self.trace = []           # (word, fs_code, tap1, tap2) from that word on, counted from 1
         self.polls = []           # (word, fs_code, STATUS, TAPS) every POLL_WORDS words
         self.taps = (0, 0)
         self.locked = 0
@@ -408,7 +408,7 @@ class Harness:
             dut.load.value = 0
             await Timer(1, "ps")
         self.changes.append((self.words, self.code))
-        self.trace.append((self.words, self.code) + self.taps)
+        self.trace.append((self.words + 1, self.code) + self.taps)
         dut.feeding.value = 1
         cocotb.start_soon(self.follow())
         cocotb.start_soon(self.poll())
@@ -423,7 +423,7 @@ class Harness:
             await ValueChange(self.dut.fs_code)
             code = self.code
             self.changes.append((self.words, code))
-            self.trace.append((self.words, code) + self.taps)
+            self.trace.append((self.words + 1, code) + self.taps)
 
     async def poll(self):
         while True:
@@ -437,7 +437,7 @@ class Harness:
             self.polls.append((self.words, self.code, status, value))
             if taps != self.taps:
                 self.taps = taps
-                self.trace.append((self.words, self.code) + taps)
+                self.trace.append((self.words + 1, self.code) + taps)
 
     async def run(self, words=None, until=None):
         """Feed words until the condition holds or the count is reached, and say whether it held.
