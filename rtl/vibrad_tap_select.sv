@@ -1,8 +1,8 @@
 // Search of cluster, level and taps for the least rounding, from the four cluster levels.
 module vibrad_tap_select #(
-  parameter int unsigned CodeMin  = 0,
-  parameter int unsigned CodeMax  = 63,
-  parameter int unsigned GuardLog2 = 1       // a guarded candidate's rounding is at most h0 / 2^GuardLog2
+  parameter int unsigned CodeMin   = 0,
+  parameter int unsigned CodeMax   = 63,
+  parameter int unsigned GuardLog2 = 1      // a guarded candidate's rounding is at most h0 / 2^GuardLog2
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -24,7 +24,9 @@ module vibrad_tap_select #(
   output logic [19:0]       reference_cost
 );
 
-  // Search modes, and 1 plans: levels 3 down to 1 of select_cluster with the select taps, guarded
+  // SEARCH MODES
+  // A plan (mode 1) tries levels 3 down to 1 of select_cluster with the select taps. Plans and
+  // guards admit only candidates within the guard and strictly inside the code limits.
   localparam logic [1:0] ModeChoose = 2'd0;   // every level from 3 down, cluster and tap pair
   localparam logic [1:0] ModeGuard  = 2'd2;   // select_cluster on select_level with the select taps
 
@@ -70,7 +72,7 @@ module vibrad_tap_select #(
     int weight, cluster_level;
     logic guarded;
 
-    // the candidate's LSB is v / 4L steps, and its code rounds that
+    // the candidate's LSB is v / 4L steps, and its code plus one rounds that
     cluster_level = int'(clusters[cluster_q]);
     unique case (level_q)
       2'd1: begin
@@ -86,8 +88,8 @@ module vibrad_tap_select #(
         candidate_code = (cluster_level + 6) / 12 - 1;
       end
     endcase
-    m = weight * cluster_level;
-    cost           = 20'(magnitude(6 * s1 - int'(t1_q) * m) + magnitude(6 * s2 - int'(t2_q) * m));
+    m    = weight * cluster_level;
+    cost = 20'(magnitude(6 * s1 - int'(t1_q) * m) + magnitude(6 * s2 - int'(t2_q) * m));
 
     // a guarded candidate stays clear of the code limits, where the sequencer would fail
     guarded = (mode_q != ModeChoose);

@@ -204,7 +204,7 @@ module vibrad_tracker #(
         end
       end
 
-      // an average is taken from the second word in a state, after the loop's restart
+      // the loop's average and settled flags are read from the second word in a state, after its restart
       StateHome: begin
         if (loop_average_valid && !first_word_q) begin
           clusters_d[cluster] = weighted(level, loop_average);
@@ -288,7 +288,7 @@ module vibrad_tracker #(
       end
 
       StateMove: begin
-        if (loop_settled || timed_out_q) begin
+        if ((loop_settled && !first_word_q) || timed_out_q) begin
           state_d     = StateHome;
           tap1_d      = next_tap1_q;
           tap2_d      = next_tap2_q;

@@ -399,7 +399,8 @@ async def reset_release(dut, figures):
         latencies.add(leading)
         alignments.add(hits[0] // 4 - edge_index)
 
-    figures.update(releases=len(RELEASE_OFFSETS_PS), zero_words=sorted(latencies), alignments=sorted(alignments))
+    figures.update(releases=len(RELEASE_OFFSETS_PS), zero_words=sorted(latencies),
+                   alignment_spread=max(alignments) - min(alignments) if alignments else None)
     if len(latencies) > 1:
         failures.append(f"expected the same number of zero words after every release, saw {sorted(latencies)}")
     if len(alignments) > 1:

@@ -82,7 +82,7 @@ While the loop pins a cluster at an LSB l, the DFE compares the symbols of histo
 
 We did not measure with the DFE off at threshold 0. That would give up the DFE's margin for the whole of each measurement, and it works only where the channel leaves the eye at threshold 0 open, whereas the data-filtered rounds keep the DFE's decisions and lose only the excursion's rounding, which the guard bounds. The acquisition search and the tracking search are one module (`vibrad_tap_select`) driven by `vibrad_tracker`, so a re-choice finds exactly what a fresh training would find on the same clusters.
 
-A round takes about 2800 words on the tt-like `synthetic_dr2` pulse (36 rounds in 10^5 words of the logic bench's `tracking_without_limit_cycle`). STATUS.measuring is set while the loop is away from the tracked cluster or not yet settled on it.
+A round takes about 2900 words on the `synthetic_dr2` pulse (h1/h0 between 1/6 and 1/5), 35 rounds in the 10^5 words of the logic bench's `tracking_without_limit_cycle` case. STATUS.measuring is set while the loop is away from the tracked cluster or not yet settled on it.
 
 ## PRBS checker
 
@@ -181,4 +181,20 @@ The logic relies on these relations:
 | Check | Result | Run |
 |---|---|---|
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make lint` |
-| Yosys `synth -top vibrad_rx_logic` | 6250 generic cells, of which 1098 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
+| Yosys `synth -top vibrad_rx_logic` | 8925 generic cells, of which 1254 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
+| Logic bench | 15 cases, 0 failures, 0 unknown outputs after reset, 304 s of CPU | `make logic` |
+
+The logic bench (cocotb on Icarus) closes the loops around the model's cases. Its cases on tracking and reset release check these:
+
+- `tracking_without_limit_cycle` tracks the `synthetic_dr2` pulse for 10^5 words in LOCKED. The cluster, level and taps must not change, no re-choice may be made, at least two rounds must complete, and the FS code read while the loop is home (STATUS.measuring low, polled every 64 words) must stay within 2 codes.
+- `drift_ff` and `drift_ss` lock on the cold case, then move the cursors, tail, LSBs and offsets linearly to the hot case over 10^5 words and run 12000 words more. There must be no PRBS error and no loss of lock. A fresh training on the same line follows. The tracked taps must equal the fresh taps with the code within one step of the fresh code, since both loops dither by a code. Otherwise the tracked rounding must lie within (|tap1| + |tap2| + `RechooseMarginSteps`) DAC steps of the fresh rounding, both from the hot case's h1 and h2.
+- `reset_release` feeds random symbols from a clean pulse and releases reset at eight instants spread over a word. After the leading zero words, 20 words of `data` must appear once, in order, in what was sent, starting on a sub-ADC 0 symbol. The number of zero words and the first symbol's place against the second `cap[0]` edge after the release must be the same for every release.
+
+| Case | Result | CPU |
+|---|---|---|
+| `tracking_without_limit_cycle` | 35 rounds, no re-choice, home code 21 to 22 in 177 polls | 64 s |
+| `drift_ff` | locked at code 25 with taps 0 and 0, 29 rounds, 1 re-choice, 0 errors in 1,846,944 bits, ends at code 13 with taps 1 and 0 (fresh training: 12, 1 and 0), rounding 3.29 mV (fresh 1.32 mV) | 94 s |
+| `drift_ss` | locked at code 27 with taps 1 and 0, 18 rounds, 2 re-choices, 0 errors in 1,816,960 bits, ends at code 27 with taps 1 and 0 (fresh training: the same), rounding 2.07 mV (fresh 2.07 mV) | 108 s |
+| `reset_release` | 4 zero words after every release, then the sent symbols in order | 0.9 s |
+
+The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` on a machine shared with other jobs. The bench's CPU time depends on that load: the run before the last change to the tracker, with the same case results, took 385 s.
