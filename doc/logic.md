@@ -130,7 +130,7 @@ Registers are 32 bits wide and sit on `word_clk`. Unused bits read 0, and writes
 | 0x2C | LIMIT_TIMEOUT | RW | LimitTimeoutWords | [31:0] |
 | 0x30 | LOCK_TIMEOUT | RW | LockTimeoutWords | [31:0] |
 | 0x34 | START_CODE | RW | StartCode | [5:0] |
-| 0x38 | ISI | RO | 0x0 | [13:0] h1, [29:16] h2, in 1/16 DAC step, two's complement, from the last clusters stored |
+| 0x38 | ISI | RO | 0x0 | [15:0] h1, [31:16] h2, in 1/16 DAC step, two's complement, from the last clusters stored |
 | 0x3C | ROUNDS | RO | 0x0 | [15:0] measurement rounds completed, [31:16] re-choices made, both saturating, cleared in RESET |
 
 CONTROL fields:
