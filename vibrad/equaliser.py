@@ -76,11 +76,29 @@ def memory_ui(span, pulse, phase, h0):
     return int(above[-1]) + 1 if len(above) else 1
 
 
+def bubble_correct(thermometers):
+    """Each thermometer bit replaced by the majority of it and its neighbours, as the RTL decoder does.
+
+    The code is padded with a set bit below threshold 0 and a clear bit above threshold 6.
+    """
+    raw = np.asarray(thermometers)
+    if raw.ndim != 2 or raw.shape[1] != mismatch.THRESHOLDS or not np.all((raw == 0) | (raw == 1)):
+        raise ValueError(f"thermometers must be [symbol][{mismatch.THRESHOLDS}] bits")
+    raw = raw.astype(bool)
+    below = np.column_stack([np.ones(len(raw), dtype=bool), raw[:, :-1]])
+    above = np.column_stack([raw[:, 1:], np.zeros(len(raw), dtype=bool)])
+    return (below & raw) | (raw & above) | (below & above)
+
+
 def decide(thermometers, tap1, tap2):
-    """Loop-unrolled two-tap DFE: pick the thermometer bit at the history's threshold."""
+    """Loop-unrolled two-tap DFE on bubble-corrected codes: pick the bit at the history's threshold.
+
+    The history starts at two -1 decisions, the DFE's state after reset.
+    """
+    corrected = bubble_correct(thermometers)
     decisions = []
-    for n, bits in enumerate(thermometers):
-        s1 = 2 * decisions[n - 1] - 1 if n >= 1 else 0
-        s2 = 2 * decisions[n - 2] - 1 if n >= 2 else 0
+    for n, bits in enumerate(corrected):
+        s1 = 2 * decisions[n - 1] - 1 if n >= 1 else -1
+        s2 = 2 * decisions[n - 2] - 1 if n >= 2 else -1
         decisions.append(int(bits[3 + tap1 * s1 + tap2 * s2]))
     return np.array(decisions, dtype=int)
