@@ -99,6 +99,34 @@ def differential_offset(t, vp, vn, t_start, t_stop):
     return _integral(t, vp - vn, t_start, t_stop) / (t_stop - t_start)
 
 
+def offset_without_data(t, v, start, symbols, ui, first, count, memory):
+    """Offset of v over symbols first..first + count - 1, with the data's own level removed.
+
+    Symbol n is sent over start + n ui .. start + (n + 1) ui. The mean of v over each of these
+    UIs is fitted by least squares as a constant plus the symbols sent in that UI and in the
+    `memory` UIs before it (zero before the first), so the constant is the offset that the data
+    do not explain. A link that is not DC-coupled shows its stored charge here.
+    """
+    t, v = _waveform(t, v)
+    d = np.asarray(symbols, dtype=float)
+    if d.ndim != 1 or not np.all(np.isin(d, (-1, 1))):
+        raise ValueError("symbols must be +1 or -1")
+    if memory < 0 or first < 0 or count < 2 * (memory + 2):
+        raise ValueError(f"{count} UIs cannot fit an offset and {memory + 1} symbols")
+    if first + count > len(d):
+        raise ValueError(f"UIs {first}..{first + count - 1} reach past the {len(d)} symbols sent")
+    _interval(t, start + first * ui, start + (first + count) * ui)
+
+    means = np.array([_integral(t, v, start + n * ui, start + (n + 1) * ui) / ui
+                      for n in range(first, first + count)])
+    padded = np.concatenate([np.zeros(memory), d])
+    columns = [np.ones(count)]
+    for m in range(memory + 1):
+        columns.append(padded[memory + first - m:memory + first - m + count])
+    fit, *_ = np.linalg.lstsq(np.column_stack(columns), means, rcond=None)
+    return float(fit[0])
+
+
 def window_errors(t, v, sample_times, level, guard=100e-12):
     sample_times = np.asarray(sample_times, dtype=float)
     centre = sample(t, v, sample_times) > level
