@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check model lane cases logic training-plot ctle channel lint clean
+.PHONY: venv build check model lane cases logic training-plot eye-plot ctle channel lint clean
 
 venv: $(VENV)/stamp
 
@@ -35,6 +35,11 @@ logic: venv
 # the RTL's training trace on the tt case, doc/plots/training_tt.png
 training-plot: venv
 	$(PYTHON) benches/plot_training.py --corner tt
+
+# doc/plots/lane_eye_tt.png, the T/H outputs of the lane bench at tt with wire_cmp = 1. signoff sim
+# passes no bench options, so receiver.py takes the plot's path from VIBRAD_LANE_PLOT.
+eye-plot: venv
+	VIBRAD_LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim signoff/vibrad.toml lane --corner tt --at wire_cmp=1
 
 ctle: venv
 	signoff sim signoff/vibrad.toml ctle --corner $(CORNER)

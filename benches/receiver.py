@@ -2,9 +2,10 @@
 import argparse
 import os
 import resource
+import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -555,6 +556,65 @@ def print_model(built):
 
 # LANE RUN
 
+# The lane's own thresholds in use come from a clocked staircase on the slice's front half at the
+# trained code with draw A. Its levels at the T/H input cover the model's thresholds in use on every
+# sub-ADC for any T/H gain from its input to the held level over the corners, and one level beyond
+# every threshold at each end makes each comparator trip exactly once.
+IN_USE_REACH = 8e-3        # held level either side of the model's thresholds in use
+IN_USE_STEP = 7e-3         # largest step between levels at the T/H input
+HELD_GAINS = (0.86, 0.99)  # T/H gain from its input to the held level on the staircase
+OUTER_REACH = 25e-3        # end levels beyond every threshold, held level
+LANE_RUNS_AT_ONCE = 2
+
+
+def model_thresholds(built, code):
+    """The model's held thresholds with draw A at a code, [sub-ADC][threshold]."""
+    return (np.arange(7) - 3) * built.lsb[code] + np.asarray(built.offsets[DRAW])
+
+
+def in_use_levels(predicted, used, pedestal):
+    """Staircase levels at the T/H input, rising, for the thresholds in use of `predicted`
+    ([sub-ADC][threshold], held levels)."""
+    predicted = np.asarray(predicted, dtype=float)
+
+    def inputs(held):
+        return [(held - pedestal) / gain for gain in HELD_GAINS]
+
+    levels = []
+    for j in used:
+        ends = inputs(predicted[:, j].min() - IN_USE_REACH) + inputs(predicted[:, j].max() + IN_USE_REACH)
+        count = int(np.ceil((max(ends) - min(ends)) / IN_USE_STEP)) + 1
+        levels += list(np.linspace(min(ends), max(ends), count))
+    outer = (np.abs(predicted).max() + OUTER_REACH + abs(pedestal)) / HELD_GAINS[0]
+    return np.unique(np.round(np.concatenate([levels, [-outer, outer]]), 6))
+
+
+def in_use_deck(setup, code, taps, levels):
+    """Body of the thresholds-in-use deck: the model's clocked staircase at the trained code with
+    draw A's offsets."""
+    stop = staircase.stop_time(phase_fall(0), QUIET, len(levels))
+    return staircase.deck_body(setup.vdd, clock_sources(stop), code_sources(code, setup.vdd),
+                               mismatch.draw(DRAW), levels, taps, phase_fall(0), QUIET, "in_use.txt",
+                               max_step=MAX_STEP)
+
+
+def in_use_thresholds(setup, count):
+    """Held-input thresholds of every comparator from the thresholds-in-use run, [sub-ADC][threshold].
+    Only those near the levels are exact: the thresholds in use."""
+    t, data = setup.table("in_use", staircase.saved_nodes())
+    first = staircase.first_read(phase_fall(0), QUIET)
+    found = [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, count) for k in range(4)]
+    return np.array([f["thresholds"] for f in found])
+
+
+def timed_run(setup, name, title, body):
+    """One deck of the slice in a worker process, and the CPU seconds of its simulator."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup.run(name, title, body, parents=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
 def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
     """Body of the lane deck, the vectors that it saves, and its stop time."""
     stop = start + len(symbols) * UI
@@ -578,13 +638,6 @@ def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
              "wrdata lane.txt " + " ".join(saved), ".endc"]
     return "\n".join(body), saved, stop
-
-
-def lane_run(setup, code, symbols, start, vcm_in, offsets, taps):
-    body, saved, stop = lane_deck(setup.vdd, code, symbols, start, vcm_in, offsets, taps)
-    setup.run("lane", "lane", body, parents=True)
-    t, columns = setup.table("lane", saved)
-    return t, columns, stop
 
 
 def analyse(setup, t, columns, setting, sent, start):
@@ -629,7 +682,6 @@ def analyse(setup, t, columns, setting, sent, start):
 
     last = compared[-1][0]
     energy = measure.energy_pj_per_bit(t, -columns["i(vsup)"], setup.vdd, last - COMPARED * UI, last, COMPARED)
-    offset = measure.differential_offset(t, columns["v(rxp)"], columns["v(rxn)"], IDLE - SETTLE, IDLE - TX_RAMP)
 
     skews = []
     for k in range(4):
@@ -640,12 +692,13 @@ def analyse(setup, t, columns, setting, sent, start):
         if not pairs:
             raise spice.SpiceError(f"no clock edges to measure the skew of phase {k}")
         skews.append(float(np.mean(pairs)))
-    return dict(result=result, window=window, energy=energy, offset=offset, skews=skews, edges=edges,
+    return dict(result=result, window=window, energy=energy, skews=skews, edges=edges,
                 thermometers=thermometers[-COMPARED:], held=held, subadcs=[k for _, k in compared])
 
 
-def compare_with_model(built, sent, found):
-    """Decision errors and the equalised margins of the lane's held voltages and of the model."""
+def compare_with_model(built, sent, found, measured):
+    """Decision errors, and the equalised margins of the lane's held voltages against its own
+    thresholds in use (`measured`, [sub-ADC][threshold]) and of the model's levels against its own."""
     setting = built.setting
     code, tap1, tap2 = setting["fs_code"], setting["tap1"], setting["tap2"]
     symbols = 2 * np.asarray(sent) - 1
@@ -654,6 +707,9 @@ def compare_with_model(built, sent, found):
     index = np.arange(total - COMPARED, total) - latency
     if index[0] < 0 or np.any(index % 4 != np.asarray(found["subadcs"])):
         raise spice.SpiceError("compared symbols do not line up with their sub-ADCs")
+    measured = np.asarray(measured, dtype=float)
+    if measured.shape != (4, 7) or not np.all(np.isfinite(measured)):
+        raise spice.SpiceError("the lane's thresholds in use are missing or garbled")
 
     shift = built.offsets[DRAW]
     lsb = built.lsb[code]
@@ -662,7 +718,9 @@ def compare_with_model(built, sent, found):
 
     subadcs = np.arange(len(symbols)) % 4
     chosen = model.dfe_thresholds(symbols, subadcs, lsb, tap1, tap2, shift)[index]
-    lane_margin = model.equalised_margin(found["held"], symbols[index], chosen)
+    # with no LSB the measured thresholds are taken as they are
+    own = model.dfe_thresholds(symbols, subadcs, 0.0, tap1, tap2, measured)[index]
+    lane_margin = model.equalised_margin(found["held"], symbols[index], own)
     expected = built.levels(symbols, subadcs)[index]
     model_margin = model.equalised_margin(expected, symbols[index], chosen)
     if model_margin <= 0:
@@ -672,7 +730,7 @@ def compare_with_model(built, sent, found):
                 error_pct=100 * abs(lane_margin - model_margin) / model_margin, rms=rms)
 
 
-def plot_eye(path, t, columns, start, stop, instants):
+def plot_eye(path, t, columns, start, stop, instants, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -686,7 +744,7 @@ def plot_eye(path, t, columns, start, stop, instants):
     axis.axvline(0, color="k", linewidth=0.6)
     axis.set_xlabel("time from the T/H sampling instant (ps)")
     axis.set_ylabel("T/H output (mV, differential)")
-    axis.set_title("T/H outputs, four phases", fontsize=9)
+    axis.set_title(f"T/H outputs, four phases ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -695,9 +753,10 @@ def run_lane(setup, built, plot):
     setting = built.setting
     phase = built.phase
     instants = built.instants
+    code = setting["fs_code"]
 
     # symbol n is sampled by T/H n mod 4 at instants[n mod 4] + n // 4 periods
-    preamble = max(built.memory, 8)
+    preamble = built.memory
     tail = int(np.ceil((phase + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 2
     count = preamble + COMPARED + tail
     first = int(np.ceil((IDLE + TX_RAMP - instants[0] + phase) / PERIOD)) + 1
@@ -705,18 +764,40 @@ def run_lane(setup, built, plot):
     sent = measure.prbs7(count)
     symbols = [1 if bit else -1 for bit in sent]
 
-    offsets = mismatch.draw(DRAW)
-    code = setting["fs_code"]
-    t, columns, stop = lane_run(setup, code, symbols, start, built.vcm_in, offsets, built.taps[code])
+    # lane deck and thresholds in use, at once
+    predicted = model_thresholds(built, code)
+    used = model.used_thresholds(setting["tap1"], setting["tap2"])
+    levels = in_use_levels(predicted, used, built.pedestal)
+    body, saved, stop = lane_deck(setup.vdd, code, symbols, start, built.vcm_in, mismatch.draw(DRAW),
+                                  built.taps[code])
+    steps = in_use_deck(setup, code, built.taps[code], levels)
+    with ProcessPoolExecutor(LANE_RUNS_AT_ONCE) as pool:
+        lane = pool.submit(timed_run, setup, "lane", "lane", body)
+        in_use = pool.submit(timed_run, setup, "in_use", "thresholds in use, clocked staircase", steps)
+        lane_cpu, in_use_cpu = lane.result(), in_use.result()
+    t, columns = setup.table("lane", saved)
+    measured = in_use_thresholds(setup, len(levels))
+
     found = analyse(setup, t, columns, setting, sent, start)
     first_compared = len(found["edges"]) - COMPARED - found["result"]["latency"]
     if first_compared < preamble:
         raise spice.SpiceError(f"compared bits start at symbol {first_compared}, inside the preamble")
-    agreement = compare_with_model(built, sent, found)
+    agreement = compare_with_model(built, sent, found, measured)
+
+    # The pads' offset over one PRBS7 period of the compared bits, the data's own level removed by a
+    # fit on the symbols sent over the flight and memory ahead of each UI.
+    reach = int(np.ceil(phase / UI)) + built.memory
+    offset = measure.offset_without_data(t, columns["v(rxp)"] - columns["v(rxn)"], start, symbols, UI,
+                                         first_compared, COMPARED, reach)
     if plot:
-        plot_eye(plot, t, columns, start + preamble * UI, stop, [start + phase + k * UI for k in range(4)])
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        plot_eye(plot, t, columns, start + preamble * UI, stop, [start + phase + k * UI for k in range(4)],
+                 f"lane bench, {setup.corner}, commit {commit}")
 
     result = found["result"]
+    deviation = np.abs(measured - predicted)[:, used]
+    worst_k, worst_j = np.unravel_index(np.argmax(deviation), deviation.shape)
     print(f"preamble_ui = {preamble}")
     print(f"latency_ui = {result['latency']}")
     print(f"errors = {result['errors']}")
@@ -727,10 +808,22 @@ def run_lane(setup, built, plot):
     print(f"model_margin_mv = {1e3 * agreement['model_margin']:.2f}")
     print(f"margin_error_pct = {agreement['error_pct']:.2f}")
     print(f"held_rms_error_mv = {1e3 * agreement['rms']:.2f}")
+    for k in range(4):
+        for j in used:
+            print(f"threshold_in_use_k{k}_j{j}_mv = {1e3 * measured[k, j]:.2f}")
+    for k in range(4):
+        for j in used:
+            print(f"model_threshold_k{k}_j{j}_mv = {1e3 * predicted[k, j]:.2f}")
+    print(f"threshold_deviation_mv = {1e3 * deviation.max():.2f}")
+    print(f"threshold_deviation_subadc = {worst_k}")
+    print(f"threshold_deviation_index = {used[worst_j]}")
+    print(f"in_use_levels = {len(levels)}")
     print(f"energy_pj_per_bit = {found['energy']:.4f}")
-    print(f"pad_offset_mv = {1e3 * abs(found['offset']):.3f}")
+    print(f"pad_offset_mv = {1e3 * abs(offset):.3f}")
     for k, skew in enumerate(found["skews"]):
         print(f"lane_skew_phase{k}_ps = {1e12 * skew:.2f}")
+    print(f"lane_deck_cpu_s = {lane_cpu:.1f}")
+    print(f"in_use_cpu_s = {in_use_cpu:.1f}")
 
 
 # MAIN
@@ -741,7 +834,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--channel")
-    parser.add_argument("--plot")
+    # the eye plot's path, also from VIBRAD_LANE_PLOT because signoff sim passes no options
+    parser.add_argument("--plot", default=os.environ.get("VIBRAD_LANE_PLOT"))
     args = parser.parse_args(argv)
     setup = Setup(args)
     started = time.time()
