@@ -557,11 +557,12 @@ def print_model(built):
 # LANE RUN
 
 # The lane's own thresholds in use come from a clocked staircase on the slice's front half at the
-# trained code with draw A. Its levels at the T/H input cover the model's thresholds in use on every
+# trained code with draw A. Its levels at the T/H input bracket the model's thresholds in use on every
 # sub-ADC for any T/H gain from its input to the held level over the corners, and one level beyond
-# every threshold at each end makes each comparator trip exactly once.
+# every threshold at each end makes each comparator trip exactly once. The preamp is linear enough
+# that two levels 41 mV apart found the thresholds of a 7 mV staircase within 0.25 mV (tt, draw A).
 IN_USE_REACH = 8e-3        # held level either side of the model's thresholds in use
-IN_USE_STEP = 7e-3         # largest step between levels at the T/H input
+IN_USE_STEP = 40e-3        # largest step between levels at the T/H input
 HELD_GAINS = (0.86, 0.99)  # T/H gain from its input to the held level on the staircase
 OUTER_REACH = 25e-3        # end levels beyond every threshold, held level
 LANE_RUNS_AT_ONCE = 2
@@ -607,10 +608,21 @@ def in_use_thresholds(setup, count):
     return np.array([f["thresholds"] for f in found])
 
 
-def timed_run(setup, name, title, body):
+def pads_deck(symbols, start, vcm_in):
+    """The lane's transmitter and channel into the pads' capacitance and a DC-coupled 50 ohm a side,
+    the data's own level at the pads without the receiver."""
+    stop = start + len(symbols) * UI
+    return "\n".join([tx_sources(tx_pwl(symbols, start), vcm_in), f"vpads_cm pads_cm 0 {vcm_in}",
+                      "rpadsp rxp pads_cm {50*res_scale}", "rpadsn rxn pads_cm {50*res_scale}",
+                      "cpadsp rxp 0 {200f*cap_scale}", "cpadsn rxn 0 {200f*cap_scale}",
+                      f".tran {MAX_STEP} {stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=7", "run", "wrdata pads.txt v(rxp) v(rxn)", ".endc"])
+
+
+def timed_run(setup, name, title, body, parents=True):
     """One deck of the slice in a worker process, and the CPU seconds of its simulator."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setup.run(name, title, body, parents=True)
+    setup.run(name, title, body, parents)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -640,12 +652,13 @@ def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
     return "\n".join(body), saved, stop
 
 
-def analyse(setup, t, columns, setting, sent, start):
+def analyse(setup, t, columns, setting, sent, settled):
+    """Decisions, held levels, energy and skews from the capture edges after `settled`."""
     level = setup.vdd / 2
     edges = []
     for k in range(4):
         for edge in measure.crossings(t, columns[f"v(cap{k})"], level, rising=True):
-            if start <= edge and edge + SAMPLE_AFTER_CAP + GUARD < t[-1]:
+            if settled <= edge and edge + SAMPLE_AFTER_CAP + GUARD < t[-1]:
                 edges.append((edge, k))
     edges.sort()
     if len(edges) < COMPARED + 4:
@@ -687,7 +700,7 @@ def analyse(setup, t, columns, setting, sent, start):
     for k in range(4):
         falls = measure.crossings(t, columns[f"v(cap{k})"], level, rising=False)
         latch = latch_falls[(k + 1) % 4]
-        falls = falls[falls > start]
+        falls = falls[falls > settled]
         pairs = [latch[latch > f][0] - f - UI for f in falls if np.any(latch > f)]
         if not pairs:
             raise spice.SpiceError(f"no clock edges to measure the skew of phase {k}")
@@ -759,7 +772,10 @@ def run_lane(setup, built, plot):
     preamble = built.memory
     tail = int(np.ceil((phase + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 2
     count = preamble + COMPARED + tail
-    first = int(np.ceil((IDLE + TX_RAMP - instants[0] + phase) / PERIOD)) + 1
+
+    # The slice idles through the channel's flight time anyway, so the transmitter starts as soon as
+    # its first symbol reaches T/H 0 after the clocks have started.
+    first = int(np.ceil((max(TX_RAMP + phase, IDLE) - instants[0]) / PERIOD))
     start = instants[0] + first * PERIOD - phase
     sent = measure.prbs7(count)
     symbols = [1 if bit else -1 for bit in sent]
@@ -774,25 +790,30 @@ def run_lane(setup, built, plot):
     with ProcessPoolExecutor(LANE_RUNS_AT_ONCE) as pool:
         lane = pool.submit(timed_run, setup, "lane", "lane", body)
         in_use = pool.submit(timed_run, setup, "in_use", "thresholds in use, clocked staircase", steps)
-        lane_cpu, in_use_cpu = lane.result(), in_use.result()
+        pads = pool.submit(timed_run, setup, "pads", "lane data at DC-coupled pads",
+                           pads_deck(symbols, start, built.vcm_in), False)
+        lane_cpu, in_use_cpu, pads_cpu = lane.result(), in_use.result(), pads.result()
     t, columns = setup.table("lane", saved)
     measured = in_use_thresholds(setup, len(levels))
+    t_pads, reference = setup.table("pads", ["v(rxp)", "v(rxn)"])
 
-    found = analyse(setup, t, columns, setting, sent, start)
+    found = analyse(setup, t, columns, setting, sent, IDLE)
     first_compared = len(found["edges"]) - COMPARED - found["result"]["latency"]
     if first_compared < preamble:
         raise spice.SpiceError(f"compared bits start at symbol {first_compared}, inside the preamble")
     agreement = compare_with_model(built, sent, found, measured)
 
-    # The pads' offset over one PRBS7 period of the compared bits, the data's own level removed by a
-    # fit on the symbols sent over the flight and memory ahead of each UI.
-    reach = int(np.ceil(phase / UI)) + built.memory
-    offset = measure.offset_without_data(t, columns["v(rxp)"] - columns["v(rxn)"], start, symbols, UI,
-                                         first_compared, COMPARED, reach)
+    # The pads' offset over one PRBS7 period of the compared bits as they pass the pads, less the same
+    # data into a DC-coupled load. A plain mean would carry the channel's slow tail of the data.
+    passing = start + phase + (first_compared - 0.5) * UI
+    offset = measure.offset_from_reference(t, columns["v(rxp)"] - columns["v(rxn)"], t_pads,
+                                           reference["v(rxp)"] - reference["v(rxn)"],
+                                           passing, passing + COMPARED * UI)
     if plot:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                                 capture_output=True, text=True).stdout.strip()
-        plot_eye(plot, t, columns, start + preamble * UI, stop, [start + phase + k * UI for k in range(4)],
+        sampled = [start + phase + k * UI for k in range(4)]
+        plot_eye(plot, t, columns, sampled[0] + preamble * UI, stop, sampled,
                  f"lane bench, {setup.corner}, commit {commit}")
 
     result = found["result"]
@@ -824,6 +845,7 @@ def run_lane(setup, built, plot):
         print(f"lane_skew_phase{k}_ps = {1e12 * skew:.2f}")
     print(f"lane_deck_cpu_s = {lane_cpu:.1f}")
     print(f"in_use_cpu_s = {in_use_cpu:.1f}")
+    print(f"pads_cpu_s = {pads_cpu:.1f}")
 
 
 # MAIN

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from vibrad.measure import (compare_bits, crossings, differential_offset, energy_pj_per_bit,
-                            eye, eye_height, offset_without_data, prbs7, sample, window_errors)
+                            eye, eye_height, offset_from_reference, prbs7, sample, window_errors)
 
 
 # PRBS7
@@ -141,53 +141,37 @@ UI = 125e-12
 
 
 def channel_wave(offset, symbols, start=0.2e-9, step=2e-12):
-    """A PRBS through a pulse with a 40 ps flight, a 60 ps rise and a 6 UI tail, plus an offset."""
+    """A PRBS through a pulse with a 40 ps flight, a 60 ps rise and a slow tail, plus an offset."""
     t = np.arange(0.0, start + (len(symbols) + 1) * UI, step)
     v = np.full_like(t, offset)
     for n, d in enumerate(symbols):
         age = t - start - n * UI - 40e-12
         inside = age > 0
         rise = np.clip(age[inside] / 60e-12, 0.0, 1.0) - np.clip((age[inside] - UI) / 60e-12, 0.0, 1.0)
-        tail = 0.05 * np.exp(-np.maximum(age[inside] - UI, 0.0) / (6 * UI)) * (age[inside] > UI)
+        tail = 0.05 * np.exp(-np.maximum(age[inside] - UI, 0.0) / (60 * UI)) * (age[inside] > UI)
         v[inside] += d * (0.3 * rise + tail)
-    return t, v, start
+    return t, v
 
 
-def test_offset_under_prbs_data_removes_the_data():
-    symbols = 2 * prbs7(200) - 1
+def test_offset_from_reference_removes_the_data():
+    symbols = 2 * prbs7(160) - 1
+    t_ref, reference = channel_wave(0.0, symbols, step=3e-12)
+    window = (0.2e-9 + 12 * UI, 0.2e-9 + 139 * UI)
     for offset in (3e-3, -2e-3):
-        t, v, start = channel_wave(offset, symbols)
-        found = offset_without_data(t, v, start, symbols, UI, 60, 127, 40)
-        assert found == pytest.approx(offset, abs=0.05e-3)
-    # the plain mean over one PRBS7 period carries the data's own level of one symbol in 127
-    t, v, start = channel_wave(0.0, symbols)
-    plain = differential_offset(t, v, np.zeros_like(v), start + 60 * UI, start + 187 * UI)
-    assert plain > 1e-3
+        t, v = channel_wave(offset, symbols)
+        assert offset_from_reference(t, v, t_ref, reference, *window) == pytest.approx(offset, abs=0.1e-3)
+    # without the reference the mean carries the data's slow tail
+    t, v = channel_wave(0.0, symbols)
+    assert abs(differential_offset(t, v, np.zeros_like(v), *window)) > 1e-3
 
 
-def test_offset_under_data_of_unequal_balance():
-    symbols = 2 * prbs7(200) - 1
-    symbols[100:110] = 1
-    t, v, start = channel_wave(1e-3, symbols)
-    assert offset_without_data(t, v, start, symbols, UI, 60, 127, 40) == pytest.approx(1e-3, abs=0.05e-3)
-
-
-@pytest.mark.parametrize("first, count, memory, change", [
-    (60, 40, 40, None),          # fewer UIs than twice the unknowns
-    (60, 160, 40, None),         # past the symbols sent
-    (60, 127, 40, "levels"),     # a symbol that is not +1 or -1
-    (60, 127, 40, "short"),      # the waveform ends early
-])
-def test_offset_under_data_refuses_bad_input(first, count, memory, change):
-    symbols = 2 * prbs7(200) - 1
-    t, v, start = channel_wave(0.0, symbols)
-    if change == "levels":
-        symbols = symbols.copy()
-        symbols[5] = 0
-    if change == "short":
-        t, v = t[: len(t) // 2], v[: len(v) // 2]
+def test_offset_from_reference_refuses_a_short_reference():
+    symbols = 2 * prbs7(160) - 1
+    t, v = channel_wave(0.0, symbols)
     with pytest.raises(ValueError):
-        offset_without_data(t, v, start, symbols, UI, first, count, memory)
+        offset_from_reference(t, v, t[: len(t) // 2], v[: len(v) // 2], 0.2e-9 + 12 * UI, 0.2e-9 + 139 * UI)
+    with pytest.raises(ValueError):
+        offset_from_reference(t, v, t, np.full_like(v, np.nan), 0.2e-9, 1e-9)
 
 
 # EYE

@@ -99,32 +99,17 @@ def differential_offset(t, vp, vn, t_start, t_stop):
     return _integral(t, vp - vn, t_start, t_stop) / (t_stop - t_start)
 
 
-def offset_without_data(t, v, start, symbols, ui, first, count, memory):
-    """Offset of v over symbols first..first + count - 1, with the data's own level removed.
+def offset_from_reference(t, v, t_ref, v_ref, t_start, t_stop):
+    """Mean of v less a reference on its own time grid, over t_start..t_stop.
 
-    Symbol n is sent over start + n ui .. start + (n + 1) ui. The mean of v over each of these
-    UIs is fitted by least squares as a constant plus the symbols sent in that UI and in the
-    `memory` UIs before it (zero before the first), so the constant is the offset that the data
-    do not explain. A link that is not DC-coupled shows its stored charge here.
+    With the reference the same data through a DC-coupled load, the data's own level drops out
+    and what is left is the offset of v, a stored charge included.
     """
     t, v = _waveform(t, v)
-    d = np.asarray(symbols, dtype=float)
-    if d.ndim != 1 or not np.all(np.isin(d, (-1, 1))):
-        raise ValueError("symbols must be +1 or -1")
-    if memory < 0 or first < 0 or count < 2 * (memory + 2):
-        raise ValueError(f"{count} UIs cannot fit an offset and {memory + 1} symbols")
-    if first + count > len(d):
-        raise ValueError(f"UIs {first}..{first + count - 1} reach past the {len(d)} symbols sent")
-    _interval(t, start + first * ui, start + (first + count) * ui)
-
-    means = np.array([_integral(t, v, start + n * ui, start + (n + 1) * ui) / ui
-                      for n in range(first, first + count)])
-    padded = np.concatenate([np.zeros(memory), d])
-    columns = [np.ones(count)]
-    for m in range(memory + 1):
-        columns.append(padded[memory + first - m:memory + first - m + count])
-    fit, *_ = np.linalg.lstsq(np.column_stack(columns), means, rcond=None)
-    return float(fit[0])
+    t_ref, v_ref = _waveform(t_ref, v_ref)
+    _interval(t, t_start, t_stop)
+    _interval(t_ref, t_start, t_stop)
+    return _integral(t, v - np.interp(t, t_ref, v_ref), t_start, t_stop) / (t_stop - t_start)
 
 
 def window_errors(t, v, sample_times, level, guard=100e-12):
