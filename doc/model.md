@@ -54,10 +54,21 @@ The received level is y[n] = Σ h_m d[n - m] + L mean(d[n - N - 16 .. n - N - 1]
 
 ## Agreement with the lane
 
-The lane runs the slice with draw A, the trained code and taps, and its symbols timed to the model's phase. At each compared symbol it takes the held T/H voltage at the comparators' sampling edge.
+The lane runs the slice with draw A, the trained code and taps, and its symbols timed to the model's phase. The transmitter starts as soon as its first symbol reaches T/H 0 after the clocks have run for 0.75 ns, because the slice sees nothing but the idle level during the channel's flight time anyway. The preamble is the model's memory (the post-cursors above 1 % of h0), and 127 symbols, one PRBS7 period, are compared after it. The lane decides bits as the logic does: each thermometer bit is replaced by the majority of it and its two neighbours (a set bit below threshold 0 and a clear bit above threshold 6, as in `vibrad_decoder`), and the DFE's history starts at two -1 decisions, its state after reset. At each compared symbol the lane takes the held T/H voltage at the comparators' sampling edge.
+
+Two more runs go with the lane deck, two at a time:
+
+| Run | Stimulus | The lane takes |
+|---|---|---|
+| `in_use` | the model's clocked staircase (`benches/staircase.py`) at the trained code with draw A's offsets; two or three levels at most 40 mV apart across each threshold in use on all four sub-ADCs (the model's thresholds ±8 mV for a T/H gain of 0.86 to 0.99 on the staircase), and one level 25 mV beyond every threshold at each end | each comparator's threshold at the ADC input, exact only for the thresholds in use |
+| `pads` | the lane's transmitter and channel into 200 fF and 50 ohm a side to a fixed common mode | the data's own level at DC-coupled pads |
+
+The preamp is linear enough for the sparse levels: on a 7 mV staircase at tt with draw A, the thresholds in use found from the two levels at the ends of each group (41 and 27 mV apart) were within 0.25 mV of those from all seven.
 
 - `decision_errors` counts captured thermometer bits that disagree with the held voltage against (j - 3) LSB plus draw A's shift, where the two differ by more than 2 mV.
-- `margin_error_pct` compares min over n of d[n] (y[n] - threshold[n]) of the held voltages with the same figure from the model's levels, on the same bits, code, taps, draw and phase, as a percentage of the model's.
+- `margin_error_pct` compares min over n of d[n] (y[n] - threshold[n]) of the held voltages against the lane's own thresholds in use with the same figure from the model's levels against the model's thresholds, on the same bits, code, taps, draw and phase, as a percentage of the model's. A comparator that sits off the model's threshold moves the lane's margin by its error wherever its symbols set the margin.
+- `threshold_in_use_k<k>_j<j>_mv` and `model_threshold_k<k>_j<j>_mv` are the lane's and the model's thresholds in use, and `threshold_deviation_mv` is the largest difference, at sub-ADC `threshold_deviation_subadc` and threshold `threshold_deviation_index`. `held_rms_error_mv` is the rms difference between the held voltages and the model's levels.
+- `pad_offset_mv` is the mean of v(rxp) - v(rxn) less the `pads` run's, over the 127 UI in which the compared bits pass the pads. Subtracting the same data at DC-coupled pads removes the data's own level, which a plain mean cannot do, because the channel's slow tail of the data since the idle start is worth several millivolts. A charge stored on a coupling capacitor, or any other offset of the pads, is left in. That the pads are DC-coupled to the CTLE is checked on the netlists: each pad must reach its gate of the CTLE's input pair through resistors alone, at half its level at DC (`tests/test_netlists.py`).
 
 ## Results
 
