@@ -561,10 +561,13 @@ def print_model(built):
 # sub-ADC for any T/H gain from its input to the held level over the corners, and one level beyond
 # every threshold at each end makes each comparator trip exactly once. The preamp is linear enough
 # that two levels 41 mV apart found the thresholds of a 7 mV staircase within 0.25 mV (tt, draw A).
+# One quiet period is enough because the first level read is the low end level, whose sign alone
+# matters.
 IN_USE_REACH = 8e-3        # held level either side of the model's thresholds in use
-IN_USE_STEP = 40e-3        # largest step between levels at the T/H input
+IN_USE_STEP = 50e-3        # largest step between levels at the T/H input
 HELD_GAINS = (0.86, 0.99)  # T/H gain from its input to the held level on the staircase
 OUTER_REACH = 25e-3        # end levels beyond every threshold, held level
+IN_USE_QUIET = 1
 LANE_RUNS_AT_ONCE = 2
 
 
@@ -593,9 +596,9 @@ def in_use_levels(predicted, used, pedestal):
 def in_use_deck(setup, code, taps, levels):
     """Body of the thresholds-in-use deck: the model's clocked staircase at the trained code with
     draw A's offsets."""
-    stop = staircase.stop_time(phase_fall(0), QUIET, len(levels))
+    stop = staircase.stop_time(phase_fall(0), IN_USE_QUIET, len(levels))
     return staircase.deck_body(setup.vdd, clock_sources(stop), code_sources(code, setup.vdd),
-                               mismatch.draw(DRAW), levels, taps, phase_fall(0), QUIET, "in_use.txt",
+                               mismatch.draw(DRAW), levels, taps, phase_fall(0), IN_USE_QUIET, "in_use.txt",
                                max_step=MAX_STEP)
 
 
@@ -603,7 +606,7 @@ def in_use_thresholds(setup, count):
     """Held-input thresholds of every comparator from the thresholds-in-use run, [sub-ADC][threshold].
     Only those near the levels are exact: the thresholds in use."""
     t, data = setup.table("in_use", staircase.saved_nodes())
-    first = staircase.first_read(phase_fall(0), QUIET)
+    first = staircase.first_read(phase_fall(0), IN_USE_QUIET)
     found = [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, count) for k in range(4)]
     return np.array([f["thresholds"] for f in found])
 
