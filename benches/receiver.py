@@ -623,7 +623,11 @@ def pads_deck(symbols, start, vcm_in):
 
 
 def timed_run(setup, name, title, body, parents=True):
-    """One deck of the slice in a worker process, and the CPU seconds of its simulator."""
+    """One deck and the CPU seconds of its simulator.
+
+    Children's CPU time is counted for a whole process, so each run goes to a worker process of
+    its own to be timed alone.
+    """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup.run(name, title, body, parents)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -783,7 +787,7 @@ def run_lane(setup, built, plot):
     sent = measure.prbs7(count)
     symbols = [1 if bit else -1 for bit in sent]
 
-    # lane deck and thresholds in use, at once
+    # lane deck, thresholds in use and the pads' reference, two at a time
     predicted = model_thresholds(built, code)
     used = model.used_thresholds(setting["tap1"], setting["tap2"])
     levels = in_use_levels(predicted, used, built.pedestal)
