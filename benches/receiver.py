@@ -625,8 +625,8 @@ def pads_deck(symbols, start, vcm_in):
 def timed_run(setup, name, title, body, parents=True):
     """One deck and the CPU seconds of its simulator.
 
-    Children's CPU time is counted for a whole process, so each run goes to a worker process of
-    its own to be timed alone.
+    Children's CPU time is counted for a whole process, so the runs are timed in worker processes
+    that take one deck at a time.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     setup.run(name, title, body, parents)
