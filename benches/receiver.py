@@ -813,9 +813,10 @@ def run_lane(setup, built, plot):
     # The pads' offset over one PRBS7 period of the compared bits as they pass the pads, less the same
     # data into a DC-coupled load. A plain mean would carry the channel's slow tail of the data.
     passing = start + phase + (first_compared - 0.5) * UI
-    offset = measure.offset_from_reference(t, columns["v(rxp)"] - columns["v(rxn)"], t_pads,
-                                           reference["v(rxp)"] - reference["v(rxn)"],
+    at_pads = columns["v(rxp)"] - columns["v(rxn)"]
+    offset = measure.offset_from_reference(t, at_pads, t_pads, reference["v(rxp)"] - reference["v(rxn)"],
                                            passing, passing + COMPARED * UI)
+    data_mean = measure.differential_offset(t, at_pads, np.zeros_like(at_pads), passing, passing + COMPARED * UI)
     if plot:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                                 capture_output=True, text=True).stdout.strip()
@@ -847,7 +848,8 @@ def run_lane(setup, built, plot):
     print(f"threshold_deviation_index = {used[worst_j]}")
     print(f"in_use_levels = {len(levels)}")
     print(f"energy_pj_per_bit = {found['energy']:.4f}")
-    print(f"pad_offset_mv = {1e3 * abs(offset):.3f}")
+    print(f"pad_offset_mv = {1e3 * abs(offset):.4f}")
+    print(f"pad_data_mean_mv = {1e3 * data_mean:.3f}")
     for k, skew in enumerate(found["skews"]):
         print(f"lane_skew_phase{k}_ps = {1e12 * skew:.2f}")
     print(f"lane_deck_cpu_s = {lane_cpu:.1f}")
