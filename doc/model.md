@@ -70,6 +70,20 @@ The preamp is linear enough for the sparse levels. In a staircase of 14 levels, 
 - `threshold_in_use_k<k>_j<j>_mv` and `model_threshold_k<k>_j<j>_mv` are the lane's and the model's thresholds in use, and `threshold_deviation_mv` is the largest difference, at sub-ADC `threshold_deviation_subadc` and threshold `threshold_deviation_index`. `held_rms_error_mv` is the rms difference between the held voltages and the model's levels.
 - `pad_offset_mv` is the mean of v(rxp) - v(rxn) less the `pads` run's, over the 127 UI in which the compared bits pass the pads. Subtracting the same data at DC-coupled pads removes the data's own level, which a plain mean cannot do, because the channel's slow tail of the data since the idle start is worth several millivolts. A charge stored on a coupling capacitor, or any other offset of the pads, is left in. That the pads are DC-coupled to the CTLE is checked on the netlists: each pad must reach its gate of the CTLE's input pair through resistors alone, at half its level at DC (`tests/test_netlists.py`).
 
+The lane bench at tt with wire_cmp = 1 (`signoff sim signoff/vibrad.toml lane --corner tt --at wire_cmp=1`, commit 74fb5d8, on a shared machine) gave these figures, with those of the bench before the change (commit 037c980) beside them:
+
+| Figure | Before | After |
+|---|---|---|
+| lane margin, model margin (mV) | 112.64, 111.97 | 112.45, 111.97 |
+| margin error | 0.60 % | 0.43 % |
+| held rms error (mV) | 4.51 | 4.50 |
+| thresholds in use, lane against model (mV) | not measured | within 0.39 (sub-ADC 1, threshold 2) |
+| pad offset (mV) | 0.000 at the idle level | 0.0002 under data, against 0.718 for the plain mean |
+| bit errors, decision errors | 0, 0 | 0, 0 |
+| CPU (s): model build, lane deck, `in_use`, `pads` | 797, 575, none, none | 640, 516, 118, 4 |
+
+The CPU times are inflated by other simulations on the machine, the first more than the second. The lane deck is 6.8 % shorter (20.55 against 22.05 ns) because the transmitter starts at 0.18 ns instead of 1.68 ns, and the `in_use` staircase of six levels runs 5.0 ns.
+
 ## Results
 
 Model bench in the clean-clone CI run (`signoff run signoff/vibrad.toml`, schematic netlists, estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter); `make cases` gave the same figures:
