@@ -78,7 +78,7 @@ The lane bench at tt with wire_cmp = 1 (`signoff sim signoff/vibrad.toml lane --
 | margin error | 0.60 % | 0.43 % |
 | held rms error (mV) | 4.51 | 4.50 |
 | thresholds in use, lane against model (mV) | not measured | within 0.39 (sub-ADC 1, threshold 2) |
-| pad offset (mV) | 0.000 at the idle level | 0.0002 under data, against 0.718 for the plain mean |
+| pad offset (mV) | 0.000 at the idle level | 0.000 under data (0.00018 recomputed from the run's tables), against 0.718 for the plain mean |
 | bit errors, decision errors | 0, 0 | 0, 0 |
 | CPU (s): model build, lane deck, `in_use`, `pads` | 797, 575, none, none | 640, 516, 118, 4 |
 
