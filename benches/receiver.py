@@ -580,6 +580,8 @@ def in_use_levels(predicted, used, pedestal):
     """Staircase levels at the T/H input, rising, for the thresholds in use of `predicted`
     ([sub-ADC][threshold], held levels)."""
     predicted = np.asarray(predicted, dtype=float)
+    if predicted.shape != (4, 7) or not np.all(np.isfinite(predicted)) or not len(used):
+        raise ValueError("the model's thresholds are garbled or none is in use")
 
     def inputs(held):
         return [(held - pedestal) / gain for gain in HELD_GAINS]
@@ -591,6 +593,15 @@ def in_use_levels(predicted, used, pedestal):
         levels += list(np.linspace(min(ends), max(ends), count))
     outer = (np.abs(predicted).max() + OUTER_REACH + abs(pedestal)) / HELD_GAINS[0]
     return np.unique(np.round(np.concatenate([levels, [-outer, outer]]), 6))
+
+
+def worst_deviation(measured, predicted, used):
+    """Largest |measured - predicted| over the thresholds in use, and its sub-ADC and threshold."""
+    deviation = np.abs(np.asarray(measured, dtype=float) - np.asarray(predicted, dtype=float))[:, used]
+    if not np.all(np.isfinite(deviation)):
+        raise ValueError("thresholds hold NaN values")
+    k, i = np.unravel_index(np.argmax(deviation), deviation.shape)
+    return float(deviation[k, i]), int(k), int(used[i])
 
 
 def in_use_deck(setup, code, taps, levels):
@@ -825,8 +836,7 @@ def run_lane(setup, built, plot):
                  f"lane bench, {setup.corner}, commit {commit}")
 
     result = found["result"]
-    deviation = np.abs(measured - predicted)[:, used]
-    worst_k, worst_j = np.unravel_index(np.argmax(deviation), deviation.shape)
+    deviation, worst_k, worst_j = worst_deviation(measured, predicted, used)
     print(f"preamble_ui = {preamble}")
     print(f"latency_ui = {result['latency']}")
     print(f"errors = {result['errors']}")
@@ -843,9 +853,9 @@ def run_lane(setup, built, plot):
     for k in range(4):
         for j in used:
             print(f"model_threshold_k{k}_j{j}_mv = {1e3 * predicted[k, j]:.2f}")
-    print(f"threshold_deviation_mv = {1e3 * deviation.max():.2f}")
+    print(f"threshold_deviation_mv = {1e3 * deviation:.2f}")
     print(f"threshold_deviation_subadc = {worst_k}")
-    print(f"threshold_deviation_index = {used[worst_j]}")
+    print(f"threshold_deviation_index = {worst_j}")
     print(f"in_use_levels = {len(levels)}")
     print(f"energy_pj_per_bit = {found['energy']:.4f}")
     print(f"pad_offset_mv = {1e3 * abs(offset):.4f}")

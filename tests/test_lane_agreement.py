@@ -112,3 +112,23 @@ def test_staircase_levels_bracket_every_threshold_in_use():
                 assert predicted[k, j] - below < lane.IN_USE_REACH + lane.IN_USE_STEP
     # far fewer levels than the model's staircase of 20
     assert len(levels) < 20
+
+
+@pytest.mark.parametrize("predicted", [np.zeros((4, 6)), np.full((4, 7), np.nan)])
+def test_staircase_levels_refuse_garbled_thresholds(predicted):
+    with pytest.raises(ValueError):
+        lane.in_use_levels(predicted, [2, 4], 0.0)
+    with pytest.raises(ValueError):
+        lane.in_use_levels(np.zeros((4, 7)), [], 0.0)
+
+
+def test_worst_deviation_in_either_order():
+    predicted = np.zeros((4, 7))
+    measured = np.zeros((4, 7))
+    measured[1, 2] = -0.012
+    measured[3, 4] = 0.005
+    measured[0, 6] = 0.030                 # not in use
+    assert lane.worst_deviation(measured, predicted, [2, 4]) == (pytest.approx(0.012), 1, 2)
+    assert lane.worst_deviation(measured[::-1], predicted, [2, 4]) == (pytest.approx(0.012), 2, 2)
+    assert lane.worst_deviation(measured[:, ::-1], predicted, [2, 4]) == (pytest.approx(0.012), 1, 4)
+    assert lane.worst_deviation(measured, predicted, [3]) == (0.0, 0, 3)
