@@ -54,7 +54,7 @@ The received level is y[n] = Σ h_m d[n - m] + L mean(d[n - N - 16 .. n - N - 1]
 
 ## Agreement with the lane
 
-The lane runs the slice with draw A, the trained code and taps, and its symbols timed to the model's phase. The transmitter starts as soon as its first symbol reaches T/H 0 after the clocks have run for 0.75 ns, because the slice sees nothing but the idle level during the channel's flight time anyway. The preamble is the model's memory (the post-cursors above 1 % of h0), and 127 symbols, one PRBS7 period, are compared after it. The lane decides bits as the logic does: each thermometer bit is replaced by the majority of it and its two neighbours (a set bit below threshold 0 and a clear bit above threshold 6, as in `vibrad_decoder`), and the DFE's history starts at two -1 decisions, its state after reset. At each compared symbol the lane takes the held T/H voltage at the comparators' sampling edge.
+The lane runs the slice with draw A, the trained code and taps, and its symbols timed to the model's phase. The transmitter starts at the earliest time at which its first symbol still reaches T/H 0 after 0.75 ns, when the clocks have started. The slice sees only the idle level during the channel's flight time, so at tt the transmitter starts at 0.18 ns and the first symbol is sampled at 2.38 ns. The preamble is the model's memory (the post-cursors above 1 % of h0), and 127 symbols, one PRBS7 period, are compared after it. The lane decides bits as the logic does: each thermometer bit is replaced by the majority of it and its two neighbours (a set bit below threshold 0 and a clear bit above threshold 6, as in `vibrad_decoder`), and the DFE's history starts at two -1 decisions, its state after reset. At each compared symbol the lane takes the held T/H voltage at the comparators' sampling edge.
 
 Two more runs go with the lane deck, two at a time:
 
