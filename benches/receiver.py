@@ -560,14 +560,14 @@ def print_model(built):
 # trained code with draw A. Its levels at the T/H input bracket the model's thresholds in use on every
 # sub-ADC for any T/H gain from its input to the held level over the corners, and one level beyond
 # every threshold at each end makes each comparator trip exactly once. The preamp is linear enough
-# that two levels 41 mV apart found the thresholds of a 7 mV staircase within 0.25 mV (tt, draw A).
-# One quiet period is enough because the first level read is the low end level, whose sign alone
-# matters.
+# that levels 41 to 92 mV apart found the thresholds of a 7 mV staircase within 0.25 to 0.64 mV (tt,
+# draw A). No quiet period is needed because the first level read is the low end level, whose sign
+# alone matters.
 IN_USE_REACH = 8e-3        # held level either side of the model's thresholds in use
 IN_USE_STEP = 50e-3        # largest step between levels at the T/H input
 HELD_GAINS = (0.86, 0.99)  # T/H gain from its input to the held level on the staircase
 OUTER_REACH = 25e-3        # end levels beyond every threshold, held level
-IN_USE_QUIET = 1
+IN_USE_QUIET = 0
 LANE_RUNS_AT_ONCE = 2
 
 
@@ -586,11 +586,19 @@ def in_use_levels(predicted, used, pedestal):
     def inputs(held):
         return [(held - pedestal) / gain for gain in HELD_GAINS]
 
-    levels = []
-    for j in used:
+    groups = []
+    for j in sorted(used):
         ends = inputs(predicted[:, j].min() - IN_USE_REACH) + inputs(predicted[:, j].max() + IN_USE_REACH)
         count = int(np.ceil((max(ends) - min(ends)) / IN_USE_STEP)) + 1
-        levels += list(np.linspace(min(ends), max(ends), count))
+        groups.append(list(np.linspace(min(ends), max(ends), count)))
+
+    # the top of one group and the bottom of the next become one level between them when close
+    levels = groups[0]
+    for group in groups[1:]:
+        if group[0] - levels[-1] < 2 * IN_USE_STEP:
+            levels[-1] = (levels[-1] + group[0]) / 2
+            group = group[1:]
+        levels += group
     outer = (np.abs(predicted).max() + OUTER_REACH + abs(pedestal)) / HELD_GAINS[0]
     return np.unique(np.round(np.concatenate([levels, [-outer, outer]]), 6))
 
@@ -788,7 +796,7 @@ def run_lane(setup, built, plot):
 
     # symbol n is sampled by T/H n mod 4 at instants[n mod 4] + n // 4 periods
     preamble = built.memory
-    tail = int(np.ceil((phase + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 2
+    tail = int(np.ceil((phase + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 1
     count = preamble + COMPARED + tail
 
     # The slice idles through the channel's flight time anyway, so the transmitter starts as soon as

@@ -108,10 +108,13 @@ def test_staircase_levels_bracket_every_threshold_in_use():
             for k in range(4):
                 below = held[held < predicted[k, j]].max()
                 above = held[held > predicted[k, j]].min()
-                assert above - below <= lane.IN_USE_STEP
-                assert predicted[k, j] - below < lane.IN_USE_REACH + lane.IN_USE_STEP
-    # far fewer levels than the model's staircase of 20
-    assert len(levels) < 20
+                # a group's end may move a step towards the next group's, where the two merge
+                assert above - below <= 2 * lane.IN_USE_STEP
+                assert predicted[k, j] - below < lane.IN_USE_REACH + 2 * lane.IN_USE_STEP
+    # the two ends, one level below threshold 2, one shared between 2 and 4, and one above 4
+    assert len(levels) == 5
+    for gain in lane.HELD_GAINS:
+        assert predicted[:, 2].max() < gain * levels[2] + pedestal < predicted[:, 4].min()
 
 
 @pytest.mark.parametrize("predicted", [np.zeros((4, 6)), np.full((4, 7), np.nan)])
@@ -132,3 +135,13 @@ def test_worst_deviation_in_either_order():
     assert lane.worst_deviation(measured[::-1], predicted, [2, 4]) == (pytest.approx(0.012), 2, 2)
     assert lane.worst_deviation(measured[:, ::-1], predicted, [2, 4]) == (pytest.approx(0.012), 1, 4)
     assert lane.worst_deviation(measured, predicted, [3]) == (0.0, 0, 3)
+
+
+def test_staircase_levels_for_other_taps():
+    predicted = np.outer(np.ones(4), (np.arange(7) - 3) * 0.040)
+    # taps 0 and 0 use the centre threshold only
+    assert len(lane.in_use_levels(predicted, [3], 0.0)) == 4
+    # thresholds 1 and 5 lie too far apart to share a level
+    levels = lane.in_use_levels(predicted, [1, 5], 0.0)
+    assert len(levels) == 6
+    assert not np.any((levels > -0.05) & (levels < 0.05))
