@@ -60,10 +60,10 @@ Two more runs go with the lane deck, two at a time:
 
 | Run | Stimulus | The lane takes |
 |---|---|---|
-| `in_use` | the model's clocked staircase (`benches/staircase.py`) at the trained code with draw A's offsets, after one quiet period; levels at most 50 mV apart across each threshold in use on all four sub-ADCs (the model's thresholds ±8 mV for a T/H gain of 0.86 to 0.99 on the staircase), and one level 25 mV beyond every threshold at each end | each comparator's threshold at the ADC input, exact only for the thresholds in use |
+| `in_use` | the model's clocked staircase (`benches/staircase.py`) at the trained code with draw A's offsets, with no quiet period; a group of levels at most 50 mV apart across each threshold in use on all four sub-ADCs (the model's thresholds ±8 mV for a T/H gain of 0.86 to 0.99 on the staircase), neighbouring groups sharing one level between them where they come within 100 mV, and one level 25 mV beyond every threshold at each end (five levels at tt and ss_cold) | each comparator's threshold at the ADC input, exact only for the thresholds in use |
 | `pads` | the lane's transmitter and channel into 200 fF and 50 ohm a side to a fixed common mode | the data's own level at DC-coupled pads |
 
-The preamp is linear enough for the sparse levels. In a staircase of 14 levels, 7 mV apart across thresholds 2 and 4, at tt with draw A and code 20 (the `in_use` deck on the cells of the lane run at commit 037c980), the thresholds in use found from the two levels at the ends of each group (41 and 27 mV apart) were within 0.25 mV of those from all of them.
+The preamp is linear enough for the sparse levels. In a staircase of 14 levels, 7 mV apart across thresholds 2 and 4, at tt with draw A and code 20 (the `in_use` deck on the cells of the lane run at commit 037c980), the thresholds in use found from two levels 27 to 48 mV apart were within 0.25 mV of those from all of them, and from two levels 75 to 92 mV apart within 0.64 mV. At ss_cold the five levels of the final staircase gave thresholds within 0.35 mV of a staircase of six. No quiet period is needed because the first level read is the low end level, whose sign alone matters.
 
 - `decision_errors` counts captured thermometer bits that disagree with the held voltage against (j - 3) LSB plus draw A's shift, where the two differ by more than 2 mV.
 - `margin_error_pct` compares min over n of d[n] (y[n] - threshold[n]) of the held voltages against the lane's own thresholds in use with the same figure from the model's levels against the model's thresholds, on the same bits, code, taps, draw and phase, as a percentage of the model's. A comparator that sits off the model's threshold moves the lane's margin by its error wherever its symbols set the margin.
