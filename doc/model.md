@@ -63,26 +63,29 @@ Two more runs go with the lane deck, two at a time:
 | `in_use` | the model's clocked staircase (`benches/staircase.py`) at the trained code with draw A's offsets, with no quiet period; a group of levels at most 50 mV apart across each threshold in use on all four sub-ADCs (the model's thresholds ±8 mV for a T/H gain of 0.86 to 0.99 on the staircase), neighbouring groups sharing one level between them where they come within 100 mV, and one level 25 mV beyond every threshold at each end (five levels at tt and ss_cold) | each comparator's threshold at the ADC input, exact only for the thresholds in use |
 | `pads` | the lane's transmitter and channel into 200 fF and 50 ohm a side to a fixed common mode | the data's own level at DC-coupled pads |
 
-The preamp is linear enough for the sparse levels. In a staircase of 14 levels, 7 mV apart across thresholds 2 and 4, at tt with draw A and code 20 (the `in_use` deck on the cells of the lane run at commit 037c980), the thresholds in use found from two levels 27 to 48 mV apart were within 0.25 mV of those from all of them, and from two levels 75 to 92 mV apart within 0.64 mV. At ss_cold the five levels of the final staircase gave thresholds within 0.35 mV of a staircase of six. No quiet period is needed because the first level read is the low end level, whose sign alone matters.
+The preamp is linear enough for the sparse levels. In a staircase of 14 levels, 7 mV apart across thresholds 2 and 4, at tt with draw A and code 20 (the `in_use` deck on the cells of the lane run at commit 037c980), the thresholds in use found from two levels 27 to 48 mV apart were within 0.25 mV of those from all of them, and from two levels 75 to 92 mV apart within 0.64 mV. At ss_cold, standalone `in_use` decks on the cells of that corner's lane run gave thresholds in use within 0.35 mV of each other with five levels and with six. No quiet period is needed because the first level read is the low end level, whose sign alone matters.
 
 - `decision_errors` counts captured thermometer bits that disagree with the held voltage against (j - 3) LSB plus draw A's shift, where the two differ by more than 2 mV.
 - `margin_error_pct` compares min over n of d[n] (y[n] - threshold[n]) of the held voltages against the lane's own thresholds in use with the same figure from the model's levels against the model's thresholds, on the same bits, code, taps, draw and phase, as a percentage of the model's. A comparator that sits off the model's threshold moves the lane's margin by its error wherever its symbols set the margin.
 - `threshold_in_use_k<k>_j<j>_mv` and `model_threshold_k<k>_j<j>_mv` are the lane's and the model's thresholds in use, and `threshold_deviation_mv` is the largest difference, at sub-ADC `threshold_deviation_subadc` and threshold `threshold_deviation_index`. `held_rms_error_mv` is the rms difference between the held voltages and the model's levels.
 - `pad_offset_mv` is the mean of v(rxp) - v(rxn) less the `pads` run's, over the 127 UI in which the compared bits pass the pads. Subtracting the same data at DC-coupled pads removes the data's own level, which a plain mean cannot do, because the channel's slow tail of the data since the idle start is worth several millivolts. A charge stored on a coupling capacitor, or any other offset of the pads, is left in. That the pads are DC-coupled to the CTLE is checked on the netlists: each pad must reach its gate of the CTLE's input pair through resistors alone, at half its level at DC (`tests/test_netlists.py`).
 
-The lane bench at tt with wire_cmp = 1 (`signoff sim signoff/vibrad.toml lane --corner tt --at wire_cmp=1`, commit 74fb5d8, on a shared machine) gave these figures, with those of the bench before the change (commit 037c980) beside them:
+The lane bench at tt with wire_cmp = 1 (`signoff sim signoff/vibrad.toml lane --corner tt --at wire_cmp=1`, commit de33684, on a shared machine) gave these figures, with those of the bench before the change (commit 037c980) beside them:
 
 | Figure | Before | After |
 |---|---|---|
-| lane margin, model margin (mV) | 112.64, 111.97 | 112.45, 111.97 |
-| margin error | 0.60 % | 0.43 % |
+| lane margin, model margin (mV) | 112.64, 111.97 | 112.57, 111.97 |
+| margin error | 0.60 % | 0.54 % |
 | held rms error (mV) | 4.51 | 4.50 |
-| thresholds in use, lane against model (mV) | not measured | within 0.39 (sub-ADC 1, threshold 2) |
-| pad offset (mV) | 0.000 at the idle level | 0.000 under data (0.00018 recomputed from the run's tables), against 0.718 for the plain mean |
+| thresholds in use, lane against model (mV) | not measured | within 0.49 (sub-ADC 1, threshold 2) |
+| pad offset (mV) | 0.000 at the idle level | 0.0002 under data, against a plain mean of 0.608 |
 | bit errors, decision errors | 0, 0 | 0, 0 |
-| CPU (s): model build, lane deck, `in_use`, `pads` | 797, 575, none, none | 640, 516, 118, 4 |
+| simulated time (ns): lane deck, `in_use`, `pads` | 22.05, none, none | 20.43, 4.00, 20.43 |
+| CPU (s): model build, lane deck, `in_use`, `pads` | 797, 575, none, none | 734, 622, 106, 6 |
 
-The CPU times are inflated by other simulations on the machine, the first more than the second. The lane deck is 6.8 % shorter (20.55 against 22.05 ns) because the transmitter starts at 0.18 ns instead of 1.68 ns, and the `in_use` staircase of six levels runs 5.0 ns.
+Other simulations shared the machine's cores throughout, and more of them during the second run, so the CPU times compare better through the simulated times. The lane deck is 7 % shorter because the transmitter starts at 0.18 ns instead of 1.68 ns and the tail is one UI shorter, and the `in_use` staircase adds 20 % of the lane deck's time.
+
+The bench at ss_cold with wire_cmp = 2 (commit 0647ce0, whose staircase had one quiet period and six levels) gave a lane margin of 127.18 mV against the model's 129.81 mV (2.02 %), thresholds in use within 0.55 mV of the model's, a pad offset of 0.0000 mV against a plain mean of 0.873 mV, no bit or decision errors, and 612, 536, 126 and 6 CPU-seconds for the model build, lane deck, `in_use` and `pads`.
 
 ## Results
 
