@@ -2,9 +2,10 @@
 import argparse
 import os
 import resource
+import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -555,6 +556,103 @@ def print_model(built):
 
 # LANE RUN
 
+# The lane's own thresholds in use come from a clocked staircase on the slice's front half at the
+# trained code with draw A. Its levels at the T/H input bracket the model's thresholds in use on every
+# sub-ADC for any T/H gain from its input to the held level over the corners, and one level beyond
+# every threshold at each end makes each comparator trip exactly once. The preamp is linear enough
+# that levels 41 to 92 mV apart found the thresholds of a 7 mV staircase within 0.25 to 0.64 mV (tt,
+# draw A). No quiet period is needed because the first level read is the low end level, whose sign
+# alone matters.
+IN_USE_REACH = 8e-3        # held level either side of the model's thresholds in use
+IN_USE_STEP = 50e-3        # largest step between levels at the T/H input
+HELD_GAINS = (0.86, 0.99)  # T/H gain from its input to the held level on the staircase
+OUTER_REACH = 25e-3        # end levels beyond every threshold, held level
+IN_USE_QUIET = 0
+LANE_RUNS_AT_ONCE = 2
+
+
+def model_thresholds(built, code):
+    """The model's held thresholds with draw A at a code, [sub-ADC][threshold]."""
+    return (np.arange(7) - 3) * built.lsb[code] + np.asarray(built.offsets[DRAW])
+
+
+def in_use_levels(predicted, used, pedestal):
+    """Staircase levels at the T/H input, rising, for the thresholds in use of `predicted`
+    ([sub-ADC][threshold], held levels)."""
+    predicted = np.asarray(predicted, dtype=float)
+    if predicted.shape != (4, 7) or not np.all(np.isfinite(predicted)) or not len(used):
+        raise ValueError("the model's thresholds are garbled or none is in use")
+
+    def inputs(held):
+        return [(held - pedestal) / gain for gain in HELD_GAINS]
+
+    groups = []
+    for j in sorted(used):
+        ends = inputs(predicted[:, j].min() - IN_USE_REACH) + inputs(predicted[:, j].max() + IN_USE_REACH)
+        count = int(np.ceil((max(ends) - min(ends)) / IN_USE_STEP)) + 1
+        groups.append(list(np.linspace(min(ends), max(ends), count)))
+
+    # the top of one group and the bottom of the next become one level between them when close
+    levels = groups[0]
+    for group in groups[1:]:
+        if group[0] - levels[-1] < 2 * IN_USE_STEP:
+            levels[-1] = (levels[-1] + group[0]) / 2
+            group = group[1:]
+        levels += group
+    outer = (np.abs(predicted).max() + OUTER_REACH + abs(pedestal)) / HELD_GAINS[0]
+    return np.unique(np.round(np.concatenate([levels, [-outer, outer]]), 6))
+
+
+def worst_deviation(measured, predicted, used):
+    """Largest |measured - predicted| over the thresholds in use, and its sub-ADC and threshold."""
+    deviation = np.abs(np.asarray(measured, dtype=float) - np.asarray(predicted, dtype=float))[:, used]
+    if not np.all(np.isfinite(deviation)):
+        raise ValueError("thresholds hold NaN values")
+    k, i = np.unravel_index(np.argmax(deviation), deviation.shape)
+    return float(deviation[k, i]), int(k), int(used[i])
+
+
+def in_use_deck(setup, code, taps, levels):
+    """Body of the thresholds-in-use deck: the model's clocked staircase at the trained code with
+    draw A's offsets."""
+    stop = staircase.stop_time(phase_fall(0), IN_USE_QUIET, len(levels))
+    return staircase.deck_body(setup.vdd, clock_sources(stop), code_sources(code, setup.vdd),
+                               mismatch.draw(DRAW), levels, taps, phase_fall(0), IN_USE_QUIET, "in_use.txt",
+                               max_step=MAX_STEP)
+
+
+def in_use_thresholds(setup, count):
+    """Held-input thresholds of every comparator from the thresholds-in-use run, [sub-ADC][threshold].
+    Only those near the levels are exact: the thresholds in use."""
+    t, data = setup.table("in_use", staircase.saved_nodes())
+    first = staircase.first_read(phase_fall(0), IN_USE_QUIET)
+    found = [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, count) for k in range(4)]
+    return np.array([f["thresholds"] for f in found])
+
+
+def pads_deck(symbols, start, vcm_in):
+    """The lane's transmitter and channel into the pads' capacitance and a DC-coupled 50 ohm a side,
+    the data's own level at the pads without the receiver."""
+    stop = start + len(symbols) * UI
+    return "\n".join([tx_sources(tx_pwl(symbols, start), vcm_in), f"vpads_cm pads_cm 0 {vcm_in}",
+                      "rpadsp rxp pads_cm {50*res_scale}", "rpadsn rxn pads_cm {50*res_scale}",
+                      "cpadsp rxp 0 {200f*cap_scale}", "cpadsn rxn 0 {200f*cap_scale}",
+                      f".tran {MAX_STEP} {stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames",
+                      "option numdgt=7", "run", "wrdata pads.txt v(rxp) v(rxn)", ".endc"])
+
+
+def timed_run(setup, name, title, body, parents=True):
+    """One deck and the CPU seconds of its simulator.
+
+    Children's CPU time is counted for a whole process, so the runs are timed in worker processes
+    that take one deck at a time.
+    """
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    setup.run(name, title, body, parents)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
 def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
     """Body of the lane deck, the vectors that it saves, and its stop time."""
     stop = start + len(symbols) * UI
@@ -580,19 +678,13 @@ def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
     return "\n".join(body), saved, stop
 
 
-def lane_run(setup, code, symbols, start, vcm_in, offsets, taps):
-    body, saved, stop = lane_deck(setup.vdd, code, symbols, start, vcm_in, offsets, taps)
-    setup.run("lane", "lane", body, parents=True)
-    t, columns = setup.table("lane", saved)
-    return t, columns, stop
-
-
-def analyse(setup, t, columns, setting, sent, start):
+def analyse(setup, t, columns, setting, sent, settled):
+    """Decisions, held levels, energy and skews from the capture edges after `settled`."""
     level = setup.vdd / 2
     edges = []
     for k in range(4):
         for edge in measure.crossings(t, columns[f"v(cap{k})"], level, rising=True):
-            if start <= edge and edge + SAMPLE_AFTER_CAP + GUARD < t[-1]:
+            if settled <= edge and edge + SAMPLE_AFTER_CAP + GUARD < t[-1]:
                 edges.append((edge, k))
     edges.sort()
     if len(edges) < COMPARED + 4:
@@ -629,23 +721,23 @@ def analyse(setup, t, columns, setting, sent, start):
 
     last = compared[-1][0]
     energy = measure.energy_pj_per_bit(t, -columns["i(vsup)"], setup.vdd, last - COMPARED * UI, last, COMPARED)
-    offset = measure.differential_offset(t, columns["v(rxp)"], columns["v(rxn)"], IDLE - SETTLE, IDLE - TX_RAMP)
 
     skews = []
     for k in range(4):
         falls = measure.crossings(t, columns[f"v(cap{k})"], level, rising=False)
         latch = latch_falls[(k + 1) % 4]
-        falls = falls[falls > start]
+        falls = falls[falls > settled]
         pairs = [latch[latch > f][0] - f - UI for f in falls if np.any(latch > f)]
         if not pairs:
             raise spice.SpiceError(f"no clock edges to measure the skew of phase {k}")
         skews.append(float(np.mean(pairs)))
-    return dict(result=result, window=window, energy=energy, offset=offset, skews=skews, edges=edges,
+    return dict(result=result, window=window, energy=energy, skews=skews, edges=edges,
                 thermometers=thermometers[-COMPARED:], held=held, subadcs=[k for _, k in compared])
 
 
-def compare_with_model(built, sent, found):
-    """Decision errors and the equalised margins of the lane's held voltages and of the model."""
+def compare_with_model(built, sent, found, measured):
+    """Decision errors, and the equalised margins of the lane's held voltages against its own
+    thresholds in use (`measured`, [sub-ADC][threshold]) and of the model's levels against its own."""
     setting = built.setting
     code, tap1, tap2 = setting["fs_code"], setting["tap1"], setting["tap2"]
     symbols = 2 * np.asarray(sent) - 1
@@ -654,6 +746,9 @@ def compare_with_model(built, sent, found):
     index = np.arange(total - COMPARED, total) - latency
     if index[0] < 0 or np.any(index % 4 != np.asarray(found["subadcs"])):
         raise spice.SpiceError("compared symbols do not line up with their sub-ADCs")
+    measured = np.asarray(measured, dtype=float)
+    if measured.shape != (4, 7) or not np.all(np.isfinite(measured)):
+        raise spice.SpiceError("the lane's thresholds in use are missing or garbled")
 
     shift = built.offsets[DRAW]
     lsb = built.lsb[code]
@@ -662,7 +757,9 @@ def compare_with_model(built, sent, found):
 
     subadcs = np.arange(len(symbols)) % 4
     chosen = model.dfe_thresholds(symbols, subadcs, lsb, tap1, tap2, shift)[index]
-    lane_margin = model.equalised_margin(found["held"], symbols[index], chosen)
+    # with no LSB the measured thresholds are taken as they are
+    own = model.dfe_thresholds(symbols, subadcs, 0.0, tap1, tap2, measured)[index]
+    lane_margin = model.equalised_margin(found["held"], symbols[index], own)
     expected = built.levels(symbols, subadcs)[index]
     model_margin = model.equalised_margin(expected, symbols[index], chosen)
     if model_margin <= 0:
@@ -672,7 +769,7 @@ def compare_with_model(built, sent, found):
                 error_pct=100 * abs(lane_margin - model_margin) / model_margin, rms=rms)
 
 
-def plot_eye(path, t, columns, start, stop, instants):
+def plot_eye(path, t, columns, start, stop, instants, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -686,7 +783,7 @@ def plot_eye(path, t, columns, start, stop, instants):
     axis.axvline(0, color="k", linewidth=0.6)
     axis.set_xlabel("time from the T/H sampling instant (ps)")
     axis.set_ylabel("T/H output (mV, differential)")
-    axis.set_title("T/H outputs, four phases", fontsize=9)
+    axis.set_title(f"T/H outputs, four phases ({label})", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 
@@ -695,28 +792,59 @@ def run_lane(setup, built, plot):
     setting = built.setting
     phase = built.phase
     instants = built.instants
+    code = setting["fs_code"]
 
     # symbol n is sampled by T/H n mod 4 at instants[n mod 4] + n // 4 periods
-    preamble = max(built.memory, 8)
-    tail = int(np.ceil((phase + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 2
+    preamble = built.memory
+    tail = int(np.ceil((phase + CAPTURE_DELAY + SAMPLE_AFTER_CAP + GUARD) / UI)) + 1
     count = preamble + COMPARED + tail
-    first = int(np.ceil((IDLE + TX_RAMP - instants[0] + phase) / PERIOD)) + 1
+
+    # The slice idles through the channel's flight time anyway, so the transmitter starts as soon as
+    # its first symbol reaches T/H 0 after the clocks have started.
+    first = int(np.ceil((max(TX_RAMP + phase, IDLE) - instants[0]) / PERIOD))
     start = instants[0] + first * PERIOD - phase
     sent = measure.prbs7(count)
     symbols = [1 if bit else -1 for bit in sent]
 
-    offsets = mismatch.draw(DRAW)
-    code = setting["fs_code"]
-    t, columns, stop = lane_run(setup, code, symbols, start, built.vcm_in, offsets, built.taps[code])
-    found = analyse(setup, t, columns, setting, sent, start)
+    # lane deck, thresholds in use and the pads' reference, two at a time
+    predicted = model_thresholds(built, code)
+    used = model.used_thresholds(setting["tap1"], setting["tap2"])
+    levels = in_use_levels(predicted, used, built.pedestal)
+    body, saved, stop = lane_deck(setup.vdd, code, symbols, start, built.vcm_in, mismatch.draw(DRAW),
+                                  built.taps[code])
+    steps = in_use_deck(setup, code, built.taps[code], levels)
+    with ProcessPoolExecutor(LANE_RUNS_AT_ONCE) as pool:
+        lane = pool.submit(timed_run, setup, "lane", "lane", body)
+        in_use = pool.submit(timed_run, setup, "in_use", "thresholds in use, clocked staircase", steps)
+        pads = pool.submit(timed_run, setup, "pads", "lane data at DC-coupled pads",
+                           pads_deck(symbols, start, built.vcm_in), False)
+        lane_cpu, in_use_cpu, pads_cpu = lane.result(), in_use.result(), pads.result()
+    t, columns = setup.table("lane", saved)
+    measured = in_use_thresholds(setup, len(levels))
+    t_pads, reference = setup.table("pads", ["v(rxp)", "v(rxn)"])
+
+    found = analyse(setup, t, columns, setting, sent, IDLE)
     first_compared = len(found["edges"]) - COMPARED - found["result"]["latency"]
     if first_compared < preamble:
         raise spice.SpiceError(f"compared bits start at symbol {first_compared}, inside the preamble")
-    agreement = compare_with_model(built, sent, found)
+    agreement = compare_with_model(built, sent, found, measured)
+
+    # The pads' offset over one PRBS7 period of the compared bits as they pass the pads, less the same
+    # data into a DC-coupled load. A plain mean would carry the channel's slow tail of the data.
+    passing = start + phase + (first_compared - 0.5) * UI
+    at_pads = columns["v(rxp)"] - columns["v(rxn)"]
+    offset = measure.offset_from_reference(t, at_pads, t_pads, reference["v(rxp)"] - reference["v(rxn)"],
+                                           passing, passing + COMPARED * UI)
+    data_mean = measure.differential_offset(t, at_pads, np.zeros_like(at_pads), passing, passing + COMPARED * UI)
     if plot:
-        plot_eye(plot, t, columns, start + preamble * UI, stop, [start + phase + k * UI for k in range(4)])
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        sampled = [start + phase + k * UI for k in range(4)]
+        plot_eye(plot, t, columns, sampled[0] + preamble * UI, stop, sampled,
+                 f"lane bench, {setup.corner}, commit {commit}")
 
     result = found["result"]
+    deviation, worst_k, worst_j = worst_deviation(measured, predicted, used)
     print(f"preamble_ui = {preamble}")
     print(f"latency_ui = {result['latency']}")
     print(f"errors = {result['errors']}")
@@ -727,10 +855,24 @@ def run_lane(setup, built, plot):
     print(f"model_margin_mv = {1e3 * agreement['model_margin']:.2f}")
     print(f"margin_error_pct = {agreement['error_pct']:.2f}")
     print(f"held_rms_error_mv = {1e3 * agreement['rms']:.2f}")
+    for k in range(4):
+        for j in used:
+            print(f"threshold_in_use_k{k}_j{j}_mv = {1e3 * measured[k, j]:.2f}")
+    for k in range(4):
+        for j in used:
+            print(f"model_threshold_k{k}_j{j}_mv = {1e3 * predicted[k, j]:.2f}")
+    print(f"threshold_deviation_mv = {1e3 * deviation:.2f}")
+    print(f"threshold_deviation_subadc = {worst_k}")
+    print(f"threshold_deviation_index = {worst_j}")
+    print(f"in_use_levels = {len(levels)}")
     print(f"energy_pj_per_bit = {found['energy']:.4f}")
-    print(f"pad_offset_mv = {1e3 * abs(found['offset']):.3f}")
+    print(f"pad_offset_mv = {1e3 * abs(offset):.4f}")
+    print(f"pad_data_mean_mv = {1e3 * data_mean:.3f}")
     for k, skew in enumerate(found["skews"]):
         print(f"lane_skew_phase{k}_ps = {1e12 * skew:.2f}")
+    print(f"lane_deck_cpu_s = {lane_cpu:.1f}")
+    print(f"in_use_cpu_s = {in_use_cpu:.1f}")
+    print(f"pads_cpu_s = {pads_cpu:.1f}")
 
 
 # MAIN
@@ -741,7 +883,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--folder")
     parser.add_argument("--channel")
-    parser.add_argument("--plot")
+    # the eye plot's path, also from VIBRAD_LANE_PLOT because signoff sim passes no options
+    parser.add_argument("--plot", default=os.environ.get("VIBRAD_LANE_PLOT"))
     args = parser.parse_args(argv)
     setup = Setup(args)
     started = time.time()

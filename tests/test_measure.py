@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from vibrad.measure import (compare_bits, crossings, differential_offset, energy_pj_per_bit,
-                            eye, eye_height, prbs7, sample, window_errors)
+                            eye, eye_height, offset_from_reference, prbs7, sample, window_errors)
 
 
 # PRBS7
@@ -133,6 +133,45 @@ def test_differential_offset_sign_and_weighting():
 def test_differential_offset_unequal_lengths_raise():
     with pytest.raises(ValueError):
         differential_offset([0.0, 1.0, 2.0], [0.0, 0.0, 0.0], [0.0, 0.0], 0.0, 1.0)
+
+
+# OFFSET UNDER DATA
+
+UI = 125e-12
+
+
+def channel_wave(offset, symbols, start=0.2e-9, step=2e-12):
+    """A PRBS through a pulse with a 40 ps flight, a 60 ps rise and a slow tail, plus an offset."""
+    t = np.arange(0.0, start + (len(symbols) + 1) * UI, step)
+    v = np.full_like(t, offset)
+    for n, d in enumerate(symbols):
+        age = t - start - n * UI - 40e-12
+        inside = age > 0
+        rise = np.clip(age[inside] / 60e-12, 0.0, 1.0) - np.clip((age[inside] - UI) / 60e-12, 0.0, 1.0)
+        tail = 0.05 * np.exp(-np.maximum(age[inside] - UI, 0.0) / (60 * UI)) * (age[inside] > UI)
+        v[inside] += d * (0.3 * rise + tail)
+    return t, v
+
+
+def test_offset_from_reference_removes_the_data():
+    symbols = 2 * prbs7(160) - 1
+    t_ref, reference = channel_wave(0.0, symbols, step=3e-12)
+    window = (0.2e-9 + 12 * UI, 0.2e-9 + 139 * UI)
+    for offset in (3e-3, -2e-3):
+        t, v = channel_wave(offset, symbols)
+        assert offset_from_reference(t, v, t_ref, reference, *window) == pytest.approx(offset, abs=0.1e-3)
+    # without the reference the mean carries the data's slow tail
+    t, v = channel_wave(0.0, symbols)
+    assert abs(differential_offset(t, v, np.zeros_like(v), *window)) > 1e-3
+
+
+def test_offset_from_reference_refuses_a_short_reference():
+    symbols = 2 * prbs7(160) - 1
+    t, v = channel_wave(0.0, symbols)
+    with pytest.raises(ValueError):
+        offset_from_reference(t, v, t[: len(t) // 2], v[: len(v) // 2], 0.2e-9 + 12 * UI, 0.2e-9 + 139 * UI)
+    with pytest.raises(ValueError):
+        offset_from_reference(t, v, t, np.full_like(v, np.nan), 0.2e-9, 1e-9)
 
 
 # EYE

@@ -99,6 +99,19 @@ def differential_offset(t, vp, vn, t_start, t_stop):
     return _integral(t, vp - vn, t_start, t_stop) / (t_stop - t_start)
 
 
+def offset_from_reference(t, v, t_ref, v_ref, t_start, t_stop):
+    """Mean of v less a reference on its own time grid, over t_start..t_stop.
+
+    With the reference the same data through a DC-coupled load, the data's own level drops out
+    and what is left is the offset of v, a stored charge included.
+    """
+    t, v = _waveform(t, v)
+    t_ref, v_ref = _waveform(t_ref, v_ref)
+    _interval(t, t_start, t_stop)
+    _interval(t_ref, t_start, t_stop)
+    return _integral(t, v - np.interp(t, t_ref, v_ref), t_start, t_stop) / (t_stop - t_start)
+
+
 def window_errors(t, v, sample_times, level, guard=100e-12):
     sample_times = np.asarray(sample_times, dtype=float)
     centre = sample(t, v, sample_times) > level
