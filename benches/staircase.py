@@ -17,8 +17,10 @@ PERIOD = 4 * UI
 LEAD_IN = 1                # periods at the first level, not read, so that the T/H settles from zero
 SETTLE_BEFORE = 25e-12     # preamp output read this long before the latch edge, because the master's
                            # regeneration moves it in the last 20 ps
-TAIL = 5 * UI              # after the last level's sample, for its latch edge
+TAIL = 6 * UI              # after the last level's sample, for the capture of sub-ADC 3's decision
 OVERDRIVE = 2e-3           # a decision nearer its threshold than this is not counted wrong
+LATCH_TO_CAPTURE = 625e-12 # comparator sampling edge to the rising edge of cap<k> that captures it
+READ_AFTER_CAPTURE = 50e-12
 
 
 # STIMULUS
@@ -60,6 +62,7 @@ def stop_time(phase0, quiet, count):
 def watched(k):
     """Node names saved for sub-ADC k and its comparators."""
     names = [f"v(hp{k})", f"v(hn{k})", f"v(cap{k})", f"v(lckp{k})", f"v(lckn{k})"]
+    names += [f"v(d{k}_{j})" for j in range(mismatch.THRESHOLDS)]
     for j in range(mismatch.THRESHOLDS):
         comparator = f"xadc{k}.xc{j}"
         names += [f"v({comparator}.pre_p)", f"v({comparator}.pre_n)",
@@ -196,16 +199,33 @@ def trip(held, output):
     return x[i] - y[i] / slope, slope
 
 
+def captured_bits(t, data, k, vdd, edges):
+    """Decisions of sub-ADC k's comparators as the lane captures them, [sample][threshold].
+
+    Each output d<k>_<j> is read 50 ps after the rising edge of cap<k> that follows the latch
+    edge by 625 ps, as the capture flops take it.
+    """
+    rises = measure.crossings(t, data[f"v(cap{k})"], vdd / 2, rising=True)
+    captures = []
+    for edge in edges:
+        near = rises[np.abs(rises - edge - LATCH_TO_CAPTURE) < UI]
+        if len(near) != 1 or near[0] + READ_AFTER_CAPTURE > t[-1]:
+            raise spice.SpiceError(f"sub-ADC {k} has no capture edge in the run for its latch edge at {edge:g} s")
+        captures.append(near[0] + READ_AFTER_CAPTURE)
+    return np.column_stack([measure.sample(t, data[f"v(d{k}_{j})"], captures) > vdd / 2
+                            for j in range(mismatch.THRESHOLDS)])
+
+
 def sub_adc_thresholds(t, data, k, vdd, first, count):
-    """Held levels at the latch edges, and each comparator's threshold, gain and wrong decisions,
-    of sub-ADC k on a staircase of `count` levels."""
+    """Held levels at the latch edges, and each comparator's threshold and gain, of sub-ADC k on a
+    staircase of `count` levels, with the captured decisions that disagree with them."""
     found = instants(t, data, k, vdd, first)
     found = found[found[:, 2] < first + count * PERIOD]
     if len(found) != count:
         raise spice.SpiceError(f"sub-ADC {k} has {len(found)} samples on the staircase, expected {count}")
     edges = found[:, 3]
     held = measure.sample(t, data[f"v(hp{k})"] - data[f"v(hn{k})"], edges)
-    result = {"instants": found, "held": held, "thresholds": [], "gains": [], "outputs": [], "wrong": 0}
+    result = {"instants": found, "held": held, "thresholds": [], "gains": [], "outputs": []}
     for j in range(mismatch.THRESHOLDS):
         comparator = f"xadc{k}.xc{j}"
         output = measure.sample(t, data[f"v({comparator}.pre_p)"] - data[f"v({comparator}.pre_n)"], edges)
@@ -216,6 +236,11 @@ def sub_adc_thresholds(t, data, k, vdd, first, count):
         result["thresholds"].append(threshold)
         result["gains"].append(gain)
         result["outputs"].append(output)
-        decided = np.abs(held - threshold) > OVERDRIVE
-        result["wrong"] += int(np.count_nonzero(decided & ((output > 0) != (held > threshold))))
+
+    # captured decisions against the held level and each threshold
+    bits = captured_bits(t, data, k, vdd, edges)
+    thresholds = np.tile(result["thresholds"], (count, 1))
+    result["decisions"] = bits
+    result["decided"] = int(np.count_nonzero(np.abs(held[:, None] - thresholds) > OVERDRIVE))
+    result["wrong"] = measure.decision_errors(held, bits, thresholds, OVERDRIVE)
     return result

@@ -199,3 +199,77 @@ def test_static_figures_reject_a_missing_line():
 def test_static_figures_reject_a_negative_capacitance():
     with pytest.raises(spice.SpiceError):
         bench.static_figures(LOG.replace("gate_capacitance = 2.0e-14", "gate_capacitance = -2.0e-14"), 0.9, 25.0)
+
+
+# CAPTURED DECISIONS
+STAIR = np.array([-0.19, -0.12, -0.07, -0.02, 0.005, 0.03, 0.08, 0.13, 0.17])
+TRIPS = (np.arange(7) - 3) * LSB + 0.004
+
+
+def staircase_record(flip=(), invert=False, stop=None, vdd=0.7):
+    """Sub-ADC 0 on STAIR: clocks as in clocks(), preamp outputs 2.5 (held - trip), and each
+    decision on d0_<j> from 400 ps after its latch edge to 400 ps after the next one."""
+    stop = stop or 0.1e-9 + (len(STAIR) + 3) * bench.PERIOD
+    t = np.arange(0, stop, 1e-12)
+    kernel = np.ones(10) / 10
+
+    def square(delay, high, low):
+        return np.convolve(np.where((t - delay) % bench.PERIOD < bench.PERIOD / 2, high, low), kernel, mode="same")
+
+    latch = square(0.1e-9 + bench.UI, 0.2, -0.2)
+    data = {"v(cap0)": square(0.1e-9, vdd, 0.0), "v(cap1)": square(0.1e-9 + bench.UI, vdd, 0.0),
+            "v(lckp1)": latch / 2 + 0.45, "v(lckn1)": -latch / 2 + 0.45}
+    samples = 0.35e-9 + bench.PERIOD * (1 + np.arange(len(STAIR)))
+    index = np.clip(np.floor((t - samples[0] + 0.1e-9) / bench.PERIOD).astype(int), 0, len(STAIR) - 1)
+    held = STAIR[index]
+    data["v(hp0)"], data["v(hn0)"] = held / 2, -held / 2
+    decided = np.clip(np.floor((t - samples[0] - bench.UI - 400e-12) / bench.PERIOD).astype(int), -1, len(STAIR) - 1)
+    for j, trip in enumerate(TRIPS):
+        output = 2.5 * (held - trip)
+        data[f"v(xadc0.xc{j}.pre_p)"], data[f"v(xadc0.xc{j}.pre_n)"] = output / 2, -output / 2
+        bits = STAIR > trip
+        for n, m in flip:
+            if m == j:
+                bits[n] = not bits[n]
+        if invert:
+            bits = ~bits
+        data[f"v(d0_{j})"] = np.where(decided >= 0, vdd * bits[np.maximum(decided, 0)], 0.0)
+    return t, data, samples[0] - bench.UI / 2
+
+
+def test_thresholds_and_captured_decisions_of_a_clean_record():
+    t, data, first = staircase_record()
+    found = staircase.sub_adc_thresholds(t, data, 0, 0.7, first, len(STAIR))
+    assert np.allclose(found["thresholds"], TRIPS, atol=1e-9)
+    assert np.allclose(found["gains"], 2.5)
+    assert found["wrong"] == 0
+    assert found["decided"] == 7 * len(STAIR) - 1
+
+
+def test_one_wrong_captured_decision_counts_one():
+    t, data, first = staircase_record(flip=[(6, 2)])
+    assert staircase.sub_adc_thresholds(t, data, 0, 0.7, first, len(STAIR))["wrong"] == 1
+
+
+def test_inverted_decisions_count_every_decided_sample():
+    t, data, first = staircase_record(invert=True)
+    found = staircase.sub_adc_thresholds(t, data, 0, 0.7, first, len(STAIR))
+    assert found["wrong"] == found["decided"] == 7 * len(STAIR) - 1
+
+
+def test_a_decision_inside_the_overdrive_is_not_counted():
+    t, data, first = staircase_record(flip=[(4, 3)])
+    assert staircase.sub_adc_thresholds(t, data, 0, 0.7, first, len(STAIR))["wrong"] == 0
+
+
+def test_a_run_that_ends_before_the_last_capture_fails():
+    t, data, first = staircase_record(stop=0.1e-9 + (len(STAIR) + 1.6) * bench.PERIOD)
+    with pytest.raises(spice.SpiceError):
+        staircase.sub_adc_thresholds(t, data, 0, 0.7, first, len(STAIR))
+
+
+def test_a_record_without_the_outputs_fails():
+    t, data, first = staircase_record()
+    del data["v(d0_5)"]
+    with pytest.raises(KeyError):
+        staircase.sub_adc_thresholds(t, data, 0, 0.7, first, len(STAIR))
