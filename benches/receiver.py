@@ -37,16 +37,20 @@ REFERENCE_CODE = 31       # 400 mVppd at the taps, where the thresholds are meas
 PRECURSORS = 2
 HISTORY = 32              # UI of data level ahead of the probe
 AFTER_PROBE = 56          # UI after the probe: flight time and memory
+# The run without the probe has its last edge 4 ns before the stretch that is read, where a
+# 10 ps step moves it by less than 3 uV.
+STEADY_STEP = "10p"
 # A threshold's level at the T/H input is its tap over the coupling ratio (0.87 to 0.91) and over
 # the T/H's gain from its input to the held value (0.86 to 0.99 on the staircase), so 1.11 to 1.33
-# times the tap. Three levels bracket that range for each outer threshold, two the middle one.
-LEVEL_RATIOS = (1.08, 1.21, 1.36)
+# times the tap. Two levels bracket that range for each outer threshold, and the preamp is linear
+# enough over it that the trip moves by less than 0.07 mV against a third level in between.
+LEVEL_RATIOS = (1.08, 1.36)
 CENTRE_LEVEL = 10e-3
 QUIET = 2                 # periods at zero input while the clock buffers start
 SINE_FREQUENCY = 1.37e9   # not a divisor of 2 GHz, so the samples walk over the sine
 SINE_LEVEL = 0.5
 SINE_START = 0.1e-9
-SINE_STOP = 3.6e-9
+SINE_STOP = 2.6e-9        # three or four sampling edges of each T/H after FIRST_SAMPLE
 FIRST_SAMPLE = 0.5e-9     # the CTLE may still settle, but the fit compares T/H outputs only
 APERTURES = np.arange(-40e-12, 40e-12, 0.1e-12)
 # Local truncation error sets the step; 5 ps only caps it in quiet stretches. The operating
@@ -54,6 +58,9 @@ APERTURES = np.arange(-40e-12, 40e-12, 0.1e-12)
 # node; 1 Gohm leaks about 1 nA, far below any bias current in the slice.
 MAX_STEP = "5p"
 TRAN_OPTIONS = ".options klu rshunt=1e9"
+# The front end without clocks finds its operating point by source stepping in a quarter of the
+# time that gmin stepping takes, where gmin stepping often fails first anyway.
+OP_OPTIONS = ".options klu rshunt=1e9 noopiter gminsteps=0"
 PARENTS = ["comparator", "subadc", "slice"]
 RUNS_AT_ONCE = 2
 
@@ -203,8 +210,10 @@ def ladder_taps(setup):
             "xladder code0 code1 code2 code3 code4 code5 "
             + " ".join(f"rp{j} rn{j}" for j in range(7)) + " vref_cm vbn vbp vdd 0 ladder",
             code_sources(0, setup.vdd),
-            # the ladder's reference amplifiers need a shunt on every node to converge at ff_cold
-            ".options rshunt=1e9", ".control"]
+            # The ladder's reference amplifiers need a shunt on every node to converge at ff_cold.
+            # Source stepping alone takes a fifth of the time of gmin stepping at each code, and
+            # the tighter tolerance keeps the taps within 2 uV of gmin stepping's.
+            ".options rshunt=1e9 noopiter gminsteps=0 reltol=1e-4", ".control"]
     for code in range(64):
         for i in range(6):
             body.append(f"alter vcode{i} dc = {setup.vdd if (code >> i) & 1 else 0}")
@@ -227,7 +236,7 @@ def dc_level(setup, vcm_in):
     body = front_end(setup, holding=(2, 3))
     body += [f"vtxp txp_s 0 {vcm_in + TX_SWING}", f"vtxn txn_s 0 {vcm_in - TX_SWING}",
              transmitter_load(),
-             TRAN_OPTIONS, ".control", "op", "let high = v(hp0) - v(hn0)", 'echo "high = $&high"',
+             OP_OPTIONS, ".control", "op", "let high = v(hp0) - v(hn0)", 'echo "high = $&high"',
              f"alter vtxp dc = {vcm_in - TX_SWING}", f"alter vtxn dc = {vcm_in + TX_SWING}",
              "op", "let low = v(hp0) - v(hn0)", 'echo "low = $&low"', ".endc"]
     found = spice.measures(setup.run("level", "settled data level", "\n".join(body)))
@@ -239,7 +248,7 @@ def dc_level(setup, vcm_in):
 # THRESHOLDS
 
 def staircase_levels(taps):
-    """Levels of the thresholds' staircase at the T/H input, rising: three about each outer tap,
+    """Levels of the thresholds' staircase at the T/H input, rising: two about each outer tap,
     and two either side of zero for the middle one."""
     levels = [-CENTRE_LEVEL, CENTRE_LEVEL]
     for j in (0, 1, 2, 4, 5, 6):
@@ -264,18 +273,18 @@ def thresholds(setup, taps):
     first = staircase.first_read(phase_fall(0), QUIET)
     found = [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, len(levels)) for k in range(4)]
     return (np.array([f["thresholds"] for f in found]), np.array([f["gains"] for f in found]),
-            sum(f["wrong"] for f in found))
+            sum(f["wrong"] for f in found), sum(f["decided"] for f in found))
 
 
 # PULSE RESPONSE
 
-def pulse_run(setup, vcm_in, probe, name):
+def pulse_run(setup, vcm_in, probe, name, step=MAX_STEP):
     """Large-signal run from the -1 level with the probe symbol at +1 or at -1."""
     start = 0.2e-9
     symbols = [-1] * HISTORY + [probe] + [-1] * AFTER_PROBE
     stop = start + len(symbols) * UI
     body = front_end(setup, holding=(2, 3)) + [
-        tx_sources(tx_pwl(symbols, start), vcm_in), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+        tx_sources(tx_pwl(symbols, start), vcm_in), OP_OPTIONS, f".tran {step} {stop:.5e}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
         f"wrdata {name}.txt v(hp0) v(hn0)", ".endc"]
     setup.run(name, f"pulse response, probe {probe:+d}", "\n".join(body))
@@ -313,7 +322,7 @@ def reference_run(setup, vcm_in):
     preamps short the hold nodes before each track, so none of them is a tracking reference.
     """
     body = front_end(setup, holding=(2, 3)) + [
-        sine_sources(vcm_in), TRAN_OPTIONS, f".tran {MAX_STEP} {SINE_STOP:.5e}",
+        sine_sources(vcm_in), OP_OPTIONS, f".tran {MAX_STEP} {SINE_STOP:.5e}",
         ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
         "wrdata reference.txt v(hp0) v(hn0)", ".endc"]
     setup.run("reference", "tracking T/H on the sampler's sine", "\n".join(body))
@@ -456,9 +465,9 @@ def build_model(setup):
         sampler = pool.submit(sampler_run, setup, vcm_in, reference)
         tracking = pool.submit(reference_run, setup, vcm_in)
         rising = pool.submit(pulse_run, setup, vcm_in, +1, "probe_high")
-        steady = pool.submit(pulse_run, setup, vcm_in, -1, "probe_low")
+        steady = pool.submit(pulse_run, setup, vcm_in, -1, "probe_low", STEADY_STEP)
         level = pool.submit(dc_level, setup, vcm_in)
-        nominal, gains, wrong = staircase_run.result()
+        nominal, gains, wrong, decided = staircase_run.result()
         delays, skews, held, instants = sampler.result()
         fit = model.fit_sampler(held, instants, *tracking.result(), APERTURES)
         (t_high, v_high, probe), (t_low, v_low, _) = rising.result(), steady.result()
@@ -484,7 +493,8 @@ def build_model(setup):
     result = Model(span, pulse, level, fit, delays, skews, ratio * lsb_taps, offsets, fit["pedestal"])
     result.ratio, result.systematic, result.vcm_in = ratio, systematic, vcm_in
     result.lsb_taps, result.taps = lsb_taps, taps
-    result.coupling, result.preamp_gains, result.threshold_wrong = coupling, gains, wrong
+    result.coupling, result.preamp_gains = coupling, gains
+    result.threshold_wrong, result.threshold_decided = wrong, decided
     return result
 
 
@@ -547,6 +557,7 @@ def print_model(built):
     print(f"coupling_max = {built.coupling.max():.4f}")
     print(f"preamp_gain_min = {built.preamp_gains.min():.3f}")
     print(f"threshold_wrong_decisions = {built.threshold_wrong}")
+    print(f"threshold_decisions = {built.threshold_decided}")
     for k in range(4):
         print(f"clock_delay_phase{k}_ps = {1e12 * built.delays[k]:.2f}")
     for k in range(4):

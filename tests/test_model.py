@@ -1,4 +1,5 @@
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -263,3 +264,26 @@ def test_case_post_cursor_rule():
     with pytest.raises(model.CaseError, match="post-cursors"):
         model.check_case(short)
     assert model.check_case(short, post_cursors=0) is short
+
+
+# THRESHOLDS STAIRCASE
+def staircase_taps():
+    return {f"{side}{j}": 0.45 + (0.025 * (j - 3) if side == "rp" else -0.025 * (j - 3))
+            for side in ("rp", "rn") for j in range(7)}
+
+
+def test_staircase_has_two_levels_about_each_threshold():
+    import sys
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import receiver
+
+    levels = receiver.staircase_levels(staircase_taps())
+    assert len(levels) == 14
+    assert np.all(np.diff(levels) > 0)
+    assert levels[6:8] == pytest.approx([-receiver.CENTRE_LEVEL, receiver.CENTRE_LEVEL])
+    # each outer threshold lies 1.11 to 1.33 times its tap out, between the two levels about it
+    for n, tap in enumerate(0.05 * np.array([-3, -2, -1, 1, 2, 3])):
+        pair = levels[2 * n + (n > 2) * 2:][:2]
+        for ratio in (1.11, 1.33):
+            assert pair.min() < tap * ratio < pair.max()
+        assert pair.max() - pair.min() < 0.3 * abs(tap)
