@@ -5,7 +5,8 @@ A staircase of differential levels is added in series with the CTLE's outputs (t
 operating point and sets the common mode and source impedance). Four T/Hs behind their clock buffers
 and four sub-ADCs on the shared ladder and the bias cell run as in the slice. Each preamp's output is
 read just before its master latches, and each threshold lies between the two held levels around the
-output's zero. The model and the thresholds bench of the input structure share this run.
+output's zero. The decisions that the capture flops would take are checked against those thresholds.
+The model and the thresholds bench of the input structure share this run.
 """
 
 import numpy as np

@@ -8,13 +8,34 @@ All runs take the corner's header and cells from sign-off, one ngspice thread ea
 
 | Run | Stimulus | The model takes |
 |---|---|---|
-| `ladder` | operating points at codes 0 to 63 | LSB between the ladder's taps for each code, each code's taps, `vcm_in` |
+| `ladder` | operating points at codes 0 to 63, each found by source stepping | LSB between the ladder's taps for each code, each code's taps, `vcm_in` |
 | `level` | transmitter at a steady +1 and -1, through the channel | settled level at a tracking T/H |
-| `probe_high`, `probe_low` | front end through the channel, 32 UI of -1, then the probe at +1 or at -1, then 56 UI of -1 | pulse at a tracking T/H, two T/Hs tracking and two holding as the CTLE sees them in the slice |
-| `thresholds` | four clock buffers, T/Hs and sub-ADCs on the ladder at code 31 and the bias, no mismatch; a staircase of 20 levels added at the CTLE's outputs, one a period after two quiet periods and one of lead-in: 1.08, 1.21 and 1.36 times each outer tap, which brackets a threshold at its tap over the coupling ratio (0.87 to 0.91) and the T/H's gain on the staircase (0.86 to 0.99), and ±10 mV for the middle one, at a 5 ps step (within 0.14 mV of a 2 ps step at tt) (`benches/staircase.py`) | each comparator's threshold at the ADC input and its preamp's gain, from the two levels around the zero of its preamp output read 25 ps before its master latches |
-| `sampler` | the slice with draw A, a 1.37 GHz sine at the pads for 3.6 ns | each phase's CMOS clock delay and skew to the latch clock, the T/H's gain, aperture and pedestal |
+| `probe_high`, `probe_low` | front end through the channel, 32 UI of -1, then the probe at +1 or at -1, then 56 UI of -1; `probe_low` at a 10 ps step | pulse at a tracking T/H, two T/Hs tracking and two holding as the CTLE sees them in the slice |
+| `thresholds` | four clock buffers, T/Hs and sub-ADCs on the ladder at code 31 and the bias, no mismatch; a staircase of 14 levels added at the CTLE's outputs, one a period after two quiet periods and one of lead-in: 1.08 and 1.36 times each outer tap, which brackets a threshold at its tap over the coupling ratio (0.87 to 0.91) and the T/H's gain on the staircase (0.86 to 0.99), and ±10 mV for the middle one, at a 5 ps step, and 6 UI after the last level so that its decisions are captured (`benches/staircase.py`) | each comparator's threshold at the ADC input and its preamp's gain, from the two levels around the zero of its preamp output read 25 ps before its master latches; the captured decisions that disagree with them |
+| `sampler` | the slice with draw A, a 1.37 GHz sine at the pads for 2.6 ns | each phase's CMOS clock delay and skew to the latch clock, the T/H's gain, aperture and pedestal |
 
 The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The preamp samples its reference onto its gates, so a threshold exists only while the clocks run, and the thresholds run is clocked as the slice is. A draw's thresholds are not simulated: the offset moves the pair's trip point at its gates, which carry the held input times the coupling ratio k_j = tap_j / threshold_j, so a draw moves threshold j by -dvt / k_j (k_3, whose tap is near zero, is the mean of the others). The thresholds bench of the input structure (`thresholds_sampled`) simulates draws A to C and finds this equation within 0.11 to 0.52 mV of them over the five corners (transistors, runs of 2026-12-20 on the T/H's earlier sizing). The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
+
+The front-end runs without clocks (`ladder`, `level`, the pulse runs and the sampler's reference) find their operating points by source stepping alone. Gmin stepping took four times as long there and often failed before source stepping took over. The clocked runs keep gmin stepping, which is as fast there.
+
+`threshold_wrong_decisions` counts the latches' captured decisions on the staircase that disagree with the held level against the comparator's threshold, where the two differ by more than 2 mV. Each output d<k>_<j> is read 50 ps after the rising edge of cap<k> that follows the latch edge by 625 ps, as the lane samples it. `threshold_decisions` is the number of decisions compared (392, every comparator at every level). The preamp output's own sign cannot serve, because the threshold is found from that output.
+
+### Run time
+
+The clocked runs step at 5 ps or less all through, so their CPU follows the simulated time. At a 10 ps step the thresholds run stopped with "timestep too small" at the bias cell's `ncm` at tt. Model bench, CPU seconds of each ngspice run and the bench's `cpu_s`, on the shared machine, where two thresholds decks one period shorter took 145 and 211 CPU-seconds at tt:
+
+| Run | tt before | tt after | ss_hot before | ss_hot after | ff_hot before | ff_hot after |
+|---|---|---|---|---|---|---|
+| `thresholds` | 337 | 235 | 277 | 196 | 298 | 183 |
+| `sampler` | 110 | 68 | 94 | 58 | 96 | 64 |
+| `probe_high` | 100 | 67 | 70 | 63 | 74 | 58 |
+| `probe_low` | 96 | 39 | 59 | 36 | 81 | 31 |
+| `ladder` | 77 | 13 | 43 | 18 | 27 | 12 |
+| `reference` | 48 | 18 | 26 | 13 | 25 | 13 |
+| `level` | 22 | 4 | 7 | 4 | 9 | 3 |
+| `cpu_s` | 802 | 454 | 589 | 400 | about 620 | 373 |
+
+"Before" is commit 037c980 and "after" commit 34c2c8b, both `signoff sim signoff/vibrad.toml model --corner C`. The ff_hot run before ended in the thresholds analysis, so its total is the sum of its runs and the training. The staircase keeps its two quiet periods and its lead-in: without one quiet period the lowest threshold moved by a further 0.03 mV, and without the lead-in by 0.3 mV, because the preamp keeps a share of the previous sample.
 
 ## Equations
 
