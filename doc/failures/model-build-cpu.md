@@ -47,3 +47,5 @@ Model bench, `signoff sim signoff/vibrad.toml model --corner C`, commits 037c980
 The thresholds moved by at most 0.15, 0.15 and 0.16 mV at the three corners, about what the 5 ps step itself costs against 2 ps (0.14 mV at tt), because the preamp keeps a share of the previous sample and the levels now step further. The systematic error follows them. `preamp_gain_min` is now the slope over 0.28 of a tap instead of 0.13, so it reads 1.9 to 3.4 % higher, and no row reads it.
 
 At ff_hot the phase search's margin is flat within 0.1 mV between 2192 and 2196 ps, where the stand-in changes code, so the 0.1 mV change in the offsets moved the chosen phase by 4 ps, the trained code from 12 to 13 and the timing margin from 0.195 to 0.234 UI. At the same phase the two models agree: at 2192 ps the model after gives 49.30 mV and 0.195 UI, and at 2196 ps the model before gives 48.71 mV and 0.233 UI (both recomputed from the runs above, with the RTL's training at that phase).
+
+At ss_cold the bench after gave 97.26 mV and 0.312 UI (506 CPU-seconds), where the clean-clone CI run gave 96.1 mV and 0.315 UI. The RTL trained code 26 where it had trained 27, and the two codes' rounding differs by 1.25 mV. With code 27 at the same phase (2219 ps) the model after gives 96.01 mV, a rounding of 8.96 mV and 0.316 UI, as in the CI run. The bench was not run at ff_cold after the change. There the ladder, level, reference and steady pulse runs, which now find their operating points by source stepping, converged on ff_hot's header at -40 °C (ladder linearity 0.262 %).
