@@ -35,7 +35,7 @@ The clocked runs step at 5 ps or less all through, so their CPU follows the simu
 | `level` | 22 | 4 | 7 | 4 | 9 | 3 |
 | `cpu_s` | 802 | 454 | 589 | 400 | about 620 | 373 |
 
-"Before" is commit 037c980 and "after" commit 34c2c8b, both `signoff sim signoff/vibrad.toml model --corner C`. The ff_hot run before ended in the thresholds analysis, so its total is the sum of its runs and the training. The staircase keeps its two quiet periods and its lead-in: without one quiet period the lowest threshold moved by a further 0.03 mV, and without the lead-in by 0.3 mV, because the preamp keeps a share of the previous sample.
+"Before" is commit 037c980 and "after" commit 34c2c8b, both `signoff sim signoff/vibrad.toml model --corner C`. The ff_hot run before ended in the thresholds analysis, so its total is the sum of its runs and the training. The staircase keeps its two quiet periods and its lead-in. Without one quiet period the lowest threshold moved by a further 0.03 mV at tt, and without the lead-in by 0.3 mV. T/Hs 0 and 1 return to track before the level steps, and the gates keep about 0.5 % of the level they restart on (`restart_memory` of the thresholds bench), so the first level must be held a period before it is read.
 
 ## Equations
 
