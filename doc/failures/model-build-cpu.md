@@ -48,4 +48,4 @@ The thresholds moved by at most 0.15, 0.15 and 0.16 mV at the three corners, abo
 
 At ff_hot the phase search's margin is flat within 0.1 mV between 2192 and 2196 ps, where the stand-in changes code, so the 0.1 mV change in the offsets moved the chosen phase by 4 ps, the trained code from 12 to 13 and the timing margin from 0.195 to 0.234 UI. At the same phase the two models agree: at 2192 ps the model after gives 49.30 mV and 0.195 UI, and at 2196 ps the model before gives 48.71 mV and 0.233 UI (both recomputed from the runs above, with the RTL's training at that phase).
 
-At ss_cold the bench after gave 97.26 mV and 0.312 UI (506 CPU-seconds), where the clean-clone CI run gave 96.1 mV and 0.315 UI. The RTL trained code 26 where it had trained 27, and the two codes' rounding differs by 1.25 mV. With code 27 at the same phase (2219 ps) the model after gives 96.01 mV, a rounding of 8.96 mV and 0.316 UI, as in the CI run. The bench was not run at ff_cold after the change. There the ladder, level, reference and steady pulse runs, which now find their operating points by source stepping, converged on ff_hot's header at -40 °C (ladder linearity 0.262 %).
+At ss_cold the bench after gave 97.26 mV and 0.312 UI (506 CPU-seconds), where the clean-clone CI run gave 96.1 mV and 0.315 UI. The RTL trained code 26 where it had trained 27, and the two codes' rounding differs by 1.25 mV. With code 27 at the same phase (2219 ps) the model after gives 96.01 mV, a rounding of 8.96 mV and 0.316 UI, as in the CI run. At ff_cold the bench after gave 74.88 mV and 0.312 UI (456 CPU-seconds, code 24, rounding 11.23 mV, residual 39.47 mV, offset 13.19 mV), where the CI run gave 75.1 mV and 0.306 UI (code 24, 10.7, 39.9 and 13.2 mV). The old 20-level staircase, rerun at ff_cold on the same taps, places every threshold within 0.20 mV of the new one, and both give a systematic error of 0.97 mV, which comes from sub-ADCs 0 and 1 placing the lowest threshold 1 mV below sub-ADCs 2 and 3. The ss_cold and ff_cold runs after ran their block simulations one at a time, and no run before was made at those corners here.
