@@ -5,3 +5,5 @@ The thresholds run counted a decision wrong where the sign of a preamp's output 
 The count now takes the latches' captured decisions. Each comparator output d<k>_<j> is read 50 ps after the rising edge of cap<k> that follows the latch edge by 625 ps, as the lane samples it, and compared with the held level against the comparator's threshold where the two differ by more than 2 mV (`staircase.captured_bits`, `staircase.sub_adc_thresholds`). The staircase deck already ran the full sub-ADCs with their converters; it now saves their outputs and runs 6 UI after the last level instead of 5, so that sub-ADC 3's last decision is captured. A run that ends before a capture fails.
 
 On the model bench's staircase (14 levels, no mismatch) the count is 0 of 392 decisions at tt and ff_hot and 0 of 391 at ss_hot, where one sample lies within 2 mV of its threshold. Read at the capture edge one period early, the same tt record gives 44, the previous level's decisions. The tests build a record of one sub-ADC in which one captured decision is flipped (count 1), every decision is inverted (count 62, every decided sample) and a decision 1 mV from its threshold is flipped (count 0).
+
+The thresholds bench of the input structure reads the same count from its 31-level staircase. At tt after the change (`signoff sim signoff/vibrad.toml thresholds_sampled --corner tt`, commit 34c2c8b, two runs at a time) it gave 0 wrong decisions, code 27, and a DNL of 0.3816, 0.3453 and 0.3422 LSB for draws A, B and C, as before, in 3594 CPU-seconds.
