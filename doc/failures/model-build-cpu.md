@@ -20,7 +20,7 @@ The bench then took 454 CPU-seconds at tt, 400 at ss_hot and 373 at ff_hot (comm
 | Staircase at a 10 ps step | stopped with "timestep too small" at the bias cell's `ncm` at tt, as the ladder's code sweep did at ss_cold |
 | Staircase without one quiet period, or without the lead-in | the lowest threshold moved by 0.03 mV, or by 0.3 mV |
 | Eight staircase levels, one between each pair of thresholds | linear interpolation over 45 to 65 mV moved thresholds by up to 0.22 mV and the gain by 2 % |
-| One pulse run from the operating point at -1 | h0 moved by 2 mV and the timing margin at tt under 0.25 UI (`model-pulse-history.md`) |
+| One pulse run from the operating point at -1 | h0 moved by 2 mV and the timing margin at tt under 0.25 UI (failure note "Model: the pulse depends on how settled the -1 level is") |
 | 36 UI after the probe instead of 56 | margin and timing unchanged at ff_hot, but the levels that the lane is compared with moved by 4.8 mV rms, because the lump then sits on other symbols |
 | Sampler run of 2.1 ns | the pedestal moved by 0.11 to 0.15 mV |
 | Ladder codes by a transient code sweep | stopped with "timestep too small" at the bias cell's `ncm`, and codes 24 to 26 had not settled within 30 ns |
