@@ -18,7 +18,7 @@ The thresholds are where each preamp's output crosses zero, so the latches' own 
 
 The front-end runs without clocks (`ladder`, `level`, the pulse runs and the sampler's reference) find their operating points by source stepping alone. Gmin stepping took four times as long there and often failed before source stepping took over. The clocked runs keep gmin stepping, which is as fast there.
 
-`threshold_wrong_decisions` counts the latches' captured decisions on the staircase that disagree with the held level against the comparator's threshold, where the two differ by more than 2 mV. Each output d<k>_<j> is read 50 ps after the rising edge of cap<k> that follows the latch edge by 625 ps, as the lane samples it. `threshold_decisions` is the number of decisions compared (392, every comparator at every level). The preamp output's own sign cannot serve, because the threshold is found from that output.
+`threshold_wrong_decisions` counts the latches' captured decisions on the staircase that disagree with the held level against the comparator's threshold, where the two differ by more than 2 mV. Each output d<k>_<j> is read 50 ps after the rising edge of cap<k> that follows the latch edge by 625 ps, as the lane samples it. `threshold_decisions` is the number of decisions compared, 392 when no held level lies within 2 mV of a threshold. The preamp output's own sign cannot serve, because the threshold is found from that output.
 
 ### Run time
 
