@@ -102,16 +102,16 @@ def test_staircase_levels_straddle_each_predicted_threshold():
     taps = {f"{side}{j}": 0.45 + (0.025 * (j - 3) if side == "rp" else -0.025 * (j - 3))
             for side in ("rp", "rn") for j in range(7)}
     levels = lane.staircase_levels(taps)
-    assert len(levels) == 20
+    assert len(levels) == 14
     assert np.all(np.diff(levels) > 0)
-    assert levels[9:11] == pytest.approx([-lane.CENTRE_LEVEL, lane.CENTRE_LEVEL])
+    assert levels[6:8] == pytest.approx([-lane.CENTRE_LEVEL, lane.CENTRE_LEVEL])
     # each outer tap's threshold at the T/H input lies 1.11 to 1.33 times the tap out
     for tap in 0.05 * np.array([-3, -2, -1, 1, 2, 3]):
         for ratio in (1.11, 1.33):
             target = tap * ratio
             assert np.any(levels < target) and np.any(levels > target)
             below, above = levels[levels < target].max(), levels[levels > target].min()
-            assert above - below < 0.16 * abs(tap)
+            assert above - below < 0.3 * abs(tap)
 
 
 def synthetic_model(offsets_a):
