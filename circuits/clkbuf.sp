@@ -10,15 +10,25 @@ Rvbn vbn vbn_local {10k*res_scale} $ keeps the tail's drain bounce off the share
 Cvbn vbn_local vss {100f*cap_scale}
 
 * LATCH CLOCK
+* Capacitor elements stand in for metal capacitors, as in the preamp: 10 % of each coupling capacitor
+* is bottom plate on its driving side and 2 % top plate on its driven side.
 Ccouplep cmlp lckp {200f*cap_scale} $ 12 times the 17 fF latch clock load
 Ccouplen cmln lckn {200f*cap_scale}
 Rbiasp lckp vcm_clk {20k*res_scale} $ 4.4 ns against a 250 ps half period
 Rbiasn lckn vcm_clk {20k*res_scale}
+Cbottomp cmlp vss {20f*cap_scale}
+Cbottomn cmln vss {20f*cap_scale}
+Ctopp lckp vss {4f*cap_scale}
+Ctopn lckn vss {4f*cap_scale}
 
 * CMOS CLOCK
 * Two inverters straight from the phase keep the CMOS edge about 8 ps behind the latch clock crossing at tt.
 Ccmos_in ckp cmos_in {40f*cap_scale}
 Ccmosb_in ckn cmosb_in {40f*cap_scale}
+Cbottom_cmos ckp vss {4f*cap_scale}
+Cbottom_cmosb ckn vss {4f*cap_scale}
+Ctop_cmos cmos_in vss {0.8f*cap_scale}
+Ctop_cmosb cmosb_in vss {0.8f*cap_scale}
 Rcmos_fb cmos_mid cmos_in {200k*res_scale} $ holds the input at the trip point, so the duty cycle is kept
 Rcmosb_fb cmosb_mid cmosb_in {200k*res_scale}
 Ncmos_mid cmos_mid cmos_in vss vss nmos_slvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07
