@@ -72,6 +72,10 @@ Crcn cmosb 0 10f
 .meas tran tcmos_rise when v(cmos)='vdd/2' rise=1 td=1.6n
 .meas tran tlck_rise when v(lckp)=v(lckn) rise=1 td=1.6n
 .meas tran tck_fall when v(ckp)=v(ckn) fall=1 td=1.6n
+* latch clock crossing time, +0.2 to -0.2 V differential
+Ediff lck_diff 0 lckp lckn 1
+.meas tran lck_edge trig v(lck_diff) val=0.2 fall=1 td=1.6n targ v(lck_diff) val=-0.2 fall=1 td=1.6n
+.meas tran lck_edge_ps param='lck_edge*1e12'
 * skew_ps is negative when the CMOS edge lags the latch clock crossing.
 .meas tran skew_ps param='(tlck_fall-tcmos_fall)*1e12'
 .meas tran skew_rise_ps param='(tlck_rise-tcmos_rise)*1e12'

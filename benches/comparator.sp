@@ -1,4 +1,4 @@
-comparator resolve at the slice's hand-over, full scale then 2 mV beyond the threshold then full scale
+comparator resolve at the slice's hand-over, every threshold on four sub-ADCs, full scale then 2 mV beyond then full scale
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/subadc.sp
 
@@ -25,17 +25,39 @@ Xck2 ckin ckip lckp2 lckn2 cap2 cmosb2 vcm_clk vbn vdd 0 clkbuf
 Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 
 * DATA
-* The CTLE sits at its own operating point and sets the common mode and source impedance, and the
-* stimulus is added in series with its outputs. The value under test arrives as T/H 0 opens, a whole
-* track phase before the sample, and the opposite full scale arrives just after the sampling edge.
-.param tk=1370.83p fs=0.2 sense=1 level=0
+* The CTLE sits at its own operating point and sets the common mode and source impedance. Each T/H
+* has its own stimulus in series with the CTLE's outputs, so that each sub-ADC runs its own cases.
+* T/H k samples at t_k = tk + k x 125 ps and every 500 ps after. Its levels for the samples at t_k
+* and t_k + 1 ns arrive as it opens, a whole track phase ahead, and the opposite full scale that
+* stands before, between and after them arrives just after its sub-ADC's sampling edge.
+.param tk=1370.83p t1={tk+125p} t2={tk+250p} t3={tk+375p}
+.param opposite0=0 level0_0=0 level0_2=0
+.param opposite1=0 level1_0=0 level1_2=0
+.param opposite2=0 level2_0=0 level2_2=0
+.param opposite3=0 level3_0=0 level3_2=0
 Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
-Vstimp thp ctp pwl(0 {-sense*fs/2} {tk-275p} {-sense*fs/2} {tk-225p} {level/2} {tk+137.5p} {level/2} {tk+187.5p} {-sense*fs/2})
-Vstimn thn ctn pwl(0 {sense*fs/2} {tk-275p} {sense*fs/2} {tk-225p} {-level/2} {tk+137.5p} {-level/2} {tk+187.5p} {sense*fs/2})
+Vstimp0 thp0 ctp pwl(0 {opposite0/2} {tk-275p} {opposite0/2} {tk-225p} {level0_0/2} {tk+137.5p} {level0_0/2} {tk+187.5p} {opposite0/2}
++ {tk+725p} {opposite0/2} {tk+775p} {level0_2/2} {tk+1137.5p} {level0_2/2} {tk+1187.5p} {opposite0/2})
+Vstimn0 thn0 ctn pwl(0 {-opposite0/2} {tk-275p} {-opposite0/2} {tk-225p} {-level0_0/2} {tk+137.5p} {-level0_0/2} {tk+187.5p} {-opposite0/2}
++ {tk+725p} {-opposite0/2} {tk+775p} {-level0_2/2} {tk+1137.5p} {-level0_2/2} {tk+1187.5p} {-opposite0/2})
+Vstimp1 thp1 ctp pwl(0 {opposite1/2} {t1-275p} {opposite1/2} {t1-225p} {level1_0/2} {t1+137.5p} {level1_0/2} {t1+187.5p} {opposite1/2}
++ {t1+725p} {opposite1/2} {t1+775p} {level1_2/2} {t1+1137.5p} {level1_2/2} {t1+1187.5p} {opposite1/2})
+Vstimn1 thn1 ctn pwl(0 {-opposite1/2} {t1-275p} {-opposite1/2} {t1-225p} {-level1_0/2} {t1+137.5p} {-level1_0/2} {t1+187.5p} {-opposite1/2}
++ {t1+725p} {-opposite1/2} {t1+775p} {-level1_2/2} {t1+1137.5p} {-level1_2/2} {t1+1187.5p} {-opposite1/2})
+Vstimp2 thp2 ctp pwl(0 {opposite2/2} {t2-275p} {opposite2/2} {t2-225p} {level2_0/2} {t2+137.5p} {level2_0/2} {t2+187.5p} {opposite2/2}
++ {t2+725p} {opposite2/2} {t2+775p} {level2_2/2} {t2+1137.5p} {level2_2/2} {t2+1187.5p} {opposite2/2})
+Vstimn2 thn2 ctn pwl(0 {-opposite2/2} {t2-275p} {-opposite2/2} {t2-225p} {-level2_0/2} {t2+137.5p} {-level2_0/2} {t2+187.5p} {-opposite2/2}
++ {t2+725p} {-opposite2/2} {t2+775p} {-level2_2/2} {t2+1137.5p} {-level2_2/2} {t2+1187.5p} {-opposite2/2})
+Vstimp3 thp3 ctp pwl(0 {opposite3/2} {t3-275p} {opposite3/2} {t3-225p} {level3_0/2} {t3+137.5p} {level3_0/2} {t3+187.5p} {opposite3/2}
++ {t3+725p} {opposite3/2} {t3+775p} {level3_2/2} {t3+1137.5p} {level3_2/2} {t3+1187.5p} {opposite3/2})
+Vstimn3 thn3 ctn pwl(0 {-opposite3/2} {t3-275p} {-opposite3/2} {t3-225p} {-level3_0/2} {t3+137.5p} {-level3_0/2} {t3+187.5p} {-opposite3/2}
++ {t3+725p} {-opposite3/2} {t3+775p} {-level3_2/2} {t3+1137.5p} {-level3_2/2} {t3+1187.5p} {-opposite3/2})
 
 * TRACK AND HOLDS
-Xth0 thp thn cap0 cmosb0 hp0 hn0 vdd 0 track_hold
-Xth1 thp thn cap1 cmosb1 hp1 hn1 vdd 0 track_hold
+Xth0 thp0 thn0 cap0 cmosb0 hp0 hn0 vdd 0 track_hold
+Xth1 thp1 thn1 cap1 cmosb1 hp1 hn1 vdd 0 track_hold
+Xth2 thp2 thn2 cap2 cmosb2 hp2 hn2 vdd 0 track_hold
+Xth3 thp3 thn3 cap3 cmosb3 hp3 hn3 vdd 0 track_hold
 
 * LADDER AT CODE 27
 * The code nearest 400 mVppd at the T/H input with the sampled reference at tt.
@@ -48,32 +70,51 @@ Vcode5 code5 0 0
 Xladder code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd 0 ladder
 
 * SUB-ADCS
-* Sub-ADC 0 holds the comparators under test (3 at threshold 0, 6 at +3 LSB). The second sub-ADC
-* latches on buffer 0, as sub-ADC 3 does, and its preamps reset on buffer 1, as sub-ADC 1's do, so each
-* buffer carries the slice's load: a T/H, seven latch pairs with their converters and seven preamp
-* resets. Buffers 2 and 3 sit on the swapped pairs as in the slice and load the bench phases only.
-Xadc hp0 hn0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp1 lckn1 cap1 cmosb1 cap0 cmosb0
-+ dut0 dut1 dut2 dut3 dut4 dut5 dut6 vbn vdd 0 subadc
-Xload hp1 hn1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0 cap1 cmosb1
-+ load0 load1 load2 load3 load4 load5 load6 vbn vdd 0 subadc
+* Sub-ADC k latches on buffer k+1, and its preamps reset while T/H k holds and phase k+1 is low, as in
+* the slice, so each buffer carries a T/H, seven latch pairs with their converters, the resets of two
+* sub-ADCs and its capture clock.
+Xadc0 hp0 hn0 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp1 lckn1 cap1 cmosb1 cap0 cmosb0
++ d0_0 d0_1 d0_2 d0_3 d0_4 d0_5 d0_6 vbn vdd 0 subadc
+Xadc1 hp1 hn1 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp2 lckn2 cap2 cmosb2 cap1 cmosb1
++ d1_0 d1_1 d1_2 d1_3 d1_4 d1_5 d1_6 vbn vdd 0 subadc
+Xadc2 hp2 hn2 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp3 lckn3 cap3 cmosb3 cap2 cmosb2
++ d2_0 d2_1 d2_2 d2_3 d2_4 d2_5 d2_6 vbn vdd 0 subadc
+Xadc3 hp3 hn3 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 lckp0 lckn0 cap0 cmosb0 cap3 cmosb3
++ d3_0 d3_1 d3_2 d3_3 d3_4 d3_5 d3_6 vbn vdd 0 subadc
 
 * CAPTURE FLOPS
-Cdut0 dut0 0 1f
-Cdut1 dut1 0 1f
-Cdut2 dut2 0 1f
-Cdut3 dut3 0 1f
-Cdut4 dut4 0 1f
-Cdut5 dut5 0 1f
-Cdut6 dut6 0 1f
-Cload0 load0 0 1f
-Cload1 load1 0 1f
-Cload2 load2 0 1f
-Cload3 load3 0 1f
-Cload4 load4 0 1f
-Cload5 load5 0 1f
-Cload6 load6 0 1f
+Cd0_0 d0_0 0 1f
+Cd0_1 d0_1 0 1f
+Cd0_2 d0_2 0 1f
+Cd0_3 d0_3 0 1f
+Cd0_4 d0_4 0 1f
+Cd0_5 d0_5 0 1f
+Cd0_6 d0_6 0 1f
+Cd1_0 d1_0 0 1f
+Cd1_1 d1_1 0 1f
+Cd1_2 d1_2 0 1f
+Cd1_3 d1_3 0 1f
+Cd1_4 d1_4 0 1f
+Cd1_5 d1_5 0 1f
+Cd1_6 d1_6 0 1f
+Cd2_0 d2_0 0 1f
+Cd2_1 d2_1 0 1f
+Cd2_2 d2_2 0 1f
+Cd2_3 d2_3 0 1f
+Cd2_4 d2_4 0 1f
+Cd2_5 d2_5 0 1f
+Cd2_6 d2_6 0 1f
+Cd3_0 d3_0 0 1f
+Cd3_1 d3_1 0 1f
+Cd3_2 d3_2 0 1f
+Cd3_3 d3_3 0 1f
+Cd3_4 d3_4 0 1f
+Cd3_5 d3_5 0 1f
+Cd3_6 d3_6 0 1f
 Ccap0 cap0 0 2f
 Ccap1 cap1 0 2f
+Ccap2 cap2 0 2f
+Ccap3 cap3 0 2f
 
 .csparam wire_factor = {wire_cmp}
 .csparam t_sample = {tk}
@@ -86,181 +127,325 @@ Ccap1 cap1 0 2f
 * uic), and released when the transient starts. The preamps' gates only get a starting guess: held
 * at one level while the switches conduct, they pulled the taps with them (the top reference read
 * 36.9 mV at the operating point and 80 mV at 1.3 ns, against 131.6 mV when free, at tt).
-.ic v(xadc.xc0.master_p)={vdd} v(xadc.xc0.master_n)={vdd-0.3}
-.ic v(xadc.xc0.slave_p)={vdd} v(xadc.xc0.slave_n)={vdd-0.3}
-.ic v(xadc.xc1.master_p)={vdd} v(xadc.xc1.master_n)={vdd-0.3}
-.ic v(xadc.xc1.slave_p)={vdd} v(xadc.xc1.slave_n)={vdd-0.3}
-.ic v(xadc.xc2.master_p)={vdd} v(xadc.xc2.master_n)={vdd-0.3}
-.ic v(xadc.xc2.slave_p)={vdd} v(xadc.xc2.slave_n)={vdd-0.3}
-.ic v(xadc.xc3.master_p)={vdd} v(xadc.xc3.master_n)={vdd-0.3}
-.ic v(xadc.xc3.slave_p)={vdd} v(xadc.xc3.slave_n)={vdd-0.3}
-.ic v(xadc.xc4.master_p)={vdd} v(xadc.xc4.master_n)={vdd-0.3}
-.ic v(xadc.xc4.slave_p)={vdd} v(xadc.xc4.slave_n)={vdd-0.3}
-.ic v(xadc.xc5.master_p)={vdd} v(xadc.xc5.master_n)={vdd-0.3}
-.ic v(xadc.xc5.slave_p)={vdd} v(xadc.xc5.slave_n)={vdd-0.3}
-.ic v(xadc.xc6.master_p)={vdd} v(xadc.xc6.master_n)={vdd-0.3}
-.ic v(xadc.xc6.slave_p)={vdd} v(xadc.xc6.slave_n)={vdd-0.3}
-.ic v(xload.xc0.master_p)={vdd} v(xload.xc0.master_n)={vdd-0.3}
-.ic v(xload.xc0.slave_p)={vdd} v(xload.xc0.slave_n)={vdd-0.3}
-.ic v(xload.xc1.master_p)={vdd} v(xload.xc1.master_n)={vdd-0.3}
-.ic v(xload.xc1.slave_p)={vdd} v(xload.xc1.slave_n)={vdd-0.3}
-.ic v(xload.xc2.master_p)={vdd} v(xload.xc2.master_n)={vdd-0.3}
-.ic v(xload.xc2.slave_p)={vdd} v(xload.xc2.slave_n)={vdd-0.3}
-.ic v(xload.xc3.master_p)={vdd} v(xload.xc3.master_n)={vdd-0.3}
-.ic v(xload.xc3.slave_p)={vdd} v(xload.xc3.slave_n)={vdd-0.3}
-.ic v(xload.xc4.master_p)={vdd} v(xload.xc4.master_n)={vdd-0.3}
-.ic v(xload.xc4.slave_p)={vdd} v(xload.xc4.slave_n)={vdd-0.3}
-.ic v(xload.xc5.master_p)={vdd} v(xload.xc5.master_n)={vdd-0.3}
-.ic v(xload.xc5.slave_p)={vdd} v(xload.xc5.slave_n)={vdd-0.3}
-.ic v(xload.xc6.master_p)={vdd} v(xload.xc6.master_n)={vdd-0.3}
-.ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
+.ic v(xadc0.xc0.master_p)={vdd} v(xadc0.xc0.master_n)={vdd-0.3} v(xadc0.xc0.slave_p)={vdd} v(xadc0.xc0.slave_n)={vdd-0.3}
+.ic v(xadc0.xc1.master_p)={vdd} v(xadc0.xc1.master_n)={vdd-0.3} v(xadc0.xc1.slave_p)={vdd} v(xadc0.xc1.slave_n)={vdd-0.3}
+.ic v(xadc0.xc2.master_p)={vdd} v(xadc0.xc2.master_n)={vdd-0.3} v(xadc0.xc2.slave_p)={vdd} v(xadc0.xc2.slave_n)={vdd-0.3}
+.ic v(xadc0.xc3.master_p)={vdd} v(xadc0.xc3.master_n)={vdd-0.3} v(xadc0.xc3.slave_p)={vdd} v(xadc0.xc3.slave_n)={vdd-0.3}
+.ic v(xadc0.xc4.master_p)={vdd} v(xadc0.xc4.master_n)={vdd-0.3} v(xadc0.xc4.slave_p)={vdd} v(xadc0.xc4.slave_n)={vdd-0.3}
+.ic v(xadc0.xc5.master_p)={vdd} v(xadc0.xc5.master_n)={vdd-0.3} v(xadc0.xc5.slave_p)={vdd} v(xadc0.xc5.slave_n)={vdd-0.3}
+.ic v(xadc0.xc6.master_p)={vdd} v(xadc0.xc6.master_n)={vdd-0.3} v(xadc0.xc6.slave_p)={vdd} v(xadc0.xc6.slave_n)={vdd-0.3}
+.ic v(xadc1.xc0.master_p)={vdd} v(xadc1.xc0.master_n)={vdd-0.3} v(xadc1.xc0.slave_p)={vdd} v(xadc1.xc0.slave_n)={vdd-0.3}
+.ic v(xadc1.xc1.master_p)={vdd} v(xadc1.xc1.master_n)={vdd-0.3} v(xadc1.xc1.slave_p)={vdd} v(xadc1.xc1.slave_n)={vdd-0.3}
+.ic v(xadc1.xc2.master_p)={vdd} v(xadc1.xc2.master_n)={vdd-0.3} v(xadc1.xc2.slave_p)={vdd} v(xadc1.xc2.slave_n)={vdd-0.3}
+.ic v(xadc1.xc3.master_p)={vdd} v(xadc1.xc3.master_n)={vdd-0.3} v(xadc1.xc3.slave_p)={vdd} v(xadc1.xc3.slave_n)={vdd-0.3}
+.ic v(xadc1.xc4.master_p)={vdd} v(xadc1.xc4.master_n)={vdd-0.3} v(xadc1.xc4.slave_p)={vdd} v(xadc1.xc4.slave_n)={vdd-0.3}
+.ic v(xadc1.xc5.master_p)={vdd} v(xadc1.xc5.master_n)={vdd-0.3} v(xadc1.xc5.slave_p)={vdd} v(xadc1.xc5.slave_n)={vdd-0.3}
+.ic v(xadc1.xc6.master_p)={vdd} v(xadc1.xc6.master_n)={vdd-0.3} v(xadc1.xc6.slave_p)={vdd} v(xadc1.xc6.slave_n)={vdd-0.3}
+.ic v(xadc2.xc0.master_p)={vdd} v(xadc2.xc0.master_n)={vdd-0.3} v(xadc2.xc0.slave_p)={vdd} v(xadc2.xc0.slave_n)={vdd-0.3}
+.ic v(xadc2.xc1.master_p)={vdd} v(xadc2.xc1.master_n)={vdd-0.3} v(xadc2.xc1.slave_p)={vdd} v(xadc2.xc1.slave_n)={vdd-0.3}
+.ic v(xadc2.xc2.master_p)={vdd} v(xadc2.xc2.master_n)={vdd-0.3} v(xadc2.xc2.slave_p)={vdd} v(xadc2.xc2.slave_n)={vdd-0.3}
+.ic v(xadc2.xc3.master_p)={vdd} v(xadc2.xc3.master_n)={vdd-0.3} v(xadc2.xc3.slave_p)={vdd} v(xadc2.xc3.slave_n)={vdd-0.3}
+.ic v(xadc2.xc4.master_p)={vdd} v(xadc2.xc4.master_n)={vdd-0.3} v(xadc2.xc4.slave_p)={vdd} v(xadc2.xc4.slave_n)={vdd-0.3}
+.ic v(xadc2.xc5.master_p)={vdd} v(xadc2.xc5.master_n)={vdd-0.3} v(xadc2.xc5.slave_p)={vdd} v(xadc2.xc5.slave_n)={vdd-0.3}
+.ic v(xadc2.xc6.master_p)={vdd} v(xadc2.xc6.master_n)={vdd-0.3} v(xadc2.xc6.slave_p)={vdd} v(xadc2.xc6.slave_n)={vdd-0.3}
+.ic v(xadc3.xc0.master_p)={vdd} v(xadc3.xc0.master_n)={vdd-0.3} v(xadc3.xc0.slave_p)={vdd} v(xadc3.xc0.slave_n)={vdd-0.3}
+.ic v(xadc3.xc1.master_p)={vdd} v(xadc3.xc1.master_n)={vdd-0.3} v(xadc3.xc1.slave_p)={vdd} v(xadc3.xc1.slave_n)={vdd-0.3}
+.ic v(xadc3.xc2.master_p)={vdd} v(xadc3.xc2.master_n)={vdd-0.3} v(xadc3.xc2.slave_p)={vdd} v(xadc3.xc2.slave_n)={vdd-0.3}
+.ic v(xadc3.xc3.master_p)={vdd} v(xadc3.xc3.master_n)={vdd-0.3} v(xadc3.xc3.slave_p)={vdd} v(xadc3.xc3.slave_n)={vdd-0.3}
+.ic v(xadc3.xc4.master_p)={vdd} v(xadc3.xc4.master_n)={vdd-0.3} v(xadc3.xc4.slave_p)={vdd} v(xadc3.xc4.slave_n)={vdd-0.3}
+.ic v(xadc3.xc5.master_p)={vdd} v(xadc3.xc5.master_n)={vdd-0.3} v(xadc3.xc5.slave_p)={vdd} v(xadc3.xc5.slave_n)={vdd-0.3}
+.ic v(xadc3.xc6.master_p)={vdd} v(xadc3.xc6.master_n)={vdd-0.3} v(xadc3.xc6.slave_p)={vdd} v(xadc3.xc6.slave_n)={vdd-0.3}
 
 * GATES
 * A starting guess for the preamps' gates near their crossed taps (0.45 V less and plus 22 mV a
 * step). It is released within the operating point's iterations, so it pulls no tap, where .ic did
-* (doc/failures/comparator-bench-gate-ic.md). A guess of 0.45 V for every gate lost the operating
-* point at ff_cold.
-.nodeset v(xadc.xc0.xpreamp.gate_p)=0.516 v(xadc.xc0.xpreamp.gate_n)=0.384
-.nodeset v(xadc.xc1.xpreamp.gate_p)=0.494 v(xadc.xc1.xpreamp.gate_n)=0.406
-.nodeset v(xadc.xc2.xpreamp.gate_p)=0.472 v(xadc.xc2.xpreamp.gate_n)=0.428
-.nodeset v(xadc.xc3.xpreamp.gate_p)=0.450 v(xadc.xc3.xpreamp.gate_n)=0.450
-.nodeset v(xadc.xc4.xpreamp.gate_p)=0.428 v(xadc.xc4.xpreamp.gate_n)=0.472
-.nodeset v(xadc.xc5.xpreamp.gate_p)=0.406 v(xadc.xc5.xpreamp.gate_n)=0.494
-.nodeset v(xadc.xc6.xpreamp.gate_p)=0.384 v(xadc.xc6.xpreamp.gate_n)=0.516
-.nodeset v(xload.xc0.xpreamp.gate_p)=0.516 v(xload.xc0.xpreamp.gate_n)=0.384
-.nodeset v(xload.xc1.xpreamp.gate_p)=0.494 v(xload.xc1.xpreamp.gate_n)=0.406
-.nodeset v(xload.xc2.xpreamp.gate_p)=0.472 v(xload.xc2.xpreamp.gate_n)=0.428
-.nodeset v(xload.xc3.xpreamp.gate_p)=0.450 v(xload.xc3.xpreamp.gate_n)=0.450
-.nodeset v(xload.xc4.xpreamp.gate_p)=0.428 v(xload.xc4.xpreamp.gate_n)=0.472
-.nodeset v(xload.xc5.xpreamp.gate_p)=0.406 v(xload.xc5.xpreamp.gate_n)=0.494
-.nodeset v(xload.xc6.xpreamp.gate_p)=0.384 v(xload.xc6.xpreamp.gate_n)=0.516
+* ("Comparator bench: gates held at the operating point pulled the ladder's taps"). A guess of
+* 0.45 V for every gate lost the operating point at ff_cold.
+.nodeset v(xadc0.xc0.xpreamp.gate_p)=0.516 v(xadc0.xc0.xpreamp.gate_n)=0.384
+.nodeset v(xadc0.xc1.xpreamp.gate_p)=0.494 v(xadc0.xc1.xpreamp.gate_n)=0.406
+.nodeset v(xadc0.xc2.xpreamp.gate_p)=0.472 v(xadc0.xc2.xpreamp.gate_n)=0.428
+.nodeset v(xadc0.xc3.xpreamp.gate_p)=0.450 v(xadc0.xc3.xpreamp.gate_n)=0.450
+.nodeset v(xadc0.xc4.xpreamp.gate_p)=0.428 v(xadc0.xc4.xpreamp.gate_n)=0.472
+.nodeset v(xadc0.xc5.xpreamp.gate_p)=0.406 v(xadc0.xc5.xpreamp.gate_n)=0.494
+.nodeset v(xadc0.xc6.xpreamp.gate_p)=0.384 v(xadc0.xc6.xpreamp.gate_n)=0.516
+.nodeset v(xadc1.xc0.xpreamp.gate_p)=0.516 v(xadc1.xc0.xpreamp.gate_n)=0.384
+.nodeset v(xadc1.xc1.xpreamp.gate_p)=0.494 v(xadc1.xc1.xpreamp.gate_n)=0.406
+.nodeset v(xadc1.xc2.xpreamp.gate_p)=0.472 v(xadc1.xc2.xpreamp.gate_n)=0.428
+.nodeset v(xadc1.xc3.xpreamp.gate_p)=0.450 v(xadc1.xc3.xpreamp.gate_n)=0.450
+.nodeset v(xadc1.xc4.xpreamp.gate_p)=0.428 v(xadc1.xc4.xpreamp.gate_n)=0.472
+.nodeset v(xadc1.xc5.xpreamp.gate_p)=0.406 v(xadc1.xc5.xpreamp.gate_n)=0.494
+.nodeset v(xadc1.xc6.xpreamp.gate_p)=0.384 v(xadc1.xc6.xpreamp.gate_n)=0.516
+.nodeset v(xadc2.xc0.xpreamp.gate_p)=0.516 v(xadc2.xc0.xpreamp.gate_n)=0.384
+.nodeset v(xadc2.xc1.xpreamp.gate_p)=0.494 v(xadc2.xc1.xpreamp.gate_n)=0.406
+.nodeset v(xadc2.xc2.xpreamp.gate_p)=0.472 v(xadc2.xc2.xpreamp.gate_n)=0.428
+.nodeset v(xadc2.xc3.xpreamp.gate_p)=0.450 v(xadc2.xc3.xpreamp.gate_n)=0.450
+.nodeset v(xadc2.xc4.xpreamp.gate_p)=0.428 v(xadc2.xc4.xpreamp.gate_n)=0.472
+.nodeset v(xadc2.xc5.xpreamp.gate_p)=0.406 v(xadc2.xc5.xpreamp.gate_n)=0.494
+.nodeset v(xadc2.xc6.xpreamp.gate_p)=0.384 v(xadc2.xc6.xpreamp.gate_n)=0.516
+.nodeset v(xadc3.xc0.xpreamp.gate_p)=0.516 v(xadc3.xc0.xpreamp.gate_n)=0.384
+.nodeset v(xadc3.xc1.xpreamp.gate_p)=0.494 v(xadc3.xc1.xpreamp.gate_n)=0.406
+.nodeset v(xadc3.xc2.xpreamp.gate_p)=0.472 v(xadc3.xc2.xpreamp.gate_n)=0.428
+.nodeset v(xadc3.xc3.xpreamp.gate_p)=0.450 v(xadc3.xc3.xpreamp.gate_n)=0.450
+.nodeset v(xadc3.xc4.xpreamp.gate_p)=0.428 v(xadc3.xc4.xpreamp.gate_n)=0.472
+.nodeset v(xadc3.xc5.xpreamp.gate_p)=0.406 v(xadc3.xc5.xpreamp.gate_n)=0.494
+.nodeset v(xadc3.xc6.xpreamp.gate_p)=0.384 v(xadc3.xc6.xpreamp.gate_n)=0.516
 
 .control
 echo "wire_factor = $&wire_factor"
 
-* THRESHOLDS AT THE OPERATING POINT
+* CASES
+* Each sub-ADC runs one or two thresholds in each sign: 3 and 6, 4 and 0, 5 and 1, and 2 rising on
+* sub-ADCs 0 to 3, and their mirrors (6-j) falling. Threshold j is ladder pair j, from -3 LSB (j = 0)
+* to +3 LSB (j = 6), and worst_threshold prints j. The first case of each T/H is sampled at
+* t_k = tk + k x 125 ps and the second 1 ns later.
+set cases = ( 1 2 3 4 5 6 7 )
+set adc_of = ( 0 0 1 1 2 2 3 )
+set latch_of = ( 1 1 2 2 3 3 0 )
+set rise_of = ( 3 6 4 0 5 1 2 )
+set fall_of = ( 3 0 2 6 1 5 4 )
+set slot_of = ( 0 2 0 2 0 2 0 )
+let reference = vector(7)
+let applied_low = vector(8)
+let held_low = vector(8)
+let preamp_low = vector(8)
+let slope = vector(8)
+let threshold = vector(8)
+let gain = vector(8)
+let level = vector(8)
+let overdrive = vector(8)
+let held_rise = vector(8)
+let full_scale = 0.2
+let target = 2m
+let tolerance = 50u
+set broken = 0
+
+* REFERENCES AT THE OPERATING POINT
 tran 0.5p 1p
-let reference = v(rp3)[0]-v(rn3)[0]
-set ref0 = $&reference
-let reference = v(rp6)[0]-v(rn6)[0]
-set ref6 = $&reference
-let top_mv = reference*1000
+foreach j 0 1 2 3 4 5 6
+  let const.reference[$j] = v(rp$j)[0]-v(rn$j)[0]
+end
+let top_mv = const.reference[6]*1000
 echo "reference_top_mv = $&top_mv"
+destroy $curplot
 
-* RESOLVE CASES
-* The preamp divides the reference by its coupling ratio, so the threshold is found first. Two runs to
-* the sampling edge at 4 mV either side of the reference over 0.89 give the held values and preamp
-* outputs, whose zero crossing is the threshold, and the third run holds 2 mV beyond it.
-* The time step is capped at 2 ps, and the resolve time is read on the time points, so it is
-* quantized to 2 ps at most.
-* A case resolves when its output reaches 0.2 or 0.8 vdd on the right side and stays there until
-* the retiming latch reopens, 750 ps after the sampling edge. One that never does prints 750 ps.
-set worst = 0
-set worst_slave = 0
-foreach k 1 2 3 4
-  if $k eq 1
-    set name = zero_rise
-    set ref = $ref0
-    set sense = 1
+* THRESHOLDS
+* The preamp divides the reference by its coupling ratio and keeps a little of the sample before, so
+* each threshold is found on the slice's own preamp, in the sequence of the resolve run. Two runs up
+* to the last sampling edge hold each rising case at its reference over 0.89, less and plus 4 mV,
+* and the threshold is where the preamp's output at the master's sampling edge crosses zero. The
+* same two runs map the applied level to the held one, with the other T/Hs' kicks on the CTLE. The
+* falling cases are the mirror image of the rising ones (every stimulus negated, each threshold j
+* traded for 6-j), so these runs serve both signs.
+foreach k 0 1 2 3
+  let low_fs = -full_scale
+  alterparam opposite$k = $&low_fs
+  alterparam level{$k}_2 = $&low_fs
+end
+foreach probe 1 2
+  foreach i $cases
+    set k = $adc_of[$i]
+    set j = $rise_of[$i]
+    let const.applied_low[$i] = const.reference[$j]/0.89-4m
+    let probe_level = const.applied_low[$i]+($probe - 1)*8m
+    alterparam level{$k}_$slot_of[$i] = $&probe_level
   end
-  if $k eq 2
-    set name = zero_fall
-    set ref = $ref0
-    set sense = -1
-  end
-  if $k eq 3
-    set name = top_rise
-    set ref = $ref6
-    set sense = 1
-  end
-  if $k eq 4
-    set name = top_fall
-    set ref = $ref6
-    set sense = -1
-  end
-  alterparam sense = $sense
-  foreach pass 1 2 3
-    if $pass eq 1
-      let applied = $ref / 0.89 - 4m
-      set stop = 1.53n
-    end
-    if $pass eq 2
-      let applied = $ref / 0.89 + 4m
-      set stop = 1.53n
-    end
-    if $pass eq 3
-      set stop = 2.33n
-    end
-    set applied_value = $&applied
-    alterparam level = $applied_value
-    reset
-    tran 0.5p $stop 0 2p
-    if $k le 2
-      let out = v(dut3)
-      let slave = $sense*(v(xadc.xc3.slave_p)-v(xadc.xc3.slave_n))
-      let preamp_out = v(xadc.xc3.pre_p)-v(xadc.xc3.pre_n)
+  reset
+  tran 0.5p 2.8n 0 2p
+  foreach i $cases
+    set k = $adc_of[$i]
+    set j = $rise_of[$i]
+    set latch = $latch_of[$i]
+    let clock = v(lckp{$latch})-v(lckn{$latch})
+    let held_wave = v(hp{$k})-v(hn{$k})
+    let preamp_wave = v(xadc{$k}.xc{$j}.pre_p)-v(xadc{$k}.xc{$j}.pre_n)
+    let start = t_sample + $k * 125p + $slot_of[$i] * 500p
+    meas tran edge when clock=0 fall=1 td=$&start
+    meas tran held find held_wave at=$&edge
+    meas tran preamp find preamp_wave at=$&edge
+    if $probe eq 1
+      let const.held_low[$i] = held
+      let const.preamp_low[$i] = preamp
     else
-      let out = v(dut6)
-      let slave = $sense*(v(xadc.xc6.slave_p)-v(xadc.xc6.slave_n))
-      let preamp_out = v(xadc.xc6.pre_p)-v(xadc.xc6.pre_n)
-    end
-
-    * sampling edge at the latch clock crossing of buffer 1
-    let clock = v(lckp1)-v(lckn1)
-    let after_tk = time gt t_sample
-    let t_edge = vecmin(time+(1-after_tk*(clock lt 0))*1e-6)
-    let held_wave = v(hp0)-v(hn0)
-    meas tran held find held_wave at=$&t_edge
-    meas tran preamp find preamp_out at=$&t_edge
-    if $pass eq 1
-      set held_one = $&held
-      set preamp_one = $&preamp
-      set applied_one = $applied_value
-    end
-    if $pass eq 2
-      let gain = (preamp-$preamp_one)/(held-$held_one)
-      let threshold = held-preamp/gain
-      let applied = $applied_value + ($&threshold+$sense*2m-held)*($applied_value - $applied_one)/(held-$held_one)
-      set threshold_value = $&threshold
-      set gain_value = $&gain
+      let const.gain[$i] = (preamp-const.preamp_low[$i])/(held-const.held_low[$i])
+      let const.threshold[$i] = const.held_low[$i]-const.preamp_low[$i]/const.gain[$i]
+      let const.slope[$i] = 8m/(held-const.held_low[$i])
+      let const.level[$i] = const.applied_low[$i]+(const.threshold[$i]+target-const.held_low[$i])*const.slope[$i]
+      let threshold_mv = const.threshold[$i]*1000
+      echo "threshold_mv_adc{$k}_th{$j} = $&threshold_mv"
+      if const.gain[$i] lt 0.5
+        echo "comparator bench: the preamp of sub-ADC $k at threshold $j has a gain under 0.5"
+        set broken = 1
+      end
     end
   end
-  if $k eq 1
-    echo "preamp_gain = $gain_value"
-  end
-  if $k eq 3
-    echo "preamp_gain_top = $gain_value"
-  end
-  let threshold_mv = $threshold_value*1000
-  echo "threshold_mv_$name = $&threshold_mv"
-  let overdrive_mv = $sense*(held-$threshold_value)*1000
-  echo "overdrive_mv_$name = $&overdrive_mv"
-  let edge_delay = (t_edge-t_sample-125p)*1e12
-  echo "edge_delay_ps_$name = $&edge_delay"
+  destroy $curplot
+end
+let gain_least = vecmin(const.gain[1,7])
+echo "preamp_gain_least = $&gain_least"
 
-  * output valid and held
-  let window = (time ge t_edge)*(time le t_edge+750p)
-  let level_out = $sense*(out/v(vdd)-0.5)
-  let t_last = vecmax(time*window*(level_out le 0.3))
-  let resolve = (t_last-t_edge)*1e12
-  echo "resolve_ps_$name = $&resolve"
-
-  * slave time and its least level while it holds
-  let t_slave = vecmin(time+(1-(time gt t_edge)*(slave gt 0.125))*1e-6)
-  let slave_time = (t_slave-t_edge)*1e12
-  echo "slave_ps_$name = $&slave_time"
-  let holding = (time ge t_edge+250p)*(time le t_edge+500p)
-  let slave_hold = vecmin(slave*holding+(1-holding))*1000
-  echo "slave_hold_mv_$name = $&slave_hold"
-
-  if resolve gt $worst
-    set worst = $&resolve
+* RESOLVE
+* Every case of one sign runs at once, each T/H at the opposite full scale before, between and after
+* its cases. A run whose preamp outputs at the sampling edge, over their gains, are not all within
+* 50 uV of 2 mV beyond the threshold is trimmed and repeated, twice at most.
+* The time step is capped at 2 ps. A case resolves when its output reaches 0.2 or 0.8 vdd on the
+* right side, read between time points, and stays there until the retiming latch reopens, 750 ps
+* after the sampling edge. One that never does prints 750 ps.
+set worst = -1
+set worst_threshold = -1
+set worst_adc = -1
+set least_reset = 1000
+set worst_slave = 0
+set least_hold = 10000
+foreach sense 1 -1
+  if $sense eq 1
+    set sign_name = rise
+  else
+    set sign_name = fall
   end
-  if slave_time gt $worst_slave
-    set worst_slave = $&slave_time
+  set trimmed = 0
+  set attempt = 0
+  repeat 3
+    if $trimmed eq 0
+      let count = $attempt + 1
+      set attempt = $&count
+      if $attempt gt 1
+        destroy $curplot
+      end
+      let opposite_fs = -($sense)*full_scale
+      foreach k 0 1 2 3
+        alterparam opposite$k = $&opposite_fs
+        alterparam level{$k}_2 = $&opposite_fs
+      end
+      foreach i $cases
+        set k = $adc_of[$i]
+        let case_level = ($sense)*const.level[$i]
+        alterparam level{$k}_$slot_of[$i] = $&case_level
+      end
+      reset
+      tran 0.5p 3.55n 0 2p
+      set trimmed = 1
+      foreach i $cases
+        set k = $adc_of[$i]
+        if $sense eq 1
+          set j = $rise_of[$i]
+        else
+          set j = $fall_of[$i]
+        end
+        set latch = $latch_of[$i]
+        let clock = v(lckp{$latch})-v(lckn{$latch})
+        let preamp_wave = v(xadc{$k}.xc{$j}.pre_p)-v(xadc{$k}.xc{$j}.pre_n)
+        let start = t_sample + $k * 125p + $slot_of[$i] * 500p
+        meas tran edge when clock=0 fall=1 td=$&start
+        meas tran preamp find preamp_wave at=$&edge
+        let const.overdrive[$i] = ($sense)*preamp/const.gain[$i]
+        if abs(const.overdrive[$i]-target) gt tolerance
+          set trimmed = 0
+          let const.level[$i] = const.level[$i]+(target-const.overdrive[$i])*const.slope[$i]
+        end
+      end
+    end
+  end
+  if $trimmed eq 0
+    echo "comparator bench: the $sign_name cases stay more than 50 uV from 2 mV beyond their thresholds after three runs"
+    set broken = 1
+  end
+  echo "resolve_runs_$sign_name = $attempt"
+
+  foreach i $cases
+    set k = $adc_of[$i]
+    if $sense eq 1
+      set j = $rise_of[$i]
+    else
+      set j = $fall_of[$i]
+    end
+    set latch = $latch_of[$i]
+    set name = adc{$k}_th{$j}_$sign_name
+    let clock = v(lckp{$latch})-v(lckn{$latch})
+    let start = t_sample + $k * 125p + $slot_of[$i] * 500p
+    meas tran edge when clock=0 fall=1 td=$&start
+    let overdrive_mv = const.overdrive[$i]*1000
+    echo "overdrive_mv_$name = $&overdrive_mv"
+
+    * held value against the rising case that it mirrors
+    let held_wave = v(hp{$k})-v(hn{$k})
+    meas tran held find held_wave at=$&edge
+    if $sense eq 1
+      let const.held_rise[$i] = held
+    else
+      let mirror_mv = (held+const.held_rise[$i])*1000
+      echo "mirror_mv_$name = $&mirror_mv"
+    end
+
+    * output valid and held
+    let level_out = ($sense)*(v(d{$k}_{$j})/v(vdd)-0.5)
+    meas tran level_edge find level_out at=$&edge
+    if level_edge gt -0.3
+      echo "comparator bench: $name does not start from the opposite decision"
+      set broken = 1
+    end
+    let window = (time ge edge)*(time le edge+750p)
+    let t_last = vecmax(time*window*(level_out le 0.3))
+    let t_next = vecmin(time+(time le t_last)*1)
+    if t_next gt edge+750p
+      let resolve = 750
+    else
+      meas tran level_last find level_out at=$&t_last
+      meas tran level_next find level_out at=$&t_next
+      let t_valid = t_last+(0.3-level_last)*(t_next-t_last)/(level_next-level_last)
+      let resolve = (t_valid-edge)*1e12
+    end
+    echo "resolve_ps_$name = $&resolve"
+
+    * slave time and its least level while it holds
+    let slave = ($sense)*(v(xadc{$k}.xc{$j}.slave_p)-v(xadc{$k}.xc{$j}.slave_n))
+    let t_slave = vecmin(time+(1-(time gt edge)*(slave gt 0.125))*1e-6)
+    let slave_time = (t_slave-edge)*1e12
+    let holding = (time ge edge+250p)*(time le edge+500p)
+    let slave_hold = vecmin(slave*holding+(1-holding))*1000
+    echo "slave_ps_$name = $&slave_time"
+    echo "slave_hold_mv_$name = $&slave_hold"
+
+    * reset start, the earlier of the hold short's two drives
+    let half = v(vdd)[0]/2
+    meas tran short_on when v(xadc{$k}.xc{$j}.xpreamp.short_on)=$&half rise=1 td=$&start
+    meas tran short_off when v(xadc{$k}.xc{$j}.xpreamp.short_off)=$&half fall=1 td=$&start
+    let reset_after = (short_on-edge)*1e12
+    if short_off lt short_on
+      let reset_after = (short_off-edge)*1e12
+    end
+
+    if resolve gt $worst
+      set worst = $&resolve
+      set worst_threshold = $j
+      set worst_adc = $k
+    end
+    if reset_after lt $least_reset
+      set least_reset = $&reset_after
+    end
+    if slave_time gt $worst_slave
+      set worst_slave = $&slave_time
+    end
+    if slave_hold lt $least_hold
+      set least_hold = $&slave_hold
+    end
+  end
+  destroy $curplot
+
+  * the falling run starts from each case's own overdrive in the rising one
+  if $sense eq 1
+    foreach i $cases
+      let const.level[$i] = const.level[$i]+(target-const.overdrive[$i])*const.slope[$i]
+    end
   end
 end
-echo "resolve_ps = $worst"
+
+if $broken eq 0
+  echo "resolve_ps = $worst"
+end
+echo "worst_threshold = $worst_threshold"
+echo "worst_adc = $worst_adc"
+echo "reset_after_edge_ps = $least_reset"
 echo "slave_ps = $worst_slave"
+echo "slave_hold_mv = $least_hold"
 .endc
 .end
