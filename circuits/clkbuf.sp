@@ -1,28 +1,30 @@
 .subckt clkbuf ckp ckn lckp lckn cmos cmosb vcm_clk vbn vdd vss
 
 * CML STAGE
-Rcmlp vdd cmlp {750*res_scale} $ 0.45 V a side at 0.6 mA
-Rcmln vdd cmln {750*res_scale}
-Ncmlp cmlp ckn tail vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06 $ SLVT keeps the tail at 0.2 V below a 0.65 V phase
-Ncmln cmln ckp tail vss nmos_slvt l=20n nfin=48 asej=3.499e-14 adej=3.499e-14 psej=2.646e-06 pdej=2.646e-06
-Ntail tail vbn_local vss vss nmos_rvt l=20n nfin=70 asej=5.103e-14 adej=5.103e-14 psej=3.834e-06 pdej=3.834e-06 $ 0.6 mA, the mirror gives 8.6 uA a fin at 0.2 V
+* The loads and current were 750 ohm at 0.6 mA until the coupling capacitors had plate parasitics.
+* Their bottom plates on these nodes then doubled the latch clock's crossing time, and the slave lost
+* its decision at the hand-over at ss_hot, so the stage now runs at twice the current.
+Rcmlp vdd cmlp {375*res_scale} $ 0.45 V a side at 1.2 mA
+Rcmln vdd cmln {375*res_scale}
+Ncmlp cmlp ckn tail vss nmos_slvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.238e-06 pdej=5.238e-06 $ SLVT keeps the tail at 0.2 V below a 0.65 V phase
+Ncmln cmln ckp tail vss nmos_slvt l=20n nfin=96 asej=6.998e-14 adej=6.998e-14 psej=5.238e-06 pdej=5.238e-06
+Ntail tail vbn_local vss vss nmos_rvt l=20n nfin=140 asej=1.021e-13 adej=1.021e-13 psej=7.614e-06 pdej=7.614e-06 $ 1.2 mA, the mirror gives 8.6 uA a fin at 0.2 V
 Rvbn vbn vbn_local {10k*res_scale} $ keeps the tail's drain bounce off the shared vbn
 Cvbn vbn_local vss {100f*cap_scale}
 
 * LATCH CLOCK
 * Capacitor elements stand in for metal capacitors, as in the preamp: 10 % of each coupling capacitor
 * is bottom plate on its driving side and 2 % top plate on its driven side.
-Ccouplep cmlp lckp {200f*cap_scale} $ 12 times the 17 fF latch clock load
-Ccouplen cmln lckn {200f*cap_scale}
-Rbiasp lckp vcm_clk {20k*res_scale} $ 4.4 ns against a 250 ps half period
-Rbiasn lckn vcm_clk {20k*res_scale}
-Cbottomp cmlp vss {20f*cap_scale}
-Cbottomn cmln vss {20f*cap_scale}
-Ctopp lckp vss {4f*cap_scale}
-Ctopn lckn vss {4f*cap_scale}
-
+Ccouplep cmlp lckp {100f*cap_scale} $ six times the 17 fF latch clock load, and a 10 fF bottom plate
+Ccouplen cmln lckn {100f*cap_scale}
+Rbiasp lckp vcm_clk {40k*res_scale} $ 4 ns against a 250 ps half period
+Rbiasn lckn vcm_clk {40k*res_scale}
+Cbottomp cmlp vss {10f*cap_scale}
+Cbottomn cmln vss {10f*cap_scale}
+Ctopp lckp vss {2f*cap_scale}
+Ctopn lckn vss {2f*cap_scale}
 * CMOS CLOCK
-* Two inverters straight from the phase keep the CMOS edge about 8 ps behind the latch clock crossing at tt.
+* Two inverters straight from the phase keep the CMOS edge about 11 ps behind the latch clock crossing at tt.
 Ccmos_in ckp cmos_in {40f*cap_scale}
 Ccmosb_in ckn cmosb_in {40f*cap_scale}
 Cbottom_cmos ckp vss {4f*cap_scale}
