@@ -39,4 +39,11 @@ Figures in parentheses are from the buffer of commit 037c980. The low level of t
 
 With this buffer the comparator bench meets its 400 ps limit at every corner, 304.1 ps (ff_cold) to 362.7 ps (ss_hot), and 367.4 ps at ss_hot with doubled comparator wire. The slave keeps at least 135 mV in its hold at ss_hot (154 mV in the earlier bench without the plates). The preamp's reset starts 19.9 ps (ff_cold) to 37.2 ps (ss_hot) after the master's sampling edge, and 43.8 ps at ss_hot with doubled wire. The figures for each corner are in "Comparator bench: seven thresholds on four sub-ADCs".
 
-MODEL_RESULTS
+Model bench at ff_cold (`signoff sim signoff/vibrad.toml model --corner ff_cold`), with the buffer of commit 2256e49 and, in parentheses, with that of commit 037c980. The skew is the latch clock crossing less the T/H's CMOS sampling edge, less one UI:
+
+| Figure | Phase 0 | Phase 1 | Phase 2 | Phase 3 |
+|---|---|---|---|---|
+| Clock delay | 14.15 ps (13.39) | 14.13 ps (13.37) | 15.83 ps (14.99) | 15.80 ps (14.96) |
+| Skew | -7.62 ps (-7.89) | -7.05 ps (-7.31) | -8.75 ps (-8.93) | -9.24 ps (-9.43) |
+
+The margin is 74.90 mV (75.05 mV), the timing margin 0.305 UI (0.306 UI), and the RTL picks FS code 25 (24) with taps 0 and 0. Each run took about 11.5 CPU-minutes.
