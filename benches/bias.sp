@@ -17,6 +17,13 @@ Nmon mon vbn 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07
 Iin vcm_in 0 0
 Iref vref_cm 0 0
 
+* PEAK-fT PROBE
+* One rvt fin at the monitor's 0.3 V drain, swept on its own gate, gives the density of peak fT
+* at the corner's process and temperature (gm over the gate's AC current at 1 GHz).
+Vdpk dpk 0 0.3
+Vgpk gpk 0 dc 0.3 ac 1
+Npk dpk gpk 0 0 nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
+
 .control
 tran 0.2n 3u uic
 meas tran vbn_end find v(vbn) at=3u
@@ -36,6 +43,7 @@ let vref_cm_v = v(vref_cm)
 let density_ua_per_fin = -i(vmon)*1e6
 let current_ma = -i(vdd)*1e3
 print vbn_v vbp_v vcm_clk_v vcm_in_v vref_cm_v density_ua_per_fin current_ma
+set density = "$&density_ua_per_fin"
 
 let startup_err = abs(tran1.vbn_end - vbn_v)
 let startup_err = startup_err + abs(tran1.vbp_end - vbp_v)
@@ -68,5 +76,25 @@ alter iref dc = -30u
 op
 let vref_cm_inject_mv = (v(vref_cm) - op1.vref_cm_v)*1e3
 print vref_cm_inject_mv
+
+* DENSITY AGAINST PEAK fT
+set peak_ghz = 0
+set peak_density = 0
+foreach gate 0.400 0.405 0.410 0.415 0.420 0.425 0.430 0.435 0.440 0.445 0.450 0.455 0.460 0.465 0.470 0.475 0.480 0.485 0.490 0.495 0.500 0.505 0.510 0.515 0.520 0.525 0.530 0.535 0.540 0.545 0.550 0.555 0.560 0.565 0.570 0.575 0.580 0.585 0.590 0.595 0.600
+  alter vgpk dc = $gate
+  op
+  let probe_ua = -i(vdpk)*1e6
+  set probe_ua = "$&probe_ua"
+  ac lin 1 1e9 1e9
+  let probe_ghz = real(-i(vdpk))/imag(-i(vgpk))
+  if probe_ghz gt $peak_ghz
+    set peak_ghz = "$&probe_ghz"
+    set peak_density = "$probe_ua"
+  end
+end
+let peak_ft_ghz = $peak_ghz
+let peak_ft_ua_per_fin = $peak_density
+let density_of_peak = $density/$peak_density
+print peak_ft_ghz peak_ft_ua_per_fin density_of_peak
 .endc
 .end

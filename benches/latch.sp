@@ -116,6 +116,12 @@ Cload6 load6 0 1f
 .ic v(xload.xc6.master_p)={vdd} v(xload.xc6.master_n)={vdd-0.3}
 .ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
 
+* LEVELS
+* The bias cell's divider levels are held while the operating point is found and released when
+* the transient starts. Without them the operating point fails at ss, -40 C, where the new bias
+* cell left ngspice with NaN in every node (doc/failures/bias-constant-density.md).
+.ic v(vcm_in)={0.7143*vdd} v(vref_cm)={0.6429*vdd}
+
 * GATES
 * A starting guess for the preamps' gates near their crossed taps (0.45 V less and plus 22 mV a
 * step). It is released within the operating point's iterations, so it pulls no tap, where .ic did
@@ -175,8 +181,15 @@ meas tran loop_gain find gain at=$&t_balanced
 echo "loop_gain = $&loop_gain"
 
 * CLOCK PAIR HEADROOM
-* The balanced master's hold node, and the track and hold nodes of the master and slave under test
-* late in each phase.
+* clock_vds_mv is the least drain voltage of the master's track clock device (Nckp, drain on the
+* track node) over the whole of the master's track phase after the first decision, from the
+* clock's rising crossing to its falling one. The device is fully on there, so this is where its
+* headroom is least. The other clock devices' drains are printed beside it, late in each phase.
+let after_rise = time gt t_first+10p
+let t_rise = vecmin(time+(1-after_rise*(clock gt 0))*1e-6)
+meas tran clock_vds min v(xadc.xc3.xmaster.track) from=$&t_rise to=$&t_second
+let clock_vds_mv = clock_vds*1000
+echo "clock_vds_mv = $&clock_vds_mv"
 meas tran balanced_vds find v(xload.xc3.xmaster.hold) at=$&t_balanced
 let t_read = t_first+200p
 meas tran vds_master find v(xadc.xc3.xmaster.hold) at=$&t_read
@@ -186,19 +199,5 @@ meas tran vds_slave find v(xadc.xc3.xslave.hold) at=$&t_read
 meas tran vds_master_track find v(xadc.xc3.xmaster.track) at=$&t_read
 let balanced_vds_mv = balanced_vds*1000
 echo "balanced_vds_mv = $&balanced_vds_mv"
-let clock_vds = balanced_vds*1000
-if vds_master*1000 lt clock_vds
-  let clock_vds = vds_master*1000
-end
-if vds_slave*1000 lt clock_vds
-  let clock_vds = vds_slave*1000
-end
-if vds_master_track*1000 lt clock_vds
-  let clock_vds = vds_master_track*1000
-end
-if vds_slave_track*1000 lt clock_vds
-  let clock_vds = vds_slave_track*1000
-end
-echo "clock_vds_mv = $&clock_vds"
 .endc
 .end
