@@ -118,8 +118,8 @@ Cload6 load6 0 1f
 
 * LEVELS
 * The bias cell's divider levels are held while the operating point is found and released when
-* the transient starts. Without them the operating point fails at ss, -40 C, where the new bias
-* cell left ngspice with NaN in every node (doc/failures/bias-constant-density.md).
+* the transient starts. Without them the operating point at ss, -40 C ends with NaN in every node,
+* with the old bias cell as soon as vref_cm moves by 4 mV as well as with the new one.
 .ic v(vcm_in)={0.7143*vdd} v(vref_cm)={0.6429*vdd}
 
 * GATES
@@ -150,8 +150,10 @@ tran 0.5p 2.5n 0 1p
 let clock = v(lckp1)-v(lckn1)
 let after_tk = time gt t_sample
 let t_first = vecmin(time+(1-after_tk*(clock lt 0))*1e-6)
-let after_first = time gt t_first+250p
-let t_second = vecmin(time+(1-after_first*(clock lt 0))*1e-6)
+let after_first = time gt t_first+10p
+let t_rise = vecmin(time+(1-after_first*(clock gt 0))*1e-6)
+let after_rise = time gt t_rise+10p
+let t_second = vecmin(time+(1-after_rise*(clock lt 0))*1e-6)
 
 * SWING
 * Each decision is read 450 ps after its edge, late in the slave's hold.
@@ -183,13 +185,19 @@ echo "loop_gain = $&loop_gain"
 * CLOCK PAIR HEADROOM
 * clock_vds_mv is the least drain voltage of the master's track clock device (Nckp, drain on the
 * track node) over the whole of the master's track phase after the first decision, from the
-* clock's rising crossing to its falling one. The device is fully on there, so this is where its
+* clock's rising crossing to its next falling one. The device is fully on there, so this is where its
 * headroom is least. The other clock devices' drains are printed beside it, late in each phase.
-let after_rise = time gt t_first+10p
-let t_rise = vecmin(time+(1-after_rise*(clock gt 0))*1e-6)
-meas tran clock_vds min v(xadc.xc3.xmaster.track) from=$&t_rise to=$&t_second
-let clock_vds_mv = clock_vds*1000
-echo "clock_vds_mv = $&clock_vds_mv"
+* A track phase that is not near 250 ps means the crossings were misread, and then no figure is
+* printed, so that the row fails.
+let track_phase_ps = (t_second-t_rise)*1e12
+echo "track_phase_ps = $&track_phase_ps"
+let in_track = (time gt t_rise)*(time lt t_second)
+let clock_vds_mv = vecmin(v(xadc.xc3.xmaster.track)+(1-in_track)*10)*1000
+if track_phase_ps gt 200
+  if track_phase_ps lt 300
+    echo "clock_vds_mv = $&clock_vds_mv"
+  end
+end
 meas tran balanced_vds find v(xload.xc3.xmaster.hold) at=$&t_balanced
 let t_read = t_first+200p
 meas tran vds_master find v(xadc.xc3.xmaster.hold) at=$&t_read
