@@ -15,15 +15,15 @@ The slice is built from nine leaf cells, one subcircuit a file in `circuits/`, a
 
 | Net | Meaning |
 |---|---|
-| `vbn` | gate of an `nmos_rvt` mirror that carries 10 uA per fin at a 0.3 V drain (about 8.6 uA at 0.2 V) at tt |
-| `vbp` | gate of a `pmos_rvt` mirror, source at `vdd`, that carries 10 uA per fin at the same drain level |
-| `vcm_clk` | gate voltage of a diode-connected `nmos_rvt` at 5 uA per fin, the latch clock common mode (0.40 V at tt) |
+| `vbn` | gate of an `nmos_rvt` mirror that carries 9.9 uA per fin at a 0.3 V drain at tt, 8.4 at ss and 11.8 to 12.1 at ff |
+| `vbp` | gate of a `pmos_rvt` mirror, source at `vdd`, that carries the same current per fin at a 0.3 V drain |
+| `vcm_clk` | gate voltage of a diode-connected `nmos_rvt` at half the mirror density, the latch clock common mode (0.40 V at tt, 0.37 to 0.42 V over the corners) |
 | `vcm_in` | pad and CTLE input common mode, 0.714 `vdd` (0.495 V at tt) |
-| `vref_cm` | ladder centre, a replica of the CTLE output common mode, `vdd` less 0.25 V at tt |
+| `vref_cm` | ladder centre, 0.643 `vdd` (0.447 V at tt, 0.421 V at ss_hot), near the CTLE output common mode |
 
-The bias cell sets the mirror current from `vdd` over a resistor, so the current per fin holds over process and temperature and follows `vdd/res_scale` (8 to 12 uA per fin over the corners). Every I R drop in the slice then holds over the corners.
+The mirror current is 0.63 of an `nmos_lvt` diode's gate voltage over a resistor. It holds over supply (3.5 % a side at tt) and temperature and sits at 0.84 to 0.95 of the `nmos_rvt` peak-fT density at every corner, which moves with process from 9.6 to 12.9 uA per fin. Every I R drop in the slice is a fixed fraction of that gate voltage, so it holds to a few percent over the corners.
 
-The levels in this table and the spread of the current per fin are from the bias bench (`benches/bias.sp`, transistors) at tt and at the four other corners, and the 8.6 uA at a 0.2 V drain is from the clock buffer bench at tt.
+The levels and densities are from the bias bench (`benches/bias.sp`, transistors) at the five corners on the commit that set them; the bench also finds the peak-fT density at each corner.
 
 ## Clocking
 
