@@ -50,3 +50,7 @@ The latch bench gives the least drain voltage of the master's track clock device
 | ff (0.735 V) | 144.3 | 166.5 | 930 | 765 |
 
 The ss figures are from commit beaa437 and the ff figures from the commit after it, which reads the second sampling edge from the rising crossing. At ff the clock's low phase is a picosecond over 250 ps, so the first rule read the same low phase twice and printed no usable window. At ss it found the track phase, and its least value sits just under the 103.6 mV read 450 ps after the first edge. The latch row's temperature ends make ss_hot the same runs as ss_cold and ff_hot the same as ff_cold.
+
+## Other rows on the new bias
+
+The CTLE bench (commit beaa437) gives 8.36, 7.80, 6.33, 9.53 and 7.96 dB of peaking at 4 GHz and 1219, 1208, 1059, 1317 and 975 mVppd of 1 dB compression at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 5.5 dB and 900 mVppd. The comparator bench (`wire_cmp` 1, on the circuits of commit beaa437, run from commits 86acaa5 and ec7bb42) resolves in 361 ps at ss_hot and 302 ps at ff_cold, against 400 ps, with a preamp gain of 2.00 and 3.03 where it was 2.16 and 3.35.
