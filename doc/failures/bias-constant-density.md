@@ -46,10 +46,11 @@ The latch bench gives the least drain voltage of the master's track clock device
 
 | Corner | -40 C clock V_DS (mV) | 125 C clock V_DS (mV) | -40 C swing (mVppd) | 125 C swing (mVppd) |
 |---|---|---|---|---|
+| tt (0.70 V) | 122.9 | 147.4 | 862 | 705 |
 | ss (0.665 V) | 102.8 | 128.3 | 779 | 625 |
 | ff (0.735 V) | 144.3 | 166.5 | 930 | 765 |
 
-The ss figures are from commit beaa437 and the ff figures from the commit after it, which reads the second sampling edge from the rising crossing. At ff the clock's low phase is a picosecond over 250 ps, so the first rule read the same low phase twice and printed no usable window. At ss it found the track phase, and its least value sits just under the 103.6 mV read 450 ps after the first edge. The latch row's temperature ends make ss_hot the same runs as ss_cold and ff_hot the same as ff_cold.
+The ss figures are from commit beaa437 and the tt and ff figures from the commit after it (86acaa5), which reads the second sampling edge from the rising crossing. At ff the clock's low phase is a picosecond over 250 ps, so the first rule read the same low phase twice and printed no usable window. At ss it found the track phase, and its least value sits just under the 103.6 mV read 450 ps after the first edge. The latch row's temperature ends make ss_hot the same runs as ss_cold and ff_hot the same as ff_cold.
 
 ## Other rows on the new bias
 
