@@ -55,3 +55,9 @@ The ss figures are from commit beaa437 and the tt and ff figures from the commit
 ## Other rows on the new bias
 
 The CTLE bench (commit beaa437) gives 8.36, 7.80, 6.33, 9.53 and 7.96 dB of peaking at 4 GHz and 1219, 1208, 1059, 1317 and 975 mVppd of 1 dB compression at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 5.5 dB and 900 mVppd. The comparator bench (`wire_cmp` 1, on the circuits of commit beaa437, run from commits 86acaa5 and ec7bb42) resolves in 361 ps at ss_hot and 302 ps at ff_cold, against 400 ps, with a preamp gain of 2.00 and 3.03 where it was 2.16 and 3.35.
+
+The model bench at ss_hot (circuits of commit beaa437) gives 67.1 mV of equalised margin against 15 mV, where it was 65.2 mV, and 0.61 % of ladder linearity against 2 %, at FS code 27.
+
+## Open: the model bench at tt
+
+The model bench at tt on the same circuits stops in its ladder code sweep (the ladder and the bias cell alone, one operating point a code): one code's operating point ends with "Transient op failed, timestep too small" and NaN from the bias cell's divider node on. It is the same failure as the latch bench's at ss, -40 C, and holding the bias cell's divider levels during the operating point is the fix that worked there, but the sweep is in the model's script, not in a deck of this cell. Until it is fixed, the model bench does not run at tt, so eq_margin and ladder_linearity have no tt figure on this bias.
