@@ -60,4 +60,4 @@ The model bench at ss_hot (circuits of commit beaa437) gives 67.1 mV of equalise
 
 ## Open: the model bench at tt
 
-The model bench at tt on the same circuits stops in its ladder code sweep (the ladder and the bias cell alone, one operating point a code): one code's operating point ends with "Transient op failed, timestep too small" and NaN from the bias cell's divider node on. It is the same failure as the latch bench's at ss, -40 C, and holding the bias cell's divider levels during the operating point is the fix that worked there, but the sweep is in the model's script, not in a deck of this cell. Until it is fixed, the model bench does not run at tt, so eq_margin and ladder_linearity have no tt figure on this bias.
+The model bench at tt on the same circuits stops in its ladder code sweep (the ladder and the bias cell alone, one operating point a code): one code's operating point ends with "Transient op failed, timestep too small" and NaN from the bias cell's divider node on. It is the same failure as the latch bench's at ss, -40 C, and holding the bias cell's divider levels during the operating point is the fix that worked there, but the sweep is in the model's script, not in a deck of this cell. Until it is fixed, the model bench does not run at tt, so eq_margin and ladder_linearity have no tt figure on this bias. Run alone on the bias cell with `vref_cm` taken from the old I R replica (20 uA through 12.5 kohm x `res_scale` from `vdd`) instead of the divider, the same tt ladder sweep converges at every code; that change has not been run on the other benches.
