@@ -18,7 +18,7 @@ import receiver  # noqa: E402
 from vibrad import measure, spice  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-SWEEP = "dec 10 1meg 1t"       # flicker noise below 1 MHz adds under 0.1 % at tt
+SWEEP = "dec 10 1meg 1t"    # flicker noise below 1 MHz adds under 0.1 % of the power at tt
 GATE_BIAS = "1meg"        # ties each floating preamp gate to its crossed tap for the operating point
 K_FREQUENCY = 1e9         # well above the gate bias pole (7 kHz) and below the gate node's own poles
 GAIN_FREQUENCY = 100e6    # below the preamp's output pole
@@ -115,9 +115,11 @@ def rms_from_density(frequency, density):
         raise ValueError("frequencies must rise")
     if np.any(density < 0):
         raise ValueError("a noise density is negative")
-    # trapezoid in log frequency, exact for a power law between points on a log grid
-    power = density ** 2 * frequency
-    return float(np.sqrt(np.trapezoid(power, np.log(frequency))))
+    # trapezoid in log frequency, close to exact for a power law between points on a log grid
+    power = np.trapezoid(density ** 2 * frequency, np.log(frequency))
+    # Above the sweep the density is taken to fall as 1/f, as past a single pole. That errs high
+    # where it falls faster, and leaves out none of a pole near the top (1 % of kT/C at 32 GHz).
+    return float(np.sqrt(power + density[-1] ** 2 * frequency[-1]))
 
 
 def reset_noise(capacitance, coupling, temperature):
@@ -126,6 +128,20 @@ def reset_noise(capacitance, coupling, temperature):
         raise ValueError(f"gate capacitance {capacitance:g} F or coupling ratio {coupling:g} is out of range")
     kelvin = temperature + 273.15
     return float(np.sqrt(2 * BOLTZMANN * kelvin / capacitance) / coupling)
+
+
+def sampled_terms(couplings, coupling_cap, temperature, pair_gate, latch_gate):
+    """Reset, pair and latch noise at the input of the comparator of least coupling, whose gate
+    terms grow the most when referred to the input."""
+    couplings = np.asarray(couplings, dtype=float)
+    if couplings.ndim != 1 or not len(couplings):
+        raise ValueError("no coupling ratios")
+    worst = int(np.argmin(couplings))
+    coupling = float(couplings[worst])
+    gate_cap = coupling_cap / coupling
+    return {"index": worst, "coupling": coupling, "gate_cap": gate_cap,
+            "reset": reset_noise(gate_cap, coupling, temperature),
+            "pair": pair_gate / coupling, "latch": latch_gate / coupling}
 
 
 def rss(terms):
@@ -376,16 +392,13 @@ def main(argv=None):
     print(f"master_gain = {master_gain:.3f}")
 
     # every comparator's sampled terms; the one of least coupling is the worst
-    worst = int(np.argmin(couplings))
-    coupling = couplings[worst]
-    gate_cap = coupling_cap / coupling
-    reset = reset_noise(gate_cap, coupling, temperature)
-    pair, latch = pair_gate / coupling, latch_gate / coupling
+    terms = sampled_terms(couplings, coupling_cap, temperature, pair_gate, latch_gate)
+    reset, pair, latch = terms["reset"], terms["pair"], terms["latch"]
     print(f"coupling_min = {couplings.min():.4f}")
     print(f"coupling_max = {couplings.max():.4f}")
-    print(f"gate_cap_ff = {1e15 * gate_cap:.2f}")
+    print(f"gate_cap_ff = {1e15 * terms['gate_cap']:.2f}")
     print(f"reset_mv = {1e3 * reset:.3f}")
-    print(f"pair_unfiltered_mv = {1e3 * pair_unfiltered / coupling:.3f}")
+    print(f"pair_unfiltered_mv = {1e3 * pair_unfiltered / terms['coupling']:.3f}")
     print(f"pair_mv = {1e3 * pair:.3f}")
     print(f"latch_track_mv = {1e3 * latch:.3f}")
     print(f"slice_noise_mv = {1e3 * rss([slice_front, reset, pair, latch]):.3f}")
