@@ -87,18 +87,22 @@ def header_params(header):
     return params, temperature
 
 
-def coupling_capacitance(cells, params):
-    """The preamp's capacitor from its input to its gate, from the netlist."""
-    inside = False
+def capacitance_on(cells, subckt, node, params, other=None):
+    """Sum of a subcircuit's capacitors with a plate on `node`, and the other on `other` if given."""
+    inside, total, found = False, 0.0, False
     for line in cells.splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == "preamp"
+            inside = len(words) > 1 and words[1] == subckt
         elif words and words[0].lower() == ".ends":
             inside = False
-        elif inside and len(words) >= 4 and words[0][0].lower() == "c" and {words[1], words[2]} == {"inp", "gate_p"}:
-            return spice_value(words[3], params)
-    raise ValueError("the preamp has no capacitor from inp to gate_p")
+        elif inside and len(words) >= 4 and words[0][0].lower() == "c" and node in words[1:3]:
+            if other is None or other in words[1:3]:
+                total += spice_value(words[3], params)
+                found = True
+    if not found:
+        raise ValueError(f"{subckt} has no capacitor on {node}" + (f" to {other}" if other else ""))
+    return total
 
 
 # NOISE SUMS
@@ -356,7 +360,12 @@ def main(argv=None):
                                               channel=None))
     started = time.time()
     params, temperature = header_params(setup.header)
-    coupling_cap = coupling_capacitance(setup.cells, params)
+    coupling_cap = capacitance_on(setup.cells, "preamp", "inp", params, other="gate_p")
+    # While the preamps reset, their gates sit on the taps and the short holds the hold nodes
+    # together. The differential level it leaves there is stored with the reference, so its kT/C
+    # reaches the input unscaled. Junctions are left out, which errs high.
+    reset_hold_cap = (capacitance_on(setup.cells, "track_hold", "outp", params)
+                      + 7 * capacitance_on(setup.cells, "preamp", "inp", params))
 
     clocks = sampling_run(setup)
     log = noise_run(setup, clocks)
@@ -394,15 +403,18 @@ def main(argv=None):
     # every comparator's sampled terms; the one of least coupling is the worst
     terms = sampled_terms(couplings, coupling_cap, temperature, pair_gate, latch_gate)
     reset, pair, latch = terms["reset"], terms["pair"], terms["latch"]
+    short = reset_noise(reset_hold_cap, 1.0, temperature)
     print(f"coupling_min = {couplings.min():.4f}")
     print(f"coupling_max = {couplings.max():.4f}")
     print(f"gate_cap_ff = {1e15 * terms['gate_cap']:.2f}")
     print(f"reset_mv = {1e3 * reset:.3f}")
+    print(f"short_cap_ff = {1e15 * reset_hold_cap:.2f}")
+    print(f"short_mv = {1e3 * short:.3f}")
     print(f"pair_unfiltered_mv = {1e3 * pair_unfiltered / terms['coupling']:.3f}")
     print(f"pair_mv = {1e3 * pair:.3f}")
     print(f"latch_track_mv = {1e3 * latch:.3f}")
-    print(f"slice_noise_mv = {1e3 * rss([slice_front, reset, pair, latch]):.3f}")
-    print(f"adc_noise_mv = {1e3 * rss([front, reset, pair, latch]):.3f}")
+    print(f"slice_noise_mv = {1e3 * rss([slice_front, reset, short, pair, latch]):.3f}")
+    print(f"adc_noise_mv = {1e3 * rss([front, reset, short, pair, latch]):.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")

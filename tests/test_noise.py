@@ -102,11 +102,17 @@ def test_spice_values():
             noise.spice_value(bad, params)
 
 
-def test_coupling_capacitance_from_netlist():
-    cells = ".subckt other a b\nCx inp gate_p 1p\n.ends\n.subckt preamp inp inn gate\nCcp inp gate_p {20f*cap_scale}\n.ends\n"
-    assert noise.coupling_capacitance(cells, {"cap_scale": 0.9}) == pytest.approx(18e-15)
+def test_capacitance_from_netlist():
+    cells = (".subckt other inp gate_p\nCx inp gate_p 1p\n.ends\n"
+             ".subckt preamp inp inn gate_p\nCcp inp gate_p {20f*cap_scale}\nCbottomp inp vss {2f*cap_scale}\n"
+             "Ctopp gate_p vss {0.4f*cap_scale}\n.ends\n")
+    params = {"cap_scale": 0.9}
+    assert noise.capacitance_on(cells, "preamp", "inp", params, other="gate_p") == pytest.approx(18e-15)
+    assert noise.capacitance_on(cells, "preamp", "inp", params) == pytest.approx(19.8e-15)
     with pytest.raises(ValueError):
-        noise.coupling_capacitance(".subckt preamp inp inn\nCcp inp gate_n 20f\n.ends\n", {})
+        noise.capacitance_on(cells, "preamp", "inn", params)
+    with pytest.raises(ValueError):
+        noise.capacitance_on(cells, "track_hold", "outp", params)
 
 
 def test_header():
