@@ -32,6 +32,27 @@ The LSB at the ADC input is the taps' LSB times the slope r of the nominal thres
 
 The phase is the one of the largest margin for draw A between one UI before the pulse's peak and half a UI after it, with the code and taps that the loop's stand-in picks at each phase. The margin row takes the worst of draws A to C at that phase with the trained codes. The timing margin is the distance from φ to the nearer phase where the worst draw's margin falls to zero, in UI.
 
+## Noise at the ADC input
+
+The estimates take σn = 1.5 mV, the specification's figure. The noise bench (`benches/noise.py`, bench `noise`) finds the slice's own noise at the ADC input, referred to the held value, as the root-sum-square of these terms:
+
+- front end: a `.noise` run of the bias, termination, CTLE and four T/Hs behind the transmitter's 50 ohm, T/Hs 0 and 1 tracking into their hold capacitors and preamps and 2 and 3 holding, integrated at T/H 0's hold nodes and multiplied by the T/H's gain from its tracking value to its held value (0.976 to 0.980, from a run of T/H 0 behind its clock buffer). The T/H switch's kT/C is part of this integral. The transmitter's 50 ohm a side stays in, because a transmitter and a passive channel at one temperature present about that much noise to the pads; it gives 0.07 to 0.08 mV.
+- preamp reset: kT/C of each gate node on its whole capacitance, 20 fF over the coupling ratio k from an AC run, referred to the input by 1/k, at the comparator of least k.
+- hold short: kT/C of the hold nodes that the reset shorts, which is stored with the reference.
+- preamp and master latch: the centre comparator's preamp and master devices, integrated at the master's output while it tracks (its sampling bandwidth), referred to the input through the preamp's and the master's gains and k.
+
+Runs of 2026-12-20 at commit c03e32f (`signoff sim signoff/vibrad.toml noise --corner CORNER`, transistors, schematic), in mV rms:
+
+| Corner | Front end | Preamp reset | Hold short | Preamp | Master latch | Total |
+|---|---|---|---|---|---|---|
+| tt | 0.598 | 0.675 | 0.227 | 1.328 | 0.828 | 1.820 |
+| ss_cold | 0.504 | 0.567 | 0.192 | 1.100 | 0.656 | 1.501 |
+| ss_hot | 0.615 | 0.739 | 0.251 | 1.813 | 1.433 | 2.516 |
+| ff_cold | 0.596 | 0.635 | 0.212 | 1.038 | 0.548 | 1.477 |
+| ff_hot | 0.710 | 0.826 | 0.277 | 1.721 | 1.186 | 2.373 |
+
+The total is over 1.5 mV at every corner but ff_cold, and the comparator's own noise sets it. The estimates above still use 1.5 mV. With the bench's totals in its place, Q σ in the results below grows by about 6.9 mV at ss_hot, 5.8 mV at ff_hot and 2.1 mV at tt (arithmetic on their Q σ column, not a model run), so the eq_margin row would still hold. The failure and the proposed fix are in the note "Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV".
+
 ## Training
 
 The FS code and taps come from the RTL. `train(case, folder)` (vibrad/training.py) runs `vibrad_rx_logic` in Icarus from reset on the corner's case until it locks or fails, and the model and the lane take its fs_code and taps. The phase search cannot call the RTL at every phase it tries, so there a Python stand-in of the loop's choice (among the codes that put one history's cluster on a whole-LSB threshold, the code and taps of least rounding) picks the code and taps. The RTL then trains once at the chosen phase.
