@@ -33,7 +33,8 @@ COMPARATOR = "xadc0.xc{j}"
 CENTRE_COMPARATOR = COMPARATOR.format(j=CENTRE)
 NOISE_OUTPUTS = {"hold": "hp0,hn0", "preamp": f"{CENTRE_COMPARATOR}.pre_p,{CENTRE_COMPARATOR}.pre_n",
                  "master": f"{CENTRE_COMPARATOR}.master_p,{CENTRE_COMPARATOR}.master_n"}
-GENERATORS = {"thermal", "flicker", "shot", "id", "1overf", "igd", "igs", "igb", "igbd", "igbs", "rd", "rs", "rg", "corl"}
+GENERATORS = {"thermal", "flicker", "shot", "id", "1overf", "igd", "igs", "igb", "igbd", "igbs", "rd", "rs", "rg",
+              "corl"}
 BLOCKS = (("source", r"rtx"), ("termination", r"xterm\."), ("ctle", r"xctle\."), ("bias", r"xbias\."),
           ("track_hold", r"xth\d+\."),
           ("preamps", r"(xpre\d+_\d+|xadc\d+\.xc\d+\.xpreamp)\."), ("ladder", r"xladder\."),
@@ -390,13 +391,14 @@ def main(argv=None):
         preamp_gain, master_gain = found["preamp_gain"], found["master_gain"]
     except KeyError as missing:
         raise spice.SpiceError(f"noise run printed no {missing}")
-    own = rf"(\w\.)?{re.escape(CENTRE_COMPARATOR)}\.xpreamp\."
+    preamp_devices = rf"(\w\.)?{re.escape(CENTRE_COMPARATOR)}\.xpreamp\."
+    master_devices = rf"(\w\.)?{re.escape(CENTRE_COMPARATOR)}\.xmaster\."
     at_preamp, _ = device_noise(*read_raw(setup.folder / "noise" / "preamp.raw"))
     at_master, _ = device_noise(*read_raw(setup.folder / "noise" / "master.raw"))
-    pair_unfiltered = rss(v for name, v in at_preamp.items() if re.match(own, name)) / preamp_gain
-    pair_gate = rss(v for name, v in at_master.items() if re.match(own, name)) / preamp_gain / master_gain
-    latch_gate = rss(v for name, v in at_master.items()
-                     if re.match(rf"(\w\.)?{re.escape(CENTRE_COMPARATOR)}\.xmaster\.", name)) / preamp_gain / master_gain
+    pair_unfiltered = rss(v for name, v in at_preamp.items() if re.match(preamp_devices, name)) / preamp_gain
+    through = preamp_gain * master_gain
+    pair_gate = rss(v for name, v in at_master.items() if re.match(preamp_devices, name)) / through
+    latch_gate = rss(v for name, v in at_master.items() if re.match(master_devices, name)) / through
     print(f"preamp_gain = {preamp_gain:.3f}")
     print(f"master_gain = {master_gain:.3f}")
 
