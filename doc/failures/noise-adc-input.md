@@ -18,8 +18,8 @@ Every term is referred to the held value. The terms are defined in the Peak-dist
 
 The comparator costs the excess. The front end (termination, CTLE and T/H switch) and the two reset terms add to 0.78 to 1.12 mV, which fits at every corner. The preamp and the master latch add 1.17 to 2.31 mV on top.
 
-- The preamp's outputs carry only the master's data pair, the junctions and the wire behind 5.2 kohm, so they are wide-band. Integrated at the preamp's output, the centre preamp's own devices give 1.34 to 2.41 mV at the input.
-- The preamp's gain is 2.33 (ss_hot) to 3.65 (ff_cold) and the master's in track 1.16 to 1.73, so the master's noise is divided by the preamp gain times k only (2.1 to 3.2). Its own devices give 0.55 to 1.43 mV at the input.
+- The preamp's outputs carry only the master's data pair, the junctions and the wire behind 5.2 kohm, so they are wide-band. Integrated at the preamp's output, the centre preamp's own devices give 1.34 to 2.41 mV at the input. At the master's output at tt the input pair gives two thirds of the preamp's noise power and the load resistors the rest.
+- The preamp's gain is 2.33 (ss_hot) to 3.65 (ff_cold) and the master's in track 1.16 to 1.73, so the master's noise is divided by the preamp gain times k only (2.1 to 3.2). Its own devices give 0.55 to 1.43 mV at the input while it tracks. Its noise during regeneration is not simulated.
 - At the hot corners the preamp's gain is least and kT is largest, so both terms peak at ss_hot and ff_hot.
 
 ## Attempts in the bench
@@ -32,7 +32,7 @@ These changed only how the bench measures, toward the slice as it is wired. None
 
 ## Proposed fix
 
-The cells are not changed here. Scratch runs of the bench at ss_hot on a copy of the sign-off netlist with capacitors added inside the cells (commit c03e32f, the committed cells untouched):
+The cells are not changed here. Scratch runs of the bench at ss_hot on a copy of the sign-off netlist with capacitors (times cap_scale) added inside the cells (commit c03e32f, the committed cells untouched):
 
 | Change | Preamp | Master latch | Total (mV rms) |
 |---|---|---|---|
