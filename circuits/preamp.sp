@@ -12,8 +12,8 @@ Nin outp gate_n source vss nmos_slvt l=20n nfin=24 asej=1.7496e-14 adej=1.7496e-
 Ntail source vbn vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=4.32e-7 pdej=4.32e-7
 
 * BANDWIDTH
-Cbandp outp vss {8f*cap_scale} $ the pair's and loads' noise bandwidth, about 50 ps with the load at tt
-Cbandn outn vss {8f*cap_scale}
+Cbandp outp vss {6f*cap_scale} $ the pair's and loads' noise bandwidth, a 35 ps time constant with the load at tt
+Cbandn outn vss {6f*cap_scale}
 
 * COUPLING CAPACITORS
 * Capacitor elements stand in for metal capacitors. The bottom plate, 10 % of the value, sits on the
