@@ -40,4 +40,57 @@ The cells are not changed here. Scratch runs of the bench at ss_hot on a copy of
 | 4 fF on each preamp output | 0.972 | 1.428 | 1.994 |
 | 4 fF on each preamp output and 2 fF on each master output | 0.906 | 0.959 | 1.652 |
 
-Limiting the preamp's bandwidth is the cheapest step. The 4 fF add about 21 ps to the preamp's output time constant (5.2 kohm), which must still settle in the 125 ps from the T/H's sampling edge to the master's, so the comparator and lane benches must confirm it. A capacitor on the master's outputs slows its regeneration as well. The remaining excess needs more preamp gain at the hot corners or larger coupling capacitors for the reset terms, and it is a change of the comparator's design. The row stays in `signoff/pending` until then.
+Limiting the preamp's bandwidth is the cheapest step. The 4 fF add about 21 ps to the preamp's output time constant (5.2 kohm), which must still settle in the 125 ps from the T/H's sampling edge to the master's, so the comparator and lane benches must confirm it. A capacitor on the master's outputs slows its regeneration as well. The remaining excess needs more preamp gain at the hot corners or larger coupling capacitors for the reset terms, and it is a change of the comparator's design. The design attempts below make that change.
+
+## Design attempts
+
+We made two attempts in the comparator's cells. Both raise the preamp's gain at the same load drop and limit the bandwidth of the preamp's and the latches' outputs with capacitors (times cap_scale), and both bring the total under 1.5 mV at the five corners. We keep attempt 2, which has the larger margin and the shorter preamp time constant.
+
+| Change | Before (463bf02) | Attempt 1 (7326401) | Attempt 2 (8de0707) |
+|---|---|---|---|
+| Preamp input pair | 12 fins | 24 fins | 24 fins |
+| Capacitor on each preamp output | none | 8 fF | 6 fF |
+| Capacitor on each latch output | none | 2 fF | 4 fF |
+
+The 24-fin pair carries about 3 uA a fin, half the density of the 12-fin pair and nearer weak inversion, so its gm for the same tail current is higher. The preamp's gain in the noise bench rises from 2.33 to 2.94 at ss_hot and from 2.63 to 3.31 at ff_hot. The larger gates lower the least coupling ratio (0.915 to 0.889 at ss_hot, 0.895 to 0.856 at ff_hot), which raises the reset term by 1.5 to 3 %. The master and the slave are one cell, so the latch capacitors load the slave's outputs as well.
+
+Noise bench, `signoff sim signoff/vibrad.toml noise --corner CORNER` at each attempt's commit (runs of 2026-12-20 for attempt 1 and 2026-12-21 for attempt 2), in mV rms at the ADC input:
+
+| Corner | Attempt | Preamp gain | Least k | Preamp reset | Preamp | Master latch | Total |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 3.872 | 0.867 | 0.689 | 0.446 | 0.462 | 1.133 |
+| tt | 2 | 3.872 | 0.866 | 0.689 | 0.471 | 0.374 | 1.110 |
+| ss_cold | 1 | 4.278 | 0.878 | 0.577 | 0.344 | 0.344 | 0.923 |
+| ss_cold | 2 | 4.279 | 0.876 | 0.578 | 0.364 | 0.276 | 0.908 |
+| ss_hot | 1 | 2.939 | 0.890 | 0.749 | 0.588 | 0.783 | 1.395 |
+| ss_hot | 2 | 2.939 | 0.889 | 0.750 | 0.621 | 0.629 | 1.330 |
+| ff_cold | 1 | 4.771 | 0.838 | 0.653 | 0.371 | 0.317 | 1.026 |
+| ff_cold | 2 | 4.771 | 0.837 | 0.654 | 0.392 | 0.259 | 1.016 |
+| ff_hot | 1 | 3.312 | 0.857 | 0.844 | 0.626 | 0.704 | 1.469 |
+| ff_hot | 2 | 3.313 | 0.856 | 0.845 | 0.659 | 0.576 | 1.427 |
+
+The front end (0.50 to 0.69 mV) and the hold short (0.19 to 0.28 mV) are within 0.02 mV of their earlier values. With the comparator's terms at 0.5 to 0.9 mV, the front end and the reset now set the total, so a larger preamp or latch capacitor gains little: 10 fF on the preamp outputs and 3 fF on the latches gave 1.412 mV at ff_hot in a scratch run of attempt 1's cells.
+
+The other rows at ss_hot, each bench run at the attempt's commit with `signoff sim signoff/vibrad.toml BENCH --corner ss_hot` (the comparator bench with wire_cmp 1 and 2, the latch bench at -40 and 125 C). The "before" column comes from the same benches on a scratch copy with the cells of commit 463bf02.
+
+| Figure | Before | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| Resolve time, wire_cmp 1 and 2 (ps) | 361, 365 | 361, 365 | 361, 365 |
+| Slave time, wire_cmp 1 and 2 (ps) | 39.7, 41.7 | 71.3, 73.3 | 109, 111 |
+| Slave's least level in hold, wire_cmp 1 and 2 (mV) | 153.4, 163.5 | 212.7, 215.3 | 227.5, 228.8 |
+| Preamp gain in the comparator bench, wire_cmp 1 | 2.16 | 2.58 | 2.59 |
+| Latch swing at 125 and -40 C (mVppd) | 611.0, 770.2 | 610.5, 770.3 | 610.8, 770.5 |
+| Master's clock pair while it tracks, -40 C (mV) | 99.2 | 96.9 | 96.9 |
+| Model margin, least of draws A to C (mV) | not run | 63.3 | 63.0 |
+| Model timing margin (UI) | not run | 0.268 | 0.266 |
+
+The CI run in the Peak-distortion model note, section Results, on earlier cells, gave 65.2 mV and 0.260 UI at ss_hot, and the ladder linearity is 0.50 % in both attempts.
+
+The resolve time does not move, because the output changes when the retiming latch opens and the slave has decided well before that. The slave time (from the master's sampling edge to 125 mV at the slave) grows by 32 ps in attempt 1 and by 69 ps in attempt 2, which is what the latch capacitors cost. The slave also holds its decision through the hand-over with more to spare, which we put down to its outputs being slower to follow a master that flips at the crossing.
+
+The attempts have these further costs:
+
+- The preamp's output time constant, read from the load resistor's noise density at the preamp output in the noise runs, is 5 ps at tt and 6 ps at ss_hot before, 44 and 55 ps with 8 fF, and 35 and 43 ps with 6 fF. The preamp keeps e^(-125 ps/τ) of its lag at the T/H's sampling edge when the master samples, 5.5 % at ss_hot for attempt 2. The comparator bench holds its input through the whole track phase, so it cannot see that memory, and only the lane can.
+- The 24-fin pair's source sits 25 mV higher, and the tail draws more current through its output conductance, so the preamp's output common mode falls by 4 to 5 mV. At ss_cold it is 0.506 V (0.511 V before) and the master's clock pair keeps 100.2 mV (102.7 mV before) in the noise bench's operating point. In the latch bench at -40 C that pair had 99.2 mV before and 96.9 mV now.
+- The mismatch draws keep the sigma of the 12-fin pair, so the model's offsets err high for the 24-fin pair.
+- No current is added. The capacitors come to 12 fF on each preamp and 8 fF on each latch, 0.78 pF over the slice's 28 comparators, times cap_scale.
