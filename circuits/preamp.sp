@@ -7,7 +7,7 @@ Rp vdd outp {5.2k*res_scale} $ half the current of the two-pair preamp, so the s
 Rn vdd outn {5.2k*res_scale}
 
 * INPUT PAIR
-Nip outn gate_p source vss nmos_slvt l=20n nfin=24 asej=1.7496e-14 adej=1.7496e-14 psej=1.35e-6 pdej=1.35e-6 delvtrand={dvt_in} $ 3 uA a fin, 26 % more gain than 12 fins at ff_hot for the same drop
+Nip outn gate_p source vss nmos_slvt l=20n nfin=24 asej=1.7496e-14 adej=1.7496e-14 psej=1.35e-6 pdej=1.35e-6 delvtrand={dvt_in} $ 1.1 to 1.8 uA a fin, 26 % more gain than 12 fins at ss_hot and ff_hot for the same drop
 Nin outp gate_n source vss nmos_slvt l=20n nfin=24 asej=1.7496e-14 adej=1.7496e-14 psej=1.35e-6 pdej=1.35e-6
 Ntail source vbn vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=4.32e-7 pdej=4.32e-7
 

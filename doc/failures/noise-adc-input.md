@@ -52,7 +52,7 @@ We made two attempts in the comparator's cells. Both raise the preamp's gain at 
 | Capacitor on each preamp output | none | 8 fF | 6 fF |
 | Capacitor on each latch output | none | 2 fF | 4 fF |
 
-The 24-fin pair carries about 3 uA a fin, half the density of the 12-fin pair and nearer weak inversion, so its gm for the same tail current is higher. The preamp's gain in the noise bench rises from 2.33 to 2.94 at ss_hot and from 2.63 to 3.31 at ff_hot. The larger gates lower the least coupling ratio (0.915 to 0.889 at ss_hot, 0.895 to 0.856 at ff_hot), which raises the reset term by 1.5 to 3 %. The master and the slave are one cell, so the latch capacitors load the slave's outputs as well.
+The 24-fin pair carries 1.1 to 1.8 uA a fin over the corners, half the density of the 12-fin pair and nearer weak inversion, so its gm for the same tail current is higher. The preamp's gain in the noise bench rises from 2.33 to 2.94 at ss_hot and from 2.63 to 3.31 at ff_hot. The larger gates lower the least coupling ratio (0.915 to 0.889 at ss_hot, 0.895 to 0.856 at ff_hot), which raises the reset term by 1.5 to 3 %. The master and the slave are one cell, so the latch capacitors load the slave's outputs as well.
 
 Noise bench, `signoff sim signoff/vibrad.toml noise --corner CORNER` at each attempt's commit (runs of 2026-12-20 for attempt 1 and 2026-12-21 for attempt 2), in mV rms at the ADC input:
 
