@@ -9,10 +9,6 @@ Ndp qn dp track vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.8
 Ndn qp dn track vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-7 pdej=4.86e-7
 Nckp track ckp vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ 0.1 V or more across it at ss_cold
 
-* BANDWIDTH
-Cbandp qp vss {4f*cap_scale} $ the master's noise bandwidth while it tracks, on the slave too
-Cbandn qn vss {4f*cap_scale}
-
 * NEUTRALIZATION
 * Cross capacitors cancel the data pair's gate-drain charge, because a slave that resets from its old decision would otherwise pull the master's input back towards it.
 Cneutp dp qp {0.09f*cap_scale}

@@ -7,13 +7,9 @@ Rp vdd outp {5.2k*res_scale} $ half the current of the two-pair preamp, so the s
 Rn vdd outn {5.2k*res_scale}
 
 * INPUT PAIR
-Nip outn gate_p source vss nmos_slvt l=20n nfin=24 asej=1.7496e-14 adej=1.7496e-14 psej=1.35e-6 pdej=1.35e-6 delvtrand={dvt_in} $ 1.1 to 1.8 uA a fin, 26 % more gain than 12 fins at ss_hot and ff_hot for the same drop
-Nin outp gate_n source vss nmos_slvt l=20n nfin=24 asej=1.7496e-14 adej=1.7496e-14 psej=1.35e-6 pdej=1.35e-6
+Nip outn gate_p source vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 delvtrand={dvt_in}
+Nin outp gate_n source vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7
 Ntail source vbn vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=4.32e-7 pdej=4.32e-7
-
-* BANDWIDTH
-Cbandp outp vss {6f*cap_scale} $ the pair's and loads' noise bandwidth, a 35 ps time constant with the load at tt
-Cbandn outn vss {6f*cap_scale}
 
 * COUPLING CAPACITORS
 * Capacitor elements stand in for metal capacitors. The bottom plate, 10 % of the value, sits on the

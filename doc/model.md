@@ -41,17 +41,17 @@ The estimates take σn = 1.5 mV, the specification's figure. The noise bench (`b
 - hold short: kT/C of the hold nodes that the reset shorts, which is stored with the reference.
 - preamp and master latch: the centre comparator's preamp and master devices, integrated at the master's output while it tracks (its sampling bandwidth), referred to the input through the preamp's and the master's gains and k.
 
-Runs of 2026-12-21 at commit 8de0707 (`signoff sim signoff/vibrad.toml noise --corner CORNER`, transistors, schematic), in mV rms:
+Runs of 2026-12-20 at commit c03e32f (`signoff sim signoff/vibrad.toml noise --corner CORNER`, transistors, schematic), in mV rms:
 
 | Corner | Front end | Preamp reset | Hold short | Preamp | Master latch | Total |
 |---|---|---|---|---|---|---|
-| tt | 0.586 | 0.689 | 0.227 | 0.471 | 0.374 | 1.110 |
-| ss_cold | 0.495 | 0.578 | 0.192 | 0.364 | 0.276 | 0.908 |
-| ss_hot | 0.603 | 0.750 | 0.251 | 0.621 | 0.629 | 1.330 |
-| ff_cold | 0.583 | 0.654 | 0.212 | 0.392 | 0.259 | 1.016 |
-| ff_hot | 0.692 | 0.845 | 0.277 | 0.659 | 0.576 | 1.427 |
+| tt | 0.598 | 0.675 | 0.227 | 1.328 | 0.828 | 1.820 |
+| ss_cold | 0.504 | 0.567 | 0.192 | 1.100 | 0.656 | 1.501 |
+| ss_hot | 0.615 | 0.739 | 0.251 | 1.813 | 1.433 | 2.516 |
+| ff_cold | 0.596 | 0.635 | 0.212 | 1.038 | 0.548 | 1.477 |
+| ff_hot | 0.710 | 0.826 | 0.277 | 1.721 | 1.186 | 2.373 |
 
-The total is under 1.5 mV at every corner, least so at ff_hot, where the reset and the front end set most of it. The estimates above use 1.5 mV, which errs high at every corner. The earlier excess, the capacitors and the wider preamp pair that removed it, and what they cost are in the note "Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV".
+The total is over 1.5 mV at every corner but ff_cold, and the comparator's own noise sets it. The estimates above still use 1.5 mV. With the bench's totals in its place, Q σ in the results below grows by about 6.9 mV at ss_hot, 5.8 mV at ff_hot and 2.1 mV at tt (arithmetic on their Q σ column, not a model run), so the eq_margin row would still hold. The failure and the proposed fix are in the note "Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV".
 
 ## Training
 

@@ -44,7 +44,7 @@ Limiting the preamp's bandwidth is the cheapest step. The 4 fF add about 21 ps t
 
 ## Design attempts
 
-We made two attempts in the comparator's cells. Both raise the preamp's gain at the same load drop and limit the bandwidth of the preamp's and the latches' outputs with capacitors (times cap_scale), and both bring the total under 1.5 mV at the five corners. We keep attempt 2, which has the larger margin and the shorter preamp time constant.
+We made two attempts in the comparator's cells. Both raise the preamp's gain at the same load drop and limit the bandwidth of the preamp's and the latches' outputs with capacitors (times cap_scale), and both bring the total under 1.5 mV at the five corners. Attempt 2 is the better one, but it gives a decision error in the lane at ss_hot, so neither is kept and the cells are as they were at commit 463bf02.
 
 | Change | Before (463bf02) | Attempt 1 (7326401) | Attempt 2 (8de0707) |
 |---|---|---|---|
@@ -94,3 +94,18 @@ The attempts have these further costs:
 - The 24-fin pair's source sits 25 mV higher, and the tail draws more current through its output conductance, so the preamp's output common mode falls by 4 to 5 mV. At ss_cold it is 0.506 V (0.511 V before) and the master's clock pair keeps 100.2 mV (102.7 mV before) in the noise bench's operating point. In the latch bench at -40 C that pair had 99.2 mV before and 96.9 mV now.
 - The mismatch draws keep the sigma of the 12-fin pair, so the model's offsets err high for the 24-fin pair.
 - No current is added. The capacitors come to 12 fF on each preamp and 8 fF on each latch, 0.78 pF over the slice's 28 comparators, times cap_scale.
+
+Lane at ss_hot with wire_cmp 1 (`signoff sim signoff/vibrad.toml lane --corner ss_hot --at wire_cmp=1`), at commit b6e95ce for attempt 2 (its cells differ from 8de0707 in a comment only) and on the scratch copy for the cells before:
+
+| Figure | Before | Attempt 2 |
+|---|---|---|
+| FS code, taps | 27, 1, 0 | 25, 1, 0 |
+| Bit errors in 127 bits, window errors | 0, 0 | 0, 0 |
+| Decision errors | 0 | 1 |
+| Lane margin (mV), margin error | 105.4, 3.48 % | 103.8, 3.12 % |
+| Held rms error (mV) | 6.53 | 6.22 |
+| Energy (pJ/bit) | 1.26 | 1.26 |
+
+The wrong bit is threshold +2 LSB of sub-ADC 3, whose held value was 86.5 mV against a threshold of 84.1 mV, 2.4 mV beyond it. Five more bits of that run are wrong by 1.5 to 1.7 mV, under the row's 2 mV. All six sit at the +2 and -2 LSB thresholds after a symbol of the other sign, which is the preamp's memory: with a 43 ps time constant the master still sees part of the preamp's lag on the previous symbol. Attempt 1, with 55 ps, was not run in the lane.
+
+So a capacitor on the preamp's outputs costs decisions long before it costs resolve time. The preamp's time constant must then stay near its former 6 ps, where its own term was 1.7 to 1.8 mV at the hot corners with the 12-fin pair. The next attempt should raise the preamp's gain further (the 24-fin pair at a higher tail current, which needs the master's data pair and the bias redesign to hold the common mode) and take the rest from the latch capacitors and larger coupling capacitors, with the lane at ss_hot as the first check.
