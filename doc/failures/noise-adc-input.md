@@ -1,0 +1,111 @@
+# Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV
+
+## What failed
+
+The model's error-rate estimates assume 1.5 mV rms of noise at the ADC input. The noise bench (`benches/noise.py`, runs of 2026-12-20 at commit c03e32f, `signoff sim signoff/vibrad.toml noise --corner CORNER`) gives more than that at four of the five corners, so the `adc_noise` row fails at tt, ss_cold, ss_hot and ff_hot:
+
+| Corner | Front end | Preamp reset | Hold short | Preamp | Master latch | Total (mV rms) |
+|---|---|---|---|---|---|---|
+| tt | 0.598 | 0.675 | 0.227 | 1.328 | 0.828 | 1.820 |
+| ss_cold | 0.504 | 0.567 | 0.192 | 1.100 | 0.656 | 1.501 |
+| ss_hot | 0.615 | 0.739 | 0.251 | 1.813 | 1.433 | 2.516 |
+| ff_cold | 0.596 | 0.635 | 0.212 | 1.038 | 0.548 | 1.477 |
+| ff_hot | 0.710 | 0.826 | 0.277 | 1.721 | 1.186 | 2.373 |
+
+Every term is referred to the held value. The terms are defined in the Peak-distortion model note, section Noise at the ADC input.
+
+## Cause
+
+The comparator costs the excess. The front end (termination, CTLE and T/H switch) and the two reset terms add to 0.78 to 1.12 mV, which fits at every corner. The preamp and the master latch add 1.17 to 2.31 mV on top.
+
+- The preamp's outputs carry only the master's data pair, the junctions and the wire behind 5.2 kohm, so they are wide-band. Integrated at the preamp's output, the centre preamp's own devices give 1.34 to 2.41 mV at the input. At the master's output at tt the input pair gives two thirds of the preamp's noise power and the load resistors the rest.
+- The preamp's gain is 2.33 (ss_hot) to 3.65 (ff_cold) and the master's in track 1.16 to 1.73, so the master's noise is divided by the preamp gain times k only (2.1 to 3.2). Its own devices give 0.55 to 1.43 mV at the input while it tracks. Its noise during regeneration is not simulated.
+- At the hot corners the preamp's gain is least and kT is largest, so both terms peak at ss_hot and ff_hot.
+
+## Attempts in the bench
+
+These changed only how the bench measures, toward the slice as it is wired. None brought the total under 1.5 mV.
+
+1. The preamp's noise was integrated at its own output, with the seven masters as its load. Its term was 1.71 mV at the input at tt, which with the front end (0.60 mV) and the reset (0.68 mV) makes 1.93 mV.
+2. The preamp's and the master's noise were integrated at the master's output, the master tracking at the latch clock levels of its clock buffer, which is the master's sampling bandwidth. The preamp's term fell to 1.37 mV and the master's own term (0.88 mV) appeared: 1.86 mV at tt.
+3. T/H 0 carries its whole sub-ADC, so each master is loaded by its slave and converter: 1.80 mV at tt, 1.49 at ss_cold, 2.49 at ss_hot, 1.46 at ff_cold and 2.36 at ff_hot. This is the bench as committed, with the hold short's kT/C (0.19 to 0.28 mV) added after it, which takes ss_cold just over 1.5 mV.
+
+## Proposed fix
+
+The cells are not changed here. Scratch runs of the bench at ss_hot on a copy of the sign-off netlist with capacitors (times cap_scale) added inside the cells (commit c03e32f, the committed cells untouched):
+
+| Change | Preamp | Master latch | Total (mV rms) |
+|---|---|---|---|
+| none | 1.813 | 1.433 | 2.516 |
+| 4 fF on each preamp output | 0.972 | 1.428 | 1.994 |
+| 4 fF on each preamp output and 2 fF on each master output | 0.906 | 0.959 | 1.652 |
+
+Limiting the preamp's bandwidth is the cheapest step. The 4 fF add about 21 ps to the preamp's output time constant (5.2 kohm), which must still settle in the 125 ps from the T/H's sampling edge to the master's, so the comparator and lane benches must confirm it. A capacitor on the master's outputs slows its regeneration as well. The remaining excess needs more preamp gain at the hot corners or larger coupling capacitors for the reset terms, and it is a change of the comparator's design. The design attempts below make that change.
+
+## Design attempts
+
+We made two attempts in the comparator's cells. Both raise the preamp's gain at the same load drop and limit the bandwidth of the preamp's and the latches' outputs with capacitors (times cap_scale), and both bring the total under 1.5 mV at the five corners. Attempt 2 is the better one, but it gives a decision error in the lane at ss_hot, so neither is kept and the cells are as they were at commit 463bf02.
+
+| Change | Before (463bf02) | Attempt 1 (7326401) | Attempt 2 (8de0707) |
+|---|---|---|---|
+| Preamp input pair | 12 fins | 24 fins | 24 fins |
+| Capacitor on each preamp output | none | 8 fF | 6 fF |
+| Capacitor on each latch output | none | 2 fF | 4 fF |
+
+The 24-fin pair carries 1.1 to 1.8 uA a fin over the corners, half the density of the 12-fin pair and nearer weak inversion, so its gm for the same tail current is higher. The preamp's gain in the noise bench rises from 2.33 to 2.94 at ss_hot and from 2.63 to 3.31 at ff_hot. The larger gates lower the least coupling ratio (0.915 to 0.889 at ss_hot, 0.895 to 0.856 at ff_hot), which raises the reset term by 1.5 to 3 %. The master and the slave are one cell, so the latch capacitors load the slave's outputs as well.
+
+Noise bench, `signoff sim signoff/vibrad.toml noise --corner CORNER` at each attempt's commit (runs of 2026-12-20 for attempt 1 and 2026-12-21 for attempt 2), in mV rms at the ADC input:
+
+| Corner | Attempt | Preamp gain | Least k | Preamp reset | Preamp | Master latch | Total |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 3.872 | 0.867 | 0.689 | 0.446 | 0.462 | 1.133 |
+| tt | 2 | 3.872 | 0.866 | 0.689 | 0.471 | 0.374 | 1.110 |
+| ss_cold | 1 | 4.278 | 0.878 | 0.577 | 0.344 | 0.344 | 0.923 |
+| ss_cold | 2 | 4.279 | 0.876 | 0.578 | 0.364 | 0.276 | 0.908 |
+| ss_hot | 1 | 2.939 | 0.890 | 0.749 | 0.588 | 0.783 | 1.395 |
+| ss_hot | 2 | 2.939 | 0.889 | 0.750 | 0.621 | 0.629 | 1.330 |
+| ff_cold | 1 | 4.771 | 0.838 | 0.653 | 0.371 | 0.317 | 1.026 |
+| ff_cold | 2 | 4.771 | 0.837 | 0.654 | 0.392 | 0.259 | 1.016 |
+| ff_hot | 1 | 3.312 | 0.857 | 0.844 | 0.626 | 0.704 | 1.469 |
+| ff_hot | 2 | 3.313 | 0.856 | 0.845 | 0.659 | 0.576 | 1.427 |
+
+The front end (0.50 to 0.69 mV) and the hold short (0.19 to 0.28 mV) are within 0.02 mV of their earlier values. With the comparator's terms at 0.5 to 0.9 mV, the front end and the reset now set the total, so a larger preamp or latch capacitor gains little: 10 fF on the preamp outputs and 3 fF on the latches gave 1.412 mV at ff_hot in a scratch run of attempt 1's cells.
+
+The other rows at ss_hot, each bench run at the attempt's commit with `signoff sim signoff/vibrad.toml BENCH --corner ss_hot` (the comparator bench with wire_cmp 1 and 2, the latch bench at -40 and 125 C). The "before" column comes from the same benches on a scratch copy with the cells of commit 463bf02.
+
+| Figure | Before | Attempt 1 | Attempt 2 |
+|---|---|---|---|
+| Resolve time, wire_cmp 1 and 2 (ps) | 361, 365 | 361, 365 | 361, 365 |
+| Slave time, wire_cmp 1 and 2 (ps) | 39.7, 41.7 | 71.3, 73.3 | 109, 111 |
+| Slave's least level in hold, wire_cmp 1 and 2 (mV) | 153.4, 163.5 | 212.7, 215.3 | 227.5, 228.8 |
+| Preamp gain in the comparator bench, wire_cmp 1 | 2.16 | 2.58 | 2.59 |
+| Latch swing at 125 and -40 C (mVppd) | 611.0, 770.2 | 610.5, 770.3 | 610.8, 770.5 |
+| Master's clock pair while it tracks, -40 C (mV) | 99.2 | 96.9 | 96.9 |
+| Model margin, least of draws A to C (mV) | not run | 63.3 | 63.0 |
+| Model timing margin (UI) | not run | 0.268 | 0.266 |
+
+The CI run in the Peak-distortion model note, section Results, on earlier cells, gave 65.2 mV and 0.260 UI at ss_hot, and the ladder linearity is 0.50 % in both attempts.
+
+The resolve time does not move, because the output changes when the retiming latch opens and the slave has decided well before that. The slave time (from the master's sampling edge to 125 mV at the slave) grows by 32 ps in attempt 1 and by 69 ps in attempt 2, which is what the latch capacitors cost. The slave also holds its decision through the hand-over with more to spare, which we put down to its outputs being slower to follow a master that flips at the crossing.
+
+The attempts have these further costs:
+
+- The preamp's output time constant, read from the load resistor's noise density at the preamp output in the noise runs, is 5 ps at tt and 6 ps at ss_hot before, 44 and 55 ps with 8 fF, and 35 and 43 ps with 6 fF. The preamp keeps e^(-125 ps/τ) of its lag at the T/H's sampling edge when the master samples, 5.5 % at ss_hot for attempt 2. The comparator bench holds its input through the whole track phase, so it cannot see that memory, and only the lane can.
+- The 24-fin pair's source sits 25 mV higher, and the tail draws more current through its output conductance, so the preamp's output common mode falls by 4 to 5 mV. At ss_cold it is 0.506 V (0.511 V before) and the master's clock pair keeps 100.2 mV (102.7 mV before) in the noise bench's operating point. In the latch bench at -40 C that pair had 99.2 mV before and 96.9 mV now.
+- The mismatch draws keep the sigma of the 12-fin pair, so the model's offsets err high for the 24-fin pair.
+- No current is added. The capacitors come to 12 fF on each preamp and 8 fF on each latch, 0.78 pF over the slice's 28 comparators, times cap_scale.
+
+Lane at ss_hot with wire_cmp 1 (`signoff sim signoff/vibrad.toml lane --corner ss_hot --at wire_cmp=1`), at commit b6e95ce for attempt 2 (its cells differ from 8de0707 in a comment only) and on the scratch copy for the cells before:
+
+| Figure | Before | Attempt 2 |
+|---|---|---|
+| FS code, taps | 27, 1, 0 | 25, 1, 0 |
+| Bit errors in 127 bits, window errors | 0, 0 | 0, 0 |
+| Decision errors | 0 | 1 |
+| Lane margin (mV), margin error | 105.4, 3.48 % | 103.8, 3.12 % |
+| Held rms error (mV) | 6.53 | 6.22 |
+| Energy (pJ/bit) | 1.26 | 1.26 |
+
+The wrong bit is threshold +2 LSB of sub-ADC 3, whose held value was 86.5 mV against a threshold of 84.1 mV, 2.4 mV beyond it. Five more bits of that run are wrong by 1.5 to 1.7 mV, under the row's 2 mV. All six sit at the +2 and -2 LSB thresholds after a symbol of the other sign, which is the preamp's memory: with a 43 ps time constant the master still sees part of the preamp's lag on the previous symbol. Attempt 1, with 55 ps, was not run in the lane.
+
+So a capacitor on the preamp's outputs costs decisions long before it costs resolve time. The preamp's time constant must then stay near its former 6 ps, where its own term was 1.7 to 1.8 mV at the hot corners with the 12-fin pair. The next attempt should raise the preamp's gain further (the 24-fin pair at a higher tail current, which needs the master's data pair and the bias redesign to hold the common mode) and take the rest from the latch capacitors and larger coupling capacitors, with the lane at ss_hot as the first check.
