@@ -212,10 +212,9 @@ def ladder_taps(setup):
             + " ".join(f"rp{j} rn{j}" for j in range(7)) + " vref_cm vbn vbp vdd 0 ladder",
             code_sources(0, setup.vdd),
             # The ladder's reference amplifiers need a shunt on every node to converge at ff_cold.
-            # Source stepping alone takes a fifth of the time of gmin stepping at each code. With
-            # the tighter tolerance its taps land within 19 uV of gmin stepping's, whose own
-            # result moves by 11 uV when its first iteration is skipped.
-            ".options rshunt=1e9 noopiter gminsteps=0 reltol=1e-4", ".control"]
+            # Gmin stepping stays here: with the constant-density bias, source stepping alone ground
+            # on for minutes at one code at tt, where gmin stepping takes the 64 codes in 85 s.
+            ".options rshunt=1e9", ".control"]
     for code in range(64):
         for i in range(6):
             body.append(f"alter vcode{i} dc = {setup.vdd if (code >> i) & 1 else 0}")
