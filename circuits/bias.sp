@@ -48,9 +48,17 @@ Rnt nnt vss {10k*res_scale}
 Nck vcm_clk vbp vdd vdd pmos_rvt l=20n nfin=4 asej=2.916e-15 adej=2.916e-15 psej=2.7e-07 pdej=2.7e-07 $ 40 uA
 Nckd vcm_clk vcm_clk vss vss nmos_rvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-07 pdej=4.86e-07 $ 5 uA/fin
 
+* LADDER CENTRE REPLICA
+* vref_cm follows an I R replica of the data path's loads rather than the divider, which the
+* ladder's code sweep needs: with the divider the operating point failed at some codes at tt,
+* ss_cold and ff_cold (NaN from the divider on), and converges at every code with the replica.
+Rrep vdd ny {12.5k*res_scale} $ 2 fins of density, 0.25 V below vdd at tt
+Rrepd ny nyd {7.5k*res_scale} $ replica drain near 0.3 V like the reference
+Nrep nyd vbn vss vss nmos_rvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+
 * LADDER CENTRE BUFFER
 Nca nca vref_cm nct vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
-Ncb ncg nset nct vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
+Ncb ncg ny nct vss nmos_slvt l=20n nfin=2 asej=1.458e-15 adej=1.458e-15 psej=1.62e-07 pdej=1.62e-07
 Ncla nca nca vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nclb ncg nca vdd vdd pmos_slvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07
 Nct nct vbn vss vss nmos_rvt l=20n nfin=1 asej=7.29e-16 adej=7.29e-16 psej=1.08e-07 pdej=1.08e-07 $ 10 uA
@@ -95,6 +103,8 @@ Cwnnt nnt vss {0.15f*cap_scale}
 Cwnca nca vss {0.15f*cap_scale}
 Cwncg ncg vss {0.15f*cap_scale}
 Cwnct nct vss {0.15f*cap_scale}
+Cwny ny vss {0.15f*cap_scale}
+Cwnyd nyd vss {0.15f*cap_scale}
 Cwnia nia vss {0.15f*cap_scale}
 Cwnig nig vss {0.15f*cap_scale}
 Cwnit nit vss {0.15f*cap_scale}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, P1 was found while wiring the slice, and the review of the first lane added L1 to L9. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, P1 was found while wiring the slice, and the review of the first lane added L1 to L9, and that of the trained lane L10 to L20. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
 
 Findings
 --------
@@ -28,8 +28,8 @@ Findings
    * - DR3
      - A preamp gain of 3 to 5 needs gm/Id above the weak-inversion limit at 0.665 V and 125 C.
      - serious
-     - The preamp output common mode is a designed interface level (at least 0.45 V at ss_cold) and its gain is about 1.5.
-     - The comparator bench prints the preamp gain (1.48 at tt). Each preamp pair compares one input with the reference of the same sign, so both stay near balance at every threshold. Per-draw offsets and the subadc_dnl row are not yet built.
+     - The preamp output common mode is a designed interface level (at least 0.45 V at ss_cold, and enough for 100 mV across the master's clock device), so the gain is what the load drop allows. The one-pair preamp with a sampled reference puts its whole 4.7 kohm load on one pair at balance at every threshold, which gives 2.0 to 3.0.
+     - The model bench prints the least preamp gain of its clocked staircase (preamp_gain_min) and the comparator bench prints each case's gain. The latch_clock_vds row holds the master's clock device at both temperature ends.
    * - DR4
      - At I R = 125 mV a side the latch's gm R is about 0.4 and it does not regenerate.
      - serious
@@ -44,7 +44,7 @@ Findings
      - A 100 nF coupling capacitor stores the first bit's level for 80,000 UI and shifts the eye for the whole run.
      - serious
      - The bench couples DC with the transmitter's common mode at vcm_in.
-     - The lane bench prints the pads' differential offset at the start (pad_offset_mv).
+     - pad_offset: the pads' differential offset over the 127 UI in which the compared bits pass them, less the same data through the channel into a DC-coupled load, so that a stored charge would show (L15). A netlist test checks that each pad reaches its gate of the CTLE's input pair through resistors alone, and planted series capacitors fail it.
    * - DR7
      - With LSB = h0/3 and 100 mV of h0 the ISI line leaves 9 mV against the 15 mV row.
      - serious
@@ -140,3 +140,58 @@ Findings
      - serious
      - After two recorded attempts that failed (a reference pair at 0.71 of the input pair's transconductance left the ladder no headroom above code 43 to 47; a degenerated differential-difference preamp had a gain of 0.46 to 0.59), the third is in the slice: one input pair whose gates take the held input through 20 fF coupling capacitors, with a reset while the T/H still holds and the master has latched (hold nodes shorted, gates tied to the crossed taps). Each comparator carries one draw. The comparator, sub-ADC and slice carry phase k's CMOS clock to the preamps, and the model takes its thresholds from a clocked staircase.
      - The thresholds bench of the input structure (thresholds_sampled, draws A to C through four T/Hs and clock buffers on the ladder): 0.34 to 0.40 LSB at all five corners, runs of 2026-12-20 behind the T/H's earlier sizing (8-fin switch, 15 fF); on the T/H as built only tt with draw A was rerun (0.382 LSB). The subadc_dnl row stays listed until the sub-ADC bench is built. The lane, comparator and latch rows on the new preamp (CI).
+   * - L10
+     - The bias set 0.357 vdd over 6.25 kohm x res_scale, so its density followed the supply and the resistors (8 to 12 uA a fin), and the ss_cold master latch's clock device had 99.2 mV at -40 C, under 0.1 V.
+     - serious
+     - The reference current is 0.63 of an lvt diode's gate voltage over Rref, with the diode fed from vdd (its start-up). It holds 0.84 to 0.95 of the rvt's peak-fT density at every corner, flat over temperature and within 3.5 % over supply. No element of the kit gives an absolute current per fin (every resistor follows res_scale and a MOS reference follows the process), so the density follows the peak, which moves from 9.6 (ss) to 12.9 uA a fin (ff); signoff/pending keeps that as bias-density. vref_cm comes from the divider, and the preamp loads went to 4.7 kohm for the clock device's headroom.
+     - The project row latch_clock_vds (latch bench, at least 100 mV at both temperature ends: 102.8 mV at ss and -40 C), the bias bench's density against the fT bench's peak (doc/plots/ft_density.png), and every row re-run on the new bias in the clean-clone CI run.
+   * - L11
+     - Both margins of model_agreement used the model's thresholds, and the held levels came no nearer than 20 to 54 mV to the thresholds in use, so a comparator tens of millivolts off changed nothing.
+     - serious
+     - The lane measures its thresholds in use on a short clocked staircase at the trained code with draw A (the in_use run) and takes its margin against them. The model keeps its own.
+     - model_agreement; the lane prints each threshold in use beside the model's and the worst deviation (0.49 mV at tt); a test shifts one threshold in use by 40 mV and sees the lane's margin move by 40 mV, and by nothing for an unused one.
+   * - L12
+     - Tracking re-rounded the taps against h1 and h2 from acquisition, so a loop acquired at ff_cold ended at ff_hot with 27.1 mV of rounding against 1.9 mV for a fresh training.
+     - serious
+     - In LOCKED the loop pins each other cluster in turn, with the DFE on and every word decided, at a level whose rounding stays within h0/2, and re-chooses cluster, level and taps from the fresh clusters.
+     - The logic bench's cases drift_ff and drift_ss (10^5 words from the cold to the hot case, 0 PRBS errors, ending at the fresh training's taps with the code within one step). The ramp rows are not yet built.
+   * - L13
+     - The load strobe into cap[1] came from the divider on cap[0] with 125 ps, against 120 to 155 ps of slow-corner flop, gate and setup.
+     - serious
+     - Each capture domain divides its own clock for its load strobe, the domains leave reset on one edge number through a relay whose paths have at least 250 ps, and word_clk is a flop of its own.
+     - The logic bench's case reset_release (the first words after release at eight instants across a word); a copy with cap[1]'s release one edge late fails it. flow_setup_slow is not yet built.
+   * - L14
+     - The comparator bench resolved thresholds 0 and +3 LSB of one sub-ADC, while the row reads every threshold.
+     - serious
+     - The bench runs all seven thresholds in both signs on four sub-ADCs, each behind its own T/H and clock buffer, each case after an opposite full-scale sample and held until t_s + 125 ps, and prints the worst and its threshold.
+     - comparator_resolve and comparator_resolve_wire2x (worst_threshold, worst_adc).
+   * - L15
+     - The staircase's wrong-decision count compared the preamp output's sign with a threshold found from that output, and pad_offset was read at the idle level into a symmetric receiver, so both were 0 by construction.
+     - serious
+     - The staircase counts the latches' captured decisions, read as the lane reads them, against the held level and each threshold. pad_offset is taken under the compared data, less the same data into a DC-coupled load.
+     - Tests with a known answer: one flipped capture counts 1 and an inverted record counts every decided sample; a stored offset of +3 or -2 mV is read back; planted series capacitors fail the netlist test.
+   * - L16
+     - CI took 40.1 minutes and 252 CPU-minutes before the sub-ADC bench, the circuit faults, the ramp and the flow.
+     - serious
+     - The model's staircase went from 20 levels to 14, the front-end runs without clocks step their sources, the sampler runs 2.6 ns and one pulse run steps at 10 ps; the lane's transmitter starts as soon as its first symbol meets running clocks, and its preamble is the channel's memory. The comparator bench's thresholds and resolve runs were cut to fit seven thresholds.
+     - Each bench's CPU and the whole run's wall time in the README's run table.
+   * - L17
+     - The slice's own noise was never compared with the 1.5 mV that the error-rate estimates assume.
+     - minor
+     - The noise bench sums the front end's .noise at a tracking T/H, the reset kT/C and the preamp and master latch noise of the least-coupled comparator.
+     - The project row adc_noise, in signoff/pending: 1.48 to 2.52 mV over the corners, the comparator's own noise the larger part. Two recorded design attempts (a 24-fin preamp pair with band-limiting capacitors) bring it to 1.33 mV or less, but the second gives one decision error in the lane at ss_hot, so neither is in the slice.
+   * - L18
+     - The clock buffer's coupling capacitors had no plate parasitics, so the preamp's reset started 8 ps later than with them at ff_cold.
+     - minor
+     - Every coupling capacitor has 10 % bottom plate on its driving side and 2 % top plate on its driven side. The bottom plate stretched the latch clock's crossing to 33 ps at ss_hot, and the slave lost its decision, so the CML stage now runs 1.2 mA into 375 ohm through 100 fF, which gives a 12 to 15 ps crossing.
+     - The comparator bench prints when each preamp's reset starts after its sampling edge (reset_after_edge_ps); the comparator and lane rows.
+   * - L19
+     - The lane decided bits without the RTL's bubble correction.
+     - minor
+     - The lane's decision applies the decoder's three-input majority and starts from the DFE's state after reset.
+     - A test runs vibrad_decoder and vibrad_dfe in Icarus on 384 bubbled codes at six tap settings and compares every decision with the lane's.
+   * - L20
+     - Records no longer described the slice: the DNL figures ran behind an earlier T/H, the eye and training plots predated the one-pair preamp, three tests could not fail and a failure note named files that were gone.
+     - minor
+     - Each citation says what was run, the plots are regenerated from named runs (make eye-plot, make training-plot), the tests fail on a wrong answer, and the note names the commit where the prototypes last stood.
+     - The sub-ADC bench (subadc_dnl), not yet built; the thresholds bench on the T/H as built gave 0.382, 0.345 and 0.342 LSB for draws A to C at tt (commit 34c2c8b).
