@@ -27,31 +27,49 @@ Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 * DATA
 * The CTLE sits at its own operating point and sets the common mode and source impedance. Each T/H
 * has its own stimulus in series with the CTLE's outputs, so that each sub-ADC runs its own cases.
-* T/H k samples at t_k = tk + k x 125 ps and every 500 ps after. Its levels for the samples at t_k
-* and t_k + 1 ns arrive as it opens, a whole track phase ahead, and the opposite full scale that
-* stands before, between and after them arrives just after its sub-ADC's sampling edge.
+* T/H k samples at t_k = tk + k x 125 ps and every 500 ps after. It takes its rising cases at t_k and
+* t_k + 1 ns after the low full scale, and its falling ones at t_k + 2 ns and t_k + 3 ns after the
+* high full scale. Each level arrives as the T/H opens, a whole track phase ahead, and the full scale
+* that follows it arrives just after its sub-ADC's sampling edge.
 .param tk=1370.83p t1={tk+125p} t2={tk+250p} t3={tk+375p}
-.param opposite0=0 level0_0=0 level0_2=0
-.param opposite1=0 level1_0=0 level1_2=0
-.param opposite2=0 level2_0=0 level2_2=0
-.param opposite3=0 level3_0=0 level3_2=0
+.param fs=0.2
+.param level0_0=0 level0_2=0 level0_4=0 level0_6=0
+.param level1_0=0 level1_2=0 level1_4=0 level1_6=0
+.param level2_0=0 level2_2=0 level2_4=0 level2_6=0
+.param level3_0=0 level3_2=0 level3_4=0 level3_6=0
 Xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle
-Vstimp0 thp0 ctp pwl(0 {opposite0/2} {tk-275p} {opposite0/2} {tk-225p} {level0_0/2} {tk+137.5p} {level0_0/2} {tk+187.5p} {opposite0/2}
-+ {tk+725p} {opposite0/2} {tk+775p} {level0_2/2} {tk+1137.5p} {level0_2/2} {tk+1187.5p} {opposite0/2})
-Vstimn0 thn0 ctn pwl(0 {-opposite0/2} {tk-275p} {-opposite0/2} {tk-225p} {-level0_0/2} {tk+137.5p} {-level0_0/2} {tk+187.5p} {-opposite0/2}
-+ {tk+725p} {-opposite0/2} {tk+775p} {-level0_2/2} {tk+1137.5p} {-level0_2/2} {tk+1187.5p} {-opposite0/2})
-Vstimp1 thp1 ctp pwl(0 {opposite1/2} {t1-275p} {opposite1/2} {t1-225p} {level1_0/2} {t1+137.5p} {level1_0/2} {t1+187.5p} {opposite1/2}
-+ {t1+725p} {opposite1/2} {t1+775p} {level1_2/2} {t1+1137.5p} {level1_2/2} {t1+1187.5p} {opposite1/2})
-Vstimn1 thn1 ctn pwl(0 {-opposite1/2} {t1-275p} {-opposite1/2} {t1-225p} {-level1_0/2} {t1+137.5p} {-level1_0/2} {t1+187.5p} {-opposite1/2}
-+ {t1+725p} {-opposite1/2} {t1+775p} {-level1_2/2} {t1+1137.5p} {-level1_2/2} {t1+1187.5p} {-opposite1/2})
-Vstimp2 thp2 ctp pwl(0 {opposite2/2} {t2-275p} {opposite2/2} {t2-225p} {level2_0/2} {t2+137.5p} {level2_0/2} {t2+187.5p} {opposite2/2}
-+ {t2+725p} {opposite2/2} {t2+775p} {level2_2/2} {t2+1137.5p} {level2_2/2} {t2+1187.5p} {opposite2/2})
-Vstimn2 thn2 ctn pwl(0 {-opposite2/2} {t2-275p} {-opposite2/2} {t2-225p} {-level2_0/2} {t2+137.5p} {-level2_0/2} {t2+187.5p} {-opposite2/2}
-+ {t2+725p} {-opposite2/2} {t2+775p} {-level2_2/2} {t2+1137.5p} {-level2_2/2} {t2+1187.5p} {-opposite2/2})
-Vstimp3 thp3 ctp pwl(0 {opposite3/2} {t3-275p} {opposite3/2} {t3-225p} {level3_0/2} {t3+137.5p} {level3_0/2} {t3+187.5p} {opposite3/2}
-+ {t3+725p} {opposite3/2} {t3+775p} {level3_2/2} {t3+1137.5p} {level3_2/2} {t3+1187.5p} {opposite3/2})
-Vstimn3 thn3 ctn pwl(0 {-opposite3/2} {t3-275p} {-opposite3/2} {t3-225p} {-level3_0/2} {t3+137.5p} {-level3_0/2} {t3+187.5p} {-opposite3/2}
-+ {t3+725p} {-opposite3/2} {t3+775p} {-level3_2/2} {t3+1137.5p} {-level3_2/2} {t3+1187.5p} {-opposite3/2})
+Vstimp0 thp0 ctp pwl(0 {-fs/2} {tk-275p} {-fs/2} {tk-225p} {level0_0/2} {tk+137.5p} {level0_0/2} {tk+187.5p}
++ {-fs/2} {tk+725p} {-fs/2} {tk+775p} {level0_2/2} {tk+1137.5p} {level0_2/2} {tk+1187.5p} {fs/2} {tk+1725p}
++ {fs/2} {tk+1775p} {level0_4/2} {tk+2137.5p} {level0_4/2} {tk+2187.5p} {fs/2} {tk+2725p} {fs/2} {tk+2775p}
++ {level0_6/2} {tk+3137.5p} {level0_6/2} {tk+3187.5p} {fs/2})
+Vstimn0 thn0 ctn pwl(0 {fs/2} {tk-275p} {fs/2} {tk-225p} {-level0_0/2} {tk+137.5p} {-level0_0/2} {tk+187.5p}
++ {fs/2} {tk+725p} {fs/2} {tk+775p} {-level0_2/2} {tk+1137.5p} {-level0_2/2} {tk+1187.5p} {-fs/2} {tk+1725p}
++ {-fs/2} {tk+1775p} {-level0_4/2} {tk+2137.5p} {-level0_4/2} {tk+2187.5p} {-fs/2} {tk+2725p} {-fs/2}
++ {tk+2775p} {-level0_6/2} {tk+3137.5p} {-level0_6/2} {tk+3187.5p} {-fs/2})
+Vstimp1 thp1 ctp pwl(0 {-fs/2} {t1-275p} {-fs/2} {t1-225p} {level1_0/2} {t1+137.5p} {level1_0/2} {t1+187.5p}
++ {-fs/2} {t1+725p} {-fs/2} {t1+775p} {level1_2/2} {t1+1137.5p} {level1_2/2} {t1+1187.5p} {fs/2} {t1+1725p}
++ {fs/2} {t1+1775p} {level1_4/2} {t1+2137.5p} {level1_4/2} {t1+2187.5p} {fs/2} {t1+2725p} {fs/2} {t1+2775p}
++ {level1_6/2} {t1+3137.5p} {level1_6/2} {t1+3187.5p} {fs/2})
+Vstimn1 thn1 ctn pwl(0 {fs/2} {t1-275p} {fs/2} {t1-225p} {-level1_0/2} {t1+137.5p} {-level1_0/2} {t1+187.5p}
++ {fs/2} {t1+725p} {fs/2} {t1+775p} {-level1_2/2} {t1+1137.5p} {-level1_2/2} {t1+1187.5p} {-fs/2} {t1+1725p}
++ {-fs/2} {t1+1775p} {-level1_4/2} {t1+2137.5p} {-level1_4/2} {t1+2187.5p} {-fs/2} {t1+2725p} {-fs/2}
++ {t1+2775p} {-level1_6/2} {t1+3137.5p} {-level1_6/2} {t1+3187.5p} {-fs/2})
+Vstimp2 thp2 ctp pwl(0 {-fs/2} {t2-275p} {-fs/2} {t2-225p} {level2_0/2} {t2+137.5p} {level2_0/2} {t2+187.5p}
++ {-fs/2} {t2+725p} {-fs/2} {t2+775p} {level2_2/2} {t2+1137.5p} {level2_2/2} {t2+1187.5p} {fs/2} {t2+1725p}
++ {fs/2} {t2+1775p} {level2_4/2} {t2+2137.5p} {level2_4/2} {t2+2187.5p} {fs/2} {t2+2725p} {fs/2} {t2+2775p}
++ {level2_6/2} {t2+3137.5p} {level2_6/2} {t2+3187.5p} {fs/2})
+Vstimn2 thn2 ctn pwl(0 {fs/2} {t2-275p} {fs/2} {t2-225p} {-level2_0/2} {t2+137.5p} {-level2_0/2} {t2+187.5p}
++ {fs/2} {t2+725p} {fs/2} {t2+775p} {-level2_2/2} {t2+1137.5p} {-level2_2/2} {t2+1187.5p} {-fs/2} {t2+1725p}
++ {-fs/2} {t2+1775p} {-level2_4/2} {t2+2137.5p} {-level2_4/2} {t2+2187.5p} {-fs/2} {t2+2725p} {-fs/2}
++ {t2+2775p} {-level2_6/2} {t2+3137.5p} {-level2_6/2} {t2+3187.5p} {-fs/2})
+Vstimp3 thp3 ctp pwl(0 {-fs/2} {t3-275p} {-fs/2} {t3-225p} {level3_0/2} {t3+137.5p} {level3_0/2} {t3+187.5p}
++ {-fs/2} {t3+725p} {-fs/2} {t3+775p} {level3_2/2} {t3+1137.5p} {level3_2/2} {t3+1187.5p} {fs/2} {t3+1725p}
++ {fs/2} {t3+1775p} {level3_4/2} {t3+2137.5p} {level3_4/2} {t3+2187.5p} {fs/2} {t3+2725p} {fs/2} {t3+2775p}
++ {level3_6/2} {t3+3137.5p} {level3_6/2} {t3+3187.5p} {fs/2})
+Vstimn3 thn3 ctn pwl(0 {fs/2} {t3-275p} {fs/2} {t3-225p} {-level3_0/2} {t3+137.5p} {-level3_0/2} {t3+187.5p}
++ {fs/2} {t3+725p} {fs/2} {t3+775p} {-level3_2/2} {t3+1137.5p} {-level3_2/2} {t3+1187.5p} {-fs/2} {t3+1725p}
++ {-fs/2} {t3+1775p} {-level3_4/2} {t3+2137.5p} {-level3_4/2} {t3+2187.5p} {-fs/2} {t3+2725p} {-fs/2}
++ {t3+2775p} {-level3_6/2} {t3+3137.5p} {-level3_6/2} {t3+3187.5p} {-fs/2})
 
 * TRACK AND HOLDS
 Xth0 thp0 thn0 cap0 cmosb0 hp0 hn0 vdd 0 track_hold
@@ -118,6 +136,7 @@ Ccap3 cap3 0 2f
 
 .csparam wire_factor = {wire_cmp}
 .csparam t_sample = {tk}
+.csparam full_scale = {fs}
 * A shunt on every node, 100 Mohm, which the operating point needs at the cold corners, and KLU.
 .options rshunt=1e8 klu
 
@@ -196,14 +215,15 @@ echo "wire_factor = $&wire_factor"
 * CASES
 * Each sub-ADC runs one or two thresholds in each sign: 3 and 6, 4 and 0, 5 and 1, and 2 rising on
 * sub-ADCs 0 to 3, and their mirrors (6-j) falling. Threshold j is ladder pair j, from -3 LSB (j = 0)
-* to +3 LSB (j = 6), and worst_threshold prints j. The first case of each T/H is sampled at
-* t_k = tk + k x 125 ps and the second 1 ns later.
+* to +3 LSB (j = 6), and worst_threshold prints j. The first rising case of each T/H is sampled at
+* t_k = tk + k x 125 ps and the second 1 ns later, and each falling case 2 ns after its mirror.
 set cases = ( 1 2 3 4 5 6 7 )
 set adc_of = ( 0 0 1 1 2 2 3 )
 set latch_of = ( 1 1 2 2 3 3 0 )
 set rise_of = ( 3 6 4 0 5 1 2 )
 set fall_of = ( 3 0 2 6 1 5 4 )
 set slot_of = ( 0 2 0 2 0 2 0 )
+set fall_slot_of = ( 4 6 4 6 4 6 4 )
 let reference = vector(7)
 let applied_low = vector(8)
 let held_low = vector(8)
@@ -211,12 +231,12 @@ let preamp_low = vector(8)
 let slope = vector(8)
 let threshold = vector(8)
 let gain = vector(8)
-let level = vector(8)
-let overdrive = vector(8)
+let level_rise = vector(8)
+let level_fall = vector(8)
+let overdrive_rise = vector(8)
+let overdrive_fall = vector(8)
 let held_rise = vector(8)
-let full_scale = 0.2
-let target = 2m
-let tolerance = 50u
+let aim = 1.8m
 set broken = 0
 
 * REFERENCES AT THE OPERATING POINT
@@ -231,15 +251,16 @@ destroy $curplot
 * THRESHOLDS
 * The preamp divides the reference by its coupling ratio and keeps a little of the sample before, so
 * each threshold is found on the slice's own preamp, in the sequence of the resolve run. Two runs up
-* to the last sampling edge hold each rising case at its reference over 0.89, less and plus 4 mV,
-* and the threshold is where the preamp's output at the master's sampling edge crosses zero. The
-* same two runs map the applied level to the held one, with the other T/Hs' kicks on the CTLE. The
-* falling cases are the mirror image of the rising ones (every stimulus negated, each threshold j
-* traded for 6-j), so these runs serve both signs.
+* to the last rising sampling edge hold each rising case at its reference over 0.89, less and plus
+* 4 mV, and the threshold is where the preamp's output at the master's sampling edge crosses zero.
+* The same two runs map the applied level to the held one, with the other T/Hs' kicks on the CTLE.
+* The falling cases are the mirror image of the rising ones (every stimulus negated, each threshold j
+* traded for 6-j, the high full scale before them), so their levels are the negated rising ones.
+let low_fs = -full_scale
 foreach k 0 1 2 3
-  let low_fs = -full_scale
-  alterparam opposite$k = $&low_fs
   alterparam level{$k}_2 = $&low_fs
+  alterparam level{$k}_4 = $&full_scale
+  alterparam level{$k}_6 = $&full_scale
 end
 foreach probe 1 2
   foreach i $cases
@@ -269,7 +290,8 @@ foreach probe 1 2
       let const.gain[$i] = (preamp-const.preamp_low[$i])/(held-const.held_low[$i])
       let const.threshold[$i] = const.held_low[$i]-const.preamp_low[$i]/const.gain[$i]
       let const.slope[$i] = 8m/(held-const.held_low[$i])
-      let const.level[$i] = const.applied_low[$i]+(const.threshold[$i]+target-const.held_low[$i])*const.slope[$i]
+      let const.level_rise[$i] = const.applied_low[$i]+(const.threshold[$i]+aim-const.held_low[$i])*const.slope[$i]
+      let const.level_fall[$i] = const.level_rise[$i]
       let threshold_mv = const.threshold[$i]*1000
       echo "threshold_mv_adc{$k}_th{$j} = $&threshold_mv"
       if const.gain[$i] lt 0.5
@@ -284,12 +306,88 @@ let gain_least = vecmin(const.gain[1,7])
 echo "preamp_gain_least = $&gain_least"
 
 * RESOLVE
-* Every case of one sign runs at once, each T/H at the opposite full scale before, between and after
-* its cases. A run whose preamp outputs at the sampling edge, over their gains, are not all within
-* 50 uV of 2 mV beyond the threshold is trimmed and repeated, twice at most.
+* Every case runs at once, each T/H at the low full scale before and between its rising cases and at
+* the high one before, between and after its falling cases. The overdrive is the preamp's output at
+* the sampling edge over its gain. A run is accepted when every overdrive lies between 1.6 and
+* 2.0 mV, and otherwise each case is trimmed towards 1.8 mV and the run repeated, twice at most. An
+* overdrive under 2 mV is the harder case, so the figure stays on the safe side.
 * The time step is capped at 2 ps. A case resolves when its output reaches 0.2 or 0.8 vdd on the
 * right side, read between time points, and stays there until the retiming latch reopens, 750 ps
 * after the sampling edge. One that never does prints 750 ps.
+set accepted = 0
+set attempt = 0
+repeat 3
+  if $accepted eq 0
+    let count = $attempt + 1
+    set attempt = $&count
+    if $attempt gt 1
+      destroy $curplot
+    end
+    foreach k 0 1 2 3
+      alterparam level{$k}_2 = $&low_fs
+      alterparam level{$k}_6 = $&full_scale
+    end
+    foreach i $cases
+      set k = $adc_of[$i]
+      let case_level = const.level_rise[$i]
+      alterparam level{$k}_$slot_of[$i] = $&case_level
+      let case_level = -const.level_fall[$i]
+      alterparam level{$k}_$fall_slot_of[$i] = $&case_level
+    end
+    reset
+    tran 0.5p 5.425n 0 2p
+    foreach sense 1 -1
+      foreach i $cases
+        set k = $adc_of[$i]
+        if $sense eq 1
+          set sign_name = rise
+          set j = $rise_of[$i]
+          set slot = $slot_of[$i]
+        else
+          set sign_name = fall
+          set j = $fall_of[$i]
+          set slot = $fall_slot_of[$i]
+        end
+        set latch = $latch_of[$i]
+        let clock = v(lckp{$latch})-v(lckn{$latch})
+        let preamp_wave = v(xadc{$k}.xc{$j}.pre_p)-v(xadc{$k}.xc{$j}.pre_n)
+        let start = t_sample + $k * 125p + $slot * 500p
+        meas tran edge when clock=0 fall=1 td=$&start
+        meas tran preamp find preamp_wave at=$&edge
+        let const.overdrive_{$sign_name}[$i] = ($sense)*preamp/const.gain[$i]
+      end
+    end
+    let overdrive_least = vecmin(const.overdrive_rise[1,7])
+    let overdrive_most = vecmax(const.overdrive_rise[1,7])
+    if vecmin(const.overdrive_fall[1,7]) lt overdrive_least
+      let overdrive_least = vecmin(const.overdrive_fall[1,7])
+    end
+    if vecmax(const.overdrive_fall[1,7]) gt overdrive_most
+      let overdrive_most = vecmax(const.overdrive_fall[1,7])
+    end
+    if overdrive_least ge 1.6m
+      if overdrive_most le 2m
+        set accepted = 1
+      end
+    end
+    if $accepted eq 0
+      foreach i $cases
+        let const.level_rise[$i] = const.level_rise[$i]+(aim-const.overdrive_rise[$i])*const.slope[$i]
+        let const.level_fall[$i] = const.level_fall[$i]+(aim-const.overdrive_fall[$i])*const.slope[$i]
+      end
+    end
+  end
+end
+if $accepted eq 0
+  echo "comparator bench: some case stays outside 1.6 to 2.0 mV beyond its threshold after three runs"
+  set broken = 1
+end
+echo "resolve_runs = $attempt"
+let least_mv = overdrive_least*1000
+let most_mv = overdrive_most*1000
+echo "overdrive_least_mv = $&least_mv"
+echo "overdrive_largest_mv = $&most_mv"
+
 set worst = -1
 set worst_threshold = -1
 set worst_adc = -1
@@ -297,73 +395,23 @@ set least_reset = 1000
 set worst_slave = 0
 set least_hold = 10000
 foreach sense 1 -1
-  if $sense eq 1
-    set sign_name = rise
-  else
-    set sign_name = fall
-  end
-  set trimmed = 0
-  set attempt = 0
-  repeat 3
-    if $trimmed eq 0
-      let count = $attempt + 1
-      set attempt = $&count
-      if $attempt gt 1
-        destroy $curplot
-      end
-      let opposite_fs = -($sense)*full_scale
-      foreach k 0 1 2 3
-        alterparam opposite$k = $&opposite_fs
-        alterparam level{$k}_2 = $&opposite_fs
-      end
-      foreach i $cases
-        set k = $adc_of[$i]
-        let case_level = ($sense)*const.level[$i]
-        alterparam level{$k}_$slot_of[$i] = $&case_level
-      end
-      reset
-      tran 0.5p 3.55n 0 2p
-      set trimmed = 1
-      foreach i $cases
-        set k = $adc_of[$i]
-        if $sense eq 1
-          set j = $rise_of[$i]
-        else
-          set j = $fall_of[$i]
-        end
-        set latch = $latch_of[$i]
-        let clock = v(lckp{$latch})-v(lckn{$latch})
-        let preamp_wave = v(xadc{$k}.xc{$j}.pre_p)-v(xadc{$k}.xc{$j}.pre_n)
-        let start = t_sample + $k * 125p + $slot_of[$i] * 500p
-        meas tran edge when clock=0 fall=1 td=$&start
-        meas tran preamp find preamp_wave at=$&edge
-        let const.overdrive[$i] = ($sense)*preamp/const.gain[$i]
-        if abs(const.overdrive[$i]-target) gt tolerance
-          set trimmed = 0
-          let const.level[$i] = const.level[$i]+(target-const.overdrive[$i])*const.slope[$i]
-        end
-      end
-    end
-  end
-  if $trimmed eq 0
-    echo "comparator bench: the $sign_name cases stay more than 50 uV from 2 mV beyond their thresholds after three runs"
-    set broken = 1
-  end
-  echo "resolve_runs_$sign_name = $attempt"
-
   foreach i $cases
     set k = $adc_of[$i]
     if $sense eq 1
+      set sign_name = rise
       set j = $rise_of[$i]
+      set slot = $slot_of[$i]
     else
+      set sign_name = fall
       set j = $fall_of[$i]
+      set slot = $fall_slot_of[$i]
     end
     set latch = $latch_of[$i]
     set name = adc{$k}_th{$j}_$sign_name
     let clock = v(lckp{$latch})-v(lckn{$latch})
-    let start = t_sample + $k * 125p + $slot_of[$i] * 500p
+    let start = t_sample + $k * 125p + $slot * 500p
     meas tran edge when clock=0 fall=1 td=$&start
-    let overdrive_mv = const.overdrive[$i]*1000
+    let overdrive_mv = const.overdrive_{$sign_name}[$i]*1000
     echo "overdrive_mv_$name = $&overdrive_mv"
 
     * held value against the rising case that it mirrors
@@ -427,14 +475,6 @@ foreach sense 1 -1
     end
     if slave_hold lt $least_hold
       set least_hold = $&slave_hold
-    end
-  end
-  destroy $curplot
-
-  * the falling run starts from each case's own overdrive in the rising one
-  if $sense eq 1
-    foreach i $cases
-      let const.level[$i] = const.level[$i]+(target-const.overdrive[$i])*const.slope[$i]
     end
   end
 end
