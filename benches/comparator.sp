@@ -335,7 +335,7 @@ repeat 3
       alterparam level{$k}_$fall_slot_of[$i] = $&case_level
     end
     reset
-    tran 0.5p 5.425n 0 2p
+    tran 0.5p 5.55n 0 2p
     foreach sense 1 -1
       foreach i $cases
         set k = $adc_of[$i]
