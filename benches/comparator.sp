@@ -236,7 +236,7 @@ let level_fall = vector(8)
 let overdrive_rise = vector(8)
 let overdrive_fall = vector(8)
 let held_rise = vector(8)
-let aim = 1.8m
+let aim = 1.75m
 set broken = 0
 
 * REFERENCES AT THE OPERATING POINT
@@ -308,9 +308,11 @@ echo "preamp_gain_least = $&gain_least"
 * RESOLVE
 * Every case runs at once, each T/H at the low full scale before and between its rising cases and at
 * the high one before, between and after its falling cases. The overdrive is the preamp's output at
-* the sampling edge over its gain. A run is accepted when every overdrive lies between 1.6 and
-* 2.0 mV, and otherwise each case is trimmed towards 1.8 mV and the run repeated, twice at most. An
-* overdrive under 2 mV is the harder case, so the figure stays on the safe side.
+* the sampling edge over its gain. A run is accepted when every overdrive lies between 1.5 and
+* 2.0 mV, and otherwise each case is trimmed towards 1.75 mV and the run repeated, twice at most.
+* An overdrive under 2 mV is the harder case, so the figure stays on the safe side. The window is
+* wide because the falling cases come 2 ns after the rising ones whose mirror sets their levels, and
+* they land up to 0.18 mV from their aim at tt.
 * The time step is capped at 2 ps. A case resolves when its output reaches 0.2 or 0.8 vdd on the
 * right side, read between time points, and stays there until the retiming latch reopens, 750 ps
 * after the sampling edge. One that never does prints 750 ps.
@@ -365,7 +367,10 @@ repeat 3
     if vecmax(const.overdrive_fall[1,7]) gt overdrive_most
       let overdrive_most = vecmax(const.overdrive_fall[1,7])
     end
-    if overdrive_least ge 1.6m
+    let least_mv = overdrive_least*1000
+    let most_mv = overdrive_most*1000
+    echo "resolve run $attempt: overdrive from $&least_mv to $&most_mv mV"
+    if overdrive_least ge 1.5m
       if overdrive_most le 2m
         set accepted = 1
       end
@@ -379,12 +384,10 @@ repeat 3
   end
 end
 if $accepted eq 0
-  echo "comparator bench: some case stays outside 1.6 to 2.0 mV beyond its threshold after three runs"
+  echo "comparator bench: some case stays outside 1.5 to 2.0 mV beyond its threshold after three runs"
   set broken = 1
 end
 echo "resolve_runs = $attempt"
-let least_mv = overdrive_least*1000
-let most_mv = overdrive_most*1000
 echo "overdrive_least_mv = $&least_mv"
 echo "overdrive_largest_mv = $&most_mv"
 
