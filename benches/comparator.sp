@@ -310,9 +310,9 @@ echo "preamp_gain_least = $&gain_least"
 * the high one before, between and after its falling cases. The overdrive is the preamp's output at
 * the sampling edge over its gain. A run is accepted when every overdrive lies between 1.5 and
 * 2.0 mV, and otherwise each case is trimmed towards 1.75 mV and the run repeated, twice at most.
-* An overdrive under 2 mV is the harder case, so the figure stays on the safe side. The window is
-* wide because the falling cases come 2 ns after the rising ones whose mirror sets their levels, and
-* they land up to 0.18 mV from their aim at tt.
+* An overdrive under 2 mV is the harder case, so the figure stays on the safe side. The falling
+* levels come from the rising cases' mirror 2 ns earlier, after a long low full scale, and at
+* ss_hot they land up to 4.6 mV short of their aim, so that corner needs a second run.
 * The time step is capped at 2 ps. A case resolves when its output reaches 0.2 or 0.8 vdd on the
 * right side, read between time points, and stays there until the retiming latch reopens, 750 ps
 * after the sampling edge. One that never does prints 750 ps.
