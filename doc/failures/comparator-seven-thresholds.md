@@ -49,7 +49,7 @@ A run is now an operating point, the two threshold runs of 2.8 ns and one to thr
 
 The two threshold runs stay separate. In a single run the second probe of a T/H's first threshold would have the other threshold's probe two samples before it, where the resolve case has the low full scale, and that sequence gave the low gains described above. The gain sets the reported overdrive, so both of its probes must have the samples before them that the resolve case has.
 
-In the first run the rising cases land within 0.05 mV of their aim at tt and within 0.23 mV at ss_hot with wire_cmp = 2. The falling ones land worse. Their levels come from the rising cases' mirror, which follows a long low full scale from the operating point, while each falling case follows a single high full-scale sample after the rising ones. At tt they land 0.09 mV below to 0.18 mV above their aim, but at ss_hot with wire_cmp = 2 four of the seven lie 0.7 to 4.6 mV short of it, three of them on the wrong side of their thresholds. The first run at commit 8a18f70 spans -2.80 to 2.03 mV. That corner needs a second run, after which every case lies within 0.18 mV of its aim at both commits. The overdrive is read from the preamp in the resolve run itself, so the landing moves only the aim and never the figure.
+In the first run at commit addee6d the rising cases land within 0.05 mV of their aim at tt and within 0.23 mV at ss_hot with wire_cmp = 2. The falling ones land worse. Their levels come from the rising cases' mirror, which follows a long low full scale from the operating point, while each falling case follows a single high full-scale sample after the rising ones. At tt they land 0.09 mV below to 0.18 mV above their aim, but at ss_hot with wire_cmp = 2 four of the seven lie 0.7 to 4.6 mV short of it, three of them on the wrong side of their thresholds. The first run at commit 8a18f70 spans -2.80 to 2.03 mV. That corner needs a second run, after which every case lies within 0.18 mV of its aim at both commits. The overdrive is read from the preamp in the resolve run itself, so the landing moves only the aim and never the figure.
 
 The figure does not follow the overdrive. The worst case at tt (threshold 3 on sub-ADC 0) gives 327.233 ps at 1.998 mV of overdrive in the old bench and at 1.798 and 1.748 mV in the new one (commits addee6d and 8a18f70), and the worst at ss_hot with wire_cmp = 2 gives 367.391 ps against 367.4 ps.
 
