@@ -19,7 +19,7 @@ The slice is built from nine leaf cells, one subcircuit a file in `circuits/`, a
 | `vbp` | gate of a `pmos_rvt` mirror, source at `vdd`, that carries the same current per fin at a 0.3 V drain |
 | `vcm_clk` | gate voltage of a diode-connected `nmos_rvt` at half the mirror density, the latch clock common mode (0.40 V at tt, 0.37 to 0.42 V over the corners) |
 | `vcm_in` | pad and CTLE input common mode, 0.714 `vdd` (0.495 V at tt) |
-| `vref_cm` | ladder centre, 0.643 `vdd` (0.447 V at tt, 0.421 V at ss_hot), near the CTLE output common mode |
+| `vref_cm` | ladder centre, `vdd` less an I R replica of two fins of the reference density through 12.5 kohm x `res_scale` (about 0.45 V at tt), near the CTLE output common mode |
 
 The mirror current is 0.63 of an `nmos_lvt` diode's gate voltage over a resistor. It holds over supply (3.5 % a side at tt) and temperature and sits at 0.84 to 0.95 of the `nmos_rvt` peak-fT density at every corner, which moves with process from 9.6 to 12.9 uA per fin. Every I R drop in the slice is a fixed fraction of that gate voltage, so it holds to a few percent over the corners.
 

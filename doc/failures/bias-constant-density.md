@@ -58,6 +58,8 @@ The CTLE bench (commit beaa437) gives 8.36, 7.80, 6.33, 9.53 and 7.96 dB of peak
 
 The model bench at ss_hot (circuits of commit beaa437) gives 67.1 mV of equalised margin against 15 mV, where it was 65.2 mV, and 0.61 % of ladder linearity against 2 %, at FS code 27.
 
-## Open: the model bench at tt
+## The model bench's ladder sweep and the replica
 
-The model bench at tt on the same circuits stops in its ladder code sweep (the ladder and the bias cell alone, one operating point a code): one code's operating point ends with "Transient op failed, timestep too small" and NaN from the bias cell's divider node on. It is the same failure as the latch bench's at ss, -40 C, and holding the bias cell's divider levels during the operating point is the fix that worked there, but the sweep is in the model's script, not in a deck of this cell. Until it is fixed, the model bench does not run at tt, so eq_margin and ladder_linearity have no tt figure on this bias. Run alone on the bias cell with `vref_cm` taken from the old I R replica (20 uA through 12.5 kohm x `res_scale` from `vdd`) instead of the divider, the same tt ladder sweep converges at every code; that change has not been run on the other benches.
+The model bench at tt on the circuits of commit beaa437 stopped in its ladder code sweep (the ladder and the bias cell alone, one operating point a code): the operating point at code 29 ended with "Transient op failed, timestep too small" and NaN from the bias cell's divider node on. The same sweep failed at codes 19, 23 and 24 at ff_cold and ran past the bench's time-out at ss_cold. It failed with gmin stepping and with source stepping alone, and a lone operating point at code 29 converged or not with changes as small as the shunt's value, so the sweep was not robust with `vref_cm` on the divider.
+
+`vref_cm` now follows an I R replica again (two fins of the reference density through 12.5 kohm x `res_scale` from `vdd`, commit 8cd3cd5). With the constant-density reference that drop is a fixed fraction of the lvt diode's gate voltage, as every other I R drop in the slice is, so the replica sits within about 12 mV of 0.643 `vdd` at every corner. The ladder sweep then converged at all 64 codes at tt, ss_cold and ff_cold (a copy of each corner's sweep deck with the replica, 41 to 93 CPU-seconds), and the model bench ran to its end at all five corners (make cases on commit 8cd3cd5: eq_margin 78.1, 97.6, 67.0, 74.4 and 49.3 mV, ladder linearity 0.22 to 0.83 %). The latch bench at ss_cold on the same commit gives 103.9 mV of clock V_DS at -40 C and 129.8 mV at 125 C, and 773 and 618 mVppd of swing. The latch bench still holds `vref_cm` at 0.643 `vdd` while its operating point is found, which is within the replica's spread.
