@@ -2,7 +2,7 @@
 
 VIBRAD is an 8 GBd NRZ ADC-based receiver slice, from pad to a 16-symbol word, for the host-side electrical input of an optical-module retimer. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 % over a junction range of −40 to 125 °C. The analog slice is hand-written SPICE for ngspice 45, and the scripts and model are Python.
 
-The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE stage at half the pad swing. Four quarter-rate track-and-holds, clocked from 2 GHz bench phases through local clock buffers, feed four 3-bit flash sub-ADCs of seven comparators each. Each comparator is a small preamp ahead of a master-slave MOS-CML latch with no tail source and two stacked devices (LVT data and regeneration pairs, RVT clock pair), after "A 40-Gb/s Decision Circuit in 90-nm CMOS" (section II). A three-high CML latch loses its headroom at 0.665 V and −40 °C, and this one does not. The preamp has one input pair, whose gates take the held input through coupling capacitors; while its T/H still holds and the master has latched, the hold nodes are shorted and the gates tied to the ladder's taps, so the pair compares the input with a sampled reference and each threshold carries one pair's offset. A CML-to-CMOS converter with a CMOS retiming latch hands each decision to the capture flops.
+The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE stage at half the pad swing. Four quarter-rate track-and-holds, clocked from 2 GHz bench phases through local clock buffers, feed four 3-bit flash sub-ADCs of seven comparators each. Each comparator is a small preamp ahead of a master-slave MOS-CML latch with no tail source and two stacked devices (LVT data and regeneration pairs, RVT clock pair), after "A 40-Gb/s Decision Circuit in 90-nm CMOS" (section II). A three-high CML latch loses its headroom at 0.665 V and −40 °C, and this one does not. The preamp has one input pair, whose gates take the held input through coupling capacitors; while its T/H still holds and the master has latched, the hold nodes are shorted and the gates tied to the ladder's taps, so the pair compares the input with a sampled reference and each threshold carries one pair's offset. A CML-to-CMOS converter with a CMOS retiming latch hands each decision to the capture flops. The bias cell sets its current from an lvt diode's gate voltage over a resistor, which holds 0.84 to 0.95 of the rvt's peak-fT current density at every corner, and the slice's mirrors copy it.
 
 ```
  bench                                            | slice (ASAP7, 0.7 V)
@@ -83,6 +83,7 @@ make logic          # the logic bench (cocotb on Icarus)
 make lint           # Verilator -Wall and a Yosys synthesis of the logic
 make cases          # the model's case at every corner, into tests/cases
 make training-plot  # the RTL's training trace on the tt case, doc/plots/training_tt.png
+make eye-plot       # the typical lane with its eye plot, doc/plots/lane_eye_tt.png
 ```
 
 `make lane CORNER=ss_cold` runs another corner. `make ctle` runs the CTLE bench alone. `signoff sim signoff/vibrad.toml BENCH --corner tt` runs one sign-off bench at one corner.
