@@ -300,11 +300,19 @@ async def drift(dut, figures, cold, hot):
     errors = await harness.read(ERROR_COUNT)
     bits = await harness.read(BIT_COUNT)
     rounds = await harness.read(ROUNDS)
+
+    # the loop visits the other clusters by design, so its code is read at the last poll while it is home
+    home = [code for word, code, status, _ in harness.polls
+            if word >= first + DRIFT_WORDS and not status & MEASURING]
+    failures = []
+    if home:
+        end["fs_code"] = home[-1]
+    else:
+        failures.append("expected polls with the loop home after the drift, saw none")
     figures.update(drift_words=DRIFT_WORDS, ramp_first_word=first, errors=errors, bits=bits,
-                   rounds=rounds & 0xFFFF, rechoices=rounds >> 16,
+                   rounds=rounds & 0xFFFF, rechoices=rounds >> 16, home_polls_after=len(home),
                    end_setting=(end["fs_code"], end["tap1"], end["tap2"], end["cluster"], end["level"]))
 
-    failures = []
     if dropped:
         failures.append(f"expected LOCKED through the drift, saw it drop after {dropped[0] - first} words of it "
                         f"({end['state']}, cause {end['fail_cause']})")
