@@ -54,7 +54,7 @@ Findings
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
      - One deck per draw, one threshold set for the ramp, a lane preamble as long as the channel's memory.
-     - The lane bench prints its CPU time (cpu_s), model and training included: 8.2 to 10.0 minutes a corner in the last CI run, against the plan's 8, and the model bench 3.4 to 4.9 minutes against 3. `.ci/run` prints the lane's CPU time per corner, and the whole run took 27.4 minutes on 8 cores.
+     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 17.6 to 20.7 minutes in the clean-clone CI run of commit 6c49a36, and the model bench 6.8 to 8.3, against the plan's 8 and 3. That run took 46.6 minutes on 8 cores, over the 30 minutes planned (L16).
    * - DR9
      - At ss the pads see 856 mVppd at DC against a 700 mVppd compression point.
      - minor
@@ -164,7 +164,7 @@ Findings
      - The comparator bench resolved thresholds 0 and +3 LSB of one sub-ADC, while the row reads every threshold.
      - serious
      - The bench runs all seven thresholds in both signs on four sub-ADCs, each behind its own T/H and clock buffer, each case after an opposite full-scale sample and held until t_s + 125 ps, and prints the worst and its threshold.
-     - comparator_resolve and comparator_resolve_wire2x (worst_threshold, worst_adc).
+     - comparator_resolve and comparator_resolve_wire2x (worst_threshold, worst_adc): 304.1 to 362.7 ps over the corners, and 367.4 ps at ss_hot with doubled wire, in the clean-clone CI run.
    * - L15
      - The staircase's wrong-decision count compared the preamp output's sign with a threshold found from that output, and pad_offset was read at the idle level into a symmetric receiver, so both were 0 by construction.
      - serious
@@ -174,17 +174,17 @@ Findings
      - CI took 40.1 minutes and 252 CPU-minutes before the sub-ADC bench, the circuit faults, the ramp and the flow.
      - serious
      - The model's staircase went from 20 levels to 14, the front-end runs without clocks step their sources, the sampler runs 2.6 ns and one pulse run steps at 10 ps; the lane's transmitter starts as soon as its first symbol meets running clocks, and its preamble is the channel's memory. The comparator bench's thresholds and resolve runs were cut to fit seven thresholds.
-     - Each bench's CPU and the whole run's wall time in the README's run table.
+     - Each bench's CPU or wall time and the whole run's wall time in the README's run table. Not met: the clean-clone CI run of commit 6c49a36 took 46.6 minutes. The model bench came down from 9.8 to 6.8 to 8.3 CPU-minutes on the loaded machine (target 4), the lane is 17.6 to 20.7 (target 14), and the seven-threshold comparator bench 10 to 18 minutes a run (target 8).
    * - L17
      - The slice's own noise was never compared with the 1.5 mV that the error-rate estimates assume.
      - minor
      - The noise bench sums the front end's .noise at a tracking T/H, the reset kT/C and the preamp and master latch noise of the least-coupled comparator.
-     - The project row adc_noise, in signoff/pending: 1.48 to 2.52 mV over the corners, the comparator's own noise the larger part. Two recorded design attempts (a 24-fin preamp pair with band-limiting capacitors) bring it to 1.33 mV or less, but the second gives one decision error in the lane at ss_hot, so neither is in the slice.
+     - The project row adc_noise, in signoff/pending: 1.53 to 2.59 mV over the corners in the clean-clone CI run, the comparator's own noise the larger part. Two recorded design attempts (a 24-fin preamp pair with band-limiting capacitors) bring it to 1.47 mV or less on the earlier bias, but the second gives one decision error in the lane at ss_hot, so neither is in the slice and a third is still to be made.
    * - L18
      - The clock buffer's coupling capacitors had no plate parasitics, so the preamp's reset started 8 ps later than with them at ff_cold.
      - minor
      - Every coupling capacitor has 10 % bottom plate on its driving side and 2 % top plate on its driven side. The bottom plate stretched the latch clock's crossing to 33 ps at ss_hot, and the slave lost its decision, so the CML stage now runs 1.2 mA into 375 ohm through 100 fF, which gives a 12 to 15 ps crossing.
-     - The comparator bench prints when each preamp's reset starts after its sampling edge (reset_after_edge_ps); the comparator and lane rows.
+     - The comparator bench prints when each preamp's reset starts after its sampling edge (reset_after_edge_ps, 19.9 ps or more, least at ff_cold); the comparator and lane rows.
    * - L19
      - The lane decided bits without the RTL's bubble correction.
      - minor

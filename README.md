@@ -17,57 +17,75 @@ The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four captu
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, which ended SIGNOFF OPEN). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 6c49a36, whose circuits and benches are those of this tree; the tree adds only the drift cases' reading of the code at home and the lane's `as_printed` for the pad offset, after which a second clean-clone run was made, see below). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
-| Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | FS code, taps (RTL) | Energy | CPU |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 112.6, 112.0 mV | 0.60 % | 20, 1 and 0 | 1.78 pJ/bit | 15.0 min |
-| ss_cold | 0 | 0 | 0 | 127.3, 129.5 mV | 1.75 % | 27, 1 and 0 | 1.37 pJ/bit | 15.5 min |
-| ss_hot | 0 | 0 | 0 | 105.4, 101.9 mV | 3.48 % | 27, 1 and 0 | 1.26 pJ/bit | 14.0 min |
-| ff_cold | 0 | 0 | 0 | 119.5, 118.7 mV | 0.71 % | 24, 0 and 0 | 2.48 pJ/bit | 15.0 min |
-| ff_hot | 0 | 0 | 0 | 94.8, 88.2 mV | 7.48 % | 12, 1 and 0 | 2.32 pJ/bit | 13.8 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 127.6, 129.8 mV | 1.74 % | 26, 1 and 0 | 1.38 pJ/bit | 18.8 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 103.4, 100.1 mV | 3.26 % | 27, 1 and 0 | 1.27 pJ/bit | 16.5 min |
+| Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps (RTL) | Energy | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.61 % | 0.45 mV | 20, 1 and 0 | 2.00 pJ/bit | 18.8 min |
+| ss_cold | 0 | 0 | 0 | 133.1, 135.0 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 20.7 min |
+| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.27 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 18.5 min |
+| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.31 mV | 24, 0 and 0 | 2.73 pJ/bit | 19.6 min |
+| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 19.0 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.17 % | 0.51 mV | 29, 1 and 0 | 1.57 pJ/bit | 19.6 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.79 % | 0.75 mV | 26, 1 and 0 | 1.47 pJ/bit | 17.6 min |
 
-The pads' differential offset at the start of every run is 0.000 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The CPU time includes the lane's own model and training, 7.4 to 10.5 minutes of it; the clocked thresholds staircase and the lane run itself cost more since the preamps reset on every period, and the lane took 5.4 to 8.1 minutes a corner with the two-pair preamp. The energy excludes the logic. The eye at the T/H outputs from the first lane run at tt, before the model, is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, and the RTL's training on the tt model (`make training-plot`) in `doc/plots/training_tt.png`.
+The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (7.5 to 9.0 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
 
 ### Model at every corner
 
 | Corner | Margin at 1e-12, worst of draws A to C | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter | Ladder linearity |
 |---|---|---|---|---|---|---|---|---|
-| tt | 77.8 mV | 0.257 UI | 144.9, 34.9, -5.9 mV | 7.8 mV | 37.5 mV | 10.3 mV | 11.6 mV | 0.34 % |
-| ss_cold | 96.1 mV | 0.315 UI | 174.0, 41.7, -7.6 mV | 8.9 mV | 47.7 mV | 10.2 mV | 11.0 mV | 0.35 % |
-| ss_hot | 65.2 mV | 0.260 UI | 130.5, 44.3, -0.8 mV | 2.4 mV | 41.5 mV | 10.2 mV | 11.1 mV | 0.50 % |
-| ff_cold | 75.1 mV | 0.306 UI | 149.4, 6.4, -4.3 mV | 10.7 mV | 39.9 mV | 13.2 mV | 10.6 mV | 0.26 % |
-| ff_hot | 49.2 mV | 0.195 UI | 106.6, 26.4, -1.3 mV | 1.9 mV | 33.7 mV | 10.4 mV | 11.4 mV | 0.75 % |
+| tt | 78.1 mV | 0.258 UI | 145.1, 34.8, -5.7 mV | 7.8 mV | 37.5 mV | 10.2 mV | 11.6 mV | 0.35 % |
+| ss_cold | 97.6 mV | 0.307 UI | 174.9, 42.6, -6.7 mV | 8.0 mV | 48.0 mV | 10.2 mV | 11.1 mV | 0.40 % |
+| ss_hot | 67.0 mV | 0.296 UI | 136.7, 35.3, -1.2 mV | 3.0 mV | 46.0 mV | 10.1 mV | 10.6 mV | 0.61 % |
+| ff_cold | 74.4 mV | 0.304 UI | 148.9, 6.2, -4.8 mV | 11.0 mV | 39.6 mV | 13.3 mV | 10.6 mV | 0.22 % |
+| ff_hot | 49.3 mV | 0.226 UI | 109.1, 24.3, -1.6 mV | 4.8 mV | 33.4 mV | 10.3 mV | 11.2 mV | 0.83 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. With one input pair a comparator carries one draw, so the worst offset fell from 20.7 mV to 13.2 mV at ff_cold (the taps there use only the centre threshold). The model bench takes 7.7 to 9.5 CPU-minutes a corner, against 2.6 to 4.1 with the two-pair preamp, mostly for the clocked thresholds staircase.
+The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below does not yet meet.
 
 ### Blocks over the corners (transistors)
 
 | Figure | Worst over the five corners | Limit | Bench |
 |---|---|---|---|
-| CTLE peaking at 4 GHz over DC | 6.47 dB (ss_hot) | at least 5.5 dB | ctle |
-| CTLE 1 dB compression at the pads, from a DC level | 961 mVppd (ff_hot) | at least 900 mVppd | ctle |
-| Slave-latch swing at -40 and 125 C | 611 mVppd (ss, 125 C) | at least 250 mVppd | latch |
-| Comparator, sampling edge to a valid CMOS level for 2 mV after a full-scale opposite sample, held through the next T/H track | 361 ps (ss_hot) | at most 400 ps | comparator |
-| The same with doubled comparator wire loads | 365 ps (ss_hot) | at most 400 ps | comparator |
+| CTLE peaking at 4 GHz over DC | 6.33 dB (ss_hot) | at least 5.5 dB | ctle |
+| CTLE 1 dB compression at the pads, from a DC level | 975 mVppd (ff_hot) | at least 900 mVppd | ctle |
+| Slave-latch swing at -40 and 125 C | 618 mVppd (ss, 125 C) | at least 250 mVppd | latch |
+| Master latch's clock device, least V_DS while it tracks, at -40 and 125 C | 103.9 mV (ss, -40 C) | at least 100 mV (project row) | latch |
+| Comparator, sampling edge to a valid CMOS level for at most 2 mV beyond each of the seven thresholds, both signs, after a full-scale opposite sample and held through the next T/H track | 362.7 ps (ss_hot, threshold 0 LSB of sub-ADC 0) | at most 400 ps | comparator |
+| The same with doubled comparator wire loads | 367.4 ps (ss_hot) | at most 400 ps | comparator |
+| Noise at the ADC input, referred to the held value | 2.59 mV rms (ss_hot), 1.53 to 2.59 over the corners | at most 1.5 mV (project row, pending) | noise |
 
-The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. Each has two sub-ADCs and two T/Hs, wired so that each of its two buffers carries a T/H, seven latch pairs with their converters and seven preamp resets, as in the slice. The comparator bench finds each threshold from the preamp's output at the sampling edge, since the preamp divides the reference by its coupling ratio; the least preamp gain there is 2.16 (ss_hot). The CTLE bench loads the CTLE with two T/Hs tracking and two holding, each output with the seven preamps' 28 fF.
+The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. The comparator bench runs four sub-ADCs, each behind its own T/H and clock buffer, so every buffer carries its real fan-out, and resolves every threshold in both signs with 1.55 to 2.0 mV of overdrive, read from the preamp in the resolve run itself. The preamp's reset starts 19.9 ps (ff_cold) or more after its sampling edge. The bias holds 0.84 to 0.95 of the rvt's peak-fT density (8.4 to 12.1 uA a fin) at every corner, flat over temperature. The noise bench finds the comparator's preamp and master latch the larger part of the noise; two recorded design attempts bring it to 1.33 mV or less but cost a decision error in the lane (`doc/failures/noise-adc-input.md`).
 
 ### Logic
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Failed cases of the logic bench | 0 | 0 | logic bench (cocotb on Icarus) |
-| Cases run | 12 | at least 4 | logic bench |
+| Cases run | 15 | at least 4 | logic bench |
 | Output bits unknown after reset | 0 | 0 | logic bench |
 | Planted FS-loop sign fault | caught | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the sub-ADC DNL row, whose bench is not built (the one-pair preamp gives 0.34 to 0.40 LSB over draws A to C at the five corners in the thresholds bench of its input structure, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet. The whole `.ci/run` took 42.3 minutes on 8 cores (274 CPU-minutes) on the final tree less two document commits, with the same figures as above (the lane CPU times 10 to 20 % higher); earlier runs took 38.6 minutes (248 CPU-minutes), which gave the CPU column above, and 32.0 minutes (215 CPU-minutes) before the CTLE bench's load was corrected. That is over the 30 minutes that the next issue sets: the lane, model, comparator and thresholds runs cost two to three times their two-pair figures, because the preamps switch every period and the model's thresholds need a clocked run.
+The cases include a drift of the ISI from the ff_cold case to the ff_hot case, and from ss_cold to ss_hot, over 10^5 words with no PRBS error, ending at the taps of a fresh training, and the first words after reset release. In the run of commit 6c49a36 the ff drift failed, because the bench read the FS code while the tracking loop was measuring another cluster (code 21 against 13 at home); the bench now reads the code at home, as the tracking case does.
+
+### Run time
+
+| Bench | Runs in CI | CPU or wall time a run |
+|---|---|---|
+| lane (model, training, lane deck, thresholds in use) | 7 | 17.6 to 20.7 CPU-min |
+| model | 5 | 6.8 to 8.3 CPU-min |
+| comparator | 10 | 10.4 to 17.6 min wall, one thread |
+| latch | 10 | 2.1 to 6.6 min wall, one thread |
+| logic | 1 | 5 CPU-min |
+| noise | 5 | 0.2 to 0.4 CPU-min |
+| ctle | 5 | under 0.1 min wall |
+
+CPU times are the benches' own `cpu_s` and wall times those of the deck's log, on 8 cores shared by up to 14 simulations. The whole `.ci/run` took 46.6 minutes (2794 s) on commit 6c49a36, against 30 minutes planned, so CI is over its time by half. The lane and the comparator bench set it: seven lanes at about 19 CPU-minutes and ten comparator runs at 10 to 18 minutes, and the two doubled-wire lanes start after the other lanes and finish last.
+
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input, the sub-ADC DNL row, whose bench is not built (the thresholds bench of the input structure gives 0.34 to 0.40 LSB over draws A to C at the five corners behind the T/H's earlier sizing, and 0.382, 0.345 and 0.342 LSB at tt on the T/H as built, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet.
 
 ## Tools
 

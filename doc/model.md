@@ -8,7 +8,7 @@ All runs take the corner's header and cells from sign-off, one ngspice thread ea
 
 | Run | Stimulus | The model takes |
 |---|---|---|
-| `ladder` | operating points at codes 0 to 63, each found by source stepping | LSB between the ladder's taps for each code, each code's taps, `vcm_in` |
+| `ladder` | operating points at codes 0 to 63, each found by gmin stepping | LSB between the ladder's taps for each code, each code's taps, `vcm_in` |
 | `level` | transmitter at a steady +1 and -1, through the channel | settled level at a tracking T/H |
 | `probe_high`, `probe_low` | front end through the channel, 32 UI of -1, then the probe at +1 or at -1, then 56 UI of -1; `probe_low` at a 10 ps step | pulse at a tracking T/H, two T/Hs tracking and two holding as the CTLE sees them in the slice |
 | `thresholds` | four clock buffers, T/Hs and sub-ADCs on the ladder at code 31 and the bias, no mismatch; a staircase of 14 levels added at the CTLE's outputs, one a period after two quiet periods and one of lead-in: 1.08 and 1.36 times each outer tap, which brackets a threshold at its tap over the coupling ratio (0.87 to 0.91) and the T/H's gain on the staircase (0.86 to 0.99), and ±10 mV for the middle one, at a 5 ps step, and 6 UI after the last level so that its decisions are captured (`benches/staircase.py`) | each comparator's threshold at the ADC input and its preamp's gain, from the two levels around the zero of its preamp output read 25 ps before its master latches; the captured decisions that disagree with them |
@@ -16,7 +16,7 @@ All runs take the corner's header and cells from sign-off, one ngspice thread ea
 
 The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The preamp samples its reference onto its gates, so a threshold exists only while the clocks run, and the thresholds run is clocked as the slice is. A draw's thresholds are not simulated: the offset moves the pair's trip point at its gates, which carry the held input times the coupling ratio k_j = tap_j / threshold_j, so a draw moves threshold j by -dvt / k_j (k_3, whose tap is near zero, is the mean of the others). The thresholds bench of the input structure (`thresholds_sampled`) simulates draws A to C and finds this equation within 0.11 to 0.52 mV of them over the five corners (transistors, runs of 2026-12-20 on the T/H's earlier sizing). The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
 
-The front-end runs without clocks (`ladder`, `level`, the pulse runs and the sampler's reference) find their operating points by source stepping alone. Gmin stepping took four times as long there and often failed before source stepping took over. The clocked runs keep gmin stepping, which is as fast there.
+The front-end runs without clocks (`level`, the pulse runs and the sampler's reference) find their operating points by source stepping alone. Gmin stepping took four times as long there and often failed before source stepping took over. The `ladder` sweep keeps gmin stepping, because with the constant-density bias source stepping alone ground on for minutes at one code at tt, and the clocked runs keep it too, which is as fast there.
 
 `threshold_wrong_decisions` counts the latches' captured decisions on the staircase that disagree with the held level against the comparator's threshold, where the two differ by more than 2 mV. Each output d<k>_<j> is read 50 ps after the rising edge of cap<k> that follows the latch edge by 625 ps, as the lane samples it. `threshold_decisions` is the number of decisions compared, 392 when no held level lies within 2 mV of a threshold. The preamp output's own sign cannot serve, because the threshold is found from that output.
 
@@ -62,17 +62,17 @@ The estimates take σn = 1.5 mV, the specification's figure. The noise bench (`b
 - hold short: kT/C of the hold nodes that the reset shorts, which is stored with the reference.
 - preamp and master latch: the centre comparator's preamp and master devices, integrated at the master's output while it tracks (its sampling bandwidth), referred to the input through the preamp's and the master's gains and k.
 
-Runs of 2026-12-20 at commit c03e32f (`signoff sim signoff/vibrad.toml noise --corner CORNER`, transistors, schematic), in mV rms:
+Clean-clone CI run of 2026-12-21 on commit 6c49a36, with the constant-density bias and the preamp's 4.7 kohm loads (`signoff run`, transistors, schematic), in mV rms:
 
 | Corner | Front end | Preamp reset | Hold short | Preamp | Master latch | Total |
 |---|---|---|---|---|---|---|
-| tt | 0.598 | 0.675 | 0.227 | 1.328 | 0.828 | 1.820 |
-| ss_cold | 0.504 | 0.567 | 0.192 | 1.100 | 0.656 | 1.501 |
-| ss_hot | 0.615 | 0.739 | 0.251 | 1.813 | 1.433 | 2.516 |
-| ff_cold | 0.596 | 0.635 | 0.212 | 1.038 | 0.548 | 1.477 |
-| ff_hot | 0.710 | 0.826 | 0.277 | 1.721 | 1.186 | 2.373 |
+| tt | 0.600 | 0.675 | 0.227 | 1.376 | 0.903 | 1.891 |
+| ss_cold | 0.508 | 0.567 | 0.192 | 1.135 | 0.709 | 1.551 |
+| ss_hot | 0.619 | 0.739 | 0.251 | 1.850 | 1.514 | 2.590 |
+| ff_cold | 0.594 | 0.634 | 0.212 | 1.086 | 0.612 | 1.534 |
+| ff_hot | 0.710 | 0.826 | 0.277 | 1.788 | 1.304 | 2.482 |
 
-The total is over 1.5 mV at every corner but ff_cold, and the comparator's own noise sets it. The estimates above still use 1.5 mV. With the bench's totals in its place, Q σ in the results below grows by about 6.9 mV at ss_hot, 5.8 mV at ff_hot and 2.1 mV at tt (arithmetic on their Q σ column, not a model run), so the eq_margin row would still hold. The failure and the proposed fix are in the note "Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV".
+The total is over 1.5 mV at every corner, and the comparator's own noise sets it. The estimates above still use 1.5 mV. With the bench's totals in its place, Q σ in the results below grows by about 6.9 mV at ss_hot, 5.8 mV at ff_hot and 2.1 mV at tt (arithmetic on their Q σ column, not a model run), so the eq_margin row would still hold. The failure and the proposed fix are in the note "Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV".
 
 ## Training
 
@@ -131,27 +131,27 @@ The bench at ss_cold with wire_cmp = 2 (commit 0647ce0, whose staircase had one 
 
 ## Results
 
-Model bench in the clean-clone CI run (`signoff run signoff/vibrad.toml`, schematic netlists, estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter); `make cases` gave the same figures:
+Model bench in the clean-clone CI run of 2026-12-21 on commit 6c49a36 (`signoff run signoff/vibrad.toml`, schematic netlists, estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter); `make cases` on commit 8cd3cd5, with the same circuits, gave the same figures:
 
 | Corner | Margin (mV) | Timing (UI) | h0, h1, h2 (mV) | Rounding (mV) | Residual (mV) | Offset (mV) | Q σ (mV) | Code, taps | Ladder (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 77.8 | 0.257 | 144.9, 34.9, -5.9 | 7.8 | 37.5 | 10.3 | 11.6 | 20, 1, 0 | 0.34 |
-| ss_cold | 96.1 | 0.315 | 174.0, 41.7, -7.6 | 8.9 | 47.7 | 10.2 | 11.0 | 27, 1, 0 | 0.35 |
-| ss_hot | 65.2 | 0.260 | 130.5, 44.3, -0.8 | 2.4 | 41.5 | 10.2 | 11.1 | 27, 1, 0 | 0.50 |
-| ff_cold | 75.1 | 0.306 | 149.4, 6.4, -4.3 | 10.7 | 39.9 | 13.2 | 10.6 | 24, 0, 0 | 0.26 |
-| ff_hot | 49.2 | 0.195 | 106.6, 26.4, -1.3 | 1.9 | 33.7 | 10.4 | 11.4 | 12, 1, 0 | 0.75 |
+| tt | 78.1 | 0.258 | 145.1, 34.8, -5.7 | 7.8 | 37.5 | 10.2 | 11.6 | 20, 1, 0 | 0.35 |
+| ss_cold | 97.6 | 0.307 | 174.9, 42.6, -6.7 | 8.0 | 48.0 | 10.2 | 11.1 | 26, 1, 0 | 0.40 |
+| ss_hot | 67.0 | 0.296 | 136.7, 35.3, -1.2 | 3.0 | 46.0 | 10.1 | 10.6 | 21, 1, 0 | 0.61 |
+| ff_cold | 74.4 | 0.304 | 148.9, 6.2, -4.8 | 11.0 | 39.6 | 13.3 | 10.6 | 24, 0, 0 | 0.22 |
+| ff_hot | 49.3 | 0.226 | 109.1, 24.3, -1.6 | 4.8 | 33.4 | 10.3 | 11.2 | 13, 1, 0 | 0.83 |
 
-The eq_margin row holds at every corner with at least 34 mV to spare. Against the plan's budget, the residual ISI is over 0.15 h0 at every corner, mostly the slow tail, and h0 is under 120 mV at ff_hot. With one input pair each comparator carries one draw, so the worst offset is 13.2 mV (ff_cold, where the taps use only the centre threshold) against 20.7 mV with the two-pair preamp. The timing margin misses its 0.25 UI stretch row at ff_hot only.
+The eq_margin row holds at every corner with at least 34 mV to spare. Against the plan's budget, the residual ISI is over 0.15 h0 at every corner, mostly the slow tail, and h0 is under 120 mV at ff_hot. With one input pair each comparator carries one draw, so the worst offset is 13.3 mV (ff_cold, where the taps use only the centre threshold) against 20.7 mV with the two-pair preamp. The timing margin misses its 0.25 UI stretch row at ff_hot only.
 
-Lane bench in the same CI run (transistors, schematic, draw A, 127 bits compared):
+Lane bench in the same CI run (transistors, schematic, draw A, 127 bits compared, the lane's margin against its own thresholds in use):
 
-| Corner | Bit errors | Decision errors | Lane margin (mV) | Model margin (mV) | Margin error | Held rms error (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 112.6 | 112.0 | 0.60 % | 4.51 |
-| ss_cold | 0 | 0 | 127.3 | 129.5 | 1.75 % | 6.02 |
-| ss_hot | 0 | 0 | 105.4 | 101.9 | 3.48 % | 6.53 |
-| ff_cold | 0 | 0 | 119.5 | 118.7 | 0.71 % | 2.85 |
-| ff_hot | 0 | 0 | 94.8 | 88.2 | 7.48 % | 5.73 |
+| Corner | Bit errors | Decision errors | Lane margin (mV) | Model margin (mV) | Margin error | Held rms error (mV) | Thresholds in use, worst deviation (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 113.0 | 112.3 | 0.61 % | 4.63 | 0.45 |
+| ss_cold | 0 | 0 | 133.1 | 135.0 | 1.38 % | 6.45 | 0.40 |
+| ss_hot | 0 | 0 | 107.7 | 104.3 | 3.27 % | 7.59 | 0.60 |
+| ff_cold | 0 | 0 | 118.7 | 118.1 | 0.52 % | 2.73 | 0.31 |
+| ff_hot | 0 | 0 | 92.4 | 86.7 | 6.58 % | 5.34 | 0.51 |
 
 Decision errors are counted over the 889 thermometer bits of the compared symbols.
 
