@@ -117,9 +117,9 @@ Cload6 load6 0 1f
 .ic v(xload.xc6.slave_p)={vdd} v(xload.xc6.slave_n)={vdd-0.3}
 
 * LEVELS
-* The bias cell's divider levels are held while the operating point is found and released when
-* the transient starts. Without them the operating point at ss, -40 C ends with NaN in every node,
-* with the old bias cell as soon as vref_cm moves by 4 mV as well as with the new one.
+* vcm_in at its divider level and vref_cm near its replica level are held while the operating point
+* is found and released when the transient starts. Without them the operating point at ss, -40 C
+* ends with NaN in every node, with the old bias cell as soon as vref_cm moves by 4 mV as well.
 .ic v(vcm_in)={0.7143*vdd} v(vref_cm)={0.6429*vdd}
 
 * GATES

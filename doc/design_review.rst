@@ -174,7 +174,7 @@ Findings
      - CI took 40.1 minutes and 252 CPU-minutes before the sub-ADC bench, the circuit faults, the ramp and the flow.
      - serious
      - The model's staircase went from 20 levels to 14, the front-end runs without clocks step their sources, the sampler runs 2.6 ns and one pulse run steps at 10 ps; the lane's transmitter starts as soon as its first symbol meets running clocks, and its preamble is the channel's memory. The comparator bench's thresholds and resolve runs were cut to fit seven thresholds.
-     - Each bench's CPU or wall time and the whole run's wall time in the README's run table. Not met: the clean-clone CI run of commit 6c49a36 took 46.6 minutes. The model bench came down from 9.8 to 6.8 to 8.3 CPU-minutes on the loaded machine (target 4), the lane is 17.6 to 20.7 (target 14), and the seven-threshold comparator bench 10 to 18 minutes a run (target 8).
+     - Each bench's CPU or wall time and the whole run's wall time in the README's run table. Not met: the clean-clone CI runs took 46.6 minutes (commit 6c49a36) and 45.2 minutes (commit d22189b). The model bench came down from 9.8 to 6.8 to 8.3 CPU-minutes on the loaded machine (target 4), the lane is 17.6 to 20.7 (target 14), and the seven-threshold comparator bench 10 to 18 minutes a run (target 8).
    * - L17
      - The slice's own noise was never compared with the 1.5 mV that the error-rate estimates assume.
      - minor

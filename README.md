@@ -17,7 +17,7 @@ The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four captu
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 6c49a36, whose circuits and benches are those of this tree; the tree adds only the drift cases' reading of the code at home and the lane's `as_printed` for the pad offset, after which a second clean-clone run was made, see below). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 6c49a36, whose circuits and benches are those of this tree; the tree adds only the drift cases' reading of the code at home and the lane's `as_printed` for the pad offset, and a second clean-clone run on that tree, commit d22189b, ended SIGNOFF OPEN with every figure the same). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
@@ -75,15 +75,15 @@ The cases include a drift of the ISI from the ff_cold case to the ff_hot case, a
 
 | Bench | Runs in CI | CPU or wall time a run |
 |---|---|---|
-| lane (model, training, lane deck, thresholds in use) | 7 | 17.6 to 20.7 CPU-min |
-| model | 5 | 6.8 to 8.3 CPU-min |
-| comparator | 10 | 10.4 to 17.6 min wall, one thread |
+| lane (model, training, lane deck, thresholds in use) | 7 | 15.6 to 19.7 CPU-min |
+| model | 5 | 7.7 to 9.4 CPU-min |
+| comparator | 10 | 9.4 to 17.6 min wall, one thread |
 | latch | 10 | 2.1 to 6.6 min wall, one thread |
 | logic | 1 | 5 CPU-min |
 | noise | 5 | 0.2 to 0.4 CPU-min |
 | ctle | 5 | under 0.1 min wall |
 
-CPU times are the benches' own `cpu_s` and wall times those of the deck's log, on 8 cores shared by up to 14 simulations. The whole `.ci/run` took 46.6 minutes (2794 s) on commit 6c49a36, against 30 minutes planned, so CI is over its time by half. The lane and the comparator bench set it: seven lanes at about 19 CPU-minutes and ten comparator runs at 10 to 18 minutes, and the two doubled-wire lanes start after the other lanes and finish last.
+CPU times are the benches' own `cpu_s` and wall times those of the deck's log, from the run on commit d22189b, on 8 cores shared by the run's own simulations. The whole `.ci/run` took 45.2 minutes (2714 s) there and 46.6 minutes (2794 s) on commit 6c49a36, against 30 minutes planned, so CI is over its time by half. The lane and the comparator bench set it: seven lanes at about 19 CPU-minutes and ten comparator runs at 10 to 18 minutes, and the two doubled-wire lanes start after the other lanes and finish last.
 
 The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input, the sub-ADC DNL row, whose bench is not built (the thresholds bench of the input structure gives 0.34 to 0.40 LSB over draws A to C at the five corners behind the T/H's earlier sizing, and 0.382, 0.345 and 0.342 LSB at tt on the T/H as built, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet.
 
