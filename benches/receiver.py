@@ -270,11 +270,16 @@ def thresholds(setup, taps):
     body = staircase.deck_body(setup.vdd, clock_sources(stop), code_sources(REFERENCE_CODE, setup.vdd),
                                zero, levels, taps, phase_fall(0), QUIET, "thresholds.txt", max_step=MAX_STEP)
     setup.run("thresholds", "comparator thresholds, clocked staircase", body, parents=True)
-    t, data = setup.table("thresholds", staircase.saved_nodes())
-    first = staircase.first_read(phase_fall(0), QUIET)
-    found = [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, len(levels)) for k in range(4)]
+    found = staircase_results(setup, "thresholds", QUIET, len(levels))
     return (np.array([f["thresholds"] for f in found]), np.array([f["gains"] for f in found]),
             sum(f["wrong"] for f in found), sum(f["decided"] for f in found))
+
+
+def staircase_results(setup, name, quiet, count):
+    """Each sub-ADC's thresholds, gains and decisions from a finished staircase run."""
+    t, data = setup.table(name, staircase.saved_nodes())
+    first = staircase.first_read(phase_fall(0), quiet)
+    return [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, count) for k in range(4)]
 
 
 # PULSE RESPONSE
@@ -635,9 +640,7 @@ def in_use_deck(setup, code, taps, levels):
 def in_use_thresholds(setup, count):
     """Held-input thresholds of every comparator from the thresholds-in-use run, [sub-ADC][threshold].
     Only those near the levels are exact: the thresholds in use."""
-    t, data = setup.table("in_use", staircase.saved_nodes())
-    first = staircase.first_read(phase_fall(0), IN_USE_QUIET)
-    found = [staircase.sub_adc_thresholds(t, data, k, setup.vdd, first, count) for k in range(4)]
+    found = staircase_results(setup, "in_use", IN_USE_QUIET, count)
     return np.array([f["thresholds"] for f in found])
 
 
