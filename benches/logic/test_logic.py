@@ -90,6 +90,11 @@ async def trained(dut, name, figures, **options):
     return case_data, harness, result
 
 
+def home_codes(polls, from_word=0):
+    """FS codes polled while the loop is home, since it visits the other clusters by design."""
+    return [code for word, code, status, _ in polls if word >= from_word and not status & MEASURING]
+
+
 def eye_check(case_data, result, figures):
     best = training.best_eye(case_data)
     got = training.eye(case_data, result["fs_code"], result["tap1"], result["tap2"])
@@ -237,8 +242,7 @@ async def tracking_without_limit_cycle(dut, figures):
     end = await harness.result(0)
     rounds = await harness.read(ROUNDS)
 
-    # the loop visits the other clusters by design, so the code is judged while it is home
-    home = [code for _, code, status, _ in harness.polls[first_poll:] if not status & MEASURING]
+    home = home_codes(harness.polls[first_poll:])
     changes = len(harness.codes_since(start)) - 1
     figures.update(tracked_words=harness.words - start, rounds=rounds & 0xFFFF, rechoices=rounds >> 16,
                    home_polls=len(home), home_code_min=min(home, default=None),
@@ -301,9 +305,7 @@ async def drift(dut, figures, cold, hot):
     bits = await harness.read(BIT_COUNT)
     rounds = await harness.read(ROUNDS)
 
-    # the loop visits the other clusters by design, so its code is read at the last poll while it is home
-    home = [code for word, code, status, _ in harness.polls
-            if word >= first + DRIFT_WORDS and not status & MEASURING]
+    home = home_codes(harness.polls, first + DRIFT_WORDS)
     failures = []
     if home:
         end["fs_code"] = home[-1]
