@@ -44,7 +44,7 @@ Limiting the preamp's bandwidth is the cheapest step. The 4 fF add about 21 ps t
 
 ## Design attempts
 
-We made two attempts in the comparator's cells. Both raise the preamp's gain at the same load drop and limit the bandwidth of the preamp's and the latches' outputs with capacitors (times cap_scale), and both bring the total under 1.5 mV at the five corners. Attempt 2 is the better one, but it gives a decision error in the lane at ss_hot, so neither is kept and the cells are as they were at commit 463bf02.
+We made two attempts in the comparator's cells on the bias of that time. Both raise the preamp's gain at the same load drop and limit the bandwidth of the preamp's and the latches' outputs with capacitors (times cap_scale), and both bring the total under 1.5 mV at the five corners. Attempt 2 is the better one, but it gives a decision error in the lane at ss_hot, so neither is kept and the cells are as they were at commit 463bf02.
 
 | Change | Before (463bf02) | Attempt 1 (7326401) | Attempt 2 (8de0707) |
 |---|---|---|---|
@@ -109,3 +109,83 @@ Lane at ss_hot with wire_cmp 1 (`signoff sim signoff/vibrad.toml lane --corner s
 The wrong bit is threshold +2 LSB of sub-ADC 3, whose held value was 86.5 mV against a threshold of 84.1 mV, 2.4 mV beyond it. Five more bits of that run are wrong by 1.5 to 1.7 mV, under the row's 2 mV. All six sit at the +2 and -2 LSB thresholds after a symbol of the other sign, which is the preamp's memory: with a 43 ps time constant the master still sees part of the preamp's lag on the previous symbol. Attempt 1, with 55 ps, was not run in the lane.
 
 So a capacitor on the preamp's outputs costs decisions long before it costs resolve time. The preamp's time constant must then stay near its former 6 ps, where its own term was 1.7 to 1.8 mV at the hot corners with the 12-fin pair. The next attempt should raise the preamp's gain further (the 24-fin pair at a higher tail current, which needs the master's data pair and the bias redesign to hold the common mode) and take the rest from the latch capacitors and larger coupling capacitors, with the lane at ss_hot as the first check.
+
+## Attempt 3: a capacitor across the master's outputs
+
+The third attempt keeps the preamp's output time constant near its former value and filters at the master instead. The 24-fin pair of attempts 1 and 2 stays, with no capacitor on the preamp outputs, and a 5 fF capacitor is placed across the master's outputs in the comparator cell (times cap_scale, each plate given 0.25 fF to ground). The capacitor sits outside the latch cell, so the slave is not loaded, and across the outputs, so the master's common mode is not slowed. We did not raise the preamp's tail current. With the tail at 14 fins and the loads at 2.35 kohm (the same drop) the gain fell back to that of the 12-fin pair, and in a scratch run with 8 fF to ground on each master output the total at ff_hot rose from 1.505 to 1.515 mV, because the master's term grew more than the preamp's fell.
+
+Read from the load resistors' noise as before, the preamp's output time constant is 7.9 ps at tt and 8.5 ps at ss_hot (5.4 and 5.8 ps with the 12-fin pair), and the master's is 24.9 ps at tt, 28.5 ps at ss_hot and 19.0 ps at ff_hot (3.8 ps at tt and 3.9 ps at ss_hot before).
+
+The lane ran at commit bc47b16 and the other benches at 5e88fcd, whose cells are the same. Noise bench, `signoff sim signoff/vibrad.toml noise --corner CORNER` (runs of 2026-12-21, about 21 to 30 s of CPU and 25 to 32 s of wall time each), against the clean-clone CI run of commit d22189b, in mV rms at the ADC input:
+
+| Corner | Run | Preamp gain | Least k | Front end | Preamp reset | Preamp | Master latch | Total |
+|---|---|---|---|---|---|---|---|---|
+| tt | d22189b | 2.759 | 0.904 | 0.600 | 0.675 | 1.376 | 0.903 | 1.891 |
+| tt | attempt 3 | 3.558 | 0.868 | 0.582 | 0.689 | 0.587 | 0.283 | 1.136 |
+| ss_cold | d22189b | 3.003 | 0.911 | 0.508 | 0.567 | 1.135 | 0.709 | 1.551 |
+| ss_cold | attempt 3 | 3.982 | 0.876 | 0.493 | 0.578 | 0.455 | 0.204 | 0.929 |
+| ss_hot | d22189b | 2.177 | 0.916 | 0.619 | 0.739 | 1.850 | 1.514 | 2.590 |
+| ss_hot | attempt 3 | 2.773 | 0.889 | 0.601 | 0.750 | 0.751 | 0.455 | 1.325 |
+| ff_cold | d22189b | 3.291 | 0.889 | 0.594 | 0.634 | 1.086 | 0.612 | 1.534 |
+| ff_cold | attempt 3 | 4.291 | 0.842 | 0.575 | 0.652 | 0.490 | 0.203 | 1.040 |
+| ff_hot | d22189b | 2.397 | 0.896 | 0.710 | 0.826 | 1.788 | 1.304 | 2.482 |
+| ff_hot | attempt 3 | 3.018 | 0.859 | 0.687 | 0.843 | 0.810 | 0.444 | 1.454 |
+
+The hold short gives 0.19 to 0.28 mV in both runs. Scratch runs at ss_hot and ff_hot with other values of the capacitor, all with the 24-fin pair, gave these totals:
+
+| Capacitor on the master's outputs | ss_hot | ff_hot |
+|---|---|---|
+| 4 fF to ground on each output | not run | 1.655 |
+| 8 fF to ground on each output | 1.381 | 1.505 |
+| 10 fF to ground on each output | 1.331 | 1.459 |
+| 12 fF to ground on each output | 1.292 | 1.423 |
+| 5 fF across the outputs (attempt 3) | 1.325 | 1.454 |
+
+The other benches at ss_hot on the same cells, each run alone or beside one other run (`signoff sim signoff/vibrad.toml BENCH --corner CORNER`, with `--at wire_cmp=1` or `2` for the comparator and the lane and `--at temp=-40` or `125` for the latch), against the CI run of commit d22189b:
+
+| Figure | d22189b | Attempt 3 |
+|---|---|---|
+| Resolve time, wire_cmp 1 and 2 (ps) | 362.7, 367.4 | 363.3, 368.1 |
+| Slave time, wire_cmp 1 and 2 (ps) | 41.6, 45.0 | 285.3, 275.3 |
+| Slave's least level in hold, wire_cmp 1 and 2 (mV) | 143.6, 155.0 | 27.6, 41.4 |
+| Latch swing at -40 C (ss_cold) and 125 C (ss_hot) (mVppd) | 773.0, 618.0 | 772.3, 617.1 |
+| Master's clock pair while it tracks, -40 C and 125 C (mV) | 103.9, 129.8 | 101.6, 126.7 |
+| Lane FS code and taps | 21, 1, 0 | 26, 1, 0 |
+| Lane bit errors, window errors | 0, 0 | 0, 0 |
+| Lane decision errors | 0 | 1 |
+| Lane margin, model margin (mV) | 107.7, 104.3 | 106.0, 102.1 |
+| Margin error | 3.27 % | 3.81 % |
+| Held rms error (mV) | 7.59 | 7.18 |
+| Energy at ss_hot (pJ/bit) | 1.459 | 1.461 |
+
+The comparator runs took 15.6 and 15.3 min of CPU and wall time, run side by side, the latch runs 2.6 and 2.4 min, and the lane 19.5 min of CPU in 14.0 min of wall time on its two processes.
+
+The model bench at ff_hot on the same cells (`signoff sim signoff/vibrad.toml model --corner ff_hot`, 9.2 min of CPU in 5.5 min of wall time) gives an equalised margin of 50.01 mV (49.32 in d22189b's run), a timing margin of 0.212 UI (0.226) and a ladder linearity of 0.83 % (0.83 %). The timing margin row was already missed at ff_hot, and the attempt takes a further 0.014 UI from it.
+
+The lane's wrong bit is the +2 LSB threshold of sub-ADC 2. Its held value was 83.0 mV, against a ladder threshold of about 80.6 mV (2 LSB of 42.24 mV and draw A's shift over the coupling ratio), 2.5 mV beyond it. Recomputed from the lane's saved waveforms in the same way, two more bits are wrong by 1.2 and 1.8 mV at sub-ADC 3's +2 and -2 LSB thresholds, under the row's 2 mV. All three lie beyond an outer threshold on the side away from zero, so the outer thresholds are pushed outward. The 24-fin pair moved the trained code from 21 to 26 (the model's pulse at ss_hot from h0 136.7 and h1 35.3 mV at 2232 ps to 130.5 and 43.6 mV at 2223 ps), and at code 26 the ±2 LSB thresholds (±84.5 mV) sit on the held values of a symbol that follows one of the other sign (h0 less h1, 86.9 mV), as at code 25 in attempt 2.
+
+The comparator bench shows the capacitor's other cost. The resolve time does not move, but the slave time grows from 42 to 285 ps, longer than the master's 250 ps hold phase, and the slave's least level in hold falls from 144 to 28 mV. The master's outputs now carry about seven times the capacitance they had (12.4 fF against 1.7 fF), so its regeneration is that much slower, and a decision 2 mV from the threshold is not complete when the slave takes over. The preamp's reset starts 37 ps after the master's sampling edge and takes the preamp's outputs to their level for a zero input while the master is still near balance. For an outer threshold that is a large drive towards the decision on the zero side, which is where all three wrong bits went. We put the outward thresholds down to the slow regeneration rather than to the master's tracking memory, which leaves about 1 % of its lag at the sampling edge (e^(-125 ps/28.5 ps)) against 5.5 % for the preamp in attempt 2, but the lane alone does not tell the two apart. Attempt 2 also carried 4 fF on each latch output and a slave time of 109 ps, so its decision error may owe part to the same cause.
+
+To tell the two changes apart, we ran the lane at ss_hot with each of them alone, with the same command at commits 0277879 (the 12-fin pair and the capacitor) and 77d0b0f (the 24-fin pair alone), and the noise bench at the same commits:
+
+| Figure | d22189b | 12-fin pair and capacitor | 24-fin pair alone |
+|---|---|---|---|
+| Noise at ss_hot and ff_hot (mV) | 2.590, 2.482 | 1.479, 1.600 | 2.099, 2.069 |
+| Lane FS code | 21 | 21 | 26 |
+| Decision errors | 0 | 0 | 0 |
+| Largest disagreement under 2 mV (mV) | 1.6 | 2.0 | 1.3 |
+| Lane margin (mV), margin error | 107.7, 3.27 % | 107.7, 3.24 % | 106.0, 3.84 % |
+
+With the 24-fin pair alone the lane trains to the same code 26 and makes no decision error, so the capacitor costs the decision. With the capacitor and the 12-fin pair the lane trains to code 21, as in d22189b's run, where no outer threshold sits on a cluster of held values. Its largest disagreement still grows from 1.6 to 2.0 mV, again outward at a -3 LSB threshold. The disagreements are recomputed from the saved waveforms as above, so they carry about 0.5 mV of error from the coupling ratio, and the 12-fin pair with the capacitor also misses the noise row at ff_hot. Each lane took about 19.3 min of CPU in 14.0 min of wall time.
+
+## Where the row stands
+
+No attempt keeps every other row, so the cells are as they were at commit 206128a. Attempt 1 was not run in the lane, and attempts 2 and 3 each give one decision error there at ss_hot. The best figures that keep every row are then the slice's own, 1.53 mV at ff_cold to 2.59 mV at ss_hot in the CI run of commit d22189b.
+
+The terms outside the comparator (front end, reset and hold short) add to 1.00 mV at ss_hot and 1.12 mV at ff_hot. That leaves 1.12 and 0.99 mV for the preamp and the master together, against 2.39 and 2.21 mV in the slice, so the comparator's noise power must fall by 4.5 to 5 times at the hot corners.
+
+- A capacitor does that at either output, but it has cost the lane each time: at the preamp's output through its memory of the previous symbol (attempt 2, whose latch capacitors also slowed the slave), and at the master's through its regeneration (attempt 3).
+- Without a capacitor the preamp's gain must at least double at the hot corners, because the master's term falls only as the gain and the preamp's own term more slowly. The 24-fin pair already runs at a gm/Id of 18 /V at ss_hot (a gain of 2.773 over 5.4 kohm at 28 uA a side), near weak inversion, so the gain must come from the load's drop, from 0.14 to about 0.28 V. The master's clock pair loses the same 0.14 V, and it has only 3.9 mV over its 100 mV row at ss and -40 C (1.6 mV with the 24-fin pair). The master then needs a data pair that sits 0.14 V lower, in a latch cell of its own, because the slave's regeneration pair is sized against the data pair of the shared cell. That is a new cell in the sign-off configuration and a new run of every comparator, latch and lane row.
+- The reset term (0.75 mV at ss_hot, 0.84 mV at ff_hot) falls only with larger coupling capacitors. Halving its power takes twice the gate node's capacitance on each of the 28 preamps, which loads the T/H's hold node, and the timing margin at ff_hot is already under its row.
+
+A fourth step would be that master cell with a higher-drop preamp. The lane at ss_hot and the comparator bench's slave time must judge it first, before the noise bench.
