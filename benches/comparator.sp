@@ -226,8 +226,11 @@ set slot_of = ( 0 2 0 2 0 2 0 )
 set fall_slot_of = ( 4 6 4 6 4 6 4 )
 let reference = vector(7)
 let applied_low = vector(8)
+let applied_fall = vector(8)
 let held_low = vector(8)
+let held_fall = vector(8)
 let preamp_low = vector(8)
+let preamp_fall = vector(8)
 let slope = vector(8)
 let threshold = vector(8)
 let gain = vector(8)
@@ -250,18 +253,29 @@ destroy $curplot
 
 * THRESHOLDS
 * The preamp divides the reference by its coupling ratio and keeps a little of the sample before, so
-* each threshold is found on the slice's own preamp, in the sequence of the resolve run. Two runs up
-* to the last rising sampling edge hold each rising case at its reference over 0.89, less and plus
-* 4 mV, and the threshold is where the preamp's output at the master's sampling edge crosses zero.
-* The same two runs map the applied level to the held one, with the other T/Hs' kicks on the CTLE.
-* The falling cases are the mirror image of the rising ones (every stimulus negated, each threshold j
-* traded for 6-j, the high full scale before them), so their levels are the negated rising ones.
+* each threshold is found on the slice's own preamp, in the sequence of the resolve run. Two runs
+* hold each rising case at its reference over 0.89, less and plus 4 mV, and the threshold is where
+* the preamp's output at the master's sampling edge crosses zero. The same two runs map the applied
+* level to the held one, with the other T/Hs' kicks on the CTLE. The first run goes on to the last
+* falling sampling edge with each falling case at its reference over 0.89, and the falling threshold
+* is found from there with the gain and slope of the rising case that mirrors it. The falling cases
+* are sampled in their own places because neither the T/H nor the preamp's memory is symmetric:
+* aimed from the mirror image alone they landed up to 4.6 mV short at ss_hot. The second run ends at
+* the last rising sampling edge.
 let low_fs = -full_scale
 foreach k 0 1 2 3
   alterparam level{$k}_2 = $&low_fs
   alterparam level{$k}_4 = $&full_scale
   alterparam level{$k}_6 = $&full_scale
 end
+foreach i $cases
+  set k = $adc_of[$i]
+  set j = $fall_of[$i]
+  let const.applied_fall[$i] = const.reference[$j]/0.89
+  let probe_level = const.applied_fall[$i]
+  alterparam level{$k}_$fall_slot_of[$i] = $&probe_level
+end
+set probe_stop = ( 4.77n 2.77n )
 foreach probe 1 2
   foreach i $cases
     set k = $adc_of[$i]
@@ -271,7 +285,7 @@ foreach probe 1 2
     alterparam level{$k}_$slot_of[$i] = $&probe_level
   end
   reset
-  tran 0.5p 2.8n 0 2p
+  tran 0.5p $probe_stop[$probe] 0 4p
   foreach i $cases
     set k = $adc_of[$i]
     set j = $rise_of[$i]
@@ -286,18 +300,30 @@ foreach probe 1 2
     if $probe eq 1
       let const.held_low[$i] = held
       let const.preamp_low[$i] = preamp
+      set j = $fall_of[$i]
+      let preamp_wave = v(xadc{$k}.xc{$j}.pre_p)-v(xadc{$k}.xc{$j}.pre_n)
+      let start = t_sample + $k * 125p + $fall_slot_of[$i] * 500p
+      meas tran edge when clock=0 fall=1 td=$&start
+      meas tran held find held_wave at=$&edge
+      meas tran preamp find preamp_wave at=$&edge
+      let const.held_fall[$i] = held
+      let const.preamp_fall[$i] = preamp
     else
       let const.gain[$i] = (preamp-const.preamp_low[$i])/(held-const.held_low[$i])
       let const.threshold[$i] = const.held_low[$i]-const.preamp_low[$i]/const.gain[$i]
       let const.slope[$i] = 8m/(held-const.held_low[$i])
       let const.level_rise[$i] = const.applied_low[$i]+(const.threshold[$i]+aim-const.held_low[$i])*const.slope[$i]
-      let const.level_fall[$i] = const.level_rise[$i]
       let threshold_mv = const.threshold[$i]*1000
       echo "threshold_mv_adc{$k}_th{$j} = $&threshold_mv"
       if const.gain[$i] lt 0.5
         echo "comparator bench: the preamp of sub-ADC $k at threshold $j has a gain under 0.5"
         set broken = 1
       end
+      let fall_threshold = const.held_fall[$i]-const.preamp_fall[$i]/const.gain[$i]
+      let const.level_fall[$i] = const.applied_fall[$i]+(fall_threshold-aim-const.held_fall[$i])*const.slope[$i]
+      set j = $fall_of[$i]
+      let threshold_mv = fall_threshold*1000
+      echo "threshold_mv_adc{$k}_th{$j}_fall = $&threshold_mv"
     end
   end
   destroy $curplot
@@ -310,12 +336,12 @@ echo "preamp_gain_least = $&gain_least"
 * the high one before, between and after its falling cases. The overdrive is the preamp's output at
 * the sampling edge over its gain. A run is accepted when every overdrive lies between 1.5 and
 * 2.0 mV, and otherwise each case is trimmed towards 1.75 mV and the run repeated, twice at most.
-* An overdrive under 2 mV is the harder case, so the figure stays on the safe side. The falling
-* levels come from the rising cases' mirror 2 ns earlier, after a long low full scale, and at
-* ss_hot they land up to 4.6 mV short of their aim, so that corner needs a second run.
-* The time step is capped at 2 ps. A case resolves when its output reaches 0.2 or 0.8 vdd on the
-* right side, read between time points, and stays there until the retiming latch reopens, 750 ps
-* after the sampling edge. One that never does prints 750 ps.
+* An overdrive under 2 mV is the harder case, so the figure stays on the safe side. Every run caps
+* the time step at 4 ps, which moved the resolve times and overdrives of a 2 ps cap by under 0.4 ps
+* and 0.02 mV at tt and ss_hot.
+* A case resolves when its output reaches 0.2 or 0.8 vdd on the right side, read between time points,
+* and stays there until the retiming latch reopens, 750 ps after the sampling edge. One that never
+* does prints 750 ps.
 set accepted = 0
 set attempt = 0
 repeat 3
@@ -325,19 +351,15 @@ repeat 3
     if $attempt gt 1
       destroy $curplot
     end
-    foreach k 0 1 2 3
-      alterparam level{$k}_2 = $&low_fs
-      alterparam level{$k}_6 = $&full_scale
-    end
     foreach i $cases
       set k = $adc_of[$i]
       let case_level = const.level_rise[$i]
       alterparam level{$k}_$slot_of[$i] = $&case_level
-      let case_level = -const.level_fall[$i]
+      let case_level = const.level_fall[$i]
       alterparam level{$k}_$fall_slot_of[$i] = $&case_level
     end
     reset
-    tran 0.5p 5.55n 0 2p
+    tran 0.5p 5.52n 0 4p
     foreach sense 1 -1
       foreach i $cases
         set k = $adc_of[$i]
@@ -378,7 +400,7 @@ repeat 3
     if $accepted eq 0
       foreach i $cases
         let const.level_rise[$i] = const.level_rise[$i]+(aim-const.overdrive_rise[$i])*const.slope[$i]
-        let const.level_fall[$i] = const.level_fall[$i]+(aim-const.overdrive_fall[$i])*const.slope[$i]
+        let const.level_fall[$i] = const.level_fall[$i]-(aim-const.overdrive_fall[$i])*const.slope[$i]
       end
     end
   end

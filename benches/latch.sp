@@ -79,8 +79,9 @@ Cload6 load6 0 1f
 .csparam t_sample = {tk}
 .csparam load_resistance = {2k*res_scale}
 * A shunt on every node, as in the lane but 100 Mohm, which the operating point needs at the cold
-* corners. It leaks under 10 nA a node.
-.options rshunt=1e8
+* corners. It leaks under 10 nA a node. With KLU the operating point at tt and -40 C needs dynamic
+* gmin stepping only, where the default solver went on to true gmin and source stepping.
+.options rshunt=1e8 klu
 
 
 * DECIDED LATCHES
