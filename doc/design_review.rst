@@ -179,7 +179,7 @@ Findings
      - The slice's own noise was never compared with the 1.5 mV that the error-rate estimates assume.
      - minor
      - The noise bench sums the front end's .noise at a tracking T/H, the reset kT/C and the preamp and master latch noise of the least-coupled comparator.
-     - The project row adc_noise, in signoff/pending: 1.53 to 2.59 mV over the corners in the clean-clone CI run, the comparator's own noise the larger part. Two recorded design attempts (a 24-fin preamp pair with band-limiting capacitors) bring it to 1.47 mV or less on the earlier bias, but the second gives one decision error in the lane at ss_hot, so neither is in the slice and a third is still to be made.
+     - The project row adc_noise, in signoff/pending: 1.53 to 2.59 mV over the corners in the clean-clone CI run, the comparator's own noise the larger part. Three recorded design attempts (a 24-fin preamp pair with band-limiting capacitors on the preamp and latch outputs, twice on the earlier bias, then the 24-fin pair with 5 fF across the master's outputs) bring it to 1.47 mV or less in the noise bench, but attempts 2 and 3 each give one decision error in the lane at ss_hot (attempt 1 did not run in the lane), so none is in the slice and the row stays unmet at the slice's own figure. The failure note on the noise at the ADC input, section Where the row stands, gives what a fourth step would need.
    * - L18
      - The clock buffer's coupling capacitors had no plate parasitics, so the preamp's reset started 8 ps later than with them at ff_cold.
      - minor
