@@ -39,15 +39,15 @@ PRECURSORS = 2
 HISTORY = 32              # UI of data level ahead of the probe
 AFTER_PROBE = 56          # UI after the probe: flight time and memory
 # The run without the probe has its last edge 4 ns before the stretch that is read, where a
-# 10 ps step moves it by less than 3 uV.
-STEADY_STEP = "10p"
+# 20 ps step moves it by 14 uV at most against 10 ps (tt).
+STEADY_STEP = "20p"
 # A threshold's level at the T/H input is its tap over the coupling ratio (0.87 to 0.91) and over
 # the T/H's gain from its input to the held value (0.86 to 0.99 on the staircase), so 1.11 to 1.33
 # times the tap. Two levels bracket that range for each outer threshold, and the preamp is linear
 # enough over it that the trip moves by less than 0.07 mV against a third level in between.
 LEVEL_RATIOS = (1.08, 1.36)
 CENTRE_LEVEL = 10e-3
-QUIET = 2                 # periods at zero input while the clock buffers start
+QUIET = 1                 # period at zero input while the clock buffers start
 SINE_FREQUENCY = 1.37e9   # not a divisor of 2 GHz, so the samples walk over the sine
 SINE_LEVEL = 0.5
 SINE_START = 0.1e-9
@@ -103,6 +103,8 @@ class Setup:
         return text + body + "\n.end\n"
 
     def run(self, name, title, body, parents=False):
+        # the log's resource summary splits each run's time into operating point and transient
+        body = body.replace("\n.endc", "\nrusage all\n.endc")
         return spice.run(self.deck(title, body, parents), self.folder / name, name)
 
     def table(self, name, columns):
@@ -203,8 +205,8 @@ def ladder_lsb(setup):
     return lsb, vcm_in
 
 
-def ladder_taps(setup):
-    """LSB between the ladder's taps for each of the 64 codes, vcm_in, and each code's taps."""
+def ladder_taps(setup, codes=range(64), name="ladder"):
+    """LSB between the ladder's taps for each code, vcm_in, and each code's taps."""
     names = [f"{side}{j}" for side in ("rp", "rn") for j in range(7)]
     body = [f"vsup vdd 0 {setup.vdd}",
             "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
@@ -215,20 +217,20 @@ def ladder_taps(setup):
             # Gmin stepping stays here: with the constant-density bias, source stepping alone ground
             # on for minutes at one code at tt, where gmin stepping takes the 64 codes in 85 s.
             ".options rshunt=1e9", ".control"]
-    for code in range(64):
+    for code in codes:
         for i in range(6):
             body.append(f"alter vcode{i} dc = {setup.vdd if (code >> i) & 1 else 0}")
         body += ["op", "let lsb = (v(rp6) - v(rn6) - v(rp0) + v(rn0))/6",
                  f'echo "lsb_{code} = $&lsb"']
         body += [f'echo "{name}_{code} = $&v({name})"' for name in names]
     body += ["let vin = v(vcm_in)", 'echo "vcm_in = $&vin"', ".endc"]
-    found = spice.measures(setup.run("ladder", "ladder full scale", "\n".join(body)))
+    found = spice.measures(setup.run(name, "ladder full scale", "\n".join(body)))
     try:
-        lsb = np.array([found[f"lsb_{code}"] for code in range(64)])
+        lsb = np.array([found[f"lsb_{code}"] for code in codes])
         vcm_in = found["vcm_in"]
-        taps = [{name: found[f"{name}_{code}"] for name in names} for code in range(64)]
+        taps = [{name: found[f"{name}_{code}"] for name in names} for code in codes]
     except KeyError as missing:
-        raise spice.SpiceError(f"ladder run printed no {missing}")
+        raise spice.SpiceError(f"{name} run printed no {missing}")
     return lsb, vcm_in, taps
 
 
@@ -291,7 +293,7 @@ def pulse_run(setup, vcm_in, probe, name, step=MAX_STEP):
     stop = start + len(symbols) * UI
     body = front_end(setup, holding=(2, 3)) + [
         tx_sources(tx_pwl(symbols, start), vcm_in), OP_OPTIONS, f".tran {step} {stop:.5e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save v(hp0) v(hn0)", "run",
         f"wrdata {name}.txt v(hp0) v(hn0)", ".endc"]
     setup.run(name, f"pulse response, probe {probe:+d}", "\n".join(body))
     t, data = setup.table(name, ["v(hp0)", "v(hn0)"])
@@ -329,7 +331,7 @@ def reference_run(setup, vcm_in):
     """
     body = front_end(setup, holding=(2, 3)) + [
         sine_sources(vcm_in), OP_OPTIONS, f".tran {MAX_STEP} {SINE_STOP:.5e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save v(hp0) v(hn0)", "run",
         "wrdata reference.txt v(hp0) v(hn0)", ".endc"]
     setup.run("reference", "tracking T/H on the sampler's sine", "\n".join(body))
     t, data = setup.table("reference", ["v(hp0)", "v(hn0)"])
@@ -351,8 +353,8 @@ def sampler_run(setup, vcm_in, taps):
              + [f"v(xslice.lckp{k}) v(xslice.lckn{k})" for k in range(4)]
              + [f"v(xslice.hp{k}) v(xslice.hn{k})" for k in range(4)])
     body += [initial_states(setup.vdd, taps), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-             "wrdata sampler.txt " + " ".join(saved), ".endc"]
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(saved),
+             "run", "wrdata sampler.txt " + " ".join(saved), ".endc"]
     setup.run("sampler", "clock paths and T/H sampling", "\n".join(body), parents=True)
     t, data = setup.table("sampler", " ".join(saved).split())
 
@@ -464,11 +466,14 @@ class Model:
 
 
 def build_model(setup):
-    lsb_taps, vcm_in, taps = ladder_taps(setup)
-    reference = taps[REFERENCE_CODE]
+    # The reference code's operating point starts the clocked runs, and the 64 codes run beside
+    # the thresholds staircase, which sets the bench's time. Code 63 comes last in both runs
+    # because vcm_in is read after it.
+    _, vcm_in, (start_taps, _) = ladder_taps(setup, [REFERENCE_CODE, 63], "ladder_reference")
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        staircase_run = pool.submit(thresholds, setup, reference)
-        sampler = pool.submit(sampler_run, setup, vcm_in, reference)
+        staircase_run = pool.submit(thresholds, setup, start_taps)
+        sweep = pool.submit(ladder_taps, setup)
+        sampler = pool.submit(sampler_run, setup, vcm_in, start_taps)
         tracking = pool.submit(reference_run, setup, vcm_in)
         rising = pool.submit(pulse_run, setup, vcm_in, +1, "probe_high")
         steady = pool.submit(pulse_run, setup, vcm_in, -1, "probe_low", STEADY_STEP)
@@ -478,6 +483,8 @@ def build_model(setup):
         fit = model.fit_sampler(held, instants, *tracking.result(), APERTURES)
         (t_high, v_high, probe), (t_low, v_low, _) = rising.result(), steady.result()
         level = level.result()
+        lsb_taps, _, taps = sweep.result()
+    reference = taps[REFERENCE_CODE]
 
     # thresholds against the taps at the reference code; the slope maps taps to the ADC input
     tap_levels = np.array([reference[f"rp{j}"] - reference[f"rn{j}"] for j in range(7)])
@@ -652,7 +659,7 @@ def pads_deck(symbols, start, vcm_in):
                       "rpadsp rxp pads_cm {50*res_scale}", "rpadsn rxn pads_cm {50*res_scale}",
                       "cpadsp rxp 0 {200f*cap_scale}", "cpadsn rxn 0 {200f*cap_scale}",
                       f".tran {MAX_STEP} {stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames",
-                      "option numdgt=7", "run", "wrdata pads.txt v(rxp) v(rxn)", ".endc"])
+                      "option numdgt=7", "save v(rxp) v(rxn)", "run", "wrdata pads.txt v(rxp) v(rxn)", ".endc"])
 
 
 def timed_run(setup, name, title, body, parents=True):
@@ -687,8 +694,8 @@ def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
              + [f"v(xslice.hp{k})" for k in range(4)] + [f"v(xslice.hn{k})" for k in range(4)]
              + ["v(rxp)", "v(rxn)", "i(vsup)"])
     body += [initial_states(vdd, taps), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-             "wrdata lane.txt " + " ".join(saved), ".endc"]
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(saved),
+             "run", "wrdata lane.txt " + " ".join(saved), ".endc"]
     return "\n".join(body), saved, stop
 
 

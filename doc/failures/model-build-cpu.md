@@ -20,10 +20,15 @@ The bench then took 454 CPU-seconds at tt, 400 at ss_hot and 373 at ff_hot (comm
 | Staircase at a 10 ps step | stopped with "timestep too small" at the bias cell's `ncm` at tt, as the ladder's code sweep did at ss_cold |
 | Staircase without one quiet period, or without the lead-in | the lowest threshold moved by 0.03 mV, or by 0.3 mV |
 | Eight staircase levels, one between each pair of thresholds | linear interpolation over 45 to 65 mV moved thresholds by up to 0.22 mV and the gain by 2 % |
-| One pulse run from the operating point at -1 | h0 moved by 2 mV and the timing margin at tt under 0.25 UI (failure note "Model: the pulse depends on how settled the -1 level is") |
+| One pulse run from the operating point at -1 | h0 moved by 2 mV and the timing margin at tt under 0.25 UI (failure note "Model: the pulse depends on how settled the -1 level is"), and again in the second round (h0 145.13 against 143.01 mV, 0.258 against 0.243 UI) |
 | 36 UI after the probe instead of 56 | margin and timing unchanged at ff_hot, but the levels that the lane is compared with moved by 4.8 mV rms, because the lump then sits on other symbols |
 | Sampler run of 2.1 ns | the pedestal moved by 0.11 to 0.15 mV |
 | Ladder codes by a transient code sweep | stopped with "timestep too small" at the bias cell's `ncm`, and codes 24 to 26 had not settled within 30 ns |
+| Staircase at an 8 ps step (second round, tt) | stopped with "timestep too small" at `ncm` 4.0 ns in, and at a 10 ps step 1.0 ns in |
+| Clock sources as behavioural PWL sources, which set no breakpoints (second round, tt) | the sampler took 528 time points instead of 648 and the staircase 1916 instead of 2337, 9 to 14 % less transient time, but the thresholds moved by up to 0.49 mV and the sampler's held values by up to 0.46 mV, because the clock ramps' corners are no longer time points |
+| `reltol=2e-3` on the sampler deck | 2277 Newton iterations instead of 2346, no gain in time |
+| Ladder codes by a `.dc` sweep of a behavioural code source | Newton from the neighbouring code still took about 800 iterations a code (53,326 in all with `itl2=400`), and without a larger `itl2` most codes fell back to gmin stepping |
+| Nodesets at the ladder's taps and `vcm_in`, or `noopiter`, for the staircase's operating point | 504 and 565 iterations against 569, the same time |
 
 ## Figures before and after
 
