@@ -47,7 +47,7 @@ STEADY_STEP = "20p"
 # enough over it that the trip moves by less than 0.07 mV against a third level in between.
 LEVEL_RATIOS = (1.08, 1.36)
 CENTRE_LEVEL = 10e-3
-QUIET = 1                 # period at zero input while the clock buffers start
+QUIET = 0                 # periods at zero input, none because the lead-in covers the clocks' start
 SINE_FREQUENCY = 1.37e9   # not a divisor of 2 GHz, so the samples walk over the sine
 SINE_LEVEL = 0.5
 SINE_START = 0.1e-9
