@@ -39,8 +39,8 @@ PRECURSORS = 2
 HISTORY = 32              # UI of data level ahead of the probe
 AFTER_PROBE = 56          # UI after the probe: flight time and memory
 # The run without the probe has its last edge 4 ns before the stretch that is read, where a
-# 20 ps step moves it by 14 uV at most against 10 ps (tt).
-STEADY_STEP = "20p"
+# 10 ps step moves it by less than 3 uV.
+STEADY_STEP = "10p"
 # A threshold's level at the T/H input is its tap over the coupling ratio (0.87 to 0.91) and over
 # the T/H's gain from its input to the held value (0.86 to 0.99 on the staircase), so 1.11 to 1.33
 # times the tap. Two levels bracket that range for each outer threshold, and the preamp is linear

@@ -31,7 +31,7 @@ Every figure below is from the sign-off run of `.ci/run` on a clean clone (`sign
 | ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.17 % | 0.51 mV | 29, 1 and 0 | 1.57 pJ/bit | 19.6 min |
 | ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.79 % | 0.75 mV | 26, 1 and 0 | 1.47 pJ/bit | 17.6 min |
 
-The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (7.5 to 9.0 minutes of it) and its thresholds-in-use staircase. Since that run the model's staircase has no quiet period instead of two, `probe_low` steps at 20 ps instead of 10, and the ladder's 64 codes run beside the staircase behind a run of codes 31 and 63 alone (Peak-distortion model, Run time), so these CPU times are from before the change. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
+The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (7.5 to 9.0 minutes of it) and its thresholds-in-use staircase. Since that run the model's staircase has no quiet period instead of two, and the ladder's 64 codes run beside the staircase behind a run of codes 31 and 63 alone (Peak-distortion model, Run time), so these CPU times are from before the change. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
 
 ### Model at every corner
 

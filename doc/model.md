@@ -11,7 +11,7 @@ All runs take the corner's header and cells from sign-off, one ngspice thread ea
 | `ladder_reference` | operating points at codes 31 and 63, each found by gmin stepping | the taps at code 31 and `vcm_in`, which start the other runs |
 | `ladder` | operating points at codes 0 to 63, each found by gmin stepping, beside the other runs | LSB between the ladder's taps for each code, each code's taps, `vcm_in` |
 | `level` | transmitter at a steady +1 and -1, through the channel | settled level at a tracking T/H |
-| `probe_high`, `probe_low` | front end through the channel, 32 UI of -1, then the probe at +1 or at -1, then 56 UI of -1; `probe_low` at a 20 ps step | pulse at a tracking T/H, two T/Hs tracking and two holding as the CTLE sees them in the slice |
+| `probe_high`, `probe_low` | front end through the channel, 32 UI of -1, then the probe at +1 or at -1, then 56 UI of -1; `probe_low` at a 10 ps step | pulse at a tracking T/H, two T/Hs tracking and two holding as the CTLE sees them in the slice |
 | `thresholds` | four clock buffers, T/Hs and sub-ADCs on the ladder at code 31 and the bias, no mismatch; a staircase of 14 levels added at the CTLE's outputs, one a period after one period of lead-in, with no quiet period: 1.08 and 1.36 times each outer tap, which brackets a threshold at its tap over the coupling ratio (0.87 to 0.91) and the T/H's gain on the staircase (0.86 to 0.99), and ±10 mV for the middle one, at a 5 ps step, and 6 UI after the last level so that its decisions are captured (`benches/staircase.py`) | each comparator's threshold at the ADC input and its preamp's gain, from the two levels around the zero of its preamp output read 25 ps before its master latches; the captured decisions that disagree with them |
 | `sampler` | the slice with draw A, a 1.37 GHz sine at the pads for 2.6 ns | each phase's CMOS clock delay and skew to the latch clock, the T/H's gain, aperture and pedestal |
 
