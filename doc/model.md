@@ -38,6 +38,23 @@ The clocked runs step at 5 ps or less all through, so their CPU follows the simu
 
 "Before" is commit 037c980 and "after" commit 34c2c8b, both `signoff sim signoff/vibrad.toml model --corner C`. The ff_hot run before ended in the thresholds analysis, so its total is the sum of its runs and the training. The staircase now has no quiet period, which moves no threshold by more than 0.06 mV at tt (below). It keeps its lead-in, without which the lowest threshold moved by 0.3 mV. T/Hs 0 and 1 return to track before the level steps, and the gates keep about 0.5 % of the level they restart on (`restart_memory` of the thresholds bench), so the first level must be held a period before it is read.
 
+In a second round the bench runs the ladder's codes 31 and 63 alone first (`ladder_reference`), whose taps and `vcm_in` start the other runs, and the 64 codes beside them, so the ladder no longer holds up the staircase. The staircase has no quiet period, and the decks save only the vectors that they write. Each run's log ends with ngspice's resource summary, which splits its time into operating point and transient. Model bench at tt, `signoff sim signoff/vibrad.toml model --corner tt`, before on commit 206128a with the summary added to each deck by hand, and after on commit 66ae570, with the operating point's Newton iterations and the transient's time points:
+
+| Run | Operating point before | Transient before | Operating point after | Transient after |
+|---|---|---|---|---|
+| `ladder_reference` | none | none | 3.2 s (3615) | none |
+| `ladder` | 50.4 s (62,980) | none | 73.4 s (62,980) | none |
+| `thresholds` | 18.4 s (422) | 239.8 s (2461) | 22.3 s (422) | 206.6 s (2213) |
+| `sampler` | 14.0 s (292) | 57.0 s (648) | 17.1 s (292) | 62.6 s (648) |
+| `probe_high` | 2.5 s (142) | 78.7 s (2291) | 2.2 s (142) | 67.6 s (2291) |
+| `probe_low` | 2.5 s (142) | 37.2 s (1148) | 2.4 s (142) | 40.6 s (1148) |
+| `reference` | 1.8 s (128) | 19.4 s (528) | 1.7 s (128) | 17.9 s (528) |
+| `level` | 4.1 s (264) | none | 4.0 s (264) | none |
+
+Other simulations shared the machine in both runs, and the ladder's 62,980 iterations took 50 s in one and 73 s in the other, so the iterations and time points compare better than the seconds. The staircase is 248 time points shorter, and the bench's `wall_s` fell from 321 to 287 s, while its `cpu_s` hardly moved (534 and 532 s). Without the quiet periods the thresholds moved by at most 0.06 mV at tt and 0.03 mV at ss_hot (standalone staircase decks on the bench's own cells). On commit 66ae570 the model bench at tt and ss_hot and the lane bench at ff_hot (`signoff sim signoff/vibrad.toml lane --corner ff_hot --at wire_cmp=1`) gave every model figure within 0.02 mV and 0.001 UI of the clean-clone CI run of commit d22189b, with the same phase, code and taps, and the ff_hot lane gave the same lane figures (0 errors, 92.44 mV against 86.73 mV).
+
+The bench stays over its 4 CPU-minute target. Of every transient's time, 92 % is the devices' evaluation, at 3.5 to 3.8 Newton iterations a time point. The clocked runs need a point every 5 ps or closer, and the staircase needs a period for each of its 14 levels and one of lead-in. The failure note "Model: the model build over its CPU budget" lists what else was tried.
+
 ## Equations
 
 With the sampling phase φ taken from the probe's leading edge at the transmitter to T/H 0's effective sampling instant, and δ_k the offset of T/H k's instant from its ideal k UI:

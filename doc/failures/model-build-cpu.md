@@ -26,6 +26,7 @@ The bench then took 454 CPU-seconds at tt, 400 at ss_hot and 373 at ff_hot (comm
 | Ladder codes by a transient code sweep | stopped with "timestep too small" at the bias cell's `ncm`, and codes 24 to 26 had not settled within 30 ns |
 | Staircase at an 8 ps step (second round, tt) | stopped with "timestep too small" at `ncm` 4.0 ns in, and at a 10 ps step 1.0 ns in |
 | Clock sources as behavioural PWL sources, which set no breakpoints (second round, tt) | the sampler took 528 time points instead of 648 and the staircase 1916 instead of 2337, 9 to 14 % less transient time, but the thresholds moved by up to 0.49 mV and the sampler's held values by up to 0.46 mV, because the clock ramps' corners are no longer time points |
+| `probe_low` at a 20 ps step | the read stretch moved by 14 µV at most at tt, half that on the pulse, but at ff_hot the phase search's margin is tied at 2194 and 2195 ps within 4 µV, and the change moved the phase to 2194 ps, where the RTL trains code 14 instead of 13 and the margin is 47.34 mV instead of 49.32 mV (the lane at code 14 gave 0 errors and 90.65 mV against the model's 84.81 mV) |
 | `reltol=2e-3` on the sampler deck | 2277 Newton iterations instead of 2346, no gain in time |
 | Ladder codes by a `.dc` sweep of a behavioural code source | Newton from the neighbouring code still took about 800 iterations a code (53,326 in all with `itl2=400`), and without a larger `itl2` most codes fell back to gmin stepping |
 | Nodesets at the ladder's taps and `vcm_in`, or `noopiter`, for the staircase's operating point | 504 and 565 iterations against 569, the same time |
@@ -54,3 +55,7 @@ The thresholds moved by at most 0.15, 0.15 and 0.16 mV at the three corners, abo
 At ff_hot the phase search's margin is flat within 0.1 mV between 2192 and 2196 ps, where the stand-in changes code, so the 0.1 mV change in the offsets moved the chosen phase by 4 ps, the trained code from 12 to 13 and the timing margin from 0.195 to 0.234 UI. At the same phase the two models agree: at 2192 ps the model after gives 49.30 mV and 0.195 UI, and at 2196 ps the model before gives 48.71 mV and 0.233 UI (both recomputed from the runs above, with the RTL's training at that phase).
 
 At ss_cold the bench after gave 97.26 mV and 0.312 UI (506 CPU-seconds), where the clean-clone CI run gave 96.1 mV and 0.315 UI. The RTL trained code 26 where it had trained 27, and the two codes' rounding differs by 1.25 mV. With code 27 at the same phase (2219 ps) the model after gives 96.01 mV, a rounding of 8.96 mV and 0.316 UI, as in the CI run. At ff_cold the bench after gave 74.88 mV and 0.312 UI (456 CPU-seconds, code 24, rounding 11.23 mV, residual 39.47 mV, offset 13.19 mV), where the CI run gave 75.1 mV and 0.306 UI (code 24, 10.7, 39.9 and 13.2 mV). The old 20-level staircase, rerun at ff_cold on the same taps, places every threshold within 0.20 mV of the new one, and both give a systematic error of 0.97 mV, which comes from sub-ADCs 0 and 1 placing the lowest threshold 1 mV below sub-ADCs 2 and 3. The ss_cold and ff_cold runs after ran their block simulations one at a time, and no run before was made at those corners here.
+
+## Second round
+
+The ladder's codes 31 and 63 now run alone first and the 64 codes beside the staircase, the staircase has no quiet period, and every run's log carries ngspice's resource summary (Peak-distortion model, Run time). At tt the bench's wall time fell from 321 to 287 s, but its CPU time stayed near 530 s, so the 4 CPU-minute target is still not met. The staircase, the sampler and the pulse runs spend 92 % of their transient time in device evaluation, at 3.5 to 3.8 Newton iterations a time point, and their time points are set by the 5 ps cap (10 ps in `probe_low`) and by the sources' breakpoints, neither of which can change without moving the figures.
