@@ -30,8 +30,9 @@ Xck3 ckqn ckqp lckp3 lckn3 cap3 cmosb3 vcm_clk vbn vdd 0 clkbuf
 * T/H k samples at t_k = tk + k x 125 ps and every 500 ps after. It takes its rising cases at t_k and
 * t_k + 1 ns after the low full scale, and its falling ones at t_k + 2 ns and t_k + 3 ns after the
 * high full scale. Each level arrives as the T/H opens, a whole track phase ahead, and the full scale
-* that follows it arrives just after its sub-ADC's sampling edge.
-.param tk=1370.83p t1={tk+125p} t2={tk+250p} t3={tk+375p}
+* that follows it arrives just after its sub-ADC's sampling edge. T/H 0 takes its first low full
+* scale on phase 0's first falling edge, at 370.8 ps.
+.param tk=870.83p t1={tk+125p} t2={tk+250p} t3={tk+375p}
 .param fs=0.2
 .param level0_0=0 level0_2=0 level0_4=0 level0_6=0
 .param level1_0=0 level1_2=0 level1_4=0 level1_6=0
@@ -275,7 +276,7 @@ foreach i $cases
   let probe_level = const.applied_fall[$i]
   alterparam level{$k}_$fall_slot_of[$i] = $&probe_level
 end
-set probe_stop = ( 4.77n 2.77n )
+set probe_stop = ( 4.27n 2.27n )
 foreach probe 1 2
   foreach i $cases
     set k = $adc_of[$i]
@@ -359,7 +360,7 @@ repeat 3
       alterparam level{$k}_$fall_slot_of[$i] = $&case_level
     end
     reset
-    tran 0.5p 5.52n 0 4p
+    tran 0.5p 5.02n 0 4p
     foreach sense 1 -1
       foreach i $cases
         set k = $adc_of[$i]
