@@ -54,7 +54,7 @@ Findings
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
      - One deck per draw, one threshold set for the ramp, a lane preamble as long as the channel's memory.
-     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 17.6 to 20.7 minutes in the clean-clone CI run of commit 6c49a36, and the model bench 6.8 to 8.3, against the plan's 8 and 3. That run took 46.6 minutes on 8 cores, over the 30 minutes planned (L16).
+     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16).
    * - DR9
      - At ss the pads see 856 mVppd at DC against a 700 mVppd compression point.
      - minor
@@ -173,8 +173,8 @@ Findings
    * - L16
      - CI took 40.1 minutes and 252 CPU-minutes before the sub-ADC bench, the circuit faults, the ramp and the flow.
      - serious
-     - The model's staircase went from 20 levels to 14, the front-end runs without clocks step their sources, the sampler runs 2.6 ns and one pulse run steps at 10 ps; the lane's transmitter starts as soon as its first symbol meets running clocks, and its preamble is the channel's memory. The comparator bench's thresholds and resolve runs were cut to fit seven thresholds.
-     - Each bench's CPU or wall time and the whole run's wall time in the README's run table. Not met: the clean-clone CI runs took 46.6 minutes (commit 6c49a36) and 45.2 minutes (commit d22189b). The model bench came down from 9.8 to 6.8 to 8.3 CPU-minutes on the loaded machine (target 4), the lane is 17.6 to 20.7 (target 14), and the seven-threshold comparator bench 10 to 18 minutes a run (target 8).
+     - The model's staircase went from 20 levels to 14, the front-end runs without clocks step their sources, the sampler runs 2.6 ns and one pulse run steps at 10 ps; the lane's transmitter starts as soon as its first symbol meets running clocks, and its preamble is the channel's memory. The comparator bench's thresholds and resolve runs were cut to fit seven thresholds. In a second round the ladder's reference codes run first and the 64 codes beside the staircase, which has no quiet period; the comparator bench aims its falling cases from their own samples, so one resolve run lands every case at most corners, caps its step at 4 ps and starts its cases a period earlier; the latch bench solves with KLU.
+     - Each bench's CPU or wall time and the whole run's wall time in the README's run table. Not met after three recorded attempts: the clean-clone CI runs took 46.6 minutes (commit 6c49a36), 45.2 minutes (commit d22189b) and 40.9 minutes (commit 2f85207). In the last the model bench took 7.7 to 9.7 CPU-minutes (target 4), the lane 16.4 to 20.4 (target 14), the comparator bench 7.1 to 10.4 minutes a run (target 8) and the latch 2.2 to 3.2. The benches take about 294 CPU-minutes against about 215 that 30 minutes allow, 92 % of the transient time is device evaluation, and a step cap over 5 ps stops after a clock crossing, so the run stays in signoff/pending as ci-time (failure note on the CI time).
    * - L17
      - The slice's own noise was never compared with the 1.5 mV that the error-rate estimates assume.
      - minor

@@ -17,21 +17,21 @@ The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four captu
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 6c49a36, whose circuits and benches are those of this tree; the tree adds only the drift cases' reading of the code at home and the lane's `as_printed` for the pad offset, and a second clean-clone run on that tree, commit d22189b, ended SIGNOFF OPEN with every figure the same). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 2f85207, which ended SIGNOFF OPEN; the tree after it changes only documents and the pending list). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.61 % | 0.45 mV | 20, 1 and 0 | 2.00 pJ/bit | 18.8 min |
-| ss_cold | 0 | 0 | 0 | 133.1, 135.0 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 20.7 min |
-| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.27 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 18.5 min |
-| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.31 mV | 24, 0 and 0 | 2.73 pJ/bit | 19.6 min |
-| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 19.0 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.17 % | 0.51 mV | 29, 1 and 0 | 1.57 pJ/bit | 19.6 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.79 % | 0.75 mV | 26, 1 and 0 | 1.47 pJ/bit | 17.6 min |
+| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 19.0 min |
+| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 20.4 min |
+| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 17.9 min |
+| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 19.0 min |
+| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 18.4 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 18.0 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 16.4 min |
 
-The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (7.5 to 9.0 minutes of it) and its thresholds-in-use staircase. Since that run the model's staircase has no quiet period instead of two, and the ladder's 64 codes run beside the staircase behind a run of codes 31 and 63 alone (Peak-distortion model, Run time), so these CPU times are from before the change. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
+The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (6.8 to 9.4 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
 
 ### Model at every corner
 
@@ -53,11 +53,11 @@ The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing 
 | CTLE 1 dB compression at the pads, from a DC level | 975 mVppd (ff_hot) | at least 900 mVppd | ctle |
 | Slave-latch swing at -40 and 125 C | 618 mVppd (ss, 125 C) | at least 250 mVppd | latch |
 | Master latch's clock device, least V_DS while it tracks, at -40 and 125 C | 103.9 mV (ss, -40 C) | at least 100 mV (project row) | latch |
-| Comparator, sampling edge to a valid CMOS level for at most 2 mV beyond each of the seven thresholds, both signs, after a full-scale opposite sample and held through the next T/H track | 362.7 ps (ss_hot, threshold 0 LSB of sub-ADC 0) | at most 400 ps | comparator |
-| The same with doubled comparator wire loads | 367.4 ps (ss_hot) | at most 400 ps | comparator |
+| Comparator, sampling edge to a valid CMOS level for at most 2 mV beyond each of the seven thresholds, both signs, after a full-scale opposite sample and held through the next T/H track | 362.9 ps (ss_hot, threshold 0 LSB of sub-ADC 0) | at most 400 ps | comparator |
+| The same with doubled comparator wire loads | 367.5 ps (ss_hot) | at most 400 ps | comparator |
 | Noise at the ADC input, referred to the held value | 2.59 mV rms (ss_hot), 1.53 to 2.59 over the corners | at most 1.5 mV (project row, pending) | noise |
 
-The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. The comparator bench runs four sub-ADCs, each behind its own T/H and clock buffer, so every buffer carries its real fan-out, and resolves every threshold in both signs with 1.55 to 2.0 mV of overdrive, read from the preamp in the resolve run itself. Its two threshold runs sample every rising case twice and every falling case once, in its own place after the high full scale, and the resolve run is aimed from them. The preamp's reset starts 19.9 ps (ff_cold) or more after its sampling edge. The bias holds 0.84 to 0.95 of the rvt's peak-fT density (8.4 to 12.1 uA a fin) at every corner, flat over temperature. The noise bench finds the comparator's preamp and master latch the larger part of the noise. Three recorded design attempts bring it to 0.91 to 1.47 mV at the five corners in the noise bench, but the two that ran in the lane each give a decision error at ss_hot, so the row stays unmet at the slice's own figure (`doc/failures/noise-adc-input.md`).
+The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. The comparator bench runs four sub-ADCs, each behind its own T/H and clock buffer, so every buffer carries its real fan-out, and resolves every threshold in both signs with 1.62 to 1.98 mV of overdrive, read from the preamp in the resolve run itself. Its two threshold runs sample every rising case twice and every falling case once, in its own place after the high full scale, and the resolve run is aimed from them. The preamp's reset starts 20.0 ps (ff_cold) or more after its sampling edge. The bias holds 0.84 to 0.95 of the rvt's peak-fT density (8.4 to 12.1 uA a fin) at every corner, flat over temperature. The noise bench finds the comparator's preamp and master latch the larger part of the noise. Three recorded design attempts bring it to 0.91 to 1.47 mV at the five corners in the noise bench, but the two that ran in the lane each give a decision error at ss_hot, so the row stays unmet at the slice's own figure (`doc/failures/noise-adc-input.md`).
 
 ### Logic
 
@@ -75,17 +75,17 @@ The cases include a drift of the ISI from the ff_cold case to the ff_hot case, a
 
 | Bench | Runs in CI | CPU or wall time a run |
 |---|---|---|
-| lane (model, training, lane deck, thresholds in use) | 7 | 15.6 to 19.7 CPU-min |
-| model | 5 | 7.7 to 9.4 CPU-min |
-| comparator | 10 | 9.4 to 17.6 min wall, one thread |
-| latch | 10 | 2.1 to 6.6 min wall, one thread |
-| logic | 1 | 5 CPU-min |
+| lane (model, training, lane deck, thresholds in use) | 7 | 16.4 to 20.4 CPU-min |
+| model | 5 | 7.7 to 9.7 CPU-min |
+| comparator | 10 | 7.1 to 10.4 min wall, one thread |
+| latch | 10 | 2.2 to 3.2 min wall, one thread |
+| logic | 1 | 5.9 CPU-min |
 | noise | 5 | 0.2 to 0.4 CPU-min |
 | ctle | 5 | under 0.1 min wall |
 
-CPU times are the benches' own `cpu_s` and wall times those of the deck's log, from the run on commit d22189b, on 8 cores shared by the run's own simulations. The whole `.ci/run` took 45.2 minutes (2714 s) there and 46.6 minutes (2794 s) on commit 6c49a36, against 30 minutes planned, so CI is over its time by half. The lane and the comparator bench set it: seven lanes at about 19 CPU-minutes and ten comparator runs at 10 to 18 minutes, and the two doubled-wire lanes start after the other lanes and finish last.
+CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit 2f85207, on 8 cores shared by the run's own simulations. The whole `.ci/run` took 40.9 minutes (2454 s) there, against 45.2 minutes on commit d22189b and 46.6 on 6c49a36, and 30 minutes planned. The benches take about 294 CPU-minutes, 129 of them in the seven lanes and about 100 in the twelve model builds, and the two doubled-wire lanes start 24 minutes into the sign-off, after every comparator and model run, and end it. Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input, the sub-ADC DNL row, whose bench is not built (the thresholds bench of the input structure gives 0.34 to 0.40 LSB over draws A to C at the five corners behind the T/H's earlier sizing, and 0.382, 0.345 and 0.342 LSB at tt on the T/H as built, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults and the datasheet.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input, the sub-ADC DNL row, whose bench is not built (the thresholds bench of the input structure gives 0.34 to 0.40 LSB over draws A to C at the five corners behind the T/H's earlier sizing, and 0.382, 0.345 and 0.342 LSB at tt on the T/H as built, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults, the datasheet and the CI's run time.
 
 ## Tools
 

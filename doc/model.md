@@ -149,7 +149,7 @@ The bench at ss_cold with wire_cmp = 2 (commit 0647ce0, whose staircase had one 
 
 ## Results
 
-Model bench in the clean-clone CI run of 2026-12-21 on commit 6c49a36 (`signoff run signoff/vibrad.toml`, schematic netlists, estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter); `make cases` on commit 8cd3cd5, with the same circuits, gave the same figures:
+Model bench in the clean-clone CI run of 2026-12-21 on commit 6c49a36 (`signoff run signoff/vibrad.toml`, schematic netlists, estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter); `make cases` on commit 8cd3cd5, with the same circuits, gave the same figures, and so did the clean-clone CI run on commit 2f85207, after the model bench's run-time changes, to the digits shown:
 
 | Corner | Margin (mV) | Timing (UI) | h0, h1, h2 (mV) | Rounding (mV) | Residual (mV) | Offset (mV) | Q σ (mV) | Code, taps | Ladder (%) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -171,6 +171,6 @@ Lane bench in the same CI run (transistors, schematic, draw A, 127 bits compared
 | ff_cold | 0 | 0 | 118.7 | 118.1 | 0.52 % | 2.73 | 0.31 |
 | ff_hot | 0 | 0 | 92.4 | 86.7 | 6.58 % | 5.34 | 0.51 |
 
-Decision errors are counted over the 889 thermometer bits of the compared symbols.
+Decision errors are counted over the 889 thermometer bits of the compared symbols. The clean-clone CI run on commit 2f85207 gave every margin within 0.1 mV of these, every margin error within 0.01 points and every deviation within 0.01 mV.
 
 The preamps short each hold node before its T/H tracks, so each T/H starts from zero and each restart draws charge from the CTLE's output while the next-but-one T/H samples. The fit's gain takes that in: it maps a tracking T/H in the front end of the pulse runs onto the slice's held values, on the same sine. When the fit took T/H k+1's own tracking output, which now starts from zero, the first lane at tt gave a margin error of 17.7 % and a held rms error of 11.4 mV (doc/failures/preamp-offsets-dnl.md).
