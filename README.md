@@ -83,7 +83,7 @@ The cases include a drift of the ISI from the ff_cold case to the ff_hot case, a
 | noise | 5 | 0.2 to 0.4 CPU-min |
 | ctle | 5 | under 0.1 min wall |
 
-CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit 2f85207, on 8 cores shared by the run's own simulations. The whole `.ci/run` took 40.9 minutes (2454 s) there, against 45.2 minutes on commit d22189b and 46.6 on 6c49a36, and 30 minutes planned. The benches take about 294 CPU-minutes, 129 of them in the seven lanes and about 100 in the twelve model builds, and the two doubled-wire lanes start 24 minutes into the sign-off, after every comparator and model run, and end it. Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
+CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit 2f85207, on 8 cores shared by the run's own simulations. The whole `.ci/run` took 40.9 minutes (2454 s) there, against 45.2 minutes on commit d22189b and 46.6 on 6c49a36, and 30 minutes planned. A second clean-clone run on commit c174f7a, which adds only these records and the pending row, took 41.1 minutes (2463 s) and gave the same table of rows. The benches take about 294 CPU-minutes, 129 of them in the seven lanes and about 100 in the twelve model builds, and the two doubled-wire lanes start 24 minutes into the sign-off, after every comparator and model run, and end it. Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
 
 The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input, the sub-ADC DNL row, whose bench is not built (the thresholds bench of the input structure gives 0.34 to 0.40 LSB over draws A to C at the five corners behind the T/H's earlier sizing, and 0.382, 0.345 and 0.342 LSB at tt on the T/H as built, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults, the datasheet and the CI's run time.
 

@@ -1,6 +1,6 @@
 # CI: the whole run over 30 minutes on 8 cores
 
-The plan gives `.ci/run` 30 minutes on 8 cores (design review L16). Three clean-clone runs took 46.6 minutes (commit 6c49a36), 45.2 minutes (d22189b) and 40.9 minutes (2f85207). The last run's figures are in the README's run table.
+The plan gives `.ci/run` 30 minutes on 8 cores (design review L16). Four clean-clone runs took 46.6 minutes (commit 6c49a36), 45.2 minutes (d22189b), 40.9 minutes (2f85207) and 41.1 minutes (c174f7a, which changes only records). The last run's figures are in the README's run table.
 
 ## Cause
 
