@@ -279,8 +279,7 @@ def sampling_run(setup):
     saved = ["v(hp0)", "v(hn0)", "v(cmos0)", "v(lckp0)", "v(lckn0)"]
     body = front_end(setup, clocked=True) + [
         receiver.clock_sources(STOP), clock_load(), f"vtxp txp_s vcm_in {pwl(1)}", f"vtxn txn_s vcm_in {pwl(-1)}",
-        ".options klu", f".tran {receiver.MAX_STEP} {STOP:.4e}", ".control", "set wr_singlescale",
-        "set wr_vecnames", "option numdgt=7", "run", "wrdata sampling.txt " + " ".join(saved), ".endc"]
+        ".options klu", f".tran {receiver.MAX_STEP} {STOP:.4e}", *spice.table_control("sampling.txt", saved)]
     setup.run("sampling", "T/H gain and latch clock levels", "\n".join(body))
     t, data = setup.table("sampling", saved)
     return sampling_figures(t, data, setup.vdd)

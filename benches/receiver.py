@@ -293,8 +293,7 @@ def pulse_run(setup, vcm_in, probe, name, step=MAX_STEP):
     stop = start + len(symbols) * UI
     body = front_end(setup, holding=(2, 3)) + [
         tx_sources(tx_pwl(symbols, start), vcm_in), OP_OPTIONS, f".tran {step} {stop:.5e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save v(hp0) v(hn0)", "run",
-        f"wrdata {name}.txt v(hp0) v(hn0)", ".endc"]
+        *spice.table_control(f"{name}.txt", ["v(hp0)", "v(hn0)"])]
     setup.run(name, f"pulse response, probe {probe:+d}", "\n".join(body))
     t, data = setup.table(name, ["v(hp0)", "v(hn0)"])
     return t, data["v(hp0)"] - data["v(hn0)"], start + HISTORY * UI
@@ -331,8 +330,7 @@ def reference_run(setup, vcm_in):
     """
     body = front_end(setup, holding=(2, 3)) + [
         sine_sources(vcm_in), OP_OPTIONS, f".tran {MAX_STEP} {SINE_STOP:.5e}",
-        ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save v(hp0) v(hn0)", "run",
-        "wrdata reference.txt v(hp0) v(hn0)", ".endc"]
+        *spice.table_control("reference.txt", ["v(hp0)", "v(hn0)"])]
     setup.run("reference", "tracking T/H on the sampler's sine", "\n".join(body))
     t, data = setup.table("reference", ["v(hp0)", "v(hn0)"])
     return t, data["v(hp0)"] - data["v(hn0)"]
@@ -353,8 +351,7 @@ def sampler_run(setup, vcm_in, taps):
              + [f"v(xslice.lckp{k}) v(xslice.lckn{k})" for k in range(4)]
              + [f"v(xslice.hp{k}) v(xslice.hn{k})" for k in range(4)])
     body += [initial_states(setup.vdd, taps), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(saved),
-             "run", "wrdata sampler.txt " + " ".join(saved), ".endc"]
+             *spice.table_control("sampler.txt", saved)]
     setup.run("sampler", "clock paths and T/H sampling", "\n".join(body), parents=True)
     t, data = setup.table("sampler", " ".join(saved).split())
 
@@ -658,8 +655,7 @@ def pads_deck(symbols, start, vcm_in):
     return "\n".join([tx_sources(tx_pwl(symbols, start), vcm_in), f"vpads_cm pads_cm 0 {vcm_in}",
                       "rpadsp rxp pads_cm {50*res_scale}", "rpadsn rxn pads_cm {50*res_scale}",
                       "cpadsp rxp 0 {200f*cap_scale}", "cpadsn rxn 0 {200f*cap_scale}",
-                      f".tran {MAX_STEP} {stop:.5e}", ".control", "set wr_singlescale", "set wr_vecnames",
-                      "option numdgt=7", "save v(rxp) v(rxn)", "run", "wrdata pads.txt v(rxp) v(rxn)", ".endc"])
+                      f".tran {MAX_STEP} {stop:.5e}", *spice.table_control("pads.txt", ["v(rxp)", "v(rxn)"])])
 
 
 def timed_run(setup, name, title, body, parents=True):
@@ -694,8 +690,7 @@ def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
              + [f"v(xslice.hp{k})" for k in range(4)] + [f"v(xslice.hn{k})" for k in range(4)]
              + ["v(rxp)", "v(rxn)", "i(vsup)"])
     body += [initial_states(vdd, taps), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(saved),
-             "run", "wrdata lane.txt " + " ".join(saved), ".endc"]
+             *spice.table_control("lane.txt", saved)]
     return "\n".join(body), saved, stop
 
 

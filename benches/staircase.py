@@ -144,10 +144,7 @@ def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, p
         lines += [f"cd{k}_{j} d{k}_{j} 0 1f" for j in range(mismatch.THRESHOLDS)]
         lines.append(f"ccap{k} cap{k} 0 2f")
     lines += [""] + gate_states("", taps) + latch_states("", vdd)
-    lines += [".options klu rshunt=1e9", f".tran {max_step} {stop:.5e}",
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-              "save " + " ".join(saved_nodes()), "run",
-              f"wrdata {table} " + " ".join(saved_nodes()), ".endc"]
+    lines += [".options klu rshunt=1e9", f".tran {max_step} {stop:.5e}", *spice.table_control(table, saved_nodes())]
     return "\n".join(lines)
 
 

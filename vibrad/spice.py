@@ -70,6 +70,13 @@ def measures(log):
     return found
 
 
+def table_control(table, vectors):
+    """Control block that runs the deck's transient and writes the vectors to a table for read_table."""
+    vectors = " ".join(vectors)
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"save {vectors}", "run",
+            f"wrdata {table} {vectors}", ".endc"]
+
+
 def read_table(path, columns):
     """Time and the named columns of a `wrdata` file written with wr_singlescale and wr_vecnames."""
     import numpy as np
