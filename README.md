@@ -15,6 +15,12 @@ The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE 
 
 The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four capture clocks, retimes them into a 500 MHz word clock, decodes them with bubble correction and decides each symbol with a two-tap loop-unrolled DFE. Its data-filtered sign-sign loop sets the ladder's FS code and the taps, a sequencer runs calibration with time-outs, and a PRBS7/PRBS31 checker counts errors (`doc/logic.md`). A peak-distortion model built from block simulations at each corner (`doc/model.md`) carries training, and the lane runs on the codes that the RTL found on it.
 
+## Input coupling
+
+The slice expects its input AC-coupled, as a module's host input is, through off-die capacitors of about 100 nF a side. The termination's centre tap then holds the pads' common mode at `vcm_in` and carries no DC current. The bias cell's buffer sets `vcm_in` at 0.471 V (ss_cold), 0.461 V (ss_hot), 0.495 V (tt), 0.522 V (ff_cold) and 0.516 V (ff_hot), and it moves 6 to 50 mV for 100 µA drawn from it (19 mV at tt, 50 mV at ss_hot), and 4 to 29 mV for 100 µA pushed into it, which it sinks up to its 150 µA standing current (bias bench at the five corners, commit 064aaa2).
+
+A DC-coupled transmitter must set its own common mode to `vcm_in`, and the lane bench couples DC in just this way, because the coupling capacitors' 10 µs time constant can't settle within a run. The buffer does not hold `vcm_in` against a transmitter of another common mode: with its output resistance of about 190 Ω at tt and 500 Ω at ss_hot behind the 50 Ω common-mode path of the source and the termination, the pads' common mode goes about 80 % (tt) to 90 % (ss_hot) of the way to the transmitter's. No run covers a DC-coupled source away from `vcm_in`.
+
 ## Results
 
 Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 2f85207, which ended SIGNOFF OPEN; the tree after it changes only documents and the pending list). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
