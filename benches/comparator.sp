@@ -138,6 +138,7 @@ Ccap3 cap3 0 2f
 .csparam wire_factor = {wire_cmp}
 .csparam t_sample = {tk}
 .csparam full_scale = {fs}
+.include $ROOT/benches/draws.sp
 * A shunt on every node, 100 Mohm, which the operating point needs at the cold corners, and KLU.
 .options rshunt=1e8 klu
 
@@ -330,7 +331,9 @@ foreach probe 1 2
   destroy $curplot
 end
 let gain_least = vecmin(const.gain[1,7])
+let gain_most = vecmax(const.gain[1,7])
 echo "preamp_gain_least = $&gain_least"
+echo "preamp_gain_most = $&gain_most"
 
 * RESOLVE
 * Every case runs at once, each T/H at the low full scale before and between its rising cases and at
@@ -513,5 +516,119 @@ echo "worst_adc = $worst_adc"
 echo "reset_after_edge_ps = $least_reset"
 echo "slave_ps = $worst_slave"
 echo "slave_hold_mv = $least_hold"
+
+* DRAWS
+* Each comparator's offset under draws A to C is its threshold with the draw less its threshold
+* without. At code 0 every threshold lies within 6 mV of zero, so one sample near zero reads all seven
+* comparators of a sub-ADC close to balance, where the pair works as at any threshold of any code.
+* One run takes each sub-ADC through six samples: a warm-up, which follows no reset, two nominal ones
+* at +10 and -10 mV, then one under each draw. A draw is altered into the input devices during the
+* reset that follows the latch edge of the sample before it, which costs far less than a run a draw.
+destroy $curplot
+let step = 10m
+alterparam fs = $&step
+foreach k 0 1 2 3
+  alterparam level{$k}_0 = $&step
+  alterparam level{$k}_2 = 0
+  alterparam level{$k}_4 = 0
+end
+reset
+foreach i 0 1 3 4
+  alter vcode$i dc = 0
+end
+set draw_names = ( a b c )
+set draw_cycles = ( 3 4 5 )
+set latch_after = ( 1 2 3 0 )
+let stop_at = t_sample+500p+190p
+stop when time > $&stop_at
+tran 0.5p 3.4n 0 8p
+foreach d 1 2 3
+  set draw = $draw_names[$d]
+  foreach k 0 1 2 3
+    foreach j 0 1 2 3 4 5 6
+      let value = draw_{$draw}_{$k}_{$j}
+      alter @n.xadc{$k}.xc{$j}.xpreamp.nip[delvtrand] = $&value
+    end
+    delete all
+    let next = ($d - 1)*4+$k+1
+    if next lt 12
+      let stop_at = t_sample+(next-4*floor(next/4))*125p+(floor(next/4)+1)*500p+190p
+      stop when time > $&stop_at
+    end
+    resume
+  end
+end
+
+* Each threshold comes from the two nominal samples, and each draw's from its own sample with the
+* nominal gain. The expected offset is the draw over the coupling ratio from the held level to the
+* gates, with the sign of vibrad.mismatch (a positive draw lowers the threshold).
+let offset_least_gain = 1000
+let offset_most_gain = 0
+let coupling_least = 1000
+let coupling_most = 0
+let offset_error = 0
+let worst_a = 0
+let worst_b = 0
+let worst_c = 0
+foreach m 1 2 3 4
+  let adc_index = $m - 1
+  set k = $&adc_index
+  set latch = $latch_after[$m]
+  let clock = v(lckp{$latch})-v(lckn{$latch})
+  let held_wave = v(hp{$k})-v(hn{$k})
+  let held_at = vector(6)
+  let edge_at = vector(6)
+  foreach n 1 2 3 4 5
+    let start = t_sample+$k*125p+($n - 1)*500p
+    meas tran edge when clock=0 fall=1 td=$&start
+    meas tran held find held_wave at=$&edge
+    let edge_at[$n] = edge
+    let held_at[$n] = held
+  end
+  foreach j 0 1 2 3 4 5 6
+    let preamp_wave = v(xadc{$k}.xc{$j}.pre_p)-v(xadc{$k}.xc{$j}.pre_n)
+    let gate_wave = v(xadc{$k}.xc{$j}.xpreamp.gate_p)-v(xadc{$k}.xc{$j}.xpreamp.gate_n)
+    let preamp_at = vector(6)
+    let gate_at = vector(6)
+    foreach n 1 2 3 4 5
+      let at_edge = edge_at[$n]
+      meas tran preamp find preamp_wave at=$&at_edge
+      meas tran gate find gate_wave at=$&at_edge
+      let preamp_at[$n] = preamp
+      let gate_at[$n] = gate
+    end
+    let gain = (preamp_at[1]-preamp_at[2])/(held_at[1]-held_at[2])
+    let coupling = (gate_at[1]-gate_at[2])/(held_at[1]-held_at[2])
+    let nominal = (held_at[1]+held_at[2])/2-(preamp_at[1]+preamp_at[2])/(2*gain)
+    let offset_least_gain = offset_least_gain-(gain lt offset_least_gain)*(offset_least_gain-gain)
+    let offset_most_gain = offset_most_gain+(gain gt offset_most_gain)*(gain-offset_most_gain)
+    let coupling_least = coupling_least-(coupling lt coupling_least)*(coupling_least-coupling)
+    let coupling_most = coupling_most+(coupling gt coupling_most)*(coupling-coupling_most)
+    foreach d 1 2 3
+      set draw = $draw_names[$d]
+      set n = $draw_cycles[$d]
+      let offset = held_at[$n]-preamp_at[$n]/gain-nominal
+      let expected = -draw_{$draw}_{$k}_{$j}/coupling
+      let offset_mv = offset*1000
+      echo "offset_mv_{$draw}_adc{$k}_th{$j} = $&offset_mv"
+      let worst_{$draw} = worst_{$draw}+(abs(offset) gt worst_{$draw})*(abs(offset)-worst_{$draw})
+      let offset_error = offset_error+(abs(offset-expected) gt offset_error)*(abs(offset-expected)-offset_error)
+    end
+  end
+end
+let offset_error_mv = offset_error*1000
+echo "offset_gain_least = $&offset_least_gain"
+echo "offset_gain_most = $&offset_most_gain"
+echo "coupling_least = $&coupling_least"
+echo "coupling_most = $&coupling_most"
+echo "offset_error_worst_mv = $&offset_error_mv"
+if offset_error gt 0.5m
+  echo "comparator bench: a draw's offset is more than 0.5 mV from its draw over the coupling ratio"
+else
+  foreach draw a b c
+    let worst_mv = worst_{$draw}*1000
+    echo "offset_worst_{$draw}_mv = $&worst_mv"
+  end
+end
 .endc
 .end

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -76,3 +78,20 @@ def test_two_pair_draw_c_reproduces_the_recorded_worst_step():
     value, k, j = mismatch.worst_dnl(shift, LSB)
     assert (k, j) == (0, 3)
     assert value == pytest.approx(-0.62, abs=0.005)
+
+
+def test_the_comparator_deck_carries_the_named_draws():
+    text = (Path(__file__).resolve().parent.parent / "benches" / "draws.sp").read_text()
+    assert text == mismatch.deck_params()
+    values = {}
+    for line in text.splitlines()[1:]:
+        keyword, name, equals, value = line.split()
+        assert (keyword, equals) == (".csparam", "=")
+        values[name] = float(value)
+    assert len(values) == 84
+    for name in ("A", "B", "C"):
+        offsets = mismatch.draw(name)
+        assert values[f"draw_{name.lower()}_0_0"] == pytest.approx(offsets[0, 0, 0], rel=1e-5)
+        assert values[f"draw_{name.lower()}_3_6"] == pytest.approx(offsets[3, 6, 0], rel=1e-5)
+    assert values["draw_a_1_2"] == pytest.approx(mismatch.draw("A")[1, 2, 0], rel=1e-5)
+    assert values["draw_a_1_2"] != pytest.approx(mismatch.draw("A")[2, 1, 0], rel=1e-5)
