@@ -561,15 +561,16 @@ end
 
 * Each threshold comes from the two nominal samples, and each draw's from its own sample with the
 * nominal gain. The expected offset is the draw over the coupling ratio from the held level to the
-* gates, with the sign of vibrad.mismatch (a positive draw lowers the threshold).
+* gates, with the sign of vibrad.mismatch (a positive draw lowers the threshold). The offsets are
+* printed only when the run reached its end and every one lies within 0.5 mV of its expected value.
+let offsets_a = vector(28)
+let offsets_b = vector(28)
+let offsets_c = vector(28)
 let offset_least_gain = 1000
 let offset_most_gain = 0
 let coupling_least = 1000
 let coupling_most = 0
 let offset_error = 0
-let worst_a = 0
-let worst_b = 0
-let worst_c = 0
 foreach m 1 2 3 4
   let adc_index = $m - 1
   set k = $&adc_index
@@ -604,14 +605,13 @@ foreach m 1 2 3 4
     let offset_most_gain = offset_most_gain+(gain gt offset_most_gain)*(gain-offset_most_gain)
     let coupling_least = coupling_least-(coupling lt coupling_least)*(coupling_least-coupling)
     let coupling_most = coupling_most+(coupling gt coupling_most)*(coupling-coupling_most)
+    let comparator_index = $k*7+$j
     foreach d 1 2 3
       set draw = $draw_names[$d]
       set n = $draw_cycles[$d]
       let offset = held_at[$n]-preamp_at[$n]/gain-nominal
       let expected = -draw_{$draw}_{$k}_{$j}/coupling
-      let offset_mv = offset*1000
-      echo "offset_mv_{$draw}_adc{$k}_th{$j} = $&offset_mv"
-      let worst_{$draw} = worst_{$draw}+(abs(offset) gt worst_{$draw})*(abs(offset)-worst_{$draw})
+      let offsets_{$draw}[comparator_index] = offset
       let offset_error = offset_error+(abs(offset-expected) gt offset_error)*(abs(offset-expected)-offset_error)
     end
   end
@@ -622,12 +622,25 @@ echo "offset_gain_most = $&offset_most_gain"
 echo "coupling_least = $&coupling_least"
 echo "coupling_most = $&coupling_most"
 echo "offset_error_worst_mv = $&offset_error_mv"
-if offset_error gt 0.5m
-  echo "comparator bench: a draw's offset is more than 0.5 mV from its draw over the coupling ratio"
+let run_end = time[length(time)-1]
+if run_end lt 3.399n
+  echo "comparator bench: the draws' run stopped at $&run_end s"
 else
-  foreach draw a b c
-    let worst_mv = worst_{$draw}*1000
-    echo "offset_worst_{$draw}_mv = $&worst_mv"
+  if offset_error gt 0.5m
+    echo "comparator bench: a draw's offset is more than 0.5 mV from its draw over the coupling ratio"
+  else
+    foreach draw a b c
+      foreach m 1 2 3 4
+        let adc_index = $m - 1
+        set k = $&adc_index
+        foreach j 0 1 2 3 4 5 6
+          let offset_mv = offsets_{$draw}[$k*7+$j]*1000
+          echo "offset_mv_{$draw}_adc{$k}_th{$j} = $&offset_mv"
+        end
+      end
+      let worst_mv = vecmax(abs(offsets_{$draw}))*1000
+      echo "offset_worst_{$draw}_mv = $&worst_mv"
+    end
   end
 end
 .endc
