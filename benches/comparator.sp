@@ -1,4 +1,4 @@
-comparator resolve at the slice's hand-over, every threshold on four sub-ADCs, full scale then 2 mV beyond then full scale
+comparator resolve at the slice's hand-over, every threshold on four sub-ADCs, full scale then 2 mV beyond then full scale, and the offsets of draws A to C
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/subadc.sp
 
@@ -520,39 +520,49 @@ echo "slave_hold_mv = $least_hold"
 * DRAWS
 * Each comparator's offset under draws A to C is its threshold with the draw less its threshold
 * without. At code 0 every threshold lies within 6 mV of zero, so one sample near zero reads all seven
-* comparators of a sub-ADC close to balance, where the pair works as at any threshold of any code.
-* One run takes each sub-ADC through six samples: a warm-up, which follows no reset, two nominal ones
-* at +10 and -10 mV, then one under each draw. A draw is altered into the input devices during the
-* reset that follows the latch edge of the sample before it, which costs far less than a run a draw.
+* comparators of a sub-ADC close to balance, where the pair's gates sit as they do at any threshold of
+* any code. One run takes each sub-ADC through six samples: a warm-up at zero, which follows no reset,
+* then draws A and B at zero, no draw at -10 mV, draw C at zero and no draw at +10 mV. A sample keeps a
+* little of the one before, most in the first few at ss_hot (draw A read 0.22 mV off after a warm-up at
+* -10 mV), so the draws sit at the nominal samples' centre and follow a sample at zero where they can.
+* Each state is altered into the input devices 190 ps after the sample before it, while that sample's
+* preamp resets, which saves a run and its operating point a draw. At tt, draw A's offsets matched the
+* threshold runs above with the draw on the instances within 0.06 mV, and a run at code 0 with the draw
+* throughout within 0.03 mV. The step is capped at 4 ps as in the runs above, because at 8 ps the run
+* stopped at ff_cold with too small a time step in the bias cell.
 destroy $curplot
 let step = 10m
-alterparam fs = $&step
+let low_step = -step
+alterparam fs = 0
 foreach k 0 1 2 3
-  alterparam level{$k}_0 = $&step
-  alterparam level{$k}_2 = 0
-  alterparam level{$k}_4 = 0
+  alterparam level{$k}_0 = 0
+  alterparam level{$k}_2 = $&low_step
+  alterparam level{$k}_4 = $&step
 end
 reset
 foreach i 0 1 3 4
   alter vcode$i dc = 0
 end
 set draw_names = ( a b c )
-set draw_cycles = ( 3 4 5 )
+set draw_cycles = ( 1 2 4 )
+set state_draw = ( a b b c c )
+set state_scale = ( 1 1 0 1 0 )
 set latch_after = ( 1 2 3 0 )
-let stop_at = t_sample+500p+190p
+let stop_at = t_sample-500p+190p
 stop when time > $&stop_at
-tran 0.5p 3.4n 0 8p
-foreach d 1 2 3
-  set draw = $draw_names[$d]
+tran 0.5p 3.4n 0 4p
+foreach n 1 2 3 4 5
+  set draw = $state_draw[$n]
+  set scale = $state_scale[$n]
   foreach k 0 1 2 3
     foreach j 0 1 2 3 4 5 6
-      let value = draw_{$draw}_{$k}_{$j}
+      let value = $scale*draw_{$draw}_{$k}_{$j}
       alter @n.xadc{$k}.xc{$j}.xpreamp.nip[delvtrand] = $&value
     end
     delete all
-    let next = ($d - 1)*4+$k+1
-    if next lt 12
-      let stop_at = t_sample+(next-4*floor(next/4))*125p+(floor(next/4)+1)*500p+190p
+    let next = ($n - 1)*4+$k+1
+    if next lt 20
+      let stop_at = t_sample+(floor(next/4)-1)*500p+(next-4*floor(next/4))*125p+190p
       stop when time > $&stop_at
     end
     resume
@@ -598,9 +608,9 @@ foreach m 1 2 3 4
       let preamp_at[$n] = preamp
       let gate_at[$n] = gate
     end
-    let gain = (preamp_at[1]-preamp_at[2])/(held_at[1]-held_at[2])
-    let coupling = (gate_at[1]-gate_at[2])/(held_at[1]-held_at[2])
-    let nominal = (held_at[1]+held_at[2])/2-(preamp_at[1]+preamp_at[2])/(2*gain)
+    let gain = (preamp_at[5]-preamp_at[3])/(held_at[5]-held_at[3])
+    let coupling = (gate_at[5]-gate_at[3])/(held_at[5]-held_at[3])
+    let nominal = (held_at[3]+held_at[5])/2-(preamp_at[3]+preamp_at[5])/(2*gain)
     let offset_least_gain = offset_least_gain-(gain lt offset_least_gain)*(offset_least_gain-gain)
     let offset_most_gain = offset_most_gain+(gain gt offset_most_gain)*(gain-offset_most_gain)
     let coupling_least = coupling_least-(coupling lt coupling_least)*(coupling_least-coupling)

@@ -30,6 +30,9 @@ STRUCTURES = [
 ]
 
 
+COUPLINGS = (1.0, 0.878)
+
+
 def pass_chain(sigma, limit, systematic, grid=GRID):
     """Probability that every step of one sub-ADC stays within the limit. The thresholds' offsets are
     independent normals, so the chain is integrated threshold by threshold on a grid."""
@@ -83,12 +86,28 @@ def table():
     return "\n".join(rows), checks
 
 
+def named_draws(couplings):
+    """Worst offsets-only DNL in LSB of each named draw, its offsets over each coupling ratio."""
+    rows = ["| Draw | " + " | ".join(f"Worst DNL, k = {k:.3f}" for k in couplings) + " |",
+            "|---|" + "---|" * len(couplings)]
+    for name in mismatch.SEEDS:
+        shift = mismatch.comparator_shift(name)
+        cells = []
+        for coupling in couplings:
+            value, k, j = mismatch.worst_dnl(shift / coupling, LSB)
+            cells.append(f"{abs(value):.3f} LSB (sub-ADC {k}, thresholds {j} to {j + 1})")
+        rows.append(f"| {name} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--checks", action="store_true", help="also print the seeded-draw cross-check")
     args = parser.parse_args()
     text, checks = table()
     print(text)
+    print()
+    print(named_draws(COUPLINGS))
     if args.checks:
         print()
         print("\n".join(checks))
