@@ -19,18 +19,19 @@ GRID = 4001                # points over +-8 sigma of one threshold
 SAMPLES = 2_000_000
 SEED = 1
 
-# Input structures: name, sigma of one threshold at the pair's gates, coupling ratio from the held
-# level to the gates, and systematic DNL added to every step. The coupling ratios and the systematic
-# DNL are the least and most of the comparator bench at the five corners (wire_cmp = 1).
+# Coupling ratios from the held level to the gates, least and most, and the largest systematic step
+# error, from the comparator bench at the five corners (wire_cmp = 1, commit 15bed33)
+COUPLINGS = (0.883, 0.911)
+SYSTEMATIC = 0.033         # LSB, ff_cold
+
+# Input structures: name, sigma of one threshold at the pair's gates, coupling ratio, and the
+# systematic DNL added to every step
 STRUCTURES = [
     ("two pairs (first preamp)", np.sqrt(2) * mismatch.SIGMA, 1.0, 0.0),
     ("one pair, at its gates", mismatch.SIGMA, 1.0, 0.0),
-    ("one pair, least coupling", mismatch.SIGMA, 0.878, 0.0),
-    ("one pair, least coupling and systematic DNL", mismatch.SIGMA, 0.878, 0.05),
+    ("one pair, least coupling", mismatch.SIGMA, COUPLINGS[0], 0.0),
+    ("one pair, least coupling and systematic DNL", mismatch.SIGMA, COUPLINGS[0], SYSTEMATIC),
 ]
-
-
-COUPLINGS = (1.0, 0.878)
 
 
 def pass_chain(sigma, limit, systematic, grid=GRID):
