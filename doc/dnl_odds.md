@@ -44,6 +44,7 @@ Comparator bench (`signoff sim signoff/vibrad.toml comparator --corner C --at wi
 | ff_hot | 313.3 ps | 2.19 | 2.19 | 0.888 to 0.889 | 10.79, 13.03, 14.35 mV | within 0.049 mV | 0.008 LSB of 55.2 mV | 484 s |
 
 - The preamp gain of the threshold cases (`preamp_gain_least`, `preamp_gain_most`) is that of the seven rising cases at their own thresholds, and the gain at code 0 (`offset_gain_least`, `offset_gain_most`) and k (`coupling_least`, `coupling_most`) are those of all 28 preamps near balance. The two gains agree within 3 %, because the pair's operating point at balance does not depend on the threshold.
+- With doubled comparator wire (`--at wire_cmp=2`, same commit) the draws' run gives k of 0.892 to 0.893 and agreement within 0.092 mV at tt (resolve 330.6 ps, 470 s), and 0.902 to 0.906 and 0.156 mV at ss_hot (resolve 367.5 ps after two resolve runs, 597 s). The first rising samples of sub-ADCs 0 and 1 read 11.2 and 11.4 mV low there.
 - The agreement column is `offset_error_worst_mv`. The bench withholds the offsets when it exceeds 0.5 mV or when the run stops early.
 - At tt, draw A's offsets matched the bench's own threshold runs with draw A on the instances at code 27 within 0.06 mV (the 14 threshold cases), and a run at code 0 with draw A throughout within 0.03 mV (28 preamps).
 - The LSB is the ladder's at code 27 at each corner, from the falling cases' outer thresholds. The slice's loop sets its own code at each corner, and the odds above take 50 mV.
