@@ -1,4 +1,4 @@
-comparator resolve at the slice's hand-over, every threshold on four sub-ADCs, full scale then 2 mV beyond then full scale
+comparator resolve at the slice's hand-over, every threshold on four sub-ADCs, full scale then 2 mV beyond then full scale, and the offsets of draws A to C
 .include $ROOT/circuits/comparator.sp
 .include $ROOT/circuits/subadc.sp
 
@@ -138,6 +138,7 @@ Ccap3 cap3 0 2f
 .csparam wire_factor = {wire_cmp}
 .csparam t_sample = {tk}
 .csparam full_scale = {fs}
+.include $ROOT/benches/draws.sp
 * A shunt on every node, 100 Mohm, which the operating point needs at the cold corners, and KLU.
 .options rshunt=1e8 klu
 
@@ -330,7 +331,9 @@ foreach probe 1 2
   destroy $curplot
 end
 let gain_least = vecmin(const.gain[1,7])
+let gain_most = vecmax(const.gain[1,7])
 echo "preamp_gain_least = $&gain_least"
+echo "preamp_gain_most = $&gain_most"
 
 * RESOLVE
 * Every case runs at once, each T/H at the low full scale before and between its rising cases and at
@@ -513,5 +516,142 @@ echo "worst_adc = $worst_adc"
 echo "reset_after_edge_ps = $least_reset"
 echo "slave_ps = $worst_slave"
 echo "slave_hold_mv = $least_hold"
+
+* DRAWS
+* Each comparator's offset under draws A to C is its threshold with the draw less its threshold
+* without. At code 0 every threshold lies within 6 mV of zero, so one sample near zero reads all seven
+* comparators of a sub-ADC close to balance, where the pair's gates sit as they do at any threshold of
+* any code. One run takes each sub-ADC through six samples: a warm-up at zero, which follows no reset,
+* then draws A and B at zero, no draw at -10 mV, draw C at zero and no draw at +10 mV. A sample keeps a
+* little of the one before, most in the first few at ss_hot (draw A read 0.22 mV off after a warm-up at
+* -10 mV), so the draws sit at the nominal samples' centre and follow a sample at zero where they can.
+* Each state is altered into the input devices 190 ps after the sample before it, while that sample's
+* preamp resets, which saves a run and its operating point a draw. At tt, draw A's offsets matched the
+* threshold runs above with the draw on the instances within 0.06 mV, and a run at code 0 with the draw
+* throughout within 0.03 mV. The step is capped at 4 ps as in the runs above, because at 8 ps the run
+* stopped at ff_cold with too small a time step in the bias cell.
+destroy $curplot
+let step = 10m
+let low_step = -step
+alterparam fs = 0
+foreach k 0 1 2 3
+  alterparam level{$k}_0 = 0
+  alterparam level{$k}_2 = $&low_step
+  alterparam level{$k}_4 = $&step
+end
+reset
+foreach i 0 1 3 4
+  alter vcode$i dc = 0
+end
+set draw_names = ( a b c )
+set draw_cycles = ( 1 2 4 )
+set state_draw = ( a b b c c )
+set state_scale = ( 1 1 0 1 0 )
+set latch_after = ( 1 2 3 0 )
+let stop_at = t_sample-500p+190p
+stop when time > $&stop_at
+tran 0.5p 3.4n 0 4p
+foreach n 1 2 3 4 5
+  set draw = $state_draw[$n]
+  set scale = $state_scale[$n]
+  foreach k 0 1 2 3
+    foreach j 0 1 2 3 4 5 6
+      let value = $scale*draw_{$draw}_{$k}_{$j}
+      alter @n.xadc{$k}.xc{$j}.xpreamp.nip[delvtrand] = $&value
+    end
+    delete all
+    let next = ($n - 1)*4+$k+1
+    if next lt 20
+      let stop_at = t_sample+(floor(next/4)-1)*500p+(next-4*floor(next/4))*125p+190p
+      stop when time > $&stop_at
+    end
+    resume
+  end
+end
+
+* Each threshold comes from the two nominal samples, and each draw's from its own sample with the
+* nominal gain. The expected offset is the draw over the coupling ratio from the held level to the
+* gates, with the sign of vibrad.mismatch (a positive draw lowers the threshold). The offsets are
+* printed only when the run reached its end and every one lies within 0.5 mV of its expected value.
+let offsets_a = vector(28)
+let offsets_b = vector(28)
+let offsets_c = vector(28)
+let offset_least_gain = 1000
+let offset_most_gain = 0
+let coupling_least = 1000
+let coupling_most = 0
+let offset_error = 0
+foreach m 1 2 3 4
+  let adc_index = $m - 1
+  set k = $&adc_index
+  set latch = $latch_after[$m]
+  let clock = v(lckp{$latch})-v(lckn{$latch})
+  let held_wave = v(hp{$k})-v(hn{$k})
+  let held_at = vector(6)
+  let edge_at = vector(6)
+  foreach n 1 2 3 4 5
+    let start = t_sample+$k*125p+($n - 1)*500p
+    meas tran edge when clock=0 fall=1 td=$&start
+    meas tran held find held_wave at=$&edge
+    let edge_at[$n] = edge
+    let held_at[$n] = held
+  end
+  foreach j 0 1 2 3 4 5 6
+    let preamp_wave = v(xadc{$k}.xc{$j}.pre_p)-v(xadc{$k}.xc{$j}.pre_n)
+    let gate_wave = v(xadc{$k}.xc{$j}.xpreamp.gate_p)-v(xadc{$k}.xc{$j}.xpreamp.gate_n)
+    let preamp_at = vector(6)
+    let gate_at = vector(6)
+    foreach n 1 2 3 4 5
+      let at_edge = edge_at[$n]
+      meas tran preamp find preamp_wave at=$&at_edge
+      meas tran gate find gate_wave at=$&at_edge
+      let preamp_at[$n] = preamp
+      let gate_at[$n] = gate
+    end
+    let gain = (preamp_at[5]-preamp_at[3])/(held_at[5]-held_at[3])
+    let coupling = (gate_at[5]-gate_at[3])/(held_at[5]-held_at[3])
+    let nominal = (held_at[3]+held_at[5])/2-(preamp_at[3]+preamp_at[5])/(2*gain)
+    let offset_least_gain = offset_least_gain-(gain lt offset_least_gain)*(offset_least_gain-gain)
+    let offset_most_gain = offset_most_gain+(gain gt offset_most_gain)*(gain-offset_most_gain)
+    let coupling_least = coupling_least-(coupling lt coupling_least)*(coupling_least-coupling)
+    let coupling_most = coupling_most+(coupling gt coupling_most)*(coupling-coupling_most)
+    let comparator_index = $k*7+$j
+    foreach d 1 2 3
+      set draw = $draw_names[$d]
+      set n = $draw_cycles[$d]
+      let offset = held_at[$n]-preamp_at[$n]/gain-nominal
+      let expected = -draw_{$draw}_{$k}_{$j}/coupling
+      let offsets_{$draw}[comparator_index] = offset
+      let offset_error = offset_error+(abs(offset-expected) gt offset_error)*(abs(offset-expected)-offset_error)
+    end
+  end
+end
+let offset_error_mv = offset_error*1000
+echo "offset_gain_least = $&offset_least_gain"
+echo "offset_gain_most = $&offset_most_gain"
+echo "coupling_least = $&coupling_least"
+echo "coupling_most = $&coupling_most"
+echo "offset_error_worst_mv = $&offset_error_mv"
+let run_end = time[length(time)-1]
+if run_end lt 3.399n
+  echo "comparator bench: the draws' run stopped at $&run_end s"
+else
+  if offset_error gt 0.5m
+    echo "comparator bench: a draw's offset is more than 0.5 mV from its draw over the coupling ratio"
+  else
+    foreach draw a b c
+      foreach m 1 2 3 4
+        let adc_index = $m - 1
+        set k = $&adc_index
+        foreach j 0 1 2 3 4 5 6
+          let offset_mv = offsets_{$draw}[$k*7+$j]*1000
+          echo "offset_mv_{$draw}_adc{$k}_th{$j} = $&offset_mv"
+        end
+      end
+      let worst_mv = vecmax(abs(offsets_{$draw}))*1000
+      echo "offset_worst_{$draw}_mv = $&worst_mv"
+    end
+  end
+end
 .endc
 .end
