@@ -49,6 +49,18 @@ def stimulus_points(levels, phase0, quiet, pulse=None):
     return points
 
 
+def separate_points(levels, k, phase0, quiet):
+    """Held level of each period for T/H k alone, stepping halfway through its reset, after its
+    comparators latch and before it returns to track, so that it tracks one level from its start."""
+    points = [(0.0, 0.0)]
+    previous = 0.0
+    for n, value in enumerate(levels):
+        edge = phase0 + k * UI + (quiet + LEAD_IN * (n > 0) + n) * PERIOD - 2.5 * UI
+        points += [(edge - 10e-12, previous), (edge + 10e-12, value)]
+        previous = value
+    return points
+
+
 def first_read(phase0, quiet):
     """Time after which T/H samples are on the staircase's levels."""
     return phase0 + (quiet + LEAD_IN) * PERIOD - UI / 2
@@ -71,14 +83,15 @@ def watched(k):
     return names
 
 
-def saved_nodes():
+def saved_nodes(separate=False):
     names = []
     for k in range(mismatch.SUBADCS):
         names += watched(k)
     names += [f"v(rp{j})" for j in range(mismatch.THRESHOLDS)]
     names += [f"v(rn{j})" for j in range(mismatch.THRESHOLDS)]
-    names += ["v(ctp)", "v(ctn)", "v(thp)", "v(thn)"]
-    return names
+    if separate:
+        return names + ["v(ctp)", "v(ctn)"] + [f"v(th{side}{k})" for k in range(mismatch.SUBADCS) for side in "pn"]
+    return names + ["v(ctp)", "v(ctn)", "v(thp)", "v(thn)"]
 
 
 def gate_states(prefix, taps):
@@ -112,12 +125,11 @@ def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, p
     """Everything of the staircase deck below the corner's header, cells and parents.
 
     `clocks` and `codes` are the bench phases and the ladder's code sources as the lane makes
-    them, and `offsets` the draw, [sub-ADC][threshold][pair].
+    them, and `offsets` the draw, [sub-ADC][threshold][pair]. Levels given [sub-ADC][period] drive
+    each T/H from a source of its own (`separate_points`), so that each sub-ADC takes its own levels.
     """
-    stop = stop_time(phase0, quiet, len(levels))
-    points = stimulus_points(levels, phase0, quiet, pulse)
-    positive = " ".join(f"{t:.5e} {v / 2:.6f}" for t, v in points)
-    negative = " ".join(f"{t:.5e} {-v / 2:.6f}" for t, v in points)
+    separate = np.ndim(levels) == 2
+    stop = stop_time(phase0, quiet, np.shape(levels)[-1])
     ports = " ".join(f"rp{j} rn{j}" for j in range(mismatch.THRESHOLDS))
     lines = [f"vsup vdd 0 {vdd}",
              "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
@@ -130,10 +142,14 @@ def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, p
              "* HELD LEVELS",
              "* The CTLE sits at its operating point and sets the source impedance, and the levels are",
              "* added in series with its outputs.",
-             "xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle",
-             f"vstimp thp ctp pwl({positive})",
-             f"vstimn thn ctn pwl({negative})"]
-    lines += [f"xth{k} thp thn cap{k} cmosb{k} hp{k} hn{k} vdd 0 track_hold" for k in range(mismatch.SUBADCS)]
+             "xctle vcm_in vcm_in ctp ctn vbn vdd 0 ctle"]
+    if separate:
+        for k in range(mismatch.SUBADCS):
+            lines += stimulus_sources(separate_points(levels[k], k, phase0, quiet), str(k))
+            lines.append(f"xth{k} thp{k} thn{k} cap{k} cmosb{k} hp{k} hn{k} vdd 0 track_hold")
+    else:
+        lines += stimulus_sources(stimulus_points(levels, phase0, quiet, pulse))
+        lines += [f"xth{k} thp thn cap{k} cmosb{k} hp{k} hn{k} vdd 0 track_hold" for k in range(mismatch.SUBADCS)]
     lines += ["", codes, f"xladder code0 code1 code2 code3 code4 code5 {ports} vref_cm vbn vbp vdd 0 ladder", ""]
     for k in range(mismatch.SUBADCS):
         latch = (k + 1) % mismatch.SUBADCS
@@ -144,8 +160,15 @@ def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, p
         lines += [f"cd{k}_{j} d{k}_{j} 0 1f" for j in range(mismatch.THRESHOLDS)]
         lines.append(f"ccap{k} cap{k} 0 2f")
     lines += [""] + gate_states("", taps) + latch_states("", vdd)
-    lines += [".options klu rshunt=1e9", f".tran {max_step} {stop:.5e}", *spice.table_control(table, saved_nodes())]
+    lines += [".options klu rshunt=1e9", f".tran {max_step} {stop:.5e}",
+              *spice.table_control(table, saved_nodes(separate))]
     return "\n".join(lines)
+
+
+def stimulus_sources(points, suffix=""):
+    positive = " ".join(f"{t:.5e} {v / 2:.6f}" for t, v in points)
+    negative = " ".join(f"{t:.5e} {-v / 2:.6f}" for t, v in points)
+    return [f"vstimp{suffix} thp{suffix} ctp pwl({positive})", f"vstimn{suffix} thn{suffix} ctn pwl({negative})"]
 
 
 # INSTANTS

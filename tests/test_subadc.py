@@ -1,0 +1,77 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import subadc  # noqa: E402
+from vibrad import mismatch  # noqa: E402
+
+TAP_LSB = 0.044
+TAPS = {**{f"rp{j}": 0.45 + (j - 3) * TAP_LSB / 2 for j in range(7)},
+        **{f"rn{j}": 0.45 - (j - 3) * TAP_LSB / 2 for j in range(7)}}
+
+
+def drawn_case(name, coupling=0.89, held_gain=0.99):
+    """A draw's run as the bench reads it, thresholds exactly on the taps and shifts over the coupling."""
+    offsets = mismatch.draw(name)
+    levels = subadc.draw_levels(TAPS, offsets)
+    thresholds = (subadc.tap_levels(TAPS) + mismatch.signed_shift(offsets)) / coupling
+    return {"offsets": offsets, "levels": levels, "held": levels * held_gain, "thresholds": thresholds}
+
+
+# LEVELS
+@pytest.mark.parametrize("gain", subadc.GAINS)
+@pytest.mark.parametrize("name", "ABC")
+def test_levels_bracket_every_threshold_at_both_gain_bounds(name, gain):
+    case = drawn_case(name)
+    inputs = (subadc.tap_levels(TAPS) + mismatch.signed_shift(case["offsets"])) / gain
+    for k in range(4):
+        for j in range(7):
+            below = case["levels"][k][case["levels"][k] < inputs[k, j]]
+            above = case["levels"][k][case["levels"][k] > inputs[k, j]]
+            assert inputs[k, j] - below.max() >= subadc.MARGIN - 1e-9
+            assert above.min() - inputs[k, j] >= subadc.MARGIN - 1e-9
+
+
+def test_levels_rise_and_count_two_a_threshold():
+    levels = drawn_case("C")["levels"]
+    assert levels.shape == (4, 14)
+    assert np.all(np.diff(levels, axis=1) > 0)
+
+
+# CODE
+def test_code_is_nearest_the_full_scale_at_the_gain():
+    steps = (np.array(subadc.CODES) + 1) * 1.5e-3
+    code = subadc.choose_code(steps)
+    assert abs(8 * steps[list(subadc.CODES).index(code)] / subadc.GAIN - subadc.TARGET_FS) <= 8 * 1.5e-3 / subadc.GAIN / 2
+
+
+# FIGURES
+def test_figures_recover_the_coupling_and_the_draws_dnl():
+    case = drawn_case("C")
+    figures = subadc.draw_figures(case, TAPS)
+    assert figures["coupling"] == pytest.approx(0.89, rel=1e-9)
+    assert figures["model_error"] == pytest.approx(0.0, abs=1e-12)
+    assert figures["held_gain"] == pytest.approx(0.99)
+    lsb = np.mean(case["thresholds"][:, 6] - case["thresholds"][:, 0]) / 6
+    steps = np.diff(case["thresholds"], axis=1) / lsb - 1
+    assert figures["lsb"] == pytest.approx(lsb)
+    assert figures["dnl"] == pytest.approx(np.abs(steps).max())
+    assert steps[figures["where"]] == pytest.approx(np.sign(steps[figures["where"]]) * figures["dnl"])
+
+
+# SEQUENCE
+def test_sequence_takes_each_threshold_after_the_opposite_full_scale():
+    case = drawn_case("A")
+    levels, cases = subadc.sequence_levels(case["thresholds"], case["held"], case["levels"], 0.2)
+    assert levels.shape == (4, 30) and len(cases) == 14
+    assert {(j, side) for _, j, side in cases} == {(j, side) for j in range(7) for side in (1, -1)}
+    for k in range(4):
+        for n, j, side in cases:
+            held = np.interp(levels[k][n], np.sort(case["levels"][k]), np.sort(case["held"][k]))
+            assert side * (held - case["thresholds"][k, j]) == pytest.approx(subadc.AIM, abs=1e-9)
+            assert levels[k][n - 1] == -side * 0.2
+            assert levels[k][n + 1] == -side * 0.2
