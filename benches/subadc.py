@@ -61,27 +61,50 @@ def draw_levels(taps, offsets):
     return np.sort(np.concatenate([low, high], axis=1), axis=1)
 
 
-def sequence_levels(thresholds, held, levels, full_scale):
-    """Levels at the T/H input, [sub-ADC][period]: each threshold approached from the low full
-    scale and taken AIM above it, then from the high full scale and taken AIM below it. Each
-    case is followed by the full scale opposite its decision. The level for a held target comes
-    from the sub-ADC's own staircase, held against level."""
-    sequence, cases = [], []
+def kicker(levels, k):
+    """Levels of the T/H whose return to track kicks the CTLE's outputs in T/H k's last UI of
+    track, aligned with T/H k's periods: T/H k+1 in the same period, or T/H 0 in the next one
+    for T/H 3. Its tail holds the last level."""
+    if k + 1 < mismatch.SUBADCS:
+        return np.asarray(levels[k + 1])
+    return np.append(levels[0][1:], levels[0][-1])
+
+
+def held_fits(levels, held):
+    """Held level of each sub-ADC against its own level and the kicker's, [sub-ADC](own, constant,
+    kicker), from a staircase."""
+    fits = []
     for k in range(mismatch.SUBADCS):
-        order = np.argsort(held[k])
+        columns = np.column_stack([levels[k], np.ones(len(levels[k])), kicker(levels, k)])
+        fits.append(np.linalg.lstsq(columns, held[k], rcond=None)[0])
+    return np.array(fits)
 
-        def level(target):
-            return float(np.interp(target, held[k][order], levels[k][order]))
 
-        rising = [value for j in range(mismatch.THRESHOLDS)
-                  for value in (-full_scale, level(thresholds[k][j] + AIM))]
-        falling = [value for j in reversed(range(mismatch.THRESHOLDS))
-                   for value in (full_scale, level(thresholds[k][j] - AIM))]
-        sequence.append(rising + [-full_scale] + falling + [full_scale])
-    for j in range(mismatch.THRESHOLDS):
-        cases.append((2 * j + 1, j, +1))
-        cases.append((2 * mismatch.THRESHOLDS + 2 + 2 * (mismatch.THRESHOLDS - 1 - j), j, -1))
-    return np.array(sequence), sorted(cases)
+def sequence_levels(thresholds, held, levels, full_scale):
+    """Levels at the T/H input, [sub-ADC][period], and the cases as (period, threshold, side):
+    each threshold approached from the low full scale and taken AIM above it, then from the high
+    full scale and taken AIM below it, and each case followed by the full scale opposite its
+    decision.
+
+    Each T/H returns to track from zero and draws its charge through the CTLE's outputs, which
+    moves the level at the T/H that samples next by about 1.4 % of its own level. The targets
+    take that from a fit to the staircase, because T/H 3's kicker is T/H 0 already on the next
+    period's full scale, and the cases of sub-ADC 3 then landed 3.5 to 7.8 mV beyond their
+    thresholds at tt."""
+    fits = held_fits(levels, held)
+    cases = [(2 * j + 1, j, +1) for j in range(mismatch.THRESHOLDS)]
+    cases += [(4 * mismatch.THRESHOLDS - 2 * j, j, -1) for j in range(mismatch.THRESHOLDS)]
+    pattern = [-full_scale, 0.0] * mismatch.THRESHOLDS + [-full_scale] + [full_scale, 0.0] * mismatch.THRESHOLDS
+    sequence = np.tile(pattern + [full_scale], (mismatch.SUBADCS, 1))
+
+    # the kickers' own levels are targets too, and a few passes settle them
+    for _ in range(4):
+        for k in range(mismatch.SUBADCS):
+            own, constant, kick = fits[k]
+            others = kicker(sequence, k)
+            for n, j, side in cases:
+                sequence[k][n] = (thresholds[k][j] + side * AIM - constant - kick * others[n]) / own
+    return sequence, sorted(cases)
 
 
 # RUNS
@@ -152,8 +175,19 @@ def draw_figures(drawn, taps):
     coupling = float(np.sum(gates * thresholds) / np.sum(thresholds ** 2))
     held_gain = [np.polyfit(drawn["levels"][n], drawn["held"][n], 1)[0] for n in range(mismatch.SUBADCS)]
     return {"dnl": abs(value), "where": (k, j), "lsb": lsb, "offset": float(np.abs(offsets).max()),
+            "span": bracket_span(drawn["held"], thresholds),
             "coupling": coupling, "model_error": float(np.abs(thresholds - gates / coupling).max()),
             "held_gain": float(np.mean(held_gain))}
+
+
+def bracket_span(held, thresholds):
+    """Widest step between the two held levels about a threshold, over every sub-ADC."""
+    widest = 0.0
+    for levels, found in zip(held, thresholds):
+        levels = np.sort(levels)
+        above = np.searchsorted(levels, found)
+        widest = max(widest, float(np.max(levels[above] - levels[above - 1])))
+    return widest
 
 
 # MAIN
@@ -178,14 +212,14 @@ def main():
     taps = ladder[list(CODES).index(code)]
 
     # DRAWS AND SEQUENCE
-    # the sequence needs draw A's thresholds, so draw A goes first
+    # the sequence takes draw A's thresholds, and starts as soon as they are found
     with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
         jobs = {name: pool.submit(draw_run, setup, name, code, taps) for name in args.draws}
+        sequence = None
+        if not args.no_sequence and "A" in jobs:
+            sequence = pool.submit(sequence_run, setup, code, taps, jobs["A"].result())
         results = {name: job.result() for name, job in jobs.items()}
-        if not args.no_sequence and "A" in results:
-            sequence = pool.submit(sequence_run, setup, code, taps, results["A"]).result()
-        else:
-            sequence = None
+        sequence = sequence and sequence.result()
 
     figures = {name: draw_figures(drawn, taps) for name, drawn in results.items()}
     worst = max(figures, key=lambda name: figures[name]["dnl"])
@@ -206,6 +240,7 @@ def main():
         print(f"offset_{name.lower()}_mv = {f['offset'] * 1e3:.3f}")
         print(f"coupling_{name.lower()} = {f['coupling']:.4f}")
         print(f"offset_model_error_{name.lower()}_mv = {f['model_error'] * 1e3:.3f}")
+        print(f"span_{name.lower()}_mv = {f['span'] * 1e3:.2f}")
     print(f"dnl_lsb = {figures[worst]['dnl']:.4f}")
     print(f"dnl_where: draw {worst}, sub-ADC {figures[worst]['where'][0]}, thresholds "
           f"{figures[worst]['where'][1]} to {figures[worst]['where'][1] + 1}")

@@ -64,14 +64,33 @@ def test_figures_recover_the_coupling_and_the_draws_dnl():
 
 
 # SEQUENCE
+KICK = -0.014
+
+
+def kicked(levels, gain=0.99, pedestal=-1e-4):
+    """Held levels of a T/H whose input the next T/H's return to track moves, [sub-ADC][period]."""
+    return np.array([gain * levels[k] + pedestal + KICK * subadc.kicker(levels, k) for k in range(4)])
+
+
+def test_held_fits_recover_the_gain_and_the_kick():
+    levels = drawn_case("B")["levels"]
+    fits = subadc.held_fits(levels, kicked(levels))
+    assert fits == pytest.approx(np.tile([0.99, -1e-4, KICK], (4, 1)))
+
+
 def test_sequence_takes_each_threshold_after_the_opposite_full_scale():
     case = drawn_case("A")
-    levels, cases = subadc.sequence_levels(case["thresholds"], case["held"], case["levels"], 0.2)
+    levels, cases = subadc.sequence_levels(case["thresholds"], kicked(case["levels"]), case["levels"], 0.2)
     assert levels.shape == (4, 30) and len(cases) == 14
     assert {(j, side) for _, j, side in cases} == {(j, side) for j in range(7) for side in (1, -1)}
+    held = kicked(levels)
     for k in range(4):
         for n, j, side in cases:
-            held = np.interp(levels[k][n], np.sort(case["levels"][k]), np.sort(case["held"][k]))
-            assert side * (held - case["thresholds"][k, j]) == pytest.approx(subadc.AIM, abs=1e-9)
+            assert side * (held[k][n] - case["thresholds"][k, j]) == pytest.approx(subadc.AIM, abs=1e-6)
             assert levels[k][n - 1] == -side * 0.2
             assert levels[k][n + 1] == -side * 0.2
+
+def test_bracket_span_is_the_step_about_each_threshold():
+    held = np.tile([-0.1, -0.09, 0.0, 0.02, 0.1, 0.13], (4, 1))
+    thresholds = np.tile([-0.095, 0.01, 0.11], (4, 1))
+    assert subadc.bracket_span(held, thresholds) == pytest.approx(0.03)
