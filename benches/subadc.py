@@ -87,10 +87,9 @@ def sequence_levels(thresholds, held, levels, full_scale):
     decision.
 
     Each T/H returns to track from zero and draws its charge through the CTLE's outputs, which
-    moves the level at the T/H that samples next by about 1.4 % of its own level. The targets
+    moves the level at the T/H that samples next by about -1.4 % of its own level. The targets
     take that from a fit to the staircase, because T/H 3's kicker is T/H 0 already on the next
-    period's full scale, and the cases of sub-ADC 3 then landed 3.5 to 7.8 mV beyond their
-    thresholds at tt."""
+    period's level, here the opposite full scale."""
     fits = held_fits(levels, held)
     cases = [(2 * j + 1, j, +1) for j in range(mismatch.THRESHOLDS)]
     cases += [(4 * mismatch.THRESHOLDS - 2 * j, j, -1) for j in range(mismatch.THRESHOLDS)]
