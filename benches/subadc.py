@@ -29,7 +29,9 @@ CODES = range(16, 44)      # ladder codes searched for the target
 GAIN = 0.88
 GAINS = (0.82, 0.94)       # bounds of that gain over corners, between which the levels bracket
 MARGIN = 3e-3              # levels beyond each bracket, at the T/H input
-AIM = 3e-3                 # held level beyond each threshold in the sequence, 1 mV above the overdrive
+# Held level beyond each threshold in the sequence. The fit that sets the levels misses the held
+# level by up to 1.3 mV (sub-ADC 3 at ss_cold), so the cases aim 2 mV above the overdrive.
+AIM = 4e-3
 MAX_STEP = "5p"
 QUIET = 0                  # the lead-in period covers the clocks' start
 RUNS_AT_ONCE = 2
