@@ -23,10 +23,11 @@ from vibrad import measure, mismatch, spice  # noqa: E402
 TARGET_FS = 0.4            # at the T/H input
 CODES = range(16, 44)      # ladder codes searched for the target
 # The code is chosen before any clocked run, from the ladder's DC step and this gain from the T/H
-# input to the preamp's gates (coupling ratio 0.87 to 0.91 times T/H gain 0.95 to 1.01 in the
-# thresholds bench of the input structure). The bench then measures both and prints the code that
-# they would have chosen; one code moves the full scale by about 3.5 %.
-GAIN = 0.88
+# input to the preamp's gates. The bench measures both factors (coupling ratio 0.876 to 0.903, held
+# gain 0.966 to 0.991 over the corners, so 0.868 to 0.879) and prints the code that they choose,
+# and code_off is 0 where the two agree. Gains of 0.872 to 0.877 choose that code at all five
+# corners; one code moves the full scale by about 3.5 %.
+GAIN = 0.875
 GAINS = (0.82, 0.94)       # bounds of that gain over corners, between which the levels bracket
 MARGIN = 3e-3              # levels beyond each bracket, at the T/H input
 # Held level beyond each threshold in the sequence. The fit that sets the levels misses the held
@@ -230,6 +231,7 @@ def main():
     nearest = int(np.array(CODES)[np.argmin(np.abs(fs_input * steps / steps[list(CODES).index(code)] - TARGET_FS))])
     print(f"code = {code}")
     print(f"code_nearest = {nearest}")
+    print(f"code_off = {abs(nearest - code)}")
     print(f"lsb_mv = {lsb * 1e3:.3f}")
     print(f"ladder_lsb_mv = {steps[list(CODES).index(code)] * 1e3:.3f}")
     print(f"fs_input_mvppd = {fs_input * 1e3:.2f}")
