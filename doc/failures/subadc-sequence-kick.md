@@ -12,6 +12,6 @@ Each T/H returns to track from zero, because the preamps short its hold nodes in
 
 The bench fits each sub-ADC's held level to its own level, a constant and the kicker's level on draw A's staircase (`subadc.held_fits`), and sets the cases' levels through that fit, with a few passes because the kickers' levels are cases too. On the first tt run's records the fit predicts the sequence's held levels at the cases within 0.35 mV. At ss_hot and ff_hot (commit 94d5ce4) the cases landed 2.67 to 3.44 mV beyond their thresholds.
 
-At ss_cold the kick is −2.0 to −3.2 % and two cases of sub-ADC 3 landed 1.71 and 1.91 mV beyond, inside the overdrive, so 54 of 56 counted (both decided correctly). On the staircase the kicker's level rises with the sub-ADC's own, so the fit splits the T/H's gain and the kick only roughly, and the error grows with the distance from the full scale to the case (up to 1.3 mV on sub-ADC 3). The cases now aim 4 mV beyond their thresholds, and a project row (`subadc_sequence_cases`) requires all 56 to land beyond 2 mV, so that the wrong-decision row cannot pass on cases it did not decide. Staircases on which neighbouring T/Hs step in opposite directions would separate the two terms, but they were not tried.
+At ss_cold the kick is −2.0 to −3.2 % and two cases of sub-ADC 3 landed 1.71 and 1.91 mV beyond, inside the overdrive, so 54 of 56 counted (both decided correctly). On the staircase the kicker's level rises with the sub-ADC's own, so the fit splits the T/H's gain and the kick only roughly, and the error grows with the distance from the full scale to the case (up to 1.3 mV on sub-ADC 3). The cases now aim 4 mV beyond their thresholds, and a project row (`subadc_sequence_cases`) requires all 56 to land beyond 2 mV, so that the wrong-decision row cannot pass on cases it did not decide. With the 4 mV aim (commit 85c6861, draw A and the sequence run alone on the corners' headers from `signoff sim`) every corner counted 56 of 56 cases with no wrong decision, landing 3.67 to 4.25 mV beyond at tt, 2.71 to 4.33 mV at ss_cold, 3.67 to 4.44 mV at ss_hot, 3.75 to 4.21 mV at ff_cold (the whole bench under `signoff sim`) and 3.81 to 4.23 mV at ff_hot. Staircases on which neighbouring T/Hs step in opposite directions would separate the two terms, but they were not tried.
 
 The kick is part of the slice's operation and is not removed. The DNL is unaffected, because each threshold is found against the held level that the comparator sees.
