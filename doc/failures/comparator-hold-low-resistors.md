@@ -1,0 +1,58 @@
+# Comparator: the slave loses its decision with low resistors at 125 C
+
+## What failed
+
+With slow devices at 0.665 V and 125 C and the passives at their low ends (res_scale 0.85, cap_scale 0.90), the comparator bench resolved only three of its fourteen cases. The other eleven never reached a valid level before the retiming latch reopens, so the bench printed 750 ps against the specification's 400 ps. In eight of them the slave first went the right way and then fell back to the previous decision (-209 to -215 mV) while it held. In the other three it did not go the right way within the window. The locked ss_hot corner differs only in its passives (res_scale 1.15, cap_scale 1.10) and resolves in 362.9 ps (clean-clone CI run of commit 2f85207). These are runs of the crossed corners configuration at commit 73a0852 (see the note on crossed corners).
+
+## Cause
+
+It is the hand-over of "Comparator: the slave loses its decision at the master-slave hand-over". The slave closes on the same clock crossing at which the master reopens on an opposite full-scale symbol, and its regeneration pair must hold the decision against its data pair while both tails are half on.
+
+The latch has no tail source, so its current is set by the clock device's gate drive, and it does not rise by 1 / `res_scale` as the mirrors' current does. Its loads do follow `res_scale`, so with low resistors both the hold's I R and the regeneration pair's gm R fall. The latch bench (`benches/latch.sp`, 12-fin pair, same devices, supply and temperature) gives:
+
+| Passives | Slave swing | Loop gain |
+|---|---|---|
+| res 1.15, cap 1.10 (ss_hot at 125 C) | 618 mVppd | 1.46 |
+| res 0.85, cap 0.90 | 374 mVppd | 1.14 |
+
+The swing over the load puts the hold current at about 0.82 of that at ss_hot. With a loop gain of 1.14 the slave regenerates too slowly to win the crossing.
+
+## Fix
+
+The regeneration pair grew from 12 to 20 fins, 2.5 times the data pair (commit b1a7cf1). It adds gm at the crossing and lifts the hold node further, which raises the hold current. The clock pair and the data pair are unchanged, so the clock buffers carry the same load. At the failing crossing, on a scratch copy of commit 73a0852 with only the pair changed:
+
+| Regeneration pair | Resolve | Slave time | Slave's least level in hold | Slave swing | Loop gain |
+|---|---|---|---|---|---|
+| 12 fins | 750 ps (11 of 14 cases never) | not within the window (3 cases) | -214.9 mV | 374 mVppd | 1.14 |
+| 16 fins | 356.0 ps | 55.6 ps | 44.4 mV | 492 mVppd | 1.36 |
+| 20 fins | 354.3 ps | 47.9 ps | 103.4 mV | 529 mVppd | 1.53 |
+
+The slave time runs from the master's sampling edge to 125 mV at the slave. With 16 fins the slave kept its decision by 44 mV only, so we took 20.
+
+## Results
+
+The comparator bench at the locked corners with the 20-fin pair (`signoff sim signoff/vibrad.toml comparator --corner C --at wire_cmp=1`, commit b1a7cf1), against the clean-clone CI run of commit 2f85207 with the 12-fin pair:
+
+| Corner | Resolve, 20 fins | Slave time | Slave's least level in hold | Least preamp gain |
+|---|---|---|---|---|
+| tt | 327.5 ps | 19.4 ps | 273 mV | 2.53 |
+| ss_cold | 349.6 ps | 22.1 ps | 252 mV | 2.72 |
+| ss_hot | 362.7 ps | 34.4 ps | 200 mV | 2.00 |
+| ss_hot, wire_cmp 2 | 367.3 ps | 38.0 ps | 207 mV | 1.98 |
+| ff_cold | 304.6 ps | 14.4 ps | 337 mV | 3.02 |
+| ff_hot | 313.3 ps | 24.6 ps | 258 mV | 2.19 |
+
+The worst resolve was 362.9 ps at ss_hot and 367.5 ps with doubled wire loads in the CI run, so the larger pair does not slow the comparator.
+
+The latch bench at the locked corners (`signoff sim signoff/vibrad.toml latch --corner C`, commit b1a7cf1), both temperature ends:
+
+| Process | Temperature | Slave swing | Loop gain | Least clock pair V_DS |
+|---|---|---|---|---|
+| ss | -40 C | 839 mVppd | 2.84 | 103.9 mV |
+| ss | 125 C | 690 mVppd | 1.92 | 129.7 mV |
+| tt | -40 C | 912 mVppd | 3.18 | 124.3 mV |
+| tt | 125 C | 757 mVppd | 2.17 | 149.3 mV |
+| ff | -40 C | 974 mVppd | 2.83 | 146.3 mV |
+| ff | 125 C | 809 mVppd | 2.36 | 169.2 mV |
+
+The least slave swing was 618 mVppd (ss, 125 C) in the CI run and the master's clock pair had 103.9 mV at ss, -40 C, which the change leaves as it was. The crossings with the 20-fin pair are in the note on crossed corners.
