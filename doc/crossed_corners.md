@@ -40,7 +40,7 @@ A resolve time of 750 ps means that a case never reached a valid level before th
 
 ## What failed
 
-- **Comparator at `ss_rc_fast_hot`.** Eleven of the fourteen cases never resolve. The slave loses its decision at the hand-over, as in "Comparator: the slave loses its decision at the master-slave hand-over", because the latch's hold current does not rise as its load resistors fall. The regeneration pair is now 20 fins (commit b1a7cf1), see below and "Comparator: the slave loses its decision with low resistors at 125 C".
+- **Comparator at `ss_rc_fast_hot`.** Eleven of the fourteen cases never resolve. The slave loses its decision at the hand-over, as in "Comparator: the slave loses its decision at the master-slave hand-over", because the latch's hold current does not rise as its load resistors fall. The regeneration pair is now 20 fins (commit b1a7cf1), with which the comparator resolves in 354.3 ps there and the lane at that crossing makes no error in 127 bits. See below and "Comparator: the slave loses its decision with low resistors at 125 C".
 - **CTLE peaking at `ss_rc_fast_hot`**, 5.08 dB against the specification's 5.5 dB. Low resistors with slow hot devices cut the degeneration factor. It is not mended and stays open, see "CTLE: peaking short with slow devices and low resistors".
 - **CTLE compression at `ff_rc_slow_hot`**, 861 mVppd against the project's 900 mVppd. The lower mirror current with high resistors lifts the pair's sources. It is not mended and stays open, see "CTLE: compression with fast devices and high resistors".
 
@@ -65,11 +65,39 @@ These figures are printed by the block benches and read by no row. They are give
 | Ladder full scale at code 63 | 853 mVppd | 756 mVppd | 600 mVppd | 604 mVppd | 885 mVppd | 910 mVppd |
 | Ladder loops' least phase margin | 44.0° | 68.9° | 44.9° | 58.4° | 48.2° | 68.1° |
 
+The clock buffer, T/H and converter benches feed their mirrors from a fixed current in place of the bias cell, so their current does not follow `res_scale` at a crossing as it does in the slice. The comparator bench runs the same blocks on the bias cell, and is the one to read for the slice.
+
 The bias cell starts at every crossing. Its density follows the peak-fT density's move with process only in part, because the resistor that sets it has its own spread: with slow devices and low resistors it runs above the peak (1.13 to 1.16 of it), and with fast devices and high resistors well below it (0.65 to 0.68). The pending row on the bias density gives 0.84 to 0.95 over the locked corners. The shortest clock-to-out of the converter is 44.1 ps, so each decision still stands beyond the 150 ps capture window at every crossing (see "cml2cmos: decisions changed inside the capture window"). The ladder's full scale at code 63 stays well above the 400 mVppd of the DNL row at every crossing.
 
 ## Latch change
 
-The regeneration pair of `cml_latch` grew from 12 to 20 fins (commit b1a7cf1). Nothing else changed. Its figures at the crossings and at the locked corners are in "Comparator: the slave loses its decision with low resistors at 125 C". The lane and the model at the locked corners were not rerun for this change.
+The regeneration pair of `cml_latch` grew from 12 to 20 fins (commit b1a7cf1), and nothing else changed. The comparator and latch benches at the crossings with it:
+
+| Figure | Limit | `ss_cold_hv` | `ff_hot_lv` | `ss_rc_fast_cold` | `ss_rc_fast_hot` | `ff_rc_slow_cold` | `ff_rc_slow_hot` |
+|---|---|---|---|---|---|---|---|
+| Comparator resolve | at most 400 ps | 337.2 | 319.7 | 341.4 | 354.3 | 308.3 | 318.0 |
+| Slave time | | 18.2 ps | 28.3 ps | 23.9 ps | 47.9 ps | 15.0 ps | 22.4 ps |
+| Slave's least level in hold | | 307 mV | 207 mV | 189 mV | 103 mV | 394 mV | 322 mV |
+| Slave-latch swing | at least 250 mVppd | 941 | 712 | 689 | 529 | 1092 | 929 |
+| Master clock device V_DS in track | at least 100 mV | 132.7 | 140.9 | 106.1 | 136.9 | 151.3 | 175.4 |
+| Latch loop gain | | 3.02 | 2.18 | 2.26 | 1.53 | 4.27 | 2.86 |
+
+These runs are on commit f924e4d, whose cells are those of b1a7cf1 and whose configuration adds only the lane and noise entries. The same benches at the locked corners, and the steps from 12 to 20 fins, are in "Comparator: the slave loses its decision with low resistors at 125 C". There the worst resolve stays at 362.7 ps (ss_hot) and 367.3 ps with doubled wire loads, and the master's clock device keeps its 103.9 mV at ss, -40 C. The model and the lane at the locked corners were not rerun for this change.
+
+The lane at the failing crossing with the 20-fin pair (`signoff sim signoff/crossed_corners.toml lane --corner ss_rc_fast_hot`, commit f924e4d) carried 127 PRBS7 bits with no error, no window error and no decision error, at FS code 19 with taps 1 and 0. Its held-voltage margin was 74.8 mV against the model's 72.2 mV (3.61 % apart), the thresholds in use deviated by at most 0.73 mV, and the slice took 1.72 pJ/bit.
+
+The noise bench with the 20-fin pair, in mV rms referred to the held value (commit f924e4d):
+
+| Crossing | Front end | Preamp reset | Hold short | Preamp | Master latch | Total |
+|---|---|---|---|---|---|---|
+| `ss_cold_hv` | 0.534 | 0.567 | 0.192 | 1.028 | 0.579 | 1.426 |
+| `ff_hot_lv` | 0.691 | 0.825 | 0.277 | 1.708 | 1.199 | 2.364 |
+| `ss_rc_fast_cold` | 0.501 | 0.630 | 0.212 | 1.226 | 0.894 | 1.731 |
+| `ss_rc_fast_hot` | 0.620 | 0.821 | 0.277 | 1.954 | 1.890 | 2.920 |
+| `ff_rc_slow_cold` | no operating point | | | | | |
+| `ff_rc_slow_hot` | 0.698 | 0.741 | 0.251 | 1.519 | 0.864 | 2.038 |
+
+The `adc_noise` row is open at the locked corners, and the crossings add `ss_rc_fast_hot` as its worst case, 2.92 mV against 2.38 mV at ss_hot with the same cells. At `ff_rc_slow_cold` the noise bench's front-end operating point failed (source stepping, then "timestep too small" at the bias cell's `ncm`), so that crossing has no noise figure.
 
 ## Runs
 
@@ -86,5 +114,9 @@ Every run is one `signoff sim` of one bench at one crossing, one ngspice thread 
 | latch | 73a0852 | all six | 79 to 89 s |
 | comparator | 73a0852 | all six | 4.6 to 5.9 min |
 | model | 73a0852 | all six | 7.3 to 10.0 min |
+| comparator | f924e4d | all six | 5.9 to 6.5 min |
+| latch | f924e4d | all six | 88 to 118 s |
+| noise | f924e4d | all six | 23 to 29 s, and 282 s where the operating point failed |
+| lane | f924e4d | `ss_rc_fast_hot` | 16.2 min |
 
-The noise bench and the lane were not run at the crossings.
+The lane was run at `ss_rc_fast_hot` only.

@@ -56,3 +56,12 @@ The latch bench at the locked corners (`signoff sim signoff/vibrad.toml latch --
 | ff | 125 C | 809 mVppd | 2.36 | 169.2 mV |
 
 The least slave swing was 618 mVppd (ss, 125 C) in the CI run and the master's clock pair had 103.9 mV at ss, -40 C, which the change leaves as it was. The crossings with the 20-fin pair are in the note on crossed corners.
+
+The larger pair also loads the master's outputs while it tracks, which narrows the master's noise bandwidth. The noise bench (`signoff sim signoff/vibrad.toml noise --corner C`) gives:
+
+| Corner | Master latch, 12 fins | Master latch, 20 fins | Total, 12 fins | Total, 20 fins |
+|---|---|---|---|---|
+| ss_hot | 1.514 mV | 1.307 mV | 2.590 mV | 2.377 mV |
+| ff_cold | 0.612 mV | 0.525 mV | 1.534 mV | 1.449 mV |
+
+The 12-fin runs are on a scratch copy of commit 73a0852 and the 20-fin runs on commit b1a7cf1. The other corners were not rerun. With the 20-fin pair at the failing crossing, the lane (commit f924e4d) carried 127 PRBS7 bits with no error, no window error and no decision error.
