@@ -17,9 +17,9 @@ The latch has no tail source, so its current is set by the clock device's gate d
 
 The swing over the load puts the hold current at about 0.82 of that at ss_hot. With a loop gain of 1.14 the slave regenerates too slowly to win the crossing.
 
-## Fix
+## Candidate fix
 
-The regeneration pair grew from 12 to 20 fins, 2.5 times the data pair (commit b1a7cf1). It adds gm at the crossing and lifts the hold node further, which raises the hold current. The clock pair and the data pair are unchanged, so the clock buffers carry the same load. At the failing crossing, on a scratch copy of commit 73a0852 with only the pair changed:
+A regeneration pair of 20 fins, 2.5 times the data pair, was committed as b1a7cf1 and reverted in cb8cdf2 for the reason given at the end of this note. It adds gm at the crossing and lifts the hold node further, which raises the hold current. The clock pair and the data pair are unchanged, so the clock buffers carry the same load. At the failing crossing, on a scratch copy of commit 73a0852 with only the pair changed:
 
 | Regeneration pair | Resolve | Slave time | Slave's least level in hold | Slave swing | Loop gain |
 |---|---|---|---|---|---|
@@ -27,9 +27,9 @@ The regeneration pair grew from 12 to 20 fins, 2.5 times the data pair (commit b
 | 16 fins | 356.0 ps | 55.6 ps | 44.4 mV | 492 mVppd | 1.36 |
 | 20 fins | 354.3 ps | 47.9 ps | 103.4 mV | 529 mVppd | 1.53 |
 
-The slave time runs from the master's sampling edge to 125 mV at the slave. With 16 fins the slave kept its decision by 44 mV only, so we took 20.
+The slave time runs from the master's sampling edge to 125 mV at the slave. With 16 fins the slave kept its decision by 44 mV only, so 20 was taken.
 
-## Results
+## Results with 20 fins
 
 The comparator bench at the locked corners with the 20-fin pair (`signoff sim signoff/vibrad.toml comparator --corner C --at wire_cmp=1`, commit b1a7cf1), against the clean-clone CI run of commit 2f85207 with the 12-fin pair:
 
@@ -64,4 +64,8 @@ The larger pair also loads the master's outputs while it tracks, which narrows t
 | ss_hot | 1.514 mV | 1.307 mV | 2.590 mV | 2.377 mV |
 | ff_cold | 0.612 mV | 0.525 mV | 1.534 mV | 1.449 mV |
 
-The 12-fin runs are on a scratch copy of commit 73a0852 and the 20-fin runs on commit b1a7cf1. The other corners were not rerun. With the 20-fin pair at the failing crossing, the lane (commit f924e4d) carried 127 PRBS7 bits with no error, no window error and no decision error.
+The 12-fin runs are on a scratch copy of commit 73a0852 and the 20-fin runs on commit b1a7cf1 (its configuration as of f924e4d). With the 20-fin pair at the failing crossing, the lane (commit f924e4d) carried 127 PRBS7 bits with no error, no window error and no decision error.
+
+## Where it stands
+
+With the 20-fin pair the noise bench's front-end operating point fails at ff_hot and at ff, 0.735 V, -40 C with the high passives. Source stepping under KLU stops, and the transient operating point that follows ends with "timestep too small" at the bias cell's `ncm`. The same bench gives 1.764 mV at tt and 1.452 mV at ss_cold with 20 fins, and it converges at both failing cases with 12 fins. CI runs that bench at every corner, so the latch keeps its 12-fin pair and the comparator failure at slow devices, 125 C and the low passives stays open. The 20-fin pair can come back once the noise bench finds its operating point with it, after which the model and the lane at the five corners are to be run on it.
