@@ -82,7 +82,7 @@ A regeneration pair of 20 fins in `cml_latch` in place of 12, with nothing else 
 | Master clock device V_DS in track | at least 100 mV | 132.7 | 140.9 | 106.1 | 136.9 | 151.3 | 175.4 |
 | Latch loop gain | | 3.02 | 2.18 | 2.26 | 1.53 | 4.27 | 2.86 |
 
-These runs are on commit f924e4d, whose cells are those of b1a7cf1 and whose configuration adds only the lane and noise entries. The same benches at the locked corners, and the steps from 12 to 20 fins, are in "Comparator: the slave loses its decision with low resistors at 125 C". There the worst resolve stays at 362.7 ps (ss_hot) and 367.3 ps with doubled wire loads, and the master's clock device keeps its 103.9 mV at ss, -40 C. The noise bench's front-end operating point, however, fails at the locked ff_hot and at `ff_rc_slow_cold` with the 20-fin pair, and converges at both with 12 fins. That bench carries the `adc_noise` row at every corner in CI, so the change was taken back until its operating point is found. The model and the lane at the locked corners were not run with it.
+These runs are on commit f924e4d, whose cells are those of b1a7cf1 and whose configuration adds only the lane and noise entries. The same benches at the locked corners, and the steps from 12 to 20 fins, are in "Comparator: the slave loses its decision with low resistors at 125 C". There the worst resolve stays at 362.7 ps (ss_hot) and 367.3 ps with doubled wire loads, and the master's clock device keeps its 103.9 mV at ss, -40 C. The noise bench's front-end operating point, however, fails at the locked ff_hot and at `ff_rc_slow_cold` with the 20-fin pair, and converges at both with 12 fins. With 16 fins it fails at ss_hot and ff_hot, so the bench's operating point search, rather than the latch, needs the next look. That bench carries the `adc_noise` row at every corner in CI, so the change was taken back until its operating point is found. The model and the lane at the locked corners were not run with it.
 
 The lane at the failing crossing with the 20-fin pair (`signoff sim signoff/crossed_corners.toml lane --corner ss_rc_fast_hot`, commit f924e4d) carried 127 PRBS7 bits with no error, no window error and no decision error, at FS code 19 with taps 1 and 0. Its held-voltage margin was 74.8 mV against the model's 72.2 mV (3.61 % apart), the thresholds in use deviated by at most 0.73 mV, and the slice took 1.72 pJ/bit.
 

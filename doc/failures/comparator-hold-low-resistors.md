@@ -68,4 +68,4 @@ The 12-fin runs are on a scratch copy of commit 73a0852 and the 20-fin runs on c
 
 ## Where it stands
 
-With the 20-fin pair the noise bench's front-end operating point fails at ff_hot and at ff, 0.735 V, -40 C with the high passives. Source stepping under KLU stops, and the transient operating point that follows ends with "timestep too small" at the bias cell's `ncm`. The same bench gives 1.764 mV at tt and 1.452 mV at ss_cold with 20 fins, and it converges at both failing cases with 12 fins. CI runs that bench at every corner, so the latch keeps its 12-fin pair and the comparator failure at slow devices, 125 C and the low passives stays open. The 20-fin pair can come back once the noise bench finds its operating point with it, after which the model and the lane at the five corners are to be run on it.
+With the 20-fin pair the noise bench's front-end operating point fails at ff_hot and at ff, 0.735 V, -40 C with the high passives. Source stepping under KLU stops, and the transient operating point that follows ends with "timestep too small" at the bias cell's `ncm`. The same bench gives 1.764 mV at tt and 1.452 mV at ss_cold with 20 fins, and it converges at both failing cases with 12 fins. The bench's operating point, not the latch, is what fails here: on a scratch copy with a 16-fin pair it fails at ss_hot and ff_hot instead, and converges at tt, ss_cold, ff_cold and the crossing with fast devices, high passives and -40 C (1.822, 1.497, 1.488 and 1.337 mV). CI runs that bench at every corner, so the latch keeps its 12-fin pair and the comparator failure at slow devices, 125 C and the low passives stays open. The 20-fin pair can come back once the noise bench finds its operating point with it, after which the model and the lane at the five corners are to be run on it.
