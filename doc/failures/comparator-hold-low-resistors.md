@@ -19,7 +19,7 @@ The swing over the load puts the hold current at about 0.82 of that at ss_hot. W
 
 ## Candidate fix
 
-A regeneration pair of 20 fins, 2.5 times the data pair, was committed as b1a7cf1 and reverted in cb8cdf2 for the reason given at the end of this note. It adds gm at the crossing and lifts the hold node further, which raises the hold current. The clock pair and the data pair are unchanged, so the clock buffers carry the same load. At the failing crossing, on a scratch copy of commit 73a0852 with only the pair changed:
+A regeneration pair of 20 fins, 2.5 times the data pair, was committed as b1a7cf1 and reverted in cb8cdf2 for the reason given at the end of this note. It adds gm at the crossing and lifts the hold node further, which raises the hold current. The clock pair and the data pair are unchanged, so the clock buffers carry the same load. At the failing crossing, with 12 fins on commit 73a0852 and with 16 and 20 fins on a scratch copy of it with only the pair changed:
 
 | Regeneration pair | Resolve | Slave time | Slave's least level in hold | Slave swing | Loop gain |
 |---|---|---|---|---|---|
