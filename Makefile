@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check model lane cases logic training-plot eye-plot ctle channel lint clean
+.PHONY: venv build check model lane cases logic training-plot eye-plot ctle channel crossed lint clean
 
 venv: $(VENV)/stamp
 
@@ -43,6 +43,21 @@ eye-plot: venv
 
 ctle: venv
 	signoff sim signoff/vibrad.toml ctle --corner $(CORNER)
+
+# every block bench and the model at the six crossed corners, outside CI (doc/crossed_corners.md);
+# about 3 CPU-hours, one run at a time
+CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_fast_cold ss_rc_fast_hot ff_rc_slow_cold ff_rc_slow_hot
+CROSSED_BENCHES := ctle bias clkbuf track_hold ladder cml2cmos latch comparator model
+
+crossed: venv
+	mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do \
+		for corner in $(CROSSINGS); do \
+			signoff sim benches/crossed_corners.toml $$bench --corner $$corner --out build/crossed/$$bench/$$corner \
+				> build/crossed-$$bench-$$corner.log 2>&1 || echo "$$bench at $$corner did not finish"; \
+			grep -h "^row" build/crossed-$$bench-$$corner.log; \
+		done; \
+	done
 
 channel: venv
 	$(PYTHON) benches/channel_gen.py

@@ -15,10 +15,10 @@ The five locked corners tie the passives and the supply to the process: slow dev
 
 Slow devices at -40 °C and 0.665 V with the high passives are the locked `ss_cold`, which CI runs, so slow and cold is run here at 0.735 V only. Every crossing has `wire_cmp = 1`.
 
-The crossings and benches are in `signoff/crossed_corners.toml`, a configuration of kind models like the sign-off one. The sign-off configuration does not include it and CI does not run it. It carries the specification's limits and the project's rows for the benches that it runs, with the latch rows at the crossing's own temperature. The clock buffer, T/H and converter benches have no entry in the sign-off configuration and run here as deck benches. One bench at one crossing is rerun with
+The crossings and benches are in `benches/crossed_corners.toml`, a configuration of kind models like the sign-off one. It stays out of `signoff/`, whose every configuration CI runs whole, and the sign-off configuration does not include it. `make crossed` runs every block bench and the model at the six crossings, one run at a time (about 3 CPU-hours), and prints each row's verdict. It carries the specification's limits and the project's rows for the benches that it runs, with the latch rows at the crossing's own temperature. The clock buffer, T/H and converter benches have no entry in the sign-off configuration and run here as deck benches. One bench at one crossing is rerun with
 
 ```
-signoff sim signoff/crossed_corners.toml BENCH --corner CROSSING --out build/crossed/BENCH/CROSSING
+signoff sim benches/crossed_corners.toml BENCH --corner CROSSING --out build/crossed/BENCH/CROSSING
 ```
 
 ## Rows
@@ -84,7 +84,7 @@ A regeneration pair of 20 fins in `cml_latch` in place of 12, with nothing else 
 
 These runs are on commit f924e4d, whose cells are those of b1a7cf1 and whose configuration adds only the lane and noise entries. The same benches at the locked corners, and the steps from 12 to 20 fins, are in "Comparator: the slave loses its decision with low resistors at 125 C". There the worst resolve stays at 362.7 ps (ss_hot) and 367.3 ps with doubled wire loads, and the master's clock device keeps its 103.9 mV at ss, -40 C. The noise bench's front-end operating point, however, fails at the locked ff_hot and at `ff_rc_slow_cold` with the 20-fin pair, and converges at both with 12 fins. With 16 fins it fails at ss_hot and ff_hot, so the bench's operating point search, rather than the latch, needs the next look. That bench carries the `adc_noise` row at every corner in CI, so the change was taken back until its operating point is found. The model and the lane at the locked corners were not run with it.
 
-The lane at the failing crossing with the 20-fin pair (`signoff sim signoff/crossed_corners.toml lane --corner ss_rc_fast_hot`, commit f924e4d) carried 127 PRBS7 bits with no error, no window error and no decision error, at FS code 19 with taps 1 and 0. Its held-voltage margin was 74.8 mV against the model's 72.2 mV (3.61 % apart), the thresholds in use deviated by at most 0.73 mV, and the slice took 1.72 pJ/bit.
+The lane at the failing crossing with the 20-fin pair (`signoff sim benches/crossed_corners.toml lane --corner ss_rc_fast_hot`, commit f924e4d) carried 127 PRBS7 bits with no error, no window error and no decision error, at FS code 19 with taps 1 and 0. Its held-voltage margin was 74.8 mV against the model's 72.2 mV (3.61 % apart), the thresholds in use deviated by at most 0.73 mV, and the slice took 1.72 pJ/bit.
 
 The noise bench with the 20-fin pair, in mV rms referred to the held value (commit f924e4d):
 
