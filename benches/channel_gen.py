@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vibrad import channel  # noqa: E402
+from vibrad import channel, spice  # noqa: E402
 
 NETLIST = ROOT / "benches" / "channel.sp"
 PLOT = ROOT / "doc" / "plots" / "channel_loss.png"
@@ -46,17 +46,10 @@ def main():
                         help="exit 1 if the committed netlist differs from the generated one")
     args = parser.parse_args()
 
-    text = channel.netlist()
-    if args.check:
-        if not NETLIST.exists() or NETLIST.read_text() != text:
-            print(f"{NETLIST.relative_to(ROOT)} differs from what benches/channel_gen.py writes")
-            return 1
-        return 0
-
-    NETLIST.write_text(text)
-    plot_loss(PLOT)
-    return 0
-
+    status = spice.write_generated(NETLIST, channel.netlist(), "benches/channel_gen.py", args.check)
+    if not args.check:
+        plot_loss(PLOT)
+    return status
 
 if __name__ == "__main__":
     sys.exit(main())

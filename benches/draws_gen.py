@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from vibrad import mismatch  # noqa: E402
+from vibrad import mismatch, spice  # noqa: E402
 
 NETLIST = ROOT / "benches" / "draws.sp"
 
@@ -19,16 +19,7 @@ def main():
                         help="exit 1 if the committed file differs from the generated one")
     args = parser.parse_args()
 
-    text = mismatch.deck_params()
-    if args.check:
-        if not NETLIST.exists() or NETLIST.read_text() != text:
-            print(f"{NETLIST.relative_to(ROOT)} differs from what benches/draws_gen.py writes")
-            return 1
-        return 0
-
-    NETLIST.write_text(text)
-    return 0
-
+    return spice.write_generated(NETLIST, mismatch.deck_params(), "benches/draws_gen.py", args.check)
 
 if __name__ == "__main__":
     sys.exit(main())

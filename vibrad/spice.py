@@ -98,3 +98,16 @@ def read_wrdata(path, columns):
     if data.shape[1] != 2 * columns:
         raise SpiceError(f"{path}: {data.shape[1]} columns, expected {2 * columns}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def write_generated(path, text, generator, check):
+    """Write a generated netlist, or with `check` only compare it with the committed one. Returns
+    the exit status for the generator's command line."""
+    path = Path(path)
+    if check:
+        if not path.exists() or path.read_text() != text:
+            print(f"{path.name} differs from what {generator} writes")
+            return 1
+        return 0
+    path.write_text(text)
+    return 0
