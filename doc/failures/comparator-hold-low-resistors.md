@@ -68,4 +68,15 @@ The 12-fin runs are on a scratch copy of commit 73a0852 and the 20-fin runs on c
 
 ## Where it stands
 
-With the 20-fin pair the noise bench's front-end operating point fails at ff_hot and at ff, 0.735 V, -40 C with the high passives. Source stepping under KLU stops, and the transient operating point that follows ends with "timestep too small" at the bias cell's `ncm`. The same bench gives 1.764 mV at tt and 1.452 mV at ss_cold with 20 fins, and it converges at both failing cases with 12 fins. The bench's operating point, not the latch, is what fails here: on a scratch copy with a 16-fin pair it fails at ss_hot and ff_hot instead, and converges at tt, ss_cold, ff_cold and the crossing with fast devices, high passives and -40 C (1.822, 1.497, 1.488 and 1.337 mV). CI runs that bench at every corner, so the latch keeps its 12-fin pair and the comparator failure at slow devices, 125 C and the low passives stays open. The 20-fin pair can come back once the noise bench finds its operating point with it, after which the model and the lane at the five corners are to be run on it.
+With the 20-fin pair the noise bench's front-end operating point first failed at ff_hot and at ff, 0.735 V, -40 C with the high passives. Source stepping under KLU stopped, and the transient operating point that followed ended with "timestep too small" at the bias cell's `ncm`. The bench had skipped direct iteration and gmin stepping, and its slaves, which hold while their masters track, started at balance, a metastable point that a stronger regeneration pair makes harder to pass. The noise bench now starts each slave decided (a node set) and lets KLU take its default steps, and it finds the operating point at every locked corner and at that crossing. The run folder of the failing deck converged in 400 iterations (3.4 s) this way.
+
+The 20-fin pair is back in the latch (cherry-picked from b1a7cf1). On that tree (noise bench change at commit 16f4a97):
+
+| Run | Result |
+|---|---|
+| noise, tt / ss_cold / ss_hot / ff_cold / ff_hot | 1.764 / 1.452 / 2.377 / 1.449 / 2.297 mV (12-fin CI run of 2f85207: 1.53 to 2.59 mV) |
+| noise, ff, 0.735 V, -40 C, res 1.15, cap 1.10 | 1.307 mV |
+| lane at ss_cold, ss_hot, ff_hot (wire_cmp 1) | 0 errors, 0 window errors and 0 decision errors in 127 bits; margin error 1.38, 3.28 and 6.57 % |
+| sub-ADC bench at ss_hot | DNL 0.380 LSB, 0 wrong decisions in 56 sequence cases |
+
+The rows at every locked corner with the 20-fin pair are in the README, from the clean-clone CI run of the merged tree.
