@@ -28,7 +28,6 @@ STOP = 1.05e-9
 TRACK_READ = 10e-12       # tracking value read this long before the sampling edge
 HELD_READ = 100e-12       # held value read this long after it, ahead of the comparators' edge
 CLOCK_WINDOW = 100e-12    # latch clock levels averaged over the end of phase 0's high half
-SLAVE_SWING = 0.3         # a side, for the slaves' starting state
 CENTRE = 3                # the one preamp whose pair is balanced with no input, as every pair is at its threshold
 COMPARATOR = "xadc0.xc{j}"
 CENTRE_COMPARATOR = COMPARATOR.format(j=CENTRE)
@@ -325,14 +324,13 @@ def noise_run(setup, clocks):
     and the coupling ratio of each of T/H 0's preamps and the centre one's gains."""
     body = front_end(setup, clocks=clocks) + ["vtxp txp_s vcm_in dc 0 ac 0.5", "etxn txn_s vcm_in txp_s vcm_in -1"]
 
-    # KLU finds the operating point, and sparse, which the noise analysis needs, starts from its
-    # nodesets. The slaves hold while their masters track, and each starts decided: at balance they
-    # sit on a metastable point, and with the 20-fin regeneration pair source stepping then fails
-    # at ff_hot. The master sees only the slaves' data pairs, whose tail is off.
-    slaves = [f".nodeset v({COMPARATOR.format(j=j)}.slave_p)={setup.vdd:.4f} "
-              f"v({COMPARATOR.format(j=j)}.slave_n)={setup.vdd - SLAVE_SWING:.4f}" for j in range(7)]
+    # Sparse takes thousands of iterations to find this operating point, and KLU cannot run the
+    # noise analysis, so KLU finds the point first and sparse starts from its nodesets (13
+    # iterations). Direct iteration and both gmin steppings fail on this deck, so KLU goes straight
+    # to source stepping (913 iterations against 2362 at tt). The slaves, which hold while their
+    # masters track, come out at balance; the master sees only their data pairs, whose tail is off.
     operating = setup.run("operating", "front end operating point", "\n".join(
-        body + slaves + [".control", "option klu", "op", "print all", ".endc"]),
+        body + [".options noopiter gminsteps=0", ".control", "option klu", "op", "print all", ".endc"]),
         parents=True)
     body += nodesets(operating)
     body += [".control", "option sparse", "set filetype=ascii"]
