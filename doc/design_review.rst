@@ -29,7 +29,7 @@ Findings
      - A preamp gain of 3 to 5 needs gm/Id above the weak-inversion limit at 0.665 V and 125 C.
      - serious
      - The preamp output common mode is a designed interface level (at least 0.45 V at ss_cold, and enough for 100 mV across the master's clock device), so the gain is what the load drop allows. The one-pair preamp with a sampled reference puts its whole 4.7 kohm load on one pair at balance at every threshold, which gives 2.0 to 3.0.
-     - The model bench prints the least preamp gain of its clocked staircase (preamp_gain_min) and the comparator bench prints each case's gain. The latch_clock_vds row holds the master's clock device at both temperature ends.
+     - The model bench prints the least preamp gain of its clocked staircase (preamp_gain_min), and the comparator bench prints the least and largest gain of its threshold cases and, at every corner, each draw's offsets (offset_mv_<draw>_adc<k>_th<j>, offset_worst_<draw>_mv), checked against the draw over the coupling ratio, with the 28 preamps' gain and coupling at code 0. doc/dnl_odds.md gives the DNL row's odds for the input structure. The latch_clock_vds row holds the master's clock device at both temperature ends.
    * - DR4
      - At I R = 125 mV a side the latch's gm R is about 0.4 and it does not regenerate.
      - serious

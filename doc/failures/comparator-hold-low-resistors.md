@@ -68,15 +68,19 @@ The 12-fin runs are on a scratch copy of commit 73a0852 and the 20-fin runs on c
 
 ## Where it stands
 
-With the 20-fin pair the noise bench's front-end operating point first failed at ff_hot and at ff, 0.735 V, -40 C with the high passives. Source stepping under KLU stopped, and the transient operating point that followed ended with "timestep too small" at the bias cell's `ncm`. The bench had skipped direct iteration and gmin stepping, and its slaves, which hold while their masters track, started at balance, a metastable point that a stronger regeneration pair makes harder to pass. The noise bench now starts each slave decided (a node set) and lets KLU take its default steps, and it finds the operating point at every locked corner and at that crossing. The run folder of the failing deck converged in 400 iterations (3.4 s) this way.
-
-The 20-fin pair is back in the latch (cherry-picked from b1a7cf1). On that tree (noise bench change at commit 16f4a97):
+With the 20-fin pair the noise bench's front-end operating point first failed at ff_hot and at ff, 0.735 V, -40 C with the high passives. Source stepping under KLU stopped, and the transient operating point that followed ended with "timestep too small" at the bias cell's `ncm`. The bench had skipped direct iteration and gmin stepping, and its slaves, which hold while their masters track, started at balance. With each slave started decided (a node set) and KLU's default steps, it found the operating point at every locked corner and at that crossing (commit 16f4a97):
 
 | Run | Result |
 |---|---|
 | noise, tt / ss_cold / ss_hot / ff_cold / ff_hot | 1.764 / 1.452 / 2.377 / 1.449 / 2.297 mV (12-fin CI run of 2f85207: 1.53 to 2.59 mV) |
 | noise, ff, 0.735 V, -40 C, res 1.15, cap 1.10 | 1.307 mV |
-| lane at ss_cold, ss_hot, ff_hot (wire_cmp 1) | 0 errors, 0 window errors and 0 decision errors in 127 bits; margin error 1.38, 3.28 and 6.57 % |
+| lane at ss_cold, ss_hot, ff_hot (wire_cmp 1), `signoff sim` one corner a run | 0 errors, 0 window errors and 0 decision errors in 127 bits; margin error 1.38, 3.28 and 6.57 % |
 | sub-ADC bench at ss_hot | DNL 0.380 LSB, 0 wrong decisions in 56 sequence cases |
 
-The rows at every locked corner with the 20-fin pair are in the README, from the clean-clone CI run of the merged tree.
+The clean-clone CI run of commit b1f93ae, which carried the 20-fin pair and that noise bench, then stopped three runs:
+
+- the lane at ff_cold, "timestep too small" at 5.50 ns with trouble at the clock input `ckip`, the trap of a clock crossing under the lane's 5 ps step cap (see "Lane: the time step");
+- the lane at ss_cold with doubled comparator wire, whose thresholds-in-use staircase found no initial operating point ("trouble with node xbias.ng");
+- the sub-ADC bench at ff_cold, draw A, "timestep too small" at 8.00 ns with trouble at the bias cell's `ncm`. The same deck with a 4 ps cap ran to its end.
+
+Every other lane, the comparator, latch and model benches at every corner, and the sub-ADC bench at the other four corners gave their figures in that run. Each stop is numerical, a time step or an operating point, and none is a wrong decision, but CI can't pass on a run that stops, so the latch went back to 12 fins (commit b74a8a7) and the noise bench to its source stepping (commit b0e223d), as they stood in the clean-clone CI run of commit 2f85207. The failure at the crossing stays open in the pending list. Taking the 20-fin pair again needs the lane's and the sub-ADC bench's clocked decks to run through those crossings, for example at a 4 ps cap, which costs about a quarter more CPU in the benches that already set the CI's length.
