@@ -23,7 +23,7 @@ signoff sim benches/crossed_corners.toml BENCH --corner CROSSING --out build/cro
 
 ## Rows
 
-Every figure in this table is from transistors (schematic) except the model's margins, which are estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter. All runs are on commit 73a0852, with the latch's earlier 12-fin regeneration pair. The latch now has 20 fins, and the comparator, latch and noise benches with it are in the section on the latch change.
+Every figure in this table is from transistors (schematic) except the model's margins, which are estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter. All runs are on commit 73a0852, with the 12-fin regeneration pair that the latch has.
 
 | Row | Limit | `ss_cold_hv` | `ff_hot_lv` | `ss_rc_fast_cold` | `ss_rc_fast_hot` | `ff_rc_slow_cold` | `ff_rc_slow_hot` |
 |---|---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ A resolve time of 750 ps means that a case never reached a valid level before th
 
 ## What failed
 
-- **Comparator at `ss_rc_fast_hot`.** Eleven of the fourteen cases never resolve. The slave loses its decision at the hand-over, as in "Comparator: the slave loses its decision at the master-slave hand-over", because the latch's hold current does not rise as its load resistors fall. A 20-fin regeneration pair mends it (354.3 ps, and no error in 127 bits in the lane at that crossing), and the latch now has it. With it the noise bench's operating point first failed at ff_hot, until the bench started its slaves decided. See "Latch change" below and "Comparator: the slave loses its decision with low resistors at 125 C".
+- **Comparator at `ss_rc_fast_hot`.** Eleven of the fourteen cases never resolve. The slave loses its decision at the hand-over, as in "Comparator: the slave loses its decision at the master-slave hand-over", because the latch's hold current does not rise as its load resistors fall. A 20-fin regeneration pair mends it (354.3 ps, and no error in 127 bits in the lane at that crossing), but with it the clean-clone CI run of commit b1f93ae stopped the lane at ff_cold and at ss_cold with doubled wire, and the sub-ADC bench at ff_cold, on time steps and an operating point. The latch keeps its 12 fins and the failure stays open. See "Candidate latch change" below and "Comparator: the slave loses its decision with low resistors at 125 C".
 - **CTLE peaking at `ss_rc_fast_hot`**, 5.08 dB against the specification's 5.5 dB. Low resistors with slow hot devices cut the degeneration factor. It is not mended and stays open, see "CTLE: peaking short with slow devices and low resistors".
 - **CTLE compression at `ff_rc_slow_hot`**, 861 mVppd against the project's 900 mVppd. The lower mirror current with high resistors lifts the pair's sources. It is not mended and stays open, see "CTLE: compression with fast devices and high resistors".
 
@@ -69,9 +69,9 @@ The clock buffer, T/H and converter benches feed their mirrors from a fixed curr
 
 The bias cell starts at every crossing. Its density follows the peak-fT density's move with process only in part, because the resistor that sets it has its own spread: with slow devices and low resistors it runs above the peak (1.13 to 1.16 of it), and with fast devices and high resistors well below it (0.65 to 0.68). The pending row on the bias density gives 0.84 to 0.95 over the locked corners. The shortest clock-to-out of the converter is 44.1 ps, so each decision still stands beyond the 150 ps capture window at every crossing (see "cml2cmos: decisions changed inside the capture window"). The ladder's full scale at code 63 stays well above the 400 mVppd of the DNL row at every crossing.
 
-## Latch change
+## Candidate latch change
 
-A regeneration pair of 20 fins in `cml_latch` in place of 12, with nothing else changed, was committed as b1a7cf1, reverted in cb8cdf2 while the noise bench could not find its operating point with it, and taken again once it could (commit 16f4a97). The comparator and latch benches at the crossings with it:
+A regeneration pair of 20 fins in `cml_latch` in place of 12, with nothing else changed, was committed as b1a7cf1, reverted in cb8cdf2 while the noise bench could not find its operating point with it, taken again once it could (commits 4cb1e16 and 16f4a97), and reverted again (commits b74a8a7 and b0e223d) after the clean-clone CI run of b1f93ae stopped three clocked runs with it. The comparator and latch benches at the crossings with it:
 
 | Figure | Limit | `ss_cold_hv` | `ff_hot_lv` | `ss_rc_fast_cold` | `ss_rc_fast_hot` | `ff_rc_slow_cold` | `ff_rc_slow_hot` |
 |---|---|---|---|---|---|---|---|
@@ -82,7 +82,7 @@ A regeneration pair of 20 fins in `cml_latch` in place of 12, with nothing else 
 | Master clock device V_DS in track | at least 100 mV | 132.7 | 140.9 | 106.1 | 136.9 | 151.3 | 175.4 |
 | Latch loop gain | | 3.02 | 2.18 | 2.26 | 1.53 | 4.27 | 2.86 |
 
-These runs are on commit f924e4d, whose cells are those of b1a7cf1 and whose configuration adds only the lane and noise entries. The same benches at the locked corners, and the steps from 12 to 20 fins, are in "Comparator: the slave loses its decision with low resistors at 125 C". There the worst resolve stays at 362.7 ps (ss_hot) and 367.3 ps with doubled wire loads, and the master's clock device keeps its 103.9 mV at ss, -40 C. The noise bench's front-end operating point at first failed at the locked ff_hot and at `ff_rc_slow_cold` with the 20-fin pair, because the bench forced source stepping and started its slaves at balance. It now starts them decided and lets KLU take its default steps, and it converges at every locked corner and crossing. The lane at ss_cold, ss_hot and ff_hot with the 20-fin pair (commit 16f4a97) gave 0 errors, 0 window errors and 0 decision errors, and CI runs it at every corner.
+These runs are on commit f924e4d, whose cells are those of b1a7cf1 and whose configuration adds only the lane and noise entries. The same benches at the locked corners, and the steps from 12 to 20 fins, are in "Comparator: the slave loses its decision with low resistors at 125 C". There the worst resolve stays at 362.7 ps (ss_hot) and 367.3 ps with doubled wire loads, and the master's clock device keeps its 103.9 mV at ss, -40 C. The noise bench's front-end operating point at first failed at the locked ff_hot and at `ff_rc_slow_cold` with the 20-fin pair, because the bench forced source stepping and started its slaves at balance. It now starts them decided and lets KLU take its default steps, and it converges at every locked corner and crossing. The lane at ss_cold, ss_hot and ff_hot with the 20-fin pair (commit 16f4a97, one `signoff sim` a corner) gave 0 errors, 0 window errors and 0 decision errors, but in the clean-clone CI run of b1f93ae the lane stopped at ff_cold ("timestep too small" at a clock crossing) and at ss_cold with doubled wire (no initial operating point for its thresholds-in-use staircase), and the sub-ADC bench stopped at ff_cold. The steps that would take the pair again are in the comparator's failure note.
 
 The lane at the failing crossing with the 20-fin pair (`signoff sim benches/crossed_corners.toml lane --corner ss_rc_fast_hot`, commit f924e4d) carried 127 PRBS7 bits with no error, no window error and no decision error, at FS code 19 with taps 1 and 0. Its held-voltage margin was 74.8 mV against the model's 72.2 mV (3.61 % apart), the thresholds in use deviated by at most 0.73 mV, and the slice took 1.72 pJ/bit.
 
@@ -94,10 +94,10 @@ The noise bench with the 20-fin pair, in mV rms referred to the held value (comm
 | `ff_hot_lv` | 0.691 | 0.825 | 0.277 | 1.708 | 1.199 | 2.364 |
 | `ss_rc_fast_cold` | 0.501 | 0.630 | 0.212 | 1.226 | 0.894 | 1.731 |
 | `ss_rc_fast_hot` | 0.620 | 0.821 | 0.277 | 1.954 | 1.890 | 2.920 |
-| `ff_rc_slow_cold` | no operating point at first; 1.307 mV total with the bench's decided slaves (commit 16f4a97) | | | | | |
+| `ff_rc_slow_cold` | no operating point with source stepping; 1.307 mV total with the slaves started decided (commit 16f4a97) | | | | | |
 | `ff_rc_slow_hot` | 0.698 | 0.741 | 0.251 | 1.519 | 0.864 | 2.038 |
 
-The `adc_noise` row is open at the locked corners, and the crossings add `ss_rc_fast_hot` as its worst case, 2.92 mV against 2.38 mV at ss_hot with the same cells. At `ff_rc_slow_cold` the noise bench's front-end operating point failed with the bench as it then was (source stepping, then "timestep too small" at the bias cell's `ncm`); with its slaves started decided it gives 1.307 mV there (commit 16f4a97).
+The `adc_noise` row is open at the locked corners, and the crossings add `ss_rc_fast_hot` as its worst case, 2.92 mV against 2.38 mV at ss_hot with the same cells. At `ff_rc_slow_cold` the noise bench's front-end operating point failed with source stepping ("timestep too small" at the bias cell's `ncm`), and with its slaves started decided it gave 1.307 mV there (commit 16f4a97). The noise bench in the tree keeps source stepping, with the 12-fin pair.
 
 ## Runs
 
