@@ -79,7 +79,7 @@ With the 20-fin pair the noise bench's front-end operating point first failed at
 
 The clean-clone CI run of commit b1f93ae, which carried the 20-fin pair and that noise bench, then stopped three runs:
 
-- the lane at ff_cold, "timestep too small" at 5.50 ns with trouble at the clock input `ckip`, the trap of a clock crossing under the lane's 5 ps step cap (see "Lane: the time step");
+- the lane at ff_cold, "timestep too small" at 5.50 ns with trouble at the clock input `ckip`, the trap that "Lane: step cap of 10 ps" met at 10 ps, here under the lane's 5 ps cap;
 - the lane at ss_cold with doubled comparator wire, whose thresholds-in-use staircase found no initial operating point ("trouble with node xbias.ng");
 - the sub-ADC bench at ff_cold, draw A, "timestep too small" at 8.00 ns with trouble at the bias cell's `ncm`. The same deck with a 4 ps cap ran to its end.
 
