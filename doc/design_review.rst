@@ -54,7 +54,7 @@ Findings
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
      - One deck per draw, one threshold set for the ramp, a lane preamble as long as the channel's memory.
-     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16).
+     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16). With the sub-ADC bench (20.1 to 21.8 CPU-minutes a corner), the comparator's draws and the two circuit faults, the run of commit 605d6a8 had run 73 minutes and was still in its fault checks when this was written.
    * - DR9
      - At ss the pads see 856 mVppd at DC against a 700 mVppd compression point.
      - minor
@@ -139,7 +139,7 @@ Findings
      - With two preamp pairs at equal transconductance each threshold moves by dvt_in + dvt_ref, and draw C gives a DNL of 0.62 LSB against +-0.6 LSB.
      - serious
      - After two recorded attempts that failed (a reference pair at 0.71 of the input pair's transconductance left the ladder no headroom above code 43 to 47; a degenerated differential-difference preamp had a gain of 0.46 to 0.59), the third is in the slice: one input pair whose gates take the held input through 20 fF coupling capacitors, with a reset while the T/H still holds and the master has latched (hold nodes shorted, gates tied to the crossed taps). Each comparator carries one draw. The comparator, sub-ADC and slice carry phase k's CMOS clock to the preamps, and the model takes its thresholds from a clocked staircase.
-     - The thresholds bench of the input structure (thresholds_sampled, draws A to C through four T/Hs and clock buffers on the ladder): 0.34 to 0.40 LSB at all five corners, runs of 2026-12-20 behind the T/H's earlier sizing (8-fin switch, 15 fF); on the T/H as built only tt with draw A was rerun (0.382 LSB). The subadc_dnl row stays listed until the sub-ADC bench is built. The lane, comparator and latch rows on the new preamp (CI).
+     - subadc_dnl (sub-ADC bench: draws A to C on four sub-ADCs behind their T/Hs and clock buffers on the shared ladder, at the code nearest 400 mVppd): 0.378 to 0.387 LSB over the five corners in the clean-clone CI run of commit 605d6a8, always draw A, sub-ADC 1, thresholds 2 to 3. doc/dnl_odds.md gives the row's odds for the input structure (about one draw in 180 fails). The lane, comparator and latch rows on the new preamp (CI).
    * - L10
      - The bias set 0.357 vdd over 6.25 kohm x res_scale, so its density followed the supply and the resistors (8 to 12 uA a fin), and the ss_cold master latch's clock device had 99.2 mV at -40 C, under 0.1 V.
      - serious
@@ -194,4 +194,4 @@ Findings
      - Records no longer described the slice: the DNL figures ran behind an earlier T/H, the eye and training plots predated the one-pair preamp, three tests could not fail and a failure note named files that were gone.
      - minor
      - Each citation says what was run, the plots are regenerated from named runs (make eye-plot, make training-plot), the tests fail on a wrong answer, and the note names the commit where the prototypes last stood.
-     - The sub-ADC bench (subadc_dnl), not yet built; the thresholds bench on the T/H as built gave 0.382, 0.345 and 0.342 LSB for draws A to C at tt (commit 34c2c8b).
+     - The sub-ADC bench (subadc_dnl: 0.378 to 0.387 LSB over the five corners, clean-clone CI run of commit 605d6a8).

@@ -23,17 +23,17 @@ A DC-coupled transmitter must set its own common mode to `vcm_in`, and the lane 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 2f85207, which ended SIGNOFF OPEN; the tree after it changes only documents and the pending list). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 605d6a8, whose spec check ended OPEN with every failing row on the pending list, 23 of 32 items passed; its fault checks were still running when these records were written; the tree after it changes only documents and the pending list). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 19.0 min |
-| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 20.4 min |
-| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 17.9 min |
-| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 19.0 min |
-| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 18.4 min |
+| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 20.2 min |
+| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 22.2 min |
+| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 19.1 min |
+| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 20.7 min |
+| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 19.7 min |
 | ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 18.0 min |
 | ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 16.4 min |
 
@@ -61,9 +61,18 @@ The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing 
 | Master latch's clock device, least V_DS while it tracks, at -40 and 125 C | 103.9 mV (ss, -40 C) | at least 100 mV (project row) | latch |
 | Comparator, sampling edge to a valid CMOS level for at most 2 mV beyond each of the seven thresholds, both signs, after a full-scale opposite sample and held through the next T/H track | 362.9 ps (ss_hot, threshold 0 LSB of sub-ADC 0) | at most 400 ps | comparator |
 | The same with doubled comparator wire loads | 367.5 ps (ss_hot) | at most 400 ps | comparator |
+| Sub-ADC DNL at 400 mVppd full scale, untrimmed, worst of draws A to C | 0.387 LSB (ff_hot, draw A, sub-ADC 1, thresholds 2 to 3), 0.378 to 0.387 over the corners | at most 0.6 LSB | subadc |
+| Sub-ADC decisions wrong by more than 2 mV, each threshold of the four sub-ADCs from the opposite full scale on both sides (draw A) | 0 of 56 at every corner | 0 (project row) | subadc |
+| Comparator offset at the held input, largest of draws A, B and C | 10.5 to 10.9, 12.6 to 13.1 and 14.0 to 14.4 mV over the corners, within 0.15 mV of each draw over the coupling ratio | | comparator |
 | Noise at the ADC input, referred to the held value | 2.59 mV rms (ss_hot), 1.53 to 2.59 over the corners | at most 1.5 mV (project row, pending) | noise |
 
+The sub-ADC bench runs the four sub-ADCs behind their T/Hs and clock buffers on the shared ladder at the code nearest 400 mVppd at the T/H input (codes 24 to 31 over the corners, 395 to 405 mVppd), one clocked staircase a draw with each T/H on its own levels, and takes the DNL from each threshold's transition against the draw's own mean step. Its thresholds lie within 0.75 mV of the ladder's taps plus each draw's shift. The comparator bench writes each draw into the preamps' input devices during their reset, in one extra run at code 0, and prints every comparator's offset and the preamp's gain (2.0 to 3.0). `doc/dnl_odds.md` gives the DNL row's odds for the input structure: with one input pair and its coupling ratio a draw fails about once in 180, against once in 17 with two pairs.
+
 The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. The comparator bench runs four sub-ADCs, each behind its own T/H and clock buffer, so every buffer carries its real fan-out, and resolves every threshold in both signs with 1.62 to 1.98 mV of overdrive, read from the preamp in the resolve run itself. Its two threshold runs sample every rising case twice and every falling case once, in its own place after the high full scale, and the resolve run is aimed from them. The preamp's reset starts 20.0 ps (ff_cold) or more after its sampling edge. The bias holds 0.84 to 0.95 of the rvt's peak-fT density (8.4 to 12.1 uA a fin) at every corner, flat over temperature. The noise bench finds the comparator's preamp and master latch the larger part of the noise. Three recorded design attempts bring it to 0.91 to 1.47 mV at the five corners in the noise bench, but the two that ran in the lane each give a decision error at ss_hot, so the row stays unmet at the slice's own figure (`doc/failures/noise-adc-input.md`).
+
+### Crossed corners
+
+Every block's shortest bench and the model ran once, outside CI, at six crossings of process, supply, temperature and passives that the locked corners leave out (`make crossed`, `doc/crossed_corners.md`). Three figures fail there. At slow devices, 0.665 V and 125 °C with the low passives the comparator's slave loses its decision at the hand-over (11 of 14 cases never resolve) and the CTLE peaks 5.08 dB against 5.5 dB. With fast devices, 0.735 V and 125 °C and the high passives the CTLE compresses at 861 mVppd against the project's 900 mVppd. A 20-fin regeneration pair mends the comparator there, but with it the clean-clone CI run of commit b1f93ae stopped the lane at ff_cold and at ss_cold with doubled wire, and the sub-ADC bench at ff_cold, on time steps and an operating point, so the latch keeps 12 fins. Every other block and row held at every crossing, and the model's margin stayed at 24.2 mV or more.
 
 ### Logic
 
@@ -73,6 +82,8 @@ The latch and comparator benches take their bias from the bias cell, their clock
 | Cases run | 15 | at least 4 | logic bench |
 | Output bits unknown after reset | 0 | 0 | logic bench |
 | Planted FS-loop sign fault | caught | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | fails ctle_peaking in its own run | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | fails eq_margin at tt (6.18 mV) and ss_hot (7.42 mV) in its own run | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
 The cases include a drift of the ISI from the ff_cold case to the ff_hot case, and from ss_cold to ss_hot, over 10^5 words with no PRBS error, ending at the taps of a fresh training, and the first words after reset release. In the run of commit 6c49a36 the ff drift failed, because the bench read the FS code while the tracking loop was measuring another cluster (code 21 against 13 at home); the bench now reads the code at home, as the tracking case does.
@@ -81,17 +92,18 @@ The cases include a drift of the ISI from the ff_cold case to the ff_hot case, a
 
 | Bench | Runs in CI | CPU or wall time a run |
 |---|---|---|
-| lane (model, training, lane deck, thresholds in use) | 7 | 16.4 to 20.4 CPU-min |
-| model | 5 | 7.7 to 9.7 CPU-min |
-| comparator | 10 | 7.1 to 10.4 min wall, one thread |
-| latch | 10 | 2.2 to 3.2 min wall, one thread |
-| logic | 1 | 5.9 CPU-min |
-| noise | 5 | 0.2 to 0.4 CPU-min |
+| lane (model, training, lane deck, thresholds in use) | 7 | 19.1 to 22.2 CPU-min (corners) |
+| sub-ADC | 5 | 20.1 to 21.8 CPU-min |
+| model | 5 | 7.6 to 9.5 CPU-min |
+| comparator | 10 | 10.4 to 15.5 min wall, one thread |
+| latch | 10 | 2.5 to 3.2 min wall, one thread |
+| noise | 5 | 0.3 to 0.5 CPU-min |
 | ctle | 5 | under 0.1 min wall |
+| faults (ctle at five corners, the model bench at five, the logic bench) | 11 | as the benches above |
 
-CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit 2f85207, on 8 cores shared by the run's own simulations. The whole `.ci/run` took 40.9 minutes (2454 s) there, against 45.2 minutes on commit d22189b and 46.6 on 6c49a36, and 30 minutes planned. A second clean-clone run on commit c174f7a, which adds only these records and the pending row, took 41.1 minutes (2463 s) and gave the same table of rows. The benches take about 294 CPU-minutes, 129 of them in the seven lanes and about 100 in the twelve model builds, and the two doubled-wire lanes start 24 minutes into the sign-off, after every comparator and model run, and end it. Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
+CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit 605d6a8, on 8 cores shared by the run's own simulations. The whole `.ci/run` had run 73 minutes there and was still in its fault checks, against 40.9 minutes on commit 2f85207 before the sub-ADC bench, the comparator's draws and the two circuit faults, and 30 minutes planned. The sub-ADC bench adds about 105 CPU-minutes over the five corners, the comparator's draws about 1.5 a run, and the model fault five model builds. Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input, the sub-ADC DNL row, whose bench is not built (the thresholds bench of the input structure gives 0.34 to 0.40 LSB over draws A to C at the five corners behind the T/H's earlier sizing, and 0.382, 0.345 and 0.342 LSB at tt on the T/H as built, `doc/failures/preamp-offsets-dnl.md`), the drift ramp, the logic's OpenROAD flow, two circuit faults, the datasheet and the CI's run time.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the drift ramp, the logic's OpenROAD flow, the layout fault, the datasheet and the CI's run time.
 
 ## Tools
 
@@ -108,6 +120,7 @@ make lint           # Verilator -Wall and a Yosys synthesis of the logic
 make cases          # the model's case at every corner, into tests/cases
 make training-plot  # the RTL's training trace on the tt case, doc/plots/training_tt.png
 make eye-plot       # the typical lane with its eye plot, doc/plots/lane_eye_tt.png
+make crossed        # every block bench and the model at the six crossed corners (doc/crossed_corners.md)
 ```
 
 `make lane CORNER=ss_cold` runs another corner. `make ctle` runs the CTLE bench alone. `signoff sim signoff/vibrad.toml BENCH --corner tt` runs one sign-off bench at one corner.
@@ -118,8 +131,8 @@ make eye-plot       # the typical lane with its eye plot, doc/plots/lane_eye_tt.
 |---|---|
 | `circuits/` | one subcircuit a file: the nine leaf cells, the parents `comparator`, `subadc` and `slice`, and the first two-pair preamp (`preamp_pairs`) and the differential-difference prototype (`preamp_dd`), which only the record benches of the comparator's input structure use |
 | `rtl/` | the logic, `vibrad_rx_logic`, one SystemVerilog module a file (`doc/logic.md`) |
-| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they and the input-structure bench share (`staircase.py`), the logic bench (`logic.py`, `logic/`), block benches, the channel and its generator. The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp) |
+| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they, the sub-ADC bench (`subadc.py`) and the input-structure bench share (`staircase.py`), the logic bench (`logic.py`, `logic/`), block benches, the channel and its generator, the comparator's draws (`draws.sp`, from `draws_gen.py`), the DNL odds (`dnl_odds.py`) and the crossed corners' configuration (`crossed_corners.toml`). The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp) |
 | `vibrad/` | ngspice runs, measurement code, the peak-distortion model (`doc/model.md`), the RTL's training in Icarus, the DFE decision, the channel model, mismatch draws |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `doc/` | interfaces, logic, model, design review, design failures, plots |
+| `doc/` | interfaces, logic, model, design review, crossed corners, DNL odds, design failures, plots |
 | `tests/` | tests of the measurement code, the model, the training, the channel and the netlists; the model's and the logic bench's cases and their generators in `tests/cases/`; planted faults in `tests/faults/` |
