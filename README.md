@@ -83,7 +83,7 @@ Every block's shortest bench and the model ran once, outside CI, at six crossing
 | Output bits unknown after reset | 0 | 0 | logic bench |
 | Planted FS-loop sign fault | caught | caught | sign-off's fault check |
 | Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | fails ctle_peaking in its own run | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | fails eq_margin at tt (6.18 mV) and ss_hot (7.42 mV) in its own run | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | not counted: eq_margin 6.18 mV at tt and 7.42 mV at ss_hot, but the ss_cold model bench stops, so the fault is out of the configuration (pending) | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
 The cases include a drift of the ISI from the ff_cold case to the ff_hot case, and from ss_cold to ss_hot, over 10^5 words with no PRBS error, ending at the taps of a fresh training, and the first words after reset release. In the run of commit 6c49a36 the ff drift failed, because the bench read the FS code while the tracking loop was measuring another cluster (code 21 against 13 at home); the bench now reads the code at home, as the tracking case does.
