@@ -23,7 +23,7 @@ A DC-coupled transmitter must set its own common mode to `vcm_in`, and the lane 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 605d6a8, whose spec check ended OPEN with every failing row on the pending list, 23 of 32 items passed; its fault checks were still running when these records were written; the tree after it changes only documents and the pending list). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 605d6a8, whose spec check ended OPEN with every failing row on the pending list, 23 of 32 items passed; its fault check failed on the model fault, which then left the configuration; the tree after it changes only documents, the pending list and that fault entry). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
@@ -103,7 +103,7 @@ The cases include a drift of the ISI from the ff_cold case to the ff_hot case, a
 
 CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit 605d6a8, on 8 cores shared by the run's own simulations. The whole `.ci/run` had run 73 minutes there and was still in its fault checks, against 40.9 minutes on commit 2f85207 before the sub-ADC bench, the comparator's draws and the two circuit faults, and 30 minutes planned. The sub-ADC bench adds about 105 CPU-minutes over the five corners, the comparator's draws about 1.5 a run, and the model fault five model builds. Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the drift ramp, the logic's OpenROAD flow, the layout fault, the datasheet and the CI's run time.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the circuit fault that must move a model row, the drift ramp, the logic's OpenROAD flow, the layout fault, the datasheet and the CI's run time.
 
 ## Tools
 
