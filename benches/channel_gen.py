@@ -51,5 +51,6 @@ def main():
         plot_loss(PLOT)
     return status
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -21,5 +21,6 @@ def main():
 
     return spice.write_generated(NETLIST, mismatch.deck_params(), "benches/draws_gen.py", args.check)
 
+
 if __name__ == "__main__":
     sys.exit(main())
