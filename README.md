@@ -83,7 +83,8 @@ Every block's shortest bench and the model ran once, outside CI, at six crossing
 | Output bits unknown after reset | 0 | 0 | logic bench |
 | Planted FS-loop sign fault | caught | caught | sign-off's fault check |
 | Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | fails ctle_peaking in its own run | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | not counted: eq_margin 6.18 mV at tt and 7.42 mV at ss_hot, but the ss_cold model bench stops, so the fault is out of the configuration (pending) | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor at half its value (eq_margin of the model) | fails eq_margin at ff_hot in its own model runs on commit 7285050 with the patch (13.81 mV; 33.61, 45.42, 25.12 and 22.09 mV at tt, ss_cold, ss_hot and ff_cold, training locked at each) | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | a listed miss (pending): eq_margin 6.18 mV at tt and 7.42 mV at ss_hot, but the ss_cold model bench stops untrained, and a stopped run is no catch | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
 The cases include a drift of the ISI from the ff_cold case to the ff_hot case, and from ss_cold to ss_hot, over 10^5 words with no PRBS error, ending at the taps of a fresh training, and the first words after reset release. In the run of commit 6c49a36 the ff drift failed, because the bench read the FS code while the tracking loop was measuring another cluster (code 21 against 13 at home); the bench now reads the code at home, as the tracking case does.
@@ -99,11 +100,11 @@ The cases include a drift of the ISI from the ff_cold case to the ff_hot case, a
 | latch | 10 | 2.5 to 3.2 min wall, one thread |
 | noise | 5 | 0.3 to 0.5 CPU-min |
 | ctle | 5 | under 0.1 min wall |
-| faults (ctle at five corners, the model bench at five, the logic bench) | 11 | as the benches above |
+| faults (ctle at five corners, the model bench at five for each of two faults, the logic bench) | 16 | as the benches above |
 
 CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit 605d6a8, on 8 cores shared by the run's own simulations. The whole `.ci/run` had run 73 minutes there and was still in its fault checks, against 40.9 minutes on commit 2f85207 before the sub-ADC bench, the comparator's draws and the two circuit faults, and 30 minutes planned. The sub-ADC bench adds about 105 CPU-minutes over the five corners, the comparator's draws about 1.5 a run, and the model fault five model builds. Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the circuit fault that must move a model row, the drift ramp, the logic's OpenROAD flow, the layout fault, the datasheet and the CI's run time.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the model fault whose ss_cold run stops untrained, the drift ramp, the logic's OpenROAD flow, the layout fault, the datasheet and the CI's run time.
 
 ## Tools
 
