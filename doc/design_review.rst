@@ -54,7 +54,7 @@ Findings
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
      - One deck per draw, one threshold set for the ramp, a lane preamble as long as the channel's memory.
-     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16). With the sub-ADC bench (20.1 to 21.8 CPU-minutes a corner), the comparator's draws and the two circuit faults, the run of commit 605d6a8 had run 73 minutes and was still in its fault checks when this was written.
+     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16). With the sub-ADC bench (20.6 to 22.5 CPU-minutes a corner), the comparator's draws and three circuit faults, the clean-clone run of commit ab0ba8d took 73.6 minutes (lanes 19.2 to 22.5 CPU-minutes, model bench 8.0 to 10.0).
    * - DR9
      - At ss the pads see 856 mVppd at DC against a 700 mVppd compression point.
      - minor

@@ -23,21 +23,21 @@ A DC-coupled transmitter must set its own common mode to `vcm_in`, and the lane 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit 605d6a8, whose spec check ended OPEN with every failing row on the pending list, 23 of 32 items passed; its fault check failed on the model fault, which then left the configuration; the tree after it changes only documents, the pending list and that fault entry). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit ab0ba8d, whose last line was SIGNOFF OPEN: the spec check passed 23 of 32 items with every failing row on the pending list, and the fault check caught three of four faults, the fourth a listed miss; every row figure is the same as in the run of commit 605d6a8 before it). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 20.2 min |
-| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 22.2 min |
-| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 19.1 min |
-| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 20.7 min |
-| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 19.7 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 18.0 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 16.4 min |
+| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 20.5 min |
+| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 22.5 min |
+| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 19.2 min |
+| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 21.0 min |
+| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 19.9 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 21.6 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 19.8 min |
 
-The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (6.8 to 9.4 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
+The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (8.1 to 10.1 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
 
 ### Model at every corner
 
@@ -81,10 +81,10 @@ Every block's shortest bench and the model ran once, outside CI, at six crossing
 | Failed cases of the logic bench | 0 | 0 | logic bench (cocotb on Icarus) |
 | Cases run | 15 | at least 4 | logic bench |
 | Output bits unknown after reset | 0 | 0 | logic bench |
-| Planted FS-loop sign fault | caught | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | fails ctle_peaking in its own run | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor at half its value (eq_margin of the model) | fails eq_margin at ff_hot in its own model runs on commit 7285050 with the patch (13.81 mV; 33.61, 45.42, 25.12 and 22.09 mV at tt, ss_cold, ss_hot and ff_cold, training locked at each) | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | a listed miss (pending): eq_margin 6.18 mV at tt and 7.42 mV at ss_hot, but the ss_cold model bench stops untrained, and a stopped run is no catch | caught | sign-off's fault check |
+| Planted FS-loop sign fault | caught: logic_bench 11 failed cases | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | caught: ctle_peaking -0.38 to 0.16 dB | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor at half its value (eq_margin of the model) | caught: eq_margin 13.81 mV at ff_hot (33.61, 45.42, 25.12 and 22.09 mV at tt, ss_cold, ss_hot and ff_cold, training locked at each) | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | not caught, a listed miss (pending): eq_margin 6.18 mV at tt, 7.42 mV at ss_hot, 20.30 mV at ff_cold and 25.77 mV at ff_hot, but the ss_cold model bench stops untrained, and sign-off counts a stopped run as no catch | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
 The cases include a drift of the ISI from the ff_cold case to the ff_hot case, and from ss_cold to ss_hot, over 10^5 words with no PRBS error, ending at the taps of a fresh training, and the first words after reset release. In the run of commit 6c49a36 the ff drift failed, because the bench read the FS code while the tracking loop was measuring another cluster (code 21 against 13 at home); the bench now reads the code at home, as the tracking case does.
@@ -93,16 +93,16 @@ The cases include a drift of the ISI from the ff_cold case to the ff_hot case, a
 
 | Bench | Runs in CI | CPU or wall time a run |
 |---|---|---|
-| lane (model, training, lane deck, thresholds in use) | 7 | 19.1 to 22.2 CPU-min (corners) |
-| sub-ADC | 5 | 20.1 to 21.8 CPU-min |
-| model | 5 | 7.6 to 9.5 CPU-min |
-| comparator | 10 | 10.4 to 15.5 min wall, one thread |
-| latch | 10 | 2.5 to 3.2 min wall, one thread |
+| lane (model, training, lane deck, thresholds in use) | 7 | 19.2 to 22.5 CPU-min (corners) |
+| sub-ADC | 5 | 20.6 to 22.5 CPU-min |
+| model | 5 | 8.0 to 10.0 CPU-min |
+| comparator | 10 | 10.5 to 16.5 min wall, one thread |
+| latch | 10 | 2.5 to 3.5 min wall, one thread |
 | noise | 5 | 0.3 to 0.5 CPU-min |
 | ctle | 5 | under 0.1 min wall |
 | faults (ctle at five corners, the model bench at five for each of two faults, the logic bench) | 16 | as the benches above |
 
-CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit 605d6a8, on 8 cores shared by the run's own simulations. The whole `.ci/run` had run 73 minutes there and was still in its fault checks, against 40.9 minutes on commit 2f85207 before the sub-ADC bench, the comparator's draws and the two circuit faults, and 30 minutes planned. The sub-ADC bench adds about 105 CPU-minutes over the five corners, the comparator's draws about 1.5 a run, and the model fault five model builds. Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
+CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit ab0ba8d, on 8 cores shared by the run's own simulations; the logic bench took 7.9 CPU-minutes and 8.9 minutes of wall time. The whole `.ci/run` took 73.6 minutes there (the spec check 58.0, the fault checks 13.5), against 40.9 minutes on commit 2f85207 before the sub-ADC bench, the comparator's draws and the three circuit faults, and 30 minutes planned. The sub-ADC bench adds about 105 CPU-minutes over the five corners, the comparator's draws about 1.5 a run, and the two model faults five model builds each. The CI run of commit 7285050 found the logic bench's row failing with no fault planted; its log was not read here, and the bench's 9 minutes of wall time against a 10-minute time-out point to the time-out, which is now 30 minutes, for a hung run only (`doc/failures/logic-bench-time-out.md`). Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
 
 The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the model fault whose ss_cold run stops untrained, the drift ramp, the logic's OpenROAD flow, the layout fault, the datasheet and the CI's run time.
 

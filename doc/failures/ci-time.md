@@ -1,6 +1,6 @@
 # CI: the whole run over 30 minutes on 8 cores
 
-The plan gives `.ci/run` 30 minutes on 8 cores (design review L16). Four clean-clone runs took 46.6 minutes (commit 6c49a36), 45.2 minutes (d22189b), 40.9 minutes (2f85207) and 41.1 minutes (c174f7a, which changes only records). The last run's figures are in the README's run table.
+The plan gives `.ci/run` 30 minutes on 8 cores (design review L16). Four clean-clone runs took 46.6 minutes (commit 6c49a36), 45.2 minutes (d22189b), 40.9 minutes (2f85207) and 41.1 minutes (c174f7a, which changes only records). With the sub-ADC bench (about 105 CPU-minutes over the five corners), the comparator's draws and three circuit faults (two of them reruns of the model bench at five corners), the run of ab0ba8d took 73.6 minutes, 58.0 of them in the spec check and 13.5 in the fault checks. The last run's figures are in the README's run table.
 
 ## Cause
 
