@@ -84,6 +84,7 @@ def main():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - start + children.ru_utime + children.ru_stime
     print(f"CPU time of the bench, build and simulator included: {cpu:.1f} s")
+    print(f"cpu_s = {cpu:.1f}")
 
     print(f"failures = {sum(cases.values())}")
     print(f"cases = {len(cases)}")
