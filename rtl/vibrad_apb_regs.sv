@@ -37,6 +37,7 @@ module vibrad_apb_regs #(
   input  logic              fail,
   input  logic              dfe_on,
   input  logic              prbs_sync,
+  input  logic              sync_lost,
   input  logic [2:0]        cause,
   input  logic [5:0]        fs_code,
   input  logic [5:0]        code_ref,
@@ -51,7 +52,8 @@ module vibrad_apb_regs #(
   input  logic signed [13:0] isi_h1,
   input  logic signed [13:0] isi_h2,
   input  logic [31:0]       error_count,
-  input  logic [31:0]       bit_count
+  input  logic [31:0]       bit_count,
+  input  logic [15:0]       sync_losses
 );
 
   // ADDRESS MAP
@@ -71,6 +73,7 @@ module vibrad_apb_regs #(
   localparam logic [7:0] AddrStartCode      = 8'h34;
   localparam logic [7:0] AddrIsi            = 8'h38;
   localparam logic [7:0] AddrRounds         = 8'h3C;
+  localparam logic [7:0] AddrSyncLosses     = 8'h44;
 
   logic        access, write;
   logic        mapped, writable;
@@ -89,7 +92,8 @@ module vibrad_apb_regs #(
         writable  = 1'b1;
         read_data = {29'd0, invert, prbs31, enable};
       end
-      AddrStatus:         read_data = {23'd0, measuring, prbs_sync, dfe_on, fail, locked, 1'b0, state};
+      AddrStatus:         read_data = {22'd0, sync_lost, measuring, prbs_sync, dfe_on, fail, locked, 1'b0,
+                                       state};
       AddrFailCause:      read_data = {29'd0, cause};
       AddrFsCode:         read_data = {18'd0, code_ref, 2'd0, fs_code};
       AddrTaps:           read_data = {18'd0, cluster, 2'd0, level, 1'b0, tap2, 1'b0, tap1};
@@ -98,6 +102,7 @@ module vibrad_apb_regs #(
       AddrRounds:         read_data = {rechoices, rounds};
       AddrErrorCount:     read_data = error_count;
       AddrBitCount:       read_data = bit_count;
+      AddrSyncLosses:     read_data = {16'd0, sync_losses};
       AddrSettleWords: begin
         writable  = 1'b1;
         read_data = settle_words;

@@ -10,6 +10,8 @@ module vibrad_prbs_checker #(
   input  logic        count_enable,
   input  logic        clear,
   output logic        sync,
+  output logic        sync_lost,     // sticky, a loss while counting
+  output logic [15:0] sync_losses,   // saturating
   output logic [31:0] error_count,
   output logic [31:0] bit_count
 );
@@ -20,7 +22,8 @@ module vibrad_prbs_checker #(
 
   logic [30:0]         history_q, history_d;   // last 31 bits, newest in bit 30
   logic [SyncBits-1:0] clean_q, clean_d;
-  logic                sync_d;
+  logic                sync_d, lost, sync_lost_d;
+  logic [15:0]         sync_losses_d;
   logic [31:0]         error_count_d, bit_count_d;
 
   // PREDICTION
@@ -67,6 +70,9 @@ module vibrad_prbs_checker #(
     sync_d        = sync;
     error_count_d = error_count;
     bit_count_d   = bit_count;
+    sync_lost_d   = sync_lost;
+    sync_losses_d = sync_losses;
+    lost          = 1'b0;
 
     // an all-zero word passes the self check, so it never counts towards lock
     if (!sync) begin
@@ -76,16 +82,27 @@ module vibrad_prbs_checker #(
     end else if (errors >= Loss) begin
       sync_d  = 1'b0;
       clean_d = '0;
+      lost    = count_enable;
     end
+
+    // The counts stop while out of sync, so a loss in LOCKED is kept until the counts clear
 
     error_sum = {1'b0, error_count} + 33'(errors);
     bit_sum   = {1'b0, bit_count} + 33'd16;
     if (clear) begin
       error_count_d = '0;
       bit_count_d   = '0;
-    end else if (count_enable && sync) begin
-      error_count_d = error_sum[32] ? '1 : error_sum[31:0];
-      bit_count_d   = bit_sum[32]   ? '1 : bit_sum[31:0];
+      sync_lost_d   = 1'b0;
+      sync_losses_d = '0;
+    end else begin
+      if (count_enable && sync) begin
+        error_count_d = error_sum[32] ? '1 : error_sum[31:0];
+        bit_count_d   = bit_sum[32]   ? '1 : bit_sum[31:0];
+      end
+      if (lost) begin
+        sync_lost_d = 1'b1;
+        if (sync_losses != '1) sync_losses_d = sync_losses + 1'b1;
+      end
     end
   end
 
@@ -96,12 +113,16 @@ module vibrad_prbs_checker #(
       sync        <= 1'b0;
       error_count <= '0;
       bit_count   <= '0;
+      sync_lost   <= 1'b0;
+      sync_losses <= '0;
     end else begin
       history_q   <= history_d;
       clean_q     <= clean_d;
       sync        <= sync_d;
       error_count <= error_count_d;
       bit_count   <= bit_count_d;
+      sync_lost   <= sync_lost_d;
+      sync_losses <= sync_losses_d;
     end
   end
 

@@ -70,10 +70,11 @@ module vibrad_rx_logic #(
   logic [15:0]           rounds, rechoices;
   logic signed [13:0]    isi_h1, isi_h2;
 
-  logic                  prbs_sync, count_enable, resetting, dfe_on;
+  logic                  prbs_sync, sync_lost, count_enable, resetting, dfe_on;
   logic [2:0]            state, cause;
   logic [3:0][7:0]       clusters;
   logic [31:0]           error_count, bit_count;
+  logic [15:0]           sync_losses;
 
   // CLOCKS AND RESETS
   vibrad_capture_reset u_capture_reset (
@@ -261,6 +262,8 @@ module vibrad_rx_logic #(
     .count_enable (count_enable),
     .clear        (clear_counts || resetting),
     .sync         (prbs_sync),
+    .sync_lost    (sync_lost),
+    .sync_losses  (sync_losses),
     .error_count  (error_count),
     .bit_count    (bit_count)
   );
@@ -300,6 +303,7 @@ module vibrad_rx_logic #(
     .fail            (fail),
     .dfe_on          (dfe_on),
     .prbs_sync       (prbs_sync),
+    .sync_lost       (sync_lost),
     .cause           (cause),
     .fs_code         (fs_code),
     .code_ref        (code_ref),
@@ -314,7 +318,8 @@ module vibrad_rx_logic #(
     .isi_h1          (isi_h1),
     .isi_h2          (isi_h2),
     .error_count     (error_count),
-    .bit_count       (bit_count)
+    .bit_count       (bit_count),
+    .sync_losses     (sync_losses)
   );
 
 endmodule

@@ -257,12 +257,16 @@ START_CODE = 0x34
 
 ISI = 0x38
 ROUNDS = 0x3C
+SYNC_LOSSES = 0x44
 
 ENABLE = 1 << 0
 PRBS31 = 1 << 1
 INVERT = 1 << 2
 RESTART = 1 << 3
 CLEAR_COUNTS = 1 << 4
+
+PRBS_SYNC = 1 << 7        # STATUS bits
+SYNC_LOST = 1 << 9
 
 STATES = ("RESET", "SETTLE", "ACQUIRE", "TRACK", "CHECK", "LOCKED", "FAIL")
 CAUSES = ("none", "no signal", "DAC at a limit", "acquisition time-out", "no PRBS lock")

@@ -10,8 +10,9 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from vibrad import training
 from vibrad.training import (ACQUIRE_TIMEOUT, BIT_COUNT, CLEAR_COUNTS, CLUSTERS, CONTROL, ENABLE,
-                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, ISI, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31, RESTART,
-                             ROUNDS, SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS, TAPS, Harness, Line)
+                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, INVERT, ISI, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31,
+                             PRBS_SYNC, RESTART, ROUNDS, SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS, SYNC_LOSSES,
+                             SYNC_LOST, TAPS, Harness, Line)
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -29,6 +30,7 @@ MEASURING = 1 << 8        # STATUS bit: the loop is away from the tracked cluste
 RECHOOSE_MARGIN_STEPS = 1   # vibrad_rx_logic's RechooseMarginSteps
 RELEASE_OFFSETS_PS = (0, 1, 124, 250, 499, 700, 1125, 1750)
 RELEASE_WORDS = 24
+SWAP_WORDS = 64           # words run after each change of polarity
 
 
 def record(name, **figures):
@@ -68,11 +70,11 @@ def check(failures, what, expected, seen):
         failures.append(f"{what}: expected {expected}, saw {seen}")
 
 
-async def trained(dut, name, figures, **options):
+async def trained(dut, name, figures, order=31, **options):
     """Train on a case from reset and check that it locked."""
     case_data = load(name)
-    harness = Harness(dut, Line(case_data, seed=1))
-    result = await harness.train(**options)
+    harness = Harness(dut, Line(case_data, seed=1, order=order))
+    result = await harness.train(order=order, **options)
     figures.update({key: result[key] for key in ("fs_code", "tap1", "tap2", "level", "cluster", "words",
                                                  "state", "fail_cause")})
     if not result["locked"]:
@@ -144,7 +146,7 @@ async def reset(dut, figures):
 RESET_VALUES = {
     CONTROL: 0x1, FAIL_CAUSE: 0x0, FS_CODE: 31, TAPS: 0x300, CLUSTERS: 0x0, ERROR_COUNT: 0x0, BIT_COUNT: 0x0,
     SETTLE_WORDS: 25000, SIGNAL_TIMEOUT: 4096, ACQUIRE_TIMEOUT: 65536, LIMIT_TIMEOUT: 4096,
-    LOCK_TIMEOUT: 4096, START_CODE: 31, ISI: 0x0, ROUNDS: 0x0,
+    LOCK_TIMEOUT: 4096, START_CODE: 31, ISI: 0x0, ROUNDS: 0x0, SYNC_LOSSES: 0x0,
 }
 WRITABLE = {SETTLE_WORDS: 0xFFFFFFFF, SIGNAL_TIMEOUT: 0xFFFFFFFF, ACQUIRE_TIMEOUT: 0xFFFFFFFF,
             LIMIT_TIMEOUT: 0xFFFFFFFF, LOCK_TIMEOUT: 0xFFFFFFFF, START_CODE: 0x3F}
@@ -184,10 +186,10 @@ async def registers(dut, figures):
     # slave errors
     _, error = await harness.access(STATUS, 0x1)
     check(failures, "pslverr on a write to STATUS", 1, error)
-    _, error = await harness.access(0x40)
-    check(failures, "pslverr on a read of 0x40", 1, error)
-    _, error = await harness.access(0x40, 0x1)
-    check(failures, "pslverr on a write to 0x40", 1, error)
+    _, error = await harness.access(0x80)
+    check(failures, "pslverr on a read of 0x80", 1, error)
+    _, error = await harness.access(0x80, 0x1)
+    check(failures, "pslverr on a write to 0x80", 1, error)
     _, error = await harness.access(CONTROL)
     check(failures, "pslverr on a read of CONTROL", 0, error)
     await Timer(1, "ns")
@@ -495,3 +497,67 @@ async def prbs31_errors(dut, figures):
         failures.append("expected LOCKED through the injected errors, saw it drop")
     if failures:
         raise AssertionError("; ".join(failures))
+
+
+# PRBS SYNC LOSS
+
+async def polarity_swap(dut, order, figures):
+    """Lock, swap the polarity into the checker, restore it, then clear the counts."""
+    control = ENABLE | (PRBS31 if order == 31 else 0)
+    _, harness, _ = await trained(dut, "synthetic_clean", figures, order=order)
+    figures.clear()
+    failures = []
+
+    async def sync_state():
+        status = await harness.read(STATUS)
+        return (bool(status & PRBS_SYNC), bool(status & SYNC_LOST), await harness.read(SYNC_LOSSES),
+                await harness.read(ERROR_COUNT), await harness.read(BIT_COUNT))
+
+    # clean run
+    sync, lost, losses, errors_before, bits_before = await sync_state()
+    figures.update(clean=(int(lost), losses))
+    check(failures, "sync in lock", True, sync)
+    check(failures, "STATUS.sync_lost and SYNC_LOSSES on a clean run", (False, 0), (lost, losses))
+
+    # inverted
+    await harness.write(CONTROL, control | INVERT)
+    await harness.run(words=SWAP_WORDS)
+    sync, lost, losses, errors, bits = await sync_state()
+    figures.update(swapped=(int(lost), losses), errors_at_swap=errors - errors_before,
+                   bits_at_swap=bits - bits_before)
+    check(failures, "sync with the polarity swapped", False, sync)
+    check(failures, "STATUS.sync_lost with the polarity swapped", True, lost)
+    if losses < 1:
+        failures.append(f"expected SYNC_LOSSES of at least 1 with the polarity swapped, saw {losses}")
+    if not harness.locked:
+        failures.append("expected LOCKED with the polarity swapped, saw it drop")
+
+    # restored, and the flag holds
+    await harness.write(CONTROL, control)
+    await harness.run(words=SWAP_WORDS)
+    sync, lost, held, _, _ = await sync_state()
+    figures.update(restored=(int(lost), held))
+    check(failures, "sync with the polarity restored", True, sync)
+    check(failures, "STATUS.sync_lost and SYNC_LOSSES with the polarity restored", (True, losses), (lost, held))
+
+    # cleared
+    await harness.write(CONTROL, control | CLEAR_COUNTS)
+    await harness.run(words=SWAP_WORDS)
+    sync, lost, losses, errors, bits = await sync_state()
+    figures.update(cleared=(int(lost), losses), errors_after_clear=errors, bits_after_clear=bits)
+    check(failures, "STATUS.sync_lost and SYNC_LOSSES after clear_counts", (False, 0), (lost, losses))
+    check(failures, "errors after clear_counts", 0, errors)
+    if bits < 16 * (SWAP_WORDS - 16):
+        failures.append(f"expected at least {16 * (SWAP_WORDS - 16)} bits compared after clear_counts, saw {bits}")
+    if failures:
+        raise AssertionError(f"PRBS{order}: " + "; ".join(failures))
+
+
+@case
+async def sync_loss_prbs7(dut, figures):
+    await polarity_swap(dut, 7, figures)
+
+
+@case
+async def sync_loss_prbs31(dut, figures):
+    await polarity_swap(dut, 31, figures)
