@@ -15,10 +15,9 @@ module vibrad_crossing #(
   logic [6:0][3:0] hold_q;
 
   // DIVIDER AND LOAD STROBE
-  // Each capture domain divides its own clock. The four domains leave reset on the same
-  // edge number (vibrad_capture_reset) with the same count, so domain k loads 125k ps after
-  // domain 0, and no path crosses between the capture domains here. With ResetCount = 3 the
-  // first load holds only reset samples and every later one four samples taken out of reset.
+  // Each capture domain divides its own clock. Its ResetCount matches the edge on which it
+  // leaves reset (vibrad_capture_reset), so domain k loads 125k ps after domain 0, and no
+  // path crosses between the capture domains here.
   always_ff @(posedge cap_clk or negedge cap_rst_n) begin
     if (!cap_rst_n) begin
       count_q <= ResetCount;

@@ -108,8 +108,9 @@ module vibrad_rx_logic #(
       .samples (samples[k])
     );
 
+    // cap[1] leaves reset one edge after the other domains, so its divider starts a count on
     vibrad_crossing #(
-      .ResetCount (CountAtRelease)
+      .ResetCount (k == 1 ? CountAtRelease + 2'd1 : CountAtRelease)
     ) u_crossing (
       .cap_clk      (cap[k]),
       .cap_rst_n    (cap_rst_n[k]),

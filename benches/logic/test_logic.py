@@ -28,7 +28,7 @@ DRIFT_WORDS = 100000
 AFTER_DRIFT_WORDS = 12000   # words after the ramp for the last rounds
 MEASURING = 1 << 8        # STATUS bit: the loop is away from the tracked cluster
 RECHOOSE_MARGIN_STEPS = 1   # vibrad_rx_logic's RechooseMarginSteps
-RELEASE_OFFSETS_PS = (0, 1, 124, 250, 499, 700, 1125, 1750)
+RELEASE_OFFSETS_PS = (0, 1, 124, 250, 373, 375, 499, 700, 1125, 1750)   # 373 and 375 straddle a cap[0] edge by 1 ps
 RELEASE_WORDS = 24
 SWAP_WORDS = 64           # words run after each change of polarity
 
