@@ -85,8 +85,7 @@ module vibrad_prbs_checker #(
       lost    = count_enable;
     end
 
-    // The counts stop while out of sync, so a loss in LOCKED is kept until the counts clear
-
+    // The counts stop out of sync, so a loss in LOCKED is held until they are cleared.
     error_sum = {1'b0, error_count} + 33'(errors);
     bit_sum   = {1'b0, bit_count} + 33'd16;
     if (clear) begin

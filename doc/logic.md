@@ -1,6 +1,6 @@
 # Receiver logic
 
-`vibrad_rx_logic` takes the four sub-ADCs' thermometer codes and turns them into 16 decided symbols a word. Each sub-ADC is captured on its own clock `cap[k]` and demultiplexed 1:4 at 2 GHz. The four phase domains are retimed into a 500 MHz word clock, which the logic makes by dividing `cap[0]` by four in a flop of its own. On the word clock the codes are decoded with bubble correction and decided by a two-tap loop-unrolled DFE with whole-LSB taps. A data-filtered sign-sign LMS loop sets the ladder's FS code and, in tracking, measures the ISI afresh with the DFE on, a sequencer runs calibration, a PRBS checker counts errors, and an APB slave gives access to the registers.
+`vibrad_rx_logic` takes the four sub-ADCs' thermometer codes and turns them into 16 decided symbols a word. Each sub-ADC is captured on its own clock `cap[k]` and demultiplexed 1:4 at 2 GHz. The four phase domains are retimed into a 500 MHz word clock, which the logic makes by dividing `cap[0]` by four in a flop of its own. On the word clock the codes are decoded with bubble correction and decided by a two-tap loop-unrolled DFE with whole-LSB taps. A data-filtered sign-sign LMS loop sets the ladder's FS code and, in tracking, measures the ISI afresh with the DFE on, a sequencer runs calibration, a PRBS checker counts errors and losses of sync, and an APB slave gives access to the registers.
 
 ## Ports
 
@@ -30,10 +30,10 @@ Each sub-ADC's code is captured on the rising edge of its own `cap[k]` and shift
 The four dividers are aligned once, at reset, in `vibrad_capture_reset`:
 
 - a two-flop synchroniser on `cap[0]` takes `rst_n`, and only these two flops see its release asynchronously,
-- `cap[2]` and `cap[3]` take the synchroniser's output, 250 and 375 ps after `cap[0]`,
-- `cap[1]`, only 125 ps behind `cap[0]`, takes the synchroniser's first stage through a flop on `cap[3]` (375 ps, then 250 ps).
+- `cap[2]` and `cap[3]` take the synchroniser's second stage, 250 and 375 ps after `cap[0]`,
+- `cap[1]`, only 125 ps behind `cap[0]`, takes the second stage through a flop on `cap[2]` (250 ps, then 375 ps).
 
-Edge r of `cap[k]` comes 125k ps after edge r of `cap[0]`, so every domain leaves reset on the same edge number. Each divider starts from 3, which puts domain k's load 125k ps after domain 0's, and the first load after reset holds four samples taken out of reset. The relay flops are also cleared by `rst_n` directly, but their data input is still 0 when it releases, so that release needs no synchroniser.
+Only the second stage reads the first, so every domain follows one decision that has had a whole period of `cap[0]` (500 ps) to resolve. Edge r of `cap[k]` comes 125k ps after edge r of `cap[0]`, so domains 0, 2 and 3 leave reset on the same edge number and domain 1 one edge later. The dividers of domains 0, 2 and 3 start from 3 and that of domain 1 from 0, which puts domain k's load 125k ps after domain 0's. The first load after reset therefore holds one reset sample of `cap[1]` beside its three samples taken out of reset. That load never reaches `data`, because the word domain's own reset synchroniser lets its flops act first on the third rising edge of `word_clk`, which takes the second load. The relay flops are also cleared by `rst_n` directly, but their data input is still 0 when it releases, so that release needs no synchroniser.
 
 `word_clk` is a flop of its own on `cap[0]`, next to a 2-bit counter that starts with the dividers and feeds nothing else. It rises with the counter's step to 2. The four hold registers load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with about 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
 
@@ -86,7 +86,14 @@ A round takes about 2900 words on the `synthetic_dr2` pulse (h1/h0 between 1/6 a
 
 ## PRBS checker
 
-The checker follows the decisions, inverted when CONTROL.invert is set. Out of lock it predicts every bit from the bits received before it, so it locks after `SyncWords` consecutive words with no mismatch. A word of all zeros never counts towards lock, because it fits either polynomial. In lock the prediction runs on from its own state, so each bit error counts once, and a word with `LossErrors` or more errors drops the lock. ERROR_COUNT and BIT_COUNT count only in LOCKED, and they clear in RESET and on CONTROL.clear_counts.
+The checker follows the decisions, inverted when CONTROL.invert is set. Out of lock it predicts every bit from the bits received before it, so it locks after `SyncWords` consecutive words with no mismatch. A word of all zeros never counts towards lock, because it fits either polynomial. In lock the prediction runs on from its own state, so each bit error counts once, and a word with `LossErrors` or more errors drops the lock.
+
+ERROR_COUNT and BIT_COUNT count only in LOCKED and only while the checker is in sync. When sync is lost they stop, and without a further record a link that had dropped sync would read as clean between two reads. A swap of polarity does this. Each self check sums three bits of the sequence, with either polynomial, so every inverted bit fails it and the checker never regains sync. The checker therefore keeps two more records:
+
+- STATUS.sync_lost is set when the checker drops out of sync in LOCKED, and stays set,
+- SYNC_LOSSES counts those drops and saturates at 65535.
+
+A drop outside LOCKED, for example while CHECK waits for lock, is not recorded. The flag, the count of losses and both counts clear in RESET and on CONTROL.clear_counts. A clean link thus reads no error with STATUS.sync_lost clear, and a link that reads no error with the flag set went unchecked for part of the time since it was last cleared.
 
 ## Sequencer
 
@@ -117,7 +124,7 @@ Registers are 32 bits wide and sit on `word_clk`. Unused bits read 0, and writes
 | Address | Name | Access | Reset | Fields |
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | 0x1 | [0] enable, [1] prbs31, [2] invert, [3] restart, [4] clear_counts |
-| 0x04 | STATUS | RO | 0x0 | [2:0] state, [4] locked, [5] fail, [6] dfe_on, [7] prbs_sync, [8] measuring |
+| 0x04 | STATUS | RO | 0x0 | [2:0] state, [4] locked, [5] fail, [6] dfe_on, [7] prbs_sync, [8] measuring, [9] sync_lost (sticky) |
 | 0x08 | FAIL_CAUSE | RO | 0x0 | [2:0] cause |
 | 0x0C | FS_CODE | RO | StartCode | [5:0] fs_code, [13:8] code at which the cluster, level and taps were last chosen |
 | 0x10 | TAPS | RO | 0x300 | [2:0] tap1, [6:4] tap2 (two's complement, LSB), [9:8] level (LSB), [13:12] tracked cluster |
@@ -132,13 +139,14 @@ Registers are 32 bits wide and sit on `word_clk`. Unused bits read 0, and writes
 | 0x34 | START_CODE | RW | StartCode | [5:0] |
 | 0x38 | ISI | RO | 0x0 | [15:0] h1, [31:16] h2, in 1/16 DAC step, two's complement, from the last clusters stored |
 | 0x3C | ROUNDS | RO | 0x0 | [15:0] measurement rounds completed, [31:16] re-choices made, both saturating, cleared in RESET |
+| 0x44 | SYNC_LOSSES | RO | 0x0 | [15:0] losses of PRBS sync in LOCKED, saturating |
 
 CONTROL fields:
 
 - enable holds the sequencer in RESET while it is 0.
 - prbs31 selects PRBS31 (x^31 + x^28 + 1) for the checker, and 0 selects PRBS7 (x^7 + x^6 + 1).
 - invert inverts the data into the checker.
-- restart and clear_counts act when 1 is written and read as 0. restart sends the sequencer back to RESET. clear_counts clears ERROR_COUNT and BIT_COUNT.
+- restart and clear_counts act when 1 is written and read as 0. restart sends the sequencer back to RESET. clear_counts clears ERROR_COUNT, BIT_COUNT, SYNC_LOSSES and STATUS.sync_lost.
 
 ## Parameters
 
@@ -169,7 +177,7 @@ The OpenROAD flow and its SDC are still to be written. The SDC must relate these
 
 The logic relies on these relations:
 
-- The only paths between capture domains are the reset relay flops in `vibrad_capture_reset`, from `cap[0]` to `cap[2]` (250 ps), `cap[0]` to `cap[3]` (375 ps) and `cap[3]` to `cap[1]` (250 ps). Default timing of the related clocks checks them, with no exception.
+- The only paths between capture domains are the reset relay flops in `vibrad_capture_reset`, from `cap[0]` to `cap[2]` (250 ps), `cap[0]` to `cap[3]` (375 ps) and `cap[2]` to `cap[1]` (375 ps). Default timing of the related clocks checks them, with no exception.
 - The sub-ADC inputs have an input delay on their own `cap[k]` of 275 ps (max) and 125 ps (min), and the capture clock tree's latency must stay under 120 ps.
 - The hold registers change only on their load edge, which comes 1000 - 125k ps before the `word_clk` edge that captures them, and the next load comes 1000 + 125k ps after that edge. These paths need a multicycle exception, because by default static timing pairs each `word_clk` edge with the `cap[k]` edge just before it (500 - 125k ps of setup, and a hold check against the `cap[0]` edge that also launches `word_clk`).
 - `rst_n` is asynchronous. Its release is timed only at the `cap[0]` synchroniser and at the `word_clk` synchroniser, and the relay flops' clear can be a false path.
@@ -181,20 +189,23 @@ The logic relies on these relations:
 | Check | Result | Run |
 |---|---|---|
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make lint` |
-| Yosys `synth -top vibrad_rx_logic` | 8925 generic cells, of which 1254 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
-| Logic bench | 15 cases, 0 failures, 0 unknown outputs after reset, 304 s of CPU | `make logic` |
+| Yosys `synth -top vibrad_rx_logic` | 9078 generic cells, of which 1270 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
+| Logic bench | 17 cases, 0 failures, 0 unknown outputs after reset, 346 s of CPU | `make logic` |
 
-The logic bench (cocotb on Icarus) closes the loops around the model's cases. Its cases on tracking and reset release check these:
+The logic bench (cocotb on Icarus) closes the loops around the model's cases. Its cases on tracking, reset release and PRBS sync check these:
 
 - `tracking_without_limit_cycle` tracks the `synthetic_dr2` pulse for 10^5 words in LOCKED. The cluster, level and taps must not change, no re-choice may be made, at least two rounds must complete, and the FS code read while the loop is home (STATUS.measuring low, polled every 64 words) must stay within 2 codes.
 - `drift_ff` and `drift_ss` lock on the cold case, then move the cursors, tail, LSBs and offsets linearly to the hot case over 10^5 words and run 12000 words more. There must be no PRBS error and no loss of lock. A fresh training on the same line follows. The tracked taps must equal the fresh taps with the code within one step of the fresh code, since both loops dither by a code. Otherwise the tracked rounding must lie within (|tap1| + |tap2| + `RechooseMarginSteps`) DAC steps of the fresh rounding, both from the hot case's h1 and h2.
-- `reset_release` feeds random symbols from a clean pulse and releases reset at eight instants spread over a word. After the leading zero words, 20 words of `data` must appear once, in order, in what was sent, starting on a sub-ADC 0 symbol. The number of zero words and the first symbol's place against the second `cap[0]` edge after the release must be the same for every release.
+- `sync_loss_prbs7` and `sync_loss_prbs31` lock on the `synthetic_clean` pulse with that polynomial, then read STATUS.sync_lost and SYNC_LOSSES at four points 64 words apart. After the clean stretch both must be 0. With the polarity swapped by CONTROL.invert the checker must be out of sync, the flag set and at least one loss counted, while the sequencer stays in LOCKED. With the polarity restored the checker must be back in sync with the flag and the count held. After clear_counts both must be 0 again, with no error and at least 768 bits counted.
+- `reset_release` feeds random symbols from a clean pulse and releases reset at ten instants spread over a word, two of them 1 ps either side of a `cap[0]` edge. After the leading zero words, 20 words of `data` must appear once, in order, in what was sent, starting on a sub-ADC 0 symbol. The number of zero words and the first symbol's place against the second `cap[0]` edge after the release must be the same for every release.
 
 | Case | Result | CPU |
 |---|---|---|
-| `tracking_without_limit_cycle` | 35 rounds, no re-choice, home code 21 to 22 in 177 polls | 64 s |
-| `drift_ff` | locked at code 25 with taps 0 and 0, 29 rounds, 1 re-choice, 0 errors in 1,846,944 bits, ends at code 13 with taps 1 and 0 (fresh training: 12, 1 and 0), rounding 3.29 mV (fresh 1.32 mV) | 94 s |
-| `drift_ss` | locked at code 27 with taps 1 and 0, 18 rounds, 2 re-choices, 0 errors in 1,816,960 bits, ends at code 27 with taps 1 and 0 (fresh training: the same), rounding 2.07 mV (fresh 2.07 mV) | 108 s |
-| `reset_release` | 4 zero words after every release, then the sent symbols in order | 0.9 s |
+| `tracking_without_limit_cycle` | 35 rounds, no re-choice, home code 21 to 22 in 177 polls | 72 s |
+| `drift_ff` | locked at code 24 with taps 0 and 0, 28 rounds, 1 re-choice, 0 errors in 1,843,600 bits, ends at code 14 with taps 1 and 0 (fresh training: 13, 1 and 0), rounding 7.50 mV (fresh 5.52 mV) | 104 s |
+| `drift_ss` | locked at code 26 with taps 1 and 0, 18 rounds, no re-choice, 0 errors in 1,810,832 bits, ends at code 21 with taps 1 and 0 (fresh training: the same code and taps on another cluster), rounding 2.65 mV (fresh 2.65 mV) | 121 s |
+| `reset_release` | 4 zero words after each of the ten releases, then the sent symbols in order from the same `cap[0]` edge | 0.8 s |
+| `sync_loss_prbs7` | flag and count 0 after the clean stretch, set and 1 with the polarity swapped (ERROR_COUNT up by 16 and BIT_COUNT by 80 from the read before the swap, then both stopped), held with the polarity restored, 0 after clear_counts with no error in 1,168 bits | 4.3 s |
+| `sync_loss_prbs31` | the same figures as `sync_loss_prbs7` | 3.7 s |
 
-The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` on a machine shared with other jobs. The bench's CPU time depends on that load: the run before the last change to the tracker, with the same case results, took 385 s.
+The figures are from one run of `make logic` (`signoff sim signoff/vibrad.toml logic --corner tt`) on commit 0af1c6e, on a machine shared with other jobs, whose load moves the bench's CPU time.
