@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import staircase  # noqa: E402
 
 from vibrad import measure, mismatch, model, spice, training  # noqa: E402
-from vibrad.equaliser import UI, decide  # noqa: E402
+from vibrad.equaliser import UI, acquired_clusters, decide, tracking_settings  # noqa: E402
 
 PERIOD = 4 * UI
 TX_SWING = 0.4            # open-circuit volts a side, 800 mVppd into a matched load
@@ -64,6 +64,7 @@ TRAN_OPTIONS = ".options klu rshunt=1e9"
 OP_OPTIONS = ".options klu rshunt=1e9 noopiter gminsteps=0"
 PARENTS = ["comparator", "subadc", "slice"]
 RUNS_AT_ONCE = 2
+GUARD_LOG2 = 2            # vibrad_rx_logic's GuardLog2
 
 
 # SETUP
@@ -453,6 +454,22 @@ class Model:
         left, right = model.bathtub_edges(phases, margins, phase)
         return min(phase - left, right - phase) / UI
 
+    def track_margin(self, phase, setting):
+        """Least margin, worst of draws A to C, over the home setting and every setting that tracking
+        may hold with the home taps, and the setting that gives it."""
+        cursors, _ = self.cursors(phase)
+        clusters = acquired_clusters(*cursors[PRECURSORS:PRECURSORS + 3], self.lsb)
+        home = dict(cluster=setting["cluster"], level=setting["level"], code=setting["fs_code"])
+        candidates = [home] + tracking_settings(clusters, setting["tap1"], setting["tap2"], GUARD_LOG2)
+        worst = None
+        for candidate in candidates:
+            held = dict(fs_code=candidate["code"], tap1=setting["tap1"], tap2=setting["tap2"])
+            margin = min(self.budget(phase, held, draw)["margin"] for draw in DRAWS)
+            if worst is None or margin < worst["margin"]:
+                worst = dict(candidate, margin=margin)
+        worst["settings"] = len(candidates)
+        return worst
+
     def levels(self, symbols, subadcs):
         """Held level that the model expects for each symbol, pedestal included."""
         per_subadc = []
@@ -527,7 +544,8 @@ def run_model(setup):
     worst = min(budgets.values(), key=lambda b: b["margin"])
     built.setting = setting
     built.case_file = case
-    built.report = dict(budgets=budgets, worst=worst, timing=built.timing_margin(phase, setting))
+    built.report = dict(budgets=budgets, worst=worst, timing=built.timing_margin(phase, setting),
+                        track=built.track_margin(phase, setting))
     return built
 
 
@@ -539,6 +557,12 @@ def print_model(built):
     for draw, terms in report["budgets"].items():
         print(f"margin_{draw.lower()}_mv = {1e3 * terms['margin']:.2f}")
     print(f"timing_margin_ui = {report['timing']:.3f}")
+    track = report["track"]
+    print(f"track_margin_mv = {1e3 * track['margin']:.2f}")
+    print(f"track_cluster = {track['cluster']}")
+    print(f"track_level = {track['level']}")
+    print(f"track_code = {track['code']}")
+    print(f"track_settings = {track['settings']}")
     print(f"ladder_linearity_pct = {model.ladder_linearity_pct(built.lsb_taps):.2f}")
     print(f"h0_mv = {1e3 * worst['h0']:.2f}")
     print(f"h1_mv = {1e3 * worst['h1']:.2f}")

@@ -5,7 +5,8 @@ module vibrad_apb_regs #(
   parameter int unsigned AcquireTimeoutWords = 65536,
   parameter int unsigned LimitTimeoutWords   = 4096,
   parameter int unsigned LockTimeoutWords    = 4096,
-  parameter int unsigned StartCode           = 31
+  parameter int unsigned StartCode           = 31,
+  parameter int unsigned RoundSpacingWords   = 16384
 ) (
   input  logic              clk,
   input  logic              rst_n,
@@ -30,6 +31,7 @@ module vibrad_apb_regs #(
   output logic [31:0]       limit_timeout,
   output logic [31:0]       lock_timeout,
   output logic [5:0]        start_code,
+  output logic [31:0]       round_spacing,
 
   // status
   input  logic [2:0]        state,
@@ -71,6 +73,7 @@ module vibrad_apb_regs #(
   localparam logic [7:0] AddrStartCode      = 8'h34;
   localparam logic [7:0] AddrIsi            = 8'h38;
   localparam logic [7:0] AddrRounds         = 8'h3C;
+  localparam logic [7:0] AddrRoundSpacing   = 8'h40;
 
   logic        access, write;
   logic        mapped, writable;
@@ -122,6 +125,10 @@ module vibrad_apb_regs #(
         writable  = 1'b1;
         read_data = {26'd0, start_code};
       end
+      AddrRoundSpacing: begin
+        writable  = 1'b1;
+        read_data = round_spacing;
+      end
       default: mapped = 1'b0;
     endcase
   end
@@ -144,6 +151,7 @@ module vibrad_apb_regs #(
       limit_timeout   <= 32'(LimitTimeoutWords);
       lock_timeout    <= 32'(LockTimeoutWords);
       start_code      <= 6'(StartCode);
+      round_spacing   <= 32'(RoundSpacingWords);
     end else begin
       restart      <= write && paddr == AddrControl && pwdata[3];
       clear_counts <= write && paddr == AddrControl && pwdata[4];
@@ -160,6 +168,7 @@ module vibrad_apb_regs #(
           AddrLimitTimeout:   limit_timeout   <= pwdata;
           AddrLockTimeout:    lock_timeout    <= pwdata;
           AddrStartCode:      start_code      <= pwdata[5:0];
+          AddrRoundSpacing:   round_spacing   <= pwdata;
           default: ;
         endcase
       end

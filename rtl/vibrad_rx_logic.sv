@@ -12,7 +12,8 @@ module vibrad_rx_logic #(
   parameter int unsigned LadderSettleWords   = 8,     // votes ignored after a step
   parameter int unsigned SettleReversals     = 4,
   parameter int unsigned AverageWordsLog2    = 8,
-  parameter int unsigned GuardLog2           = 1,     // measurement rounding at most h0 / 2^GuardLog2
+  parameter int unsigned GuardLog2           = 2,     // measurement rounding at most h0 / 2^GuardLog2
+  parameter int unsigned RoundSpacingWords   = 16384, // reset value of ROUND_SPACING
   parameter int unsigned RechooseMarginSteps = 1,     // rounding gain that changes the taps, DAC steps
   parameter int unsigned SyncWords           = 4,     // clean words before PRBS lock
   parameter int unsigned LossErrors          = 4      // errors in one word that drop lock
@@ -54,6 +55,7 @@ module vibrad_rx_logic #(
 
   logic                  enable, prbs31, invert, restart, clear_counts;
   logic [31:0]           settle_words, signal_timeout, acquire_timeout, limit_timeout, lock_timeout;
+  logic [31:0]           round_spacing;
   logic [5:0]            start_code;
 
   logic                  loop_run, loop_load;
@@ -188,6 +190,7 @@ module vibrad_rx_logic #(
     .measure            (count_enable),
     .acquired           (clusters),
     .timeout            (acquire_timeout),
+    .round_spacing      (round_spacing),
     .code               (fs_code),
     .loop_settled       (loop_settled),
     .loop_average_valid (loop_average_valid),
@@ -272,7 +275,8 @@ module vibrad_rx_logic #(
     .AcquireTimeoutWords (AcquireTimeoutWords),
     .LimitTimeoutWords   (LimitTimeoutWords),
     .LockTimeoutWords    (LockTimeoutWords),
-    .StartCode           (StartCode)
+    .StartCode           (StartCode),
+    .RoundSpacingWords   (RoundSpacingWords)
   ) u_apb_regs (
     .clk             (word_clk),
     .rst_n           (word_rst_n),
@@ -295,6 +299,7 @@ module vibrad_rx_logic #(
     .limit_timeout   (limit_timeout),
     .lock_timeout    (lock_timeout),
     .start_code      (start_code),
+    .round_spacing   (round_spacing),
     .state           (state),
     .locked          (locked),
     .fail            (fail),

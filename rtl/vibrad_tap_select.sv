@@ -2,7 +2,7 @@
 module vibrad_tap_select #(
   parameter int unsigned CodeMin   = 0,
   parameter int unsigned CodeMax   = 63,
-  parameter int unsigned GuardLog2 = 1      // a guarded candidate's rounding is at most h0 / 2^GuardLog2
+  parameter int unsigned GuardLog2 = 2      // a guarded candidate's rounding is at most h0 / 2^GuardLog2
 ) (
   input  logic              clk,
   input  logic              rst_n,

@@ -2,7 +2,7 @@
 module vibrad_tracker #(
   parameter int unsigned CodeMin             = 0,
   parameter int unsigned CodeMax             = 63,
-  parameter int unsigned GuardLog2           = 1,
+  parameter int unsigned GuardLog2           = 2,
   parameter int unsigned RechooseMarginSteps = 1
 ) (
   input  logic              clk,
@@ -12,6 +12,7 @@ module vibrad_tracker #(
   input  logic              measure,         // rounds of cluster measurement, in LOCKED
   input  logic [3:0][7:0]   acquired,        // quarter codes on level 3
   input  logic [31:0]       timeout,         // words for one cluster to settle and average
+  input  logic [31:0]       round_spacing,   // words at home between two rounds
   input  logic [5:0]        code,
   input  logic              loop_settled,
   input  logic              loop_average_valid,
@@ -41,6 +42,7 @@ module vibrad_tracker #(
   typedef enum logic [3:0] {
     StateIdle,
     StateChoose,
+    StateSpace,
     StateHome,
     StatePlan,
     StateMeasure,
@@ -59,6 +61,7 @@ module vibrad_tracker #(
   logic [31:0]       timer_q;
   logic              first_word_q;               // the state was entered on the last edge
   logic              timed_out_q;
+  logic              spaced_q;
   logic              start_q, start_d;
   logic              restart_q;
   logic signed [2:0] next_tap1_q, next_tap1_d, next_tap2_q, next_tap2_d;
@@ -147,9 +150,10 @@ module vibrad_tracker #(
   // ROUNDS
   // In LOCKED the loop keeps the tracked cluster on its level, then pins each other cluster
   // on the level that leaves the current taps the least rounding, as long as that rounding
-  // stays within h0 / 2^GuardLog2 so that every decision stays right. The taps, cluster and
-  // level are chosen afresh from the new clusters, and taken when they bring a rounding at
-  // least RechooseMarginSteps lower.
+  // stays within h0 / 2^GuardLog2, because the slice carries data there with the taps held in
+  // LSB. The taps, cluster and level are chosen afresh from the new clusters, and taken when they
+  // bring a rounding at least RechooseMarginSteps lower. The loop then stays home for
+  // round_spacing words.
   always_comb begin
     logic [1:0] following;
     logic       no_more;
@@ -204,6 +208,11 @@ module vibrad_tracker #(
         end
       end
 
+      // the loop restarts on leaving, so that the round starts from a fresh average of the home cluster
+      StateSpace: begin
+        if (spaced_q) state_d = StateHome;
+      end
+
       // the loop's average and settled flags are read from the second word in a state, after its restart
       StateHome: begin
         if (loop_average_valid && !first_word_q) begin
@@ -239,7 +248,7 @@ module vibrad_tracker #(
           4'b1000: clusters_d[3] = derived(int'(clusters_q[1]), int'(clusters_q[2]), int'(clusters_q[0]));
           default: begin
             // too few clusters for h1 and h2, so the round ends here
-            state_d  = StateHome;
+            state_d  = StateSpace;
             start_d  = 1'b0;
             rounds_d = (rounds == '1) ? rounds : rounds + 16'd1;
           end
@@ -256,7 +265,7 @@ module vibrad_tracker #(
             state_d = StateGuardMove;
             start_d = 1'b1;
           end else begin
-            state_d  = StateHome;
+            state_d  = StateSpace;
             rounds_d = (rounds == '1) ? rounds : rounds + 16'd1;
           end
         end
@@ -281,7 +290,7 @@ module vibrad_tracker #(
             tap1_d  = next_tap1_q;
             tap2_d  = next_tap2_q;
           end else begin
-            state_d  = StateHome;
+            state_d  = StateSpace;
             rounds_d = (rounds == '1) ? rounds : rounds + 16'd1;
           end
         end
@@ -289,7 +298,7 @@ module vibrad_tracker #(
 
       StateMove: begin
         if ((loop_settled && !first_word_q) || timed_out_q) begin
-          state_d     = StateHome;
+          state_d     = StateSpace;
           tap1_d      = next_tap1_q;
           tap2_d      = next_tap2_q;
           level_d     = next_level_q;
@@ -382,7 +391,8 @@ module vibrad_tracker #(
       visit_q        <= visit_d;
       visit_level_q  <= visit_level_d;
       start_q        <= start_d;
-      restart_q      <= (loop_cluster_d != loop_cluster) || (loop_level_d != loop_level);
+      restart_q      <= (loop_cluster_d != loop_cluster) || (loop_level_d != loop_level)
+                     || (state_q == StateSpace && state_d == StateHome);
       next_tap1_q    <= next_tap1_d;
       next_tap2_q    <= next_tap2_d;
       next_level_q   <= next_level_d;
@@ -402,22 +412,24 @@ module vibrad_tracker #(
   end
 
   // WORDS IN A STATE
-  // Kept apart from the state logic, which then changes only on events.
+  // Kept apart from the state logic, which then changes only on events. The count saturates,
+  // so a spacing longer than the time-out still ends.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       timer_q      <= '0;
       first_word_q <= 1'b1;
       timed_out_q  <= 1'b0;
+      spaced_q     <= 1'b0;
     end else if (state_d != state_q || choose) begin
       timer_q      <= '0;
       first_word_q <= 1'b1;
       timed_out_q  <= 1'b0;
+      spaced_q     <= 1'b0;
     end else begin
       first_word_q <= 1'b0;
-      if (!timed_out_q) begin
-        timer_q     <= timer_q + 32'd1;
-        timed_out_q <= (timer_q + 32'd1 >= timeout);
-      end
+      if (timer_q != '1) timer_q <= timer_q + 32'd1;
+      if (timer_q + 32'd1 >= timeout) timed_out_q <= 1'b1;
+      if (timer_q + 32'd1 >= round_spacing) spaced_q <= 1'b1;
     end
   end
 

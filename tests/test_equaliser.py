@@ -1,10 +1,16 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from vibrad import mismatch
-from vibrad.equaliser import UI, choose_setting, cursors, decide, memory_ui
+from vibrad import training
+from vibrad.equaliser import (UI, acquired_clusters, choose_setting, cursors, decide, least_rounding, memory_ui,
+                              tracking_settings)
 
 LSB = np.arange(1, 65) * 12.5e-3 / 8
+CASES = Path(__file__).resolve().parent / "cases"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 
 
 def triangle_pulse(values, peak_at=3 * UI):
@@ -100,3 +106,62 @@ def test_draw_order_and_seed():
     assert len(words) == 28
     assert words[0].startswith("dvt_in_0_0=") and words[1].startswith("dvt_in_0_1=")
     assert words[-1].startswith("dvt_in_3_6=")
+
+
+# TRACKING SETTINGS
+
+def settings(clusters, tap1, tap2, **options):
+    return [(s["cluster"], s["level"], s["code"]) for s in tracking_settings(clusters, tap1, tap2, **options)]
+
+
+def test_acquired_clusters_on_a_linear_ladder():
+    # h0 48, h1 12, h2 0 with a 1 mV step: clusters 60, 60, 36 and 36 sit on 3 LSB at codes 19 and 11
+    assert acquired_clusters(48.0, 12.0, 0.0, np.arange(1, 65) * 1.0) == [240, 240, 144, 144]
+
+
+def test_tracking_settings_known_answer():
+    clusters = [240, 240, 144, 144]
+    found = tracking_settings(clusters, 1, 0)
+    assert [(s["cluster"], s["level"], s["code"]) for s in found] == [
+        (0, 3, 19), (1, 3, 19), (2, 3, 11), (2, 2, 17), (3, 3, 11), (3, 2, 17)]
+    assert [s["rounding_steps"] for s in found] == [8, 8, 0, 6, 0, 6]
+
+
+def test_guard_of_half_h0_admits_more():
+    # LSB 30 leaves 18 steps against 12 and 24; LSB 36 leaves exactly 24
+    assert settings([240, 240, 144, 144], 1, 0, guard_log2=1) == [
+        (0, 3, 19), (0, 2, 29), (1, 3, 19), (1, 2, 29), (2, 3, 11), (2, 2, 17), (2, 1, 35),
+        (3, 3, 11), (3, 2, 17), (3, 1, 35)]
+
+
+def test_codes_strictly_inside_the_limits():
+    assert settings([240, 240, 144, 144], 1, 0, code_min=11) == [(0, 3, 19), (1, 3, 19), (2, 2, 17), (3, 2, 17)]
+    assert settings([240, 240, 144, 144], 1, 0, guard_log2=1, code_max=29) == [
+        (0, 3, 19), (1, 3, 19), (2, 3, 11), (2, 2, 17), (3, 3, 11), (3, 2, 17)]
+
+
+def test_taps_out_of_range_admit_nothing():
+    assert settings([240, 240, 144, 144], 3, 1, guard_log2=0) == []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_cluster_is_measurable_within_a_quarter_h0(corner):
+    case = training.load_case(CASES / f"pulse_{corner}.json")
+    h0, h1, h2 = training.padded_cursors(case)[case["main"]:case["main"] + 3]
+    lsb = np.asarray(case["lsb_mv"])
+    home = least_rounding(h0, h1, h2, lsb)
+    found = tracking_settings(acquired_clusters(h0, h1, h2, lsb), home["tap1"], home["tap2"])
+    assert {s["cluster"] for s in found} == {0, 1, 2, 3}
+    for s in found:
+        rounding = abs(h1 - home["tap1"] * lsb[s["code"]]) + abs(h2 - home["tap2"] * lsb[s["code"]])
+        assert rounding <= h0 / 4
+
+
+def test_ff_hot_settings():
+    case = training.load_case(CASES / "pulse_ff_hot.json")
+    h0, h1, h2 = training.padded_cursors(case)[case["main"]:case["main"] + 3]
+    clusters = acquired_clusters(h0, h1, h2, case["lsb_mv"])
+    assert clusters == [267, 273, 171, 180]
+    assert settings(clusters, 1, 0) == [(0, 3, 21), (1, 3, 22), (2, 3, 13), (2, 2, 20), (3, 3, 14), (3, 2, 22)]
+    assert settings(clusters, 1, 0, guard_log2=1) == [
+        (0, 3, 21), (0, 2, 32), (1, 3, 22), (1, 2, 33), (2, 3, 13), (2, 2, 20), (3, 3, 14), (3, 2, 22)]

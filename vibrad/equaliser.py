@@ -102,3 +102,49 @@ def decide(thermometers, tap1, tap2):
         s2 = 2 * decisions[n - 2] - 1 if n >= 2 else -1
         decisions.append(int(bits[3 + tap1 * s1 + tap2 * s2]))
     return np.array(decisions, dtype=int)
+
+
+# TRACKING SETTINGS
+# vibrad_tracker stores a cluster pinned on level L at quarter code a as v = L (a + 4), so the
+# cluster's level is v u / 4 with u the LSB's step per code, and vibrad_tap_select works on these
+# integers in 1/96 of a step. The functions below follow that arithmetic.
+
+CLUSTER_SIGNS = ((1, 1), (1, -1), (-1, 1), (-1, -1))
+LEVEL_WEIGHTS = ((3, 8), (2, 12), (1, 24))
+
+
+def acquired_clusters(h0, h1, h2, lsb):
+    """The four stored values v = 3 (a + 4) after acquisition, each cluster pinned on 3 LSB.
+
+    The settled code a is taken where 3 LSB meets the cluster, between whole codes, in quarter codes.
+    """
+    lsb = np.asarray(lsb, dtype=float)
+    codes = np.arange(len(lsb))
+    values = []
+    for s1, s2 in CLUSTER_SIGNS:
+        code = float(np.interp((h0 + s1 * h1 + s2 * h2) / 3, lsb, codes))
+        values.append(3 * (int(np.floor(4 * code + 0.5)) + 4))
+    return values
+
+
+def tracking_settings(clusters, tap1, tap2, guard_log2=2, code_min=0, code_max=63):
+    """Every cluster, level and FS code that tracking may pin with the taps in use.
+
+    A setting is admitted when its rounding |h1 - tap1 LSB| + |h2 - tap2 LSB|, with the LSB that
+    puts the cluster on its level, is at most h0 / 2^guard_log2 and its code lies strictly inside
+    the limits. The rounding is returned in DAC steps.
+    """
+    v0, v1, v2, v3 = (int(v) for v in clusters)
+    s0 = v0 + v1 + v2 + v3
+    s1 = v0 + v1 - v2 - v3
+    s2 = v0 - v1 + v2 - v3
+    settings = []
+    if abs(tap1) + abs(tap2) > 3:
+        return settings
+    for cluster, v in enumerate((v0, v1, v2, v3)):
+        for level, weight in LEVEL_WEIGHTS:
+            code = {1: ((v + 2) >> 2) - 1, 2: ((v + 4) >> 3) - 1, 3: (v + 6) // 12 - 1}[level]
+            cost = abs(6 * s1 - tap1 * weight * v) + abs(6 * s2 - tap2 * weight * v)
+            if code_min < code < code_max and cost <= (6 * s0) >> guard_log2:
+                settings.append(dict(cluster=cluster, level=level, code=code, rounding_steps=cost / 96))
+    return settings

@@ -11,7 +11,8 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from vibrad import training
 from vibrad.training import (ACQUIRE_TIMEOUT, BIT_COUNT, CLEAR_COUNTS, CLUSTERS, CONTROL, ENABLE,
                              ERROR_COUNT, FAIL_CAUSE, FS_CODE, ISI, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31, RESTART,
-                             ROUNDS, SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS, TAPS, Harness, Line)
+                             ROUND_SPACING, ROUNDS, SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS, TAPS, Harness,
+                             Line)
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -24,9 +25,16 @@ CODE_SPAN = 2             # codes, since an LMS dither of one step either way is
 ERRORS = 24
 ERROR_SPACING = 97        # symbols, so that no word carries more than one error
 DRIFT_WORDS = 100000
-AFTER_DRIFT_WORDS = 12000   # words after the ramp for the last rounds
-MEASURING = 1 << 8        # STATUS bit: the loop is away from the tracked cluster
 RECHOOSE_MARGIN_STEPS = 1   # vibrad_rx_logic's RechooseMarginSteps
+ROUND_SPACING_WORDS = 16384  # and its RoundSpacingWords
+GUARD = 1 / 4               # and h0 / 2^GuardLog2
+AFTER_DRIFT_WORDS = ROUND_SPACING_WORDS + 8192   # a whole round starts and ends after the ramp
+NOISE_MV = 2.5
+NOISE_ROUNDS = 10
+NOISE_SPACING_WORDS = 256
+NOISE_WORDS = 80000         # bound on the noise case's length
+LOCKED = 1 << 4           # STATUS bits
+MEASURING = 1 << 8        # the loop is away from the tracked cluster or not settled on it
 RELEASE_OFFSETS_PS = (0, 1, 124, 250, 499, 700, 1125, 1750)
 RELEASE_WORDS = 24
 
@@ -68,9 +76,11 @@ def check(failures, what, expected, seen):
         failures.append(f"{what}: expected {expected}, saw {seen}")
 
 
-async def trained(dut, name, figures, **options):
+async def trained(dut, name, figures, noise_mv=None, **options):
     """Train on a case from reset and check that it locked."""
     case_data = load(name)
+    if noise_mv is not None:
+        case_data = dict(case_data, noise_mv=noise_mv)
     harness = Harness(dut, Line(case_data, seed=1))
     result = await harness.train(**options)
     figures.update({key: result[key] for key in ("fs_code", "tap1", "tap2", "level", "cluster", "words",
@@ -93,6 +103,14 @@ async def trained(dut, name, figures, **options):
 def home_codes(polls, from_word=0):
     """FS codes polled while the loop is home, since it visits the other clusters by design."""
     return [code for word, code, status, _ in polls if word >= from_word and not status & MEASURING]
+
+
+def home_share(polls, from_word=0):
+    """Share of the polls in LOCKED that find the loop settled on the tracked cluster."""
+    locked = [status for word, _, status, _ in polls if word >= from_word and status & LOCKED]
+    if not locked:
+        return None
+    return round(sum(not status & MEASURING for status in locked) / len(locked), 3)
 
 
 def eye_check(case_data, result, figures):
@@ -144,10 +162,10 @@ async def reset(dut, figures):
 RESET_VALUES = {
     CONTROL: 0x1, FAIL_CAUSE: 0x0, FS_CODE: 31, TAPS: 0x300, CLUSTERS: 0x0, ERROR_COUNT: 0x0, BIT_COUNT: 0x0,
     SETTLE_WORDS: 25000, SIGNAL_TIMEOUT: 4096, ACQUIRE_TIMEOUT: 65536, LIMIT_TIMEOUT: 4096,
-    LOCK_TIMEOUT: 4096, START_CODE: 31, ISI: 0x0, ROUNDS: 0x0,
+    LOCK_TIMEOUT: 4096, START_CODE: 31, ISI: 0x0, ROUNDS: 0x0, ROUND_SPACING: ROUND_SPACING_WORDS,
 }
 WRITABLE = {SETTLE_WORDS: 0xFFFFFFFF, SIGNAL_TIMEOUT: 0xFFFFFFFF, ACQUIRE_TIMEOUT: 0xFFFFFFFF,
-            LIMIT_TIMEOUT: 0xFFFFFFFF, LOCK_TIMEOUT: 0xFFFFFFFF, START_CODE: 0x3F}
+            LIMIT_TIMEOUT: 0xFFFFFFFF, LOCK_TIMEOUT: 0xFFFFFFFF, START_CODE: 0x3F, ROUND_SPACING: 0xFFFFFFFF}
 
 
 @case
@@ -184,10 +202,10 @@ async def registers(dut, figures):
     # slave errors
     _, error = await harness.access(STATUS, 0x1)
     check(failures, "pslverr on a write to STATUS", 1, error)
-    _, error = await harness.access(0x40)
-    check(failures, "pslverr on a read of 0x40", 1, error)
-    _, error = await harness.access(0x40, 0x1)
-    check(failures, "pslverr on a write to 0x40", 1, error)
+    _, error = await harness.access(0x80)
+    check(failures, "pslverr on a read of 0x80", 1, error)
+    _, error = await harness.access(0x80, 0x1)
+    check(failures, "pslverr on a write to 0x80", 1, error)
     _, error = await harness.access(CONTROL)
     check(failures, "pslverr on a read of CONTROL", 0, error)
     await Timer(1, "ns")
@@ -245,7 +263,8 @@ async def tracking_without_limit_cycle(dut, figures):
     home = home_codes(harness.polls[first_poll:])
     changes = len(harness.codes_since(start)) - 1
     figures.update(tracked_words=harness.words - start, rounds=rounds & 0xFFFF, rechoices=rounds >> 16,
-                   home_polls=len(home), home_code_min=min(home, default=None),
+                   home_share=home_share(harness.polls[first_poll:]), home_polls=len(home),
+                   home_code_min=min(home, default=None),
                    home_code_max=max(home, default=None), code_changes=changes,
                    taps_after=(end["tap1"], end["tap2"]))
 
@@ -273,12 +292,71 @@ async def tracking_without_limit_cycle(dut, figures):
     eye_check(case_data, end, figures)
 
 
-# DRIFT OF THE ISI
+# TRACKING WITH NOISE
 
 def rounding(case_data, code, tap1, tap2):
     h = training.padded_cursors(case_data)[case_data["main"]:case_data["main"] + 3]
     lsb = case_data["lsb_mv"][code]
     return abs(h[1] - tap1 * lsb) + abs(h[2] - tap2 * lsb)
+
+
+@case
+async def noise_tracking_ff_hot(dut, figures):
+    """Rounds on the ff_hot case with noise on the sampled values, with no PRBS error."""
+    case_data, harness, result = await trained(dut, "pulse_ff_hot", figures, noise_mv=NOISE_MV)
+    figures.update(noise_mv=NOISE_MV, round_spacing=NOISE_SPACING_WORDS)
+    start = harness.words
+    first_poll = len(harness.polls)
+    dropped = []
+
+    def watch(h):
+        if not h.locked or h.fail:
+            dropped.append(h.words)
+        return bool(dropped)
+
+    # Rounds nearly back to back, so that the case spends most of its words at the visited
+    # settings and ten rounds take about 35000 words rather than 190000 at the default spacing.
+    await harness.write(ROUND_SPACING, NOISE_SPACING_WORDS)
+    rounds = 0
+    while not dropped and rounds & 0xFFFF < NOISE_ROUNDS and harness.words - start < NOISE_WORDS:
+        await harness.run(words=2048, until=watch)
+        rounds = await harness.read(ROUNDS)
+    end = await harness.result(harness.words - start)
+    errors = await harness.read(ERROR_COUNT)
+    bits = await harness.read(BIT_COUNT)
+
+    # every setting polled in LOCKED, its rounding against the guard with a code of dither
+    h0 = training.padded_cursors(case_data)[case_data["main"]]
+    polls = [row for row in harness.polls[first_poll:] if row[2] & LOCKED]
+    held = set()
+    for _, code, _, value in polls:
+        taps = training.unpack_taps(value)
+        held.add((code, taps["tap1"], taps["tap2"]))
+    worst = max(held, key=lambda setting: rounding(case_data, *setting))
+    step = case_data["lsb_mv"][worst[0]] / (worst[0] + 1)
+    allowed = GUARD * h0 + (abs(worst[1]) + abs(worst[2])) * step
+    figures.update(tracked_words=harness.words - start, rounds=rounds & 0xFFFF, rechoices=rounds >> 16,
+                   errors=errors, bits=bits, home_share=home_share(harness.polls[first_poll:]),
+                   codes_held=sorted({setting[0] for setting in held}), worst_held=worst,
+                   worst_rounding_mv=round(rounding(case_data, *worst), 2), allowed_rounding_mv=round(allowed, 2))
+
+    failures = []
+    if dropped:
+        failures.append(f"expected LOCKED through the rounds, saw it drop after {dropped[0] - start} words "
+                        f"({end['state']}, cause {end['fail_cause']})")
+    if rounds & 0xFFFF < NOISE_ROUNDS:
+        failures.append(f"expected at least {NOISE_ROUNDS} rounds within {NOISE_WORDS} words, saw {rounds & 0xFFFF}")
+    check(failures, f"PRBS errors with {NOISE_MV} mV rms of noise", 0, errors)
+    if bits < 16 * (harness.words - start):
+        failures.append(f"expected at least {16 * (harness.words - start)} bits compared, saw {bits}")
+    if rounding(case_data, *worst) > allowed:
+        failures.append(f"expected every polled setting's rounding within {allowed:.2f} mV (h0/4 and a code), saw "
+                        f"{rounding(case_data, *worst):.2f} mV at code {worst[0]} with taps {worst[1]}, {worst[2]}")
+    if failures:
+        raise AssertionError("; ".join(failures))
+
+
+# DRIFT OF THE ISI
 
 
 async def drift(dut, figures, cold, hot):
@@ -312,7 +390,8 @@ async def drift(dut, figures, cold, hot):
     else:
         failures.append("expected polls with the loop home after the drift, saw none")
     figures.update(drift_words=DRIFT_WORDS, ramp_first_word=first, errors=errors, bits=bits,
-                   rounds=rounds & 0xFFFF, rechoices=rounds >> 16, home_polls_after=len(home),
+                   rounds=rounds & 0xFFFF, rechoices=rounds >> 16, home_share=home_share(harness.polls, first),
+                   home_polls_after=len(home),
                    end_setting=(end["fs_code"], end["tap1"], end["tap2"], end["cluster"], end["level"]))
 
     if dropped:
