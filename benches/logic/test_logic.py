@@ -303,7 +303,7 @@ def rounding(case_data, code, tap1, tap2):
 @case
 async def noise_tracking_ff_hot(dut, figures):
     """Rounds on the ff_hot case with noise on the sampled values, with no PRBS error."""
-    case_data, harness, result = await trained(dut, "pulse_ff_hot", figures, noise_mv=NOISE_MV)
+    case_data, harness, _ = await trained(dut, "pulse_ff_hot", figures, noise_mv=NOISE_MV)
     figures.update(noise_mv=NOISE_MV, round_spacing=NOISE_SPACING_WORDS)
     start = harness.words
     first_poll = len(harness.polls)
@@ -315,7 +315,7 @@ async def noise_tracking_ff_hot(dut, figures):
         return bool(dropped)
 
     # Rounds nearly back to back, so that the case spends most of its words at the visited
-    # settings and ten rounds take about 35000 words rather than 190000 at the default spacing.
+    # settings and ten rounds take about 43000 words rather than 200000 at the default spacing.
     await harness.write(ROUND_SPACING, NOISE_SPACING_WORDS)
     rounds = 0
     while not dropped and rounds & 0xFFFF < NOISE_ROUNDS and harness.words - start < NOISE_WORDS:
@@ -327,20 +327,28 @@ async def noise_tracking_ff_hot(dut, figures):
 
     # every setting polled in LOCKED, its rounding against the guard with a code of dither
     h0 = training.padded_cursors(case_data)[case_data["main"]]
-    polls = [row for row in harness.polls[first_poll:] if row[2] & LOCKED]
     held = set()
-    for _, code, _, value in polls:
-        taps = training.unpack_taps(value)
-        held.add((code, taps["tap1"], taps["tap2"]))
-    worst = max(held, key=lambda setting: rounding(case_data, *setting))
-    step = case_data["lsb_mv"][worst[0]] / (worst[0] + 1)
-    allowed = GUARD * h0 + (abs(worst[1]) + abs(worst[2])) * step
+    for _, code, status, value in harness.polls[first_poll:]:
+        if status & LOCKED:
+            taps = training.unpack_taps(value)
+            held.add((code, taps["tap1"], taps["tap2"]))
     figures.update(tracked_words=harness.words - start, rounds=rounds & 0xFFFF, rechoices=rounds >> 16,
                    errors=errors, bits=bits, home_share=home_share(harness.polls[first_poll:]),
-                   codes_held=sorted({setting[0] for setting in held}), worst_held=worst,
-                   worst_rounding_mv=round(rounding(case_data, *worst), 2), allowed_rounding_mv=round(allowed, 2))
+                   codes_held=sorted({setting[0] for setting in held}))
 
     failures = []
+    if held:
+        worst = max(held, key=lambda setting: rounding(case_data, *setting))
+        step = case_data["lsb_mv"][worst[0]] / (worst[0] + 1)
+        allowed = GUARD * h0 + (abs(worst[1]) + abs(worst[2])) * step
+        figures.update(worst_held=worst, worst_rounding_mv=round(rounding(case_data, *worst), 2),
+                       allowed_rounding_mv=round(allowed, 2))
+        if rounding(case_data, *worst) > allowed:
+            failures.append(f"expected every polled setting's rounding within {allowed:.2f} mV (h0/4 and a code), "
+                            f"saw {rounding(case_data, *worst):.2f} mV at code {worst[0]} with taps {worst[1]}, "
+                            f"{worst[2]}")
+    else:
+        failures.append("expected polls in LOCKED, saw none")
     if dropped:
         failures.append(f"expected LOCKED through the rounds, saw it drop after {dropped[0] - start} words "
                         f"({end['state']}, cause {end['fail_cause']})")
@@ -349,15 +357,11 @@ async def noise_tracking_ff_hot(dut, figures):
     check(failures, f"PRBS errors with {NOISE_MV} mV rms of noise", 0, errors)
     if bits < 16 * (harness.words - start):
         failures.append(f"expected at least {16 * (harness.words - start)} bits compared, saw {bits}")
-    if rounding(case_data, *worst) > allowed:
-        failures.append(f"expected every polled setting's rounding within {allowed:.2f} mV (h0/4 and a code), saw "
-                        f"{rounding(case_data, *worst):.2f} mV at code {worst[0]} with taps {worst[1]}, {worst[2]}")
     if failures:
         raise AssertionError("; ".join(failures))
 
 
 # DRIFT OF THE ISI
-
 
 async def drift(dut, figures, cold, hot):
     """Lock on the cold case, move the cursors to the hot case over DRIFT_WORDS, then train afresh on it."""

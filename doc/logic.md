@@ -75,14 +75,29 @@ From TRACK on, the DFE is on and the loop keeps the chosen cluster on its own le
 2. Each other cluster in turn is pinned by the same loop. The tap search is run for that cluster alone, at levels 3 down to 1 with the taps in use, and picks the level whose LSB leaves those taps the least rounding. A level is allowed only while that rounding stays within h0 / 2^`GuardLog2` and its code lies strictly within `CodeMin` and `CodeMax`. The loop pins the cluster there, averages its code and stores its level.
 3. The loop returns to the tracked cluster while the search of acquisition runs on the new clusters (588 words). Its best cluster, level and taps are taken only when their rounding is at least `RechooseMarginSteps` DAC steps below that of the setting in use, both judged on the new h1 and h2.
 4. A change is made in two guarded steps. The loop moves to the new cluster and level with the old taps, and the new taps are loaded once it has settled. If the old taps at the new LSB fail the guard, the new taps are loaded first and the loop then moves. If both orders fail, the setting stays.
+5. The loop stays on the tracked cluster for ROUND_SPACING words. It is then restarted, so that the next round starts from a fresh average of the tracked cluster.
 
 A cluster with no allowed level is skipped. The four clusters satisfy C0 + C3 = C1 + C2, so one skipped cluster is worked out from the other three, and a round with two skipped clusters ends without a search.
 
-While the loop pins a cluster at an LSB l, the DFE compares the symbols of history (d[n-1], d[n-2]) with (tap1 d[n-1] + tap2 d[n-2]) l. Every cluster then lies at least h0 - |h1 - tap1 l| - |h2 - tap2 l| from its threshold, and the guard keeps that at h0 / 2 or more with the default `GuardLog2`. The rounding is convex in l, so while the code walks between two allowed codes it stays within the larger of their two roundings.
+While the loop pins a cluster at an LSB l, the DFE compares the symbols of history (d[n-1], d[n-2]) with (tap1 d[n-1] + tap2 d[n-2]) l. Every cluster then lies at least h0 - |h1 - tap1 l| - |h2 - tap2 l| from its threshold, and the guard keeps that at 3 h0 / 4 or more with the default `GuardLog2` of 2. The rounding is convex in l, so while the code walks between two allowed codes it stays within the larger of their two roundings.
+
+The slice carries data at every setting that a round visits, so the guard sets how much of the margin tracking may spend. A guard of h0 / 2 also admits, on the committed ff_hot case, cluster 1 on level 2 at code 33 with the trained taps 1 and 0, a rounding of 45.1 mV that leaves an estimated 9.8 mV of the 49.3 mV at home. With h0 / 4 every cluster keeps an allowed level on each of the five corners' cases, because the least rounding that each cluster needs with the trained taps stays within it:
+
+| Case | Largest rounding needed (mV) | h0 / 4 (mV) |
+|---|---|---|
+| tt | 33.2 | 36.4 |
+| ss_cold | 39.9 | 43.8 |
+| ss_hot | 24.4 | 34.2 |
+| ff_cold | 10.5 | 37.2 |
+| ff_hot | 23.3 | 27.4 |
+
+The model bench takes its margin over every one of these settings (Peak-distortion model, section Track margin).
+
+ROUND_SPACING sets how long the slice stays home between rounds, against how quickly tracking follows a drift. With its reset value of 16384 words (33 us) the logic bench found the loop home in 84.8 % of its polls in LOCKED on the `synthetic_dr2` pulse, where a round takes about 2900 words, and in 80.0 % and 65.5 % of them over the ff and ss drift cases, whose rounds take about 4000 and 7000 words (worked out from the share and the count of rounds). The specification's drift ramp of 2x10^6 UI (125,000 words) sees about six rounds at this spacing.
 
 We did not measure with the DFE off at threshold 0. That would give up the DFE's margin for the whole of each measurement, and it works only where the channel leaves the eye at threshold 0 open, whereas the data-filtered rounds keep the DFE's decisions and lose only the excursion's rounding, which the guard bounds. The acquisition search and the tracking search are one module (`vibrad_tap_select`) driven by `vibrad_tracker`, so a re-choice finds exactly what a fresh training would find on the same clusters.
 
-A round takes about 2900 words on the `synthetic_dr2` pulse (h1/h0 between 1/6 and 1/5), 35 rounds in the 10^5 words of the logic bench's `tracking_without_limit_cycle` case. STATUS.measuring is set while the loop is away from the tracked cluster or not yet settled on it.
+STATUS.measuring is set while the loop is away from the tracked cluster or not yet settled on it.
 
 ## PRBS checker
 
@@ -132,6 +147,7 @@ Registers are 32 bits wide and sit on `word_clk`. Unused bits read 0, and writes
 | 0x34 | START_CODE | RW | StartCode | [5:0] |
 | 0x38 | ISI | RO | 0x0 | [15:0] h1, [31:16] h2, in 1/16 DAC step, two's complement, from the last clusters stored |
 | 0x3C | ROUNDS | RO | 0x0 | [15:0] measurement rounds completed, [31:16] re-choices made, both saturating, cleared in RESET |
+| 0x40 | ROUND_SPACING | RW | RoundSpacingWords | [31:0] words at home between two measurement rounds |
 
 CONTROL fields:
 
@@ -155,7 +171,8 @@ CONTROL fields:
 | `LadderSettleWords` | 8 | words after a step whose votes are ignored, for the ladder and the pipeline |
 | `SettleReversals` | 4 | direction reversals of the FS code that mark a settled loop |
 | `AverageWordsLog2` | 8 | a settled code is averaged over 2^8 words, at least 3 |
-| `GuardLog2` | 1 | a measurement or a change in tracking keeps its rounding within h0 / 2^GuardLog2 |
+| `GuardLog2` | 2 | a measurement or a change in tracking keeps its rounding within h0 / 2^GuardLog2 |
+| `RoundSpacingWords` | 16384 | reset value of ROUND_SPACING |
 | `RechooseMarginSteps` | 1 | rounding gain, in DAC steps, that a re-choice in tracking must bring |
 | `SyncWords` | 4 | consecutive clean words that lock the PRBS checker |
 | `LossErrors` | 4 | errors in one word that drop the checker's lock |
@@ -181,20 +198,24 @@ The logic relies on these relations:
 | Check | Result | Run |
 |---|---|---|
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make lint` |
-| Yosys `synth -top vibrad_rx_logic` | 8925 generic cells, of which 1254 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
-| Logic bench | 15 cases, 0 failures, 0 unknown outputs after reset, 304 s of CPU | `make logic` |
+| Yosys `synth -top vibrad_rx_logic` | 9155 generic cells, of which 1287 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
+| Logic bench | 16 cases, 0 failures, 0 unknown outputs after reset, 432 s of CPU | `make logic` |
 
 The logic bench (cocotb on Icarus) closes the loops around the model's cases. Its cases on tracking and reset release check these:
 
 - `tracking_without_limit_cycle` tracks the `synthetic_dr2` pulse for 10^5 words in LOCKED. The cluster, level and taps must not change, no re-choice may be made, at least two rounds must complete, and the FS code read while the loop is home (STATUS.measuring low, polled every 64 words) must stay within 2 codes.
-- `drift_ff` and `drift_ss` lock on the cold case, then move the cursors, tail, LSBs and offsets linearly to the hot case over 10^5 words and run 12000 words more. There must be no PRBS error and no loss of lock. A fresh training on the same line follows. The tracked taps must equal the fresh taps with the code within one step of the fresh code, since both loops dither by a code. Otherwise the tracked rounding must lie within (|tap1| + |tap2| + `RechooseMarginSteps`) DAC steps of the fresh rounding, both from the hot case's h1 and h2.
+- `noise_tracking_ff_hot` trains on the ff_hot case with 2.5 mV rms of Gaussian noise (fixed seed) on every sampled value, sets ROUND_SPACING to 256 words and runs until ten rounds have completed, at most 80000 words. There must be no PRBS error and no loss of lock. The rounding of every setting polled in LOCKED, from the case's h1 and h2 at the polled code and taps, must stay within h0 / 4 plus (|tap1| + |tap2|) DAC steps for the loop's dither. The short spacing keeps the slice at the visited settings for most of the case and ten rounds within about 43000 words.
+- `drift_ff` and `drift_ss` lock on the cold case, then move the cursors, tail, LSBs and offsets linearly to the hot case over 10^5 words and run ROUND_SPACING's reset value plus 8192 words more, so that a whole round falls after the ramp. There must be no PRBS error and no loss of lock. A fresh training on the same line follows. The tracked taps must equal the fresh taps with the code within one step of the fresh code, since both loops dither by a code. Otherwise the tracked rounding must lie within (|tap1| + |tap2| + `RechooseMarginSteps`) DAC steps of the fresh rounding, both from the hot case's h1 and h2.
 - `reset_release` feeds random symbols from a clean pulse and releases reset at eight instants spread over a word. After the leading zero words, 20 words of `data` must appear once, in order, in what was sent, starting on a sub-ADC 0 symbol. The number of zero words and the first symbol's place against the second `cap[0]` edge after the release must be the same for every release.
+
+Every case records the share of its polls in LOCKED that find the loop home (`home_share`).
 
 | Case | Result | CPU |
 |---|---|---|
-| `tracking_without_limit_cycle` | 35 rounds, no re-choice, home code 21 to 22 in 177 polls | 64 s |
-| `drift_ff` | locked at code 25 with taps 0 and 0, 29 rounds, 1 re-choice, 0 errors in 1,846,944 bits, ends at code 13 with taps 1 and 0 (fresh training: 12, 1 and 0), rounding 3.29 mV (fresh 1.32 mV) | 94 s |
-| `drift_ss` | locked at code 27 with taps 1 and 0, 18 rounds, 2 re-choices, 0 errors in 1,816,960 bits, ends at code 27 with taps 1 and 0 (fresh training: the same), rounding 2.07 mV (fresh 2.07 mV) | 108 s |
-| `reset_release` | 4 zero words after every release, then the sent symbols in order | 0.9 s |
+| `tracking_without_limit_cycle` | 5 rounds, no re-choice, home code 21 to 22 in 1325 polls, home share 0.848 | 102 s |
+| `noise_tracking_ff_hot` | 10 rounds in 43071 words, no re-choice, 0 errors in 693,472 bits, codes 13 to 22 held, largest rounding 23.3 mV (code 22, taps 1 and 0) against 29.4 mV, home share 0.135 | 47 s |
+| `drift_ff` | locked at code 24 with taps 0 and 0, 6 rounds, 1 re-choice, 0 errors in 2,044,816 bits, ends at code 13 with taps 1 and 0 (fresh training: 14, 1 and 0), rounding 5.52 mV (fresh 7.50 mV), home share 0.800 | 124 s |
+| `drift_ss` | locked at code 26 with taps 1 and 0, 6 rounds, no re-choice, 0 errors in 2,012,048 bits, ends at code 21 with taps 1 and 0 (fresh training: the same), rounding 2.65 mV (fresh 2.65 mV), home share 0.655 | 104 s |
+| `reset_release` | 4 zero words after every release, then the sent symbols in order | 1.2 s |
 
-The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` on a machine shared with other jobs. The bench's CPU time depends on that load: the run before the last change to the tracker, with the same case results, took 385 s.
+The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` (`make logic`) on commit d530957, on a machine shared with other jobs, so the CPU times depend on that load.

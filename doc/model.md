@@ -96,6 +96,26 @@ The total is over 1.5 mV at every corner, and the comparator's own noise sets it
 
 The FS code and taps come from the RTL. `train(case, folder)` (vibrad/training.py) runs `vibrad_rx_logic` in Icarus from reset on the corner's case until it locks or fails, and the model and the lane take its fs_code and taps. The phase search cannot call the RTL at every phase it tries, so there a Python stand-in of the loop's choice (among the codes that put one history's cluster on a whole-LSB threshold, the code and taps of least rounding) picks the code and taps. The RTL then trains once at the chosen phase.
 
+## Track margin
+
+While tracking measures a cluster, the slice carries data at that cluster's code with the trained taps held in LSB (Receiver logic, section Tracking). `track_margin_mv` is the least statistical margin, worst of draws A to C, over the trained setting and every setting that tracking may pin with its taps: each cluster at each level whose rounding the guard admits (h0 / 4) and whose code lies strictly inside the code limits. `tracking_settings` in vibrad/equaliser.py lists these settings. It follows the tracker's integer arithmetic on the four clusters as acquisition stores them (each on 3 LSB, in quarter codes) and predicts each code as the RTL does. The bench also prints the setting that sets the figure (`track_cluster`, `track_level`, `track_code`) and the number of settings taken (`track_settings`), and a project row, track_margin, holds the figure at 15 mV or more at every corner.
+
+The rounding at the codes between two settings is no larger than at the two ends, so the figure also covers the code's walk from one setting to the next. Two things are left out: the loop's dither of one code about each setting, and the settings of a new home after a re-choice, which arise only when the ISI moves and are left to the drift ramp.
+
+Estimates from the committed cases follow, at the codes and taps that the logic bench's training found. Each is the case's peak-distortion eye less draw A's worst offset at the thresholds in use (`eye` in vibrad/training.py), less the Q σ of the model bench's results below. They are arithmetic on the cases, not model runs, and they take draw A alone.
+
+| Corner | Home margin (mV) | Track margin (mV) | Setting that sets it (cluster, level, code) | Settings |
+|---|---|---|---|---|
+| tt | 77.8 | 53.1 | 1, 3, 34 | 7 |
+| ss_cold | 98.3 | 65.8 | 1, 3, 48 | 7 |
+| ss_hot | 67.1 | 45.3 | 1, 3, 37 | 7 |
+| ff_cold | 76.6 | 76.6 | every setting (taps 0 and 0) | 9 |
+| ff_hot | 49.3 | 31.6 | 1, 3, 22 | 7 |
+
+The ff_hot case loses 17.7 mV to tracking at cluster 1 on 3 LSB (code 22), whose rounding is 23.3 mV against 5.5 mV at home. The guard of h0 / 2 would have admitted cluster 1 on level 2 at code 33 as well, at an estimated 9.8 mV.
+
+The model bench at tt on commit d530957 (`make model`, schematic netlists) gave a track margin of 53.35 mV over 7 settings, set by cluster 1 on 3 LSB at code 34, against the trained setting's 78.07 mV (code 20, taps 1 and 0). The other corners were not run with this figure.
+
 ## Case file
 
 The bench writes the case to its run folder, and `tests/cases/pulse_cases.py` (`make cases`) copies it to `tests/cases/pulse_<corner>.json` for the logic bench.
