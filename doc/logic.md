@@ -93,7 +93,7 @@ The slice carries data at every setting that a round visits, so the guard sets h
 
 The model bench takes its margin over every one of these settings (Peak-distortion model, section Track margin).
 
-ROUND_SPACING sets how long the slice stays home between rounds, against how quickly tracking follows a drift. With its reset value of 16384 words (33 us) the logic bench found the loop home in 84.8 % of its polls in LOCKED on the `synthetic_dr2` pulse, where a round takes about 2900 words, and in 80.0 % and 65.5 % of them over the ff and ss drift cases, whose rounds take about 4000 and 7000 words (worked out from the share and the count of rounds). The specification's drift ramp of 2x10^6 UI (125,000 words) sees about six rounds at this spacing.
+ROUND_SPACING sets how long the slice stays home between rounds, against how quickly tracking follows a drift. With its reset value of 16384 words (33 us) the logic bench (commit c72c218) found the loop home in 84.8 % of its polls in LOCKED on the `synthetic_dr2` pulse, where a round takes about 2900 words, and in 80.0 % and 65.5 % of them over the ff and ss drift cases, whose rounds take about 4000 and 7000 words (worked out from the share and the count of rounds). The specification's drift ramp of 2x10^6 UI (125,000 words) sees about six rounds at this spacing.
 
 We did not measure with the DFE off at threshold 0. That would give up the DFE's margin for the whole of each measurement, and it works only where the channel leaves the eye at threshold 0 open, whereas the data-filtered rounds keep the DFE's decisions and lose only the excursion's rounding, which the guard bounds. The acquisition search and the tracking search are one module (`vibrad_tap_select`) driven by `vibrad_tracker`, so a re-choice finds exactly what a fresh training would find on the same clusters.
 
@@ -199,7 +199,7 @@ The logic relies on these relations:
 |---|---|---|
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make lint` |
 | Yosys `synth -top vibrad_rx_logic` | 9155 generic cells, of which 1287 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
-| Logic bench | 16 cases, 0 failures, 0 unknown outputs after reset, 432 s of CPU | `make logic` |
+| Logic bench | 16 cases, 0 failures, 0 unknown outputs after reset, 382 s of CPU | `make logic` |
 
 The logic bench (cocotb on Icarus) closes the loops around the model's cases. Its cases on tracking and reset release check these:
 
@@ -212,10 +212,10 @@ Every case records the share of its polls in LOCKED that find the loop home (`ho
 
 | Case | Result | CPU |
 |---|---|---|
-| `tracking_without_limit_cycle` | 5 rounds, no re-choice, home code 21 to 22 in 1325 polls, home share 0.848 | 102 s |
-| `noise_tracking_ff_hot` | 10 rounds in 43071 words, no re-choice, 0 errors in 693,472 bits, codes 13 to 22 held, largest rounding 23.3 mV (code 22, taps 1 and 0) against 29.4 mV, home share 0.135 | 47 s |
-| `drift_ff` | locked at code 24 with taps 0 and 0, 6 rounds, 1 re-choice, 0 errors in 2,044,816 bits, ends at code 13 with taps 1 and 0 (fresh training: 14, 1 and 0), rounding 5.52 mV (fresh 7.50 mV), home share 0.800 | 124 s |
-| `drift_ss` | locked at code 26 with taps 1 and 0, 6 rounds, no re-choice, 0 errors in 2,012,048 bits, ends at code 21 with taps 1 and 0 (fresh training: the same), rounding 2.65 mV (fresh 2.65 mV), home share 0.655 | 104 s |
-| `reset_release` | 4 zero words after every release, then the sent symbols in order | 1.2 s |
+| `tracking_without_limit_cycle` | 5 rounds, no re-choice, home code 21 to 22 in 1325 polls, home share 0.848 | 73 s |
+| `noise_tracking_ff_hot` | 10 rounds in 43071 words, no re-choice, 0 errors in 693,472 bits, codes 13 to 22 held, largest rounding 23.3 mV (code 22, taps 1 and 0) against 29.4 mV, home share 0.135 | 38 s |
+| `drift_ff` | locked at code 24 with taps 0 and 0, 6 rounds, 1 re-choice, 0 errors in 2,044,816 bits, ends at code 13 with taps 1 and 0 (fresh training: 14, 1 and 0), rounding 5.52 mV (fresh 7.50 mV), home share 0.800 | 127 s |
+| `drift_ss` | locked at code 26 with taps 1 and 0, 6 rounds, no re-choice, 0 errors in 2,012,048 bits, ends at code 21 with taps 1 and 0 (fresh training: the same), rounding 2.65 mV (fresh 2.65 mV), home share 0.655 | 99 s |
+| `reset_release` | 4 zero words after every release, then the sent symbols in order | 0.5 s |
 
-The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` (`make logic`) on commit d530957, on a machine shared with other jobs, so the CPU times depend on that load.
+The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` (`make logic`) on commit c72c218, on a machine shared with other jobs, so the CPU times depend on that load.

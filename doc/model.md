@@ -114,7 +114,14 @@ Estimates from the committed cases follow, at the codes and taps that the logic 
 
 The ff_hot case loses 17.7 mV to tracking at cluster 1 on 3 LSB (code 22), whose rounding is 23.3 mV against 5.5 mV at home. The guard of h0 / 2 would have admitted cluster 1 on level 2 at code 33 as well, at an estimated 9.8 mV.
 
-The model bench at tt on commit d530957 (`make model`, schematic netlists) gave a track margin of 53.35 mV over 7 settings, set by cluster 1 on 3 LSB at code 34, against the trained setting's 78.07 mV (code 20, taps 1 and 0). The other corners were not run with this figure.
+The model bench (`make model`, schematic netlists) gave these track margins, each over 7 settings:
+
+| Corner | Commit | Track margin (mV) | Setting that sets it (cluster, level, code) | Trained setting's margin (mV) |
+|---|---|---|---|---|
+| tt | d530957 | 53.35 | 1, 3, 34 | 78.07 (code 20, taps 1 and 0) |
+| ff_hot | c72c218 | 31.54 | 1, 3, 22 | 49.32 (code 13, taps 1 and 0) |
+
+The two commits differ only in the logic bench and the notes. ss_cold, ss_hot and ff_cold were not run with this figure.
 
 ## Case file
 
