@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, P1 was found while wiring the slice, and the review of the first lane added L1 to L9, and that of the trained lane L10 to L20. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, P1 was found while wiring the slice, and the review of the first lane added L1 to L9, that of the trained lane L10 to L20, and that of the signed corners L21 to L28. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
 
 Findings
 --------
@@ -158,8 +158,8 @@ Findings
    * - L13
      - The load strobe into cap[1] came from the divider on cap[0] with 125 ps, against 120 to 155 ps of slow-corner flop, gate and setup.
      - serious
-     - Each capture domain divides its own clock for its load strobe, the domains leave reset on one edge number through a relay whose paths have at least 250 ps, and word_clk is a flop of its own.
-     - The logic bench's case reset_release (the first words after release at eight instants across a word); a copy with cap[1]'s release one edge late fails it. flow_setup_slow is not yet built.
+     - Each capture domain divides its own clock for its load strobe, the domains leave reset through a relay whose paths have at least 250 ps (cap[1] one edge after the others, its divider one count on), and word_clk is a flop of its own.
+     - The logic bench's case reset_release (the first words after release at ten instants across a word); a copy with cap[1]'s release one edge late and its divider unchanged fails it. The flow rows time every path between the capture domains at both library corners.
    * - L14
      - The comparator bench resolved thresholds 0 and +3 LSB of one sub-ADC, while the row reads every threshold.
      - serious
@@ -195,3 +195,43 @@ Findings
      - minor
      - Each citation says what was run, the plots are regenerated from named runs (make eye-plot, make training-plot), the tests fail on a wrong answer, and the note names the commit where the prototypes last stood.
      - The sub-ADC bench (subadc_dnl: 0.378 to 0.387 LSB over the five corners, clean-clone CI run of commit 605d6a8).
+   * - L21
+     - While tracking measured another cluster the slice carried data at that cluster's code with the taps held in LSB, and the guard of h0/2 admitted settings with no margin left (-0.4 mV at ff_hot); the logic bench's tracking case was home in 177 of about 1,560 polls.
+     - serious
+     - The guard admits a rounding of at most h0/4 (GuardLog2 = 2), and ROUND_SPACING (16384 words by default) keeps the loop home between rounds. The model bench takes its margin over the home setting and every setting that tracking may pin.
+     - The project row track_margin (model.track_margin_mv, at least 15 mV at every corner); the logic bench's noise_tracking_ff_hot case (2.5 mV rms of seeded noise, ten rounds, no PRBS error) and the home share recorded by the tracking and drift cases; the ramp's margin at the setting held at each instant.
+   * - L22
+     - The CI's CPU record was stale, and the ramp at the model build's cost would have pushed CI towards its hard limit.
+     - serious
+     - The ramp runs only what it reads (one thresholds staircase, the pulse, clock paths and ladder at three points), the latch's repeated runs went (L26), and CI prints every run's CPU and wall time (benches/run_table.py).
+     - The README's run table, from the clean-clone CI run that it names.
+   * - L23
+     - The PRBS checker stopped counting when it lost sync, so a link that dropped sync read as clean between two reads.
+     - minor
+     - A sticky sync-loss flag (STATUS bit 9) and a saturating count of losses (SYNC_LOSSES), cleared with the error and bit counts.
+     - The logic bench's cases sync_loss_prbs7 and sync_loss_prbs31 (polarity swapped after lock: flag set, one loss counted, both held after the swap back and cleared by clear_counts).
+   * - L24
+     - cap[1] left reset from the first stage of the cap[0] synchroniser, which had 375 ps to resolve against 500 ps for the second stage.
+     - minor
+     - Only the second stage reads the first. cap[1] takes the second stage through a flop on cap[2] (250 ps, then 375 ps) and leaves reset one edge after the others, with its divider one count on.
+     - The logic bench's case reset_release at ten release instants, two of them 1 ps either side of a cap[0] edge; doc/logic.md's reset release section read against vibrad_capture_reset. Icarus does not model a flop that resolves late, so no case shows the fault itself.
+   * - L25
+     - comparator_resolve is set by the retiming latch, so a slave that decides late or holds weakly does not move it.
+     - minor
+     - Project rows on the comparator bench's slave_ps and slave_hold_mv.
+     - Not yet built (the datasheet and release).
+   * - L26
+     - Four of the ten latch runs repeated others, since ss_cold at 125 C is ss_hot.
+     - minor
+     - latch_swing and latch_clock_vds run at tt, ss_cold and ff_cold, each at both temperature ends.
+     - The latch rows, six runs in CI.
+   * - L27
+     - With the degeneration capacitor ten times too large the ss_cold model bench stopped untrained, so the fault was a miss, and the halved capacitor was caught by 1.2 mV at one corner.
+     - minor
+     - The model bench prints its figures where training stopped and a figure trained, held by a project row.
+     - Not yet built (the datasheet and release); the ten-times fault stays a listed miss in signoff/pending.
+   * - L28
+     - The error-rate estimates assume 1.5 mV rms at the ADC input, and the noise bench measures 1.53 to 2.59 mV.
+     - minor
+     - The model bench runs its own noise analysis and prints its margins at the slice's own noise beside those at 1.5 mV.
+     - Not yet built (the datasheet and release).

@@ -206,8 +206,8 @@ The logic relies on these relations:
 | Check | Result | Run |
 |---|---|---|
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make lint` |
-| Yosys `synth -top vibrad_rx_logic` | 9155 generic cells, of which 1287 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
-| Logic bench | 16 cases, 0 failures, 0 unknown outputs after reset, 382 s of CPU | `make logic` |
+| Yosys `synth -top vibrad_rx_logic` | 9300 generic cells, of which 1303 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
+| Logic bench | 18 cases, 0 failures, 0 unknown outputs after reset, 441 s of CPU | `make logic` |
 
 The logic bench (cocotb on Icarus) closes the loops around the model's cases. Its cases on tracking, reset release and PRBS sync check these:
 
@@ -217,14 +217,16 @@ The logic bench (cocotb on Icarus) closes the loops around the model's cases. It
 - `sync_loss_prbs7` and `sync_loss_prbs31` lock on the `synthetic_clean` pulse with that polynomial, then read STATUS.sync_lost and SYNC_LOSSES at four points 64 words apart. After the clean stretch both must be 0. With the polarity swapped by CONTROL.invert the checker must be out of sync, the flag set and at least one loss counted, while the sequencer stays in LOCKED. With the polarity restored the checker must be back in sync with the flag and the count held. After clear_counts both must be 0 again, with no error and at least 768 bits counted.
 - `reset_release` feeds random symbols from a clean pulse and releases reset at ten instants spread over a word, two of them 1 ps either side of a `cap[0]` edge. After the leading zero words, 20 words of `data` must appear once, in order, in what was sent, starting on a sub-ADC 0 symbol. The number of zero words and the first symbol's place against the second `cap[0]` edge after the release must be the same for every release.
 
-Every case records the share of its polls in LOCKED that find the loop home (`home_share`).
+The tracking, noise and drift cases record the share of their polls in LOCKED that find the loop home (`home_share`).
 
 | Case | Result | CPU |
 |---|---|---|
-| `tracking_without_limit_cycle` | 5 rounds, no re-choice, home code 21 to 22 in 1325 polls, home share 0.848 | 73 s |
-| `noise_tracking_ff_hot` | 10 rounds in 43071 words, no re-choice, 0 errors in 693,472 bits, codes 13 to 22 held, largest rounding 23.3 mV (code 22, taps 1 and 0) against 29.4 mV, home share 0.135 | 38 s |
-| `drift_ff` | locked at code 24 with taps 0 and 0, 6 rounds, 1 re-choice, 0 errors in 2,044,816 bits, ends at code 13 with taps 1 and 0 (fresh training: 14, 1 and 0), rounding 5.52 mV (fresh 7.50 mV), home share 0.800 | 127 s |
-| `drift_ss` | locked at code 26 with taps 1 and 0, 6 rounds, no re-choice, 0 errors in 2,012,048 bits, ends at code 21 with taps 1 and 0 (fresh training: the same), rounding 2.65 mV (fresh 2.65 mV), home share 0.655 | 99 s |
-| `reset_release` | 4 zero words after every release, then the sent symbols in order | 0.5 s |
+| `tracking_without_limit_cycle` | 5 rounds, no re-choice, home code 21 to 22 in 1325 polls, home share 0.848 | 103 s |
+| `noise_tracking_ff_hot` | 10 rounds in 43071 words, no re-choice, 0 errors in 693,472 bits, codes 13 to 22 held, largest rounding 23.3 mV (code 22, taps 1 and 0) against 29.4 mV, home share 0.135 | 48 s |
+| `drift_ff` | locked at code 24 with taps 0 and 0, 6 rounds, 1 re-choice, 0 errors in 2,044,816 bits, ends at code 13 with taps 1 and 0 (fresh training: 14, 1 and 0), rounding 5.52 mV (fresh 7.50 mV), home share 0.800 | 106 s |
+| `drift_ss` | locked at code 26 with taps 1 and 0, 6 rounds, no re-choice, 0 errors in 2,012,048 bits, ends at code 21 with taps 1 and 0 (fresh training: the same), rounding 2.65 mV (fresh 2.65 mV), home share 0.655 | 126 s |
+| `reset_release` | 4 zero words after each of the ten releases, then the sent symbols in order from the same `cap[0]` edge | 1.0 s |
+| `sync_loss_prbs7` | flag and count 0 after the clean stretch, set and 1 with the polarity swapped (ERROR_COUNT up by 16 and BIT_COUNT by 80 from the read before the swap, then both stopped), held with the polarity restored, 0 after clear_counts with no error in 1,168 bits | 4.1 s |
+| `sync_loss_prbs31` | the same figures as `sync_loss_prbs7` | 3.5 s |
 
-The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` (`make logic`) on commit c72c218, on a machine shared with other jobs, so the CPU times depend on that load.
+The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` (`make logic`) on commit f13b21d, on a machine shared with other jobs, so the CPU times depend on that load.
