@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check model lane cases logic training-plot eye-plot ctle channel crossed lint clean
+.PHONY: venv build check model lane ramp ramp-plot cases logic training-plot eye-plot ctle channel crossed lint clean
 
 venv: $(VENV)/stamp
 
@@ -24,6 +24,17 @@ model: venv
 
 lane: venv
 	signoff sim signoff/vibrad.toml lane --corner $(CORNER)
+
+# the drift ramp at ff_hot unless CORNER is given
+ramp: CORNER = ff_hot
+ramp: venv
+	signoff sim signoff/vibrad.toml ramp --corner $(CORNER)
+
+# doc/plots/ramp_ff.png from the trace of a ramp run, by default the last ff_hot run of make ramp
+RAMP_RUN ?= build/signoff/vibrad.sim.ramp/spec/ramp/ff_hot
+
+ramp-plot: venv
+	$(PYTHON) benches/plot_ramp.py $(RAMP_RUN)
 
 # the model's case at every corner, for the logic bench
 cases: venv

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import copy
 import os
 import resource
 import subprocess
@@ -88,6 +89,27 @@ class Setup:
         parents = [ROOT / "circuits" / f"{c}.sp" for c in PARENTS]
         self.parents = "".join(p.read_text() + "\n" for p in parents)
         self.channel = Path(args.channel or ROOT / "benches" / "channel.sp").read_text()
+
+    def at(self, temp, vdd, folder):
+        """A copy of the setup at another temperature and supply, working in its own folder."""
+        other = copy.copy(self)
+        lines, found = [], set()
+        for line in self.header.splitlines():
+            words = line.replace("=", " ").split()
+            if words and words[0].lower() == ".temp":
+                line = f".temp {temp}"
+                found.add("temp")
+            elif len(words) == 3 and words[0].lower() == ".param" and words[1] == "vdd":
+                line = f".param vdd={vdd}"
+                found.add("vdd")
+            lines.append(line)
+        if found != {"temp", "vdd"}:
+            raise spice.SpiceError("header has no .temp line or no .param vdd")
+        other.header = "\n".join(lines) + "\n"
+        other.vdd = other.param("vdd")
+        other.folder = Path(folder)
+        other.folder.mkdir(parents=True, exist_ok=True)
+        return other
 
     def param(self, name):
         for line in self.header.splitlines():
@@ -462,6 +484,25 @@ class Model:
         return np.array([per_subadc[k][n] for n, k in enumerate(subadcs)]) + self.pedestal
 
 
+def threshold_offsets(nominal, reference, lsb):
+    """Slope of the nominal thresholds against the taps at the reference code, the worst systematic
+    deviation from it, each threshold's coupling ratio, and each draw's shifts."""
+    tap_levels = np.array([reference[f"rp{j}"] - reference[f"rn{j}"] for j in range(7)])
+    ideal = np.outer(np.ones(4), (np.arange(7) - 3) * lsb)
+    ratio = float(np.sum(nominal * ideal) / np.sum(ideal ** 2))
+    systematic = float(np.abs(nominal - ratio * ideal).max())
+
+    # A draw's offset moves a pair's trip point at its gates, and the gates carry the held input
+    # times the coupling ratio, so the held threshold moves by the offset over that ratio. The
+    # ratio of each threshold is its tap over its threshold, and the middle one, whose tap is
+    # near zero, takes the mean of the others.
+    coupling = tap_levels / nominal.mean(axis=0)
+    coupling[3] = np.mean(np.delete(coupling, 3))
+    offsets = {name: nominal - ratio * ideal + mismatch.signed_shift(mismatch.draw(name)) / coupling
+               for name in DRAWS}
+    return ratio, systematic, coupling, offsets
+
+
 def build_model(setup):
     # The reference code's operating point starts the clocked runs, and the 64 codes run beside
     # the thresholds staircase, which sets the bench's time. Code 63 comes last in both runs
@@ -481,22 +522,8 @@ def build_model(setup):
         (t_high, v_high, probe), (t_low, v_low, _) = rising.result(), steady.result()
         level = level.result()
         lsb_taps, _, taps = sweep.result()
-    reference = taps[REFERENCE_CODE]
-
-    # thresholds against the taps at the reference code; the slope maps taps to the ADC input
-    tap_levels = np.array([reference[f"rp{j}"] - reference[f"rn{j}"] for j in range(7)])
-    ideal = np.outer(np.ones(4), (np.arange(7) - 3) * lsb_taps[REFERENCE_CODE])
-    ratio = float(np.sum(nominal * ideal) / np.sum(ideal ** 2))
-    systematic = float(np.abs(nominal - ratio * ideal).max())
-
-    # A draw's offset moves a pair's trip point at its gates, and the gates carry the held input
-    # times the coupling ratio, so the held threshold moves by the offset over that ratio. The
-    # ratio of each threshold is its tap over its threshold, and the middle one, whose tap is
-    # near zero, takes the mean of the others.
-    coupling = tap_levels / nominal.mean(axis=0)
-    coupling[3] = np.mean(np.delete(coupling, 3))
-    offsets = {name: nominal - ratio * ideal + mismatch.signed_shift(mismatch.draw(name)) / coupling
-               for name in DRAWS}
+    ratio, systematic, coupling, offsets = threshold_offsets(nominal, taps[REFERENCE_CODE],
+                                                             lsb_taps[REFERENCE_CODE])
 
     span = np.arange(0.0, AFTER_PROBE * UI, 1e-12)
     pulse = model.flipped_probe_pulse((t_high, v_high), (t_low, v_low), probe, span)

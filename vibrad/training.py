@@ -148,11 +148,8 @@ class Line:
         subadc = np.arange(WORD) % SUBADCS
         return steps[None, None, :] * lsb[:, None, None] + offsets[subadc][None, :, :]
 
-    def extend(self, words):
-        """Levels with noise for the next words, with enough bits on both sides for the ISI."""
-        history = self.last + TAIL_SYMBOLS
-        start = len(self.levels)
-        need = start + words * WORD + self.main + history
+    def more_bits(self, need):
+        """Bits up to need in all, from the source or the PRBS."""
         if self.source is not None:
             new = np.resize(self.source, need)[len(self.bits):]
         elif len(self.bits) == 0:
@@ -160,6 +157,13 @@ class Line:
         else:
             new = prbs(self.order, need - len(self.bits), start=self.bits)
         self.bits = np.concatenate([self.bits, new])
+
+    def extend(self, words):
+        """Levels with noise for the next words, with enough bits on both sides for the ISI."""
+        history = self.last + TAIL_SYMBOLS
+        start = len(self.levels)
+        need = start + words * WORD + self.main + history
+        self.more_bits(need)
 
         symbols = 2.0 * self.bits.astype(float) - 1.0
         count = words * WORD
@@ -236,6 +240,101 @@ class Line:
                 packed[n - first] |= 1 << BUBBLE_BIT
         self.word += words
         return packed
+
+
+def knot_weights(fraction, knots):
+    """Knot index i and weight w of piecewise-linear interpolation, value = (1 - w) v[i] + w v[i + 1].
+
+    Fractions outside the knots take the end knots' values.
+    """
+    knots = np.asarray(knots, dtype=float)
+    if len(knots) < 2 or np.any(np.diff(knots) <= 0):
+        raise ValueError("interpolation needs two or more rising knots")
+    fraction = np.asarray(fraction, dtype=float)
+    index = np.clip(np.searchsorted(knots, fraction, side="right") - 1, 0, len(knots) - 2)
+    weight = np.clip((fraction - knots[index]) / (knots[index + 1] - knots[index]), 0.0, 1.0)
+    return index, weight
+
+
+def interpolate(fraction, knots, values):
+    """Values given at the knots, piecewise linear at fraction; the first axis of values runs over the knots."""
+    index, weight = knot_weights(fraction, knots)
+    values = np.asarray(values, dtype=float)
+    if len(values) != len(knots):
+        raise ValueError("one value a knot")
+    weight = np.reshape(weight, np.shape(weight) + (1,) * (values.ndim - 1))
+    return (1 - weight) * values[index] + weight * values[index + 1]
+
+
+class PathLine(Line):
+    """A line whose case moves piecewise-linearly through cases at rising fractions of a ramp.
+
+    The line holds the first case until start_path.
+    """
+
+    def __init__(self, cases, fractions, seed=1, order=31):
+        if len(cases) != len(fractions) or fractions[0] != 0 or fractions[-1] != 1:
+            raise CaseError("a path needs one case a fraction, from 0 to 1")
+        super().__init__(cases[0], seed=seed, order=order)
+        if any(case["main"] != self.main for case in cases):
+            raise CaseError("a path needs the same main cursor index in every case")
+        length = max(len(case["cursors_mv"]) for case in cases)
+        self.knots = np.asarray(fractions, dtype=float)
+        self.knot_cursors = np.zeros((len(cases), length))
+        for i, case in enumerate(cases):
+            self.knot_cursors[i, :len(case["cursors_mv"])] = case["cursors_mv"]
+        self.knot_tails = np.array([case["tail_mv"] for case in cases], dtype=float)
+        self.knot_lsb = np.array([case["lsb_mv"] for case in cases], dtype=float)
+        self.knot_offsets = np.array([case["offsets_mv"] for case in cases], dtype=float)
+        self.last = length - 1 - self.main
+        self.path = None
+        knot_weights(0.0, self.knots)
+
+    def start_path(self, words):
+        """Start the path at the first word whose levels are not made yet, and return that word."""
+        first = len(self.levels) // WORD
+        self.path = (first, words)
+        return first
+
+    def fraction(self, symbols):
+        """How far the path has gone at these symbol indices, 0 to 1."""
+        if self.path is None:
+            return np.zeros(np.shape(symbols))
+        first, words = self.path
+        return np.clip((np.asarray(symbols) / WORD - first) / words, 0.0, 1.0)
+
+    def threshold_table(self, word):
+        f = self.fraction(word * WORD)
+        lsb = interpolate(f, self.knots, self.knot_lsb)
+        offsets = interpolate(f, self.knots, self.knot_offsets)
+        steps = np.arange(THRESHOLDS) - 3
+        subadc = np.arange(WORD) % SUBADCS
+        return steps[None, None, :] * lsb[:, None, None] + offsets[subadc][None, :, :]
+
+    def extend(self, words):
+        history = self.last + TAIL_SYMBOLS
+        start = len(self.levels)
+        need = start + words * WORD + self.main + history
+        self.more_bits(need)
+
+        symbols = 2.0 * self.bits.astype(float) - 1.0
+        count = words * WORD
+        length = self.knot_cursors.shape[1]
+        index = np.arange(start, start + count) + history
+        knot, weight = knot_weights(self.fraction(np.arange(start, start + count)), self.knots)
+        cursors = (1 - weight)[:, None] * self.knot_cursors[knot] + weight[:, None] * self.knot_cursors[knot + 1]
+
+        # row n holds symbols[index[n] + main - q] for q = 0 .. length - 1
+        windows = np.lib.stride_tricks.sliding_window_view(symbols, length)
+        rows = windows[index + self.main - length + 1][:, ::-1]
+        y = np.einsum("nq,nq->n", cursors, rows)
+        tails = (1 - weight) * self.knot_tails[knot] + weight * self.knot_tails[knot + 1]
+        if np.any(tails):
+            sums = np.concatenate([[0.0], np.cumsum(symbols)])
+            newest = index - self.last - 1
+            y += tails * (sums[newest + 1] - sums[newest + 1 - TAIL_SYMBOLS]) / TAIL_SYMBOLS
+        y += self.rng.normal(0.0, self.case["noise_mv"], count)
+        self.levels = np.concatenate([self.levels, y])
 
 
 # REGISTERS
