@@ -30,6 +30,7 @@ LADDER_CODES = list(range(3, 64, 4))   # code 63 last, as ladder_taps reads vcm_
 RAMP_WORDS = 125000                    # 2e6 UI
 GRID = 500                             # intervals of the ramp for the line and the margin
 TAP_LAG_WORDS = 16
+LEVEL_STEP = 0.05                      # volts a side of the transmitter's open-circuit swing
 SEED = 1
 RUNS_AT_ONCE = 2
 
@@ -55,6 +56,26 @@ def signal_delay(span, pulse):
     return float(span[i] + (half - pulse[i]) / (pulse[i + 1] - pulse[i]) * (span[i + 1] - span[i]))
 
 
+def swept_level(setup, vcm_in):
+    """Settled differential level at a tracking T/H, from a DC sweep of the transmitter from -1 to +1.
+
+    The model bench's operating point at +1 fails at tt, -40 C and 0.735 V, so the sweep starts at
+    -1 and walks to +1 from each step's solution.
+    """
+    body = receiver.front_end(setup, holding=(2, 3))
+    body += [f"vtxcm tx_cm 0 {vcm_in}", f"vdrive drive 0 {-receiver.TX_SWING}",
+             "etxp txp_s tx_cm drive 0 1", "etxn txn_s tx_cm drive 0 -1", receiver.transmitter_load(),
+             receiver.OP_OPTIONS, ".control",
+             f"dc vdrive {-receiver.TX_SWING} {receiver.TX_SWING} {LEVEL_STEP}",
+             "let last = length(v(hp0)) - 1",
+             "let low = v(hp0)[0] - v(hn0)[0]", "let high = v(hp0)[last] - v(hn0)[last]",
+             'echo "low = $&low"', 'echo "high = $&high"', ".endc"]
+    found = spice.measures(setup.run("level", "settled data level, swept", "\n".join(body)))
+    if "high" not in found or "low" not in found:
+        raise spice.SpiceError("level run printed no level")
+    return (found["high"] - found["low"]) / 2
+
+
 def block_runs(setup):
     """Pulse, DC level, clock paths and T/H fit at the three points, the ladder at the codes of
     LADDER_CODES at each, and one thresholds staircase at the middle point."""
@@ -72,7 +93,7 @@ def block_runs(setup):
                 tracking=pool.submit(receiver.reference_run, point, vcm_in),
                 high=pool.submit(receiver.pulse_run, point, vcm_in, +1, "probe_high"),
                 low=pool.submit(receiver.pulse_run, point, vcm_in, -1, "probe_low", receiver.STEADY_STEP),
-                level=pool.submit(receiver.dc_level, point, vcm_in)))
+                level=pool.submit(swept_level, point, vcm_in)))
         nominal, gains, wrong, decided = staircase.result()
 
         span = np.arange(0.0, receiver.AFTER_PROBE * UI, 1e-12)
