@@ -174,3 +174,75 @@ Lane bench in the same CI run (transistors, schematic, draw A, 127 bits compared
 Decision errors are counted over the 889 thermometer bits of the compared symbols. The clean-clone CI run on commit 2f85207 gave every margin within 0.1 mV of these, every margin error within 0.01 points and every deviation within 0.01 mV.
 
 The preamps short each hold node before its T/H tracks, so each T/H starts from zero and each restart draws charge from the CTLE's output while the next-but-one T/H samples. The fit's gain takes that in: it maps a tracking T/H in the front end of the pulse runs onto the slice's held values, on the same sine. When the fit took T/H k+1's own tracking output, which now starts from zero, the first lane at tt gave a margin error of 17.7 % and a held rms error of 11.4 mV (doc/failures/preamp-offsets-dnl.md).
+
+## Drift ramp
+
+The command bench `ramp` (`benches/ramp.py`) runs the RTL loops through the specification's drift while the model follows the temperature and supply. It builds its own blocks at three points of one process, (-40 °C, 0.735 V), (25 °C, 0.70 V) and (125 °C, 0.665 V), with the corner's own process, `res_scale` and `cap_scale`. Each point takes the corner's header with its `.temp` and `.param vdd` replaced.
+
+| Run | Points | The ramp takes |
+|---|---|---|
+| `ladder` | each | LSB between the taps at codes 3, 7, ..., 63, and `vcm_in` |
+| `probe_high`, `probe_low` | each | pulse at a tracking T/H, as in the model bench |
+| `level` | each | settled level at a tracking T/H, from a DC sweep of the transmitter from -1 to +1 in 0.05 V steps |
+| `sampler`, `reference` | each | each phase's CMOS clock delay and skew, and the T/H's gain, aperture and pedestal |
+| `thresholds` | middle only | the nominal thresholds and the draws' shifts, used at all three points |
+
+The runs other than `level` are the model bench's own functions, two at a time. The model bench's two operating points at +1 and -1 fail at +1 at some of the ramp's points (failure note "Ramp: the settled level at tt, -40 °C and 0.735 V"), so the ramp sweeps from -1. The ladder's step LSB/(code + 1) is linear in the code between the codes run (the ladder row holds it within 2 %), and each point's LSB at the ADC input is its taps' LSB times the slope r of the middle point's thresholds. The draws' shifts are the middle point's, because one staircase costs as much as the rest of a point.
+
+### Interpolation
+
+The temperature rises linearly over the ramp's 2×10^6 UI, so the middle point sits at 65/165 of the ramp, and the supply is piecewise linear through the three points. Every block figure is linear between its two neighbouring points. The pulse's shape and its delay (the rising half-peak crossing) are interpolated apart, so that a pulse which moves in time keeps its height.
+
+The sampling phase is the model's phase search at the start point, and it is then held against the bench clocks. At each instant T/H 0 samples at its own clock delay and aperture, so the phase within the pulse moves by the change of that instant, and the pulse moves under it by the change of the signal's delay. The ramp is cut into 500 intervals of 250 words. At each of the 501 edges the interpolated model gives a case (cursors at the held phase, mean over the four T/Hs, tail, LSBs, draw A's shifts, 1.5 mV of seeded noise), and the cocotb line (`PathLine` in vibrad/training.py) moves piecewise-linearly through these cases.
+
+### Loops and margin
+
+In Icarus the logic starts from reset on the start case, acquires and locks with PRBS31. The counts are cleared 16 words before the ramp's first word, the ramp runs for 125,000 words and 32 more follow it, and ERROR_COUNT and BIT_COUNT are then read through the APB. If LOCKED drops or FAIL rises at any time after the counts are cleared, the bench stops with an error and prints no figures.
+
+The margin of an interval is the least statistical margin at 1e-12 (1.5 mV rms, 0.8 ps rms, the worst of the four T/Hs and of draws A to C, as the model bench's `margin_mv`) over every setting that the loops hold in it, at the models of both its edges. A setting is the FS code fed with each word and the taps at the tracker's outputs, so a measurement round counts at the code it visits, with the taps held in LSB. A tap change reaches the decisions a few words after the codes that it goes with, so each word's code is paired with every tap pair held from 16 words before it to 16 words after. `min_margin_mv` is the least over the intervals.
+
+| Figure | Meaning |
+|---|---|
+| `min_margin_mv` | least margin over the ramp (row: at least 10 mV) |
+| `errors`, `bits` | ERROR_COUNT and BIT_COUNT over the ramp (rows: 0, and at least 2×10^6) |
+| `min_margin_position`, `_temp_c`, `_vdd`, `_fs_code`, `_tap1`, `_tap2` | where the least margin falls, and its setting |
+| `start_margin_mv`, `end_margin_mv` | margin in the first and last interval |
+| `start_fs_code`, `start_tap1`, `start_tap2`, `acquisition_words`, `start_phase_ps` | the setting acquired at the start conditions |
+| `end_fs_code`, `end_tap1`, `end_tap2`, `end_phase_ps` | the setting at the end |
+| `rounds`, `rechoices`, `measuring_polls`, `polls` | the tracker's rounds and re-choices over the ramp, and the polls with STATUS.measuring set |
+| `<point>_h0_mv`, `_h1_mv`, `_clock_delay_ps`, `_signal_delay_ps`, `_th_gain`, `_lsb31_mv` | each point's cursors at the held phase, T/H 0's clock delay, the pulse's delay, the T/H gain and the LSB at code 31 |
+| `block_cpu_s`, `loops_cpu_s`, `model_cpu_s`, `cpu_s` | CPU seconds of the ngspice runs, of the Icarus build and run, of the bench's own Python, and in all |
+
+The bench writes `ramp_trace.csv` to its folder, one row an interval with the position, temperature, supply, margin, held and visited FS codes and the taps. `make ramp-plot` draws it into `doc/plots/ramp_ff.png` (by default from the folder of `make ramp`, or `RAMP_RUN=folder`), with the run's commit in its title.
+
+### Results
+
+Ramp bench on commit 178b1c5, one run a process (`signoff sim signoff/vibrad.toml ramp --corner C`), with the RTL as it stands there: the tracker admits a measurement rounding of h0/2, and its rounds follow one another without a gap. The guard and the spacing of the rounds set the settings that the margin is taken over, so these figures must be run again when either changes.
+
+| Corner | Least margin (mV) | Where (position, °C, V) | Setting there | Errors, bits | Start margin, end margin (mV) | Rounds, re-choices |
+|---|---|---|---|---|---|---|
+| tt | 37.57 | 0.960, 118.4, 0.667 | 32, 1, 0 | 0, 2,000,784 | 83.34, 38.61 | 22, 1 |
+| ss_hot | 47.59 | 0.902, 108.8, 0.671 | 17, 1, 0 | 0, 2,000,784 | 70.81, 57.49 | 24, 4 |
+| ff_hot | 26.86 | 0.998, 124.7, 0.665 | 26, 1, 0 | 0, 2,000,784 | 74.40, 26.86 | 33, 1 |
+
+The loops acquired at the start conditions in 4,690 (ff), 6,081 (ss) and 7,268 (tt) words, at code 24 with taps 0 and 0, code 23 with taps 1 and 0, and code 29 with taps 0 and 0. They stayed LOCKED through every ramp. At every process the least margin falls in the last tenth of the ramp, above 108 °C and below 0.671 V. At ff the taps stay at 0 and 0 until 0.908 of the ramp (110 °C) while h1 grows from 5.8 to about 17 mV, so the margin falls from 74.4 to 34.0 mV before the one re-choice to taps 1 and 0 (`doc/plots/ramp_ff.png`). At tt the re-choice comes at 0.666 (70 °C). The loops were away from the tracked cluster at 93 to 95 % of the polls, so the least margin is set by the settings of the measurement rounds.
+
+| Point | tt h0, h1 (mV) | ss h0, h1 (mV) | ff h0, h1 (mV) | Clock delay tt, ss, ff (ps) | Signal delay tt, ss, ff (ps) |
+|---|---|---|---|---|---|
+| -40 °C, 0.735 V | 173.03, 10.72 | 182.38, 40.87 | 148.85, 5.75 | 15.66, 17.91, 13.96 | 2149.06, 2156.26, 2142.06 |
+| 25 °C, 0.70 V | 154.39, 18.90 | 157.79, 47.06 | 134.93, 12.62 | 16.93, 19.29, 14.86 | 2153.00, 2160.25, 2145.85 |
+| 125 °C, 0.665 V | 128.73, 24.38 | 127.95, 48.78 | 114.26, 18.02 | 18.20, 20.76, 15.96 | 2157.59, 2164.56, 2150.57 |
+
+The cursors are those at the held phase, the mean over the four T/Hs. From the cold end to the hot end T/H 0's instant moves 2.3 to 3.8 ps later, while the pulse moves 8.3 to 8.5 ps later, so the held phase samples the pulse 4.5 to 6.2 ps earlier at the hot end than at acquisition. Two points of the ramp are also corners of the model bench, which checks the interpolation's ends. At ff the start point is ff_cold, and the ramp's start case has the cursors of `tests/cases/pulse_ff_cold.json` to the digits given, its tail within 0.001 mV, its LSBs within 0.15 % and draw A's shifts within 0.9 mV, since the shifts come from the middle point's staircase. At ss the end point is ss_hot, and the ramp's end case has LSBs within 0.11 % (codes 8 to 63) and shifts within 0.22 mV of `tests/cases/pulse_ss_hot.json`. Its cursors differ (h1 48.8 mV against 35.0 mV), because the ramp holds the phase acquired cold, 18 ps before the phase that the model bench chooses at ss_hot.
+
+### CPU
+
+CPU minutes of each run, from the bench's figures:
+
+| Corner | ngspice | Icarus and cocotb | Python | All |
+|---|---|---|---|---|
+| tt | 11.94 | 1.90 | 0.15 | 14.00 |
+| ss_hot | 11.86 | 2.15 | 0.15 | 14.15 |
+| ff_hot | 9.15 | 1.44 | 0.11 | 10.70 |
+
+Other jobs shared the machine in every run (a load average of about 4 on its 8 cores). An earlier run of the ff_hot ramp with the same figures, on commit b5ef67d with the bench not yet committed and a busier machine, took 13.40 CPU-minutes (11.07 in ngspice and 2.21 in Icarus). The ngspice share at tt splits into the `sampler` runs (191 s), `probe_high` (184 s), the one `thresholds` staircase (172 s), `probe_low` (82 s), `reference` (52 s), `ladder` (27 s) and `level` (8 s). The bench stays within its 15 CPU-minutes a process in every run, with less than a minute to spare at tt and ss_hot. The ss_hot ramp on commit 84dd3d7, before the level's sweep, gave the same figures in 12.86 CPU-minutes.
