@@ -24,7 +24,7 @@ Findings
      - Tracking rescales the LSB under rounded taps, and at h1/h0 = 0.171 the FS code limit-cycles by 25 %.
      - serious
      - Tracking keeps the cluster chosen in acquisition on its threshold and re-rounds the taps only past a hysteresis band.
-     - The logic bench's case dr2 (h1/h0 = 0.18, 10^5 words tracked, the code held at 21 to 22 and the taps never changed). The ramp rows are not yet built.
+     - The logic bench's case dr2 (h1/h0 = 0.18, 10^5 words tracked, the code held at 21 to 22 and the taps never changed); the ramp rows (2x10^6 UI from -40 to 125 C and 0.735 to 0.665 V at tt, ss_hot and ff_hot, no PRBS error, margin at least 10 mV).
    * - DR3
      - A preamp gain of 3 to 5 needs gm/Id above the weak-inversion limit at 0.665 V and 125 C.
      - serious
@@ -69,7 +69,7 @@ Findings
      - The ramp could not count 2x10^6 bits if acquisition fell inside its window.
      - minor
      - Acquire and lock at the start conditions before the ramp.
-     - Not yet built: the ramp_bits row.
+     - The ramp_bits row (at least 2x10^6 bits counted by the logic after lock at the start conditions).
    * - DR12
      - The T/H's CMOS clock lags the latches' CML clock and shortens the 125 ps settling window.
      - minor
@@ -84,7 +84,7 @@ Findings
      - A drift ramp that re-optimises the sampling phase at each point hides the delay drift of the CTLE and clock paths.
      - serious
      - The ramp holds the phase chosen at acquisition and interpolates the absolute signal and clock delays.
-     - Not yet built: the ramp bench. Listed in signoff/pending.
+     - The ramp bench, whose held phase moves only with T/H 0's clock delay and aperture while the pulse and its delay are interpolated between the three points.
    * - R2-3
      - A +-2 mV decision right after a full-scale opposite sample sees the previous sample's residue, which a steady +-2 mV bench never shows.
      - serious
@@ -154,7 +154,7 @@ Findings
      - Tracking re-rounded the taps against h1 and h2 from acquisition, so a loop acquired at ff_cold ended at ff_hot with 27.1 mV of rounding against 1.9 mV for a fresh training.
      - serious
      - In LOCKED the loop pins each other cluster in turn, with the DFE on and every word decided, at a level whose rounding stays within h0/2, and re-chooses cluster, level and taps from the fresh clusters.
-     - The logic bench's cases drift_ff and drift_ss (10^5 words from the cold to the hot case, 0 PRBS errors, ending at the fresh training's taps with the code within one step). The ramp rows are not yet built.
+     - The logic bench's cases drift_ff and drift_ss (10^5 words from the cold to the hot case, 0 PRBS errors, ending at the fresh training's taps with the code within one step); the ramp rows.
    * - L13
      - The load strobe into cap[1] came from the divider on cap[0] with 125 ps, against 120 to 155 ps of slow-corner flop, gate and setup.
      - serious
