@@ -13,7 +13,7 @@ The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE 
                                                   |  bias (start-up) to every block
 ```
 
-The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four capture clocks, retimes them into a 500 MHz word clock, decodes them with bubble correction and decides each symbol with a two-tap loop-unrolled DFE. Its data-filtered sign-sign loop sets the ladder's FS code and the taps, a sequencer runs calibration with time-outs, and a PRBS7/PRBS31 checker counts errors (`doc/logic.md`). A peak-distortion model built from block simulations at each corner (`doc/model.md`) carries training, and the lane runs on the codes that the RTL found on it.
+The logic, `vibrad_rx_logic` in `rtl/`, captures the 28 bits on their four capture clocks, retimes them into a 500 MHz word clock, decodes them with bubble correction and decides each symbol with a two-tap loop-unrolled DFE. Its data-filtered sign-sign loop sets the ladder's FS code and the taps and, once locked, measures the ISI afresh in rounds spaced by a register, visiting only settings whose rounding stays within h0/4. A sequencer runs calibration with time-outs, and a PRBS7/PRBS31 checker counts errors and losses of sync (`doc/logic.md`). The logic is placed and routed by the stock OpenROAD flow for ASAP7 (`flow/`). A peak-distortion model built from block simulations at each corner (`doc/model.md`) carries training, and the lane runs on the codes that the RTL found on it.
 
 ## Input coupling
 
@@ -122,6 +122,10 @@ make cases          # the model's case at every corner, into tests/cases
 make training-plot  # the RTL's training trace on the tt case, doc/plots/training_tt.png
 make eye-plot       # the typical lane with its eye plot, doc/plots/lane_eye_tt.png
 make crossed        # every block bench and the model at the six crossed corners (doc/crossed_corners.md)
+make ramp           # the drift ramp at ff_hot (CORNER= for another process)
+make ramp-plot      # margin, FS code and taps along a ramp, doc/plots/ramp_ff.png (RAMP_RUN=folder)
+make flow           # the logic through the OpenROAD flow, with its slack, violations, area and power
+make layout-plot    # the routed logic, doc/plots/logic_layout.png
 ```
 
 `make lane CORNER=ss_cold` runs another corner. `make ctle` runs the CTLE bench alone. `signoff sim signoff/vibrad.toml BENCH --corner tt` runs one sign-off bench at one corner.
@@ -132,8 +136,9 @@ make crossed        # every block bench and the model at the six crossed corners
 |---|---|
 | `circuits/` | one subcircuit a file: the nine leaf cells, the parents `comparator`, `subadc` and `slice`, and the first two-pair preamp (`preamp_pairs`) and the differential-difference prototype (`preamp_dd`), which only the record benches of the comparator's input structure use |
 | `rtl/` | the logic, `vibrad_rx_logic`, one SystemVerilog module a file (`doc/logic.md`) |
-| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they, the sub-ADC bench (`subadc.py`) and the input-structure bench share (`staircase.py`), the logic bench (`logic.py`, `logic/`), block benches, the channel and its generator, the comparator's draws (`draws.sp`, from `draws_gen.py`), the DNL odds (`dnl_odds.py`) and the crossed corners' configuration (`crossed_corners.toml`). The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp) |
+| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they, the sub-ADC bench (`subadc.py`) and the input-structure bench share (`staircase.py`), the logic bench (`logic.py`, `logic/`), the drift ramp (`ramp.py`), the flow bench (`flow.py`), block benches, the channel and its generator, the comparator's draws (`draws.sp`, from `draws_gen.py`), the DNL odds (`dnl_odds.py`) and the crossed corners' configuration (`crossed_corners.toml`). The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp) |
 | `vibrad/` | ngspice runs, measurement code, the peak-distortion model (`doc/model.md`), the RTL's training in Icarus, the DFE decision, the channel model, mismatch draws |
+| `flow/` | the OpenROAD flow's configuration and constraints for the logic on ASAP7 |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | interfaces, logic, model, design review, crossed corners, DNL odds, design failures, plots |
 | `tests/` | tests of the measurement code, the model, the training, the channel and the netlists; the model's and the logic bench's cases and their generators in `tests/cases/`; planted faults in `tests/faults/` |
