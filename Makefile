@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check model lane cases logic training-plot eye-plot ctle channel crossed lint clean
+.PHONY: venv build check model lane cases logic flow layout-plot training-plot eye-plot ctle channel crossed lint clean
 
 venv: $(VENV)/stamp
 
@@ -31,6 +31,17 @@ cases: venv
 
 logic: venv
 	signoff sim signoff/vibrad.toml logic --corner tt
+
+# the logic through the ORFS flow on asap7, routed and timed at the slow and fast corners
+flow: venv
+	signoff sim signoff/vibrad.toml flow --corner tt
+
+# doc/plots/logic_layout.png from the routed GDS of one flow run, by default the last make flow
+FLOW_RUN ?= build/signoff/vibrad/flow
+
+layout-plot:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) benches/plot_layout.py $(FLOW_RUN)
 
 # the RTL's training trace on the tt case, doc/plots/training_tt.png
 training-plot: venv
