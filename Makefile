@@ -37,7 +37,7 @@ flow: venv
 	signoff sim signoff/vibrad.toml flow --corner tt
 
 # doc/plots/logic_layout.png from the routed GDS of one flow run, by default the last make flow
-FLOW_RUN ?= build/signoff/vibrad/flow
+FLOW_RUN ?= build/signoff/vibrad.sim.flow/spec/flow/tt
 
 layout-plot:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }

@@ -36,6 +36,14 @@ def main():
     layer_properties = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/asap7/KLayout/asap7.lyp"
     if layer_properties.is_file():
         view.load_layer_props(str(layer_properties))
+
+    # metal and via drawing layers only, so that the wells and the boundary leave the routing visible
+    layer = view.begin_layers()
+    while not layer.at_end():
+        properties = layer.current()
+        words = properties.name.split()[-2:]
+        properties.visible = len(words) == 2 and words[1] == "drawing" and words[0][0] in "MV"
+        layer.next()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")

@@ -1,5 +1,4 @@
-# ORFS design configuration of the receiver logic on asap7. The bench passes DESIGN_CONFIG as an
-# absolute path, and every other path here follows from it.
+# DESIGN_CONFIG comes as an absolute path, and every other path here follows from it.
 FLOW_CONFIG_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 
 export DESIGN_NAME = vibrad_rx_logic

@@ -1,4 +1,3 @@
-# Run by benches/flow.py, one session for each library corner.
 read_db $::env(FLOW_ODB)
 foreach lib $::env(FLOW_LIBS) {
   read_liberty $lib

@@ -11,8 +11,8 @@ foreach k {0 1 2 3} {
 }
 
 # WORD CLOCK
-# The clock is generated on the gate that drives the word_clk port, after the divider's flop,
-# because the tree builder crashes on a clock generated at a divider's own output.
+# The clock is generated on the gate behind the divider's flop, found as the driver of the word_clk
+# net in the synthesised netlist. The tree builder crashes on a clock generated at a flop's output.
 set word_clk_driver [get_pins -of_objects [get_nets word_clk] -filter "direction == output"]
 create_generated_clock -name word_clk -source [get_ports {cap[0]}] -divide_by 4 $word_clk_driver
 
