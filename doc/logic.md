@@ -9,7 +9,7 @@
 | `cap` | in | 4 | capture clocks, 2 GHz, `cap[k]` lags `cap[0]` by k x 125 ps |
 | `rst_n` | in | 1 | asynchronous reset, active low |
 | `adc0` .. `adc3` | in | 7 each | thermometer code of sub-ADC k, bit j set when the input is above threshold (j - 3) LSB, valid on the rising edge of `cap[k]` |
-| `word_clk` | out | 1 | `cap[0]` divided by four, 500 MHz, from its own flop, low during reset |
+| `word_clk` | out | 1 | `cap[0]` divided by four, 500 MHz, from its own flop through a gate with the reset, low during reset |
 | `data` | out | 16 | decided symbols of one word, oldest in bit 0, 1 for a positive symbol |
 | `fs_code` | out | 6 | ladder FS code |
 | `locked` | out | 1 | sequencer in LOCKED |
@@ -35,7 +35,7 @@ The four dividers are aligned once, at reset, in `vibrad_capture_reset`:
 
 Edge r of `cap[k]` comes 125k ps after edge r of `cap[0]`, so every domain leaves reset on the same edge number. Each divider starts from 3, which puts domain k's load 125k ps after domain 0's, and the first load after reset holds four samples taken out of reset. The relay flops are also cleared by `rst_n` directly, but their data input is still 0 when it releases, so that release needs no synchroniser.
 
-`word_clk` is a flop of its own on `cap[0]`, next to a 2-bit counter that starts with the dividers and feeds nothing else. It rises with the counter's step to 2. The four hold registers load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with about 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
+`word_clk` is a flop of its own on `cap[0]`, next to a 2-bit counter that starts with the dividers and feeds nothing else. It rises with the counter's step to 2. The flop's output passes through an AND gate with the domain's reset, which carries the layout's generated clock (see Timing) and changes no edge, as the flop is already low in reset. The four hold registers load 0, 125, 250 and 375 ps after one `cap[0]` edge and keep their value for 2 ns. `word_clk` rises 1 ns after that edge, and the next loads come 1 ns after `word_clk`, so the hold registers go straight into `word_clk` flops with about 600 ps of setup and 1 ns of hold slack. This crossing is written once, in `vibrad_crossing`.
 
 Sample i of sub-ADC k becomes symbol 4i + k of the word. A word's last symbol is captured on a `cap[3]` edge, and the word's decisions appear on `data` 5.125 ns later, at the third rising edge of `word_clk` after that capture. After reset is released, `data` reads zero for the first four falling edges of `word_clk` and then carries the received symbols in order (logic bench, `reset_release`).
 
@@ -162,10 +162,10 @@ CONTROL fields:
 
 ## Timing
 
-The OpenROAD flow and its SDC are still to be written. The SDC must relate these clocks, and none of them is asynchronous to another:
+The SDC relates these clocks, and none of them is asynchronous to another:
 
 - `cap[0]` to `cap[3]`, four clocks of 500 ps from one source, `cap[k]` lagging `cap[0]` by k x 125 ps, in one clock group.
-- `word_clk`, a clock generated from `cap[0]` divided by four at the output of the `word_clk` flop in `vibrad_word_clock`.
+- `word_clk`, a clock generated from `cap[0]` divided by four at the gate behind the `word_clk` flop in `vibrad_word_clock`.
 
 The logic relies on these relations:
 
@@ -173,6 +173,59 @@ The logic relies on these relations:
 - The sub-ADC inputs have an input delay on their own `cap[k]` of 275 ps (max) and 125 ps (min), and the capture clock tree's latency must stay under 120 ps.
 - The hold registers change only on their load edge, which comes 1000 - 125k ps before the `word_clk` edge that captures them, and the next load comes 1000 + 125k ps after that edge. These paths need a multicycle exception, because by default static timing pairs each `word_clk` edge with the `cap[k]` edge just before it (500 - 125k ps of setup, and a hold check against the `cap[0]` edge that also launches `word_clk`).
 - `rst_n` is asynchronous. Its release is timed only at the `cap[0]` synchroniser and at the `word_clk` synchroniser, and the relay flops' clear can be a false path.
+
+## Layout flow
+
+The logic is placed and routed on ASAP7 by the stock ORFS flow, with the design's configuration and SDC in `flow/`. `benches/flow.py` (bench `flow`, `make flow`) runs the flow from the RTL into its bench folder. It then times the routed design in one OpenROAD session for each library corner, with that corner's Liberty alone, the parasitics that the flow extracted and the SDC as the flow wrote it, derate included. `make layout-plot` draws the routed GDS of a flow run (`FLOW_RUN`, by default the last `make flow`) into doc/plots/logic_layout.png, labelled with the run's commit.
+
+### Constraints
+
+The SDC is in ps and fF:
+
+- `cap0` to `cap3` with a period of 500 ps, `cap[k]` rising at 125k ps.
+- `word_clk`, generated from `cap[0]` divided by four on the output of the gate that drives the `word_clk` net.
+- `adc<k>` delayed 275 ps (max) and 125 ps (min) after their own `cap<k>`.
+- The APB inputs and every output on `word_clk`, with 500 ps outside (a quarter of the word period) and 0 ps for hold. `prdata` is decoded from `paddr` in the same cycle, so these leave it half the period.
+- From each `cap[k]` to `word_clk`, a multicycle of 2 for setup and 3 for hold on the launching clock. The hold registers then see 1000 - 125k ps of setup and 1000 + 125k ps of hold, as described above.
+- `rst_n` reaches every pin within 500 ps, and has no hold check.
+- A derate of 5 % on cells and nets, early and late.
+- Inputs driven by `BUFx2`, and 2 fF on every output.
+
+OpenSTA also traces `word_clk` from `cap[0]` through the gate's reset input, which comes from the `cap[0]` synchroniser, and takes the worse of the two paths in every check. That path never carries an edge, so it only adds pessimism (tens of ps).
+
+### Flow settings
+
+| Setting | Value | Reason |
+|---|---|---|
+| Synthesis | `SYNTH_HDL_FRONTEND = slang`, `CORNER = WC` (SS, 0.63 V, 100 C) | |
+| Repair corners | `CORNERS = slow fast`, SS and FF Liberty | the stock flow repairs one corner otherwise |
+| Cells | LVT (`ASAP7_USE_VT = LVT`) | with RVT the tap search and the DFE chain missed setup by 180 ps |
+| Adders | `ADDER_MAP_FILE` empty, so ABC maps them | the full-adder cells made ripple chains |
+| Port buffers | none (`DONT_BUFFER_PORTS = 1`) | an output buffer on `word_clk` took the clock's sinks |
+| Utilisation | 40 %, placement density 0.60 | |
+| Repair margins | 20 ps for setup and for hold | |
+| `NUM_CORES` | 3 | a share of the 8 CI cores, beside the ngspice runs |
+
+The failure note Logic: the ORFS flow's first runs gives the cause of each change from the stock settings. The flow's own `make lvs` fails as installed, and nothing uses it. Neither the flow's DRC nor LVS was run, so the route violations are the detailed router's own count.
+
+### Results
+
+The figures are from one run of `make flow` on commit f5a0648, with `NUM_CORES = 3` on a machine shared with other jobs. Detailed routing took about 20 of its 37 minutes, and the layout plot is drawn from the same run. Each corner was timed with its own Liberty alone, so the STA-1111 warnings of the flow's two-corner sessions (the FF and SS libraries split some XOR and half-adder arcs differently) do not touch them.
+
+| Figure | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 25 C) |
+|---|---|---|
+| Worst setup slack | 0.0832 ns | 0.1672 ns |
+| Worst hold slack | 0.0381 ns | 0.0171 ns |
+| Latest `cap[k]` edge at a register | 60.6 ps | 35.7 ps |
+
+| Figure | Value |
+|---|---|
+| Detailed-route violations | 0 |
+| Cells, without fill, decap and tap cells | 12,150 |
+| Cell area | 1526.7 µm² |
+| Power at the fast corner, sub-ADC inputs toggling on half the capture edges, APB and reset idle | 2.90 mW |
+| CPU time of the flow and the timing sessions | 5298 s |
+| Wall time | 2242 s |
 
 ## Checks
 

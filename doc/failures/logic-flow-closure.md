@@ -17,3 +17,5 @@ The flow's `buffer_ports` put a buffer between that gate and the `word_clk` port
 With RVT cells and the platform's full-adder map, the path from the tracker's cluster registers through the tap search's cost to `best_*` in `vibrad_tap_select` took 3.2 ns at the slow corner before placement, against the 2 ns word period (WNS -1.24 ns). The adder map turns every addition into a ripple chain of `FAx1` cells, which ABC cannot restructure. Setting `ADDER_MAP_FILE` empty lets ABC map the adders as logic. The synthesised netlist then missed by 343 ps instead of 1318 ps on the same path, for 14 % more cell area.
 
 After placement the tap search still missed by 193 ps and the DFE's 16-stage decision chain (`vibrad_dfe`, `decisions[15]`) by 187 ps. The repair after the tree got the worst path only to -176 ps in 210 iterations. The flow now uses LVT cells throughout (`ASAP7_USE_VT = LVT`), and the repair after the tree finds no setup violation. The price is leakage, which the power figure includes.
+
+In the run of commit f5a0648 the routed design met setup and hold at both corners with 0 route violations (slack of 17 ps or more, see the logic document's section Layout flow). Detailed routing took about 20 of the bench's 37 minutes on 3 cores.
