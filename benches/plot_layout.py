@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Routed layout of the receiver logic from one flow run's GDS, drawn with KLayout's Python module."""
-
 import argparse
 import os
 import sys
@@ -10,6 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
+ROUTING_LAYERS = ("M3", "M4", "M5", "M6", "M7")
 
 
 def main():
@@ -37,14 +36,14 @@ def main():
     if layer_properties.is_file():
         view.load_layer_props(str(layer_properties))
 
-    # metal and via drawing layers only, so that the wells and the boundary leave the routing visible
+    # routing layers M3 to M7 only: M1, M2 and the vias fill the rows so densely that they hide the routes
     layer = view.begin_layers()
     while not layer.at_end():
         properties = layer.current()
         words = properties.name.split()[-2:]
-        properties.visible = len(words) == 2 and words[1] == "drawing" and words[0][0] in "MV"
+        properties.visible = len(words) == 2 and words[1] == "drawing" and words[0] in ROUTING_LAYERS
         layer.next()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.max_hier()

@@ -54,7 +54,7 @@ Findings
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
      - One deck per draw, one threshold set for the ramp, a lane preamble as long as the channel's memory.
-     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16). With the sub-ADC bench (20.6 to 22.5 CPU-minutes a corner), the comparator's draws and three circuit faults, the clean-clone run of commit ab0ba8d took 73.6 minutes (lanes 19.2 to 22.5 CPU-minutes, model bench 8.0 to 10.0).
+     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16). With the sub-ADC bench (20.6 to 22.5 CPU-minutes a corner), the comparator's draws and three circuit faults, the clean-clone run of commit ab0ba8d took 73.6 minutes (lanes 19.2 to 22.5 CPU-minutes, model bench 8.0 to 10.0). With the flow and the ramp, the clean-clone run of commit 785d548 took 89.1 minutes and about 658 CPU-minutes (lanes 15.7 to 18.4 CPU-minutes, model bench 6.6 to 8.8, ramp 15.0 to 15.6 a process, flow 104.3), and `.ci/run` prints every run's CPU and wall time.
    * - DR9
      - At ss the pads see 856 mVppd at DC against a 700 mVppd compression point.
      - minor
@@ -204,7 +204,7 @@ Findings
      - The CI's CPU record was stale, and the ramp at the model build's cost would have pushed CI towards its hard limit.
      - serious
      - The ramp runs only what it reads (one thresholds staircase, the pulse, clock paths and ladder at three points), the latch's repeated runs went (L26), and CI prints every run's CPU and wall time (benches/run_table.py).
-     - The README's run table, from the clean-clone CI run that it names.
+     - The README's run table, from the clean-clone CI run of commit 785d548: 89.1 minutes on 8 cores (spec check 68.2, fault checks 19.6), about 658 CPU-minutes, the flow 104.3 and the ramp 45.8 of them, and the latch six runs. The ramp took 15.0 to 15.6 CPU-minutes a process there against the plan's 15 (10.7 to 14.2 on a lighter machine), which stays in signoff/pending as ramp-cpu.
    * - L23
      - The PRBS checker stopped counting when it lost sync, so a link that dropped sync read as clean between two reads.
      - minor

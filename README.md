@@ -23,33 +23,43 @@ A DC-coupled transmitter must set its own common mode to `vcm_in`, and the lane 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-21 on commit ab0ba8d, whose last line was SIGNOFF OPEN: the spec check passed 23 of 32 items with every failing row on the pending list, and the fault check caught three of four faults, the fourth a listed miss; every row figure is the same as in the run of commit 605d6a8 before it). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-22 on commit 785d548, whose last line was SIGNOFF OPEN: the spec check passed 32 of 33 items, the one failing row, adc_noise, on the pending list, and the fault check caught four of five faults, the fifth a listed miss; every figure of the lane, model and block rows is the same as in the run of commit ab0ba8d). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
 
 ### Lane at every corner (transistors)
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 20.5 min |
-| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 22.5 min |
-| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 19.2 min |
-| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 21.0 min |
-| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 19.9 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 21.6 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 19.8 min |
+| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 16.6 min |
+| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 18.4 min |
+| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 15.7 min |
+| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 16.5 min |
+| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 15.8 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 18.0 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 16.3 min |
 
-The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (8.1 to 10.1 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
+The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (6.7 to 8.4 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
 
 ### Model at every corner
 
-| Corner | Margin at 1e-12, worst of draws A to C | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter | Ladder linearity |
-|---|---|---|---|---|---|---|---|---|
-| tt | 78.1 mV | 0.258 UI | 145.1, 34.8, -5.7 mV | 7.8 mV | 37.5 mV | 10.2 mV | 11.6 mV | 0.35 % |
-| ss_cold | 97.6 mV | 0.307 UI | 174.9, 42.6, -6.7 mV | 8.0 mV | 48.0 mV | 10.2 mV | 11.1 mV | 0.40 % |
-| ss_hot | 67.0 mV | 0.296 UI | 136.7, 35.3, -1.2 mV | 3.0 mV | 46.0 mV | 10.1 mV | 10.6 mV | 0.61 % |
-| ff_cold | 74.4 mV | 0.304 UI | 148.9, 6.2, -4.8 mV | 11.0 mV | 39.6 mV | 13.3 mV | 10.6 mV | 0.22 % |
-| ff_hot | 49.3 mV | 0.226 UI | 109.1, 24.3, -1.6 mV | 4.8 mV | 33.4 mV | 10.3 mV | 11.2 mV | 0.83 % |
+| Corner | Margin at 1e-12, worst of draws A to C | Least margin over the settings tracking may visit | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter | Ladder linearity |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 78.1 mV | 53.4 mV | 0.258 UI | 145.1, 34.8, -5.7 mV | 7.8 mV | 37.5 mV | 10.2 mV | 11.6 mV | 0.35 % |
+| ss_cold | 97.6 mV | 66.3 mV | 0.307 UI | 174.9, 42.6, -6.7 mV | 8.0 mV | 48.0 mV | 10.2 mV | 11.1 mV | 0.40 % |
+| ss_hot | 67.0 mV | 45.9 mV | 0.296 UI | 136.7, 35.3, -1.2 mV | 3.0 mV | 46.0 mV | 10.1 mV | 10.6 mV | 0.61 % |
+| ff_cold | 74.4 mV | 74.4 mV | 0.304 UI | 148.9, 6.2, -4.8 mV | 11.0 mV | 39.6 mV | 13.3 mV | 10.6 mV | 0.22 % |
+| ff_hot | 49.3 mV | 31.5 mV | 0.226 UI | 109.1, 24.3, -1.6 mV | 4.8 mV | 33.4 mV | 10.3 mV | 11.2 mV | 0.83 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below does not yet meet.
+The limits are at least 15 mV of margin (eq_margin), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits. It is set by cluster 1 on level 3 at every corner but ff_cold, whose taps are 0 and 0. Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below does not yet meet.
+
+### Drift ramp (model, with the RTL loops)
+
+| Process | Least margin | Where (share of the ramp, temperature, setting) | Errors in bits checked | Rounds, re-choices | CPU |
+|---|---|---|---|---|---|
+| tt | 38.14 mV | 0.924, 112.5 °C, code 32 with taps 1 and 0 | 0 in 2,000,784 | 6, 1 | 15.6 min |
+| ss_hot | 41.36 mV | 0.998, 124.7 °C, code 16 with taps 1 and 0 | 0 in 2,000,784 | 6, 3 | 15.2 min |
+| ff_hot | 32.71 mV | 0.998, 124.7 °C, code 25 with taps 0 and 0 | 0 in 2,000,784 | 6, 0 | 15.0 min |
+
+The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and ladder of its process at (-40 °C, 0.735 V), (25 °C, 0.70 V) and (125 °C, 0.665 V), and one thresholds staircase at the middle point. The RTL acquires and locks in Icarus at the start conditions, then 2x10^6 UI follow while the temperature rises to 125 °C and the supply falls to 0.665 V, with every block figure interpolated between the points and the sampling phase of acquisition held. The margin at each instant is the model's at 1e-12 (1.5 mV rms, 0.8 ps rms, worst T/H and draw) for the setting that the loops hold then, measurement rounds included. The limits are at least 10 mV (ramp_margin), no PRBS error (ramp_errors) and at least 2x10^6 bits (ramp_bits). `doc/plots/ramp_ff.png` (`make ramp-plot` on the ff_hot ramp of this run) draws the margin, FS code and taps along the ff ramp. The CPU is the bench's own, ngspice and Icarus included, in the loaded CI run; the plan allows 15 minutes a process, which the ramp meets on a lighter load (10.7 to 14.2 minutes, `doc/model.md`) but misses by up to 0.6 minutes here (pending row `ramp-cpu`).
 
 ### Blocks over the corners (transistors)
 
@@ -79,36 +89,57 @@ Every block's shortest bench and the model ran once, outside CI, at six crossing
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Failed cases of the logic bench | 0 | 0 | logic bench (cocotb on Icarus) |
-| Cases run | 15 | at least 4 | logic bench |
+| Cases run | 18 | at least 4 | logic bench |
 | Output bits unknown after reset | 0 | 0 | logic bench |
-| Planted FS-loop sign fault | caught: logic_bench 11 failed cases | caught | sign-off's fault check |
+| Planted FS-loop sign fault | caught: logic_bench 14 failed cases | caught | sign-off's fault check |
 | Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | caught: ctle_peaking -0.38 to 0.16 dB | caught | sign-off's fault check |
 | Planted CTLE degeneration capacitor at half its value (eq_margin of the model) | caught: eq_margin 13.81 mV at ff_hot (33.61, 45.42, 25.12 and 22.09 mV at tt, ss_cold, ss_hot and ff_cold, training locked at each) | caught | sign-off's fault check |
 | Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | not caught, a listed miss (pending): eq_margin 6.18 mV at tt, 7.42 mV at ss_hot, 20.30 mV at ff_cold and 25.77 mV at ff_hot, but the ss_cold model bench stops untrained, and sign-off counts a stopped run as no catch | caught | sign-off's fault check |
+| Planted layout fault: the CTLE's output wire loads, which stand in for its routing, in pF where fF is meant (ctle_peaking) | caught: ctle_peaking 3.59 dB at ss_hot and 4.98 dB at ss_cold (6.08 to 7.77 dB at the other corners), the ctle bench at five corners in about 0.1 CPU-minute | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
-The cases include a drift of the ISI from the ff_cold case to the ff_hot case, and from ss_cold to ss_hot, over 10^5 words with no PRBS error, ending at the taps of a fresh training, and the first words after reset release. In the run of commit 6c49a36 the ff drift failed, because the bench read the FS code while the tracking loop was measuring another cluster (code 21 against 13 at home); the bench now reads the code at home, as the tracking case does.
+The cases include a drift of the ISI from the ff_cold case to the ff_hot case, and from ss_cold to ss_hot, over 10^5 words with no PRBS error, ending at the taps of a fresh training, ten measurement rounds at ff_hot with 2.5 mV rms of noise on the sampled values and no PRBS error, a polarity swap after lock that sets the sticky sync-loss flag and counts one loss (PRBS7 and PRBS31), and the first words after reset release at ten instants. With ROUND_SPACING at its default of 16384 words the loop is home at 65 to 85 % of the polls in LOCKED in the tracking and drift cases. In the run of commit 6c49a36 the ff drift failed, because the bench read the FS code while the tracking loop was measuring another cluster (code 21 against 13 at home), and the bench now reads the code at home, as the tracking case does.
+
+The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/` (bench `flow`, `make flow`), with the four capture clocks at 2 GHz, `word_clk` generated after its flop, the sub-ADC inputs 275 ps (max) and 125 ps (min) after their own clocks, the APB on `word_clk` and a 5 % derate. Synthesis maps at the slow corner, and placement, the tree and routing repair the slow and fast corners together. Each corner is then timed alone.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Setup slack, slow corner (SS, 0.63 V, 100 C) | 0.079 ns | at least 0 (flow_setup_slow) |
+| Hold slack, slow corner | 0.041 ns | at least 0 (flow_hold_slow) |
+| Setup slack, fast corner (FF, 0.77 V, 25 C) | 0.169 ns | at least 0 (flow_setup_fast) |
+| Hold slack, fast corner | 0.020 ns | at least 0 (flow_hold_fast) |
+| Detailed-route violations | 0 | 0 (flow_route) |
+| Cells and cell area, LVT, without fill, decap and tap cells | 12,734 cells, 1590.6 µm² | |
+| Power at the fast corner, sub-ADC inputs toggling on half the capture edges | 2.92 mW | |
+
+The routed layout, from the same run (`make layout-plot`), is in `doc/plots/logic_layout.png`. Neither the flow's DRC nor its LVS ran (the flow's `make lvs` fails as installed), so the violations are the detailed router's own count. `doc/logic.md` gives the constraints, the settings that differ from the stock flow and why.
 
 ### Run time
 
-| Bench | Runs in CI | CPU or wall time a run |
-|---|---|---|
-| lane (model, training, lane deck, thresholds in use) | 7 | 19.2 to 22.5 CPU-min (corners) |
-| sub-ADC | 5 | 20.6 to 22.5 CPU-min |
-| model | 5 | 8.0 to 10.0 CPU-min |
-| comparator | 10 | 10.5 to 16.5 min wall, one thread |
-| latch | 10 | 2.5 to 3.5 min wall, one thread |
-| noise | 5 | 0.3 to 0.5 CPU-min |
-| ctle | 5 | under 0.1 min wall |
-| faults (ctle at five corners, the model bench at five for each of two faults, the logic bench) | 16 | as the benches above |
+| Bench | Runs in CI | CPU-minutes in all | Wall time a run |
+|---|---|---|---|
+| flow (synthesis, placement, tree, routing, timing at two corners) | 1 | 104.3 | 66.7 min |
+| lane (model, training, lane deck, thresholds in use) | 7 | 117.3 (15.7 to 18.4 a run) | 18.1 to 20.8 min |
+| sub-ADC | 5 | 90.7 (16.4 to 19.7 a run) | 11.0 to 18.4 min |
+| ramp (block simulations at three points, Icarus) | 3 | 45.8 (15.0 to 15.6 a run) | 14.7 to 15.2 min |
+| model | 5 | 37.8 (6.6 to 8.8 a run) | 5.6 to 9.0 min |
+| comparator (one thread, wall time) | 10 | | 10.0 to 17.9 min |
+| latch (one thread, wall time) | 6 | | 1.8 to 2.8 min |
+| logic | 1 | 6.9 | 7.9 min |
+| noise | 5 | 1.6 | 0.4 to 0.7 min |
+| ctle | 5 | | under 0.1 min |
+| fault: CTLE degeneration capacitor halved (model bench at five corners) | 5 | 35.3 | 3.8 to 8.2 min |
+| fault: CTLE degeneration capacitor ten times too large (model bench at five corners) | 5 | 28.1 | 4.2 to 8.5 min |
+| faults: the CTLE's capacitor ten times too small and its wire loads in pF (ctle bench at five corners each) | 10 | | under 0.1 min |
+| fault: FS-loop sign (logic bench) | 1 | 1.0 | 1.0 min |
 
-CPU times are the benches' own `cpu_s` and wall times those of each run's folder, from the run on commit ab0ba8d, on 8 cores shared by the run's own simulations; the logic bench took 7.9 CPU-minutes and 8.9 minutes of wall time. The whole `.ci/run` took 73.6 minutes there (the spec check 58.0, the fault checks 13.5), against 40.9 minutes on commit 2f85207 before the sub-ADC bench, the comparator's draws and the three circuit faults, and 30 minutes planned. The sub-ADC bench adds about 105 CPU-minutes over the five corners, the comparator's draws about 1.5 a run, and the two model faults five model builds each. The CI run of commit 7285050 found the logic bench's row failing with no fault planted; its log was not read here, and the bench's 9 minutes of wall time against a 10-minute time-out point to the time-out, which is now 30 minutes, for a hung run only (`doc/failures/logic-bench-time-out.md`). Three recorded attempts cut the model build, the comparator and the latch benches, and the 30 minutes stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
+The figures are the benches' own `cpu_s` and each run folder's wall time, as `.ci/run` prints them (`benches/run_table.py`), from the clean-clone run of commit 785d548 on 8 cores shared by the run's own simulations. The command benches printed 468.9 CPU-minutes, and the deck runs, which print no CPU time, took 188.8 minutes of wall time at one thread each, so the run took about 658 CPU-minutes. The whole `.ci/run` took 89.1 minutes (the spec check 68.2, the fault checks 19.6), against 73.6 minutes on commit ab0ba8d before the flow and the ramp, and the 90 minutes that this stage of the plan allows. The flow sets the spec check's length: it starts first, routes with 3 threads while the lanes, sub-ADC and comparator benches fill the other cores, and ends about a minute before the spec check, after 66.7 minutes, where it took 37 minutes on a lighter machine. The 30 minutes of design review L16 stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`). The CPU times of one deck move with the machine's load by up to 40 % (the ramp took 10.7 to 14.2 CPU-minutes a process on a lighter machine), and one tree took 30.1 minutes of CI on a faster machine of this kind (commit 494a4b3).
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the model fault whose ss_cold run stops untrained, the drift ramp, the logic's OpenROAD flow, the layout fault, the datasheet and the CI's run time.
+The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the model fault whose ss_cold run stops untrained, the datasheet, the CI's run time against the 30 minutes of design review L16, and the ramp's CPU time against its 15 minutes a process.
 
 ## Tools
 
-The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT/asap7` (models and the BSIM-CMG OSDI library), Icarus Verilog (`iverilog -g2012`, for the logic bench and the training), Verilator and Yosys with `read_slang` (for `make lint`), Python 3.11 (`make` builds its own environment in `build/venv` from `requirements.txt`, cocotb and cocotbext-apb among them), GNU make, and `signoff`, the project's sign-off tool. `signoff run signoff/vibrad.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
+The project needs ngspice 45, the ASAP7 PDK under `$PDK_ROOT/asap7` (models and the BSIM-CMG OSDI library), Icarus Verilog (`iverilog -g2012`, for the logic bench and the training), Verilator and Yosys with `read_slang` (for `make lint`), OpenROAD and OpenROAD-flow-scripts with its asap7 platform under `$FLOW_HOME` (for the flow bench), KLayout's Python module in `$PYTHON_EXE` (for `make layout-plot` only), Python 3.11 (`make` builds its own environment in `build/venv` from `requirements.txt`, cocotb and cocotbext-apb among them), GNU make, and `signoff`, the project's sign-off tool. `signoff run signoff/vibrad.toml` judges every row of the specification, and only a last line of `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`.
 
 ## Use
 

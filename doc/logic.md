@@ -235,22 +235,24 @@ The failure note Logic: the ORFS flow's first runs gives the cause of each chang
 
 ### Results
 
-The figures are from one run of `make flow` on commit f5a0648, with `NUM_CORES = 3` on a machine shared with other jobs. Detailed routing took about 20 of its 37 minutes, and the layout plot is drawn from the same run. Each corner was timed with its own Liberty alone, so the STA-1111 warnings of the flow's two-corner sessions (the FF and SS libraries split some XOR and half-adder arcs differently) do not touch them.
+The figures are from the flow bench of the clean-clone CI run on commit 785d548, with `NUM_CORES = 3` beside the rest of the sign-off on 8 cores, and the layout plot is drawn from the same run (`make layout-plot FLOW_RUN=` its folder). Detailed routing took about 40 of its 67 minutes there. Each corner was timed with its own Liberty alone, so the STA-1111 warnings of the flow's two-corner sessions (the FF and SS libraries split some XOR and half-adder arcs differently) do not touch them.
 
 | Figure | slow (SS, 0.63 V, 100 C) | fast (FF, 0.77 V, 25 C) |
 |---|---|---|
-| Worst setup slack | 0.0832 ns | 0.1672 ns |
-| Worst hold slack | 0.0381 ns | 0.0171 ns |
-| Latest `cap[k]` edge at a register | 60.6 ps | 35.7 ps |
+| Worst setup slack | 0.0790 ns | 0.1687 ns |
+| Worst hold slack | 0.0410 ns | 0.0198 ns |
+| Latest `cap[k]` edge at a register | 60.5 ps | 35.6 ps |
 
 | Figure | Value |
 |---|---|
 | Detailed-route violations | 0 |
-| Cells, without fill, decap and tap cells | 12,150 |
-| Cell area | 1526.7 µm² |
-| Power at the fast corner, sub-ADC inputs toggling on half the capture edges, APB and reset idle | 2.90 mW |
-| CPU time of the flow and the timing sessions | 5298 s |
-| Wall time | 2242 s |
+| Cells, without fill, decap and tap cells | 12,734 |
+| Cell area | 1590.6 µm² |
+| Power at the fast corner, sub-ADC inputs toggling on half the capture edges, APB and reset idle | 2.92 mW |
+| CPU time of the flow and the timing sessions | 6258 s |
+| Wall time | 4004 s |
+
+The first run of the flow, on commit f5a0648 before the tracker's spacing register and the checker's loss count, gave 0.0832, 0.0381, 0.1672 and 0.0171 ns, 12,150 cells and 1526.7 µm² in 37 minutes on a lighter machine.
 
 ## Checks
 

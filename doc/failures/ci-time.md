@@ -1,6 +1,6 @@
 # CI: the whole run over 30 minutes on 8 cores
 
-The plan gives `.ci/run` 30 minutes on 8 cores (design review L16). Four clean-clone runs took 46.6 minutes (commit 6c49a36), 45.2 minutes (d22189b), 40.9 minutes (2f85207) and 41.1 minutes (c174f7a, which changes only records). With the sub-ADC bench (about 105 CPU-minutes over the five corners), the comparator's draws and three circuit faults (two of them reruns of the model bench at five corners), the run of ab0ba8d took 73.6 minutes, 58.0 of them in the spec check and 13.5 in the fault checks. The last run's figures are in the README's run table.
+The plan gives `.ci/run` 30 minutes on 8 cores (design review L16). Four clean-clone runs took 46.6 minutes (commit 6c49a36), 45.2 minutes (d22189b), 40.9 minutes (2f85207) and 41.1 minutes (c174f7a, which changes only records). With the sub-ADC bench (about 105 CPU-minutes over the five corners), the comparator's draws and three circuit faults (two of them reruns of the model bench at five corners), the run of ab0ba8d took 73.6 minutes, 58.0 of them in the spec check and 13.5 in the fault checks. With the logic's flow (104 CPU-minutes, 66.7 minutes of wall time) and the drift ramp (45.8 CPU-minutes over three processes) in, and the latch's four repeated runs out, the run of 785d548 took 89.1 minutes, 68.2 in the spec check and 19.6 in the fault checks, for about 658 CPU-minutes. The last run's figures are in the README's run table.
 
 ## Cause
 
@@ -33,3 +33,5 @@ The 30 minutes are out of reach on this machine while each bench builds its own 
 - One model build a corner, which the lane and model benches both read, would save about 40 CPU-minutes.
 - Fewer corners for the lane, or fewer than 127 compared bits, would weaken the rows.
 - On 12 cores the present benches' 294 CPU-minutes would take about 25 minutes.
+
+In the run of 785d548 the flow is the longest single run. It starts first and routes with 3 threads beside the ngspice runs, and it ends about a minute before the spec check does, so a shorter flow would shorten the spec check only down to the lanes' and sub-ADC benches' end. The fault checks start only when the spec check ends, and the two model faults' ten model benches take most of their 19.6 minutes.
