@@ -7,11 +7,11 @@ import numpy as np
 from cocotb.triggers import First, ValueChange
 
 from vibrad import training
-from vibrad.training import BIT_COUNT, CLEAR_COUNTS, CONTROL, ENABLE, ERROR_COUNT, PRBS31, ROUNDS, Harness
+from vibrad.training import (BIT_COUNT, CLEAR_COUNTS, CONTROL, ENABLE, ERROR_COUNT, MEASURING, PRBS31, ROUNDS,
+                             Harness)
 
 LEAD_WORDS = 16           # counts cleared this many words before the path starts
 AFTER_WORDS = 32          # words after the path, so that its last words reach the checker
-MEASURING = 1 << 8        # STATUS bit: the loop is away from the tracked cluster
 
 
 # SETTINGS HELD

@@ -138,12 +138,17 @@ class Line:
         _, first, words = self.ramp
         return np.clip((np.asarray(symbols) / WORD - first) / words, 0.0, 1.0)
 
-    def threshold_table(self, word):
-        """Thresholds [code][symbol][j] in mV at a word."""
+    def ladder_at(self, word):
+        """LSB of every code and each sub-ADC's offsets, in mV, at a word."""
         f = float(self.share(word * WORD))
         lsb = (1 - f) * np.asarray(self.case["lsb_mv"], dtype=float) + f * np.asarray(self.end["lsb_mv"], dtype=float)
         offsets = ((1 - f) * np.asarray(self.case["offsets_mv"], dtype=float)
                    + f * np.asarray(self.end["offsets_mv"], dtype=float))
+        return lsb, offsets
+
+    def threshold_table(self, word):
+        """Thresholds [code][symbol][j] in mV at a word."""
+        lsb, offsets = self.ladder_at(word)
         steps = np.arange(THRESHOLDS) - 3
         subadc = np.arange(WORD) % SUBADCS
         return steps[None, None, :] * lsb[:, None, None] + offsets[subadc][None, :, :]
@@ -303,13 +308,9 @@ class PathLine(Line):
         first, words = self.path
         return np.clip((np.asarray(symbols) / WORD - first) / words, 0.0, 1.0)
 
-    def threshold_table(self, word):
+    def ladder_at(self, word):
         f = self.fraction(word * WORD)
-        lsb = interpolate(f, self.knots, self.knot_lsb)
-        offsets = interpolate(f, self.knots, self.knot_offsets)
-        steps = np.arange(THRESHOLDS) - 3
-        subadc = np.arange(WORD) % SUBADCS
-        return steps[None, None, :] * lsb[:, None, None] + offsets[subadc][None, :, :]
+        return interpolate(f, self.knots, self.knot_lsb), interpolate(f, self.knots, self.knot_offsets)
 
     def extend(self, words):
         history = self.last + TAIL_SYMBOLS
@@ -365,7 +366,9 @@ INVERT = 1 << 2
 RESTART = 1 << 3
 CLEAR_COUNTS = 1 << 4
 
-PRBS_SYNC = 1 << 7        # STATUS bits
+LOCKED = 1 << 4           # STATUS bits
+PRBS_SYNC = 1 << 7
+MEASURING = 1 << 8        # the loop is away from the tracked cluster or not settled on it
 SYNC_LOST = 1 << 9
 
 STATES = ("RESET", "SETTLE", "ACQUIRE", "TRACK", "CHECK", "LOCKED", "FAIL")

@@ -10,9 +10,9 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from vibrad import training
 from vibrad.training import (ACQUIRE_TIMEOUT, BIT_COUNT, CLEAR_COUNTS, CLUSTERS, CONTROL, ENABLE,
-                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, INVERT, ISI, LIMIT_TIMEOUT, LOCK_TIMEOUT, PRBS31,
-                             PRBS_SYNC, RESTART, ROUND_SPACING, ROUNDS, SETTLE_WORDS, SIGNAL_TIMEOUT, START_CODE, STATUS,
-                             SYNC_LOSSES, SYNC_LOST, TAPS, Harness, Line)
+                             ERROR_COUNT, FAIL_CAUSE, FS_CODE, INVERT, ISI, LIMIT_TIMEOUT, LOCK_TIMEOUT, LOCKED,
+                             MEASURING, PRBS31, PRBS_SYNC, RESTART, ROUND_SPACING, ROUNDS, SETTLE_WORDS, SIGNAL_TIMEOUT,
+                             START_CODE, STATUS, SYNC_LOSSES, SYNC_LOST, TAPS, Harness, Line)
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -33,8 +33,6 @@ NOISE_MV = 2.5
 NOISE_ROUNDS = 10
 NOISE_SPACING_WORDS = 256
 NOISE_WORDS = 80000         # bound on the noise case's length
-LOCKED = 1 << 4           # STATUS bits
-MEASURING = 1 << 8        # the loop is away from the tracked cluster or not settled on it
 RELEASE_OFFSETS_PS = (0, 1, 124, 250, 373, 375, 499, 700, 1125, 1750)   # 373 and 375 straddle a cap[0] edge by 1 ps
 RELEASE_WORDS = 24
 SWAP_WORDS = 64           # words run after each change of polarity
