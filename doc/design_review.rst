@@ -218,8 +218,8 @@ Findings
    * - L25
      - comparator_resolve is set by the retiming latch, so a slave that decides late or holds weakly does not move it.
      - minor
-     - Project rows on the comparator bench's slave_ps and slave_hold_mv.
-     - Not yet built (the datasheet and release).
+     - Project rows on the comparator bench's slave_ps (at most 125 ps, one UI) and slave_hold_mv (at least 100 mV), at every corner and with doubled wire loads.
+     - The project rows slave_time, slave_time_wire2x, slave_hold and slave_hold_wire2x, at the comparator bench's ten CI runs.
    * - L26
      - Four of the ten latch runs repeated others, since ss_cold at 125 C is ss_hot.
      - minor
