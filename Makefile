@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check model lane ramp ramp-plot cases logic flow layout-plot training-plot eye-plot ctle channel crossed lint clean
+.PHONY: venv build check model lane ramp ramp-plot cases logic flow layout-plot datasheet training-plot eye-plot ctle channel crossed lint clean
 
 venv: $(VENV)/stamp
 
@@ -62,6 +62,16 @@ training-plot: venv
 # passes no bench options, so receiver.py takes the plot's path from VIBRAD_LANE_PLOT.
 eye-plot: venv
 	VIBRAD_LANE_PLOT=$(CURDIR)/doc/plots/lane_eye_tt.png signoff sim signoff/vibrad.toml lane --corner tt --at wire_cmp=1
+
+# the datasheet's generated sections from one clean-clone sign-off run: DATASHEET_RUN is the root of the
+# clone that ran .ci/run, DATASHEET_LOG its output, and DATASHEET_OPTIONS=--allow-missing-new prints the
+# figures that a run older than the benches lacks as "not in this run"
+DATASHEET_LOG ?=
+DATASHEET_OPTIONS ?=
+
+datasheet:
+	@test -n "$(DATASHEET_RUN)" || { echo "DATASHEET_RUN must name the root of a clone that ran .ci/run"; exit 1; }
+	python3 benches/datasheet.py $(DATASHEET_RUN) $(if $(DATASHEET_LOG),--ci-log $(DATASHEET_LOG)) $(DATASHEET_OPTIONS)
 
 ctle: venv
 	signoff sim signoff/vibrad.toml ctle --corner $(CORNER)

@@ -23,7 +23,7 @@ A DC-coupled transmitter must set its own common mode to `vcm_in`, and the lane 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-22 on commit 785d548, whose last line was SIGNOFF OPEN: the spec check passed 32 of 33 items, the one failing row, adc_noise, on the pending list, and the fault check caught four of five faults, the fifth a listed miss; every figure of the lane, model and block rows is the same as in the run of commit ab0ba8d). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-22 on commit 785d548, whose last line was SIGNOFF OPEN: the spec check passed 32 of 33 items, the one failing row, adc_noise, on the pending list, and the fault check caught four of five faults, the fifth a listed miss; every figure of the lane, model and block rows is the same as in the run of commit ab0ba8d). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate. The datasheet (`doc/datasheet.md`) gives the full tables, every row at every corner with the margins' moves under doubled wire loads, the energy, the error-rate estimates, the bits simulated and the run time, generated from one clean-clone sign-off run by `benches/datasheet.py`.
 
 ### Lane at every corner (transistors)
 
