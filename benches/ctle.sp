@@ -18,7 +18,7 @@ Xctle tapp tapn outp outn vbn vddctle 0 ctle
 * TRACK AND HOLD LOAD
 * Each T/H tracks for half of each period, so two of the four track at any instant, as in the model's
 * pulse runs: T/Hs 0 and 1 are held in track and 2 and 3 in hold. Each output carries seven preamps
-* in their track state, 3.7 to 4.3 fF a side each (the thresholds bench of the input structure), so
+* in their track state, 3.7 to 4.3 fF a side each (the thresholds bench of the input structure, last at commit 773e994), so
 * 28 fF. With all four in track the peaking at ss_hot is 4.74 dB (doc/failures/ctle-peaking-preamp-load.md).
 Xth0 outp outn vdd 0 hp0 hn0 vdd 0 track_hold
 Xth1 outp outn vdd 0 hp1 hn1 vdd 0 track_hold

@@ -6,7 +6,7 @@ operating point and sets the common mode and source impedance). Four T/Hs behind
 and four sub-ADCs on the shared ladder and the bias cell run as in the slice. Each preamp's output is
 read just before its master latches, and each threshold lies between the two held levels around the
 output's zero. The decisions that the capture flops would take are checked against those thresholds.
-The model and the thresholds bench of the input structure share this run.
+The model and the sub-ADC bench build their decks here.
 """
 
 import numpy as np
@@ -26,21 +26,14 @@ READ_AFTER_CAPTURE = 50e-12
 
 # STIMULUS
 
-def stimulus_points(levels, phase0, quiet, pulse=None):
+def stimulus_points(levels, phase0, quiet):
     """Held level of each period, stepping after T/H 3 samples so that all four T/Hs see it.
 
     `phase0` is the first falling crossing of bench phase 0, where T/H 0 samples. The staircase
-    starts after `quiet` periods at zero input; a `pulse` of that height sits where T/H 0 returns
-    to track in the first of them, and the next quiet period has none.
+    starts after `quiet` periods at zero input.
     """
     step_time = phase0 + PERIOD - UI / 2
     points = [(0.0, 0.0)]
-    if pulse is not None:
-        if quiet < 2:
-            raise ValueError("a pulse needs two quiet periods, one with it and one without")
-        middle = phase0 + (quiet - 2) * PERIOD - PERIOD / 2
-        points += [(middle - 20e-12, 0.0), (middle - 10e-12, pulse), (middle + 50e-12, pulse),
-                   (middle + 60e-12, 0.0)]
     previous = 0.0
     for n, value in enumerate(levels):
         edge = step_time + (quiet + LEAD_IN * (n > 0) + n - 1) * PERIOD
@@ -121,7 +114,7 @@ def latch_states(prefix, vdd, swing=0.3):
     return lines
 
 
-def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, pulse=None, max_step="2p"):
+def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, max_step="2p"):
     """Everything of the staircase deck below the corner's header, cells and parents.
 
     `clocks` and `codes` are the bench phases and the ladder's code sources as the lane makes
@@ -148,7 +141,7 @@ def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, p
             lines += stimulus_sources(separate_points(levels[k], k, phase0, quiet), str(k))
             lines.append(f"xth{k} thp{k} thn{k} cap{k} cmosb{k} hp{k} hn{k} vdd 0 track_hold")
     else:
-        lines += stimulus_sources(stimulus_points(levels, phase0, quiet, pulse))
+        lines += stimulus_sources(stimulus_points(levels, phase0, quiet))
         lines += [f"xth{k} thp thn cap{k} cmosb{k} hp{k} hn{k} vdd 0 track_hold" for k in range(mismatch.SUBADCS)]
     lines += ["", codes, f"xladder code0 code1 code2 code3 code4 code5 {ports} vref_cm vbn vbp vdd 0 ladder", ""]
     for k in range(mismatch.SUBADCS):

@@ -17,7 +17,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import receiver  # noqa: E402
 import staircase  # noqa: E402
-import thresholds_sampled  # noqa: E402
 from vibrad import measure, mismatch, spice  # noqa: E402
 
 TARGET_FS = 0.4            # at the T/H input
@@ -140,7 +139,7 @@ def draw_run(setup, name, code, taps):
 def sequence_run(setup, code, taps, drawn):
     """Full scale, then AIM beyond each threshold, through the T/Hs on the shared ladder, draw A."""
     held_gain = np.mean([np.polyfit(drawn["levels"][k], drawn["held"][k], 1)[0] for k in range(mismatch.SUBADCS)])
-    full_scale = 4 * thresholds_sampled.nominal_lsb(drawn["thresholds"]) / held_gain
+    full_scale = 4 * nominal_lsb(drawn["thresholds"]) / held_gain
     levels, cases = sequence_levels(drawn["thresholds"], drawn["held"], drawn["levels"], full_scale)
     seconds, t, data = run(setup, "sequence", f"full scale then 2 mV at code {code}, draw A",
                            code, drawn["offsets"], taps, levels)
@@ -166,12 +165,26 @@ def sequence_run(setup, code, taps, drawn):
 
 # FIGURES
 
+def nominal_lsb(thresholds):
+    thresholds = np.asarray(thresholds)
+    lsb = float(np.mean(thresholds[:, -1] - thresholds[:, 0]) / (mismatch.THRESHOLDS - 1))
+    if not lsb > 0:
+        raise spice.SpiceError(f"nominal thresholds {thresholds} do not rise")
+    return lsb
+
+
+def worst_dnl(thresholds, lsb):
+    """Largest |DNL| in LSB, [sub-ADC][threshold] thresholds, with where it falls."""
+    shift = np.asarray(thresholds) - (np.arange(mismatch.THRESHOLDS) - 3) * lsb
+    return mismatch.worst_dnl(shift, lsb)
+
+
 def draw_figures(drawn, taps):
     """DNL against the draw's own mean step, the thresholds' offsets from (j - 3) LSB, and the
     coupling ratio that best maps the taps and the draw's shifts onto the thresholds."""
     thresholds = drawn["thresholds"]
-    lsb = thresholds_sampled.nominal_lsb(thresholds)
-    value, k, j = thresholds_sampled.worst_dnl(thresholds, lsb)
+    lsb = nominal_lsb(thresholds)
+    value, k, j = worst_dnl(thresholds, lsb)
     offsets = thresholds - (np.arange(mismatch.THRESHOLDS) - 3) * lsb
     gates = tap_levels(taps) + mismatch.signed_shift(drawn["offsets"])
     coupling = float(np.sum(gates * thresholds) / np.sum(thresholds ** 2))

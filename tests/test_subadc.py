@@ -7,8 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import subadc  # noqa: E402
-from vibrad import mismatch  # noqa: E402
+from vibrad import mismatch, spice  # noqa: E402
 
+LSB = 0.05
 TAP_LSB = 0.044
 TAPS = {**{f"rp{j}": 0.45 + (j - 3) * TAP_LSB / 2 for j in range(7)},
         **{f"rn{j}": 0.45 - (j - 3) * TAP_LSB / 2 for j in range(7)}}
@@ -61,6 +62,28 @@ def test_figures_recover_the_coupling_and_the_draws_dnl():
     assert figures["lsb"] == pytest.approx(lsb)
     assert figures["dnl"] == pytest.approx(np.abs(steps).max())
     assert steps[figures["where"]] == pytest.approx(np.sign(steps[figures["where"]]) * figures["dnl"])
+
+
+# LSB AND DNL
+def test_nominal_lsb_from_the_end_thresholds():
+    thresholds = np.tile((np.arange(7) - 3) * LSB, (4, 1))
+    thresholds[2] *= 1.1
+    assert subadc.nominal_lsb(thresholds) == pytest.approx(LSB * (3 + 1.1) / 4)
+
+
+def test_nominal_lsb_rejects_falling_thresholds():
+    with pytest.raises(spice.SpiceError):
+        subadc.nominal_lsb(-np.tile((np.arange(7) - 3) * LSB, (4, 1)))
+
+
+@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
+def test_worst_dnl_picks_the_larger_step_error(first, second):
+    thresholds = np.tile((np.arange(7) - 3) * LSB, (4, 1))
+    thresholds[first, 4] += 0.2 * LSB
+    thresholds[second, 2] -= 0.3 * LSB
+    value, k, j = subadc.worst_dnl(thresholds, LSB)
+    assert value == pytest.approx(-0.3)
+    assert (k, j) == (second, 1)
 
 
 # SEQUENCE

@@ -7,12 +7,12 @@ SEEDS = {"A": 11, "B": 23, "C": 37}
 SUBADCS = 4
 THRESHOLDS = 7
 PAIRS = ("in",)             # the slice's preamp: one input pair, its reference sampled on its gates
-TWO_PAIRS = ("in", "ref")   # the first preamp, kept for the record benches of its input structure
+TWO_PAIRS = ("in", "ref")   # the first preamp, whose recorded draws the DNL row's failure note cites
 
 # Threshold shift per volt of delvtrand on each pair, referred to the pair's gates. dvt_in sits
 # on the device whose gate follows inp; in the two-pair preamp dvt_ref sits on the refn device
 # of the inn/refn pair. A positive value of either lowers the comparator's threshold, as the
-# DC and clocked thresholds benches measure through the preamp.
+# thresholds benches measured through both preamps (last at commit 773e994).
 WEIGHTS = {"in": -1.0, "ref": -1.0}
 
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import staircase  # noqa: E402
-import thresholds_sampled as bench  # noqa: E402
+from staircase import PERIOD, UI  # noqa: E402
 from vibrad import spice  # noqa: E402
 
 LSB = 0.05
@@ -48,40 +48,18 @@ def test_trip_rejects_unmatched_inputs():
         staircase.trip(LEVELS, LEVELS[:-1])
 
 
-# LSB AND DNL
-def test_nominal_lsb_from_the_end_thresholds():
-    thresholds = np.tile((np.arange(7) - 3) * LSB, (4, 1))
-    thresholds[2] *= 1.1
-    assert bench.nominal_lsb(thresholds) == pytest.approx(LSB * (3 + 1.1) / 4)
-
-
-def test_nominal_lsb_rejects_falling_thresholds():
-    with pytest.raises(spice.SpiceError):
-        bench.nominal_lsb(-np.tile((np.arange(7) - 3) * LSB, (4, 1)))
-
-
-@pytest.mark.parametrize("first, second", [(0, 1), (1, 0)])
-def test_worst_dnl_picks_the_larger_step_error(first, second):
-    thresholds = np.tile((np.arange(7) - 3) * LSB, (4, 1))
-    thresholds[first, 4] += 0.2 * LSB
-    thresholds[second, 2] -= 0.3 * LSB
-    value, k, j = bench.worst_dnl(thresholds, LSB)
-    assert value == pytest.approx(-0.3)
-    assert (k, j) == (second, 1)
-
-
 # CLOCK INSTANTS
 def clocks(vdd=0.7):
     """Two CMOS phases one UI apart and the later phase's latch clock, with 10 ps edges."""
     t = np.arange(0, 3e-9, 1e-12)
 
     def square(delay, high, low):
-        phase = (t - delay) % bench.PERIOD
-        return np.where(phase < bench.PERIOD / 2, high, low)
+        phase = (t - delay) % PERIOD
+        return np.where(phase < PERIOD / 2, high, low)
 
     kernel = np.ones(10) / 10
     smooth = [np.convolve(square(d, h, l), kernel, mode="same") for d, h, l in
-              ((0.1e-9, vdd, 0.0), (0.1e-9 + bench.UI, vdd, 0.0), (0.1e-9 + bench.UI, 0.2, -0.2))]
+              ((0.1e-9, vdd, 0.0), (0.1e-9 + UI, vdd, 0.0), (0.1e-9 + UI, 0.2, -0.2))]
     data = {"v(cap0)": smooth[0], "v(cap1)": smooth[1], "v(lckp1)": smooth[2] / 2 + 0.45,
             "v(lckn1)": -smooth[2] / 2 + 0.45}
     return t, data
@@ -92,33 +70,15 @@ def test_instants_pair_each_sample_with_its_window_and_latch_edge():
     found = staircase.instants(t, data, 0, 0.7, 0.5e-9)
     assert len(found) >= 4
     start, end, sample, edge = found[1]
-    assert sample - end == pytest.approx(bench.PERIOD / 2, abs=2e-12)
-    assert end - start == pytest.approx(bench.UI, abs=2e-12)
-    assert edge - sample == pytest.approx(bench.UI, abs=2e-12)
+    assert sample - end == pytest.approx(PERIOD / 2, abs=2e-12)
+    assert end - start == pytest.approx(UI, abs=2e-12)
+    assert edge - sample == pytest.approx(UI, abs=2e-12)
 
 
 def test_instants_find_no_latch_edge_on_a_swapped_latch_clock():
     t, data = clocks()
     data["v(lckp1)"], data["v(lckn1)"] = data["v(lckn1)"], data["v(lckp1)"]
     assert len(staircase.instants(t, data, 0, 0.7, 0.5e-9)) == 0
-
-
-# TAP KICK
-def tap_waves(kicks):
-    t = np.arange(0, 1e-9, 1e-12)
-    data = {f"v({side}{j})": np.full_like(t, 0.45) for side in ("rp", "rn") for j in range(7)}
-    for (name, start, size) in kicks:
-        after = t >= start
-        data[name] = data[name] + after * size * np.exp(-(t - start) / 20e-12 * after)
-    return t, data
-
-
-@pytest.mark.parametrize("first, second", [("v(rp2)", "v(rn5)"), ("v(rn5)", "v(rp2)")])
-def test_tap_kick_takes_the_worst_port(first, second):
-    t, data = tap_waves([(first, 0.2e-9, 1e-3), (second, 0.6e-9, -3e-3)])
-    peak, left = bench.tap_kick(t, data, [(0.2e-9, 0.325e-9), (0.6e-9, 0.725e-9)])
-    assert peak == pytest.approx(3e-3, rel=0.02)
-    assert left == pytest.approx(3e-3 * np.exp(-(125e-12 - bench.RESET_READ) / 20e-12), rel=0.05)
 
 
 # TABLE
@@ -141,66 +101,6 @@ def test_read_table_rejects_a_missing_file(tmp_path):
         spice.read_table(tmp_path / "none.txt", ["a"])
 
 
-# T/H RESTART
-def restart_waves(gain, kick):
-    t = np.arange(0, 2e-9, 1e-12)
-    level = np.where(t < 1e-9, 0.15, -0.2)
-    end = 0.4e-9
-    bump = (t >= end) * kick * np.exp(-(t - end) / 50e-12 * (t >= end))
-    data = {"v(hp0)": gain * level / 2, "v(hn0)": -gain * level / 2,
-            "v(thp)": level / 2, "v(thn)": -level / 2, "v(ctp)": 0.45 - bump / 2, "v(ctn)": 0.45 + bump / 2}
-    found = [(end - 125e-12, end, end + 250e-12, end + 364e-12),
-             (end + 375e-12, end + 500e-12, end + 750e-12, end + 864e-12)]
-    return t, data, found
-
-
-def test_restart_gives_the_th_gain_and_the_kick_per_volt():
-    t, data, found = restart_waves(0.95, 0.03)
-    low, high, peak, left = bench.restart(t, data, 0, found)
-    assert low == pytest.approx(0.95) and high == pytest.approx(0.95)
-    assert peak == pytest.approx(0.03 / 0.15, rel=0.02)
-    assert left == pytest.approx(0.03 / 0.15 * np.exp(-120e-12 / 50e-12), rel=0.05)
-
-
-def test_restart_rejects_a_run_without_large_levels():
-    t, data, found = restart_waves(0.95, 0.03)
-    for name in ("v(thp)", "v(thn)"):
-        data[name] = data[name] * 0.1
-    with pytest.raises(spice.SpiceError):
-        bench.restart(t, data, 0, found)
-
-
-# STATIC RUN
-LOG = """reset_left = 3e-06
-leak_p = -1.6e-09
-leak_n = -1.5e-09
-gate_capacitance = 2.0e-14
-load_track = 3.9e-15
-load_pair = 4.0e-16
-reset_noise = 0.0014
-tap_noise = 0.0015
-"""
-
-
-def test_static_figures_refer_noise_and_leakage_to_the_input():
-    found = bench.static_figures(LOG, 0.9, 25.0)
-    expected = np.sqrt(2 * 1.380649e-23 * 298.15 / 2e-14) / 0.9 * 1e3
-    assert found["reset_noise_mv"] == pytest.approx(expected)
-    assert found["leakage_mv"] == pytest.approx(0.1e-9 * bench.FLOATING / 2e-14 / 0.9 * 1e3)
-    assert found["tap_noise_mv"] == pytest.approx(np.sqrt(0.0015 ** 2 - 0.0014 ** 2) / 0.9 * 1e3)
-    assert found["load_track_ff"] == pytest.approx(3.9)
-
-
-def test_static_figures_reject_a_missing_line():
-    with pytest.raises(spice.SpiceError):
-        bench.static_figures(LOG.replace("tap_noise", "tap"), 0.9, 25.0)
-
-
-def test_static_figures_reject_a_negative_capacitance():
-    with pytest.raises(spice.SpiceError):
-        bench.static_figures(LOG.replace("gate_capacitance = 2.0e-14", "gate_capacitance = -2.0e-14"), 0.9, 25.0)
-
-
 # CAPTURED DECISIONS
 STAIR = np.array([-0.19, -0.12, -0.07, -0.02, 0.005, 0.03, 0.08, 0.13, 0.17])
 TRIPS = (np.arange(7) - 3) * LSB + 0.004
@@ -209,21 +109,21 @@ TRIPS = (np.arange(7) - 3) * LSB + 0.004
 def staircase_record(flip=(), invert=False, stop=None, vdd=0.7):
     """Sub-ADC 0 on STAIR: clocks as in clocks(), preamp outputs 2.5 (held - trip), and each
     decision on d0_<j> from 400 ps after its latch edge to 400 ps after the next one."""
-    stop = stop or 0.1e-9 + (len(STAIR) + 3) * bench.PERIOD
+    stop = stop or 0.1e-9 + (len(STAIR) + 3) * PERIOD
     t = np.arange(0, stop, 1e-12)
     kernel = np.ones(10) / 10
 
     def square(delay, high, low):
-        return np.convolve(np.where((t - delay) % bench.PERIOD < bench.PERIOD / 2, high, low), kernel, mode="same")
+        return np.convolve(np.where((t - delay) % PERIOD < PERIOD / 2, high, low), kernel, mode="same")
 
-    latch = square(0.1e-9 + bench.UI, 0.2, -0.2)
-    data = {"v(cap0)": square(0.1e-9, vdd, 0.0), "v(cap1)": square(0.1e-9 + bench.UI, vdd, 0.0),
+    latch = square(0.1e-9 + UI, 0.2, -0.2)
+    data = {"v(cap0)": square(0.1e-9, vdd, 0.0), "v(cap1)": square(0.1e-9 + UI, vdd, 0.0),
             "v(lckp1)": latch / 2 + 0.45, "v(lckn1)": -latch / 2 + 0.45}
-    samples = 0.35e-9 + bench.PERIOD * (1 + np.arange(len(STAIR)))
-    index = np.clip(np.floor((t - samples[0] + 0.1e-9) / bench.PERIOD).astype(int), 0, len(STAIR) - 1)
+    samples = 0.35e-9 + PERIOD * (1 + np.arange(len(STAIR)))
+    index = np.clip(np.floor((t - samples[0] + 0.1e-9) / PERIOD).astype(int), 0, len(STAIR) - 1)
     held = STAIR[index]
     data["v(hp0)"], data["v(hn0)"] = held / 2, -held / 2
-    decided = np.clip(np.floor((t - samples[0] - bench.UI - 400e-12) / bench.PERIOD).astype(int), -1, len(STAIR) - 1)
+    decided = np.clip(np.floor((t - samples[0] - UI - 400e-12) / PERIOD).astype(int), -1, len(STAIR) - 1)
     for j, trip in enumerate(TRIPS):
         output = 2.5 * (held - trip)
         data[f"v(xadc0.xc{j}.pre_p)"], data[f"v(xadc0.xc{j}.pre_n)"] = output / 2, -output / 2
@@ -234,7 +134,7 @@ def staircase_record(flip=(), invert=False, stop=None, vdd=0.7):
         if invert:
             bits = ~bits
         data[f"v(d0_{j})"] = np.where(decided >= 0, vdd * bits[np.maximum(decided, 0)], 0.0)
-    return t, data, samples[0] - bench.UI / 2
+    return t, data, samples[0] - UI / 2
 
 
 def test_thresholds_and_captured_decisions_of_a_clean_record():
@@ -263,7 +163,7 @@ def test_a_decision_inside_the_overdrive_is_not_counted():
 
 
 def test_a_run_that_ends_before_the_last_capture_fails():
-    t, data, first = staircase_record(stop=0.1e-9 + (len(STAIR) + 1.6) * bench.PERIOD)
+    t, data, first = staircase_record(stop=0.1e-9 + (len(STAIR) + 1.6) * PERIOD)
     with pytest.raises(spice.SpiceError):
         staircase.sub_adc_thresholds(t, data, 0, 0.7, first, len(STAIR))
 

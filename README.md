@@ -165,9 +165,9 @@ make layout-plot    # the routed logic, doc/plots/logic_layout.png
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one subcircuit a file: the nine leaf cells, the parents `comparator`, `subadc` and `slice`, and the first two-pair preamp (`preamp_pairs`) and the differential-difference prototype (`preamp_dd`), which only the record benches of the comparator's input structure use |
+| `circuits/` | one subcircuit a file: the nine leaf cells and the parents `comparator`, `subadc` and `slice`. The first two-pair preamp (`preamp_pairs`) and the differential-difference prototype (`preamp_dd`) left the tree once the sub-ADC bench signed the DNL row, and last stood at commit 773e994 |
 | `rtl/` | the logic, `vibrad_rx_logic`, one SystemVerilog module a file (`doc/logic.md`) |
-| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they, the sub-ADC bench (`subadc.py`) and the input-structure bench share (`staircase.py`), the logic bench (`logic.py`, `logic/`), the drift ramp (`ramp.py`), the flow bench (`flow.py`), block benches, the channel and its generator, the comparator's draws (`draws.sp`, from `draws_gen.py`), the DNL odds (`dnl_odds.py`) and the crossed corners' configuration (`crossed_corners.toml`). The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp) |
+| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they and the sub-ADC bench (`subadc.py`) share (`staircase.py`), the logic bench (`logic.py`, `logic/`), the drift ramp (`ramp.py`), the flow bench (`flow.py`), block benches, the channel and its generator, the comparator's draws (`draws.sp`, from `draws_gen.py`), the DNL odds (`dnl_odds.py`) and the crossed corners' configuration (`crossed_corners.toml`). The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp). The record benches of the comparator's input structure (`thresholds.py`, `thresholds_dd.py`, `thresholds_sampled.py`, `preamp_headroom.py`) left with the two prototypes and last stood at commit 773e994 |
 | `vibrad/` | ngspice runs, measurement code, the peak-distortion model (`doc/model.md`), the RTL's training in Icarus, the DFE decision, the channel model, mismatch draws |
 | `flow/` | the OpenROAD flow's configuration and constraints for the logic on ASAP7 |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |

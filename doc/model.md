@@ -15,7 +15,7 @@ All runs take the corner's header and cells from sign-off, one ngspice thread ea
 | `thresholds` | four clock buffers, T/Hs and sub-ADCs on the ladder at code 31 and the bias, no mismatch; a staircase of 14 levels added at the CTLE's outputs, one a period after one period of lead-in, with no quiet period: 1.08 and 1.36 times each outer tap, which brackets a threshold at its tap over the coupling ratio (0.87 to 0.91) and the T/H's gain on the staircase (0.86 to 0.99), and ±10 mV for the middle one, at a 5 ps step, and 6 UI after the last level so that its decisions are captured (`benches/staircase.py`) | each comparator's threshold at the ADC input and its preamp's gain, from the two levels around the zero of its preamp output read 25 ps before its master latches; the captured decisions that disagree with them |
 | `sampler` | the slice with draw A, a 1.37 GHz sine at the pads for 2.6 ns | each phase's CMOS clock delay and skew to the latch clock, the T/H's gain, aperture and pedestal |
 
-The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The preamp samples its reference onto its gates, so a threshold exists only while the clocks run, and the thresholds run is clocked as the slice is. A draw's thresholds are not simulated: the offset moves the pair's trip point at its gates, which carry the held input times the coupling ratio k_j = tap_j / threshold_j, so a draw moves threshold j by -dvt / k_j (k_3, whose tap is near zero, is the mean of the others). The thresholds bench of the input structure (`thresholds_sampled`) simulates draws A to C and finds this equation within 0.11 to 0.52 mV of them over the five corners (transistors, runs of 2026-12-20 on the T/H's earlier sizing). The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
+The thresholds are where each preamp's output crosses zero, so the latches' own offsets are left out, as the specification's mismatch leaves them out. The preamp samples its reference onto its gates, so a threshold exists only while the clocks run, and the thresholds run is clocked as the slice is. A draw's thresholds are not simulated: the offset moves the pair's trip point at its gates, which carry the held input times the coupling ratio k_j = tap_j / threshold_j, so a draw moves threshold j by -dvt / k_j (k_3, whose tap is near zero, is the mean of the others). The thresholds bench of the input structure (`thresholds_sampled`) simulated draws A to C and found this equation within 0.11 to 0.52 mV of them over the five corners (transistors, runs of 2026-12-20 on the T/H's earlier sizing). That bench left the tree once the sub-ADC bench signed the DNL row, and it last stood at commit 773e994. The sampler fits every held value (T/H k at its comparators' sampling edge) to the next T/H's tracking output, `held = g v(t_k + a) + p`, over the phase's CMOS falling edges.
 
 The front-end runs without clocks (`level`, the pulse runs and the sampler's reference) find their operating points by source stepping alone. Gmin stepping took four times as long there and often failed before source stepping took over. The `ladder` sweep keeps gmin stepping, because with the constant-density bias source stepping alone ground on for minutes at one code at tt, and the clocked runs keep it too, which is as fast there.
 
@@ -36,7 +36,7 @@ The clocked runs step at 5 ps or less all through, so their CPU follows the simu
 | `level` | 22 | 4 | 7 | 4 | 9 | 3 |
 | `cpu_s` | 802 | 454 | 589 | 400 | about 620 | 373 |
 
-"Before" is commit 037c980 and "after" commit 34c2c8b, both `signoff sim signoff/vibrad.toml model --corner C`. The ff_hot run before ended in the thresholds analysis, so its total is the sum of its runs and the training. The staircase now has no quiet period, which moves no threshold by more than 0.06 mV at tt (below). It keeps its lead-in, without which the lowest threshold moved by 0.3 mV. T/Hs 0 and 1 return to track before the level steps, and the gates keep about 0.5 % of the level they restart on (`restart_memory` of the thresholds bench), so the first level must be held a period before it is read.
+"Before" is commit 037c980 and "after" commit 34c2c8b, both `signoff sim signoff/vibrad.toml model --corner C`. The ff_hot run before ended in the thresholds analysis, so its total is the sum of its runs and the training. The staircase now has no quiet period, which moves no threshold by more than 0.06 mV at tt (below). It keeps its lead-in, without which the lowest threshold moved by 0.3 mV. T/Hs 0 and 1 return to track before the level steps, and the gates keep about 0.5 % of the level they restart on (`restart_memory` of the thresholds bench of the input structure, which last stood at commit 773e994), so the first level must be held a period before it is read.
 
 In a second round the bench runs the ladder's codes 31 and 63 alone first (`ladder_reference`), whose taps and `vcm_in` start the other runs, and the 64 codes beside them, so the ladder no longer holds up the staircase. The staircase has no quiet period, and the decks save only the vectors that they write. Each run's log ends with ngspice's resource summary, which splits its time into operating point and transient. Model bench at tt, `signoff sim signoff/vibrad.toml model --corner tt`, before on commit 206128a with the summary added to each deck by hand, and after on commit 66ae570, with the operating point's Newton iterations and the transient's time points:
 

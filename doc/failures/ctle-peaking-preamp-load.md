@@ -2,7 +2,7 @@
 
 ## What failed
 
-The CTLE bench loaded each T/H output with 4 fF for the seven comparator inputs, the two-pair preamp's gates. The one-pair preamp loads each hold node with 3.7 to 4.3 fF a comparator while its T/H tracks (the thresholds bench of the input structure), 28 fF for seven. In the clean-clone CI run on the one-pair preamp the bench still carried 4 fF and gave 7.39 dB of peaking at ss_hot, a figure for a load the slice no longer has. With 28 fF on each output and all four T/Hs held in track, as the bench had them, the peaking at ss_hot is 4.74 dB, against the specification's 5.5 dB (runs of 2026-12-20, `signoff sim signoff/vibrad.toml ctle --corner ss_hot`).
+The CTLE bench loaded each T/H output with 4 fF for the seven comparator inputs, the two-pair preamp's gates. The one-pair preamp loads each hold node with 3.7 to 4.3 fF a comparator while its T/H tracks (the thresholds bench of the input structure, which last stood at commit 773e994), 28 fF for seven. In the clean-clone CI run on the one-pair preamp the bench still carried 4 fF and gave 7.39 dB of peaking at ss_hot, a figure for a load the slice no longer has. With 28 fF on each output and all four T/Hs held in track, as the bench had them, the peaking at ss_hot is 4.74 dB, against the specification's 5.5 dB (runs of 2026-12-20, `signoff sim signoff/vibrad.toml ctle --corner ss_hot`).
 
 ## Cause
 

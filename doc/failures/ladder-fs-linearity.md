@@ -41,7 +41,7 @@ Each reference drain now has a series RC of 70 kohm and 100 fF to its end tap, w
 
 ## Convergence
 
-The loops' operating point did not converge at ff_cold at some codes (ngspice names `xbias.ncm`). With `.options rshunt=1e9` and the default solver, a DC sweep of all 64 codes converges at ff_cold, so the ladder and thresholds benches carry that option. Under KLU with the same shunt, three codes still fail. The lane's own ladder sweep has neither option, and it stops at ff_cold with this ladder. With the shunt added to that sweep (a trial edit of the lane bench, not kept), the sweep passes but the whole slice's operating point then fails at ff_cold (trouble on `ckip`), where the lane ran before this change. The lane at tt ran with the first version of this ladder: 0 errors in 127 bits, no window errors, 1.86 pJ/bit, with both wire loads. Until the lane starts from a defined state, this ladder costs the lane its ff_cold run. The lane was not run on the present ladder.
+The loops' operating point did not converge at ff_cold at some codes (ngspice names `xbias.ncm`). With `.options rshunt=1e9` and the default solver, a DC sweep of all 64 codes converges at ff_cold, so the ladder bench carries that option, as the DC thresholds bench did until it left the tree (it last stood at commit 773e994). Under KLU with the same shunt, three codes still fail. The lane's own ladder sweep has neither option, and it stops at ff_cold with this ladder. With the shunt added to that sweep (a trial edit of the lane bench, not kept), the sweep passes but the whole slice's operating point then fails at ff_cold (trouble on `ckip`), where the lane ran before this change. The lane at tt ran with the first version of this ladder: 0 errors in 127 bits, no window errors, 1.86 pJ/bit, with both wire loads. Until the lane starts from a defined state, this ladder costs the lane its ff_cold run. The lane was not run on the present ladder.
 
 ## Result
 

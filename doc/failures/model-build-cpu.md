@@ -50,7 +50,7 @@ Model bench, `signoff sim signoff/vibrad.toml model --corner C`, commits 037c980
 | skews, phases 0 to 3 (ps) | -10.27, -9.77, -11.33, -11.78 | -10.16, -9.64, -11.34, -11.88 | -13.79, -13.36, -14.50, -14.94 | -13.71, -13.27, -14.51, -15.02 | -9.47, -8.79, -10.57, -11.12 | -9.39, -8.62, -10.62, -11.30 |
 | ladder_linearity_pct | 0.34 | 0.34 | 0.50 | 0.51 | 0.75 | 0.75 |
 
-The thresholds moved by at most 0.15, 0.15 and 0.16 mV at the three corners, about what the 5 ps step itself costs against 2 ps (0.14 mV at tt). The largest moves are on sub-ADCs 0 and 1, whose T/Hs return to track before the level steps. Their gates keep about 0.5 % of the level they restart on (`restart_memory` of the thresholds bench), and the outer levels now step by 42 mV where they stepped by 20. The systematic error follows them. `preamp_gain_min` is now the slope over 0.28 of a tap instead of 0.13, so it reads 1.9 to 3.4 % higher, and no row reads it.
+The thresholds moved by at most 0.15, 0.15 and 0.16 mV at the three corners, about what the 5 ps step itself costs against 2 ps (0.14 mV at tt). The largest moves are on sub-ADCs 0 and 1, whose T/Hs return to track before the level steps. Their gates keep about 0.5 % of the level they restart on (`restart_memory` of the thresholds bench of the input structure, which last stood at commit 773e994), and the outer levels now step by 42 mV where they stepped by 20. The systematic error follows them. `preamp_gain_min` is now the slope over 0.28 of a tap instead of 0.13, so it reads 1.9 to 3.4 % higher, and no row reads it.
 
 At ff_hot the phase search's margin is flat within 0.1 mV between 2192 and 2196 ps, where the stand-in changes code, so the 0.1 mV change in the offsets moved the chosen phase by 4 ps, the trained code from 12 to 13 and the timing margin from 0.195 to 0.234 UI. At the same phase the two models agree: at 2192 ps the model after gives 49.30 mV and 0.195 UI, and at 2196 ps the model before gives 48.71 mV and 0.233 UI (both recomputed from the runs above, with the RTL's training at that phase).
 

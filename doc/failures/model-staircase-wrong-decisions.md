@@ -6,4 +6,4 @@ The count now takes the latches' captured decisions. Each comparator output d<k>
 
 On the model bench's staircase (14 levels, no mismatch) the count is 0 of 392 decisions at tt and ff_hot and 0 of 391 at ss_hot, where one sample lies within 2 mV of its threshold. Read at the capture edge one period early, the same tt record gives 44, the previous level's decisions. The tests build a record of one sub-ADC in which one captured decision is flipped (count 1), every decision is inverted (count 62, every decided sample) and a decision 1 mV from its threshold is flipped (count 0).
 
-The thresholds bench of the input structure reads the same count from its 31-level staircase. At tt after the change (`signoff sim signoff/vibrad.toml thresholds_sampled --corner tt`, commit 34c2c8b, two runs at a time) it gave 0 wrong decisions, code 27, and a DNL of 0.3816, 0.3453 and 0.3422 LSB for draws A, B and C, against 0.382, 0.345 and 0.342 LSB in the earlier runs at tt (failure note "Preamp: the fixed draws fail the DNL row", second sizing), in 3594 CPU-seconds.
+The thresholds bench of the input structure reads the same count from its 31-level staircase. At tt after the change (`signoff sim signoff/vibrad.toml thresholds_sampled --corner tt`, commit 34c2c8b, two runs at a time) it gave 0 wrong decisions, code 27, and a DNL of 0.3816, 0.3453 and 0.3422 LSB for draws A, B and C, against 0.382, 0.345 and 0.342 LSB in the earlier runs at tt (failure note "Preamp: the fixed draws fail the DNL row", second sizing), in 3594 CPU-seconds. That bench left the tree once the sub-ADC bench signed the DNL row, and it last stood at commit 773e994. The sub-ADC bench reads the count the same way (`staircase_wrong`, 0 at tt in the clean-clone CI run of commit 785d548).

@@ -121,13 +121,24 @@ Second sizing, thresholds bench at every corner (`signoff sim signoff/vibrad.tom
 
 ### Into the slice
 
-The structure held at every corner, so it replaced the two-pair preamp. `circuits/preamp.sp` is now the one-pair preamp (the two-pair one is `circuits/preamp_pairs.sp`, kept for the record benches above), and `comparator`, `subadc` and `slice` carry phase k's CMOS clock pair to the preamps of sub-ADC k, so each clock buffer drives seven more reset gates. Each comparator carries one draw, filled one value a comparator in the usual order (`vibrad.mismatch.PAIRS`).
+The structure held at every corner, so it replaced the two-pair preamp. `circuits/preamp.sp` is now the one-pair preamp (the two-pair one became `circuits/preamp_pairs.sp` for the record benches above, section Out of the tree), and `comparator`, `subadc` and `slice` carry phase k's CMOS clock pair to the preamps of sub-ADC k, so each clock buffer drives seven more reset gates. Each comparator carries one draw, filled one value a comparator in the usual order (`vibrad.mismatch.PAIRS`).
 
 Two parts of the model changed with it:
 
-- A threshold exists only while the clocks run, so the model's thresholds come from a clocked staircase (`benches/staircase.py`, shared with the thresholds bench): four clock buffers, T/Hs and sub-ADCs on the ladder at code 31, 20 levels, three about each outer threshold and two about the middle one. The first placing, two levels 12 mV either side of each tap over 0.88, missed the top threshold at ss_hot and with doubled wire at tt: the T/H, which now starts every track from zero, holds only 0.87 to 0.91 of a level at ss_hot, so the highest level fell 5 mV short of the top threshold. A draw's thresholds are the nominal ones moved by the offset over the coupling ratio, as in the table.
+- A threshold exists only while the clocks run, so the model's thresholds come from a clocked staircase (`benches/staircase.py`, shared then with the thresholds bench and now with the sub-ADC bench): four clock buffers, T/Hs and sub-ADCs on the ladder at code 31, 20 levels, three about each outer threshold and two about the middle one. The first placing, two levels 12 mV either side of each tap over 0.88, missed the top threshold at ss_hot and with doubled wire at tt: the T/H, which now starts every track from zero, holds only 0.87 to 0.91 of a level at ss_hot, so the highest level fell 5 mV short of the top threshold. A draw's thresholds are the nominal ones moved by the offset over the coupling ratio, as in the table.
 - The T/H fit took T/H k+1's tracking output as its reference. The preamps now short each hold node before its track, so that T/H starts from zero and is no longer a tracking reference: the first lane run at tt gave an agreement of 17.7 % and 11.4 mV rms between the held voltages and the model. The fit now takes a tracking T/H in the front end of the pulse runs, on the same sine.
 
 ### Status
 
 The structure is in the slice. The DNL row itself stays listed until the sub-ADC bench (four sub-ADCs behind their T/Hs on the shared ladder at 400 mVppd, draws A to C) is built; the lane, latch and comparator runs on the new preamp are in the README's results.
+
+## Out of the tree
+
+The sub-ADC bench (`benches/subadc.py`, [[bench]] `subadc`) now signs the DNL row, so the prototypes and the record benches of this note left the tree. They last stood at commit 773e994:
+
+- the two-pair preamp `circuits/preamp_pairs.sp` (cell `preamp_pairs`) and the differential-difference prototype `circuits/preamp_dd.sp` (cell `preamp_dd`)
+- the DC thresholds bench `benches/thresholds.py` ([[bench]] `thresholds`) and its differential-difference variant `benches/thresholds_dd.py` ([[bench]] `thresholds_dd`)
+- the ladder window bench `benches/preamp_headroom.py` ([[bench]] `preamp_headroom`)
+- the clocked thresholds bench of the sampled reference `benches/thresholds_sampled.py` ([[bench]] `thresholds_sampled`)
+
+The figures above are the records of those runs and were not repeated. The LSB and DNL arithmetic that the sub-ADC bench took from the clocked thresholds bench moved into the sub-ADC bench unchanged.

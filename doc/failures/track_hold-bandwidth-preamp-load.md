@@ -6,7 +6,7 @@ With the one-pair preamp in the slice, the model's margin at ss_hot fell from 72
 
 ## Cause
 
-Each preamp loads its T/H's hold nodes with its 2 fF bottom plate and its 20 fF coupling capacitor in series with the rest of the gate node, 3.7 to 4.3 fF a side while the T/H tracks (the thresholds bench of the input structure), against 0.4 fF for the two-pair preamp's gates. Seven of them added 28 fF to the 15 fF hold capacitor. The T/H bench (`benches/track_hold.sp`, seven preamps in their track state on each output, 150 ohm source) gave a track bandwidth of 2.36 GHz at ss_hot with the 8-fin switch and 15 fF.
+Each preamp loads its T/H's hold nodes with its 2 fF bottom plate and its 20 fF coupling capacitor in series with the rest of the gate node, 3.7 to 4.3 fF a side while the T/H tracks (the thresholds bench of the input structure, which last stood at commit 773e994), against 0.4 fF for the two-pair preamp's gates. Seven of them added 28 fF to the 15 fF hold capacitor. The T/H bench (`benches/track_hold.sp`, seven preamps in their track state on each output, 150 ohm source) gave a track bandwidth of 2.36 GHz at ss_hot with the 8-fin switch and 15 fF.
 
 ## Fix
 
