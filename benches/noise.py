@@ -349,16 +349,16 @@ def noise_run(setup, clocks):
     return setup.run("noise", "front end and comparator noise", "\n".join(body), parents=True)
 
 
-# MAIN
+# FIGURES
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--folder")
-    args = parser.parse_args(argv)
-    setup = receiver.Setup(argparse.Namespace(bench="noise", corner=args.corner, folder=args.folder,
-                                              channel=None))
-    started = time.time()
+# printed to three decimals unless listed
+DIGITS = {"th_gain": 4, "latch_clock_high_v": 4, "latch_clock_low_v": 4, "coupling_min": 4, "coupling_max": 4,
+          "gate_cap_ff": 2, "short_cap_ff": 2}
+
+
+def figures(setup):
+    """The noise runs in the setup's folder and the bench's figures, in mV, fF and plain ratios,
+    in print order. The model bench calls this too, on its own setup and folder."""
     params, temperature = header_params(setup.header)
     coupling_cap = capacitance_on(setup.cells, "preamp", "inp", params, other="gate_p")
     # While the preamps reset, their gates sit on the taps and the short holds the hold nodes
@@ -371,17 +371,15 @@ def main(argv=None):
     log = noise_run(setup, clocks)
     found = spice.measures(log)
     gain = clocks["gain"]
-    print(f"th_gain = {gain:.4f}")
-    print(f"latch_clock_high_v = {clocks['latch_high']:.4f}")
-    print(f"latch_clock_low_v = {clocks['latch_low']:.4f}")
+    result = {"th_gain": gain, "latch_clock_high_v": clocks["latch_high"], "latch_clock_low_v": clocks["latch_low"]}
 
     # front end at the hold node
     devices, hold = device_noise(*read_raw(setup.folder / "noise" / "hold.raw"))
     blocks = by_block(devices)
     front = gain * hold
     for block, value in sorted(blocks.items()):
-        print(f"{block}_mv = {1e3 * gain * value:.3f}")
-    print(f"frontend_mv = {1e3 * front:.3f}")
+        result[f"{block}_mv"] = 1e3 * gain * value
+    result["frontend_mv"] = 1e3 * front
     slice_front = gain * np.sqrt(hold ** 2 - blocks.get("source", 0.0) ** 2)
 
     # preamp and master at the threshold
@@ -398,24 +396,40 @@ def main(argv=None):
     through = preamp_gain * master_gain
     pair_gate = rss(v for name, v in at_master.items() if re.match(preamp_devices, name)) / through
     latch_gate = rss(v for name, v in at_master.items() if re.match(master_devices, name)) / through
-    print(f"preamp_gain = {preamp_gain:.3f}")
-    print(f"master_gain = {master_gain:.3f}")
+    result["preamp_gain"] = preamp_gain
+    result["master_gain"] = master_gain
 
     # every comparator's sampled terms; the one of least coupling is the worst
     terms = sampled_terms(couplings, coupling_cap, temperature, pair_gate, latch_gate)
     reset, pair, latch = terms["reset"], terms["pair"], terms["latch"]
     short = reset_noise(reset_hold_cap, 1.0, temperature)
-    print(f"coupling_min = {couplings.min():.4f}")
-    print(f"coupling_max = {couplings.max():.4f}")
-    print(f"gate_cap_ff = {1e15 * terms['gate_cap']:.2f}")
-    print(f"reset_mv = {1e3 * reset:.3f}")
-    print(f"short_cap_ff = {1e15 * reset_hold_cap:.2f}")
-    print(f"short_mv = {1e3 * short:.3f}")
-    print(f"pair_unfiltered_mv = {1e3 * pair_unfiltered / terms['coupling']:.3f}")
-    print(f"pair_mv = {1e3 * pair:.3f}")
-    print(f"latch_track_mv = {1e3 * latch:.3f}")
-    print(f"slice_noise_mv = {1e3 * rss([slice_front, reset, short, pair, latch]):.3f}")
-    print(f"adc_noise_mv = {1e3 * rss([front, reset, short, pair, latch]):.3f}")
+    result.update({
+        "coupling_min": couplings.min(), "coupling_max": couplings.max(),
+        "gate_cap_ff": 1e15 * terms["gate_cap"], "reset_mv": 1e3 * reset,
+        "short_cap_ff": 1e15 * reset_hold_cap, "short_mv": 1e3 * short,
+        "pair_unfiltered_mv": 1e3 * pair_unfiltered / terms["coupling"], "pair_mv": 1e3 * pair,
+        "latch_track_mv": 1e3 * latch,
+        "slice_noise_mv": 1e3 * rss([slice_front, reset, short, pair, latch]),
+        "adc_noise_mv": 1e3 * rss([front, reset, short, pair, latch])})
+    return {name: float(value) for name, value in result.items()}
+
+
+def figure_line(name, value):
+    return f"{name} = {value:.{DIGITS.get(name, 3)}f}"
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--folder")
+    args = parser.parse_args(argv)
+    setup = receiver.Setup(argparse.Namespace(bench="noise", corner=args.corner, folder=args.folder,
+                                              channel=None))
+    started = time.time()
+    for name, value in figures(setup).items():
+        print(figure_line(name, value))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")

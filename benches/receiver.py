@@ -443,7 +443,7 @@ class Model:
                     offsets_mv=[[round(1e3 * (x - self.pedestal), 4) for x in row] for row in self.offsets[DRAW]],
                     noise_mv=model.NOISE * 1e3)
 
-    def budget(self, phase, setting, draw):
+    def budget(self, phase, setting, draw, noise=model.NOISE):
         """Statistical margin at 1e-12 and its terms, for the T/H with the least margin."""
         code, tap1, tap2 = setting["fs_code"], setting["tap1"], setting["tap2"]
         worst = None
@@ -452,7 +452,7 @@ class Model:
             terms = model.eye(h, PRECURSORS, tail, self.lsb[code], tap1, tap2)
             slope = model.slope(self.span, self.pulse, phase + self.deviation[k], self.gain)
             terms["offset"] = model.worst_offset(self.offsets[draw][k] - self.pedestal, tap1, tap2)
-            terms["noise"] = model.noise_term(slope)
+            terms["noise"] = model.noise_term(slope, noise)
             terms["slope"] = slope
             terms["margin"] = terms["eye"] - terms["offset"] - terms["noise"]
             terms["subadc"] = k
@@ -470,11 +470,16 @@ class Model:
                 best = (margin, phase)
         return best[1]
 
-    def timing_margin(self, phase, setting):
+    def worst_margin(self, phase, setting, noise=model.NOISE):
+        """Statistical margin at 1e-12, worst of draws A to C."""
+        return min(self.budget(phase, setting, draw, noise)["margin"] for draw in DRAWS)
+
+    def bathtub(self, phase, setting, noise):
+        """Phases within one UI of phase, and the worst draw's margin at each, at 1.5 mV and at noise."""
         phases = np.arange(phase - UI, phase + UI, 0.5e-12)
-        margins = [min(self.budget(p, setting, draw)["margin"] for draw in DRAWS) for p in phases]
-        left, right = model.bathtub_edges(phases, margins, phase)
-        return min(phase - left, right - phase) / UI
+        margins = np.array([self.worst_margin(p, setting) for p in phases])
+        noisy = np.array([self.worst_margin(p, setting, noise) for p in phases])
+        return phases, margins, noisy
 
     def track_margin(self, phase, setting):
         """Least margin, worst of draws A to C, over the home setting and every setting that tracking
@@ -486,7 +491,7 @@ class Model:
         worst = None
         for candidate in candidates:
             held = dict(fs_code=candidate["code"], tap1=setting["tap1"], tap2=setting["tap2"])
-            margin = min(self.budget(phase, held, draw)["margin"] for draw in DRAWS)
+            margin = self.worst_margin(phase, held)
             if worst is None or margin < worst["margin"]:
                 worst = dict(candidate, margin=margin)
         worst["settings"] = len(candidates)
@@ -521,6 +526,8 @@ def threshold_offsets(nominal, reference, lsb):
 
 
 def build_model(setup):
+    import noise
+
     # The reference code's operating point starts the clocked runs, and the 64 codes run beside
     # the thresholds staircase, which sets the bench's time. Code 63 comes last in both runs
     # because vcm_in is read after it.
@@ -533,12 +540,14 @@ def build_model(setup):
         rising = pool.submit(pulse_run, setup, vcm_in, +1, "probe_high")
         steady = pool.submit(pulse_run, setup, vcm_in, -1, "probe_low", STEADY_STEP)
         level = pool.submit(dc_level, setup, vcm_in)
+        noise_run = pool.submit(noise.figures, setup)
         nominal, gains, wrong, decided = staircase_run.result()
         delays, skews, held, instants = sampler.result()
         fit = model.fit_sampler(held, instants, *tracking.result(), APERTURES)
         (t_high, v_high, probe), (t_low, v_low, _) = rising.result(), steady.result()
         level = level.result()
         lsb_taps, _, taps = sweep.result()
+        noise_figures = noise_run.result()
     ratio, systematic, coupling, offsets = threshold_offsets(nominal, taps[REFERENCE_CODE],
                                                              lsb_taps[REFERENCE_CODE])
 
@@ -549,6 +558,7 @@ def build_model(setup):
     result.lsb_taps, result.taps = lsb_taps, taps
     result.coupling, result.preamp_gains = coupling, gains
     result.threshold_wrong, result.threshold_decided = wrong, decided
+    result.noise = 1e-3 * noise_figures["adc_noise_mv"]
     return result
 
 
@@ -560,29 +570,57 @@ def trained_setting(case, folder):
 
 
 def run_model(setup):
+    """The model at the code and taps where training stopped, locked or not."""
     built = build_model(setup)
     phase = built.choose_phase()
     built.phase = phase
     case = built.case(phase, setup.corner)
     setting = trained_setting(case, setup.folder)
-    if not setting["locked"]:
-        raise spice.SpiceError(f"training did not lock: {setting['fail']}")
     budgets = {draw: built.budget(phase, setting, draw) for draw in DRAWS}
     worst = min(budgets.values(), key=lambda b: b["margin"])
+    phases, margins, noisy = built.bathtub(phase, setting, built.noise)
+    write_bathtub(setup.folder / "bathtub.csv", phases - phase, margins, noisy, setup.corner, built.noise)
     built.setting = setting
     built.case_file = case
-    built.report = dict(budgets=budgets, worst=worst, timing=built.timing_margin(phase, setting),
+    built.report = dict(budgets=budgets, worst=worst, timing=model.timing_margin(phases, margins, phase),
+                        noise_margin=built.worst_margin(phase, setting, built.noise),
                         track=built.track_margin(phase, setting))
     return built
+
+
+def commit():
+    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True)
+    name = found.stdout.strip() or "unknown"
+    return name + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def write_bathtub(path, offsets, margins, noisy, corner, noise):
+    with Path(path).open("w") as stream:
+        stream.write(f"# bathtub, corner {corner}, commit {commit()}, noise {1e3 * noise:.3f} mV rms, "
+                     "written by benches/receiver.py\n")
+        stream.write("offset_ui,margin_mv,noise_margin_mv\n")
+        for offset, margin, other in zip(offsets, margins, noisy):
+            stream.write(f"{offset / UI:.4f},{1e3 * margin:.3f},{1e3 * other:.3f}\n")
 
 
 def print_model(built):
     setting, report = built.setting, built.report
     worst = report["worst"]
-    print("model: margins are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter")
+    if setting["locked"]:
+        print(f"model: training locked in {setting['words']} words")
+    else:
+        print(f"model: training did not lock, it stopped in state {setting['state']} after {setting['words']} "
+              f"words with fail cause {setting['fail_cause']}, and the figures are at its code and taps there")
+    print("model: margins are estimates at 1e-12 with 0.8 ps rms jitter and 1.5 mV rms noise at the ADC input, "
+          "noise_margin_mv with the noise that the bench finds there")
+    print(f"trained = {int(setting['locked'])}")
     print(f"margin_mv = {1e3 * worst['margin']:.2f}")
     for draw, terms in report["budgets"].items():
         print(f"margin_{draw.lower()}_mv = {1e3 * terms['margin']:.2f}")
+    print(f"noise_mv = {1e3 * built.noise:.3f}")
+    print(f"noise_margin_mv = {1e3 * report['noise_margin']:.2f}")
     print(f"timing_margin_ui = {report['timing']:.3f}")
     track = report["track"]
     print(f"track_margin_mv = {1e3 * track['margin']:.2f}")
@@ -603,6 +641,8 @@ def print_model(built):
     print(f"fs_code = {setting['fs_code']}")
     print(f"tap1 = {setting['tap1']}")
     print(f"tap2 = {setting['tap2']}")
+    print(f"cluster = {setting['cluster']}")
+    print(f"level = {setting['level']}")
     print(f"lsb_mv = {1e3 * built.lsb[setting['fs_code']]:.2f}")
     print(f"phase_ps = {1e12 * built.phase:.1f}")
     print(f"post_cursors = {built.post}")
@@ -821,6 +861,7 @@ def compare_with_model(built, sent, found, measured):
     lsb = built.lsb[code]
     ladder = np.outer(np.ones(COMPARED), (np.arange(7) - 3) * lsb) + shift[found["subadcs"]]
     decision_errors = measure.decision_errors(found["held"], found["thermometers"], ladder)
+    overdrive = measure.decision_overdrive(found["held"], found["thermometers"], ladder)
 
     subadcs = np.arange(len(symbols)) % 4
     chosen = model.dfe_thresholds(symbols, subadcs, lsb, tap1, tap2, shift)[index]
@@ -832,7 +873,7 @@ def compare_with_model(built, sent, found, measured):
     if model_margin <= 0:
         raise spice.SpiceError(f"the model's equalised margin on the lane's bits is closed ({model_margin:g} V)")
     rms = float(np.sqrt(np.mean((found["held"] - expected) ** 2)))
-    return dict(decision_errors=decision_errors, lane_margin=lane_margin, model_margin=model_margin,
+    return dict(decision_errors=decision_errors, overdrive=overdrive, lane_margin=lane_margin, model_margin=model_margin,
                 error_pct=100 * abs(lane_margin - model_margin) / model_margin, rms=rms)
 
 
@@ -904,11 +945,9 @@ def run_lane(setup, built, plot):
                                            passing, passing + COMPARED * UI)
     data_mean = measure.differential_offset(t, at_pads, np.zeros_like(at_pads), passing, passing + COMPARED * UI)
     if plot:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
         sampled = [start + phase + k * UI for k in range(4)]
         plot_eye(plot, t, columns, sampled[0] + preamble * UI, stop, sampled,
-                 f"lane bench, {setup.corner}, commit {commit}")
+                 f"lane bench, {setup.corner}, commit {commit()}")
 
     result = found["result"]
     deviation, worst_k, worst_j = worst_deviation(measured, predicted, used)
@@ -918,6 +957,7 @@ def run_lane(setup, built, plot):
     print(f"bits = {result['bits']}")
     print(f"window_errors = {found['window']}")
     print(f"decision_errors = {agreement['decision_errors']}")
+    print(f"decision_overdrive_min_mv = {1e3 * agreement['overdrive']:.2f}")
     print(f"lane_margin_mv = {1e3 * agreement['lane_margin']:.2f}")
     print(f"model_margin_mv = {1e3 * agreement['model_margin']:.2f}")
     print(f"margin_error_pct = {agreement['error_pct']:.2f}")
@@ -959,6 +999,8 @@ def main(argv=None):
     built = run_model(setup)
     print_model(built)
     if args.bench == "lane":
+        if not built.setting["locked"]:
+            raise spice.SpiceError(f"training did not lock ({built.setting['fail_cause']}), so the lane cannot run")
         model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         print(f"model_cpu_s = {model_cpu.ru_utime + model_cpu.ru_stime:.1f}")
         run_lane(setup, built, args.plot)

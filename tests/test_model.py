@@ -287,3 +287,70 @@ def test_staircase_has_two_levels_about_each_threshold():
         for ratio in (1.11, 1.33):
             assert pair.min() < tap * ratio < pair.max()
         assert pair.max() - pair.min() < 0.3 * abs(tap)
+
+
+# BATHTUB AND NOISE MARGIN OF THE MODEL BENCH
+
+def test_timing_margin_is_zero_when_closed_at_the_phase():
+    phases = np.arange(-100e-12, 100e-12, 1e-12)
+    assert model.timing_margin(phases, -np.ones_like(phases), 0.0) == 0.0
+    # open elsewhere but closed at the sampling phase
+    margins = np.abs(phases) - 20e-3 * 1e-9
+    assert model.timing_margin(phases, margins, 0.0) == 0.0
+
+
+def test_timing_margin_of_an_open_bathtub():
+    phases = np.arange(-100e-12, 100e-12, 1e-12)
+    margins = np.minimum(phases + 40e-12, 70e-12 - phases) * 1e9
+    assert model.timing_margin(phases, margins, 10e-12) == pytest.approx(50e-12 / UI, abs=1e-6)
+    with pytest.raises(ValueError):
+        model.timing_margin(phases, np.ones_like(phases), 0.0)
+
+
+def synthetic_model(offset=0.0):
+    import receiver
+
+    span = np.arange(0.0, 56 * UI, 1e-12)
+    knots = 18 * UI + UI * np.arange(-2, 5)
+    pulse = np.interp(span, knots, [0.0, 0.0, 0.150, 0.040, -0.010, 0.0, 0.0])
+    fit = dict(gain=1.0, aperture=0.0, pedestal=0.0, rms=0.0)
+    draws = {"A": np.zeros((4, 7)), "B": np.full((4, 7), offset), "C": np.zeros((4, 7))}
+    return receiver.Model(span, pulse, 0.180, fit, [0.0] * 4, [0.0] * 4, LSB, draws, 0.0)
+
+
+def test_noise_margin_by_hand():
+    built = synthetic_model(offset=5e-3)
+    phase, setting = 18 * UI - 10e-12, dict(fs_code=24, tap1=1, tap2=0)
+    slope = model.slope(built.span, built.pulse, phase)
+    assert slope > 0
+    for noise in (1.5e-3, 3e-3):
+        terms = built.budget(phase, setting, "B", noise)
+        expected = terms["eye"] - 5e-3 - model.q_factor() * np.hypot(noise, model.JITTER * slope)
+        assert terms["margin"] == pytest.approx(expected, abs=1e-12)
+        # draw B carries the offset, so it is the worst
+        assert built.worst_margin(phase, setting, noise) == pytest.approx(expected, abs=1e-12)
+    loss = built.worst_margin(phase, setting) - built.worst_margin(phase, setting, 3e-3)
+    assert loss == pytest.approx(model.q_factor() * (np.hypot(3e-3, model.JITTER * slope)
+                                                     - np.hypot(1.5e-3, model.JITTER * slope)), abs=1e-12)
+
+
+def test_bathtub_of_the_model_at_two_noises(tmp_path):
+    import receiver
+
+    built = synthetic_model()
+    phase, setting = 18 * UI - 10e-12, dict(fs_code=24, tap1=1, tap2=0)
+    phases, margins, noisy = built.bathtub(phase, setting, 3e-3)
+    assert len(phases) == len(margins) == len(noisy) == 500
+    assert np.all(noisy < margins)
+    assert 0 < model.timing_margin(phases, noisy, phase) < model.timing_margin(phases, margins, phase)
+
+    # an offset larger than the eye closes it at every phase
+    closed = synthetic_model(offset=0.2)
+    phases, margins, _ = closed.bathtub(phase, setting, 3e-3)
+    assert model.timing_margin(phases, margins, phase) == 0.0
+
+    path = tmp_path / "bathtub.csv"
+    receiver.write_bathtub(path, phases - phase, margins, noisy, "tt", 3e-3)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# bathtub, corner tt") and lines[1] == "offset_ui,margin_mv,noise_margin_mv"
+    assert len(lines) == 502 and lines[2].startswith("-1.0000,")

@@ -157,6 +157,18 @@ def decision_errors(held, thermometers, thresholds, overdrive=2e-3):
     thermometers and thresholds are [symbol][threshold]; a bit is expected high when the held
     voltage is above its threshold.
     """
+    difference, bits = _decisions(held, thermometers, thresholds)
+    wrong = (difference > 0) != bits
+    return int(np.count_nonzero(wrong & (np.abs(difference) > overdrive)))
+
+
+def decision_overdrive(held, thermometers, thresholds):
+    """Least |held - threshold| over every captured decision, arrays as for decision_errors."""
+    difference, _ = _decisions(held, thermometers, thresholds)
+    return float(np.abs(difference).min())
+
+
+def _decisions(held, thermometers, thresholds):
     held = np.asarray(held, dtype=float)
     bits = np.asarray(thermometers)
     thresholds = np.asarray(thresholds, dtype=float)
@@ -168,9 +180,7 @@ def decision_errors(held, thermometers, thresholds, overdrive=2e-3):
         raise ValueError("thermometers hold values other than 0 and 1")
     if not (np.all(np.isfinite(held)) and np.all(np.isfinite(thresholds))):
         raise ValueError("held voltages or thresholds hold NaN values")
-    difference = held[:, None] - thresholds
-    wrong = (difference > 0) != bits.astype(bool)
-    return int(np.count_nonzero(wrong & (np.abs(difference) > overdrive)))
+    return held[:, None] - thresholds, bits.astype(bool)
 
 
 # BIT COMPARISON

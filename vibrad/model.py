@@ -94,15 +94,20 @@ def noise_term(slope_value, noise=NOISE, jitter=JITTER, ber=BER):
 
 # BATHTUB AND LADDER
 
-def bathtub_edges(phases, margins, phase):
-    """Phases either side of phase where the margin first falls to zero."""
+def bathtub_centre(phases, margins, phase):
+    """Checked phases and margins, and the index of the phase nearest to phase."""
     phases = np.asarray(phases, dtype=float)
     margins = np.asarray(margins, dtype=float)
     if phases.shape != margins.shape or np.any(np.diff(phases) <= 0):
         raise ValueError("phases must increase and match the margins")
     if not np.all(np.isfinite(margins)):
         raise ValueError("margins hold NaN values")
-    centre = int(np.argmin(np.abs(phases - phase)))
+    return phases, margins, int(np.argmin(np.abs(phases - phase)))
+
+
+def bathtub_edges(phases, margins, phase):
+    """Phases either side of phase where the margin first falls to zero."""
+    phases, margins, centre = bathtub_centre(phases, margins, phase)
     if margins[centre] <= 0:
         raise ValueError("the margin is closed at the sampling phase")
     edges = []
@@ -116,6 +121,15 @@ def bathtub_edges(phases, margins, phase):
         fraction = margins[i] / (margins[i] - margins[j])
         edges.append(phases[i] + fraction * (phases[j] - phases[i]))
     return edges[0], edges[1]
+
+
+def timing_margin(phases, margins, phase):
+    """Distance in UI from phase to the nearer bathtub edge, 0 where the bathtub is closed at phase."""
+    phases, margins, centre = bathtub_centre(phases, margins, phase)
+    if margins[centre] <= 0:
+        return 0.0
+    left, right = bathtub_edges(phases, margins, phase)
+    return float(min(phase - left, right - phase) / UI)
 
 
 def ladder_linearity_pct(lsb, codes=LINEAR_CODES):
