@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 # signoff's command benches call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv build check model lane ramp ramp-plot cases logic flow layout-plot training-plot eye-plot ctle channel crossed lint clean
+.PHONY: venv build check model lane bathtub-plot ramp ramp-plot cases logic flow layout-plot training-plot eye-plot ctle channel crossed lint clean
 
 venv: $(VENV)/stamp
 
@@ -24,6 +24,12 @@ model: venv
 
 lane: venv
 	signoff sim signoff/vibrad.toml lane --corner $(CORNER)
+
+# doc/plots/bathtub.png from bathtub.csv of a model run, by default the last make model at CORNER
+MODEL_RUN ?= build/signoff/vibrad.sim.model/spec/model/$(CORNER)
+
+bathtub-plot: venv
+	$(PYTHON) benches/plot_bathtub.py $(MODEL_RUN)
 
 # the drift ramp at ff_hot unless CORNER is given
 ramp: CORNER = ff_hot

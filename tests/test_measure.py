@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from vibrad.measure import (compare_bits, crossings, differential_offset, energy_pj_per_bit,
+from vibrad.measure import (compare_bits, crossings, decision_overdrive, differential_offset, energy_pj_per_bit,
                             eye, eye_height, offset_from_reference, prbs7, sample, window_errors)
 
 
@@ -277,3 +277,22 @@ def test_compare_ties_take_smaller_latency():
 def test_compare_garbled_raises(sent, received, window):
     with pytest.raises(ValueError):
         compare_bits(sent, received, window)
+
+
+# DECISION OVERDRIVE
+
+def test_decision_overdrive_is_the_least_distance_to_any_threshold():
+    thresholds = np.outer(np.ones(3), (np.arange(7) - 3) * 0.04)
+    held = np.array([0.05, 0.0415, -0.07])
+    bits = held[:, None] > thresholds
+    # 1.5 mV from threshold 4 at the second symbol, whichever way the comparator decided
+    assert decision_overdrive(held, bits, thresholds) == pytest.approx(1.5e-3, abs=1e-12)
+    bits[1, 4] = False
+    assert decision_overdrive(held, bits, thresholds) == pytest.approx(1.5e-3, abs=1e-12)
+    # each symbol has its own thresholds, and one below a held level counts as one above it
+    thresholds[2, 0] = -0.0705
+    assert decision_overdrive(held, bits, thresholds) == pytest.approx(0.5e-3, abs=1e-12)
+    with pytest.raises(ValueError):
+        decision_overdrive(held[:2], bits, thresholds)
+    with pytest.raises(ValueError):
+        decision_overdrive([0.1, np.nan, 0.2], bits, thresholds)
