@@ -38,8 +38,10 @@ def plot(bathtub, out):
     # timing_margin's limit either side
     for offset in (-LIMIT_UI, LIMIT_UI):
         axis.axvline(offset, color="C3", linewidth=0.6, linestyle=":")
+    # a closed bathtub is drawn whole, an open one down to a little below zero
     top = max(data["margin_mv"].max(), LIMIT_MV)
-    axis.set_ylim(-0.25 * top, 1.1 * top)
+    if data["margin_mv"].max() > 0:
+        axis.set_ylim(-0.25 * top, 1.1 * top)
     axis.set_xlabel("phase from the sampling phase (UI)")
     axis.set_ylabel("margin at 1e-12 (mV)")
     axis.set_title(title.replace(", written by benches/receiver.py", ""), fontsize=7)

@@ -64,12 +64,12 @@ With the sampling phase φ taken from the probe's leading edge at the transmitte
 - tail: L = g V_dc - Σ h_m, one lump on the mean of the 16 symbols older than the last cursor
 - eye: E = h0 - |h1 - t1 LSB| - |h2 - t2 LSB| - Σ|other h_m| - |L|
 - offset: O = the largest |shift_kj - p| at the thresholds in use, j = 3 + t1 d1 + t2 d2
-- noise: σ² = σn² + (σj s)², with σn = 1.5 mV, σj = 0.8 ps and s the slope of the main cursor at φ
+- noise: σ² = σn² + (σj s)², with σj = 0.8 ps, s the slope of the main cursor at φ, and σn = 1.5 mV (`margin_mv`) or the bench's own noise at the ADC input (`noise_margin_mv`)
 - margin: M = E - O - Q σ, with Q = 7.03 at 1e-12, the least over the four T/Hs
 
 The LSB at the ADC input is the taps' LSB times the slope r of the nominal thresholds against the taps at code 31 (r = 1/k, about 1.12). A draw's shift is its threshold less r (j - 3) LSB(31), taken as the same at every code. The ladder's linearity is the worst deviation of LSB/(code + 1) from its mean over codes 8 to 63.
 
-The phase is the one of the largest margin for draw A between one UI before the pulse's peak and half a UI after it, with the code and taps that the loop's stand-in picks at each phase. The margin row takes the worst of draws A to C at that phase with the trained codes. The timing margin is the distance from φ to the nearer phase where the worst draw's margin falls to zero, in UI.
+The phase is the one of the largest margin for draw A between one UI before the pulse's peak and half a UI after it, with the code and taps that the loop's stand-in picks at each phase. The margin row takes the worst of draws A to C at that phase with the trained codes. The timing margin is the distance from φ to the nearer phase where the worst draw's margin at 1.5 mV falls to zero, in UI, and 0 where that margin is already closed at φ.
 
 ## Noise at the ADC input
 
@@ -90,11 +90,44 @@ Clean-clone CI run of 2026-12-21 on commit 6c49a36, with the constant-density bi
 | ff_cold | 0.594 | 0.634 | 0.212 | 1.086 | 0.612 | 1.534 |
 | ff_hot | 0.710 | 0.826 | 0.277 | 1.788 | 1.304 | 2.482 |
 
-The total is over 1.5 mV at every corner, and the comparator's own noise sets it. The estimates above still use 1.5 mV. With the bench's totals in its place, Q σ in the results below grows by about 6.9 mV at ss_hot, 5.8 mV at ff_hot and 2.1 mV at tt (arithmetic on their Q σ column, not a model run), so the eq_margin row would still hold. The failure and the proposed fix are in the note "Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV".
+The total is over 1.5 mV at every corner, and the comparator's own noise sets it. The failure and the proposed fix are in the note "Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV".
+
+### Margin at the slice's own noise
+
+The model bench runs the noise bench's three decks (`sampling`, `operating` and `noise`, through `figures` in `benches/noise.py`) in its own run folder, in its thread pool beside the block runs. It prints the total as `noise_mv`, the same quantity as the noise bench's `adc_noise_mv`, and `noise_margin_mv`, the trained setting's margin at 1e-12 with that noise and 0.8 ps rms jitter, worst of draws A to C. `margin_mv` stays at 1.5 mV for the eq_margin row. A project row, noise_margin, holds `noise_margin_mv` at 15 mV or more, and the crossed corners carry the same row. The three decks add about 20 CPU-seconds, and they differ from the noise bench's only in the title of the cell list, so `noise_mv` equals `adc_noise_mv` at every corner.
+
+Model bench (`signoff sim signoff/vibrad.toml model --corner C --out build/runs/model_C`, schematic netlists, two runs at a time on an otherwise idle machine), tt and ss_cold on commit d9b3d81 and ss_hot, ff_cold and ff_hot on commit c4c33d2, which adds only the bathtub plot, its Makefile target and a test:
+
+| Corner | `margin_mv` | `noise_mv` | `noise_margin_mv` | Timing (UI) at 1.5 mV | Timing (UI) at own noise | Code, taps | `cpu_s` | `wall_s` |
+|---|---|---|---|---|---|---|---|---|
+| tt | 78.07 | 1.891 | 75.51 | 0.258 | 0.252 | 20, 1, 0 | 414.7 | 227.3 |
+| ss_cold | 97.63 | 1.551 | 97.28 | 0.307 | 0.307 | 26, 1, 0 | 457.7 | 238.9 |
+| ss_hot | 66.96 | 2.590 | 59.33 | 0.296 | 0.274 | 21, 1, 0 | 373.4 | 197.4 |
+| ff_cold | 74.40 | 1.534 | 74.16 | 0.304 | 0.303 | 24, 0, 0 | 426.0 | 230.9 |
+| ff_hot | 49.32 | 2.482 | 42.67 | 0.226 | 0.205 | 13, 1, 0 | 380.7 | 201.7 |
+
+Every other figure, the code and the taps are those of the clean-clone CI run of commit 785d548, and so is `noise_mv` against that run's noise bench. The own noise costs the most at the hot corners, 7.6 mV at ss_hot and 6.7 mV at ff_hot, and the least margin at it is 42.67 mV (ff_hot). The timing margin at the own noise is read from the bathtub data (below), and no row reads it.
 
 ## Training
 
 The FS code and taps come from the RTL. `train(case, folder)` (vibrad/training.py) runs `vibrad_rx_logic` in Icarus from reset on the corner's case until it locks or fails, and the model and the lane take its fs_code and taps. The phase search cannot call the RTL at every phase it tries, so there a Python stand-in of the loop's choice (among the codes that put one history's cluster on a whole-LSB threshold, the code and taps of least rounding) picks the code and taps. The RTL then trains once at the chosen phase.
+
+## Untrained setting
+
+When training stops without LOCKED (FAIL with a cause, or the word limit), the bench goes on at the FS code, taps, cluster and level that the registers hold where it stopped. It prints a line with the state, the fail cause and the words (a line without a figure), `trained = 0`, and every other figure at that setting. Where the margin is closed at φ, `timing_margin_ui` is 0, a closed bathtub. A project row, trained, holds `trained` at 1, so an untrained run is judged and fails instead of stopping. The lane bench prints the model's figures and then stops with an error, because a lane cannot run untrained.
+
+The fault with the CTLE's degeneration capacitor ten times too large (its patch applied to commit c4c33d2 in a scratch tree, the same command) trains to a FAIL at ss_cold and still gives every figure:
+
+| Corner | `trained` | Where training stopped | `margin_mv` | `noise_margin_mv` | `timing_margin_ui` | `track_margin_mv` | Code, taps |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0 | FAIL after 4,903 words, DAC at a limit | -127.19 | -127.60 | 0 | -127.19 | 63, 0, 0 |
+| tt | 1 | locked after 23,304 words | 6.18 | 3.47 | 0.031 | -22.05 | 27, 2, 0 |
+
+At ss_cold the margin is closed at every phase of the bathtub, so the eq_margin, timing_margin, track_margin, trained and noise_margin rows all fail there. Earlier the run stopped at the training and gave no figure.
+
+## Bathtub data
+
+The bench writes `bathtub.csv` to its run folder from the phases that the timing margin scans, one UI either side of φ in 0.5 ps steps. Each row holds the offset from φ in UI (`offset_ui`) and the margin at 1.5 mV (`margin_mv`) and at the bench's own noise (`noise_margin_mv`), each worst of draws A to C with the trained setting. The title line names the corner, the commit and the noise. `make bathtub-plot MODEL_RUN=folder` draws a run's data into `doc/plots/bathtub.png`.
 
 ## Track margin
 
@@ -153,6 +186,7 @@ Two more runs go with the lane deck, two at a time:
 The preamp is linear enough for the sparse levels. In a staircase of 14 levels, 7 mV apart across thresholds 2 and 4, at tt with draw A and code 20 (the `in_use` deck on the cells of the lane run at commit 037c980), the thresholds in use found from two levels 27 to 48 mV apart were within 0.25 mV of those from all of them, and from two levels 75 to 92 mV apart within 0.64 mV. At ss_cold, standalone `in_use` decks on the cells of that corner's lane run gave thresholds in use within 0.35 mV of each other with five levels and with six. No quiet period is needed because the first level read is the low end level, whose sign alone matters.
 
 - `decision_errors` counts captured thermometer bits that disagree with the held voltage against (j - 3) LSB plus draw A's shift, where the two differ by more than 2 mV.
+- `decision_overdrive_min_mv` is the least |held - threshold| over the same decisions, all seven comparators of each compared symbol. `decision_errors` does not count a wrong decision closer than 2 mV, so this figure shows how near the lane came to one.
 - `margin_error_pct` compares min over n of d[n] (y[n] - threshold[n]) of the held voltages against the lane's own thresholds in use with the same figure from the model's levels against the model's thresholds, on the same bits, code, taps, draw and phase, as a percentage of the model's. A comparator that sits off the model's threshold moves the lane's margin by its error wherever its symbols set the margin.
 - `threshold_in_use_k<k>_j<j>_mv` and `model_threshold_k<k>_j<j>_mv` are the lane's and the model's thresholds in use, and `threshold_deviation_mv` is the largest difference, at sub-ADC `threshold_deviation_subadc` and threshold `threshold_deviation_index`. `held_rms_error_mv` is the rms difference between the held voltages and the model's levels.
 - `pad_offset_mv` is the mean of v(rxp) - v(rxn) less the `pads` run's, over the 127 UI in which the compared bits pass the pads. Subtracting the same data at DC-coupled pads removes the data's own level, which a plain mean cannot do, because the channel's slow tail of the data since the idle start is worth several millivolts. A charge stored on a coupling capacitor, or any other offset of the pads, is left in. That the pads are DC-coupled to the CTLE is checked on the netlists: each pad must reach its gate of the CTLE's input pair through resistors alone, at half its level at DC (`tests/test_netlists.py`).
@@ -198,7 +232,7 @@ Lane bench in the same CI run (transistors, schematic, draw A, 127 bits compared
 | ff_cold | 0 | 0 | 118.7 | 118.1 | 0.52 % | 2.73 | 0.31 |
 | ff_hot | 0 | 0 | 92.4 | 86.7 | 6.58 % | 5.34 | 0.51 |
 
-Decision errors are counted over the 889 thermometer bits of the compared symbols. The clean-clone CI run on commit 2f85207 gave every margin within 0.1 mV of these, every margin error within 0.01 points and every deviation within 0.01 mV.
+Decision errors are counted over the 889 thermometer bits of the compared symbols. The clean-clone CI run on commit 2f85207 gave every margin within 0.1 mV of these, every margin error within 0.01 points and every deviation within 0.01 mV. The lane bench at tt with wire_cmp = 1 on commit c4c33d2 (`signoff sim signoff/vibrad.toml lane --corner tt --at wire_cmp=1`) gave every lane figure of the clean-clone CI run of commit 785d548 to the digits printed, and a `decision_overdrive_min_mv` of 0.22 mV, so one of those bits lies within 0.22 mV of its threshold.
 
 The preamps short each hold node before its T/H tracks, so each T/H starts from zero and each restart draws charge from the CTLE's output while the next-but-one T/H samples. The fit's gain takes that in: it maps a tracking T/H in the front end of the pulse runs onto the slice's held values, on the same sine. When the fit took T/H k+1's own tracking output, which now starts from zero, the first lane at tt gave a margin error of 17.7 % and a held rms error of 11.4 mV (doc/failures/preamp-offsets-dnl.md).
 
