@@ -228,10 +228,10 @@ Findings
    * - L27
      - With the degeneration capacitor ten times too large the ss_cold model bench stopped untrained, so the fault was a miss, and the halved capacitor was caught by 1.2 mV at one corner.
      - minor
-     - The model bench prints its figures where training stopped and a figure trained, held by a project row.
-     - Not yet built (the datasheet and release); the ten-times fault stays a listed miss in signoff/pending.
+     - When training does not lock, the model bench prints every figure at the code and taps where it stopped and trained = 0, held by the project row trained (at least 1), and the lane refuses to run on such a setting. A bathtub closed at the sampling phase reads as a timing margin of 0.
+     - The project row trained at every corner, and sign-off's fault check on both capacitor patches. With the ten-times capacitor the ss_cold model bench now ends with trained = 0 at code 63 (DAC at a limit), eq_margin -127.19 mV, and at tt it locks with eq_margin 6.18 mV (runs of commit c4c33d2 with the patch applied), so the fault is judged at every corner.
    * - L28
      - The error-rate estimates assume 1.5 mV rms at the ADC input, and the noise bench measures 1.53 to 2.59 mV.
      - minor
-     - The model bench runs its own noise analysis and prints its margins at the slice's own noise beside those at 1.5 mV.
-     - Not yet built (the datasheet and release).
+     - The model bench runs its own noise analysis (the noise bench's decks, in its own folder) and prints noise_mv and noise_margin_mv, the margin at 1e-12 with that noise and 0.8 ps rms jitter, beside margin_mv at 1.5 mV, and writes both bathtubs to bathtub.csv.
+     - The project row noise_margin (at least 15 mV) at every corner: 75.51 (tt), 97.28, 59.33, 74.16 and 42.67 mV (ff_hot) in runs of commits d9b3d81 and c4c33d2; the same row in the crossed corners' configuration, whose runs are in the note Crossed corners.
