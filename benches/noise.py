@@ -28,6 +28,7 @@ STOP = 1.05e-9
 TRACK_READ = 10e-12       # tracking value read this long before the sampling edge
 HELD_READ = 100e-12       # held value read this long after it, ahead of the comparators' edge
 CLOCK_WINDOW = 100e-12    # latch clock levels averaged over the end of phase 0's high half
+SLAVE_SWING = 0.3         # a side, for the slaves' starting state where source stepping fails
 CENTRE = 3                # the one preamp whose pair is balanced with no input, as every pair is at its threshold
 COMPARATOR = "xadc0.xc{j}"
 CENTRE_COMPARATOR = COMPARATOR.format(j=CENTRE)
@@ -329,9 +330,18 @@ def noise_run(setup, clocks):
     # iterations). Direct iteration and both gmin steppings fail on this deck, so KLU goes straight
     # to source stepping (913 iterations against 2362 at tt). The slaves, which hold while their
     # masters track, come out at balance; the master sees only their data pairs, whose tail is off.
-    operating = setup.run("operating", "front end operating point", "\n".join(
-        body + [".options noopiter gminsteps=0", ".control", "option klu", "op", "print all", ".endc"]),
-        parents=True)
+    # At ff, 0.665 V, 125 C source stepping ends on a singular slave tail, so a failed search is
+    # repeated with every slave started decided and KLU's default steps.
+    try:
+        operating = setup.run("operating", "front end operating point", "\n".join(
+            body + [".options noopiter gminsteps=0", ".control", "option klu", "op", "print all", ".endc"]),
+            parents=True)
+    except spice.SpiceError:
+        slaves = [f".nodeset v({COMPARATOR.format(j=j)}.slave_p)={setup.vdd:.4f} "
+                  f"v({COMPARATOR.format(j=j)}.slave_n)={setup.vdd - SLAVE_SWING:.4f}" for j in range(7)]
+        operating = setup.run("operating_decided", "front end operating point, slaves decided", "\n".join(
+            body + slaves + [".control", "option klu", "op", "print all", ".endc"]), parents=True)
+        print("noise: source stepping failed, and the operating point was found with the slaves started decided")
     body += nodesets(operating)
     body += [".control", "option sparse", "set filetype=ascii"]
     for n, (name, node) in enumerate(NOISE_OUTPUTS.items()):
