@@ -23,7 +23,7 @@ signoff sim benches/crossed_corners.toml BENCH --corner CROSSING --out build/cro
 
 ## Rows
 
-Every figure in this table is from transistors (schematic) except the model's margins, which are estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter. All runs are on commit 73a0852, with the 12-fin regeneration pair that the latch has.
+Every figure in this table is from transistors (schematic) except the model's margins, which are estimates at 1e-12 with 1.5 mV rms noise and 0.8 ps rms jitter. All runs are on commit 73a0852, with the 12-fin regeneration pair that the latch has, except the last four rows, which the model bench printed from commit dc45cb5 on (commit 09eca16 at `ff_hot_lv`, the noise analysis's operating point below). The model's margins at 1.5 mV and its timing margins on dc45cb5 are the same as on 73a0852 to the digits printed.
 
 | Row | Limit | `ss_cold_hv` | `ff_hot_lv` | `ss_rc_fast_cold` | `ss_rc_fast_hot` | `ff_rc_slow_cold` | `ff_rc_slow_hot` |
 |---|---|---|---|---|---|---|---|
@@ -35,6 +35,10 @@ Every figure in this table is from transistors (schematic) except the model's ma
 | Equalised margin, worst of draws A to C (`eq_margin`, model) | at least 15 mV | 100.6 | 46.9 | 40.1 | 24.2 | 99.5 | 69.5 |
 | Timing margin (`timing_margin`, model, stretch) | at least 0.25 UI | 0.277 | 0.222 | 0.229 | 0.183 | 0.274 | 0.233 |
 | Ladder linearity (`ladder_linearity`) | at most 2 % | 0.29 | 0.46 | 0.57 | 1.24 | 0.18 | 0.73 |
+| Training locked (`trained`, model) | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Margin over the settings tracking may visit (`track_margin`, model) | at least 15 mV | 72.89 | 29.97 | 17.69 | **8.27** | 99.45 | 45.35 |
+| Noise at the ADC input, the model bench's own analysis | | 1.519 mV | 2.565 mV | 1.875 mV | 3.234 mV | 1.372 mV | 2.181 mV |
+| Equalised margin at that noise (`noise_margin`, model) | at least 15 mV | 100.51 | 39.64 | 37.54 | **12.05** | 100.34 | 64.99 |
 
 A resolve time of 750 ps means that a case never reached a valid level before the retiming latch reopens. The timing margin is a stretch row and is missed at the locked `ff_hot` too (0.226 UI in the clean-clone CI run of commit 2f85207).
 
@@ -43,6 +47,8 @@ A resolve time of 750 ps means that a case never reached a valid level before th
 - **Comparator at `ss_rc_fast_hot`.** Eleven of the fourteen cases never resolve. The slave loses its decision at the hand-over, as in "Comparator: the slave loses its decision at the master-slave hand-over", because the latch's hold current does not rise as its load resistors fall. A 20-fin regeneration pair mends it (354.3 ps, and no error in 127 bits in the lane at that crossing), but with it the clean-clone CI run of commit b1f93ae stopped the lane at ff_cold and at ss_cold with doubled wire, and the sub-ADC bench at ff_cold, on time steps and an operating point. The latch keeps its 12 fins and the failure stays open. See "Candidate latch change" below and "Comparator: the slave loses its decision with low resistors at 125 C".
 - **CTLE peaking at `ss_rc_fast_hot`**, 5.08 dB against the specification's 5.5 dB. Low resistors with slow hot devices cut the degeneration factor. It is not mended and stays open, see "CTLE: peaking short with slow devices and low resistors".
 - **CTLE compression at `ff_rc_slow_hot`**, 861 mVppd against the project's 900 mVppd. The lower mirror current with high resistors lifts the pair's sources. It is not mended and stays open, see "CTLE: compression with fast devices and high resistors".
+
+- **Noise margin and track margin at `ss_rc_fast_hot`**, 12.05 and 8.27 mV against 15 mV. The short CTLE peaking leaves h0 at 100.6 mV with 49.7 mV of residual ISI, so the margin at 1.5 mV is already the least of the crossings (24.23 mV). The model bench's own noise analysis finds 3.23 mV rms at the ADC input there, against 1.37 to 2.57 mV at the other crossings, which costs 12.2 mV more at 1e-12. Of the seven settings that tracking may visit there, cluster 0 on level 3 at code 32 leaves the least, 8.27 mV at 1.5 mV rms. Both follow the two open failures at this crossing, the CTLE's peaking and the comparator's noise (`adc_noise`), and they stay open with them in the pending list.
 
 The model's staircase (the captured decisions of all 28 comparators against their thresholds, levels a period apart) found no wrong decision at any crossing, 391 or 392 compared, including `ss_rc_fast_hot`, because no opposite full-scale symbol follows a level there. The lane was run at `ss_rc_fast_hot` only, and only with the 20-fin pair.
 
@@ -97,7 +103,7 @@ The noise bench with the 20-fin pair, in mV rms referred to the held value (comm
 | `ff_rc_slow_cold` | no operating point with source stepping; 1.307 mV total with the slaves started decided (commit 16f4a97) | | | | | |
 | `ff_rc_slow_hot` | 0.698 | 0.741 | 0.251 | 1.519 | 0.864 | 2.038 |
 
-The `adc_noise` row is open at the locked corners, and the crossings add `ss_rc_fast_hot` as its worst case, 2.92 mV against 2.38 mV at ss_hot with the same cells. At `ff_rc_slow_cold` the noise bench's front-end operating point failed with source stepping ("timestep too small" at the bias cell's `ncm`), and with its slaves started decided it gave 1.307 mV there (commit 16f4a97). The noise bench in the tree keeps source stepping, with the 12-fin pair.
+The `adc_noise` row is open at the locked corners, and the crossings add `ss_rc_fast_hot` as its worst case, 2.92 mV against 2.38 mV at ss_hot with the same cells. At `ff_rc_slow_cold` the noise bench's front-end operating point failed with source stepping ("timestep too small" at the bias cell's `ncm`), and with its slaves started decided it gave 1.307 mV there (commit 16f4a97). The noise bench in the tree keeps source stepping, with the 12-fin pair, and repeats a failed search with its slaves started decided and KLU's default steps. That second search serves only `ff_hot_lv` (ff, 0.665 V, 125 °C), where source stepping ends on a singular slave tail in the model bench's noise analysis (commit 09eca16); the noise bench alone gives 2.565 mV there.
 
 ## Runs
 
@@ -118,5 +124,6 @@ Every run is one `signoff sim` of one bench at one crossing, one ngspice thread 
 | latch | f924e4d | all six | 88 to 118 s |
 | noise | f924e4d | all six | 23 to 29 s, and 282 s where the operating point failed |
 | lane | f924e4d | `ss_rc_fast_hot` | 16.2 min |
+| model, with its own noise analysis | dc45cb5, and 09eca16 at `ff_hot_lv` | all six | 5.9 to 7.8 min |
 
 The lane was run at `ss_rc_fast_hot` only.
