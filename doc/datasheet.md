@@ -275,15 +275,17 @@ The comparator bench runs at every corner with the comparator's wire loads at 1 
 
 ### Crossed corners
 
-The locked corners tie the supply and the passives to the process. Every block's shortest bench and the model were also run once, outside CI, at six crossings of process, supply, temperature and passives (commit 73a0852, transistors, schematic). Three figures fail there, and they stay in the pending list:
+The locked corners tie the supply and the passives to the process. Every block's shortest bench and the model were also run once, outside CI, at six crossings of process, supply, temperature and passives (commit 73a0852, transistors, schematic; the model again with its own noise analysis on commit dc45cb5, and 09eca16 at fast devices, 0.665 V and 125 °C). Five figures fail there, and they stay in the pending list:
 
 | Crossing | Row | Figure | Limit |
 |---|---|---|---|
 | slow devices, 0.665 V, 125 °C, low passives | comparator resolve | 750 ps (11 of 14 cases never resolve) | at most 400 ps |
 | slow devices, 0.665 V, 125 °C, low passives | CTLE peaking | 5.08 dB | at least 5.5 dB |
+| slow devices, 0.665 V, 125 °C, low passives | margin at the slice's own noise (model, 3.23 mV rms) | 12.05 mV | at least 15 mV |
+| slow devices, 0.665 V, 125 °C, low passives | margin over the settings tracking may visit (model) | 8.27 mV | at least 15 mV |
 | fast devices, 0.735 V, 125 °C, high passives | CTLE compression | 861 mVppd | at least 900 mVppd |
 
-Every other row held at every crossing, and the model's margin stayed at 24.2 mV or more. The note Crossed corners gives every figure, and the candidate latch with a 20-fin regeneration pair that mends the comparator there but stopped three clocked runs in CI.
+Every other row held at every crossing, training locked at each, and the model's margin at 1.5 mV rms stayed at 24.2 mV or more. The two model figures at the slow, hot, low-passive crossing follow the CTLE's short peaking there and the comparator's noise. The note Crossed corners gives every figure, and the candidate latch with a 20-fin regeneration pair that mends the comparator there but stopped three clocked runs in CI.
 
 ### Logic timing and layout
 
