@@ -3,7 +3,6 @@ import argparse
 import json
 import os
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -183,14 +182,6 @@ def children_cpu():
 
 # MAIN
 
-def commit():
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True)
-    name = found.stdout.strip() or "unknown"
-    return name + (" with local changes" if dirty.stdout.strip() else "")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -241,7 +232,7 @@ def main(argv=None):
     held_codes = drift.held(loops["code_events"], edges[:-1].astype(int))[:, 0]
     held_taps = drift.held(loops["tap_events"], edges[:-1].astype(int))
     with trace.open("w") as stream:
-        stream.write(f"# drift ramp, corner {setup.corner}, commit {commit()}, written by benches/ramp.py\n")
+        stream.write(f"# drift ramp, corner {setup.corner}, commit {receiver.commit()}, written by benches/ramp.py\n")
         stream.write("position,temperature_c,supply_v,margin_mv,fs_code,fs_code_min,fs_code_max,tap1,tap2\n")
         for j in range(GRID):
             temp, vdd = conditions(fractions[j])
