@@ -23,7 +23,7 @@ BEGIN = re.compile(r"^<!-- datasheet\.py: (\w+) -->$")
 END = "<!-- end datasheet.py -->"
 FIGURE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 TEXT = re.compile(r"^([A-Za-z_]\w*): (.+)$")
-ASSUMPTION = re.compile(r"estimates at (\S+) with (\S+) mV rms noise at the ADC input and (\S+) ps rms jitter")
+ASSUMPTION = re.compile(r"estimates at (\S+) with (\S+) ps rms jitter and (\S+) mV rms noise at the ADC input")
 BIT_RATE_GBPS = 8
 
 
@@ -216,7 +216,7 @@ class Run:
         match = ASSUMPTION.search(self.log(bench, where)[2])
         if not match:
             raise MissingFigure(f"{bench} at {where}: no statement of the noise and jitter assumed")
-        return match[1], match[2], match[3]
+        return match[1], match[3], match[2]
 
 
 # SECTIONS

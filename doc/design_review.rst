@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, P1 was found while wiring the slice, and the review of the first lane added L1 to L9, that of the trained lane L10 to L20, and that of the signed corners L21 to L28. The table keeps each fault, its fix, and the test or run that covers it. "Not yet built" names the part that will cover it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by reading and arithmetic and reported only faults they could show. A second reading of the plan later added the cases R2-1 to R2-3, P1 was found while wiring the slice, and the review of the first lane added L1 to L9, that of the trained lane L10 to L20, and that of the signed corners L21 to L28. The table keeps each fault, its fix, and the test or run that covers it.
 
 Findings
 --------
@@ -39,7 +39,7 @@ Findings
      - Capturing on the comparators' next sampling edge races the slave, which opens on that edge (hold margin about -15 ps).
      - serious
      - A CMOS retiming latch in cml2cmos holds each decision from t_s + 400 ps to t_s + 750 ps, and cap<k> captures at t_s + 625 ps.
-     - The capture_window row (lane bench, samples 50 ps after each cap<k> edge, counts bits that change within 100 ps either side). The window ends 150 ps after the edge while the latch reopens 125 ps after it, so the latch's clock-to-out is set near 55 ps. The flow's hold rows are not yet built.
+     - The capture_window row (lane bench, samples 50 ps after each cap<k> edge, counts bits that change within 100 ps either side). The window ends 150 ps after the edge while the latch reopens 125 ps after it, so the latch's clock-to-out is set near 55 ps. The flow's hold rows (flow_hold_slow and flow_hold_fast, with the sub-ADC inputs 125 ps at the least after their own clocks) hold 0.041 and 0.020 ns in the clean-clone CI run of commit 0137898.
    * - DR6
      - A 100 nF coupling capacitor stores the first bit's level for 80,000 UI and shifts the eye for the whole run.
      - serious
@@ -54,7 +54,7 @@ Findings
      - The first CPU budget (250 CPU-minutes) does not fit 30 minutes on 8 cores.
      - serious
      - One deck per draw, one threshold set for the ramp, a lane preamble as long as the channel's memory.
-     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16). With the sub-ADC bench (20.6 to 22.5 CPU-minutes a corner), the comparator's draws and three circuit faults, the clean-clone run of commit ab0ba8d took 73.6 minutes (lanes 19.2 to 22.5 CPU-minutes, model bench 8.0 to 10.0). With the flow and the ramp, the clean-clone run of commit 785d548 took 89.1 minutes and about 658 CPU-minutes (lanes 15.7 to 18.4 CPU-minutes, model bench 6.6 to 8.8, ramp 15.0 to 15.6 a process, flow 104.3), and `.ci/run` prints every run's CPU and wall time.
+     - The lane bench prints its CPU time (cpu_s), model, training and thresholds in use included, and `.ci/run` prints it per corner: 16.4 to 20.4 minutes in the clean-clone CI run of commit 2f85207, and the model bench 7.7 to 9.7, against the plan's 8 and 3. That run took 40.9 minutes on 8 cores, over the 30 minutes planned (L16). With the sub-ADC bench (20.6 to 22.5 CPU-minutes a corner), the comparator's draws and three circuit faults, the clean-clone run of commit ab0ba8d took 73.6 minutes (lanes 19.2 to 22.5 CPU-minutes, model bench 8.0 to 10.0). With the flow and the ramp, the clean-clone run of commit 785d548 took 89.1 minutes and about 658 CPU-minutes (lanes 15.7 to 18.4 CPU-minutes, model bench 6.6 to 8.8, ramp 15.0 to 15.6 a process, flow 104.3), and `.ci/run` prints every run's CPU and wall time. With the model bench's own noise analysis, the clean-clone run of commit 0137898 took 86.3 minutes and about 648 CPU-minutes (lanes 16.8 to 20.2, model bench 6.6 to 9.2, ramp 15.2 to 15.7 a process, flow 102.5).
    * - DR9
      - At ss the pads see 856 mVppd at DC against a 700 mVppd compression point.
      - minor
@@ -204,7 +204,7 @@ Findings
      - The CI's CPU record was stale, and the ramp at the model build's cost would have pushed CI towards its hard limit.
      - serious
      - The ramp runs only what it reads (one thresholds staircase, the pulse, clock paths and ladder at three points), the latch's repeated runs went (L26), and CI prints every run's CPU and wall time (benches/run_table.py).
-     - The README's run table, from the clean-clone CI run of commit 785d548: 89.1 minutes on 8 cores (spec check 68.2, fault checks 19.6), about 658 CPU-minutes, the flow 104.3 and the ramp 45.8 of them, and the latch six runs. The ramp took 15.0 to 15.6 CPU-minutes a process there against the plan's 15 (10.7 to 14.2 on a lighter machine), which stays in signoff/pending as ramp-cpu.
+     - The README's run table and the datasheet's, from the clean-clone CI run of commit 0137898: 86.3 minutes on 8 cores (spec check 66.5, fault checks 18.1), about 648 CPU-minutes, the flow 102.5 and the ramp 46.6 of them, and the latch six runs (89.1 minutes and about 658 CPU-minutes for commit 785d548). The ramp took 15.2 to 15.7 CPU-minutes a process there against the plan's 15 (10.7 to 14.2 on a lighter machine), which stays in signoff/pending as ramp-cpu, an aim.
    * - L23
      - The PRBS checker stopped counting when it lost sync, so a link that dropped sync read as clean between two reads.
      - minor
@@ -219,7 +219,7 @@ Findings
      - comparator_resolve is set by the retiming latch, so a slave that decides late or holds weakly does not move it.
      - minor
      - Project rows on the comparator bench's slave_ps (at most 125 ps, one UI) and slave_hold_mv (at least 100 mV), at every corner and with doubled wire loads.
-     - The project rows slave_time, slave_time_wire2x, slave_hold and slave_hold_wire2x, at the comparator bench's ten CI runs.
+     - The project rows slave_time, slave_time_wire2x, slave_hold and slave_hold_wire2x, at the comparator bench's ten CI runs: in the clean-clone CI run of commit 0137898 the slave took 13.8 to 42.4 ps (46.4 ps with doubled wire loads) and held 144.3 to 304.1 mV (155.6 to 310.6 mV), worst at ss_hot.
    * - L26
      - Four of the ten latch runs repeated others, since ss_cold at 125 C is ss_hot.
      - minor
@@ -229,9 +229,9 @@ Findings
      - With the degeneration capacitor ten times too large the ss_cold model bench stopped untrained, so the fault was a miss, and the halved capacitor was caught by 1.2 mV at one corner.
      - minor
      - When training does not lock, the model bench prints every figure at the code and taps where it stopped and trained = 0, held by the project row trained (at least 1), and the lane refuses to run on such a setting. A bathtub closed at the sampling phase reads as a timing margin of 0.
-     - The project row trained at every corner, and sign-off's fault check on both capacitor patches. With the ten-times capacitor the ss_cold model bench now ends with trained = 0 at code 63 (DAC at a limit), eq_margin -127.19 mV, and at tt it locks with eq_margin 6.18 mV (runs of commit c4c33d2 with the patch applied), so the fault is judged at every corner.
+     - The project row trained at every corner, and sign-off's fault check on both capacitor patches. With the ten-times capacitor the ss_cold model bench now ends with trained = 0 at code 63 (DAC at a limit), eq_margin -127.19 mV, and at tt it locks with eq_margin 6.18 mV (runs of commit c4c33d2 with the patch applied), so the fault is judged at every corner. In the clean-clone CI run of commit 0137898 trained is 1 at every corner, and sign-off's fault check catches both capacitor faults on eq_margin: the ten-times capacitor at tt (6.18 mV), ss_cold (-127.19 mV, trained 0) and ss_hot (7.42 mV), the halved one at ff_hot (13.81 mV).
    * - L28
      - The error-rate estimates assume 1.5 mV rms at the ADC input, and the noise bench measures 1.53 to 2.59 mV.
      - minor
      - The model bench runs its own noise analysis (the noise bench's decks, in its own folder) and prints noise_mv and noise_margin_mv, the margin at 1e-12 with that noise and 0.8 ps rms jitter, beside margin_mv at 1.5 mV, and writes both bathtubs to bathtub.csv.
-     - The project row noise_margin (at least 15 mV) at every corner: 75.51 (tt), 97.28, 59.33, 74.16 and 42.67 mV (ff_hot) in runs of commits d9b3d81 and c4c33d2; the same row in the crossed corners' configuration, whose runs are in the note Crossed corners.
+     - The project row noise_margin (at least 15 mV) at every corner: 75.51 (tt), 97.28, 59.33, 74.16 and 42.67 mV (ff_hot) at 1.89, 1.55, 2.59, 1.53 and 2.48 mV rms in the clean-clone CI run of commit 0137898, the same as in runs of commits d9b3d81 and c4c33d2; the datasheet's error-rate table and doc/plots/bathtub.png; the same row in the crossed corners' configuration, 12.05 mV at 3.23 mV rms with slow devices, 0.665 V, 125 C and the low passives (pending as crossed-noise-margin with that crossing's CTLE peaking) and 37.5 to 100.5 mV at the other five crossings (note Crossed corners).

@@ -23,43 +23,43 @@ A DC-coupled transmitter must set its own common mode to `vcm_in`, and the lane 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-22 on commit 785d548, whose last line was SIGNOFF OPEN: the spec check passed 32 of 33 items, the one failing row, adc_noise, on the pending list, and the fault check caught four of five faults, the fifth a listed miss; every figure of the lane, model and block rows is the same as in the run of commit ab0ba8d). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate. The datasheet (`doc/datasheet.md`) gives the full tables, every row at every corner with the margins' moves under doubled wire loads, the energy, the error-rate estimates, the bits simulated and the run time, generated from one clean-clone sign-off run by `benches/datasheet.py`.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-22 on commit 0137898, whose last line was SIGNOFF OPEN: the spec check passed 38 of 39 items, the one failing row, adc_noise, on the pending list, and the fault check caught all five faults; every figure of the lane, model and block rows that the run of commit 785d548 printed is the same). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate. The datasheet (`doc/datasheet.md`) gives the full tables, every row at every corner with the margins' moves under doubled wire loads, the energy, the error-rate estimates, the bits simulated and the run time, generated from one clean-clone sign-off run by `benches/datasheet.py`.
 
 ### Lane at every corner (transistors)
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 16.6 min |
-| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 18.4 min |
-| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 15.7 min |
-| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 16.5 min |
-| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 15.8 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 18.0 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 16.3 min |
+| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 17.8 min |
+| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 20.2 min |
+| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 16.8 min |
+| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 18.7 min |
+| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 17.6 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 19.1 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 17.4 min |
 
-The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The CPU time includes the lane's own model and training (6.7 to 8.4 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
+The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The smallest overdrive of any compared decision, the held voltage's distance from its threshold, is 0.07 to 0.44 mV over the seven runs (`decision_overdrive_min_mv`), so some comparators decide inside the 2 mV that the decision-error count leaves out, which the count does not judge, while the lane's bits stay free of errors. The CPU time includes the lane's own model, noise analysis and training (7.3 to 9.3 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
 
 ### Model at every corner
 
-| Corner | Margin at 1e-12, worst of draws A to C | Least margin over the settings tracking may visit | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter | Ladder linearity |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 78.1 mV | 53.4 mV | 0.258 UI | 145.1, 34.8, -5.7 mV | 7.8 mV | 37.5 mV | 10.2 mV | 11.6 mV | 0.35 % |
-| ss_cold | 97.6 mV | 66.3 mV | 0.307 UI | 174.9, 42.6, -6.7 mV | 8.0 mV | 48.0 mV | 10.2 mV | 11.1 mV | 0.40 % |
-| ss_hot | 67.0 mV | 45.9 mV | 0.296 UI | 136.7, 35.3, -1.2 mV | 3.0 mV | 46.0 mV | 10.1 mV | 10.6 mV | 0.61 % |
-| ff_cold | 74.4 mV | 74.4 mV | 0.304 UI | 148.9, 6.2, -4.8 mV | 11.0 mV | 39.6 mV | 13.3 mV | 10.6 mV | 0.22 % |
-| ff_hot | 49.3 mV | 31.5 mV | 0.226 UI | 109.1, 24.3, -1.6 mV | 4.8 mV | 33.4 mV | 10.3 mV | 11.2 mV | 0.83 % |
+| Corner | Margin at 1e-12, worst of draws A to C | Noise at the ADC input, the bench's own analysis | Margin at that noise | Least margin over the settings tracking may visit | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter at 1.5 mV | Ladder linearity |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 78.1 mV | 1.89 mV | 75.5 mV | 53.4 mV | 0.258 UI | 145.1, 34.8, -5.7 mV | 7.8 mV | 37.5 mV | 10.2 mV | 11.6 mV | 0.35 % |
+| ss_cold | 97.6 mV | 1.55 mV | 97.3 mV | 66.3 mV | 0.307 UI | 174.9, 42.6, -6.7 mV | 8.0 mV | 48.0 mV | 10.2 mV | 11.1 mV | 0.40 % |
+| ss_hot | 67.0 mV | 2.59 mV | 59.3 mV | 45.9 mV | 0.296 UI | 136.7, 35.3, -1.2 mV | 3.0 mV | 46.0 mV | 10.1 mV | 10.6 mV | 0.61 % |
+| ff_cold | 74.4 mV | 1.53 mV | 74.2 mV | 74.4 mV | 0.304 UI | 148.9, 6.2, -4.8 mV | 11.0 mV | 39.6 mV | 13.3 mV | 10.6 mV | 0.22 % |
+| ff_hot | 49.3 mV | 2.48 mV | 42.7 mV | 31.5 mV | 0.226 UI | 109.1, 24.3, -1.6 mV | 4.8 mV | 33.4 mV | 10.3 mV | 11.2 mV | 0.83 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits. It is set by cluster 1 on level 3 at every corner but ff_cold, whose taps are 0 and 0. Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below does not yet meet.
+The limits are at least 15 mV of margin (eq_margin), at least 15 mV at the slice's own noise (noise_margin, a project row, met at every corner), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), training locked (trained, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits. It is set by cluster 1 on level 3 at every corner but ff_cold, whose taps are 0 and 0. Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below does not meet, so the model bench also runs the noise bench's analysis in its own folder and gives the margin at the noise that it finds, with the same 0.8 ps rms of jitter. Where training does not lock, the bench prints every figure at the code and taps where it stopped and trained = 0, so that a run is judged rather than lost. Each model run writes both bathtubs, and `doc/plots/bathtub.png` (`make bathtub-plot` on the ff_hot model run of this sign-off) draws them at ff_hot, the corner of least margin.
 
 ### Drift ramp (model, with the RTL loops)
 
 | Process | Least margin | Where (share of the ramp, temperature, setting) | Errors in bits checked | Rounds, re-choices | CPU |
 |---|---|---|---|---|---|
-| tt | 38.14 mV | 0.924, 112.5 °C, code 32 with taps 1 and 0 | 0 in 2,000,784 | 6, 1 | 15.6 min |
-| ss_hot | 41.36 mV | 0.998, 124.7 °C, code 16 with taps 1 and 0 | 0 in 2,000,784 | 6, 3 | 15.2 min |
-| ff_hot | 32.71 mV | 0.998, 124.7 °C, code 25 with taps 0 and 0 | 0 in 2,000,784 | 6, 0 | 15.0 min |
+| tt | 38.14 mV | 0.924, 112.5 °C, code 32 with taps 1 and 0 | 0 in 2,000,784 | 6, 1 | 15.7 min |
+| ss_hot | 41.36 mV | 0.998, 124.7 °C, code 16 with taps 1 and 0 | 0 in 2,000,784 | 6, 3 | 15.7 min |
+| ff_hot | 32.71 mV | 0.998, 124.7 °C, code 25 with taps 0 and 0 | 0 in 2,000,784 | 6, 0 | 15.2 min |
 
-The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and ladder of its process at (-40 °C, 0.735 V), (25 °C, 0.70 V) and (125 °C, 0.665 V), and one thresholds staircase at the middle point. The RTL acquires and locks in Icarus at the start conditions, then 2x10^6 UI follow while the temperature rises to 125 °C and the supply falls to 0.665 V, with every block figure interpolated between the points and the sampling phase of acquisition held. The margin at each instant is the model's at 1e-12 (1.5 mV rms, 0.8 ps rms, worst T/H and draw) for the setting that the loops hold then, measurement rounds included. The limits are at least 10 mV (ramp_margin), no PRBS error (ramp_errors) and at least 2x10^6 bits (ramp_bits). `doc/plots/ramp_ff.png` (`make ramp-plot` on the ff_hot ramp of this run) draws the margin, FS code and taps along the ff ramp. The CPU is the bench's own, ngspice and Icarus included, in the loaded CI run; the plan allows 15 minutes a process, which the ramp meets on a lighter load (10.7 to 14.2 minutes, `doc/model.md`) but misses by up to 0.6 minutes here (pending row `ramp-cpu`).
+The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and ladder of its process at (-40 °C, 0.735 V), (25 °C, 0.70 V) and (125 °C, 0.665 V), and one thresholds staircase at the middle point. The RTL acquires and locks in Icarus at the start conditions, then 2x10^6 UI follow while the temperature rises to 125 °C and the supply falls to 0.665 V, with every block figure interpolated between the points and the sampling phase of acquisition held. The margin at each instant is the model's at 1e-12 (1.5 mV rms, 0.8 ps rms, worst T/H and draw) for the setting that the loops hold then, measurement rounds included. The limits are at least 10 mV (ramp_margin), no PRBS error (ramp_errors) and at least 2x10^6 bits (ramp_bits). `doc/plots/ramp_ff.png` (`make ramp-plot` on the ff_hot ramp of this run) draws the margin, FS code and taps along the ff ramp. The CPU is the bench's own, ngspice and Icarus included, in the loaded CI run; the plan allows 15 minutes a process, which the ramp meets on a lighter load (10.7 to 14.2 minutes, `doc/model.md`) but misses by up to 0.7 minutes here (pending row `ramp-cpu`).
 
 ### Blocks over the corners (transistors)
 
@@ -71,6 +71,8 @@ The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and la
 | Master latch's clock device, least V_DS while it tracks, at -40 and 125 C | 103.9 mV (ss, -40 C) | at least 100 mV (project row) | latch |
 | Comparator, sampling edge to a valid CMOS level for at most 2 mV beyond each of the seven thresholds, both signs, after a full-scale opposite sample and held through the next T/H track | 362.9 ps (ss_hot, threshold 0 LSB of sub-ADC 0) | at most 400 ps | comparator |
 | The same with doubled comparator wire loads | 367.5 ps (ss_hot) | at most 400 ps | comparator |
+| Slave latch, sampling edge to 125 mV the right way, slowest case | 42.4 ps (ss_hot), 46.4 ps with doubled wire loads | at most 125 ps (project rows slave_time and slave_time_wire2x) | comparator |
+| Slave latch, least level while it holds, 250 to 500 ps after the edge | 144.3 mV (ss_hot), 155.6 mV with doubled wire loads | at least 100 mV (project rows slave_hold and slave_hold_wire2x) | comparator |
 | Sub-ADC DNL at 400 mVppd full scale, untrimmed, worst of draws A to C | 0.387 LSB (ff_hot, draw A, sub-ADC 1, thresholds 2 to 3), 0.378 to 0.387 over the corners | at most 0.6 LSB | subadc |
 | Sub-ADC decisions wrong by more than 2 mV, each threshold of the four sub-ADCs from the opposite full scale on both sides (draw A) | 0 of 56 at every corner | 0 (project row) | subadc |
 | Comparator offset at the held input, largest of draws A, B and C | 10.5 to 10.9, 12.6 to 13.1 and 14.0 to 14.4 mV over the corners, within 0.15 mV of each draw over the coupling ratio | | comparator |
@@ -94,7 +96,7 @@ Every block's shortest bench and the model ran once, outside CI, at six crossing
 | Planted FS-loop sign fault | caught: logic_bench 14 failed cases | caught | sign-off's fault check |
 | Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | caught: ctle_peaking -0.38 to 0.16 dB | caught | sign-off's fault check |
 | Planted CTLE degeneration capacitor at half its value (eq_margin of the model) | caught: eq_margin 13.81 mV at ff_hot (33.61, 45.42, 25.12 and 22.09 mV at tt, ss_cold, ss_hot and ff_cold, training locked at each) | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | not caught, a listed miss (pending): eq_margin 6.18 mV at tt, 7.42 mV at ss_hot, 20.30 mV at ff_cold and 25.77 mV at ff_hot, but the ss_cold model bench stops untrained, and sign-off counts a stopped run as no catch | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | caught: eq_margin 6.18 mV at tt, 7.42 mV at ss_hot and -127.19 mV at ss_cold, where training stops with the DAC at a limit and the bench prints trained = 0 and its figures at code 63 (20.30 and 25.77 mV at ff_cold and ff_hot) | caught | sign-off's fault check |
 | Planted layout fault: the CTLE's output wire loads, which stand in for its routing, in pF where fF is meant (ctle_peaking) | caught: ctle_peaking 3.59 dB at ss_hot and 4.98 dB at ss_cold (6.08 to 7.77 dB at the other corners), the ctle bench at five corners in about 0.1 CPU-minute | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
@@ -118,24 +120,24 @@ The routed layout, from the same run (`make layout-plot`), is in `doc/plots/logi
 
 | Bench | Runs in CI | CPU-minutes in all | Wall time a run |
 |---|---|---|---|
-| flow (synthesis, placement, tree, routing, timing at two corners) | 1 | 104.3 | 66.7 min |
-| lane (model, training, lane deck, thresholds in use) | 7 | 117.3 (15.7 to 18.4 a run) | 18.1 to 20.8 min |
-| sub-ADC | 5 | 90.7 (16.4 to 19.7 a run) | 11.0 to 18.4 min |
-| ramp (block simulations at three points, Icarus) | 3 | 45.8 (15.0 to 15.6 a run) | 14.7 to 15.2 min |
-| model | 5 | 37.8 (6.6 to 8.8 a run) | 5.6 to 9.0 min |
-| comparator (one thread, wall time) | 10 | | 10.0 to 17.9 min |
-| latch (one thread, wall time) | 6 | | 1.8 to 2.8 min |
-| logic | 1 | 6.9 | 7.9 min |
-| noise | 5 | 1.6 | 0.4 to 0.7 min |
+| flow (synthesis, placement, tree, routing, timing at two corners) | 1 | 102.5 | 65.1 min |
+| lane (model, noise analysis, training, lane deck, thresholds in use) | 7 | 127.6 (16.8 to 20.2 a run) | 18.1 to 21.1 min |
+| sub-ADC | 5 | 86.8 (15.9 to 18.5 a run) | 11.1 to 17.4 min |
+| ramp (block simulations at three points, Icarus) | 3 | 46.6 (15.2 to 15.7 a run) | 15.5 to 15.8 min |
+| model (with its own noise analysis) | 5 | 39.4 (6.6 to 9.2 a run) | 5.7 to 9.5 min |
+| comparator (one thread, wall time) | 10 | | 9.2 to 16.6 min |
+| latch (one thread, wall time) | 6 | | 1.7 to 2.9 min |
+| logic | 1 | 7.0 | 8.7 min |
+| noise | 5 | 1.6 | 0.3 to 0.7 min |
 | ctle | 5 | | under 0.1 min |
-| fault: CTLE degeneration capacitor halved (model bench at five corners) | 5 | 35.3 | 3.8 to 8.2 min |
-| fault: CTLE degeneration capacitor ten times too large (model bench at five corners) | 5 | 28.1 | 4.2 to 8.5 min |
+| fault: CTLE degeneration capacitor halved (model bench at five corners) | 5 | 32.6 | 4.2 to 7.8 min |
+| fault: CTLE degeneration capacitor ten times too large (model bench at five corners) | 5 | 33.8 | 4.2 to 8.0 min |
 | faults: the CTLE's capacitor ten times too small and its wire loads in pF (ctle bench at five corners each) | 10 | | under 0.1 min |
 | fault: FS-loop sign (logic bench) | 1 | 1.0 | 1.0 min |
 
-The figures are the benches' own `cpu_s` and each run folder's wall time, as `.ci/run` prints them (`benches/run_table.py`), from the clean-clone run of commit 785d548 on 8 cores shared by the run's own simulations. The command benches printed 468.9 CPU-minutes, and the deck runs, which print no CPU time, took 188.8 minutes of wall time at one thread each, so the run took about 658 CPU-minutes. The whole `.ci/run` took 89.1 minutes (the spec check 68.2, the fault checks 19.6), against 73.6 minutes on commit ab0ba8d before the flow and the ramp, and the 90 minutes that this stage of the plan allows. The flow sets the spec check's length: it starts first, routes with 3 threads while the lanes, sub-ADC and comparator benches fill the other cores, and ends about a minute before the spec check, after 66.7 minutes, where it took 37 minutes on a lighter machine. The 30 minutes of design review L16 stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`). The CPU times of one deck move with the machine's load by up to 40 % (the ramp took 10.7 to 14.2 CPU-minutes a process on a lighter machine), and one tree took 30.1 minutes of CI on a faster machine of this kind (commit 494a4b3).
+The figures are the benches' own `cpu_s` and each run folder's wall time, as `.ci/run` prints them (`benches/run_table.py`), from the clean-clone run of commit 0137898 on 8 cores shared by the run's own simulations. The command benches printed 478.8 CPU-minutes, and the deck runs, which print no CPU time, took 168.9 minutes of wall time at one thread each, so the run took about 648 CPU-minutes. The whole `.ci/run` took 86.3 minutes (the spec check 66.5, the fault checks 18.1), against 89.1 minutes on commit 785d548 and 73.6 minutes on commit ab0ba8d before the flow and the ramp. The model bench's own noise analysis adds about 20 CPU-seconds to each of its fifteen runs and the seven lanes. The flow sets the spec check's length: it starts first, routes with 3 threads while the lanes, sub-ADC and comparator benches fill the other cores, and ends about a minute before the spec check, after 65.1 minutes, where it took 37 minutes on a lighter machine. The 30 minutes of design review L16 stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`). The CPU times of one deck move with the machine's load by up to 40 % (the ramp took 10.7 to 14.2 CPU-minutes a process on a lighter machine), and one tree took 30.1 minutes of CI on a faster machine of this kind (commit 494a4b3).
 
-The rows not yet met, and the parts not yet built, are listed in `signoff/pending` with their reasons: the noise at the ADC input (out of reach after three recorded attempts), the three failures at the crossed corners, the bias density's spread with the resistors, the model fault whose ss_cold run stops untrained, the datasheet, the CI's run time against the 30 minutes of design review L16, and the ramp's CPU time against its 15 minutes a process.
+Every part of the specification is built. What is not met is listed in `signoff/pending` with its reason: the noise at the ADC input, the one row of the specification that fails, out of reach after analysis and three recorded attempts, so its locked row may take `out_of_reach`; the five recorded failures at the crossed corners, which lie outside the locked corners; the bias density's spread with the resistors, a limitation of the kit; and two aims, the CI's run time against the 30 minutes of design review L16 and the ramp's CPU time against its 15 minutes a process.
 
 ## Tools
 
@@ -157,6 +159,8 @@ make ramp           # the drift ramp at ff_hot (CORNER= for another process)
 make ramp-plot      # margin, FS code and taps along a ramp, doc/plots/ramp_ff.png (RAMP_RUN=folder)
 make flow           # the logic through the OpenROAD flow, with its slack, violations, area and power
 make layout-plot    # the routed logic, doc/plots/logic_layout.png
+make bathtub-plot   # both bathtubs of one model run, doc/plots/bathtub.png (MODEL_RUN=folder)
+make datasheet      # the generated tables of doc/datasheet.md from one sign-off run (DATASHEET_RUN=clone DATASHEET_LOG=log)
 ```
 
 `make lane CORNER=ss_cold` runs another corner. `make ctle` runs the CTLE bench alone. `signoff sim signoff/vibrad.toml BENCH --corner tt` runs one sign-off bench at one corner.
@@ -167,9 +171,9 @@ make layout-plot    # the routed logic, doc/plots/logic_layout.png
 |---|---|
 | `circuits/` | one subcircuit a file: the nine leaf cells and the parents `comparator`, `subadc` and `slice`. The first two-pair preamp (`preamp_pairs`) and the differential-difference prototype (`preamp_dd`) left the tree once the sub-ADC bench signed the DNL row, and last stood at commit 773e994 |
 | `rtl/` | the logic, `vibrad_rx_logic`, one SystemVerilog module a file (`doc/logic.md`) |
-| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they and the sub-ADC bench (`subadc.py`) share (`staircase.py`), the logic bench (`logic.py`, `logic/`), the drift ramp (`ramp.py`), the flow bench (`flow.py`), block benches, the channel and its generator, the comparator's draws (`draws.sp`, from `draws_gen.py`), the DNL odds (`dnl_odds.py`) and the crossed corners' configuration (`crossed_corners.toml`). The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp). The record benches of the comparator's input structure (`thresholds.py`, `thresholds_dd.py`, `thresholds_sampled.py`, `preamp_headroom.py`) left with the two prototypes and last stood at commit 773e994 |
+| `benches/` | the model and lane benches (`receiver.py`), the clocked thresholds staircase that they and the sub-ADC bench (`subadc.py`) share (`staircase.py`), the logic bench (`logic.py`, `logic/`), the drift ramp (`ramp.py`), the flow bench (`flow.py`), block benches, the channel and its generator, the comparator's draws (`draws.sp`, from `draws_gen.py`), the DNL odds (`dnl_odds.py`), the crossed corners' configuration (`crossed_corners.toml`), the plots (`plot_*.py`), the datasheet's generator (`datasheet.py`) and the CI's run table (`run_table.py`). The behavioural stand-ins that brought up the lane bench were removed once every block was in transistors (they are in the history up to the comparator's one-pair preamp). The record benches of the comparator's input structure (`thresholds.py`, `thresholds_dd.py`, `thresholds_sampled.py`, `preamp_headroom.py`) left with the two prototypes and last stood at commit 773e994 |
 | `vibrad/` | ngspice runs, measurement code, the peak-distortion model (`doc/model.md`), the RTL's training in Icarus, the DFE decision, the channel model, mismatch draws |
 | `flow/` | the OpenROAD flow's configuration and constraints for the logic on ASAP7 |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
-| `doc/` | interfaces, logic, model, design review, crossed corners, DNL odds, design failures, plots |
+| `doc/` | the datasheet, interfaces, logic, model, design review, crossed corners, DNL odds, design failures, plots |
 | `tests/` | tests of the measurement code, the model, the training, the channel and the netlists; the model's and the logic bench's cases and their generators in `tests/cases/`; planted faults in `tests/faults/` |

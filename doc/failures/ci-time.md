@@ -35,3 +35,5 @@ The 30 minutes are out of reach on this machine while each bench builds its own 
 - On 12 cores the present benches' 294 CPU-minutes would take about 25 minutes.
 
 In the run of 785d548 the flow is the longest single run. It starts first and routes with 3 threads beside the ngspice runs, and it ends about a minute before the spec check does, so a shorter flow would shorten the spec check only down to the lanes' and sub-ADC benches' end. The fault checks start only when the spec check ends, and the two model faults' ten model benches take most of their 19.6 minutes.
+
+The clean-clone run of commit 0137898 took 86.3 minutes (spec check 66.5, fault checks 18.1) and about 648 CPU-minutes. The model bench now runs its own noise analysis, about 20 CPU-seconds in each of its fifteen runs and in each lane's model, and the record benches of the comparator's input structure left the tree, which CI did not run. The flow again ended about a minute before the spec check, after 65.1 minutes.
