@@ -96,7 +96,7 @@ The total is over 1.5 mV at every corner, and the comparator's own noise sets it
 
 The model bench runs the noise bench's three decks (`sampling`, `operating` and `noise`, through `figures` in `benches/noise.py`) in its own run folder, in its thread pool beside the block runs. It prints the total as `noise_mv`, the same quantity as the noise bench's `adc_noise_mv`, and `noise_margin_mv`, the trained setting's margin at 1e-12 with that noise and 0.8 ps rms jitter, worst of draws A to C. `margin_mv` stays at 1.5 mV for the eq_margin row. A project row, noise_margin, holds `noise_margin_mv` at 15 mV or more, and the crossed corners carry the same row. The three decks add about 20 CPU-seconds, and they differ from the noise bench's only in the title of the cell list, so `noise_mv` equals `adc_noise_mv` at every corner.
 
-Model bench (`signoff sim signoff/vibrad.toml model --corner C --out build/runs/model_C`, schematic netlists, two runs at a time on an otherwise idle machine), tt and ss_cold on commit d9b3d81 and ss_hot, ff_cold and ff_hot on commit c4c33d2, which adds only the bathtub plot, its Makefile target and a test:
+Model bench (`signoff sim signoff/vibrad.toml model --corner C --out build/runs/model_C`, schematic netlists, two runs at a time beside other simulations on the machine), tt and ss_cold on commit d9b3d81 and ss_hot, ff_cold and ff_hot on commit c4c33d2, which adds only the bathtub plot, its Makefile target and a test:
 
 | Corner | `margin_mv` | `noise_mv` | `noise_margin_mv` | Timing (UI) at 1.5 mV | Timing (UI) at own noise | Code, taps | `cpu_s` | `wall_s` |
 |---|---|---|---|---|---|---|---|---|
