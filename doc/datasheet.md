@@ -207,7 +207,7 @@ The energy is the slice's supply current in the lane bench at each corner, in tr
 
 ### Error-rate estimates
 
-Error rates come from the peak-distortion model and are estimates. The margin subtracts Q σ from the worst deterministic eye, with Q = 7.03 at 1e-12 and σ² = σn² + (σj s)², where s is the main cursor's slope at the sampling phase. It is the worst of the four T/Hs and of draws A to C, untrimmed. The model prints it with the 1.5 mV rms that the specification's estimates assume and again with the slice's own noise. The noise bench's figure is the root-sum-square of the front end, the preamp's reset and hold short, and the noise of the preamp and master latch, referred to the held value, and it stays above 1.5 mV (row adc_noise above).
+Error rates come from the peak-distortion model and are estimates. The margin subtracts Q σ from the worst deterministic eye, with Q = 7.03 at 1e-12 and σ² = σn² + (σj s)², where s is the main cursor's slope at the sampling phase. It is the worst of the four T/Hs and of draws A to C, untrimmed. The model prints it with the 1.5 mV rms that the specification's estimates assume (`margin_mv`) and again with the slice's own noise (`noise_margin_mv`), which the model bench finds by running the noise bench's analysis in its own run folder (`noise_mv`), with the same 0.8 ps rms of jitter. The bathtub plot draws both at ff_hot, the corner of least margin. The noise bench's figure is the root-sum-square of the front end, the preamp's reset and hold short, and the noise of the preamp and master latch, referred to the held value, and it stays above 1.5 mV (row adc_noise above).
 
 <!-- datasheet.py: error_rate -->
 The model bench states its margins as estimates at 1e-12 with 1.5 mV rms of noise at the ADC input and 0.8 ps rms of jitter.
