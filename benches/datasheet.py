@@ -532,24 +532,11 @@ def measure_run_table(run):
     sys.path.insert(0, str(ROOT / "benches"))
     import run_table
 
-    groups = {}
-    for folder in run_table.run_folders(run.folder):
-        groups.setdefault(str(folder.parent.relative_to(run.folder)), []).append(folder)
-    if not groups:
+    rows, totals = run_table.table(run.folder)
+    if not rows:
         raise MissingFigure(f"run table: no bench runs under {run.folder}")
-    rows, cpu_total, wall_total = [], 0.0, 0.0
-    for name, members in sorted(groups.items()):
-        cpus = [run_table.cpu_seconds(folder) for folder in members]
-        walls = [run_table.wall_seconds(folder) for folder in members]
-        known = [cpu for cpu in cpus if cpu is not None]
-        cpu_total += sum(known)
-        wall_total += sum(wall for cpu, wall in zip(cpus, walls) if cpu is None)
-        rows.append((name, len(members), round(sum(known) / 60, 1) if known else None,
-                     round(min(walls) / 60, 1), round(max(walls) / 60, 1)))
-    totals = {"CPU-minutes printed by the command benches": cpu_total / 60,
-              "wall-minutes of the deck runs, one thread each": wall_total / 60,
-              "sum of both": (cpu_total + wall_total) / 60}
-    return rows, totals
+    return [(name, runs, None if cpu is None else round(cpu, 1), round(low, 1), round(high, 1))
+            for name, runs, cpu, low, high in rows], totals
 
 
 def section_runtime(run):

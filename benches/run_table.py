@@ -29,21 +29,19 @@ def cpu_seconds(folder):
     return float(found[-1]) if found else None
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder", nargs="?", default=str(ROOT / "build" / "signoff" / "vibrad"))
-    args = parser.parse_args()
-    root = Path(args.folder)
-    folders = run_folders(root)
-    if not folders:
-        print(f"no bench runs under {root}", file=sys.stderr)
-        return 1
+CPU_TOTAL = "CPU-minutes printed by the command benches"
+WALL_TOTAL = "wall-minutes of the deck runs, one thread each"
+SUM_TOTAL = "sum of both"
 
+
+def table(root):
+    """A row a bench folder (name, runs, CPU-minutes or None, least and most wall-minutes a run)
+    and the totals in minutes."""
     groups = defaultdict(list)
-    for folder in folders:
+    for folder in run_folders(root):
         groups[str(folder.parent.relative_to(root))].append(folder)
 
-    print(f"{'bench':45s} {'runs':>4s} {'CPU-min':>9s} {'wall-min a run':>16s}")
+    rows = []
     total_cpu = total_wall_only = 0.0
     for name, members in sorted(groups.items()):
         cpus = [cpu_seconds(f) for f in members]
@@ -52,12 +50,29 @@ def main():
         total_cpu += sum(known)
         # a deck run prints no CPU; its single-threaded simulator's wall time stands in for it
         total_wall_only += sum(w for c, w in zip(cpus, walls) if c is None)
-        cpu_text = f"{sum(known) / 60:9.1f}" if known else f"{'-':>9s}"
-        wall_text = f"{min(walls) / 60:.1f} to {max(walls) / 60:.1f}"
-        print(f"{name:45s} {len(members):4d} {cpu_text} {wall_text:>16s}")
-    print(f"CPU-minutes printed by the command benches: {total_cpu / 60:.1f}")
-    print(f"wall-minutes of the deck runs, one thread each: {total_wall_only / 60:.1f}")
-    print(f"sum of both: {(total_cpu + total_wall_only) / 60:.1f}")
+        rows.append((name, len(members), sum(known) / 60 if known else None, min(walls) / 60, max(walls) / 60))
+    totals = {CPU_TOTAL: total_cpu / 60, WALL_TOTAL: total_wall_only / 60,
+              SUM_TOTAL: (total_cpu + total_wall_only) / 60}
+    return rows, totals
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default=str(ROOT / "build" / "signoff" / "vibrad"))
+    args = parser.parse_args()
+    root = Path(args.folder)
+    rows, totals = table(root)
+    if not rows:
+        print(f"no bench runs under {root}", file=sys.stderr)
+        return 1
+
+    print(f"{'bench':45s} {'runs':>4s} {'CPU-min':>9s} {'wall-min a run':>16s}")
+    for name, runs, cpu, low, high in rows:
+        cpu_text = f"{cpu:9.1f}" if cpu is not None else f"{'-':>9s}"
+        wall_text = f"{low:.1f} to {high:.1f}"
+        print(f"{name:45s} {runs:4d} {cpu_text} {wall_text:>16s}")
+    for name, value in totals.items():
+        print(f"{name}: {value:.1f}")
     return 0
 
 
