@@ -68,7 +68,7 @@ def test_passives_scale_with_the_corner(cell):
             assert "cap_scale" in line, line
 
 
-@pytest.mark.parametrize("cell", ["preamp", "cml_latch", "cml2cmos"])
+@pytest.mark.parametrize("cell", ["preamp", "cml_master", "cml_latch", "cml2cmos"])
 def test_comparator_wire_follows_wire_cmp(cell):
     wires = [s for s in elements(CIRCUITS / f"{cell}.sp") if "0.15f" in s]
     assert wires and all("wire_cmp" in s for s in wires)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAF_CELLS = ["rx_term", "ctle", "clkbuf", "track_hold", "ladder", "preamp",
-              "cml_latch", "cml2cmos", "bias"]
+              "cml_master", "cml_latch", "cml2cmos", "bias"]
 PARENT_CELLS = ["comparator", "subadc", "slice"]
 
 # ngspice prints these for a run that did not finish, yet may still exit 0

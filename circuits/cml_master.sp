@@ -1,0 +1,28 @@
+.subckt cml_master dp dn ckp ckn qp qn vdd vss
+
+* LOADS
+Rp vdd qp {2k*res_scale} $ I R 0.29 to 0.45 V a side in hold over the corners and temperatures, 0.41 V at tt
+Rn vdd qn {2k*res_scale}
+
+* TRACK
+Ndp qn dp track vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-7 pdej=4.86e-7 $ 10 uA per fin at the preamp's 0.56 V output level
+Ndn qp dn track vss nmos_lvt l=20n nfin=8 asej=5.832e-15 adej=5.832e-15 psej=4.86e-7 pdej=4.86e-7
+Nckp track ckp vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ 0.1 V or more across it at ss_cold
+
+* NEUTRALIZATION
+* Cross capacitors cancel the data pair's gate-drain charge, so that the master's kick does not
+* reach the preamp's outputs and the previous decision does not pull the next one.
+Cneutp dp qp {0.09f*cap_scale}
+Cneutn dn qn {0.09f*cap_scale}
+
+* HOLD
+Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ half as large again as the data pair, as the slave had it
+Nrn qp qn hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7
+Nckn hold ckn vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ equal to the track tail, so both clock phases see the same load
+
+* WIRE
+Cqp qp vss {0.15f*cap_scale*wire_cmp}
+Cqn qn vss {0.15f*cap_scale*wire_cmp}
+Ctrack track vss {0.15f*cap_scale*wire_cmp}
+Chold hold vss {0.15f*cap_scale*wire_cmp}
+.ends
