@@ -82,20 +82,24 @@ datasheet:
 ctle: venv
 	signoff sim signoff/vibrad.toml ctle --corner $(CORNER)
 
-# every block bench and the model at the six crossed corners, outside CI (doc/crossed_corners.md);
-# about 3 CPU-hours, one run at a time
+# every block bench and the model at the six crossed corners, and the lane where the crossings are
+# worst, outside CI (doc/crossed_corners.md); about 3.5 CPU-hours, CROSSED_JOBS runs at a time
 CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_fast_cold ss_rc_fast_hot ff_rc_slow_cold ff_rc_slow_hot
 CROSSED_BENCHES := ctle bias clkbuf track_hold ladder cml2cmos latch comparator model
+CROSSED_LANES := ss_rc_fast_hot
+# longest runs first
+CROSSED_ORDER := model comparator latch ladder track_hold bias cml2cmos clkbuf ctle
+CROSSED_JOBS ?= 1
 
 crossed: venv
 	mkdir -p build/crossed
-	for bench in $(CROSSED_BENCHES); do \
-		for corner in $(CROSSINGS); do \
-			signoff sim benches/crossed_corners.toml $$bench --corner $$corner --out build/crossed/$$bench/$$corner \
-				> build/crossed-$$bench-$$corner.log 2>&1 || echo "$$bench at $$corner did not finish"; \
-			grep -h "^row" build/crossed-$$bench-$$corner.log; \
-		done; \
-	done
+	{ for corner in $(CROSSED_LANES); do echo lane $$corner; done; \
+	  for bench in $(CROSSED_ORDER); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done; } \
+	| xargs -P $(CROSSED_JOBS) -L 1 sh -c 'signoff sim benches/crossed_corners.toml $$0 --corner $$1 \
+		--out build/crossed/$$0/$$1 > build/crossed-$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not finish"'
+	for corner in $(CROSSED_LANES); do grep -h "^row" build/crossed-lane-$$corner.log; done
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSINGS); do \
+		grep -h "^row" build/crossed-$$bench-$$corner.log; done; done
 
 channel: venv
 	$(PYTHON) benches/channel_gen.py
