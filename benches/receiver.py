@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import staircase  # noqa: E402
 
 from vibrad import measure, mismatch, model, spice, training  # noqa: E402
-from vibrad.equaliser import UI, acquired_clusters, decide, tracking_settings  # noqa: E402
+from vibrad.equaliser import UI, acquired_clusters, decide, pinned_settings  # noqa: E402
 
 PERIOD = 4 * UI
 TX_SWING = 0.4            # open-circuit volts a side, 800 mVppd into a matched load
@@ -483,11 +483,11 @@ class Model:
 
     def track_margin(self, phase, setting):
         """Least margin, worst of draws A to C, over the home setting and every setting that tracking
-        may hold with the home taps, and the setting that gives it."""
+        may hold with the home taps, each at both codes of the loop's dither, and the setting that gives it."""
         cursors, _ = self.cursors(phase)
         clusters = acquired_clusters(*cursors[PRECURSORS:PRECURSORS + 3], self.lsb)
-        home = dict(cluster=setting["cluster"], level=setting["level"], code=setting["fs_code"])
-        candidates = [home] + tracking_settings(clusters, setting["tap1"], setting["tap2"], GUARD_LOG2)
+        home = (setting["cluster"], setting["level"], setting["fs_code"])
+        candidates = pinned_settings(clusters, home, setting["tap1"], setting["tap2"], GUARD_LOG2)
         worst = None
         for candidate in candidates:
             held = dict(fs_code=candidate["code"], tap1=setting["tap1"], tap2=setting["tap2"])

@@ -25,10 +25,14 @@ module vibrad_tap_select #(
 );
 
   // SEARCH MODES
-  // A plan (mode 1) tries levels 3 down to 1 of select_cluster with the select taps. Plans and
-  // guards admit only candidates within the guard and strictly inside the code limits.
-  localparam logic [1:0] ModeChoose = 2'd0;   // every level from 3 down, cluster and tap pair
-  localparam logic [1:0] ModeGuard  = 2'd2;   // select_cluster on select_level with the select taps
+  // A plan tries levels 3 down to 1 of select_cluster with the select taps. Plans and
+  // guards admit only candidates within the guard and strictly inside the code limits. A
+  // re-choice in tracking searches as a choice does, but strictly inside the code limits,
+  // because a setting chosen at a limit would be held there by the next drift step.
+  localparam logic [1:0] ModeChoose   = 2'd0;   // every level from 3 down, cluster and tap pair
+  localparam logic [1:0] ModePlan     = 2'd1;
+  localparam logic [1:0] ModeGuard    = 2'd2;   // select_cluster on select_level with the select taps
+  localparam logic [1:0] ModeRechoose = 2'd3;   // as a choice, strictly inside the code limits
 
   logic              busy_q, busy_d;
   logic [1:0]        mode_q, mode_d;
@@ -70,7 +74,7 @@ module vibrad_tap_select #(
 
   always_comb begin
     int weight, cluster_level;
-    logic guarded;
+    logic strict, guarded;
 
     // the candidate's LSB is v / 4L steps, and its code plus one rounds that
     cluster_level = int'(clusters[cluster_q]);
@@ -91,19 +95,20 @@ module vibrad_tap_select #(
     m    = weight * cluster_level;
     cost = 20'(magnitude(6 * s1 - int'(t1_q) * m) + magnitude(6 * s2 - int'(t2_q) * m));
 
-    // a guarded candidate stays clear of the code limits, where the sequencer would fail
-    guarded = (mode_q != ModeChoose);
+    // only acquisition may choose a code at a limit, where the sequencer would fail in tracking
+    strict  = (mode_q != ModeChoose);
+    guarded = (mode_q == ModePlan) || (mode_q == ModeGuard);
     allowed = (magnitude(int'(t1_q)) + magnitude(int'(t2_q)) <= 3)
            && (candidate_code >= int'(CodeMin)) && (candidate_code <= int'(CodeMax))
-           && (!guarded || ((candidate_code > int'(CodeMin)) && (candidate_code < int'(CodeMax))
-                            && (int'(cost) <= ((6 * s0) >>> GuardLog2))));
+           && (!strict || ((candidate_code > int'(CodeMin)) && (candidate_code < int'(CodeMax))))
+           && (!guarded || (int'(cost) <= ((6 * s0) >>> GuardLog2)));
   end
 
   // SEARCH
   // Levels go from 3 down to 1, clusters from 0 to 3 and taps from -3 up, and a tie keeps
   // the earlier candidate.
   always_comb begin
-    logic last_tap, last_cluster, last_level;
+    logic every, every_start, last_tap, last_cluster, last_level;
 
     busy_d           = busy_q;
     mode_d           = mode_q;
@@ -120,8 +125,10 @@ module vibrad_tap_select #(
     best_cost_d      = best_cost;
     reference_cost_d = reference_cost;
 
-    last_tap     = (mode_q != ModeChoose) || ((t1_q == 3'sd3) && (t2_q == 3'sd3));
-    last_cluster = (mode_q != ModeChoose) || (cluster_q == 2'd3);
+    every        = (mode_q == ModeChoose) || (mode_q == ModeRechoose);
+    every_start  = (mode == ModeChoose) || (mode == ModeRechoose);
+    last_tap     = !every || ((t1_q == 3'sd3) && (t2_q == 3'sd3));
+    last_cluster = !every || (cluster_q == 2'd3);
     last_level   = (mode_q == ModeGuard) || (level_q == 2'd1);
 
     if (busy_q) begin
@@ -139,7 +146,7 @@ module vibrad_tap_select #(
         reference_cost_d = cost;
       end
 
-      if (mode_q == ModeChoose) begin
+      if (every) begin
         t2_d = t2_q + 3'sd1;
         if (t2_q == 3'sd3) begin
           t2_d = -3'sd3;
@@ -163,9 +170,9 @@ module vibrad_tap_select #(
       found_d          = 1'b0;
       reference_cost_d = '1;
       level_d          = (mode == ModeGuard) ? select_level : 2'd3;
-      cluster_d        = (mode == ModeChoose) ? 2'd0 : select_cluster;
-      t1_d             = (mode == ModeChoose) ? -3'sd3 : select_tap1;
-      t2_d             = (mode == ModeChoose) ? -3'sd3 : select_tap2;
+      cluster_d        = every_start ? 2'd0 : select_cluster;
+      t1_d             = every_start ? -3'sd3 : select_tap1;
+      t2_d             = every_start ? -3'sd3 : select_tap2;
     end
   end
 

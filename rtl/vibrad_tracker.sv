@@ -34,9 +34,10 @@ module vibrad_tracker #(
   output logic signed [13:0] h2
 );
 
-  localparam logic [1:0]  ModeChoose = 2'd0;
-  localparam logic [1:0]  ModePlan   = 2'd1;
-  localparam logic [1:0]  ModeGuard  = 2'd2;
+  localparam logic [1:0]  ModeChoose   = 2'd0;
+  localparam logic [1:0]  ModePlan     = 2'd1;
+  localparam logic [1:0]  ModeGuard    = 2'd2;
+  localparam logic [1:0]  ModeRechoose = 2'd3;
   localparam logic [19:0] Margin     = 20'(96 * RechooseMarginSteps);
 
   typedef enum logic [3:0] {
@@ -93,6 +94,7 @@ module vibrad_tracker #(
         mode           = ModePlan;
         select_cluster = visit_q;
       end
+      StateSearch: mode = ModeRechoose;
       StateGuardMove: begin
         mode           = ModeGuard;
         select_cluster = next_cluster_q;

@@ -5,8 +5,8 @@ import pytest
 
 from vibrad import mismatch
 from vibrad import training
-from vibrad.equaliser import (UI, acquired_clusters, choose_setting, cursors, decide, least_rounding, memory_ui,
-                              tracking_settings)
+from vibrad.equaliser import (UI, acquired_clusters, choose_setting, cursors, decide, dither_codes, least_rounding,
+                              memory_ui, pinned_settings, tracking_settings)
 
 LSB = np.arange(1, 65) * 12.5e-3 / 8
 CASES = Path(__file__).resolve().parent / "cases"
@@ -165,3 +165,56 @@ def test_ff_hot_settings():
     assert settings(clusters, 1, 0) == [(0, 3, 21), (1, 3, 22), (2, 3, 13), (2, 2, 20), (3, 3, 14), (3, 2, 22)]
     assert settings(clusters, 1, 0, guard_log2=1) == [
         (0, 3, 21), (0, 2, 32), (1, 3, 22), (1, 2, 33), (2, 3, 13), (2, 2, 20), (3, 3, 14), (3, 2, 22)]
+
+
+# PINNED SETTINGS
+
+def pinned(clusters, home, tap1, tap2, **options):
+    return [(s["cluster"], s["level"], s["code"]) for s in pinned_settings(clusters, home, tap1, tap2, **options)]
+
+
+def test_dither_codes_known_answer():
+    # 765 on 3 LSB meets code 62.75, and 771 meets 63.25, past the top code
+    assert dither_codes(765, 3) == [62, 63]
+    assert dither_codes(771, 3) == [63]
+    assert dither_codes(144, 2) == [17, 18]
+    assert dither_codes(6, 1) == [0, 1]
+
+
+def test_rounded_code_is_one_of_the_dither_codes():
+    rounded = {1: lambda v: ((v + 2) >> 2) - 1, 2: lambda v: ((v + 4) >> 3) - 1, 3: lambda v: (v + 6) // 12 - 1}
+    for level in (1, 2, 3):
+        for value in range(4 * level, 1024):
+            assert rounded[level](value) in dither_codes(value, level, code_max=1024)
+
+
+def test_pinned_settings_known_answer():
+    assert pinned([240, 240, 144, 144], (2, 2, 17), 1, 0) == [
+        (2, 2, 17), (2, 2, 18), (0, 3, 19), (0, 3, 20), (1, 3, 19), (1, 3, 20), (2, 3, 11), (2, 3, 12),
+        (3, 3, 11), (3, 3, 12), (3, 2, 17), (3, 2, 18)]
+
+
+def test_trained_code_off_the_dither_is_kept():
+    assert pinned([240, 240, 144, 144], (2, 2, 16), 1, 0)[:3] == [(2, 2, 16), (2, 2, 17), (2, 2, 18)]
+
+
+def test_review_clusters_pin_no_setting_at_the_top_code():
+    # clusters 0 and 1 round to code 63 on 3 LSB, so only clusters 2 and 3 on 2 LSB are admitted
+    clusters = [773, 764, 267, 258]
+    assert settings(clusters, 1, 0) == [(2, 2, 32), (3, 2, 31)]
+    assert pinned(clusters, (2, 2, 32), 1, 0) == [(2, 2, 32), (2, 2, 33), (3, 2, 31), (3, 2, 32)]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_pinned_settings_hold_every_tracking_setting(corner):
+    case = training.load_case(CASES / f"pulse_{corner}.json")
+    h0, h1, h2 = training.padded_cursors(case)[case["main"]:case["main"] + 3]
+    lsb = np.asarray(case["lsb_mv"])
+    home = least_rounding(h0, h1, h2, lsb)
+    clusters = acquired_clusters(h0, h1, h2, lsb)
+    admitted = [(s["cluster"], s["level"], s["code"]) for s in tracking_settings(clusters, home["tap1"], home["tap2"])]
+    found = pinned(clusters, admitted[0], home["tap1"], home["tap2"])
+    assert set(admitted) <= set(found)
+    assert len(found) > len(admitted)
+    assert all(0 <= code <= 63 for _, _, code in found)
+

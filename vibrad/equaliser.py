@@ -148,3 +148,36 @@ def tracking_settings(clusters, tap1, tap2, guard_log2=2, code_min=0, code_max=6
             if code_min < code < code_max and cost <= (6 * s0) >> guard_log2:
                 settings.append(dict(cluster=cluster, level=level, code=code, rounding_steps=cost / 96))
     return settings
+
+
+def dither_codes(value, level, code_min=0, code_max=63):
+    """The two codes either side of the point where a stored cluster meets its level.
+
+    The FS loop steps between these two codes once it has settled, and the code that the tracker
+    predicts by rounding is one of them.
+    """
+    low = int(value) // (4 * level) - 1
+    return [code for code in (low, low + 1) if code_min <= code <= code_max]
+
+
+def pinned_settings(clusters, home, tap1, tap2, guard_log2=2, code_min=0, code_max=63):
+    """Every cluster, level and FS code that the loop can hold in tracking with the taps in use.
+
+    home is the trained setting (cluster, level, code). It and every setting of tracking_settings
+    are taken at both codes of the loop's dither, and the home code itself is kept as trained.
+    """
+    found = []
+
+    def add(cluster, level, code, rounding=None):
+        if not any((s["cluster"], s["level"], s["code"]) == (cluster, level, code) for s in found):
+            found.append(dict(cluster=cluster, level=level, code=code, rounding_steps=rounding))
+
+    cluster, level, code = home
+    add(cluster, level, code)
+    for near in dither_codes(clusters[cluster], level, code_min, code_max):
+        add(cluster, level, near)
+    for setting in tracking_settings(clusters, tap1, tap2, guard_log2, code_min, code_max):
+        for near in dither_codes(clusters[setting["cluster"]], setting["level"], code_min, code_max):
+            add(setting["cluster"], setting["level"], near, setting["rounding_steps"])
+    return found
+

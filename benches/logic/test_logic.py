@@ -12,7 +12,7 @@ from vibrad import training
 from vibrad.training import (ACQUIRE_TIMEOUT, BIT_COUNT, CLEAR_COUNTS, CLUSTERS, CONTROL, ENABLE,
                              ERROR_COUNT, FAIL_CAUSE, FS_CODE, INVERT, ISI, LIMIT_TIMEOUT, LOCK_TIMEOUT, LOCKED,
                              MEASURING, PRBS31, PRBS_SYNC, RESTART, ROUND_SPACING, ROUNDS, SETTLE_WORDS, SIGNAL_TIMEOUT,
-                             START_CODE, STATUS, SYNC_LOSSES, SYNC_LOST, TAPS, Harness, Line)
+                             START_CODE, STATUS, SYNC_LOSSES, SYNC_LOST, TAPS, Harness, Line, PathLine)
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
@@ -33,6 +33,9 @@ NOISE_MV = 2.5
 NOISE_ROUNDS = 10
 NOISE_SPACING_WORDS = 256
 NOISE_WORDS = 80000         # bound on the noise case's length
+LIMIT_PATH_WORDS = (40000, 20000, 20000)   # ramp to the limit case, hold there, ramp beyond the limit
+LIMIT_AFTER_WORDS = 8192
+LIMIT_HOLD_WORDS = 256      # longest stay at the top code, as the loop dithers onto it while it measures
 RELEASE_OFFSETS_PS = (0, 1, 124, 250, 373, 375, 499, 700, 1125, 1750)   # 373 and 375 straddle a cap[0] edge by 1 ps
 RELEASE_WORDS = 24
 SWAP_WORDS = 64           # words run after each change of polarity
@@ -443,6 +446,95 @@ async def drift_ff(dut, figures):
 @case
 async def drift_ss(dut, figures):
     await drift(dut, figures, "ss_cold", "ss_hot")
+
+
+# RE-CHOICE AT THE CODE LIMIT
+
+def limit_cases():
+    """Cursors that take clusters 0 and 1 from 3 LSB at code 55 to code 62.7, then past code 63.
+
+    Cluster 2 and 3 stay near 105 mV, so the trained setting (cluster 2 or 3 on 2 LSB with taps 1
+    and 0) keeps its rounding within h0 / 4 at the hold, where clusters 0 and 1 on 3 LSB with
+    taps 1 and 0 leave the least rounding of all at code 63.
+    """
+    base = load("synthetic_dr2")
+    lsb = np.asarray(base["lsb_mv"], dtype=float)
+    top = 3 * np.interp(62.7, np.arange(len(lsb)), lsb)
+    beyond = 3 * 1.05 * lsb[-1]
+    cursors = ([195.0, 63.0], [(top + 105.0) / 2, (top - 105.0) / 2], [(beyond + 105.0) / 2, (beyond - 105.0) / 2])
+    return [dict(base, cursors_mv=[round(value, 3) for value in pair]) for pair in cursors]
+
+
+@case
+async def rechoice_at_code_limit(dut, figures):
+    """Rounds held off while h1/h0 rises to 0.48, then one round there and a drift past the top code."""
+    start_case, limit_case, beyond_case = limit_cases()
+    line = PathLine([start_case, limit_case, limit_case, beyond_case], [0.0, 0.4, 0.8, 1.0], seed=1)
+    harness = Harness(dut, line)
+    result = await harness.train()
+    figures.update({key: result[key] for key in ("fs_code", "tap1", "tap2", "level", "cluster", "words")})
+    if not result["locked"]:
+        raise AssertionError(f"expected LOCKED on the start case, saw {result['state']} (cause "
+                             f"{result['fail_cause']}) at code {result['fs_code']}")
+    dropped = []
+
+    def watch(h):
+        if not h.locked or h.fail:
+            dropped.append(h.words)
+        return bool(dropped)
+
+    # the first round ends at the trained setting, and no round runs on the ramp
+    await harness.write(ROUND_SPACING, 0xFFFFFFFF)
+    first_round = 0
+    while not dropped and not first_round & 0xFFFF and harness.words < result["words"] + 20000:
+        await harness.run(words=256, until=watch)
+        first_round = await harness.read(ROUNDS)
+    ramp, hold, beyond = LIMIT_PATH_WORDS
+    first = line.start_path(sum(LIMIT_PATH_WORDS))
+    await harness.run(words=first + ramp - harness.words, until=watch)
+
+    # one round at the limit case
+    await harness.write(ROUND_SPACING, NOISE_SPACING_WORDS)
+    rounds = first_round
+    while not dropped and (rounds & 0xFFFF) == (first_round & 0xFFFF) and harness.words < first + ramp + hold:
+        await harness.run(words=256, until=watch)
+        rounds = await harness.read(ROUNDS)
+    held = await harness.result(0)
+    held_round = harness.words - first - ramp
+    await harness.write(ROUND_SPACING, ROUND_SPACING_WORDS)
+    await harness.run(words=first + sum(LIMIT_PATH_WORDS) + LIMIT_AFTER_WORDS - harness.words, until=watch)
+    end = await harness.result(0)
+    rounds = await harness.read(ROUNDS)
+    errors = await harness.read(ERROR_COUNT)
+
+    # time spent at the top code, from the record of code changes
+    changes = harness.codes_since(first)
+    stays = [(changes[i + 1][0] if i + 1 < len(changes) else harness.words) - word
+             for i, (word, code) in enumerate(changes) if code == 63]
+    home = home_codes(harness.polls, first)
+    figures.clear()
+    figures.update(trained=(result["fs_code"], result["tap1"], result["tap2"], result["cluster"], result["level"]),
+                   round_at_limit_words=held_round,
+                   after_round=(held["tap1"], held["tap2"], held["cluster"], held["level"]),
+                   end_setting=(end["tap1"], end["tap2"], end["cluster"], end["level"]),
+                   rounds=rounds & 0xFFFF, rechoices=rounds >> 16, errors=errors,
+                   visits_to_63=len(stays), longest_at_63_words=max(stays, default=0),
+                   home_code_max=max(home, default=None), state=end["state"], fail_cause=end["fail_cause"])
+
+    failures = []
+    if (rounds & 0xFFFF) <= (first_round & 0xFFFF) or held_round > hold:
+        failures.append(f"expected a round within the {hold} words at the limit case, saw none")
+    if dropped:
+        failures.append(f"expected LOCKED through the ramps, saw it drop {dropped[0] - first} words into them "
+                        f"({end['state']}, cause {end['fail_cause']})")
+    if max(stays, default=0) > LIMIT_HOLD_WORDS:
+        failures.append(f"expected the FS code at 63 for at most {LIMIT_HOLD_WORDS} words at a time, saw "
+                        f"{max(stays)} words")
+    if home and max(home) >= 63:
+        failures.append(f"expected the home FS code below 63, saw {max(home)}")
+    check(failures, "PRBS errors over the ramps", 0, errors)
+    if failures:
+        raise AssertionError("; ".join(failures))
 
 
 # RESET RELEASE
