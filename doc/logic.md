@@ -73,9 +73,11 @@ From TRACK on, the DFE is on and the loop keeps the chosen cluster on its own le
 
 1. The loop holds the tracked cluster on L. When it has settled and averaged its code, the cluster's level L (c + 1) u is stored.
 2. Each other cluster in turn is pinned by the same loop. The tap search is run for that cluster alone, at levels 3 down to 1 with the taps in use, and picks the level whose LSB leaves those taps the least rounding. A level is allowed only while that rounding stays within h0 / 2^`GuardLog2` and its code lies strictly within `CodeMin` and `CodeMax`. The loop pins the cluster there, averages its code and stores its level.
-3. The loop returns to the tracked cluster while the search of acquisition runs on the new clusters (588 words). Its best cluster, level and taps are taken only when their rounding is at least `RechooseMarginSteps` DAC steps below that of the setting in use, both judged on the new h1 and h2.
+3. The loop returns to the tracked cluster while the search of acquisition runs on the new clusters (588 words), with one difference: a candidate's code must lie strictly within `CodeMin` and `CodeMax`. Its best cluster, level and taps are taken only when their rounding is at least `RechooseMarginSteps` DAC steps below that of the setting in use, both judged on the new h1 and h2.
 4. A change is made in two guarded steps. The loop moves to the new cluster and level with the old taps, and the new taps are loaded once it has settled. If the old taps at the new LSB fail the guard, the new taps are loaded first and the loop then moves. If both orders fail, the setting stays.
 5. The loop stays on the tracked cluster for ROUND_SPACING words. It is then restarted, so that the next round starts from a fresh average of the tracked cluster.
+
+A new home at a code limit is never chosen, because the next drift step would hold the loop there until the sequencer fails on LIMIT_TIMEOUT. The guards of step 4 judge only the intermediate setting of a change, so the rule sits in the search (failure note Logic: a re-choice at the top code). The loop can still touch a limit code in its dither while it measures a cluster that sits just inside it.
 
 A cluster with no allowed level is skipped. The four clusters satisfy C0 + C3 = C1 + C2, so one skipped cluster is worked out from the other three, and a round with two skipped clusters ends without a search.
 
@@ -95,7 +97,7 @@ The model bench takes its margin over every one of these settings (Peak-distorti
 
 ROUND_SPACING sets how long the slice stays home between rounds, against how quickly tracking follows a drift. With its reset value of 16384 words (33 us) the logic bench (commit c72c218) found the loop home in 84.8 % of its polls in LOCKED on the `synthetic_dr2` pulse, where a round takes about 2900 words, and in 80.0 % and 65.5 % of them over the ff and ss drift cases, whose rounds take about 4000 and 7000 words (worked out from the share and the count of rounds). The specification's drift ramp of 2x10^6 UI (125,000 words) sees about six rounds at this spacing.
 
-We did not measure with the DFE off at threshold 0. That would give up the DFE's margin for the whole of each measurement, and it works only where the channel leaves the eye at threshold 0 open, whereas the data-filtered rounds keep the DFE's decisions and lose only the excursion's rounding, which the guard bounds. The acquisition search and the tracking search are one module (`vibrad_tap_select`) driven by `vibrad_tracker`, so a re-choice finds exactly what a fresh training would find on the same clusters.
+We did not measure with the DFE off at threshold 0. That would give up the DFE's margin for the whole of each measurement, and it works only where the channel leaves the eye at threshold 0 open, whereas the data-filtered rounds keep the DFE's decisions and lose only the excursion's rounding, which the guard bounds. The acquisition search and the tracking search are one module (`vibrad_tap_select`) driven by `vibrad_tracker`, so a re-choice finds what a fresh training would find on the same clusters, unless that setting lies at a code limit.
 
 STATUS.measuring is set while the loop is away from the tracked cluster or not yet settled on it.
 
@@ -261,14 +263,15 @@ The first run of the flow, on commit f5a0648 before the tracker's spacing regist
 | Check | Result | Run |
 |---|---|---|
 | Verilator 5.046 `--lint-only -Wall` | no warning | `make lint` |
-| Yosys `synth -top vibrad_rx_logic` | 9300 generic cells, of which 1303 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt |
-| Logic bench | 18 cases, 0 failures, 0 unknown outputs after reset, 441 s of CPU | `make logic` |
+| Yosys `synth -top vibrad_rx_logic` | 9282 generic cells, of which 1303 are flops, every one with an asynchronous reset or set | `make lint`, build/logic_synth.txt, commit 877d5c9 |
+| Logic bench | 19 cases, 0 failures, 0 unknown outputs after reset, 235 s of CPU | `make logic`, commit 877d5c9 |
 
 The logic bench (cocotb on Icarus) closes the loops around the model's cases. Its cases on tracking, reset release and PRBS sync check these:
 
 - `tracking_without_limit_cycle` tracks the `synthetic_dr2` pulse for 10^5 words in LOCKED. The cluster, level and taps must not change, no re-choice may be made, at least two rounds must complete, and the FS code read while the loop is home (STATUS.measuring low, polled every 64 words) must stay within 2 codes.
 - `noise_tracking_ff_hot` trains on the ff_hot case with 2.5 mV rms of Gaussian noise (fixed seed) on every sampled value, sets ROUND_SPACING to 256 words and runs until ten rounds have completed, at most 80000 words. There must be no PRBS error and no loss of lock. The rounding of every setting polled in LOCKED, from the case's h1 and h2 at the polled code and taps, must stay within h0 / 4 plus (|tap1| + |tap2|) DAC steps for the loop's dither. The short spacing keeps the slice at the visited settings for most of the case and ten rounds within about 43000 words.
 - `drift_ff` and `drift_ss` lock on the cold case, then move the cursors, tail, LSBs and offsets linearly to the hot case over 10^5 words and run ROUND_SPACING's reset value plus 8192 words more, so that a whole round falls after the ramp. There must be no PRBS error and no loss of lock. A fresh training on the same line follows. The tracked taps must equal the fresh taps with the code within one step of the fresh code, since both loops dither by a code. Otherwise the tracked rounding must lie within (|tap1| + |tap2| + `RechooseMarginSteps`) DAC steps of the fresh rounding, both from the hot case's h1 and h2.
+- `rechoice_at_code_limit` trains on a synthetic pulse with h1/h0 of 0.32, lets the first round end and holds further rounds off while the cursors move over 40,000 words to h1/h0 of 0.48, where clusters 0 and 1 sit on 3 LSB at code 62.7 and the least rounding of all lies at code 63. One round runs there with ROUND_SPACING at 256 words. The cursors then take clusters 0 and 1 past 3 LSB at code 63 over 20,000 words, and the case runs 8192 words more at the reset spacing. There must be no PRBS error and no loss of lock, the FS code must never stay at 63 for more than 256 words, and the code polled while the loop is home must stay below 63.
 - `sync_loss_prbs7` and `sync_loss_prbs31` lock on the `synthetic_clean` pulse with that polynomial, then read STATUS.sync_lost and SYNC_LOSSES at four points 64 words apart. After the clean stretch both must be 0. With the polarity swapped by CONTROL.invert the checker must be out of sync, the flag set and at least one loss counted, while the sequencer stays in LOCKED. With the polarity restored the checker must be back in sync with the flag and the count held. After clear_counts both must be 0 again, with no error and at least 768 bits counted.
 - `reset_release` feeds random symbols from a clean pulse and releases reset at ten instants spread over a word, two of them 1 ps either side of a `cap[0]` edge. After the leading zero words, 20 words of `data` must appear once, in order, in what was sent, starting on a sub-ADC 0 symbol. The number of zero words and the first symbol's place against the second `cap[0]` edge after the release must be the same for every release.
 
@@ -280,8 +283,9 @@ The tracking, noise and drift cases record the share of their polls in LOCKED th
 | `noise_tracking_ff_hot` | 10 rounds in 43071 words, no re-choice, 0 errors in 693,472 bits, codes 13 to 22 held, largest rounding 23.3 mV (code 22, taps 1 and 0) against 29.4 mV, home share 0.135 | 48 s |
 | `drift_ff` | locked at code 24 with taps 0 and 0, 6 rounds, 1 re-choice, 0 errors in 2,044,816 bits, ends at code 13 with taps 1 and 0 (fresh training: 14, 1 and 0), rounding 5.52 mV (fresh 7.50 mV), home share 0.800 | 106 s |
 | `drift_ss` | locked at code 26 with taps 1 and 0, 6 rounds, no re-choice, 0 errors in 2,012,048 bits, ends at code 21 with taps 1 and 0 (fresh training: the same), rounding 2.65 mV (fresh 2.65 mV), home share 0.655 | 126 s |
+| `rechoice_at_code_limit` | trained to code 43 with taps 1 and 0 on cluster 2, level 2, the round at the hold done in 3370 words with no re-choice, 4 rounds, 0 errors, code 63 touched 11 times for at most 78 words while clusters 0 and 1 were measured, the setting unchanged to the end | 37 s |
 | `reset_release` | 4 zero words after each of the ten releases, then the sent symbols in order from the same `cap[0]` edge | 1.0 s |
 | `sync_loss_prbs7` | flag and count 0 after the clean stretch, set and 1 with the polarity swapped (ERROR_COUNT up by 16 and BIT_COUNT by 80 from the read before the swap, then both stopped), held with the polarity restored, 0 after clear_counts with no error in 1,168 bits | 4.1 s |
 | `sync_loss_prbs31` | the same figures as `sync_loss_prbs7` | 3.5 s |
 
-The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` (`make logic`) on commit f13b21d, on a machine shared with other jobs, so the CPU times depend on that load.
+The figures are from one run of `signoff sim signoff/vibrad.toml logic --corner tt` (`make logic`) on commit f13b21d, on a machine shared with other jobs, so the CPU times depend on that load. The run on commit 877d5c9 gave the same figures for every case but the CPU times, and the `rechoice_at_code_limit` row is from it.

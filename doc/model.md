@@ -131,9 +131,9 @@ The bench writes `bathtub.csv` to its run folder from the phases that the timing
 
 ## Track margin
 
-While tracking measures a cluster, the slice carries data at that cluster's code with the trained taps held in LSB (Receiver logic, section Tracking). `track_margin_mv` is the least statistical margin, worst of draws A to C, over the trained setting and every setting that tracking may pin with its taps: each cluster at each level whose rounding the guard admits (h0 / 4) and whose code lies strictly inside the code limits. `tracking_settings` in vibrad/equaliser.py lists these settings. It follows the tracker's integer arithmetic on the four clusters as acquisition stores them (each on 3 LSB, in quarter codes) and predicts each code as the RTL does. The bench also prints the setting that sets the figure (`track_cluster`, `track_level`, `track_code`) and the number of settings taken (`track_settings`), and a project row, track_margin, holds the figure at 15 mV or more at every corner.
+While tracking measures a cluster, the slice carries data at that cluster's code with the trained taps held in LSB (Receiver logic, section Tracking). `track_margin_mv` is the least statistical margin, worst of draws A to C, over the trained setting and every setting that tracking may pin with its taps: each cluster at each level whose rounding the guard admits (h0 / 4) and whose code lies strictly inside the code limits. `tracking_settings` in vibrad/equaliser.py lists these settings. It follows the tracker's integer arithmetic on the four clusters as acquisition stores them (each on 3 LSB, in quarter codes) and predicts each code as the RTL does. The settled loop steps between the two codes either side of the point where its cluster meets the level, and the predicted code is one of them. `pinned_settings` therefore takes the trained code and every admitted setting at both of these codes, which adds the dither code beside the home code and beside each measured cluster's code. The bench also prints the setting that sets the figure (`track_cluster`, `track_level`, `track_code`) and the number of settings taken (`track_settings`), and a project row, track_margin, holds the figure at 15 mV or more at every corner.
 
-The rounding at the codes between two settings is no larger than at the two ends, so the figure also covers the code's walk from one setting to the next. Two things are left out: the loop's dither of one code about each setting, and the settings of a new home after a re-choice, which arise only when the ISI moves and are left to the drift ramp.
+The rounding at the codes between two settings is no larger than at the two ends, so the figure also covers the code's walk from one setting to the next. The settings of a new home after a re-choice are left out. They arise only when the ISI moves and are left to the drift ramp, and since commit 877d5c9 a re-choice takes no code at a limit.
 
 Estimates from the committed cases follow, at the codes and taps that the logic bench's training found. Each is the case's peak-distortion eye less draw A's worst offset at the thresholds in use (`eye` in vibrad/training.py), less the Q σ of the model bench's results below. They are arithmetic on the cases, not model runs, and they take draw A alone.
 
@@ -155,6 +155,15 @@ The model bench (`make model`, schematic netlists) gave these track margins, eac
 | ff_hot | c72c218 | 31.54 | 1, 3, 22 | 49.32 (code 13, taps 1 and 0) |
 
 The two commits differ only in the logic bench and the notes. ss_cold, ss_hot and ff_cold were not run with this figure.
+
+Since commit 877d5c9 the figure also takes the dither codes, 12 settings at both corners, and the estimates above still take the settings without them. The model bench on that commit gave:
+
+| Corner | Track margin (mV) | Setting that sets it (cluster, level, code) | Before (mV) | Trained setting's margin (mV) |
+|---|---|---|---|---|
+| tt | 51.59 | 1, 3, 35 | 53.35 | 78.07 (code 20, taps 1 and 0) |
+| ff_hot | 31.54 | 0, 3, 22 | 31.54 | 49.32 (code 13, taps 1 and 0) |
+
+At tt the dither code 35 beside cluster 1's code 34 costs 1.76 mV. At ff_hot cluster 0's code 22 is the code that cluster 1 already set, so the figure is unchanged.
 
 ## Case file
 
