@@ -254,7 +254,7 @@ The figures are from the flow bench of the clean-clone CI run on commit 785d548,
 | CPU time of the flow and the timing sessions | 6258 s |
 | Wall time | 4004 s |
 
-The first run of the flow, on commit f5a0648 before the tracker's spacing register and the checker's loss count, gave 0.0832, 0.0381, 0.1672 and 0.0171 ns, 12,150 cells and 1526.7 µm² in 37 minutes on a lighter machine.
+The first run of the flow, on commit f5a0648 before the tracker's spacing register and the checker's loss count, gave 0.0832, 0.0381, 0.1672 and 0.0171 ns, 12,150 cells and 1526.7 µm² in 37 minutes on a lighter machine. With the re-choice's search held strictly inside the code limits (commit 877d5c9, the flow bench alone with `NUM_CORES = 3`), the setup and hold slacks are 0.0883 and 0.0392 ns at slow and 0.1689 and 0.0193 ns at fast, with 0 route violations, 12,612 cells and 1586 µm² in 24.5 minutes of wall time.
 
 ## Checks
 

@@ -297,7 +297,7 @@ Ramp bench on commit 3423ba6, one run a process (`signoff sim signoff/vibrad.tom
 
 The loops acquired at the start conditions in 4,690 (ff), 6,081 (ss) and 7,268 (tt) words, at code 24 with taps 0 and 0, code 23 with taps 1 and 0, and code 29 with taps 0 and 0. They stayed LOCKED through every ramp. At ss and ff the least margin falls at the hot end, and at tt at 112 °C during a measurement round. At ff the taps stay at 0 and 0 through the whole ramp while h1 grows from 5.8 to about 18 mV, and the margin falls from 74.4 to 32.7 mV (`doc/plots/ramp_ff.png`). The loops were away from the tracked cluster at 411 (ff), 548 (tt) and 701 (ss) of the 1,954 polls, 21 to 36 %.
 
-The clean-clone CI run of commit 785d548 gave the same figures at the three processes, and `doc/plots/ramp_ff.png` is drawn from its ff_hot run (`make ramp-plot RAMP_RUN=` its folder).
+The ramp bench at ff_hot on commit 877d5c9, whose re-choice admits no code at a limit, gave the same figures. The clean-clone CI run of commit 785d548 gave the same figures at the three processes, and `doc/plots/ramp_ff.png` is drawn from its ff_hot run (`make ramp-plot RAMP_RUN=` its folder).
 
 With the earlier guard of h0/2 and no spacing between rounds (commit 178b1c5), the same blocks gave 37.57 (tt), 47.59 (ss_hot) and 26.86 mV (ff_hot), with the loops away from the tracked cluster at 93 to 95 % of the polls.
 
