@@ -3,8 +3,8 @@
 * its gates, so the pair's offset is the only one that the threshold sees (design review L9).
 
 * LOADS
-Rp vdd outp {4.7k*res_scale} $ 0.14 V drop, which keeps the master latch's clock device above 0.1 V at ss_cold
-Rn vdd outn {4.7k*res_scale}
+Rp vdd outp {9.4k*res_scale} $ 0.28 V drop for twice the gain, which the master's slvt data pair takes at ss_cold
+Rn vdd outn {9.4k*res_scale}
 
 * INPUT PAIR
 Nip outn gate_p source vss nmos_slvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 delvtrand={dvt_in}
