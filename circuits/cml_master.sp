@@ -5,15 +5,15 @@ Rp vdd qp {2k*res_scale} $ I R 0.29 to 0.45 V a side in hold over the corners an
 Rn vdd qn {2k*res_scale}
 
 * TRACK
-Ndp qn dp track vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 $ 2.5 uA per fin, so that its sources stay 0.1 V up at the preamp's 0.37 V output level at ss_cold
-Ndn qp dn track vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
+Ndp qn dp track vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782e-06 pdej=1.782e-06 $ 2.5 uA per fin, so that its sources stay 0.1 V up at the preamp's 0.37 V output level at ss_cold
+Ndn qp dn track vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782e-06 pdej=1.782e-06
 Nckp track ckp vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ 0.1 V or more across it at ss_cold
 
 * NEUTRALIZATION
 * Cross capacitors cancel the data pair's gate-drain charge, so that the master's kick does not
 * reach the preamp's outputs and the previous decision does not pull the next one.
-Cneutp dp qp {0.27f*cap_scale}
-Cneutn dn qn {0.27f*cap_scale}
+Cneutp dp qp {0.36f*cap_scale}
+Cneutn dn qn {0.36f*cap_scale}
 
 * HOLD
 Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ half as large again as the data pair, as the slave had it
