@@ -7,8 +7,8 @@ Rp vdd outp {9.4k*res_scale} $ 0.28 V drop for twice the gain, which the master'
 Rn vdd outn {9.4k*res_scale}
 
 * INPUT PAIR
-Nip outn gate_p source vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 delvtrand={dvt_in}
-Nin outp gate_n source vss nmos_slvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
+Nip outn gate_p source vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 delvtrand={dvt_in}
+Nin outp gate_n source vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
 Ntail source vbn vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=4.32e-7 pdej=4.32e-7
 
 * COUPLING CAPACITORS
