@@ -5,18 +5,18 @@ Rp vdd qp {2k*res_scale} $ I R 0.29 to 0.45 V a side in hold over the corners an
 Rn vdd qn {2k*res_scale}
 
 * TRACK
-Ndp qn dp track vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782e-06 pdej=1.782e-06 $ 2.5 uA per fin, so that its sources stay 0.1 V up at the preamp's 0.37 V output level at ss_cold
+Ndp qn dp track vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782e-06 pdej=1.782e-06 $ slvt at a quarter of the former density, so that its sources stay 0.12 V up on the preamp's 0.40 V output at ss_cold
 Ndn qp dn track vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782e-06 pdej=1.782e-06
 Nckp track ckp vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ 0.1 V or more across it at ss_cold
 
 * NEUTRALIZATION
 * Cross capacitors cancel the data pair's gate-drain charge, so that the master's kick does not
 * reach the preamp's outputs and the previous decision does not pull the next one.
-Cneutp dp qp {0.36f*cap_scale}
+Cneutp dp qp {0.36f*cap_scale} $ scaled with the data pair's fins
 Cneutn dn qn {0.36f*cap_scale}
 
 * HOLD
-Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ half as large again as the data pair, as the slave had it
+Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ the slave's size, which still regenerates in time behind the larger data pair's drains at ss_hot
 Nrn qp qn hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7
 Nckn hold ckn vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ equal to the track tail, so both clock phases see the same load
 
