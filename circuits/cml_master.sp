@@ -5,7 +5,7 @@ Rp vdd qp {2k*res_scale} $ I R 0.29 to 0.45 V a side in hold over the corners an
 Rn vdd qn {2k*res_scale}
 
 * TRACK
-Ndp qn dp track vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782e-06 pdej=1.782e-06 $ slvt at a quarter of the former density, so that its sources stay 0.12 V up on the preamp's 0.40 V output at ss_cold
+Ndp qn dp track vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782e-06 pdej=1.782e-06 $ slvt at a quarter of the former density, so that its sources stay 0.12 V up on the preamp's 0.41 V output at ss_cold
 Ndn qp dn track vss nmos_slvt l=20n nfin=32 asej=2.333e-14 adej=2.333e-14 psej=1.782e-06 pdej=1.782e-06
 Nckp track ckp vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ 0.1 V or more across it at ss_cold
 

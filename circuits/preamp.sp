@@ -7,7 +7,7 @@ Rp vdd outp {9k*res_scale} $ 0.26 to 0.31 V drop for a gain of 4.5 at the hot co
 Rn vdd outn {9k*res_scale}
 
 * INPUT PAIR
-Nip outn gate_p source vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 delvtrand={dvt_in} $ lvt sources sit low enough for 0.17 V across the pair at ff_hot, and 24 fins keep it near weak inversion
+Nip outn gate_p source vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06 delvtrand={dvt_in} $ lvt sources sit low enough for 0.19 V across the pair at ff_hot, and 24 fins keep it near weak inversion
 Nin outp gate_n source vss nmos_lvt l=20n nfin=24 asej=1.75e-14 adej=1.75e-14 psej=1.35e-06 pdej=1.35e-06
 Ntail source vbn vss vss nmos_rvt l=20n nfin=7 asej=5.103e-15 adej=5.103e-15 psej=4.32e-7 pdej=4.32e-7
 

@@ -178,14 +178,111 @@ To tell the two changes apart, we ran the lane at ss_hot with each of them alone
 
 With the 24-fin pair alone the lane trains to the same code 26 and makes no decision error, so the capacitor costs the decision. With the capacitor and the 12-fin pair the lane trains to code 21, as in d22189b's run, where no outer threshold sits on a cluster of held values. Its largest disagreement still grows from 1.6 to 2.0 mV, again outward at a -3 LSB threshold. The disagreements are recomputed from the saved waveforms as above, so they carry about 0.5 mV of error from the coupling ratio, and the 12-fin pair with the capacitor also misses the noise row at ff_hot. Each lane took about 19.3 min of CPU in 14.0 min of wall time.
 
+## Attempt 4: a higher load drop with a master data pair of its own
+
+The fourth attempt takes the gain from the preamp's load drop, with no capacitor added. The master latch has its own cell (`cml_master`) since commit daaea20, so its data pair can be placed lower without touching the slave.
+
+We first set the gain that is needed. In the noise bench at daaea20 the terms outside the comparator (front end, reset and hold short) add to 0.996 mV at ss_hot and 1.124 mV at ff_hot. That leaves 1.121 and 0.993 mV for the preamp and the master together, against 2.391 and 2.213 mV, so their noise power must fall by 4.54 and 4.96 times. Both terms fell close to the square of the gain in the run with the 24-fin pair alone (gain 1.27 times, comparator power 0.60 times at ss_hot), so the preamp's gain must rise by 2.13 times at ss_hot (2.18 to 4.6) and 2.23 times at ff_hot (2.40 to 5.3). Near weak inversion the gain is gm/Id times the load drop, so the drop must roughly double, from 0.14 to about 0.28 V.
+
+| Trial | Commit | Preamp loads | Preamp input pair | Master data pair | Master neutralization |
+|---|---|---|---|---|---|
+| Before | daaea20 | 4.7 kohm | 12 fins slvt | 8 fins lvt | 0.09 fF |
+| 1 | bf2fa96 | 9.4 kohm | 12 fins slvt | 24 fins slvt | 0.27 fF |
+| 2 | 702216a | 9.4 kohm | 24 fins slvt | 32 fins slvt | 0.36 fF |
+| 3 | 1f3eb63 | 9.4 kohm | 24 fins lvt | 32 fins slvt | 0.36 fF |
+| 4 | 18c0c61 | 9 kohm | 24 fins lvt | 32 fins slvt | 0.36 fF |
+
+All loads and capacitors are times `res_scale` and `cap_scale`. The neutralization capacitors scale with the data pair's fins. The master's regeneration pair, clock devices and loads, and every device of the slave, are unchanged. The "before" runs at ss_cold, tt and ff_cold ran on a scratch copy of daaea20, and the hot-corner runs of trials 1 to 3 on the working tree that was then committed unchanged.
+
+Noise bench, `signoff sim signoff/vibrad.toml noise --corner CORNER` (runs of 2026-12-22, 8 to 11 s of CPU each), in mV rms at the ADC input:
+
+| Corner | Trial | Preamp gain | Master gain | Least k | Front end | Preamp reset | Preamp | Master latch | Total |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 2.759 | 1.444 | 0.904 | 0.600 | 0.675 | 1.376 | 0.903 | 1.891 |
+| tt | 3 | 6.138 | 3.270 | 0.842 | 0.572 | 0.699 | 0.617 | 0.174 | 1.130 |
+| tt | 4 | 5.961 | 3.306 | 0.844 | 0.573 | 0.698 | 0.623 | 0.179 | 1.135 |
+| ss_cold | before | 3.003 | 1.483 | 0.911 | 0.508 | 0.567 | 1.135 | 0.709 | 1.551 |
+| ss_cold | 1 | 5.355 | 2.905 | 0.900 | 0.502 | 0.570 | 0.720 | 0.195 | 1.082 |
+| ss_cold | 3 | 6.866 | 3.501 | 0.852 | 0.486 | 0.586 | 0.508 | 0.132 | 0.944 |
+| ss_cold | 4 | 6.633 | 3.547 | 0.854 | 0.486 | 0.585 | 0.515 | 0.136 | 0.949 |
+| ss_hot | before | 2.177 | 1.191 | 0.916 | 0.619 | 0.739 | 1.850 | 1.514 | 2.590 |
+| ss_hot | 1 | 3.507 | 2.167 | 0.909 | 0.615 | 0.742 | 1.233 | 0.482 | 1.656 |
+| ss_hot | 2 | 3.891 | 2.433 | 0.877 | 0.594 | 0.755 | 0.963 | 0.381 | 1.434 |
+| ss_hot | 3 | 4.663 | 2.498 | 0.872 | 0.595 | 0.757 | 0.858 | 0.316 | 1.351 |
+| ss_hot | 4 | 4.548 | 2.525 | 0.873 | 0.595 | 0.757 | 0.866 | 0.322 | 1.358 |
+| ff_cold | before | 3.291 | 1.713 | 0.889 | 0.594 | 0.634 | 1.086 | 0.612 | 1.534 |
+| ff_cold | 3 | 7.463 | 4.112 | 0.808 | 0.560 | 0.665 | 0.477 | 0.114 | 1.021 |
+| ff_cold | 4 | 7.241 | 4.143 | 0.810 | 0.561 | 0.664 | 0.482 | 0.117 | 1.023 |
+| ff_hot | before | 2.397 | 1.335 | 0.896 | 0.710 | 0.826 | 1.788 | 1.304 | 2.482 |
+| ff_hot | 1 | 3.279 | 2.508 | 0.888 | 0.703 | 0.829 | 1.282 | 0.472 | 1.767 |
+| ff_hot | 2 | 3.211 | 2.848 | 0.851 | 0.674 | 0.847 | 1.074 | 0.424 | 1.607 |
+| ff_hot | 3 | 4.814 | 2.874 | 0.837 | 0.676 | 0.854 | 0.846 | 0.286 | 1.435 |
+| ff_hot | 4 | 4.791 | 2.895 | 0.838 | 0.677 | 0.854 | 0.843 | 0.286 | 1.434 |
+
+The hold short gives 0.19 to 0.28 mV in every run. Trial 4's gain rises 2.09 times at ss_hot and 2.00 times at ff_hot, and the comparator's noise power falls 6.7 and 6.2 times, more than the gain alone gives. The 32-fin data pair doubles the master's own gain in track (1.19 to 2.53 at ss_hot), which takes the master's term down by a further factor, and its gates slow the preamp's outputs, which narrows the band of the preamp's own noise.
+
+Each trial answered a question of the one before:
+
+- Trial 1 placed the master's data pair at a quarter of the former density in slvt. Its gain reached only 3.5 at ss_hot, and the latch bench at ss_cold, -40 C (`signoff sim signoff/vibrad.toml latch --corner ss_cold --at temp=-40`) gave the master's clock pair 97.9 mV, under the 100 mV row.
+- Trial 2 took the 24-fin pair and a 32-fin data pair. At ff_hot the slvt pair's sources sit at 0.292 V under drains at 0.398 V, so it has 0.11 V across it and leaves saturation, and the gain fell to 3.21.
+- Trial 3 took the 24-fin pair in lvt, whose sources sit 55 mV lower (0.19 V across it at ff_hot in trial 4), and met 1.5 mV at every locked corner. Its lane at ss_hot stopped before training, see below.
+- Trial 4 is trial 3 with 9 kohm loads, and is kept.
+
+Read from the load resistor's noise density at the preamp output, as in the earlier attempts, the preamp's output time constant grows from 5.0 ps at ss_hot and 4.1 ps at ff_hot to 19.5 and 16.4 ps in trial 4 (18.5 to 20.1 ps at the cold corners and tt). It comes from the data pair's gates, not from an added capacitor. The preamp keeps e^(-125 ps/19.5 ps), 0.16 %, of its lag at the master's sampling edge, against 5.5 % in attempt 2. The master's own output time constant grows from 4.3 to 6.5 ps at ss_hot, against 28.5 ps in attempt 3.
+
+The lane of trial 3 at ss_hot (`signoff sim signoff/vibrad.toml lane --corner ss_hot`, commit 1f3eb63) stopped in the model's pulse runs, with wire_cmp 1 and 2. The front end with its 28 preamps, whose gates float behind the coupling capacitors there, found no operating point: source stepping failed ("singular matrix" at `vref_cm`) and the transient operating point ended with "timestep too small" at the bias cell's `ncm`. On copies of that deck with only the preamp changed, the search converged with 9 and 10 kohm loads, with the lvt pair at 4.7 kohm and with the slvt pair at 9.4 kohm, and failed with a 20-fin lvt pair at 9.4 kohm and with gmin stepping allowed. It depends on the search path rather than on the preamp's state, so trial 4 takes 9 kohm, where the search converges at ss_hot.
+
+Trial 4 in the other benches, each at commit 18c0c61 (`signoff sim signoff/vibrad.toml BENCH --corner CORNER`, the latch with `--at temp=-40` or `125`). The "before" column is the clean-clone CI run of commit d22189b, whose comparator cells are those of daaea20.
+
+| Figure | Before (d22189b) | Trial 3 | Trial 4 |
+|---|---|---|---|
+| Master's clock pair in track, ss_cold at -40 and 125 C (mV) | 103.9, 129.8 | 118.8, 151.2 | 126.6, 160.2 |
+| The same at tt, -40 and 125 C (mV) | | 131.2, 164.5 | 140.0, 174.5 |
+| The same at ff_cold, -40 and 125 C (mV) | | 147.2, 179.6 | 157.0, 190.5 |
+| Latch swing at ss_cold, -40 and 125 C (mVppd) | 773.0, 618.0 | 774.1, 622.0 | 774.1, 622.5 |
+| Latch swing at tt and ff_cold, -40 and 125 C (mVppd) | | 857.1, 705.7, 924.0, 767.7 | 857.1, 706.4, 924.0, 768.8 |
+| Resolve time at ss_hot, wire_cmp 1 and 2 (ps) | 362.7, 367.4 | 362.8, 367.5 | 362.8, 367.5 |
+| Slave time at ss_hot, wire_cmp 1 and 2 (ps) | 41.6, 45.0 | 41.3, 42.5 | 41.3, 42.5 |
+| Slave's least level in hold at ss_hot, wire_cmp 1 and 2 (mV) | 143.6, 155.0 | 182.0, 185.3 | 181.7, 184.9 |
+| Preamp gain in the comparator bench at ss_hot, wire_cmp 1 | 2.16 (cells of 463bf02) | 4.21 to 4.25 | 4.10 to 4.13 |
+| Resolve time at ss_cold, wire_cmp 1 and 2 (ps) | | not run | 349.6, 353.9 |
+| Slave time at ss_cold, wire_cmp 1 and 2 (ps) | | not run | 18.5, 18.5 |
+| Slave's least level in hold at ss_cold, wire_cmp 1 and 2 (mV) | | not run | 234.2, 238.8 |
+| Preamp gain in the comparator bench at ss_cold, wire_cmp 1 | | not run | 5.65 to 5.90 |
+
+Each comparator run took about 7 min of wall time and 13 min of CPU, and each latch run about 75 s.
+
+Lane at ss_hot, trial 4 (`signoff sim signoff/vibrad.toml lane --corner ss_hot`, commit 18c0c61, 19 min of CPU in 7.9 min of wall time), wire_cmp 1 and 2:
+
+| Figure | Before (d22189b, wire_cmp 1) | Trial 4, wire_cmp 1 | Trial 4, wire_cmp 2 |
+|---|---|---|---|
+| FS code, taps | 21, 1, 0 | 25, 1, 0 | 25, 1, 0 |
+| Bit errors in 127 bits, window errors | 0, 0 | 0, 0 | 0, 0 |
+| Decision errors | 0 | 0 | 0 |
+| Lane margin, model margin (mV) | 107.7, 104.3 | 104.6, 100.7 | 103.3, 99.5 |
+| Margin error | 3.27 % | 3.82 % | 3.83 % |
+| Held rms error (mV) | 7.59 | 7.01 | 7.00 |
+| Largest deviation of a threshold in use (mV) | | 0.80 | 0.89 |
+| Energy (pJ/bit) | 1.459 | 1.485 | 1.491 |
+| Model margin at 1.5 mV, at the bench's noise (mV) | | 63.98, 64.95 at 1.358 mV | 63.57, 64.65 at 1.341 mV |
+| Timing margin (UI) | | 0.270 | 0.273 |
+
+At code 25, 2 LSB is 82.3 mV against 86.2 mV for h0 less h1, so the outer thresholds no longer sit on the held values of a symbol that follows one of the other sign, and no decision fails. The energy difference to d22189b includes every change since that commit, and no current was added here.
+
+The noise bench at the crossings (`signoff sim benches/crossed_corners.toml noise --corner CROSSING`, commit 18c0c61) gives 1.445 mV at `ff_hot_lv`, 1.024 at `ss_rc_fast_cold`, 1.487 at `ss_rc_fast_hot`, 0.961 at `ff_rc_slow_cold` and 1.345 at `ff_rc_slow_hot`. At `ss_cold_hv` both of its operating-point searches fail (source stepping ends on a singular matrix, and the repeated search with the slaves decided ends with "timestep too small"), where the cells of daaea20 converge and give 1.519 mV.
+
+Trial 4 has these further costs:
+
+- The mismatch draws keep the sigma of the 12-fin slvt pair, so the model's offsets err high for the 24-fin lvt pair.
+- The preamp's linear range is set by its pair near weak inversion, not by the load, and the lane's thresholds in use still deviate by 0.80 and 0.89 mV at most. The sub-ADC and model benches were not run on these cells.
+- The search for the front end's operating point converges at 9 kohm but not at 9.4 kohm, and fails at `ss_cold_hv`. The lane at the other corners was not run.
+
 ## Where the row stands
 
-No attempt keeps every other row, so the cells are as they were at commit 206128a. Attempt 1 was not run in the lane, and attempts 2 and 3 each give one decision error there at ss_hot. The best figures that keep every row are then the slice's own, 1.53 mV at ff_cold to 2.59 mV at ss_hot in the CI run of commit d22189b.
+Trial 4 of attempt 4 is kept (commit 18c0c61, whose cells differ from the branch's head in comments only). The noise bench gives 0.95 to 1.43 mV at the five locked corners, under 1.5 mV, with the most at ff_hot, and the master's clock pair keeps 126.6 mV at ss_cold, -40 C. At ss_hot the comparator bench keeps its resolve time, slave time and slave hold, and the lane carries 127 bits with no error and no decision error.
 
-The terms outside the comparator (front end, reset and hold short) add to 1.00 mV at ss_hot and 1.12 mV at ff_hot. That leaves 1.12 and 0.99 mV for the preamp and the master together, against 2.39 and 2.21 mV in the slice, so the comparator's noise power must fall by 4.5 to 5 times at the hot corners.
+These remain open:
 
-- A capacitor does that at either output, but it has cost the lane each time: at the preamp's output through its memory of the previous symbol (attempt 2, whose latch capacitors also slowed the slave), and at the master's through its regeneration (attempt 3).
-- Without a capacitor the preamp's gain must at least double at the hot corners, because the master's term falls only as the gain and the preamp's own term more slowly. The 24-fin pair already runs at a gm/Id of 18 /V at ss_hot (a gain of 2.773 over 5.4 kohm at 28 uA a side), near weak inversion, so the gain must come from the load's drop, from 0.14 to about 0.28 V. The master's clock pair loses the same 0.14 V, and it has only 3.9 mV over its 100 mV row at ss and -40 C (1.6 mV with the 24-fin pair). The master then needs a data pair that sits 0.14 V lower, in a latch cell of its own, because the slave's regeneration pair is sized against the data pair of the shared cell. That is a new cell in the sign-off configuration and a new run of every comparator, latch and lane row.
-- The reset term (0.75 mV at ss_hot, 0.84 mV at ff_hot) falls only with larger coupling capacitors. Halving its power takes twice the gate node's capacitance on each of the 28 preamps, which loads the T/H's hold node, and the timing margin at ff_hot is already under its row.
-
-A fourth step would be that master cell with a higher-drop preamp. The lane at ss_hot and the comparator bench's slave time must judge it first, before the noise bench.
+- The noise bench's operating point at `ss_cold_hv`, which the bench's search settings must find for these cells.
+- The lane at the locked corners other than ss_hot, the comparator bench at tt, ff_cold and ff_hot, the sub-ADC bench and the model bench with its own noise analysis. The CI run must confirm them.
+- The reset term (0.76 mV at ss_hot, 0.85 mV at ff_hot) now makes the larger part of the total. It falls only with larger coupling capacitors, which load the T/H's hold node.
