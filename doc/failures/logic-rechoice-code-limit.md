@@ -13,3 +13,7 @@ On a scratch copy of commit daaea20 with the case of commit 877d5c9 added, the r
 The re-choice's search now admits only codes strictly inside the limits, as the measurement plans and the guards do, so the final setting of every change meets the code rule before the loop moves. It is the fourth mode of `vibrad_tap_select`, which enumerates cluster, level and taps exactly as the choice of acquisition does. Acquisition may still choose a limit code. A setting that the loop cannot hold there fails in TRACK, before the link is up, with its cause in FAIL_CAUSE.
 
 On commit 877d5c9 the same case stays in LOCKED with no PRBS error. The best setting strictly inside the limits at the hold is cluster 2 on 3 LSB with taps 3 and 0, and both guard orders refuse it (a rounding of about 60 mV against h0 / 4 of 50 mV), so the setting stays on cluster 2, level 2, taps 1 and 0. The code touches 63 only while the round measures clusters 0 and 1 on 3 LSB at code 62.7, where the loop's dither steps onto it, 11 times for at most 78 words.
+
+## Still open
+
+A measurement plan is made from the cluster values stored in an earlier round. Where a cluster has drifted past code 63 since that round, the plan can still send the loop to it, and the loop can then sit at code 63 until its time-out and fail the link on LIMIT_TIMEOUT. The `rechoice_at_code_limit` case finishes its round before the last drift, so it does not reach this path, and no case of the logic bench covers it. It was found by reading `vibrad_tracker` while the fix above was made, and it is not mended.
