@@ -215,16 +215,21 @@ def planted(tmp_path, cell, old, new):
     return tmp_path
 
 
+# The CTLE senses its input common mode through 40 kohm across its gates, which moves the
+# termination's divider by about 3e-4, so the gains are compared to the checker's own 1e-3.
+GAIN = 1e-3
+
+
 def test_pads_reach_the_ctle_gates_at_dc():
     # each 50 ohm arm is split in half, so the gates carry half the pads' swing
-    assert pads_to_input_pair(CIRCUITS) == pytest.approx([0.5, 0.5], rel=1e-6)
+    assert pads_to_input_pair(CIRCUITS) == pytest.approx([0.5, 0.5], abs=GAIN)
     assert coupling_failures(CIRCUITS) == []
 
 
 def test_a_series_capacitor_after_the_pad_fails(tmp_path):
     folder = planted(tmp_path, "rx_term", "Rpadp padp tapp {25*res_scale}",
                      "Cacp padp acp {100n*cap_scale}\nRpadp acp tapp {25*res_scale}")
-    assert pads_to_input_pair(folder) == pytest.approx([0.0, 0.5], abs=1e-9)
+    assert pads_to_input_pair(folder) == pytest.approx([0.0, 0.5], abs=GAIN)
     assert coupling_failures(folder) == ["rxp: DC gain 0.0"]
 
 
@@ -232,7 +237,7 @@ def test_ac_coupling_biased_from_the_centre_tap_fails(tmp_path):
     folder = planted(tmp_path, "rx_term", "Rpadn padn tapn {25*res_scale}",
                      "Cacn padn acn {100n*cap_scale}\nRacn acn vcm_in {1meg*res_scale}\n"
                      "Rpadn acn tapn {25*res_scale}")
-    assert pads_to_input_pair(folder) == pytest.approx([0.5, 0.0], abs=1e-9)
+    assert pads_to_input_pair(folder) == pytest.approx([0.5, 0.0], abs=GAIN)
     assert len(coupling_failures(folder)) == 1
 
 
@@ -245,5 +250,5 @@ def test_a_series_capacitor_at_the_ctle_gate_fails(tmp_path):
 
 def test_swapped_pads_fail(tmp_path):
     folder = planted(tmp_path, "slice", "xterm rxp rxn tapp tapn", "xterm rxn rxp tapp tapn")
-    assert pads_to_input_pair(folder) == pytest.approx([0.0, 0.0], abs=1e-9)
+    assert pads_to_input_pair(folder) == pytest.approx([0.0, 0.0], abs=GAIN)
     assert len(coupling_failures(folder)) == 2
