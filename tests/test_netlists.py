@@ -215,8 +215,8 @@ def planted(tmp_path, cell, old, new):
     return tmp_path
 
 
-# The CTLE senses its input common mode through 40 kohm across its gates, which moves the
-# termination's divider by about 3e-4, so the gains are compared to the checker's own 1e-3.
+# The CTLE senses its input common mode through 20 kohm across its gates, which moves each
+# gain about 3e-4 below one half, so the gains are compared to the checker's own 1e-3.
 GAIN = 1e-3
 
 
