@@ -13,9 +13,9 @@ Ninn outp inn sn vss nmos_lvt l=20n nfin=10 m=40 asej=7.29e-15 adej=7.29e-15 pse
 * Most of the degeneration is a triode device of the pair's flavour at the pair's gate-source voltage,
 * so its resistance follows 1/gm of the pair over process and temperature and not res_scale. A resistor
 * alone left gm Rdeg / 2 at 1.23 with slow devices, 125 C and low resistors, and the peaking at 5.08 dB.
-Rsensep inp ncm {10k*res_scale} $ input common mode for the triode gate, 20 kohm across the 50 ohm taps
+Rsensep inp ncm {10k*res_scale} $ input common mode for the triode gate; 20 kohm a side stopped the noise bench's operating point at ss, 125 C, low resistors
 Rsensen inn ncm {10k*res_scale}
-Csense ncm vss {200f*cap_scale} $ 2 ns, holds the gate against the sources' swing
+Csense ncm vss {200f*cap_scale} $ 1 ns, holds the gate against the sources' swing
 Ntri sp ncm sn vss nmos_lvt l=20n nfin=10 m=4 asej=7.29e-15 adej=7.29e-15 psej=5.94e-7 pdej=5.94e-7 $ with Rdeg, DC gain 0.55 from the pads at tt
 Rdeg sp sn {900*res_scale} $ a resistor for a quarter, without which compression falls to 886 mVppd at ss, -40 C, low resistors
 Cdeg sp sn {1.2p*cap_scale} $ zero at 0.61 GHz, with the tails' output conductance across the degeneration

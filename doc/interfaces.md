@@ -43,7 +43,7 @@ Bench phases are two differential pairs (`ckip ckin` for phases 0 and 2, `ckqp c
 | Cell | Ports | Notes |
 |---|---|---|
 | rx_term | `padp padn tapp tapn vcm_in vdd vss` | pad and ESD 200 fF a side, 2 x 50 ohm to a decoupled centre tap at `vcm_in`; `tapp`/`tapn` are taps on the termination that feed the CTLE with an attenuated copy of the pad signal, flat to well beyond 4 GHz |
-| ctle | `inp inn outp outn vbn vdd vss` | output common mode about 0.45 V (the replica level of `vref_cm`), 1 dB compression at 900 mVppd or more at the pads at ss_cold |
+| ctle | `inp inn outp outn vbn vdd vss` | output common mode about 0.45 V (the replica level of `vref_cm`), 1 dB compression at 900 mVppd or more at the pads at ss_cold; 20 kohm between `inp` and `inn`, the common-mode sense that gates the degeneration's triode device |
 | clkbuf | `ckp ckn lckp lckn cmos cmosb vcm_clk vbn vdd vss` | a CML stage (375 ohm loads, 1.2 mA) drives `lckp`/`lckn` through 100 fF, and 40 kohm bias them at `vcm_clk`; `cmos`/`cmosb` come from two inverters behind 40 fF on the phase. Each coupling capacitor carries 10 % of its value as bottom plate on its driving side and 2 % as top plate on its driven side. Latch clock 338 to 396 mVpp a side, its crossing (+0.2 to -0.2 V differential) 11.8 to 14.8 ps long, the CMOS edge 8.8 to 15.8 ps behind it, 1.17 to 1.47 mA (clock buffer bench at the five corners, commit 2256e49) |
 | track_hold | `inp inn ck ckb outp outn vdd vss` | transmission gate onto a hold capacitor a side, tracks while `ck` is high |
 | ladder | `code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd vss` | `rp<j> - rn<j> = (j-3) LSB`, LSB = FS/8, FS about (code+1) x 12.5 mVppd, so 400 mVppd at code 31; FS/(code+1) must stay within 2 % of its mean over codes 8 to 63 at each corner (at most 0.75 % over the corners in the ladder bench, 0.50 % at ss_hot in the model bench) |

@@ -15,6 +15,14 @@ It is the pair's drain-source headroom, as in "CTLE compression from pair headro
 
 The compression point is a DC level (a 2 V peak-to-peak pattern for a 1 V level), and the transmitter sends 800 mVppd, so at this crossing the CTLE compresses by less than 1 dB on the longest runs of equal bits.
 
-## Where it stands
+## Fix
 
-The CTLE is not changed. A lower pair source would need a smaller pair (less gm, so less peaking at the slow hot end, where "CTLE: peaking short with slow devices and low resistors" already falls short) or a lower input common mode, which is the bias cell's `vcm_in`. The crossing is listed as open in the pending list.
+The degeneration now has a triode device beside a smaller resistor, as described in "CTLE: peaking short with slow devices and low resistors" (section Fix). It holds the compression at this crossing without moving the pair's sources, which stay at 0.254 V. The ctle bench on commit 63cd842 gives 1006 mVppd here and 972 to 1232 mVppd at the five locked corners and the other five crossings, the least at slow devices, 0.665 V, -40 C with low passives (`ss_rc_fast_cold`).
+
+| Run | Compression with the resistor (commit daaea20) | Compression (commit 63cd842) |
+|---|---|---|
+| ff, 0.735 V, 125 C, res 1.15, cap 1.10 | 861 mVppd | 1006 mVppd |
+| ff_hot | 975 mVppd | 1080 mVppd |
+| ss, 0.665 V, -40 C, res 0.85, cap 0.90 | 1078 mVppd | 972 mVppd |
+
+The triode's conductance depends on the level, so the transfer bends in another way than with a resistor. At tt the incremental DC gain at a 0.2 V differential pad level is 0.40 dB below its value at balance, against 0.11 dB with the resistor, but at 0.6 V it is 3.3 dB below, against 3.9 dB (the ctle bench's deck at DC levels, commit 63cd842 and daaea20). We have not separated how much of the gain at this crossing comes from the triode itself and how much from the pair. A triode device alone (60 fins, no resistor) gave 886 mVppd at `ss_rc_fast_cold`, so a 900 ohm x `res_scale` resistor keeps a quarter of the degeneration.
