@@ -51,6 +51,8 @@ At the failing crossing h0 rises from 100.6 to 101.2 mV and the residual ISI fal
 
 The capacitor was chosen on the model at tt. With the triode device and 1.0, 1.1, 1.2 and 1.3 pF the margin at tt was 72.77, 74.35, 77.28 and 79.51 mV and the timing margin 0.238, 0.235, 0.249 and 0.249 UI (scratch copies of commit 0d8af20 with only the capacitor and the sense resistors changed). With 1.1 pF the pulse undershot more at the second and third post-cursors than with the resistor (-7.3 and -3.9 mV against -6.1 and -3.0 mV at tt). 1.3 pF puts the zero at 0.56 GHz at tt, below the 0.6 to 0.7 GHz that the design review asks for, so the CTLE takes 1.2 pF (0.61 GHz).
 
+The planted fault with the capacitor at half its value (600 fF) is no longer caught by the eq_margin row at ff_hot. The model bench there gives 15.93 mV against 13.81 mV with the resistor, while its noise_margin (9.12 mV) and track_margin (4.10 mV) rows fail (commit 63cd842 with the patch, in a scratch copy). The faults with the capacitor ten times too small and the output wire loads in pF are still caught by ctle_peaking, at -0.13 to 0.27 dB and at 4.20 dB (ss_hot) and 4.94 dB (ss_cold).
+
 ## Attempts
 
 Each of these ran the ctle bench's deck and cells of commit daaea20 in a scratch copy, at the five locked corners and the six crossings, with only the CTLE changed.
