@@ -57,7 +57,7 @@ The planted fault with the capacitor at half its value (600 fF) is no longer cau
 
 Each of these ran the ctle bench's deck and cells of commit daaea20 in a scratch copy, at the five locked corners and the six crossings, with only the CTLE changed.
 
-- A triode device alone, 60 fins with its gate on the input common mode: tt unchanged (8.28 dB, -5.16 dB of DC gain) and 6.41 dB at the failing crossing, but compression fell to 886 mVppd with slow devices, 0.665 V, -40 C and low passives.
+- A triode device alone, 60 fins with its gate on the input common mode: tt nearly unchanged (8.28 dB, -5.16 dB of DC gain) and 6.41 dB at the failing crossing, but compression fell to 886 mVppd with slow devices, 0.665 V, -40 C and low passives.
 - The same device with its gate on a divider of `vdd` at 0.714, the ratio that sets `vcm_in`, in place of the input common mode: 5.52 dB at the failing crossing for about the same DC gain at tt (-5.01 dB). The bias cell's `vcm_in` sits 26 mV below 0.714 `vdd` at that crossing, so the triode's gate sat above the pair's and its resistance fell. Lowering the ratio to 0.68 to 0.70 reached 5.9 to 6.4 dB only with 0.6 to 1.5 dB less DC gain at tt.
 - The gate set by two LVT diodes from the sources, fed from `vdd` through a resistor: the gate followed the pair's gate level within 6 mV at every run but the failing crossing (17 mV), and 5.60 dB there, but compression fell to 516 mVppd with fast devices, 0.735 V, -40 C and high passives, because the gate follows the lower source at large levels.
 - Two triode devices in series between the sources, each gated by its own input: 5.92 to 6.41 dB at the failing crossing, and 268 to 317 mVppd of compression with fast devices, 0.735 V, -40 C and high passives.
