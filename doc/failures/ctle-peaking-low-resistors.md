@@ -53,7 +53,7 @@ The capacitor was chosen on the model at tt. With the triode device and 1.0, 1.1
 
 The planted fault with the capacitor at half its value (600 fF) is no longer caught by the eq_margin row at ff_hot. The model bench there gives 15.93 mV against 13.81 mV with the resistor, while its noise_margin (9.12 mV) and track_margin (4.10 mV) rows fail (commit 63cd842 with the patch, in a scratch copy). The faults with the capacitor ten times too small and the output wire loads in pF are still caught by ctle_peaking, at -0.13 to 0.27 dB and at 4.20 dB (ss_hot) and 4.94 dB (ss_cold).
 
-The lane at ss_hot (`signoff sim signoff/vibrad.toml lane --corner ss_hot`, the cells of commit 63cd842) carried 127 PRBS7 bits with no error, no window error and no decision error, with and without the doubled comparator wire.
+The lane at ss_hot (`signoff sim signoff/vibrad.toml lane --corner ss_hot`, the cells of commit 63cd842) carried 127 PRBS7 bits with no error, no window error and no decision error, with and without the doubled comparator wire. The figures in parentheses are those of the lane table on commit 0137898.
 
 | Run | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps | Energy |
 |---|---|---|---|---|---|
