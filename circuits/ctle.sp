@@ -13,7 +13,7 @@ Ninn outp inn sn vss nmos_lvt l=20n nfin=10 m=40 asej=7.29e-15 adej=7.29e-15 pse
 * Most of the degeneration is a triode device of the pair's flavour at the pair's gate-source voltage,
 * so its resistance follows 1/gm of the pair over process and temperature and not res_scale. A resistor
 * alone left gm Rdeg / 2 at 1.23 with slow devices, 125 C and low resistors, and the peaking at 5.08 dB.
-Rsensep inp ncm {10k*res_scale} $ input common mode for the triode gate; 20 kohm a side stopped the noise bench's operating point at ss, 125 C, low resistors
+Rsensep inp ncm {10k*res_scale} $ input common mode for the triode gate, 10 kohm because 20 kohm stopped the noise analysis at ss, 125 C, low resistors
 Rsensen inn ncm {10k*res_scale}
 Csense ncm vss {200f*cap_scale} $ 1 ns, holds the gate against the sources' swing
 Ntri sp ncm sn vss nmos_lvt l=20n nfin=10 m=4 asej=7.29e-15 adej=7.29e-15 psej=5.94e-7 pdej=5.94e-7 $ with Rdeg, DC gain 0.55 from the pads at tt
