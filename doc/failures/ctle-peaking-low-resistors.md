@@ -53,12 +53,14 @@ The capacitor was chosen on the model at tt. With the triode device and 1.0, 1.1
 
 The planted fault with the capacitor at half its value (600 fF) is no longer caught by the eq_margin row at ff_hot. The model bench there gives 15.93 mV against 13.81 mV with the resistor, while its noise_margin (9.12 mV) and track_margin (4.10 mV) rows fail (commit 63cd842 with the patch, in a scratch copy). The faults with the capacitor ten times too small and the output wire loads in pF are still caught by ctle_peaking, at -0.13 to 0.27 dB and at 4.20 dB (ss_hot) and 4.94 dB (ss_cold).
 
-The lane at ss_hot (`signoff sim signoff/vibrad.toml lane --corner ss_hot`, the cells of commit 63cd842) carried 127 PRBS7 bits with no error, no window error and no decision error, with and without the doubled comparator wire. The figures in parentheses are those of the lane table on commit 0137898.
+The lane at ss_hot and ff_hot (`signoff sim signoff/vibrad.toml lane --corner CORNER`, the cells of commit 63cd842) carried 127 PRBS7 bits with no error, no window error and no decision error at each, with and without the doubled comparator wire. The figures in parentheses are those of the lane table on commit 0137898.
 
 | Run | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps | Energy |
 |---|---|---|---|---|---|
 | ss_hot | 102.64, 100.45 mV (107.7, 104.3) | 2.18 % (3.28) | 0.61 mV | 22, 1 and 0 | 1.46 pJ/bit |
 | ss_hot, doubled comparator wire | 101.98, 99.62 mV (108.4, 104.4) | 2.37 % (3.80) | 0.75 mV | 27, 1 and 0 | 1.47 pJ/bit |
+| ff_hot | 88.75, 83.98 mV (92.4, 86.7) | 5.68 % (6.58) | 0.55 mV | 14, 1 and 0 | 2.58 pJ/bit |
+| ff_hot, doubled comparator wire | 92.45, 87.61 mV | 5.52 % | 0.50 mV | 12, 1 and 0 | 2.59 pJ/bit |
 
 ## Attempts
 
