@@ -17,10 +17,11 @@ Cneutn dn qn {0.09f*cap_scale}
 * HOLD
 * The slave closes on the same clock crossing at which the master reopens on the next symbol, so
 * during the crossing both of the slave's tails are half on while its data pair follows a master
-* that is already flipping. The regeneration pair is half as large again as the data pair so that the
-* slave keeps its decision through that crossing. With 8 fins it lost it at ss_hot and ff_hot.
-Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ also lifts the hold node, so the hold current is above the track current (207 against 183 uA at tt)
-Nrn qp qn hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7
+* that is already flipping. The regeneration pair is 2.5 times the data pair so that the slave keeps
+* its decision through that crossing. With 8 fins it lost it at ss_hot and ff_hot, and with 12 at ss,
+* 125 C and the low resistors, where the hold current does not rise as the loads fall.
+Nrp qn qp hold vss nmos_lvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.134e-6 pdej=1.134e-6 $ also lifts the hold node, so the hold current is above the track current
+Nrn qp qn hold vss nmos_lvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.134e-6 pdej=1.134e-6
 Nckn hold ckn vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ equal to the track tail, so both clock phases see the same load
 
 * WIRE
