@@ -17,12 +17,12 @@ Cneutn dn qn {0.09f*cap_scale}
 * HOLD
 * The slave closes on the same clock crossing at which the master reopens on the next symbol, so
 * during the crossing both of the slave's tails are half on while its data pair follows a master
-* that is already flipping. The regeneration pair is 2.5 times the data pair so that the slave keeps
-* its decision through that crossing. With 8 fins it lost it at ss_hot and ff_hot, and with 12 at ss,
-* 125 C and the low resistors, where the hold current does not rise as the loads fall.
-Nrp qn qp hold vss nmos_lvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.134e-6 pdej=1.134e-6 $ also lifts the hold node, so the hold current is above the track current
+* that is already flipping. With 8 fins it lost its decision at ss_hot and ff_hot, and with 12 at
+* ss, 125 C and the low resistors, where the hold current does not rise as the loads fall. An lvt
+* hold tail takes the crossing's current from the rvt track tail and raises the hold current.
+Nrp qn qp hold vss nmos_lvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.134e-6 pdej=1.134e-6 $ 2.5 times the data pair, so it holds against the data pair through the crossing
 Nrn qp qn hold vss nmos_lvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.134e-6 pdej=1.134e-6
-Nckn hold ckn vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ equal to the track tail, so both clock phases see the same load
+Nckn hold ckn vss vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ lvt to win the crossing, fins equal to the track tail so both clock phases see the same load
 
 * WIRE
 Cqp qp vss {0.15f*cap_scale*wire_cmp}
