@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import copy
+import functools
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -59,11 +61,15 @@ APERTURES = np.arange(-40e-12, 40e-12, 0.1e-12)
 # point of the whole slice fails to converge at the cold corners without a shunt on every
 # node; 1 Gohm leaks about 1 nA, far below any bias current in the slice.
 MAX_STEP = "5p"
+# A clocked deck that stops on "timestep too small" at a clock crossing is run again at this cap,
+# so a corner where 5 ps runs through keeps its figures and CPU time.
+RETRY_STEP = "4p"
 TRAN_OPTIONS = ".options klu rshunt=1e9"
 # The front end without clocks finds its operating point by source stepping in a quarter of the
 # time that gmin stepping takes, where gmin stepping often fails first anyway.
 OP_OPTIONS = ".options klu rshunt=1e9 noopiter gminsteps=0"
 PARENTS = ["comparator", "subadc", "slice"]
+BIAS_OUTPUTS = ("vbn", "vbp", "vcm_clk", "vcm_in", "vref_cm")
 RUNS_AT_ONCE = 2
 GUARD_LOG2 = 2            # vibrad_rx_logic's GuardLog2
 
@@ -125,10 +131,26 @@ class Setup:
             text += self.parents
         return text + body + "\n.end\n"
 
-    def run(self, name, title, body, parents=False):
+    def run(self, name, title, body, parents=False, retry=None):
+        """Run a deck in its own folder. A deck that stops is run once more as `retry` where one is
+        given, and the first attempt's deck and log are kept beside it."""
         # the log's resource summary splits each run's time into operating point and transient
-        body = body.replace("\n.endc", "\nrusage all\n.endc")
-        return spice.run(self.deck(title, body, parents), self.folder / name, name)
+        try:
+            return spice.run(self.deck(title, body.replace("\n.endc", "\nrusage all\n.endc"), parents),
+                             self.folder / name, name)
+        except spice.SpiceError as error:
+            if retry is None:
+                raise
+            folder = self.folder / name
+            for suffix in ("sp", "log"):
+                if (folder / f"{name}.{suffix}").exists():
+                    (folder / f"{name}.{suffix}").rename(folder / f"{name}.first.{suffix}")
+            print(f"{self.bench}: the {name} run stopped ({error}) and was run again with its second settings",
+                  file=sys.stderr)
+            if callable(retry):
+                retry = retry()
+            return spice.run(self.deck(title, retry.replace("\n.endc", "\nrusage all\n.endc"), parents),
+                             folder, name)
 
     def table(self, name, columns):
         """Time and the named columns of a run's wrdata table."""
@@ -320,6 +342,37 @@ def pulse_run(setup, vcm_in, probe, name, step=MAX_STEP):
     setup.run(name, f"pulse response, probe {probe:+d}", "\n".join(body))
     t, data = setup.table(name, ["v(hp0)", "v(hn0)"])
     return t, data["v(hp0)"] - data["v(hn0)"], start + HISTORY * UI
+
+
+# SECOND ATTEMPTS
+
+def bias_nodesets(setup, name, prefix=""):
+    """.nodeset lines that start the bias cell `{prefix}xbias` and its outputs at the cell's own
+    operating point, found in a deck of the cell alone (run `{name}_bias`).
+
+    With the doubled comparator wire at ss_cold the staircase's operating point, searched over the
+    whole slice at once, failed in every step with the bias cell's nodes far off (clean-clone CI run
+    of commit b1f93ae). Started there, it converges.
+    """
+    body = [f"vsup vdd 0 {setup.vdd}", "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
+            ".control", "op", "print all", ".endc"]
+    log = setup.run(f"{name}_bias", "bias cell operating point", "\n".join(body))
+    lines = []
+    for name, value in re.findall(r"(?m)^(\S+) = (\S+)\s*$", log):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if name.startswith("xbias.") and "#" not in name or name in BIAS_OUTPUTS:
+            lines.append(f".nodeset v({prefix}{name})={float(value):.6e}")
+    if not lines:
+        raise spice.SpiceError("the bias cell's operating point printed no node voltages")
+    return lines
+
+
+def retry_staircase(setup, *args):
+    """A staircase deck's second attempt, on the arguments of `staircase.deck_body` after the supply:
+    the bias cell started at its own operating point, and the time step capped at RETRY_STEP."""
+    name = Path(args[-1]).stem
+    return staircase.deck_body(setup.vdd, *args, max_step=RETRY_STEP, nodesets=bias_nodesets(setup, name))
 
 
 # CLOCK PATHS AND SAMPLER
@@ -724,12 +777,13 @@ def worst_deviation(measured, predicted, used):
 
 
 def in_use_deck(setup, code, taps, levels):
-    """Body of the thresholds-in-use deck: the model's clocked staircase at the trained code with
-    draw A's offsets."""
+    """Body of the thresholds-in-use deck, the model's clocked staircase at the trained code with
+    draw A's offsets, and its second attempt."""
     stop = staircase.stop_time(phase_fall(0), IN_USE_QUIET, len(levels))
-    return staircase.deck_body(setup.vdd, clock_sources(stop), code_sources(code, setup.vdd),
-                               mismatch.draw(DRAW), levels, taps, phase_fall(0), IN_USE_QUIET, "in_use.txt",
-                               max_step=MAX_STEP)
+    args = (clock_sources(stop), code_sources(code, setup.vdd), mismatch.draw(DRAW), levels, taps,
+            phase_fall(0), IN_USE_QUIET, "in_use.txt")
+    return (staircase.deck_body(setup.vdd, *args, max_step=MAX_STEP),
+            functools.partial(retry_staircase, setup, *args))
 
 
 def in_use_thresholds(setup, count):
@@ -749,19 +803,19 @@ def pads_deck(symbols, start, vcm_in):
                       f".tran {MAX_STEP} {stop:.5e}", *spice.table_control("pads.txt", ["v(rxp)", "v(rxn)"])])
 
 
-def timed_run(setup, name, title, body, parents=True):
-    """One deck and the CPU seconds of its simulator.
+def timed_run(setup, name, title, body, parents=True, retry=None):
+    """One deck and the CPU seconds of its simulator, a second attempt included.
 
     Children's CPU time is counted for a whole process, so the runs are timed in worker processes
     that take one deck at a time.
     """
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    setup.run(name, title, body, parents)
+    setup.run(name, title, body, parents, retry)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     return after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
+def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps, max_step=MAX_STEP, nodesets=()):
     """Body of the lane deck, the vectors that it saves, and its stop time."""
     stop = start + len(symbols) * UI
     params = " ".join(mismatch.slice_params(offsets))
@@ -780,9 +834,15 @@ def lane_deck(vdd, code, symbols, start, vcm_in, offsets, taps):
              + [f"v(xslice.lckp{k})" for k in range(4)] + [f"v(xslice.lckn{k})" for k in range(4)]
              + [f"v(xslice.hp{k})" for k in range(4)] + [f"v(xslice.hn{k})" for k in range(4)]
              + ["v(rxp)", "v(rxn)", "i(vsup)"])
-    body += [initial_states(vdd, taps), TRAN_OPTIONS, f".tran {MAX_STEP} {stop:.5e}",
+    body += [initial_states(vdd, taps), *nodesets, TRAN_OPTIONS, f".tran {max_step} {stop:.5e}",
              *spice.table_control("lane.txt", saved)]
     return "\n".join(body), saved, stop
+
+
+def retry_lane(setup, *deck):
+    """The lane deck's second attempt: the bias cell started at its own operating point, and the time
+    step capped at RETRY_STEP."""
+    return lane_deck(*deck, max_step=RETRY_STEP, nodesets=bias_nodesets(setup, "lane", "xslice."))[0]
 
 
 def analyse(setup, t, columns, setting, sent, settled):
@@ -918,12 +978,14 @@ def run_lane(setup, built, plot):
     predicted = model_thresholds(built, code)
     used = model.used_thresholds(setting["tap1"], setting["tap2"])
     levels = in_use_levels(predicted, used, built.pedestal)
-    body, saved, stop = lane_deck(setup.vdd, code, symbols, start, built.vcm_in, mismatch.draw(DRAW),
-                                  built.taps[code])
-    steps = in_use_deck(setup, code, built.taps[code], levels)
+    deck = (setup.vdd, code, symbols, start, built.vcm_in, mismatch.draw(DRAW), built.taps[code])
+    body, saved, stop = lane_deck(*deck)
+    retry = functools.partial(retry_lane, setup, *deck)
+    steps, steps_retry = in_use_deck(setup, code, built.taps[code], levels)
     with ProcessPoolExecutor(LANE_RUNS_AT_ONCE) as pool:
-        lane = pool.submit(timed_run, setup, "lane", "lane", body)
-        in_use = pool.submit(timed_run, setup, "in_use", "thresholds in use, clocked staircase", steps)
+        lane = pool.submit(timed_run, setup, "lane", "lane", body, True, retry)
+        in_use = pool.submit(timed_run, setup, "in_use", "thresholds in use, clocked staircase", steps, True,
+                             steps_retry)
         pads = pool.submit(timed_run, setup, "pads", "lane data at DC-coupled pads",
                            pads_deck(symbols, start, built.vcm_in), False)
         lane_cpu, in_use_cpu, pads_cpu = lane.result(), in_use.result(), pads.result()

@@ -114,12 +114,13 @@ def latch_states(prefix, vdd, swing=0.3):
     return lines
 
 
-def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, max_step="2p"):
+def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, max_step="2p", nodesets=()):
     """Everything of the staircase deck below the corner's header, cells and parents.
 
     `clocks` and `codes` are the bench phases and the ladder's code sources as the lane makes
     them, and `offsets` the draw, [sub-ADC][threshold][pair]. Levels given [sub-ADC][period] drive
     each T/H from a source of its own (`separate_points`), so that each sub-ADC takes its own levels.
+    `nodesets` are lines added ahead of the analysis, for a second attempt at a failed run.
     """
     separate = np.ndim(levels) == 2
     stop = stop_time(phase0, quiet, np.shape(levels)[-1])
@@ -152,7 +153,7 @@ def deck_body(vdd, clocks, codes, offsets, levels, taps, phase0, quiet, table, m
                      f"cap{k} cmosb{k} {outputs} vbn vdd 0 subadc {params}")
         lines += [f"cd{k}_{j} d{k}_{j} 0 1f" for j in range(mismatch.THRESHOLDS)]
         lines.append(f"ccap{k} cap{k} 0 2f")
-    lines += [""] + gate_states("", taps) + latch_states("", vdd)
+    lines += [""] + gate_states("", taps) + latch_states("", vdd) + list(nodesets)
     lines += [".options klu rshunt=1e9", f".tran {max_step} {stop:.5e}",
               *spice.table_control(table, saved_nodes(separate))]
     return "\n".join(lines)

@@ -112,10 +112,10 @@ def sequence_levels(thresholds, held, levels, full_scale):
 
 def run(setup, name, title, code, offsets, taps, levels):
     """One clocked deck with each T/H on its own levels; its time and table."""
-    body = staircase.deck_body(setup.vdd, receiver.clock_sources(staircase.stop_time(PHASE0, QUIET, levels.shape[1])),
-                               receiver.code_sources(code, setup.vdd), offsets, levels, taps, PHASE0, QUIET,
-                               f"{name}.txt", max_step=setup.max_step)
-    log = setup.run(name, title, body, parents=True)
+    args = (receiver.clock_sources(staircase.stop_time(PHASE0, QUIET, levels.shape[1])),
+            receiver.code_sources(code, setup.vdd), offsets, levels, taps, PHASE0, QUIET, f"{name}.txt")
+    body = staircase.deck_body(setup.vdd, *args, max_step=setup.max_step)
+    log = setup.run(name, title, body, parents=True, retry=lambda: receiver.retry_staircase(setup, *args))
     found = re.search(r"Total elapsed time \(seconds\) = ([0-9.]+)", log)
     t, data = setup.table(name, staircase.saved_nodes(separate=True))
     return float(found.group(1)) if found else float("nan"), t, data
