@@ -1,7 +1,7 @@
 .subckt cml_latch dp dn ckp ckn qp qn vdd vss
 
 * LOADS
-Rp vdd qp {2k*res_scale} $ I R 0.29 to 0.45 V a side in hold over the corners and temperatures, 0.41 V at tt
+Rp vdd qp {2k*res_scale} $ I R 0.38 to 0.51 V a side in hold over the locked corners at -40 and 125 C
 Rn vdd qn {2k*res_scale}
 
 * TRACK
