@@ -133,7 +133,7 @@ The latch bench (`signoff sim signoff/vibrad.toml latch --corner C`, commit d6ce
 
 At the failing crossing the latch bench (`signoff sim benches/crossed_corners.toml latch --corner ss_rc_fast_hot`, commit d6ce368) gives a slave swing of 628.6 mVppd against 374 mVppd with 12 fins and 529 mVppd with 20 fins in both latches, and the master keeps its loop gain of 1.14 and 137.1 mV across its clock device.
 
-The lane at ss_hot (`signoff sim signoff/vibrad.toml lane --corner ss_hot --at wire_cmp=1`, commit d6ce368) carried 127 PRBS7 bits with no error, no window error and no decision error, at FS code 21 with taps 1 and 0. Its margin error was 3.26 %, the thresholds in use deviated by at most 0.60 mV, and the slice took 1.505 pJ/bit against 1.472 pJ/bit with the 20-fin pair and an rvt hold tail (commit 7597710), because the hold tail draws more current. The noise bench at ss_hot (commit d6ce368) gives 2.589 mV in total and 1.513 mV from the master latch, as with 12 fins in both latches, because the master's load is unchanged.
+The lane at ss_hot (`signoff sim signoff/vibrad.toml lane --corner ss_hot --at wire_cmp=1`, commit d6ce368) carried 127 PRBS7 bits with no error, no window error and no decision error, at FS code 21 with taps 1 and 0. Its margin error was 3.26 %, the thresholds in use deviated by at most 0.60 mV, and the slice took 1.505 pJ/bit against 1.472 pJ/bit with the 20-fin pair and an rvt hold tail (commit 7597710), because the hold tail draws more current. With doubled comparator wire (`--at wire_cmp=2`, commit b03d4c3, whose cells and benches are those of d6ce368) it gave the same at FS code 26, with a margin error of 3.79 %, 0.74 mV of threshold deviation and 1.512 pJ/bit. The noise bench at ss_hot (commit d6ce368) gives 2.589 mV in total and 1.513 mV from the master latch, as with 12 fins in both latches, because the master's load is unchanged.
 
 ## The simulator stops of the clean-clone CI run of b1f93ae
 
