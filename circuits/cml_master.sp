@@ -16,9 +16,12 @@ Cneutp dp qp {0.36f*cap_scale} $ scaled with the data pair's fins
 Cneutn dn qn {0.36f*cap_scale}
 
 * HOLD
-Nrp qn qp hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ the slave's size, which still regenerates in time behind the larger data pair's drains at ss_hot
-Nrn qp qn hold vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7
-Nckn hold ckn vss vss nmos_rvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ equal to the track tail, so both clock phases see the same load
+* While the master holds, its preamp already follows the next symbol, and at ss, 125 C with the low
+* resistors a 12-fin pair on an rvt tail let the master follow it through the data pair's overlap
+* (4 of 14 comparator cases lost). The hold is sized as the slave's.
+Nrp qn qp hold vss nmos_lvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.134e-6 pdej=1.134e-6 $ loop gain over the data pair's pull at the hand-over
+Nrn qp qn hold vss nmos_lvt l=20n nfin=20 asej=1.458e-14 adej=1.458e-14 psej=1.134e-6 pdej=1.134e-6
+Nckn hold ckn vss vss nmos_lvt l=20n nfin=12 asej=8.748e-15 adej=8.748e-15 psej=7.02e-7 pdej=7.02e-7 $ lvt so the hold takes the current before the rvt track tail lets go, fins equal to the track tail
 
 * WIRE
 Cqp qp vss {0.15f*cap_scale*wire_cmp}
