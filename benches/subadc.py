@@ -22,12 +22,13 @@ from vibrad import measure, mismatch, spice  # noqa: E402
 TARGET_FS = 0.4            # at the T/H input
 CODES = range(16, 44)      # ladder codes searched for the target
 # The code is chosen before any clocked run, from the ladder's DC step and this gain from the T/H
-# input to the preamp's gates. The bench measures both factors (coupling ratio 0.876 to 0.903, held
-# gain 0.966 to 0.991 over the corners, so 0.868 to 0.879) and prints the code that they choose,
-# and code_off is 0 where the two agree. Gains of 0.872 to 0.877 choose that code at all five
-# corners; one code moves the full scale by about 3.5 %.
-GAIN = 0.875
-GAINS = (0.82, 0.94)       # bounds of that gain over corners, between which the levels bracket
+# input to the preamp's gates. The bench measures both factors (coupling ratio 0.820 to 0.869, held
+# gain 0.953 to 0.982 over the corners, so 0.811 to 0.833 from the full scale that it finds) and
+# prints the code that they choose, and code_off is 0 where the two agree. Gains of 0.816 to 0.832
+# choose that code at all five corners (runs of commit a1a1276); one code moves the full scale by
+# about 3.5 %.
+GAIN = 0.824
+GAINS = (0.78, 0.90)       # bounds of that gain over corners, between which the levels bracket
 MARGIN = 3e-3              # levels beyond each bracket, at the T/H input
 # Held level beyond each threshold in the sequence. The fit that sets the levels misses the held
 # level by up to 1.3 mV (sub-ADC 3 at ss_cold), so the cases aim 2 mV above the overdrive.
