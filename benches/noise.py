@@ -331,7 +331,9 @@ def noise_run(setup, clocks):
     # to source stepping (913 iterations against 2362 at tt). The slaves, which hold while their
     # masters track, come out at balance; the master sees only their data pairs, whose tail is off.
     # At ff, 0.665 V, 125 C source stepping ends on a singular slave tail, so a failed search is
-    # repeated with every slave started decided and KLU's default steps.
+    # repeated with every slave started decided and KLU's default steps. At ss, 0.735 V, -40 C with
+    # the high passives both searches end at the bias cell's ncm, so a third also starts the bias
+    # cell at its own operating point.
     try:
         operating = setup.run("operating", "front end operating point", "\n".join(
             body + [".options noopiter gminsteps=0", ".control", "option klu", "op", "print all", ".endc"]),
@@ -339,8 +341,10 @@ def noise_run(setup, clocks):
     except spice.SpiceError:
         slaves = [f".nodeset v({COMPARATOR.format(j=j)}.slave_p)={setup.vdd:.4f} "
                   f"v({COMPARATOR.format(j=j)}.slave_n)={setup.vdd - SLAVE_SWING:.4f}" for j in range(7)]
-        operating = setup.run("operating_decided", "front end operating point, slaves decided", "\n".join(
-            body + slaves + [".control", "option klu", "op", "print all", ".endc"]), parents=True)
+        decided = body + slaves + [".control", "option klu", "op", "print all", ".endc"]
+        operating = setup.run("operating_decided", "front end operating point, slaves decided", "\n".join(decided),
+                              parents=True, retry=lambda: "\n".join(
+                                  receiver.bias_nodesets(setup, "operating_decided") + decided))
         print("noise: source stepping failed, and the operating point was found with the slaves started decided")
     body += nodesets(operating)
     body += [".control", "option sparse", "set filetype=ascii"]
