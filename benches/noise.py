@@ -332,8 +332,8 @@ def noise_run(setup, clocks):
     # masters track, come out at balance; the master sees only their data pairs, whose tail is off.
     # At ff, 0.665 V, 125 C source stepping ends on a singular slave tail, so a failed search is
     # repeated with every slave started decided and KLU's default steps. At ss, 0.735 V, -40 C with
-    # the high passives both searches end at the bias cell's ncm, so a third also starts the bias
-    # cell at its own operating point.
+    # the high passives both searches end at the bias cell's ncm under KLU, so a third starts the bias
+    # cell at its own operating point and searches with sparse.
     try:
         operating = setup.run("operating", "front end operating point", "\n".join(
             body + [".options noopiter gminsteps=0", ".control", "option klu", "op", "print all", ".endc"]),
@@ -344,7 +344,8 @@ def noise_run(setup, clocks):
         decided = body + slaves + [".control", "option klu", "op", "print all", ".endc"]
         operating = setup.run("operating_decided", "front end operating point, slaves decided", "\n".join(decided),
                               parents=True, retry=lambda: "\n".join(
-                                  receiver.bias_nodesets(setup, "operating_decided") + decided))
+                                  receiver.bias_nodesets(setup, "operating_decided")
+                                  + [line.replace("option klu", "option sparse") for line in decided]))
         print("noise: source stepping failed, and the operating point was found with the slaves started decided")
     body += nodesets(operating)
     body += [".control", "option sparse", "set filetype=ascii"]
