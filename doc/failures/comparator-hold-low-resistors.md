@@ -154,3 +154,35 @@ A standalone deck of the thresholds-in-use staircase at ss_cold with doubled wir
 ## Where the slave stands
 
 The slave meets its project rows at every locked corner with the lvt hold tail, and at the failing crossing it holds every case that its master decides (146.0 mV or more). The crossing still prints 750 ps for four cases, and the slave time of its resolved cases is up to 144.9 ps against the 125 ps of the project row, both set by the master's weak hold and slow regeneration with low resistors. Those belong to the master's cell, and the failure stays open until the master holds through its preamp's move to the next symbol.
+
+## The master's hold
+
+The master's cell then took the same hold as the slave: a 20-fin regeneration pair on a 12-fin lvt hold tail, with its 32-fin slvt data pair from the fourth attempt of "Noise at the ADC input" left as it was (commit 89a5d09 onwards). With the preamp's higher gain the master now sees a larger move of its inputs towards the next symbol while it holds, and the 12-fin pair on an rvt tail could not hold against it.
+
+At the failing crossing the comparator bench then resolves every case (`signoff sim benches/crossed_corners.toml comparator --corner ss_rc_fast_hot`, a scratch copy of a1a1276 with only the master's hold changed):
+
+| Figure | 12-fin master hold | 20-fin master hold, lvt tail |
+|---|---|---|
+| Cases resolved | 10 of 14 | 14 of 14 |
+| Worst resolve | 750 ps | 353.4 ps |
+| Slave time, slowest case | 144.9 ps | 28.2 ps |
+| Slave's least level in hold | 146.0 mV | 237.3 mV |
+
+At the locked corners with the final cells (commit 167095d, one `signoff sim` a corner) every comparator and latch row is met:
+
+| Corner | Resolve | Slave time | Slave's least level in hold |
+|---|---|---|---|
+| tt | 327.4 ps | 13.4 ps | 349.9 mV |
+| ss_cold | 349.6 ps | 15.2 ps | 327.8 mV |
+| ss_hot | 362.4 ps | 22.4 ps | 286.8 mV |
+| ss_hot, wire_cmp 2 | 367.1 ps | 26.0 ps | 286.9 mV |
+| ff_cold | 304.5 ps | 12.0 ps | 405.8 mV |
+| ff_hot | 313.2 ps | 14.6 ps | 350.4 mV |
+
+| Process | Slave swing at -40 / 125 C | Master clock device V_DS at -40 / 125 C |
+|---|---|---|
+| ss | 911.1 / 786.9 mVppd | 133.0 / 167.2 mV |
+| tt | 983.8 / 853.7 mVppd | 147.2 / 182.3 mV |
+| ff | 1045.1 / 905.8 mVppd | 165.4 / 198.8 mV |
+
+The crossings on the final cells are in the note on crossed corners.
