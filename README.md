@@ -2,7 +2,7 @@
 
 VIBRAD is an 8 GBd NRZ ADC-based receiver slice, from pad to a 16-symbol word, for the host-side electrical input of an optical-module retimer. It is a pre-layout design on the ASAP7 predictive FinFET models at 0.7 V ±5 % over a junction range of −40 to 125 °C. The analog slice is hand-written SPICE for ngspice 45, and the scripts and model are Python.
 
-The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE stage at half the pad swing. Four quarter-rate track-and-holds, clocked from 2 GHz bench phases through local clock buffers, feed four 3-bit flash sub-ADCs of seven comparators each. Each comparator is a small preamp ahead of a master-slave MOS-CML latch with no tail source and two stacked devices (LVT data and regeneration pairs, RVT clock pair), after "A 40-Gb/s Decision Circuit in 90-nm CMOS" (section II). A three-high CML latch loses its headroom at 0.665 V and −40 °C, and this one does not. The preamp has one input pair, whose gates take the held input through coupling capacitors; while its T/H still holds and the master has latched, the hold nodes are shorted and the gates tied to the ladder's taps, so the pair compares the input with a sampled reference and each threshold carries one pair's offset. A CML-to-CMOS converter with a CMOS retiming latch hands each decision to the capture flops. The bias cell sets its current from an lvt diode's gate voltage over a resistor, which holds 0.84 to 0.95 of the rvt's peak-fT current density at every corner, and the slice's mirrors copy it.
+The pads feed a 100 Ω termination whose taps drive one source-degenerated CTLE stage at half the pad swing. Most of its degeneration is a triode device at the input pair's own gate-source voltage, so the peaking follows the pair's gm over process and temperature rather than the resistors' spread. Four quarter-rate track-and-holds, clocked from 2 GHz bench phases through local clock buffers, feed four 3-bit flash sub-ADCs of seven comparators each. Each comparator is a small preamp ahead of a master-slave MOS-CML latch with no tail source and two stacked devices (an RVT track clock device under the data pair and an LVT hold clock device under a regeneration pair 2.5 times the data pair), after "A 40-Gb/s Decision Circuit in 90-nm CMOS" (section II). A three-high CML latch loses its headroom at 0.665 V and −40 °C, and this one does not. The master and the slave are cells of their own: the master's SLVT data pair sits low enough to take the preamp's 0.26 to 0.31 V load drop, which gives the preamp a gain of about 4.5 at the hot corners and keeps the noise at the ADC input under 1.5 mV. The preamp has one input pair, whose gates take the held input through coupling capacitors; while its T/H still holds and the master has latched, the hold nodes are shorted and the gates tied to the ladder's taps, so the pair compares the input with a sampled reference and each threshold carries one pair's offset. A CML-to-CMOS converter with a CMOS retiming latch hands each decision to the capture flops. The bias cell sets its current from an lvt diode's gate voltage over a resistor, which holds 0.84 to 0.95 of the rvt's peak-fT current density at every corner, and the slice's mirrors copy it.
 
 ```
  bench                                            | slice (ASAP7, 0.7 V)
