@@ -84,7 +84,7 @@ The latch and comparator benches take their bias from the bias cell, their clock
 
 ### Crossed corners
 
-Every block's shortest bench and the model ran once, outside CI, at six crossings of process, supply, temperature and passives that the locked corners leave out (`make crossed`, `doc/crossed_corners.md`). Five figures fail there. At slow devices, 0.665 V and 125 °C with the low passives the comparator's slave loses its decision at the hand-over (11 of 14 cases never resolve), the CTLE peaks 5.08 dB against 5.5 dB, and with that peaking the model's margin at its own noise (3.23 mV rms there) is 12.05 mV and its least margin over the settings tracking may visit 8.27 mV, against 15 mV (commit dc45cb5). With fast devices, 0.735 V and 125 °C and the high passives the CTLE compresses at 861 mVppd against the project's 900 mVppd. A 20-fin regeneration pair mends the comparator there, but with it the clean-clone CI run of commit b1f93ae stopped the lane at ff_cold and at ss_cold with doubled wire, and the sub-ADC bench at ff_cold, on time steps and an operating point, so the latch keeps 12 fins. Every other block and row held at every crossing, training locked at each, and the model's margin at 1.5 mV rms stayed at 24.2 mV or more.
+Every block bench and the model also run, outside CI, at six crossings of process, supply, temperature and passives that the locked corners leave out, and the lane at the worst of them (`make crossed`, `doc/crossed_corners.md`, run on commit 23a1a0b, the cells of the sign-off run above). Every row is met at every crossing but the timing margin, a stretch row, at three. At slow devices, 0.665 V and 125 °C with the low passives the CTLE peaks 6.05 dB, the comparator resolves in 353.4 ps with its slave deciding within 28.2 ps, and the model keeps 38.39 mV at 1.5 mV rms, 39.16 mV at its own 1.39 mV rms of noise and 20.89 mV over the settings that tracking may pin. The lane carries 127 bits there with no error, at 1.85 pJ/bit. With fast devices, 0.735 V and 125 °C and the high passives the CTLE compresses at 1006 mVppd. The five figures that failed there before (commit 73a0852) were mended by the triode degeneration and by the master's and slave's own holds.
 
 ### Logic
 
