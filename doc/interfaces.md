@@ -7,7 +7,7 @@ The slice is built from nine leaf cells, one subcircuit a file in `circuits/`, a
 - ASAP7 BSIM-CMG devices, `l=20n`, instance names starting with `N`, bulk of NMOS on `vss` and of PMOS on `vdd`.
 - Every device carries junction areas from its fin count, for a diffusion 27 nm long on each side of the gate: `asej=adej=nfin*7.29e-16` and `psej=pdej=nfin*5.4e-8+5.4e-8`. Fingers in parallel use `m`.
 - Resistors and capacitors are ideal elements written as `{value*res_scale}` and `{value*cap_scale}`, because ASAP7 has no passive devices.
-- Every net that a cell drives, outputs included, carries `{0.15f*cap_scale}` of wire to `vss`. In `preamp`, `cml_latch` and `cml2cmos` it is `{0.15f*cap_scale*wire_cmp}`.
+- Every net that a cell drives, outputs included, carries `{0.15f*cap_scale}` of wire to `vss`. In `preamp`, `cml_master`, `cml_latch` and `cml2cmos` it is `{0.15f*cap_scale*wire_cmp}`.
 - Global parameters `vdd`, `res_scale`, `cap_scale` and `wire_cmp` come from the corner header.
 - No ideal source, switch, delay or controlled source inside a cell.
 
@@ -47,8 +47,9 @@ Bench phases are two differential pairs (`ckip ckin` for phases 0 and 2, `ckqp c
 | clkbuf | `ckp ckn lckp lckn cmos cmosb vcm_clk vbn vdd vss` | a CML stage (375 ohm loads, 1.2 mA) drives `lckp`/`lckn` through 100 fF, and 40 kohm bias them at `vcm_clk`; `cmos`/`cmosb` come from two inverters behind 40 fF on the phase. Each coupling capacitor carries 10 % of its value as bottom plate on its driving side and 2 % as top plate on its driven side. Latch clock 338 to 396 mVpp a side, its crossing (+0.2 to -0.2 V differential) 11.8 to 14.8 ps long, the CMOS edge 8.8 to 15.8 ps behind it, 1.17 to 1.47 mA (clock buffer bench at the five corners, commit 2256e49) |
 | track_hold | `inp inn ck ckb outp outn vdd vss` | transmission gate onto a hold capacitor a side, tracks while `ck` is high |
 | ladder | `code0 code1 code2 code3 code4 code5 rp0 rn0 rp1 rn1 rp2 rn2 rp3 rn3 rp4 rn4 rp5 rn5 rp6 rn6 vref_cm vbn vbp vdd vss` | `rp<j> - rn<j> = (j-3) LSB`, LSB = FS/8, FS about (code+1) x 12.5 mVppd, so 400 mVppd at code 31; FS/(code+1) must stay within 2 % of its mean over codes 8 to 63 at each corner (at most 0.75 % over the corners in the ladder bench, 0.50 % at ss_hot in the model bench) |
-| preamp | `inp inn refp refn outp outn ck_track ckb_track ck_latch ckb_latch vbn vdd vss` | one NMOS input pair whose gates sit behind 20 fF coupling capacitors on the hold nodes. While `ck_track` (phase k, its T/H's CMOS clock) and `ck_latch` (phase k+1) are both low, the hold nodes are shorted and each gate is tied to its crossed tap; after that each gate carries k (inp - inn) less its reference, k = 0.878 to 0.906 over the corners. Outputs `k (inp-inn) - (refp-refn)` times 2.16 (ss_hot) to 3.35 (ff_cold), output common mode at least 0.45 V at ss_cold. k and the gain are from the thresholds bench of the input structure, which last stood at commit 773e994 (transistors, runs of 2026-12-20). Parameter `dvt_in=0` is the threshold offset (`delvtrand`) of the pair's inp-side device, and the held threshold moves by `-dvt_in / k`. 3.7 to 4.3 fF on each hold node while it tracks (the same runs) |
-| cml_latch | `dp dn ckp ckn qp qn vdd vss` | no tail; RVT clock pair (12 fins a side), LVT data pair (8 fins) and regeneration pair (12 fins); tracks while `ckp` is high; I R at least 0.3 V a side in hold at the fast corners; as a slave it holds its decision while the master reopens on an opposite full-scale input |
+| preamp | `inp inn refp refn outp outn ck_track ckb_track ck_latch ckb_latch vbn vdd vss` | one NMOS input pair whose gates sit behind 20 fF coupling capacitors on the hold nodes. While `ck_track` (phase k, its T/H's CMOS clock) and `ck_latch` (phase k+1) are both low, the hold nodes are shorted and each gate is tied to its crossed tap; after that each gate carries k (inp - inn) less its reference, k = 0.820 to 0.869 over the corners. Outputs `k (inp-inn) - (refp-refn)` times 4.0 (ss_hot) to 6.6 (ff_cold), output common mode 0.26 to 0.31 V below `vdd`, about 0.41 V at ss_cold. k and the gain are from the sub-ADC bench at the five corners on commit a1a1276 (transistors). Parameter `dvt_in=0` is the threshold offset (`delvtrand`) of the pair's inp-side device, and the held threshold moves by `-dvt_in / k`. The hold nodes' load was 3.7 to 4.3 fF a side with the former 12-fin slvt pair and is larger with the 24-fin lvt pair; it was not measured again |
+| cml_master | `dp dn ckp ckn qp qn vdd vss` | no tail; RVT track clock device and LVT hold clock device (12 fins each), SLVT data pair (32 fins) for the preamp's low output common mode, LVT regeneration pair (20 fins); tracks while `ckp` is high; at least 100 mV across the track clock device at ss, -40 C |
+| cml_latch | `dp dn ckp ckn qp qn vdd vss` | the slave: no tail; RVT track clock device and LVT hold clock device (12 fins each), LVT data pair (8 fins) and regeneration pair (20 fins); tracks while `ckp` is high; I R at least 0.3 V a side in hold at the fast corners; holds its decision while the master reopens on an opposite full-scale input |
 | cml2cmos | `inp inn ck ckb out vbn vdd vss` | `out` high when `inp > inn`, then a CMOS latch transparent while `ck` is high |
 | bias | `vbn vbp vcm_clk vcm_in vref_cm vdd vss` | with start-up |
 
