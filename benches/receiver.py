@@ -68,6 +68,10 @@ TRAN_OPTIONS = ".options klu rshunt=1e9"
 # The front end without clocks finds its operating point by source stepping in a quarter of the
 # time that gmin stepping takes, where gmin stepping often fails first anyway.
 OP_OPTIONS = ".options klu rshunt=1e9 noopiter gminsteps=0"
+# Under KLU source stepping ended at the bias cell's ncm in the front end's settled-level run at
+# ss_cold with the 9 kohm preamp loads (clean-clone CI replica of commit 11f8de7). The same search
+# under sparse found the point in 5 s, so a stopped deck on OP_OPTIONS is searched again that way.
+OP_RETRY_OPTIONS = ".options rshunt=1e9 noopiter gminsteps=0"
 PARENTS = ["comparator", "subadc", "slice"]
 BIAS_OUTPUTS = ("vbn", "vbp", "vcm_clk", "vcm_in", "vref_cm")
 RUNS_AT_ONCE = 2
@@ -133,12 +137,15 @@ class Setup:
 
     def run(self, name, title, body, parents=False, retry=None):
         """Run a deck in its own folder. A deck that stops is run once more as `retry` where one is
-        given, and the first attempt's deck and log are kept beside it."""
+        given, or under sparse where it searched its operating point with OP_OPTIONS, and the first
+        attempt's deck and log are kept beside it."""
         # the log's resource summary splits each run's time into operating point and transient
         try:
             return spice.run(self.deck(title, body.replace("\n.endc", "\nrusage all\n.endc"), parents),
                              self.folder / name, name)
         except spice.SpiceError as error:
+            if retry is None and OP_OPTIONS in body:
+                retry = body.replace(OP_OPTIONS, OP_RETRY_OPTIONS)
             if retry is None:
                 raise
             folder = self.folder / name
