@@ -49,7 +49,7 @@ The lane's margin is taken against its own thresholds in use, measured on a shor
 | ff_cold | 74.4 mV | 1.53 mV | 74.2 mV | 74.4 mV | 0.304 UI | 148.9, 6.2, -4.8 mV | 11.0 mV | 39.6 mV | 13.3 mV | 10.6 mV | 0.22 % |
 | ff_hot | 49.3 mV | 2.48 mV | 42.7 mV | 31.5 mV | 0.226 UI | 109.1, 24.3, -1.6 mV | 4.8 mV | 33.4 mV | 10.3 mV | 11.2 mV | 0.83 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 15 mV at the slice's own noise (noise_margin, a project row, met at every corner), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), training locked (trained, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits. It is set by cluster 1 on level 3 at every corner but ff_cold, whose taps are 0 and 0. Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below does not meet, so the model bench also runs the noise bench's analysis in its own folder and gives the margin at the noise that it finds, with the same 0.8 ps rms of jitter. Where training does not lock, the bench prints every figure at the code and taps where it stopped and trained = 0, so that a run is judged rather than lost. Each model run writes both bathtubs, and `doc/plots/bathtub.png` (`make bathtub-plot` on the ff_hot model run of this sign-off) draws them at ff_hot, the corner of least margin.
+The limits are at least 15 mV of margin (eq_margin), at least 15 mV at the slice's own noise (noise_margin, a project row, met at every corner), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), training locked (trained, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits, each at both codes between which the FS loop dithers. A re-choice takes only codes strictly inside the DAC's limits (design review L29). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below meets at every corner, and the model bench also runs the noise bench's analysis in its own folder and gives the margin at the noise that it finds, with the same 0.8 ps rms of jitter. Where training does not lock, the bench prints every figure at the code and taps where it stopped and trained = 0, so that a run is judged rather than lost. Each model run writes both bathtubs, and `doc/plots/bathtub.png` (`make bathtub-plot` on the ff_hot model run of this sign-off) draws them at ff_hot, the corner of least margin.
 
 ### Drift ramp (model, with the RTL loops)
 
