@@ -29,56 +29,56 @@ Every figure below is from the sign-off run of `.ci/run` on a clean clone (`sign
 
 | Corner | Bit errors in 127 | Window errors | Decision errors | Held-voltage margin, lane and model | Margin error | Thresholds in use, worst deviation | FS code, taps (RTL) | Energy | CPU |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 113.0, 112.3 mV | 0.62 % | 0.44 mV | 20, 1 and 0 | 2.00 pJ/bit | 17.8 min |
-| ss_cold | 0 | 0 | 0 | 133.1, 134.9 mV | 1.38 % | 0.40 mV | 26, 1 and 0 | 1.57 pJ/bit | 20.2 min |
-| ss_hot | 0 | 0 | 0 | 107.7, 104.3 mV | 3.28 % | 0.60 mV | 21, 1 and 0 | 1.46 pJ/bit | 16.8 min |
-| ff_cold | 0 | 0 | 0 | 118.7, 118.1 mV | 0.52 % | 0.32 mV | 24, 0 and 0 | 2.73 pJ/bit | 18.7 min |
-| ff_hot | 0 | 0 | 0 | 92.4, 86.7 mV | 6.58 % | 0.51 mV | 13, 1 and 0 | 2.58 pJ/bit | 17.6 min |
-| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.1, 130.6 mV | 1.15 % | 0.52 mV | 29, 1 and 0 | 1.57 pJ/bit | 19.1 min |
-| ss_hot, doubled comparator wire | 0 | 0 | 0 | 108.4, 104.4 mV | 3.80 % | 0.74 mV | 26, 1 and 0 | 1.47 pJ/bit | 17.4 min |
+| tt | 0 | 0 | 0 | 111.0, 107.7 mV | 3.01 % | 1.24 mV | 18, 1 and 0 | 2.14 pJ/bit | 9.2 min |
+| ss_cold | 0 | 0 | 0 | 133.5, 137.5 mV | 2.91 % | 1.45 mV | 26, 1 and 0 | 1.68 pJ/bit | 12.8 min |
+| ss_hot | 0 | 0 | 0 | 99.8, 97.2 mV | 2.62 % | 1.03 mV | 26, 1 and 0 | 1.58 pJ/bit | 8.5 min |
+| ff_cold | 0 | 0 | 0 | 112.9, 116.0 mV | 2.66 % | 0.67 mV | 23, 0 and 0 | 2.87 pJ/bit | 9.6 min |
+| ff_hot | 0 | 0 | 0 | 89.4, 84.3 mV | 6.00 % | 1.04 mV | 12, 1 and 0 | 2.74 pJ/bit | 8.7 min |
+| ss_cold, doubled comparator wire | 0 | 0 | 0 | 129.6, 133.8 mV | 3.16 % | 1.28 mV | 24, 1 and 0 | 1.69 pJ/bit | 12.6 min |
+| ss_hot, doubled comparator wire | 0 | 0 | 0 | 98.5, 96.1 mV | 2.41 % | 1.01 mV | 25, 1 and 0 | 1.58 pJ/bit | 8.7 min |
 
-The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0022 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The smallest overdrive of any compared decision, the held voltage's distance from its threshold, is 0.07 to 0.44 mV over the seven runs (`decision_overdrive_min_mv`), so some comparators decide inside the 2 mV that the decision-error count leaves out, which the count does not judge, while the lane's bits stay free of errors. The CPU time includes the lane's own model, noise analysis and training (7.3 to 9.3 minutes of it) and its thresholds-in-use staircase. The energy excludes the logic, and the clock buffers now draw about 2 mA more than before for the plate parasitics of their coupling capacitors. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
+The lane's margin is taken against its own thresholds in use, measured on a short clocked staircase at the trained code with draw A, and the model's against the model's thresholds; the table gives the largest difference between the two sets. The pads' differential offset under the compared data, less the same data into a DC-coupled load, is at most 0.0011 mV (limit 5 mV). Decision errors are captured comparator bits that disagree with the held T/H voltage against their threshold and draw A's offset, beyond 2 mV of overdrive. The lane decides each bit as the logic does, with the decoder's bubble correction. The smallest overdrive of any compared decision, the held voltage's distance from its threshold, is 0.02 to 0.69 mV over the seven runs (`decision_overdrive_min_mv`), so some comparators decide inside the 2 mV that the decision-error count leaves out, which the count does not judge, while the lane's bits stay free of errors. The CPU time includes the lane's own model, noise analysis and training and its thresholds-in-use staircase, and at ss_cold a stopped first search of the front end's operating point (`doc/failures/front-end-operating-point-sparse.md`). The energy excludes the logic. The lvt hold tails of the master and slave draw more than the former rvt ones, and the lane takes 0.11 to 0.16 pJ/bit more than in the run of commit 0137898. The eye at the T/H outputs from `make eye-plot` (the tt lane on commit 8cd3cd5, the same circuits, 0 errors) is in `doc/plots/lane_eye_tt.png`, the channel's loss in `doc/plots/channel_loss.png`, the RTL's training on the tt case (`make training-plot` on the cases of commit 8cd3cd5) in `doc/plots/training_tt.png`, and fT against current per fin with each corner's bias density (`benches/plot_ft.py`) in `doc/plots/ft_density.png`.
 
 ### Model at every corner
 
 | Corner | Margin at 1e-12, worst of draws A to C | Noise at the ADC input, the bench's own analysis | Margin at that noise | Least margin over the settings tracking may visit | Timing margin | h0, h1, h2 | Rounding | Residual ISI | Offset | Noise and jitter at 1.5 mV | Ladder linearity |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 78.1 mV | 1.89 mV | 75.5 mV | 53.4 mV | 0.258 UI | 145.1, 34.8, -5.7 mV | 7.8 mV | 37.5 mV | 10.2 mV | 11.6 mV | 0.35 % |
-| ss_cold | 97.6 mV | 1.55 mV | 97.3 mV | 66.3 mV | 0.307 UI | 174.9, 42.6, -6.7 mV | 8.0 mV | 48.0 mV | 10.2 mV | 11.1 mV | 0.40 % |
-| ss_hot | 67.0 mV | 2.59 mV | 59.3 mV | 45.9 mV | 0.296 UI | 136.7, 35.3, -1.2 mV | 3.0 mV | 46.0 mV | 10.1 mV | 10.6 mV | 0.61 % |
-| ff_cold | 74.4 mV | 1.53 mV | 74.2 mV | 74.4 mV | 0.304 UI | 148.9, 6.2, -4.8 mV | 11.0 mV | 39.6 mV | 13.3 mV | 10.6 mV | 0.22 % |
-| ff_hot | 49.3 mV | 2.48 mV | 42.7 mV | 31.5 mV | 0.226 UI | 109.1, 24.3, -1.6 mV | 4.8 mV | 33.4 mV | 10.3 mV | 11.2 mV | 0.83 % |
+| tt | 76.6 mV | 1.11 mV | 79.0 mV | 47.1 mV | 0.247 UI | 146.0, 35.1, -8.0 mV | 8.1 mV | 40.0 mV | 10.0 mV | 11.4 mV | 0.35 % |
+| ss_cold | 88.7 mV | 0.93 mV | 92.4 mV | 58.1 mV | 0.303 UI | 175.0, 41.9, -9.4 mV | 10.8 mV | 54.4 mV | 10.0 mV | 11.1 mV | 0.40 % |
+| ss_hot | 62.4 mV | 1.30 mV | 63.8 mV | 48.1 mV | 0.265 UI | 131.8, 44.6, -2.4 mV | 4.2 mV | 44.1 mV | 10.1 mV | 10.9 mV | 0.61 % |
+| ff_cold | 69.4 mV | 1.02 mV | 72.8 mV | 69.4 mV | 0.310 UI | 151.3, 8.5, -6.0 mV | 14.5 mV | 42.5 mV | 14.3 mV | 10.6 mV | 0.22 % |
+| ff_hot | 52.3 mV | 1.39 mV | 53.0 mV | 31.6 mV | 0.224 UI | 110.1, 25.5, -3.5 mV | 4.8 mV | 31.5 mV | 10.2 mV | 11.3 mV | 0.83 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 15 mV at the slice's own noise (noise_margin, a project row, met at every corner), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), training locked (trained, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits, each at both codes between which the FS loop dithers. A re-choice takes only codes strictly inside the DAC's limits (design review L29). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below meets at every corner, and the model bench also runs the noise bench's analysis in its own folder and gives the margin at the noise that it finds, with the same 0.8 ps rms of jitter. Where training does not lock, the bench prints every figure at the code and taps where it stopped and trained = 0, so that a run is judged rather than lost. Each model run writes both bathtubs, and `doc/plots/bathtub.png` (`make bathtub-plot` on the ff_hot model run of this sign-off) draws them at ff_hot, the corner of least margin.
+The limits are at least 15 mV of margin (eq_margin), at least 15 mV at the slice's own noise (noise_margin, a project row, met at every corner), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), training locked (trained, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at tt and ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits, each at both codes between which the FS loop dithers. A re-choice takes only codes strictly inside the DAC's limits (design review L29). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below meets at every corner, and the model bench also runs the noise bench's analysis in its own folder and gives the margin at the noise that it finds, with the same 0.8 ps rms of jitter. Where training does not lock, the bench prints every figure at the code and taps where it stopped and trained = 0, so that a run is judged rather than lost. Each model run writes both bathtubs, and `doc/plots/bathtub.png` (`make bathtub-plot` on the ff_hot model run of this sign-off) draws them at ff_hot, the corner of least margin.
 
 ### Drift ramp (model, with the RTL loops)
 
 | Process | Least margin | Where (share of the ramp, temperature, setting) | Errors in bits checked | Rounds, re-choices | CPU |
 |---|---|---|---|---|---|
-| tt | 38.14 mV | 0.924, 112.5 °C, code 32 with taps 1 and 0 | 0 in 2,000,784 | 6, 1 | 15.7 min |
-| ss_hot | 41.36 mV | 0.998, 124.7 °C, code 16 with taps 1 and 0 | 0 in 2,000,784 | 6, 3 | 15.7 min |
-| ff_hot | 32.71 mV | 0.998, 124.7 °C, code 25 with taps 0 and 0 | 0 in 2,000,784 | 6, 0 | 15.2 min |
+| tt | 43.75 mV | 0.888, 106.5 °C, code 32 with taps 1 and 0 | 0 in 2,000,784 | 6, 3 | 8.6 min |
+| ss_hot | 40.08 mV | 0.992, 123.7 °C, code 15 with taps 1 and 0 | 0 in 2,000,784 | 6, 4 | 8.4 min |
+| ff_hot | 34.87 mV | 0.998, 124.7 °C, code 24 with taps 0 and 0 | 0 in 2,000,784 | 6, 0 | 8.4 min |
 
-The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and ladder of its process at (-40 °C, 0.735 V), (25 °C, 0.70 V) and (125 °C, 0.665 V), and one thresholds staircase at the middle point. The RTL acquires and locks in Icarus at the start conditions, then 2x10^6 UI follow while the temperature rises to 125 °C and the supply falls to 0.665 V, with every block figure interpolated between the points and the sampling phase of acquisition held. The margin at each instant is the model's at 1e-12 (1.5 mV rms, 0.8 ps rms, worst T/H and draw) for the setting that the loops hold then, measurement rounds included. The limits are at least 10 mV (ramp_margin), no PRBS error (ramp_errors) and at least 2x10^6 bits (ramp_bits). `doc/plots/ramp_ff.png` (`make ramp-plot` on the ff_hot ramp of this run) draws the margin, FS code and taps along the ff ramp. The CPU is the bench's own, ngspice and Icarus included, in the loaded CI run; the plan allows 15 minutes a process, which the ramp meets on a lighter load (10.7 to 14.2 minutes, `doc/model.md`) but misses by up to 0.7 minutes here (pending row `ramp-cpu`).
+The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and ladder of its process at (-40 °C, 0.735 V), (25 °C, 0.70 V) and (125 °C, 0.665 V), and one thresholds staircase at the middle point. The RTL acquires and locks in Icarus at the start conditions, then 2x10^6 UI follow while the temperature rises to 125 °C and the supply falls to 0.665 V, with every block figure interpolated between the points and the sampling phase of acquisition held. The margin at each instant is the model's at 1e-12 (1.5 mV rms, 0.8 ps rms, worst T/H and draw) for the setting that the loops hold then, measurement rounds included. The limits are at least 10 mV (ramp_margin), no PRBS error (ramp_errors) and at least 2x10^6 bits (ramp_bits). `doc/plots/ramp_ff.png` (`make ramp-plot` on the ff_hot ramp of this run) draws the margin, FS code and taps along the ff ramp. The CPU is the bench's own, ngspice and Icarus included, in the loaded CI run; the plan allows 15 minutes a process, which the ramp meets in this run (8.4 to 8.6 minutes).
 
 ### Blocks over the corners (transistors)
 
 | Figure | Worst over the five corners | Limit | Bench |
 |---|---|---|---|
-| CTLE peaking at 4 GHz over DC | 6.33 dB (ss_hot) | at least 5.5 dB | ctle |
-| CTLE 1 dB compression at the pads, from a DC level | 975 mVppd (ff_hot) | at least 900 mVppd | ctle |
-| Slave-latch swing at -40 and 125 C | 618 mVppd (ss, 125 C) | at least 250 mVppd | latch |
-| Master latch's clock device, least V_DS while it tracks, at -40 and 125 C | 103.9 mV (ss, -40 C) | at least 100 mV (project row) | latch |
-| Comparator, sampling edge to a valid CMOS level for at most 2 mV beyond each of the seven thresholds, both signs, after a full-scale opposite sample and held through the next T/H track | 362.9 ps (ss_hot, threshold 0 LSB of sub-ADC 0) | at most 400 ps | comparator |
-| The same with doubled comparator wire loads | 367.5 ps (ss_hot) | at most 400 ps | comparator |
-| Slave latch, sampling edge to 125 mV the right way, slowest case | 42.4 ps (ss_hot), 46.4 ps with doubled wire loads | at most 125 ps (project rows slave_time and slave_time_wire2x) | comparator |
-| Slave latch, least level while it holds, 250 to 500 ps after the edge | 144.3 mV (ss_hot), 155.6 mV with doubled wire loads | at least 100 mV (project rows slave_hold and slave_hold_wire2x) | comparator |
-| Sub-ADC DNL at 400 mVppd full scale, untrimmed, worst of draws A to C | 0.387 LSB (ff_hot, draw A, sub-ADC 1, thresholds 2 to 3), 0.378 to 0.387 over the corners | at most 0.6 LSB | subadc |
+| CTLE peaking at 4 GHz over DC | 6.93 dB (ss_hot) | at least 5.5 dB | ctle |
+| CTLE 1 dB compression at the pads, from a DC level | 1080 mVppd (ff_hot) | at least 900 mVppd | ctle |
+| Slave-latch swing at -40 and 125 C | 787 mVppd (ss, 125 C) | at least 250 mVppd | latch |
+| Master latch's clock device, least V_DS while it tracks, at -40 and 125 C | 133.0 mV (ss, -40 C) | at least 100 mV (project row) | latch |
+| Comparator, sampling edge to a valid CMOS level for at most 2 mV beyond each of the seven thresholds, both signs, after a full-scale opposite sample and held through the next T/H track | 362.4 ps (ss_hot, threshold 0 LSB of sub-ADC 0) | at most 400 ps | comparator |
+| The same with doubled comparator wire loads | 367.1 ps (ss_hot) | at most 400 ps | comparator |
+| Slave latch, sampling edge to 125 mV the right way, slowest case | 22.4 ps (ss_hot), 26.0 ps with doubled wire loads | at most 125 ps (project rows slave_time and slave_time_wire2x) | comparator |
+| Slave latch, least level while it holds, 250 to 500 ps after the edge | 286.8 mV (ss_hot), 286.9 mV with doubled wire loads | at least 100 mV (project rows slave_hold and slave_hold_wire2x) | comparator |
+| Sub-ADC DNL at 400 mVppd full scale, untrimmed, worst of draws A to C | 0.401 LSB (ss_hot, draw A, sub-ADC 1, thresholds 2 to 3), 0.393 to 0.401 over the corners | at most 0.6 LSB | subadc |
 | Sub-ADC decisions wrong by more than 2 mV, each threshold of the four sub-ADCs from the opposite full scale on both sides (draw A) | 0 of 56 at every corner | 0 (project row) | subadc |
-| Comparator offset at the held input, largest of draws A, B and C | 10.5 to 10.9, 12.6 to 13.1 and 14.0 to 14.4 mV over the corners, within 0.15 mV of each draw over the coupling ratio | | comparator |
-| Noise at the ADC input, referred to the held value | 2.59 mV rms (ss_hot), 1.53 to 2.59 over the corners | at most 1.5 mV (project row, pending) | noise |
+| Comparator offset at the held input, largest of draws A, B and C | 10.8 to 11.7, 13.0 to 14.2 and 14.5 to 15.5 mV over the corners, within 0.70 mV of each draw over the coupling ratio | | comparator |
+| Noise at the ADC input, referred to the held value | 1.39 mV rms (ff_hot), 0.93 to 1.39 over the corners | at most 1.5 mV (project row) | noise |
 
-The sub-ADC bench runs the four sub-ADCs behind their T/Hs and clock buffers on the shared ladder at the code nearest 400 mVppd at the T/H input (codes 24 to 31 over the corners, 395 to 405 mVppd), one clocked staircase a draw with each T/H on its own levels, and takes the DNL from each threshold's transition against the draw's own mean step. Its thresholds lie within 0.75 mV of the ladder's taps plus each draw's shift. The comparator bench writes each draw into the preamps' input devices during their reset, in one extra run at code 0, and prints every comparator's offset and the preamp's gain (2.0 to 3.0). `doc/dnl_odds.md` gives the DNL row's odds for the input structure: with one input pair and its coupling ratio a draw fails about once in 180, against once in 17 with two pairs.
+The sub-ADC bench runs the four sub-ADCs behind their T/Hs and clock buffers on the shared ladder at the code nearest 400 mVppd at the T/H input (codes 23 to 29 over the corners, 393.5 to 407.5 mVppd), one clocked staircase a draw with each T/H on its own levels, and takes the DNL from each threshold's transition against the draw's own mean step. Its thresholds lie within 0.75 mV of the ladder's taps plus each draw's shift. The comparator bench writes each draw into the preamps' input devices during their reset, in one extra run at code 0, and prints every comparator's offset and the preamp's gain (4.0 to 6.5). The offsets are drawn with the sigma of the former 12-fin slvt pair, so they err high for the 24-fin lvt pair. `doc/dnl_odds.md` gives the DNL row's odds for the input structure: with one input pair and its coupling ratio a draw fails about once in 180, against once in 17 with two pairs.
 
 The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. The comparator bench runs four sub-ADCs, each behind its own T/H and clock buffer, so every buffer carries its real fan-out, and resolves every threshold in both signs with 1.62 to 1.98 mV of overdrive, read from the preamp in the resolve run itself. Its two threshold runs sample every rising case twice and every falling case once, in its own place after the high full scale, and the resolve run is aimed from them. The preamp's reset starts 20.0 ps (ff_cold) or more after its sampling edge. The bias holds 0.84 to 0.95 of the rvt's peak-fT density (8.4 to 12.1 uA a fin) at every corner, flat over temperature. The noise bench finds the comparator's preamp and master latch the larger part of the noise. Three recorded design attempts bring it to 0.91 to 1.47 mV at the five corners in the noise bench, but the two that ran in the lane each give a decision error at ss_hot, so the row stays unmet at the slice's own figure (`doc/failures/noise-adc-input.md`).
 
