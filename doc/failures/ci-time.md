@@ -37,3 +37,5 @@ The 30 minutes are out of reach on this machine while each bench builds its own 
 In the run of 785d548 the flow is the longest single run. It starts first and routes with 3 threads beside the ngspice runs, and it ends about a minute before the spec check does, so a shorter flow would shorten the spec check only down to the lanes' and sub-ADC benches' end. The fault checks start only when the spec check ends, and the two model faults' ten model benches take most of their 19.6 minutes.
 
 The clean-clone run of commit 0137898 took 86.3 minutes (spec check 66.5, fault checks 18.1) and about 648 CPU-minutes. The model bench now runs its own noise analysis, about 20 CPU-seconds in each of its fifteen runs and in each lane's model, and the record benches of the comparator's input structure left the tree, which CI did not run. The flow again ended about a minute before the spec check, after 65.1 minutes.
+
+The clean-clone replica of commit 0ff73bb, with the crossed-corner cells, the second searches of the front end's operating point and a sixth fault (the halved capacitor judged again on track_margin, five more model benches), took 52.0 minutes on 8 cores (spec check 38.3, fault checks 13.0) and about 408 CPU-minutes. The machine was faster than that of 0137898: the flow took 32.0 minutes of wall time against 65.1, and the ramp 8.0 to 8.6 CPU-minutes a process against 15.2 to 15.7, with the same decks. Two lanes at ss_cold searched their front end's operating point twice, about 3 CPU-minutes more each.
