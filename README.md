@@ -23,7 +23,7 @@ A DC-coupled transmitter must set its own common mode to `vcm_in`, and the lane 
 
 ## Results
 
-Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-22 on commit 0137898, whose last line was SIGNOFF OPEN: the spec check passed 38 of 39 items, the one failing row, adc_noise, on the pending list, and the fault check caught all five faults; every figure of the lane, model and block rows that the run of commit 785d548 printed is the same). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate. The datasheet (`doc/datasheet.md`) gives the full tables, every row at every corner with the margins' moves under doubled wire loads, the energy, the error-rate estimates, the bits simulated and the run time, generated from one clean-clone sign-off run by `benches/datasheet.py`.
+Every figure below is from the sign-off run of `.ci/run` on a clean clone (`signoff run signoff/vibrad.toml`, run of 2026-12-22 on commit 0ff73bb in a clean-clone replica of CI, whose last line was SIGNOFF OPEN: the spec check passed 39 of 39 items, and the fault check caught five of its six faults, the sixth the halved degeneration capacitor on eq_margin, a listed miss that the same patch's second entry on track_margin catches). Each figure is from the transistor netlists (schematic, no layout) unless it says model. The lane and model benches are `benches/receiver.py`: the model bench builds the peak-distortion model from block simulations at its corner (`doc/model.md`), the RTL trains on it in Icarus, and the lane bench then runs the whole slice in transistors with draw A, the FS code and taps that the RTL found, and the model's sampling phase. Rates from the model are estimates at 1e-12 with 1.5 mV rms noise at the ADC input and 0.8 ps rms jitter, and each lane run compares 127 bits, which proves no low error rate. The datasheet (`doc/datasheet.md`) gives the full tables, every row at every corner with the margins' moves under doubled wire loads, the energy, the error-rate estimates, the bits simulated and the run time, generated from one clean-clone sign-off run by `benches/datasheet.py`.
 
 ### Lane at every corner (transistors)
 
@@ -49,7 +49,7 @@ The lane's margin is taken against its own thresholds in use, measured on a shor
 | ff_cold | 69.4 mV | 1.02 mV | 72.8 mV | 69.4 mV | 0.310 UI | 151.3, 8.5, -6.0 mV | 14.5 mV | 42.5 mV | 14.3 mV | 10.6 mV | 0.22 % |
 | ff_hot | 52.3 mV | 1.39 mV | 53.0 mV | 31.6 mV | 0.224 UI | 110.1, 25.5, -3.5 mV | 4.8 mV | 31.5 mV | 10.2 mV | 11.3 mV | 0.83 % |
 
-The limits are at least 15 mV of margin (eq_margin), at least 15 mV at the slice's own noise (noise_margin, a project row, met at every corner), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), training locked (trained, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at tt and ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits, each at both codes between which the FS loop dithers. A re-choice takes only codes strictly inside the DAC's limits (design review L29). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 391 or 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below meets at every corner, and the model bench also runs the noise bench's analysis in its own folder and gives the margin at the noise that it finds, with the same 0.8 ps rms of jitter. Where training does not lock, the bench prints every figure at the code and taps where it stopped and trained = 0, so that a run is judged rather than lost. Each model run writes both bathtubs, and `doc/plots/bathtub.png` (`make bathtub-plot` on the ff_hot model run of this sign-off) draws them at ff_hot, the corner of least margin.
+The limits are at least 15 mV of margin (eq_margin), at least 15 mV at the slice's own noise (noise_margin, a project row, met at every corner), at least 15 mV over the settings that tracking may visit (track_margin, a project row, met at every corner), training locked (trained, a project row, met at every corner), at least 0.25 UI of timing margin (a stretch row, missed at tt and ff_hot) and at most 2 % of ladder linearity (a project row, met at every corner). While tracking measures another cluster the slice carries data at that cluster's code with the taps held in LSB, so the track margin is the least margin over the home setting and every cluster, level and code that the tracker's guard of h0/4 admits, each at both codes between which the FS loop dithers. A re-choice takes only codes strictly inside the DAC's limits (design review L29). Against the plan's voltage budget, the residual ISI is above 0.15 h0 at every corner and h0 is under 120 mV at ff_hot, yet the margin holds at every corner. The staircase's captured decisions agree with the held level against each threshold at every corner (0 wrong of 392). The noise term assumes 1.5 mV rms at the ADC input, which the noise bench below meets at every corner, and the model bench also runs the noise bench's analysis in its own folder and gives the margin at the noise that it finds, with the same 0.8 ps rms of jitter. Where training does not lock, the bench prints every figure at the code and taps where it stopped and trained = 0, so that a run is judged rather than lost. Each model run writes both bathtubs, and `doc/plots/bathtub.png` (`make bathtub-plot` on the ff_hot model run of this sign-off) draws them at ff_hot, the corner of least margin.
 
 ### Drift ramp (model, with the RTL loops)
 
@@ -59,7 +59,7 @@ The limits are at least 15 mV of margin (eq_margin), at least 15 mV at the slice
 | ss_hot | 40.08 mV | 0.992, 123.7 °C, code 15 with taps 1 and 0 | 0 in 2,000,784 | 6, 4 | 8.4 min |
 | ff_hot | 34.87 mV | 0.998, 124.7 °C, code 24 with taps 0 and 0 | 0 in 2,000,784 | 6, 0 | 8.4 min |
 
-The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and ladder of its process at (-40 °C, 0.735 V), (25 °C, 0.70 V) and (125 °C, 0.665 V), and one thresholds staircase at the middle point. The RTL acquires and locks in Icarus at the start conditions, then 2x10^6 UI follow while the temperature rises to 125 °C and the supply falls to 0.665 V, with every block figure interpolated between the points and the sampling phase of acquisition held. The margin at each instant is the model's at 1e-12 (1.5 mV rms, 0.8 ps rms, worst T/H and draw) for the setting that the loops hold then, measurement rounds included. The limits are at least 10 mV (ramp_margin), no PRBS error (ramp_errors) and at least 2x10^6 bits (ramp_bits). `doc/plots/ramp_ff.png` (`make ramp-plot` on the ff_hot ramp of this run) draws the margin, FS code and taps along the ff ramp. The CPU is the bench's own, ngspice and Icarus included, in the loaded CI run; the plan allows 15 minutes a process, which the ramp meets in this run (8.4 to 8.6 minutes).
+The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and ladder of its process at (-40 °C, 0.735 V), (25 °C, 0.70 V) and (125 °C, 0.665 V), and one thresholds staircase at the middle point. The RTL acquires and locks in Icarus at the start conditions, then 2x10^6 UI follow while the temperature rises to 125 °C and the supply falls to 0.665 V, with every block figure interpolated between the points and the sampling phase of acquisition held. The margin at each instant is the model's at 1e-12 (1.5 mV rms, 0.8 ps rms, worst T/H and draw) for the setting that the loops hold then, measurement rounds included. The limits are at least 10 mV (ramp_margin), no PRBS error (ramp_errors) and at least 2x10^6 bits (ramp_bits). `doc/plots/ramp_ff.png` (`make ramp-plot` on the ff_hot ramp of this run) draws the margin, FS code and taps along the ff ramp. The CPU is the bench's own, ngspice and Icarus included, in the loaded CI run; the plan allows 15 minutes a process, which the ramp meets in this run (8.4 to 8.6 minutes) on a faster machine than that of commit 0137898, where it took 15.2 to 15.7 (pending row `ramp-cpu`).
 
 ### Blocks over the corners (transistors)
 
@@ -80,7 +80,7 @@ The ramp bench (`benches/ramp.py`) builds the pulse, clock paths, T/H fit and la
 
 The sub-ADC bench runs the four sub-ADCs behind their T/Hs and clock buffers on the shared ladder at the code nearest 400 mVppd at the T/H input (codes 23 to 29 over the corners, 393.5 to 407.5 mVppd), one clocked staircase a draw with each T/H on its own levels, and takes the DNL from each threshold's transition against the draw's own mean step. Its thresholds lie within 0.75 mV of the ladder's taps plus each draw's shift. The comparator bench writes each draw into the preamps' input devices during their reset, in one extra run at code 0, and prints every comparator's offset and the preamp's gain (4.0 to 6.5). The offsets are drawn with the sigma of the former 12-fin slvt pair, so they err high for the 24-fin lvt pair. `doc/dnl_odds.md` gives the DNL row's odds for the input structure: with one input pair and its coupling ratio a draw fails about once in 180, against once in 17 with two pairs.
 
-The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. The comparator bench runs four sub-ADCs, each behind its own T/H and clock buffer, so every buffer carries its real fan-out, and resolves every threshold in both signs with 1.62 to 1.98 mV of overdrive, read from the preamp in the resolve run itself. Its two threshold runs sample every rising case twice and every falling case once, in its own place after the high full scale, and the resolve run is aimed from them. The preamp's reset starts 20.0 ps (ff_cold) or more after its sampling edge. The bias holds 0.84 to 0.95 of the rvt's peak-fT density (8.4 to 12.1 uA a fin) at every corner, flat over temperature. The noise bench finds the comparator's preamp and master latch the larger part of the noise. Three recorded design attempts bring it to 0.91 to 1.47 mV at the five corners in the noise bench, but the two that ran in the lane each give a decision error at ss_hot, so the row stays unmet at the slice's own figure (`doc/failures/noise-adc-input.md`).
+The latch and comparator benches take their bias from the bias cell, their clocks from bench phases through the clock buffers, the comparator's input from the T/H and its references from the ladder. The comparator bench runs four sub-ADCs, each behind its own T/H and clock buffer, so every buffer carries its real fan-out, and resolves every threshold in both signs with 1.62 to 1.98 mV of overdrive, read from the preamp in the resolve run itself. Its two threshold runs sample every rising case twice and every falling case once, in its own place after the high full scale, and the resolve run is aimed from them. The preamp's reset starts 20.0 ps (ff_cold) or more after its sampling edge. The bias holds 0.84 to 0.95 of the rvt's peak-fT density (8.4 to 12.1 uA a fin) at every corner, flat over temperature. The noise bench finds 0.93 (ss_cold) to 1.39 mV (ff_hot) at the ADC input. The preamp's 9 kohm loads give it a gain of 4.5 to 4.8 at the hot corners, so the preamp and master latch no longer set the total, and the preamp's reset kT/C (0.76 and 0.85 mV at ss_hot and ff_hot) is now its largest term (`doc/failures/noise-adc-input.md`, fourth attempt).
 
 ### Crossed corners
 
@@ -91,13 +91,14 @@ Every block bench and the model also run, outside CI, at six crossings of proces
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Failed cases of the logic bench | 0 | 0 | logic bench (cocotb on Icarus) |
-| Cases run | 18 | at least 4 | logic bench |
+| Cases run | 19 | at least 4 | logic bench |
 | Output bits unknown after reset | 0 | 0 | logic bench |
-| Planted FS-loop sign fault | caught: logic_bench 14 failed cases | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | caught: ctle_peaking -0.38 to 0.16 dB | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor at half its value (eq_margin of the model) | caught: eq_margin 13.81 mV at ff_hot (33.61, 45.42, 25.12 and 22.09 mV at tt, ss_cold, ss_hot and ff_cold, training locked at each) | caught | sign-off's fault check |
-| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | caught: eq_margin 6.18 mV at tt, 7.42 mV at ss_hot and -127.19 mV at ss_cold, where training stops with the DAC at a limit and the bench prints trained = 0 and its figures at code 63 (20.30 and 25.77 mV at ff_cold and ff_hot) | caught | sign-off's fault check |
-| Planted layout fault: the CTLE's output wire loads, which stand in for its routing, in pF where fF is meant (ctle_peaking) | caught: ctle_peaking 3.59 dB at ss_hot and 4.98 dB at ss_cold (6.08 to 7.77 dB at the other corners), the ctle bench at five corners in about 0.1 CPU-minute | caught | sign-off's fault check |
+| Planted FS-loop sign fault | caught: logic_bench 15 failed cases | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too small (ctle_peaking) | caught: ctle_peaking -0.13 to 0.27 dB | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor at half its value (eq_margin of the model) | missed: eq_margin 15.60 mV at ff_hot, its least (36.37, 50.06, 35.37 and 23.83 mV at tt, ss_cold, ss_hot and ff_cold, training locked at each); a listed miss in signoff/pending | caught | sign-off's fault check |
+| The same capacitor judged on track_margin of the model | caught: track_margin 3.18 mV at ff_hot and 7.11 mV at ff_cold (16.03 to 25.43 mV at the others) | caught | sign-off's fault check |
+| Planted CTLE degeneration capacitor ten times too large (eq_margin of the model) | caught: eq_margin -3.89 mV at tt, -16.25 mV at ss_hot, 7.40 mV at ff_cold, 11.60 mV at ff_hot and -174.92 mV at ss_cold, where training stops with the DAC at a limit and the bench prints trained = 0 and its figures at code 63 | caught | sign-off's fault check |
+| Planted layout fault: the CTLE's output wire loads, which stand in for its routing, in pF where fF is meant (ctle_peaking) | caught: ctle_peaking 4.20 dB at ss_hot and 4.94 dB at ss_cold (6.19 to 7.35 dB at the other corners), the ctle bench at five corners in about 0.1 CPU-minute | caught | sign-off's fault check |
 | Verilator `--lint-only -Wall` | clean | clean | `make lint` |
 
 The cases include a drift of the ISI from the ff_cold case to the ff_hot case, and from ss_cold to ss_hot, over 10^5 words with no PRBS error, ending at the taps of a fresh training, ten measurement rounds at ff_hot with 2.5 mV rms of noise on the sampled values and no PRBS error, a polarity swap after lock that sets the sticky sync-loss flag and counts one loss (PRBS7 and PRBS31), and the first words after reset release at ten instants. With ROUND_SPACING at its default of 16384 words the loop is home at 65 to 85 % of the polls in LOCKED in the tracking and drift cases. In the run of commit 6c49a36 the ff drift failed, because the bench read the FS code while the tracking loop was measuring another cluster (code 21 against 13 at home), and the bench now reads the code at home, as the tracking case does.
@@ -106,13 +107,13 @@ The logic is placed and routed by the stock OpenROAD flow for ASAP7 from `flow/`
 
 | Figure | Value | Limit |
 |---|---|---|
-| Setup slack, slow corner (SS, 0.63 V, 100 C) | 0.079 ns | at least 0 (flow_setup_slow) |
-| Hold slack, slow corner | 0.041 ns | at least 0 (flow_hold_slow) |
+| Setup slack, slow corner (SS, 0.63 V, 100 C) | 0.088 ns | at least 0 (flow_setup_slow) |
+| Hold slack, slow corner | 0.039 ns | at least 0 (flow_hold_slow) |
 | Setup slack, fast corner (FF, 0.77 V, 25 C) | 0.169 ns | at least 0 (flow_setup_fast) |
-| Hold slack, fast corner | 0.020 ns | at least 0 (flow_hold_fast) |
+| Hold slack, fast corner | 0.019 ns | at least 0 (flow_hold_fast) |
 | Detailed-route violations | 0 | 0 (flow_route) |
-| Cells and cell area, LVT, without fill, decap and tap cells | 12,734 cells, 1590.6 µm² | |
-| Power at the fast corner, sub-ADC inputs toggling on half the capture edges | 2.92 mW | |
+| Cells and cell area, LVT, without fill, decap and tap cells | 12,612 cells, 1586.0 µm² | |
+| Power at the fast corner, sub-ADC inputs toggling on half the capture edges | 2.89 mW | |
 
 The routed layout, from the same run (`make layout-plot`), is in `doc/plots/logic_layout.png`. Neither the flow's DRC nor its LVS ran (the flow's `make lvs` fails as installed), so the violations are the detailed router's own count. `doc/logic.md` gives the constraints, the settings that differ from the stock flow and why.
 
@@ -120,24 +121,25 @@ The routed layout, from the same run (`make layout-plot`), is in `doc/plots/logi
 
 | Bench | Runs in CI | CPU-minutes in all | Wall time a run |
 |---|---|---|---|
-| flow (synthesis, placement, tree, routing, timing at two corners) | 1 | 102.5 | 65.1 min |
-| lane (model, noise analysis, training, lane deck, thresholds in use) | 7 | 127.6 (16.8 to 20.2 a run) | 18.1 to 21.1 min |
-| sub-ADC | 5 | 86.8 (15.9 to 18.5 a run) | 11.1 to 17.4 min |
-| ramp (block simulations at three points, Icarus) | 3 | 46.6 (15.2 to 15.7 a run) | 15.5 to 15.8 min |
-| model (with its own noise analysis) | 5 | 39.4 (6.6 to 9.2 a run) | 5.7 to 9.5 min |
-| comparator (one thread, wall time) | 10 | | 9.2 to 16.6 min |
-| latch (one thread, wall time) | 6 | | 1.7 to 2.9 min |
-| logic | 1 | 7.0 | 8.7 min |
-| noise | 5 | 1.6 | 0.3 to 0.7 min |
+| flow (synthesis, placement, tree, routing, timing at two corners) | 1 | 47.6 | 32.0 min |
+| lane (model, noise analysis, training, lane deck, thresholds in use) | 7 | 70.2 (8.5 to 12.8 a run) | 9.7 to 16.1 min |
+| sub-ADC | 5 | 50.6 (9.2 to 10.8 a run) | 6.2 to 9.5 min |
+| ramp (block simulations at three points, Icarus) | 3 | 25.4 (8.4 to 8.6 a run) | 8.0 to 8.6 min |
+| model (with its own noise analysis) | 5 | 24.5 (3.9 to 7.8 a run) | 3.2 to 9.0 min |
+| comparator (one thread, wall time) | 10 | | 6.3 to 9.1 min |
+| latch (one thread, wall time) | 6 | | 0.9 to 1.4 min |
+| logic | 1 | 3.6 | 3.7 min |
+| noise | 5 | 0.9 | 0.2 to 0.3 min |
 | ctle | 5 | | under 0.1 min |
-| fault: CTLE degeneration capacitor halved (model bench at five corners) | 5 | 32.6 | 4.2 to 7.8 min |
-| fault: CTLE degeneration capacitor ten times too large (model bench at five corners) | 5 | 33.8 | 4.2 to 8.0 min |
+| fault: CTLE degeneration capacitor halved, on eq_margin (model bench at five corners) | 5 | 22.3 | 3.6 to 6.7 min |
+| fault: the same capacitor, on track_margin (model bench at five corners) | 5 | 21.9 | 2.3 to 6.6 min |
+| fault: CTLE degeneration capacitor ten times too large (model bench at five corners) | 5 | 22.2 | 2.4 to 6.8 min |
 | faults: the CTLE's capacitor ten times too small and its wire loads in pF (ctle bench at five corners each) | 10 | | under 0.1 min |
-| fault: FS-loop sign (logic bench) | 1 | 1.0 | 1.0 min |
+| fault: FS-loop sign (logic bench) | 1 | 0.5 | 0.5 min |
 
-The figures are the benches' own `cpu_s` and each run folder's wall time, as `.ci/run` prints them (`benches/run_table.py`), from the clean-clone run of commit 0137898 on 8 cores shared by the run's own simulations. The command benches printed 478.8 CPU-minutes, and the deck runs, which print no CPU time, took 168.9 minutes of wall time at one thread each, so the run took about 648 CPU-minutes. The whole `.ci/run` took 86.3 minutes (the spec check 66.5, the fault checks 18.1), against 89.1 minutes on commit 785d548 and 73.6 minutes on commit ab0ba8d before the flow and the ramp. The model bench's own noise analysis adds about 20 CPU-seconds to each of its fifteen runs and the seven lanes. The flow sets the spec check's length: it starts first, routes with 3 threads while the lanes, sub-ADC and comparator benches fill the other cores, and ends about a minute before the spec check, after 65.1 minutes, where it took 37 minutes on a lighter machine. The 30 minutes of design review L16 stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`). The CPU times of one deck move with the machine's load by up to 40 % (the ramp took 10.7 to 14.2 CPU-minutes a process on a lighter machine), and one tree took 30.1 minutes of CI on a faster machine of this kind (commit 494a4b3).
+The figures are the benches' own `cpu_s` and each run folder's wall time, as `.ci/run` prints them (`benches/run_table.py`), from the clean-clone replica of CI on commit 0ff73bb on 8 cores shared by the run's own simulations. The command benches printed 289.7 CPU-minutes, and the deck runs, which print no CPU time, took 118.3 minutes of wall time at one thread each, so the run took about 408 CPU-minutes. The whole `.ci/run` took 52.0 minutes (the spec check 38.3, the fault checks 13.0). The machine was faster than that of commit 0137898, whose run took 86.3 minutes and about 648 CPU-minutes: the flow took 32.0 minutes of wall time here against 65.1 there, and the ramp 8.4 to 8.6 CPU-minutes a process against 15.2 to 15.7, on the same decks. The lanes at ss_cold include a stopped first search of the front end's operating point, about 3 CPU-minutes each. The 30 minutes of design review L16 stay out of reach while each bench builds its own model (`doc/failures/ci-time.md`, pending row `ci-time`).
 
-Every part of the specification is built. What is not met is listed in `signoff/pending` with its reason: the noise at the ADC input, the one row of the specification that fails, out of reach after analysis and three recorded attempts, so its locked row may take `out_of_reach`; the five recorded failures at the crossed corners, which lie outside the locked corners; the bias density's spread with the resistors, a limitation of the kit; and two aims, the CI's run time against the 30 minutes of design review L16 and the ramp's CPU time against its 15 minutes a process.
+Every part of the specification is built, and every row of it is met at the five locked corners. The noise at the ADC input, out of reach with the former comparator, is met with its fourth attempt (0.93 to 1.39 mV). What is not met is listed in `signoff/pending` with its reason: the halved degeneration capacitor's fault entry on eq_margin, a listed miss that its entry on track_margin catches; the bias density's spread with the resistors, a limitation of the kit; the tracker's measurement plan from an earlier round's clusters, a finding covered by no case; and two aims, the CI's run time against the 30 minutes of design review L16 and the ramp's CPU time against its 15 minutes a process on the slower machine. The timing margin, a stretch row, is missed at tt (0.247 UI) and ff_hot (0.224 UI).
 
 ## Tools
 
