@@ -80,17 +80,17 @@ The estimates take σn = 1.5 mV, the specification's figure. The noise bench (`b
 - hold short: kT/C of the hold nodes that the reset shorts, which is stored with the reference.
 - preamp and master latch: the centre comparator's preamp and master devices, integrated at the master's output while it tracks (its sampling bandwidth), referred to the input through the preamp's and the master's gains and k.
 
-Clean-clone CI run of 2026-12-21 on commit 6c49a36, with the constant-density bias and the preamp's 4.7 kohm loads (`signoff run`, transistors, schematic), in mV rms:
+Clean-clone replica of CI of 2026-12-22 on commit 0ff73bb, with the preamp's 9 kohm loads and 24-fin lvt pair and the master's own cell (`signoff run`, transistors, schematic), in mV rms:
 
 | Corner | Front end | Preamp reset | Hold short | Preamp | Master latch | Total |
 |---|---|---|---|---|---|---|
-| tt | 0.600 | 0.675 | 0.227 | 1.376 | 0.903 | 1.891 |
-| ss_cold | 0.508 | 0.567 | 0.192 | 1.135 | 0.709 | 1.551 |
-| ss_hot | 0.619 | 0.739 | 0.251 | 1.850 | 1.514 | 2.590 |
-| ff_cold | 0.594 | 0.634 | 0.212 | 1.086 | 0.612 | 1.534 |
-| ff_hot | 0.710 | 0.826 | 0.277 | 1.788 | 1.304 | 2.482 |
+| tt | 0.574 | 0.698 | 0.227 | 0.591 | 0.149 | 1.114 |
+| ss_cold | 0.488 | 0.585 | 0.192 | 0.493 | 0.115 | 0.934 |
+| ss_hot | 0.596 | 0.757 | 0.251 | 0.796 | 0.251 | 1.298 |
+| ff_cold | 0.563 | 0.664 | 0.212 | 0.466 | 0.103 | 1.016 |
+| ff_hot | 0.678 | 0.854 | 0.277 | 0.786 | 0.232 | 1.392 |
 
-The total is over 1.5 mV at every corner, and the comparator's own noise sets it. The failure and the proposed fix are in the note "Noise at the ADC input: the comparator's own noise is over the model's 1.5 mV".
+The total is under 1.5 mV at every corner. With the former 4.7 kohm loads it was 1.53 to 2.59 mV, set by the preamp and the master latch (clean-clone CI run of commit 6c49a36); the note "Noise at the ADC input" gives the four attempts. The preamp's reset kT/C is now the largest term at every corner.
 
 ### Margin at the slice's own noise
 

@@ -10,4 +10,4 @@ The front end carries fourteen preamps in their track state, and the search with
 
 ## Fix
 
-A deck that searched with `OP_OPTIONS` and stopped is run once more with the same options under sparse, and its first attempt's deck and log stay beside it as `NAME.first.*`. A deck that converges on the first search is unchanged, so every figure where it did is the same. The model bench at ss_cold then meets every row (88.74 mV eq_margin, 92.42 mV noise_margin, commit 0ff73bb), and the ramp's reference pulse at ff runs to its end under sparse. The clean-clone CI run of commit 0ff73bb gives every run.
+A deck that searched with `OP_OPTIONS` and stopped is run once more with the same options under sparse, and its first attempt's deck and log stay beside it as `NAME.first.*`. A deck that converges on the first search is unchanged, so every figure where it did is the same. The model bench at ss_cold then meets every row (88.74 mV eq_margin, 92.42 mV noise_margin, commit 0ff73bb), and the ramp's reference pulse at ff runs to its end under sparse. In the clean-clone replica of CI on commit 0ff73bb both lanes at ss_cold and the ramp at ff stopped on the first search and ran through on the second, with every row met.
