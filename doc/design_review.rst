@@ -179,7 +179,7 @@ Findings
      - The slice's own noise was never compared with the 1.5 mV that the error-rate estimates assume.
      - minor
      - The noise bench sums the front end's .noise at a tracking T/H, the reset kT/C and the preamp and master latch noise of the least-coupled comparator.
-     - The project row adc_noise, in signoff/pending: 1.53 to 2.59 mV over the corners in the clean-clone CI run, the comparator's own noise the larger part. Three recorded design attempts (a 24-fin preamp pair with band-limiting capacitors on the preamp and latch outputs, twice on the earlier bias, then the 24-fin pair with 5 fF across the master's outputs) bring it to 1.47 mV or less in the noise bench, but attempts 2 and 3 each give one decision error in the lane at ss_hot (attempt 1 did not run in the lane), so none is in the slice and the row stays unmet at the slice's own figure. The failure note on the noise at the ADC input, section Where the row stands, gives what a fourth step would need.
+     - The project row adc_noise at every corner: 0.934 (ss_cold) to 1.392 mV (ff_hot) in the clean-clone replica of CI on commit 0ff73bb, met. Three recorded design attempts with capacitors failed in the lane (note Noise at the ADC input); the fourth raises the preamp's gain through 9 kohm loads and a 24-fin lvt pair, with the master in a cell of its own whose 32-fin slvt data pair takes the lower output level and keeps 133.0 mV across its clock device at ss, -40 C. The slice's own noise was 1.53 to 2.59 mV before (clean-clone CI run of commit 0137898).
    * - L18
      - The clock buffer's coupling capacitors had no plate parasitics, so the preamp's reset started 8 ps later than with them at ff_cold.
      - minor
@@ -204,7 +204,7 @@ Findings
      - The CI's CPU record was stale, and the ramp at the model build's cost would have pushed CI towards its hard limit.
      - serious
      - The ramp runs only what it reads (one thresholds staircase, the pulse, clock paths and ladder at three points), the latch's repeated runs went (L26), and CI prints every run's CPU and wall time (benches/run_table.py).
-     - The README's run table and the datasheet's, from the clean-clone CI run of commit 0137898: 86.3 minutes on 8 cores (spec check 66.5, fault checks 18.1), about 648 CPU-minutes, the flow 102.5 and the ramp 46.6 of them, and the latch six runs (89.1 minutes and about 658 CPU-minutes for commit 785d548). The ramp took 15.2 to 15.7 CPU-minutes a process there against the plan's 15 (10.7 to 14.2 on a lighter machine), which stays in signoff/pending as ramp-cpu, an aim.
+     - The README's run table and the datasheet's, from the clean-clone CI run of commit 0137898: 86.3 minutes on 8 cores (spec check 66.5, fault checks 18.1), about 648 CPU-minutes, the flow 102.5 and the ramp 46.6 of them, and the latch six runs (89.1 minutes and about 658 CPU-minutes for commit 785d548). The ramp took 15.2 to 15.7 CPU-minutes a process there against the plan's 15 (10.7 to 14.2 on a lighter machine), which stays in signoff/pending as ramp-cpu, an aim. The clean-clone replica of CI on commit 0ff73bb took 52.0 minutes on 8 cores of a faster machine (spec check 38.3, fault checks 13.0) and about 408 CPU-minutes, the ramp 8.4 to 8.6 CPU-minutes a process.
    * - L23
      - The PRBS checker stopped counting when it lost sync, so a link that dropped sync read as clean between two reads.
      - minor
@@ -234,4 +234,4 @@ Findings
      - The error-rate estimates assume 1.5 mV rms at the ADC input, and the noise bench measures 1.53 to 2.59 mV.
      - minor
      - The model bench runs its own noise analysis (the noise bench's decks, in its own folder) and prints noise_mv and noise_margin_mv, the margin at 1e-12 with that noise and 0.8 ps rms jitter, beside margin_mv at 1.5 mV, and writes both bathtubs to bathtub.csv.
-     - The project row noise_margin (at least 15 mV) at every corner: 75.51 (tt), 97.28, 59.33, 74.16 and 42.67 mV (ff_hot) at 1.89, 1.55, 2.59, 1.53 and 2.48 mV rms in the clean-clone CI run of commit 0137898, the same as in runs of commits d9b3d81 and c4c33d2; the datasheet's error-rate table and doc/plots/bathtub.png; the same row in the crossed corners' configuration, 12.05 mV at 3.23 mV rms with slow devices, 0.665 V, 125 C and the low passives (pending as crossed-noise-margin with that crossing's CTLE peaking) and 37.5 to 100.5 mV at the other five crossings (note Crossed corners).
+     - The project row noise_margin (at least 15 mV) at every corner: 75.51 (tt), 97.28, 59.33, 74.16 and 42.67 mV (ff_hot) at 1.89, 1.55, 2.59, 1.53 and 2.48 mV rms in the clean-clone CI run of commit 0137898, the same as in runs of commits d9b3d81 and c4c33d2; the datasheet's error-rate table and doc/plots/bathtub.png; the same row in the crossed corners' configuration, 12.05 mV at 3.23 mV rms with slow devices, 0.665 V, 125 C and the low passives (pending as crossed-noise-margin with that crossing's CTLE peaking) and 37.5 to 100.5 mV at the other five crossings (note Crossed corners). In the clean-clone replica of CI on commit 0ff73bb noise_margin is 79.02 (tt), 92.42, 63.76, 72.81 and 53.03 mV (ff_hot) at 1.11, 0.93, 1.30, 1.02 and 1.39 mV rms, and 39.16 mV at 1.39 mV rms at the slow, hot, low-passive crossing (make crossed on commit 23a1a0b), where it was 12.05 mV before.
