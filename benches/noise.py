@@ -305,21 +305,6 @@ def sampling_figures(t, data, vdd):
             "latch_low": float(np.mean(data["v(lckn0)"][window]))}
 
 
-def nodesets(log):
-    """A .nodeset line for every node voltage in an operating point's `print all`."""
-    lines = []
-    for match in re.finditer(r"(?m)^(\S+) = (\S+)\s*$", log):
-        name, value = match.groups()
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        if "#" in name or "(" in name or name.startswith("@"):
-            continue
-        lines.append(f".nodeset v({name})={spice_number(value):.6e}")
-    if not lines:
-        raise spice.SpiceError("operating point printed no node voltages")
-    return lines
-
-
 def noise_run(setup, clocks):
     """Noise at T/H 0's tracking output and at the centre comparator's preamp and master outputs,
     and the coupling ratio of each of T/H 0's preamps and the centre one's gains."""
@@ -347,7 +332,7 @@ def noise_run(setup, clocks):
                                   receiver.bias_nodesets(setup, "operating_decided")
                                   + [line.replace("option klu", "option sparse") for line in decided]))
         print("noise: source stepping failed, and the operating point was found with the slaves started decided")
-    body += nodesets(operating)
+    body += spice.nodesets(operating)
     body += [".control", "option sparse", "set filetype=ascii"]
     for n, (name, node) in enumerate(NOISE_OUTPUTS.items()):
         body += [f"noise v({node}) vtxp {SWEEP} 1", f"setplot noise{2 * n + 1}", f"write {name}.raw"]

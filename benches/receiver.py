@@ -364,15 +364,7 @@ def bias_nodesets(setup, name, prefix=""):
     body = [f"vsup vdd 0 {setup.vdd}", "xbias vbn vbp vcm_clk vcm_in vref_cm vdd 0 bias",
             ".control", "op", "print all", ".endc"]
     log = setup.run(f"{name}_bias", "bias cell operating point", "\n".join(body))
-    lines = []
-    for name, value in re.findall(r"(?m)^(\S+) = (\S+)\s*$", log):
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        if name.startswith("xbias.") and "#" not in name or name in BIAS_OUTPUTS:
-            lines.append(f".nodeset v({prefix}{name})={float(value):.6e}")
-    if not lines:
-        raise spice.SpiceError("the bias cell's operating point printed no node voltages")
-    return lines
+    return spice.nodesets(log, lambda node: node.startswith("xbias.") or node in BIAS_OUTPUTS, prefix)
 
 
 def retry_staircase(setup, *args):

@@ -166,10 +166,10 @@ def test_missing_or_garbled_raw_fails(tmp_path):
 
 
 def test_nodesets():
-    lines = noise.nodesets("hp0 = 4.5e-01\nxadc0.xc3.pre_p = 5.3e-01\nvsup#branch = -1e-3\n")
+    lines = spice.nodesets("hp0 = 4.5e-01\nxadc0.xc3.pre_p = 5.3e-01\nvsup#branch = -1e-3\n")
     assert lines == [".nodeset v(hp0)=4.500000e-01", ".nodeset v(xadc0.xc3.pre_p)=5.300000e-01"]
     with pytest.raises(spice.SpiceError):
-        noise.nodesets("Doing analysis\n")
+        spice.nodesets("Doing analysis\n")
 
 
 # SAMPLING

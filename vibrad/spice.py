@@ -70,6 +70,21 @@ def measures(log):
     return found
 
 
+def nodesets(log, keep=None, prefix=""):
+    """A .nodeset line for every node voltage in an operating point's `print all`, or for those that
+    `keep` takes, each name under `prefix`."""
+    lines = []
+    for name, value in re.findall(r"(?m)^(\S+) = (\S+)\s*$", log):
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if "#" in name or "(" in name or name.startswith("@") or (keep and not keep(name)):
+            continue
+        lines.append(f".nodeset v({prefix}{name})={float(value):.6e}")
+    if not lines:
+        raise SpiceError("operating point printed no node voltages")
+    return lines
+
+
 def table_control(table, vectors):
     """Control block that runs the deck's transient and writes the vectors to a table for read_table."""
     vectors = " ".join(vectors)
