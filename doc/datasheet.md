@@ -34,7 +34,7 @@ The logic's ports, registers and parameters are listed in the note Receiver logi
 | Channel in the benches | three RLGC segments (host stripline, connector, module trace), 14.0 dB at 4 GHz |
 | Pad common mode `vcm_in` | 0.471 V (ss_cold), 0.461 V (ss_hot), 0.495 V (tt), 0.522 V (ff_cold), 0.516 V (ff_hot), from the bias bench on commit 064aaa2 |
 | CTLE output and T/H common mode | about 0.45 V |
-| ADC full scale | 400 mVppd nominal (FS code 31), set by the FS loop, so one LSB is FS/8 |
+| ADC full scale | set by the FS loop through the FS code, one LSB is FS/8. The ladder spans (FS code + 1) × 12.5 mVppd nominal, 400 mVppd at FS code 31. The full scale at the ADC input, the held T/H voltage, is the ladder's span divided by the preamp's coupling ratio k (0.820 to 0.869 over the corners), and the full scale at the T/H input is the span divided by k times the T/H's held gain (0.811 to 0.833 over the corners), both from the sub-ADC bench at the five corners on commit a1a1276. 400 mVppd at the T/H input takes FS codes 23 to 29 over the corners (section DNL and its odds) |
 | Bench phases | 0.25 to 0.65 V a side, 25 ps edges, behind 50 Ω |
 | Latch clocks | at least 300 mVpp a side about the replica level `vcm_clk` |
 | Logic levels of `d<k>_<j>`, `cap<k>` and `code` | CMOS, 0 to `vdd` |

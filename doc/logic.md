@@ -47,7 +47,7 @@ The DFE takes the thermometer bit at threshold index 3 + tap1 d[n-1] + tap2 d[n-
 
 ## FS loop
 
-The ladder's LSB at the ADC input is (fs_code + 1) u, with u = 1.5625 mV nominal. The loop moves the code so that one cluster of the received signal sits on one threshold.
+The ladder's LSB is (fs_code + 1) u, with u = 1.5625 mV nominal. The LSB at the ADC input, the held T/H voltage, is (fs_code + 1) u / k, with k the preamp's coupling ratio (note Slice interfaces, the preamp row). The levels in u below are at the ladder, and a level at the ADC input is that over k. The loop moves the code so that one cluster of the received signal sits on one threshold.
 
 Cluster x is the set of symbols whose history, relative to the symbol itself, is (d[n] d[n-1], d[n] d[n-2]) = (+1, +1), (+1, -1), (-1, +1) and (-1, -1) for x = 0 to 3. Its level, the magnitude of y, is h0 + h1 d[n] d[n-1] + h2 d[n] d[n-2]. Only symbols in the tracked cluster vote, so every vote sees the same level and the loop has no dead zone:
 
@@ -59,7 +59,7 @@ Votes are summed into an integrator, and the code steps by one when the sum reac
 
 ### Acquisition
 
-With the DFE off, ACQUIRE first checks for a signal at START_CODE. It then runs the loop on clusters 0 to 3 in turn, each on the top threshold (L = 3), starting from START_CODE and then from the code where the previous cluster ended. Once a cluster has settled, its code is averaged over 2^`AverageWordsLog2` words and kept in quarter codes in CLUSTERS. Each cluster must lie below 3 LSB at `CodeMax` (300 mV nominal), or acquisition ends at the code limit. A cluster pinned on 3 LSB at code c has the level C = 3 (c + 1) u, so
+With the DFE off, ACQUIRE first checks for a signal at START_CODE. It then runs the loop on clusters 0 to 3 in turn, each on the top threshold (L = 3), starting from START_CODE and then from the code where the previous cluster ended. Once a cluster has settled, its code is averaged over 2^`AverageWordsLog2` words and kept in quarter codes in CLUSTERS. Each cluster must lie below 3 LSB at `CodeMax` (300 mV nominal at the ladder), or acquisition ends at the code limit. A cluster pinned on 3 LSB at code c has the level C = 3 (c + 1) u, so
 
 - h0 = (C0 + C1 + C2 + C3) / 4,
 - h1 = (C0 + C1 - C2 - C3) / 4,
